@@ -1,0 +1,41 @@
+PYTHON_BASE ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: setup test unit signoff loop blocks sampler plots corners clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv --clear $(VENV)
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# the closed loop on transistors at typical
+loop: setup
+	signoff sim signoff/klavik.toml loop --corner tt
+
+blocks: setup
+	signoff sim signoff/klavik.toml blocks --corner tt
+
+sampler: setup
+	signoff sim signoff/klavik.toml sampler --corner tt
+
+# unit tests, then the whole sign-off
+test: setup
+	$(PY) -m pytest -q
+	signoff run signoff/klavik.toml
+
+unit: setup
+	$(PY) -m pytest -q
+
+plots: setup
+	$(PY) scripts/plots.py
+
+clean:
+	rm -rf build
