@@ -113,8 +113,10 @@ def duty_cycle(time, positive, negative, start, stop, least=8):
 def average(time, value, start, stop):
     """Time average of value between start and stop, by the trapezoid rule."""
     time, value = _checked(time, value)
-    if not time[0] <= start < stop <= time[-1]:
+    slack = 1e-9 * (time[-1] - time[0])
+    if not (time[0] - slack <= start < stop <= time[-1] + slack):
         raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
+    start, stop = max(start, time[0]), min(stop, time[-1])
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
     samples = np.interp(points, time, value)

@@ -1,0 +1,233 @@
+"""Divider and bias benches."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import measure, simulate  # noqa: E402
+
+SOURCE_OHMS = 150
+NOMINAL_SWING_MV = 450
+STEPS_PER_CYCLE = 50
+# fine steps near the oscillator's top and the 10 percent margin, coarse above
+SWEEP_GHZ = (3.3, 3.5, 3.7, 4.0, 4.5, 5.0, 5.5, 6.0, 7.0, 8.0)
+
+# mirror gates that hang on each bias line, total width in um at l=0.5
+MIRROR_LOADS = {"vbn_osc": 400, "vbn_div": 196, "vbn_buf": 480}
+
+
+def _control(stop, step, vectors, extra=""):
+    return (".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n{extra}"
+            f"wrdata wave.txt {' '.join(vectors)}\n.endc\n.end\n")
+
+
+def _clock(corner, ghz, swing_mv):
+    """Differential sine around vdd, as the centre-tapped tank gives, through the tank's impedance."""
+    amplitude = swing_mv / 1000
+    return (f"Vsp srcp 0 sin({corner.vdd} {amplitude} {ghz}g 0 0 0)\n"
+            f"Vsn srcn 0 sin({corner.vdd} {amplitude} {ghz}g 0 0 180)\n"
+            f"Rsp srcp ckp {SOURCE_OHMS}\nRsn srcn ckn {SOURCE_OHMS}\n")
+
+
+def _reset(corner, release):
+    """rst_n from a logic driver, with a 50 ps edge through 500 ohm."""
+    return (f"Vrst rsrc 0 pwl 0 0 {release:.4g} 0 {release + 50e-12:.4g} {corner.vdd}\n"
+            "Rrst rsrc rst_n 500\n")
+
+
+def _sampler_load(node):
+    """Input of a sampler replica buffer."""
+    return (f"XMl{node}p l{node} {node} vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+            f"XMl{node}n l{node} {node} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58\n")
+
+
+def _divider_deck(corner, ghz, swing_mv, release, stop, presets=(0, 0, 0, 0)):
+    levels = " ".join("vdd" if bit else "0" for bit in presets)
+    body = (f"Vdd vdd 0 {corner.vdd}\nVdiv vddd 0 {corner.vdd}\n"
+            "Xbias vdd 0 vdd vbo vbn vbb vvar bias\n"
+            + _clock(corner, ghz, swing_mv) + _reset(corner, release)
+            + f"Xdiv vddd 0 ckp ckn vbn rst_n {levels} fb fbb divider\n"
+            + _sampler_load("fb") + _sampler_load("fbb"))
+    step = 1 / (ghz * 1e9 * STEPS_PER_CYCLE)
+    vectors = ["v(ckp)", "v(ckn)", "v(rst_n)", "v(xdiv.d1)", "v(xdiv.d2)", "v(fb)", "v(fbb)"]
+    return simulate.deck_head(corner, "top/divider.spice") + body + _control(stop, step, vectors)
+
+
+def _rises(table, node, level):
+    return measure.crossings(table["time"], table[node], level, rising=True)
+
+
+def divides(table, period, vdd, start):
+    """True when d1 and d2 run at exactly 2 and 4 input periods, every cycle after start."""
+    for node, ratio in (("v(xdiv.d1)", 2), ("v(xdiv.d2)", 4)):
+        edges = _rises(table, node, vdd / 2)
+        edges = edges[edges > start]
+        if edges.size < 4:
+            return False
+        if np.max(np.abs(np.diff(edges) / period - ratio)) > 0.1:
+            return False
+    return True
+
+
+def max_input_ghz(corner, folder, swing_mv=200, sweep=SWEEP_GHZ):
+    """Highest input of the sweep up to which every step divides by 2 and by 4.
+
+    swing_mv is the peak of each side at the source. Passing the whole sweep returns its top, a lower bound."""
+    folder = Path(folder)
+    jobs, timing = {}, {}
+    for ghz in sweep:
+        period = 1 / (ghz * 1e9)
+        release = 1e-9
+        start = release + 8 * period
+        stop = start + 32 * period
+        name = f"f{ghz:.2f}"
+        jobs[name] = (folder / name, _divider_deck(corner, ghz, swing_mv, release, stop))
+        timing[name] = (ghz, period, start)
+    simulate.run_many(jobs)
+    best = None
+    for name, (ghz, period, start) in timing.items():
+        table = measure.read_table(folder / name / "wave.txt")
+        if not divides(table, period, corner.vdd, start):
+            break
+        best = ghz
+    if best is None:
+        raise simulate.SimulationError(f"the divider does not divide at {sweep[0]} GHz and {swing_mv} mV")
+    return best
+
+
+def wake_edges(table, vdd):
+    """First input rising edge after rst_n release, and the first fb edge of either sense after it."""
+    release = measure.crossings(table["time"], table["v(rst_n)"], vdd / 2, rising=True)
+    if release.size != 1:
+        raise measure.MeasureError(f"{release.size} rst_n releases in the run")
+    clock = measure.crossings(table["time"], table["v(ckp)"] - table["v(ckn)"], 0.0, rising=True)
+    clock = clock[clock > release[0]]
+    feedback = np.concatenate([measure.crossings(table["time"], table["v(fb)"], vdd / 2, rising=sense)
+                               for sense in (True, False)])
+    feedback = np.sort(feedback[feedback > release[0]])
+    if clock.size == 0 or feedback.size == 0:
+        raise measure.MeasureError("no input or fb edge after the release")
+    return clock[0], feedback[0]
+
+
+def latency_ps(corner, folder, presets=(0, 0, 0, 0), phase=0.5, ghz=3.2):
+    """Input edge after rst_n release to the first fb edge; phase places the release within the input cycle."""
+    period = 1 / (ghz * 1e9)
+    release = (20 + phase) * period
+    stop = release + 40 * period
+    simulate.run_one(folder, _divider_deck(corner, ghz, NOMINAL_SWING_MV, release, stop, presets))
+    table = measure.read_table(Path(folder) / "wave.txt")
+    clock, feedback = wake_edges(table, corner.vdd)
+    return (feedback - clock) * 1e12
+
+
+def currents(corner, folder, ghz=3.2):
+    """Average supply current of each block in mA, dividing 3.2 GHz at the nominal swing."""
+    period = 1 / (ghz * 1e9)
+    start, stop = 10e-9, 10e-9 + 160 * period
+    body = (f"Vdd vdd 0 {corner.vdd}\n"
+            + "".join(f"V{name} vdd_{name} 0 {corner.vdd}\n" for name in ("bias", "cml", "t0", "t1", "t2", "t3"))
+            + "Xbias vdd_bias 0 vdd_bias vbo vbn vbb vvar bias\n"
+            + _clock(corner, ghz, NOMINAL_SWING_MV) + _reset(corner, 1e-9)
+            + "Xcml vdd_cml 0 ckp ckn vbn rst_n d1 d1b div_cml\n"
+              "Xt0 vdd_t0 0 d1 rst_n 0 d2 d2b div_tspc\n"
+              "Xt1 vdd_t1 0 d2 rst_n 0 d4 d4b div_tspc\n"
+              "Xt2 vdd_t2 0 d4 rst_n 0 d8 d8b div_tspc\n"
+              "Xt3 vdd_t3 0 d8 rst_n 0 fb fbb div_tspc\n"
+              "Cwd1 d1 0 3f ; as in the divider\nCwd1b d1b 0 3f ; as in the divider\n"
+              "Cwd2 d2 0 2f ; as in the divider\nCwd4 d4 0 2f ; as in the divider\nCwd8 d8 0 2f ; as in the divider\n"
+              "Cwfb fb 0 5f ; as in the divider\nCwfbb fbb 0 5f ; as in the divider\n"
+            + _sampler_load("fb") + _sampler_load("fbb"))
+    names = {"bias": "bias", "div_cml": "cml", "div_tspc0": "t0", "div_tspc1": "t1", "div_tspc2": "t2",
+             "div_tspc3": "t3"}
+    meas = "".join(f"meas tran i_{short} avg i(V{short}) from={start:.4g} to={stop:.4g}\n" for short in names.values())
+    step = period / STEPS_PER_CYCLE
+    deck = simulate.deck_head(corner) + body + _control(stop, step, ["v(fb)"], meas)
+    text = simulate.run_one(folder, deck)
+    table = measure.read_table(Path(folder) / "wave.txt")
+    rises = _rises(table, "v(fb)", corner.vdd / 2)
+    rises = rises[rises > start]
+    if rises.size < 4 or np.max(np.abs(np.diff(rises) / period - 32)) > 0.1:
+        raise measure.MeasureError("the chain does not divide by 32 in the current run")
+    return {block: -1e3 * simulate.measured(text, f"i_{short}") for block, short in names.items()}
+
+
+def _bias_deck(corner, enable_at, disable_at, stop):
+    vdd = corner.vdd
+    body = (f"Vdd vdd 0 {vdd}\nVbias vdd_bias 0 {vdd}\n"
+            f"Ven esrc 0 pwl 0 0 {enable_at:.4g} 0 {enable_at + 100e-12:.4g} {vdd} "
+            f"{disable_at:.4g} {vdd} {disable_at + 100e-12:.4g} 0\nRen esrc en 500\n"
+            "Xbias vdd_bias 0 en vbn_osc vbn_div vbn_buf vvar bias\n")
+    for node, width in MIRROR_LOADS.items():
+        fingers = width // 10
+        body += (f"XM{node} vdd {node} 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w={width} nf={fingers} "
+                 f"ad={0.145 * width:.4g} as={0.145 * width:.4g} pd={width + 2.9 * fingers:.4g} "
+                 f"ps={width + 2.9 * fingers:.4g}\n")
+    for index in range(4):
+        body += (f"XRv{index} vvar vg{index} 0 sky130_fd_pr__res_high_po_0p35 l=1000\n"
+                 f"XCv{index} vg{index} 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7\n")
+    vectors = ["v(en)", "v(vbn_osc)", "v(vbn_div)", "v(vbn_buf)", "v(vvar)", "i(Vbias)"]
+    return simulate.deck_head(corner) + body + _control(stop, 0.2e-9, vectors)
+
+
+BIAS_OUTPUTS = ("v(vbn_osc)", "v(vbn_div)", "v(vbn_buf)", "v(vvar)")
+
+
+def settling_time(table, final_at, tolerance=0.01):
+    """Time from en crossing half supply to the last moment any output is outside tolerance of its final value."""
+    time = table["time"]
+    enable = measure.crossings(time, table["v(en)"], table["v(en)"].max() / 2, rising=True)
+    if enable.size == 0:
+        raise measure.MeasureError("en never rises")
+    latest = enable[0]
+    for node in BIAS_OUTPUTS:
+        final = np.interp(final_at, time, table[node])
+        if final <= 0:
+            raise measure.MeasureError(f"{node} has no final value")
+        outside = np.nonzero((time > enable[0]) & (time <= final_at)
+                             & (np.abs(table[node] - final) > tolerance * final))[0]
+        if outside.size:
+            latest = max(latest, time[min(outside[-1] + 1, time.size - 1)])
+    return latest - enable[0]
+
+
+def bias_settling_ns(corner, folder):
+    enable_at, disable_at = 50e-9, 1.05e-6
+    simulate.run_one(folder, _bias_deck(corner, enable_at, disable_at, disable_at))
+    table = measure.read_table(Path(folder) / "wave.txt")
+    return 1e9 * settling_time(table, disable_at - 1e-9)
+
+
+def bias_off_ua(corner, folder):
+    """Bias supply current in the last 100 ns of 1 us with en low, after 0.5 us enabled."""
+    enable_at, disable_at, stop = 50e-9, 0.55e-6, 1.55e-6
+    simulate.run_one(folder, _bias_deck(corner, enable_at, disable_at, stop))
+    table = measure.read_table(Path(folder) / "wave.txt")
+    return -1e6 * measure.average(table["time"], table["i(vbias)"], stop - 100e-9, stop)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None, help="tt, ss_hot or ff_cold outside signoff")
+    parser.add_argument("--folder", default=None)
+    arguments = parser.parse_args()
+    if arguments.corner:
+        folder = Path(arguments.folder or simulate.ROOT / "build/divider" / arguments.corner)
+        corner = simulate.hand_corner(arguments.corner, folder)
+    else:
+        corner = simulate.corner_from_environment(arguments.folder)
+    folder = corner.folder
+    print(f"div_max_ghz = {max_input_ghz(corner, folder / 'sweep'):.4g}")
+    print(f"div_latency_ps = {latency_ps(corner, folder / 'latency'):.4g}")
+    for block, value in currents(corner, folder / 'currents').items():
+        print(f"i_{block}_ma = {value:.4g}")
+    print(f"bias_settling_ns = {bias_settling_ns(corner, folder / 'settling'):.4g}")
+    print(f"bias_off_ua = {bias_off_ua(corner, folder / 'off'):.4g}")
+
+
+if __name__ == "__main__":
+    main()

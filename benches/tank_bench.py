@@ -1,0 +1,536 @@
+"""AC benches of the oscillator tank: loaded Q, start-up margin and varactor Q, with their measurements."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from benches.simulate import deck_head, measured, run_many
+
+COIL = "top/coil.spice"
+OSCILLATOR = "osc"
+VARACTOR_BIAS = 0.55
+REFERENCE_CURRENT = 50e-6
+LOAD_CAPACITANCE = (25e-15, 25e-15)
+SWEEP = (2.4e9, 4.4e9, 2001)
+CARRIER = 3.2e9
+
+BANKS = {"band": 5, "fine": 64, "prop": 2, "track": 32}
+BRANCHES = {"fine": ("fine", "prop"), "track": ("track",)}
+CODE_SETS = {
+    "low": {"band": 0, "fine": 0, "prop": 0, "track": 0},
+    "middle": {"band": 16, "fine": 32, "prop": 1, "track": 16},
+    "high": {"band": 31, "fine": 64, "prop": 2, "track": 32},
+}
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# sweep data
+
+def read_sweep(path):
+    """Frequency and complex vectors of an ngspice wrdata file of an AC sweep, written with wr_singlescale and
+    wr_vecnames, as (frequency, {name: array})."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = lines[0].split()
+    if len(names) < 3 or names[0] != "frequency" or len(names) % 2 != 1:
+        raise MeasureError(f"{path} does not hold frequency and complex columns")
+    try:
+        values = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if values.ndim != 2 or values.shape[0] < 2 or values.shape[1] != len(names):
+        raise MeasureError(f"{path} holds {values.shape} values for {len(names)} columns")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path} holds a value that is not a number")
+    vectors = {}
+    for column in range(1, len(names), 2):
+        if names[column] != names[column + 1]:
+            raise MeasureError(f"{path}: column {names[column]} is not complex")
+        vectors[names[column].lower()] = values[:, column] + 1j * values[:, column + 1]
+    return _checked_sweep(values[:, 0], next(iter(vectors.values())))[0], vectors
+
+
+def _checked_sweep(frequency, values):
+    frequency, values = np.asarray(frequency, float), np.asarray(values, complex)
+    if frequency.ndim != 1 or frequency.shape != values.shape or frequency.size < 3:
+        raise MeasureError("frequency and values must be equal one-dimensional arrays of three points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise MeasureError("a sample is not a number")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequency must be positive and increase")
+    return frequency, values
+
+
+def half_circuit_admittance(current, positive, negative):
+    """Admittance from one tank node to the virtual ground, for a differential current into positive and out of
+    negative. It is twice the differential admittance, so a parallel R, L, C on each side reads 1/R + j(wC - 1/(wL))."""
+    positive, negative = np.asarray(positive, complex), np.asarray(negative, complex)
+    difference = positive - negative
+    if difference.shape == () or difference.size == 0 or not np.all(np.isfinite(difference)):
+        raise MeasureError("no finite node voltages")
+    if np.any(difference == 0):
+        raise MeasureError("the differential voltage is zero, so the drive is not across the tank")
+    return 2 * current / difference
+
+
+# resonance and Q
+
+def resonance(frequency, admittance, near=None):
+    """Frequency at which the susceptance rises through zero, the parallel resonance, by linear interpolation.
+
+    Where the sweep holds more than one, the one nearest to near is taken, and without near that is an error."""
+    frequency, admittance = _checked_sweep(frequency, admittance)
+    susceptance = admittance.imag
+    index = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if index.size == 0:
+        raise MeasureError(f"no parallel resonance between {frequency[0]:.4g} and {frequency[-1]:.4g} Hz")
+    share = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    found = frequency[index] + share * (frequency[index + 1] - frequency[index])
+    if found.size > 1 and near is None:
+        raise MeasureError(f"{found.size} resonances in the sweep and no frequency to choose by")
+    return float(found[np.argmin(np.abs(found - near))] if near is not None else found[0])
+
+
+def phase_slope_q(frequency, admittance, near=None):
+    """Q = (w0/2)|d(phi)/d(w)| at the parallel resonance, from the phase of the admittance (or, equally, of the
+    impedance), as in "LC Tank Voltage Controlled Oscillator Tutorial", section 2.2.1.
+
+    The slope comes from a cubic fitted to the unwrapped phase at the points nearest the resonance. The sweep must
+    resolve the resonance, with less than 0.2 rad between neighbouring points there."""
+    frequency, admittance = _checked_sweep(frequency, admittance)
+    centre = resonance(frequency, admittance, near)
+    phase = np.unwrap(np.angle(admittance))
+    nearest = np.argsort(np.abs(frequency - centre))[:6]
+    nearest.sort()
+    if nearest.size < 4:
+        raise MeasureError("fewer than four points near the resonance")
+    if np.max(np.abs(np.diff(phase[nearest]))) > 0.2:
+        raise MeasureError("the sweep is too coarse to resolve the phase at the resonance")
+    scale = frequency[nearest[-1]] - frequency[nearest[0]]
+    fit = np.polyfit((frequency[nearest] - centre) / scale, phase[nearest], 3)
+    slope = fit[-2] / scale / (2 * math.pi)
+    return float(math.pi * centre * abs(slope))
+
+
+def value_at(frequency, values, target):
+    """A complex sweep interpolated linearly at target, which must lie inside the sweep."""
+    frequency, values = _checked_sweep(frequency, values)
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target:.4g} Hz lies outside the sweep")
+    return complex(np.interp(target, frequency, values.real) + 1j * np.interp(target, frequency, values.imag))
+
+
+def startup_ratio(admittance, transconductance):
+    """g_m / (G_p + g_o) from the half-circuit admittance at the oscillation frequency and the transconductance
+    g_m of one side of the pair.
+
+    The real part of that admittance is G_p + g_o - g_m, the balance of "Technological Limitations of Monolithic
+    High-Frequency Oscillators in MOS and Bipolar Processes", section 3 (eq. 11), where start-up needs
+    g_m >= G_p + g_o. "LC Tank Voltage Controlled Oscillator Tutorial", section 2.1.3 (eq. 2.16) gives the same
+    condition with the pair's capacitance in the tank, and section 2.1.2 the customary margin of 2 or 3."""
+    if not (math.isfinite(transconductance) and transconductance > 0):
+        raise MeasureError(f"transconductance {transconductance} is not positive")
+    if not np.isfinite(admittance):
+        raise MeasureError("the admittance is not a number")
+    loss = complex(admittance).real + transconductance
+    if loss <= 0:
+        raise MeasureError(f"the tank and output conductance come out at {loss:.3e} S, not positive")
+    return transconductance / loss
+
+
+def step_q(before, after):
+    """Q of the change in admittance that one switched unit makes, |dB| / |dG|.
+
+    The change must be capacitive or inductive beyond its loss change, so a zero susceptance step is an error."""
+    change = complex(after) - complex(before)
+    if not np.isfinite(change):
+        raise MeasureError("the admittance is not a number")
+    if change.imag == 0:
+        raise MeasureError("the unit makes no susceptance step")
+    if change.real == 0:
+        return math.inf
+    return abs(change.imag) / abs(change.real)
+
+
+def least(named):
+    """(name, value) of the smallest of {name: value}; refuses an empty or non-finite set."""
+    named = dict(named)
+    if not named or not all(math.isfinite(value) or value == math.inf for value in named.values()):
+        raise MeasureError("no finite values to choose from")
+    name = min(named, key=named.get)
+    return name, named[name]
+
+
+# netlist reading
+
+def _statements(path, seen=None):
+    """Statements of a netlist and everything it includes, joined across continuation lines, comments dropped,
+    in lower case. The kit's .lib calls are not followed."""
+    path = Path(path)
+    seen = seen if seen is not None else set()
+    if path in seen:
+        return []
+    seen.add(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    statements = []
+    for raw in path.read_text().lower().split("\n"):
+        line = re.split(r"\s[;$]|^[;$]", raw, maxsplit=1)[0].strip()
+        line = re.sub(r"\s*=\s*", "=", line)
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if statements:
+                statements[-1] += " " + line[1:].strip()
+            continue
+        statements.append(line)
+    expanded = []
+    for line in statements:
+        words = line.split()
+        if words[0] in (".include", ".inc"):
+            expanded += _statements(path.parent / words[1].strip("'\""), seen)
+        else:
+            expanded.append(line)
+    return expanded
+
+
+def _subcircuits(statements):
+    cells, current = {}, None
+    for line in statements:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            cells[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current and not words[0].startswith("."):
+            cells[current][1].append(words)
+    return cells
+
+
+def _instance(words):
+    """Nodes and cell of an X line, parameters dropped."""
+    words = [word for word in words[1:] if "=" not in word and not word.startswith("{")]
+    return words[:-1], words[-1]
+
+
+def _nodes(words):
+    kind = words[0][0]
+    if kind == "x":
+        return _instance(words)[0]
+    if kind in "rcld":
+        return words[1:3]
+    if kind == "m":
+        return words[1:5]
+    raise MeasureError(f"element {words[0]} is not a device that a cell may hold")
+
+
+def pair_transistors(netlist, cell=OSCILLATOR, instance="xosc"):
+    """ngspice paths of the cross-coupled pair's nfets in cell, as {"p": [...], "n": [...]}: side p has its drain
+    on outp and its gate on outn. Nested subcircuits are followed and extracted fingers are all found."""
+    cells = _subcircuits(_statements(netlist))
+    if cell not in cells:
+        raise MeasureError(f"{netlist} defines no subcircuit {cell}")
+    found = {"p": [], "n": []}
+
+    def walk(name, path, nodes, depth):
+        if depth > 8:
+            raise MeasureError(f"subcircuit {name} nests too deeply")
+        ports, body = cells[name]
+        for words in body:
+            if not words[0].startswith("x"):
+                continue
+            inner, model = _instance(words)
+            mapped = [nodes.get(node, f"{path}.{node}") for node in inner]
+            if model.startswith("sky130_fd_pr__nfet") and len(mapped) == 4:
+                drain, gate = mapped[0], mapped[1]
+                side = {("outp", "outn"): "p", ("outn", "outp"): "n"}.get((drain, gate))
+                if side:
+                    found[side].append(f"{path}.{words[0]}.m{model}")
+            elif model in cells and len(inner) == len(cells[model][0]):
+                walk(model, f"{path}.{words[0]}", dict(zip(cells[model][0], mapped)), depth + 1)
+
+    ports = cells[cell][0]
+    walk(cell, instance, {port: port for port in ports}, 0)
+    if not found["p"] or not found["n"]:
+        raise MeasureError(f"no cross-coupled nfets on outp and outn in {cell}")
+    return found
+
+
+def bank_branch(netlist, banks, cell=OSCILLATOR, sizes=BANKS):
+    """Element lines of the branch that holds the units of banks: every element of cell that a unit reaches through
+    the cell's inner nets, stopping at its ports. For a bank coupled to the tank that is its units, coupling
+    capacitors, bias resistors and wire loads."""
+    cells = _subcircuits(_statements(netlist))
+    if cell not in cells:
+        raise MeasureError(f"{netlist} defines no subcircuit {cell}")
+    ports, body = cells[cell]
+    boundary = set(ports) | {"0", "gnd"}
+    codes = {f"{bank}{index}" for bank in banks for index in range(sizes[bank])}
+    others = {f"{bank}{index}" for bank in sizes if bank not in banks for index in range(sizes[bank])}
+    elements = [(words, set(_nodes(words))) for words in body]
+    chosen = {index for index, (words, nodes) in enumerate(elements) if nodes & codes}
+    nets = set().union(*(elements[index][1] for index in chosen)) - boundary if chosen else set()
+    grown = True
+    while grown:
+        grown = False
+        for index, (words, nodes) in enumerate(elements):
+            if index not in chosen and nodes & nets:
+                chosen.add(index)
+                nets |= nodes - boundary
+                grown = True
+    touched = set().union(*(elements[index][1] for index in chosen)) if chosen else set()
+    if not codes <= touched:
+        raise MeasureError(f"{cell} does not take every code bit of {', '.join(banks)}")
+    if touched & others:
+        raise MeasureError(f"the branch of {', '.join(banks)} shares nets with another bank")
+    if not {"outp", "outn"} <= touched:
+        raise MeasureError(f"the branch of {', '.join(banks)} does not reach both tank nodes")
+    return [" ".join(elements[index][0]) for index in sorted(chosen)]
+
+
+# decks
+
+def _osc_ports():
+    return ["outp", "outn", "vdd", "vss", "vbn", "vvar"] + [f"{bank}{index}" for bank, count in BANKS.items()
+                                                            for index in range(count)]
+
+
+def code_levels(codes, vdd):
+    """Voltage of every code port for {bank: code}: band is binary, the other banks count ones from bit 0."""
+    levels = {}
+    for bank, count in BANKS.items():
+        code = codes[bank]
+        if not 0 <= code <= (2 ** count - 1 if bank == "band" else count):
+            raise MeasureError(f"{bank} code {code} is out of range")
+        for index in range(count):
+            high = (code >> index) & 1 if bank == "band" else index < code
+            levels[f"{bank}{index}"] = vdd if high else 0.0
+    return levels
+
+
+def _bench(corner, codes, loads, bias):
+    """The oscillator on its coil and loads, biased as in the loop, with a differential AC current on the tank."""
+    vdd = corner.vdd
+    lines = [deck_head(corner, COIL), f"vsupply vdd 0 {vdd}", "vground vss 0 0", ""]
+    if bias == "cell":
+        lines.append("xbias vdd vss vdd vbn vbndivider vbnbuffer vvar bias")
+    elif bias == "reference":
+        lines.append(f"vvaractor vvar 0 {VARACTOR_BIAS}")
+        for net in ("vbn", "vbndivider", "vbnbuffer"):
+            lines += [f"i{net} vdd {net} {REFERENCE_CURRENT}",
+                      f"x{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 "
+                      "ps=8.58 $ the bias cell's reference device"]
+    else:
+        raise MeasureError(f"bias must be cell or reference, not {bias}")
+    lines.append("")
+    lines += [f"vcode_{port} {port} 0 {level}" for port, level in code_levels(codes, vdd).items()]
+    lines += ["", "xcoil outp outn vdd coil", "xosc " + " ".join(_osc_ports()) + f" {OSCILLATOR}", ""]
+    if loads == "caps":
+        for side in ("p", "n"):
+            lines += [f"cdivider{side} out{side} 0 {LOAD_CAPACITANCE[0]} $ div_cml clock input",
+                      f"cbuffer{side} out{side} 0 {LOAD_CAPACITANCE[1]} $ outbuf input"]
+    elif loads == "cells":
+        lines += ["xdivider vdd vss outp outn vbndivider vdd dividerq dividerqb div_cml",
+                  "xbuffer vdd vss outp outn vbnbuffer vdd clockp clockn outbuf"]
+    else:
+        raise MeasureError(f"loads must be caps or cells, not {loads}")
+    lines += ["idrive outn outp dc 0 ac 1", ""]
+    return "\n".join(lines) + "\n"
+
+
+def _alter(old, new):
+    return [f"alter vcode_{port} dc = {level}" for port, level in new.items() if old[port] != level]
+
+
+def core_deck(corner, netlist_paths, loads="caps", bias="cell"):
+    """One deck for the three code sets: the pair's g_m at the operating point, then the admittance sweep."""
+    levels = None
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, codes in CODE_SETS.items():
+        new = code_levels(codes, corner.vdd)
+        control += _alter(levels, new) if levels else []
+        levels = new
+        control.append("op")
+        for side, paths in netlist_paths.items():
+            control.append(f"let gm_{name}_{side} = " + " + ".join(f"@m.{path}[gm]" for path in paths))
+            control.append(f"print gm_{name}_{side}")
+        control.append(f"ac lin {SWEEP[2]} {SWEEP[0]} {SWEEP[1]}")
+        control.append(f"wrdata tank_{name}.txt v(outp) v(outn)")
+    control += [".endc", ".end"]
+    return _bench(corner, CODE_SETS["low"], loads, bias) + "\n".join(control) + "\n"
+
+
+def core_figures(folder, text):
+    """Start-up margin and loaded tank Q of each code set from a finished core deck."""
+    figures = {}
+    for name in CODE_SETS:
+        frequency, vectors = read_sweep(Path(folder) / f"tank_{name}.txt")
+        admittance = half_circuit_admittance(1.0, vectors["v(outp)"], vectors["v(outn)"])
+        centre = resonance(frequency, admittance, near=CARRIER)
+        transconductance = 0.5 * (measured(text, f"gm_{name}_p") + measured(text, f"gm_{name}_n"))
+        figures[f"startup_margin_{name}"] = startup_ratio(value_at(frequency, admittance, centre), transconductance)
+        figures[f"tank_q_{name}"] = phase_slope_q(frequency, admittance + transconductance, near=centre)
+        figures[f"resonance_ghz_{name}"] = centre / 1e9
+        figures[f"pair_gm_ms_{name}"] = transconductance * 1e3
+    return figures
+
+
+def branch_q(admittance):
+    """Q of a capacitive branch, B / G; a branch that is not capacitive or not lossy is an error."""
+    admittance = complex(admittance)
+    if not np.isfinite(admittance):
+        raise MeasureError("the admittance is not a number")
+    if admittance.imag <= 0:
+        raise MeasureError(f"the branch is not capacitive ({admittance.imag:.3e} S)")
+    if admittance.real <= 0:
+        raise MeasureError(f"the branch has a conductance of {admittance.real:.3e} S, not a loss")
+    return admittance.imag / admittance.real
+
+
+def _step_states():
+    """Pairs of code sets that differ by one unit of one bank, at both ends of its code, other banks mid-code."""
+    middle = CODE_SETS["middle"]
+    steps = {}
+    for bank in ("fine", "track", "prop"):
+        top = BANKS[bank]
+        for label, code in (("empty", 0), ("full", top - 1)):
+            steps[f"{bank}_{label}"] = (dict(middle, **{bank: code}), dict(middle, **{bank: code + 1}))
+    return steps
+
+
+def _branch_bench(corner, netlist, bias):
+    """Each bank branch taken out of the oscillator, its tank ends held at vdd by a differential AC source."""
+    lines = []
+    if bias == "cell":
+        lines.append("xbiasbranch vdd vss vdd vbnbranch vbndividerbranch vbnbufferbranch vvarbranch bias")
+    else:
+        lines.append(f"vvaractorbranch vvarbranch 0 {VARACTOR_BIAS}")
+    lines.append("vbranchcode branchcode 0 0")
+    for name, banks in BRANCHES.items():
+        codes = [f"{bank}{index}" for bank in banks for index in range(BANKS[bank])]
+        lines.append(f".subckt tank_branch_{name} outp outn vdd vss vvar " + " ".join(codes))
+        lines += bank_branch(netlist, banks)
+        lines.append(f".ends tank_branch_{name}")
+        tied = " ".join(["branchcode"] * len(codes))
+        lines += [f"xbranch{name} branch{name}p branch{name}n vdd vss vvarbranch {tied} tank_branch_{name}",
+                  f"vbranch{name}p branch{name}p 0 dc {corner.vdd} ac 0.5",
+                  f"vbranch{name}n branch{name}n 0 dc {corner.vdd} ac 0.5 180"]
+    return "\n".join(lines) + "\n"
+
+
+def varactor_deck(corner, loads="caps", bias="cell"):
+    """Admittance at 3.2 GHz of each bank branch in both states, then at the tank before and after every unit
+    step, with one repeat of the first step state as a null."""
+    control = [".control"]
+    for state, level in (("low", 0.0), ("high", corner.vdd)):
+        control += [f"alter vbranchcode dc = {level}", f"ac lin 1 {CARRIER} {CARRIER}"]
+        for name in BRANCHES:
+            control.append(f"let y = (i(vbranch{name}n) - i(vbranch{name}p)) / (v(branch{name}p) - v(branch{name}n))")
+            control += [f"let gbranch_{name}_{state} = real(y)", f"let bbranch_{name}_{state} = imag(y)",
+                        f"print gbranch_{name}_{state} bbranch_{name}_{state}"]
+
+    states = []
+    for name, (before, after) in _step_states().items():
+        states += [(f"{name}_before", before), (f"{name}_after", after)]
+    states.append(("null", states[0][1]))
+    levels = code_levels(states[0][1], corner.vdd)
+    for name, codes in states:
+        new = code_levels(codes, corner.vdd)
+        control += _alter(levels, new)
+        levels = new
+        control.append(f"ac lin 1 {CARRIER} {CARRIER}")
+        control.append("let y = 2 / (v(outp) - v(outn))")
+        control += [f"let g_{name} = real(y)", f"let b_{name} = imag(y)", f"print g_{name} b_{name}"]
+    control += [".endc", ".end"]
+    return (_bench(corner, states[0][1], loads, bias) + _branch_bench(corner, corner.netlist, bias)
+            + "\n".join(control) + "\n")
+
+
+def varactor_figures(text):
+    """Branch Q in each state and step Q of each unit from a finished varactor deck. The repeated step state must
+    read back unchanged."""
+    def admittance(prefix, name):
+        return complex(measured(text, f"g{prefix}_{name}"), measured(text, f"b{prefix}_{name}"))
+
+    figures, branches, steps = {}, {}, {}
+    for name in BRANCHES:
+        for state in ("low", "high"):
+            branches[f"{name}_{state}"] = branch_q(admittance("branch", f"{name}_{state}"))
+            figures[f"varactor_q_{name}_{state}"] = branches[f"{name}_{state}"]
+
+    first = next(iter(_step_states()))
+    noise = abs(admittance("", "null") - admittance("", f"{first}_before"))
+    for name in _step_states():
+        before, after = admittance("", f"{name}_before"), admittance("", f"{name}_after")
+        if noise > 0.01 * abs((after - before).imag) / 40:
+            raise MeasureError(f"the repeated state moved by {noise:.3e} S, too much to resolve the {name} step")
+        steps[name] = step_q(before, after)
+        figures[f"varactor_step_q_{name}"] = steps[name]
+        figures[f"varactor_step_af_{name}"] = abs((after - before).imag) / (2 * math.pi * CARRIER) * 1e18
+    figures["varactor_q"] = least(branches)[1]
+    figures["varactor_step_q"] = least(steps)[1]
+    return figures
+
+
+# benches
+
+def tank_and_startup(corner, folder, loads="caps", bias="cell"):
+    """Loaded tank Q and start-up margin at the low, middle and high code sets, with the least of each.
+
+    The operating point is the oscillator's own DC point, the tank at vdd through the coil, with vbn and vvar
+    from the bias cell (bias="cell") or from a 50 uA diode reference and a 0.55 V source (bias="reference").
+    The oscillation frequency is the parallel resonance of the half-circuit admittance at that point. g_m is the
+    small-signal transconductance of the pair's fingers on one side, the mean of both sides. The loaded tank is
+    the half-circuit admittance with g_m added back: coil, banks, loads, the pair's capacitance and its output
+    conductance. Start-up margin is g_m over that tank's conductance. The low and high code sets bound the
+    frequency, so the least of the three is the start-up figure."""
+    folder = Path(folder)
+    paths = pair_transistors(corner.netlist)
+    run = folder / "core"
+    for stale in run.glob("tank_*.txt"):
+        stale.unlink()
+    text = run_many({"core": (run, core_deck(corner, paths, loads, bias))})["core"]
+    figures = core_figures(run, text)
+    figures["startup_margin"] = least({name: figures[f"startup_margin_{name}"] for name in CODE_SETS})[1]
+    figures["startup_margin_max"] = -least({name: -figures[f"startup_margin_{name}"] for name in CODE_SETS})[1]
+    figures["tank_q"] = least({name: figures[f"tank_q_{name}"] for name in CODE_SETS})[1]
+    return figures
+
+
+def tank_q(corner, folder, loads="caps", bias="cell"):
+    """The tank Q figures of tank_and_startup. A driver that wants both should call that once instead."""
+    figures = tank_and_startup(corner, folder, loads, bias)
+    return {name: value for name, value in figures.items() if name.startswith(("tank_q", "resonance"))}
+
+
+def startup_margin(corner, folder, loads="caps", bias="cell"):
+    """The start-up figures of tank_and_startup."""
+    figures = tank_and_startup(corner, folder, loads, bias)
+    return {name: value for name, value in figures.items() if name.startswith(("startup", "pair_gm", "resonance"))}
+
+
+def varactor_q(corner, folder, loads="caps", bias="cell"):
+    """Least Q of a fine, tracking or proportional unit at 3.2 GHz, in either state.
+
+    Every unit of a bank shares the bank's coupling capacitors, bias resistors and bank node, so a unit's Q in a
+    state is the Q, B / G, of its whole branch with every unit in that state. The branch is every element that the
+    bank's units reach inside the oscillator before its ports (units, coupling capacitors, bias resistors, wire
+    loads), taken out and driven differentially with its tank ends at vdd and its bias from vvar. The proportional
+    units sit on the fine bank's node, so they are measured with that branch.
+
+    The step Q of each unit, |dB| / |dG| of the admittance change that one code bit makes at the tank nodes in
+    place, is also given, at both ends of each bank's code with the other banks at mid-code."""
+    folder = Path(folder)
+    run = folder / "varactor"
+    text = run_many({"varactor": (run, varactor_deck(corner, loads, bias))})["varactor"]
+    return varactor_figures(text)
