@@ -43,7 +43,6 @@ def blocks(corner):
         "divider": lambda: divider_bench.max_input_ghz(corner, folder / "divider"),
         "tank": lambda: tank_bench.tank_and_startup(corner, folder / "tank", loads="cells"),
         "varactor": lambda: tank_bench.varactor_q(corner, folder / "varactor", loads="cells"),
-        "standby": lambda: divider_bench.bias_off_ua(corner, folder / "standby"),
     })
     tuning = results["tuning"]
     figures = dict(tuning["figures"])
@@ -62,13 +61,31 @@ def blocks(corner):
 def loop(corner):
     folder = corner.folder
     sweep = osc_bench.sweep_for_lock(corner, folder / "sweep", loads="cells")
-    presets = loop_bench.Presets(band=sweep["band"], fine=sweep["fine"], track=sweep["track"])
-    say(f"presets from the code sweep: band {presets.band}, fine {presets.fine}, track {presets.track}, "
+    say(f"code sweep: band {sweep['band']}, track {sweep['track']}, locking fine code {sweep['lock_fine']:.2f}, "
         f"fine step {sweep['fine_step_hz'] / 1e6:.3f} MHz, tracking step {sweep['track_step_hz'] / 1e6:.3f} MHz")
-    figures = loop_bench.run_transistor_loop(corner, presets, folder / "loop")
+    result = loop_bench.run_transistor_loop(corner, sweep, folder / "loop")
+    presets = result["presets"]
+    say(f"presets: band {presets.band}, fine {presets.fine}, track {presets.track}; "
+        f"{len(result['reference_edges'])} reference cycles; {result['cpu_seconds']:.0f} s of ngspice CPU")
+    say("phase error each cycle (ps): " + " ".join(f"{value * 1e12:.1f}" for value in result["phase_errors"]))
     say(f"power includes {LOGIC_POWER_MW} mW for the logic, a pessimistic estimate until the flow reports it")
-    figures["power_mw"] += LOGIC_POWER_MW
-    show(figures)
+    (folder / "trace.json").write_text(json.dumps({
+        "corner": corner.name, "reference_s": list(result["reference_edges"]),
+        "phase_error_s": list(result["phase_errors"]), "run_edge": result["run_edge"],
+        "gear_shift_edge": result["gear_shift_edge"], "handoff_edge": result["handoff_edge"]}))
+    show({
+        "lock_spread_ps": result["lock_spread_ps"],
+        "lock_mean_ps": result["lock_mean_ps"],
+        "initial_phase_error_ps": result["initial_phase_error_ps"],
+        "bank_move_latency_edges": result["bank_move_edge"] - (result["run_edge"] - 1),
+        "gear_shift_edge": result["gear_shift_edge"] - result["run_edge"],
+        "handoff_edge": result["handoff_edge"] - result["run_edge"],
+        "handoff_excursion_ps": result["handoff_excursion_ps"],
+        "duty_pct": result["duty_pct"],
+        "out_swing_mv": result["out_swing_mv"],
+        "analog_power_mw": result["analog_power_mw"],
+        "power_mw": result["analog_power_mw"] + LOGIC_POWER_MW,
+    })
 
 
 def sampler(corner):

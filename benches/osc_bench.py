@@ -19,7 +19,8 @@ LOAD_CAPACITANCE = (25e-15, 25e-15)
 CODE_SOURCE = 1e3
 EDGE = 50e-12
 STEPS_PER_CYCLE = 50
-HIGHEST_FREQUENCY = 3.6e9
+# 50 steps a cycle at 3.2 GHz; the loop bench uses the same step, since trap's frequency error grows with it
+STEP = 6.25e-12
 START = 25e-9
 LEAST_CROSSINGS = 6
 
@@ -145,7 +146,7 @@ def saved_nets(devices):
 
 def deck(corner, steps, waveform, loads_kind="caps", stress=False):
     _, stop = step_times(steps)
-    step = 1 / (HIGHEST_FREQUENCY * STEPS_PER_CYCLE)
+    step = STEP
     devices = stressed_devices()
     saved = saved_nets(devices) if stress else "v(outp) v(outn) i(vtail_sense)"
     return (deck_head(corner, COIL)
