@@ -62,7 +62,8 @@ def loop(corner):
     folder = corner.folder
     sweep = osc_bench.sweep_for_lock(corner, folder / "sweep", loads="cells")
     say(f"code sweep: band {sweep['band']}, track {sweep['track']}, locking fine code {sweep['lock_fine']:.2f}, "
-        f"fine step {sweep['fine_step_hz'] / 1e6:.3f} MHz, tracking step {sweep['track_step_hz'] / 1e6:.3f} MHz")
+        f"fine step {sweep['fine_step_hz'] / 1e6:.3f} MHz, tracking step {sweep['track_step_hz'] / 1e6:.3f} MHz, "
+        f"{sweep['fine_equivalent']:.2f} fine units a tracking unit")
     result = loop_bench.run_transistor_loop(corner, sweep, folder / "loop")
     presets = result["presets"]
     say(f"presets: band {presets.band}, fine {presets.fine}, track {presets.track}; "

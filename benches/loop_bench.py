@@ -323,10 +323,11 @@ def figures_from_table(table, vdd, run_at):
         raise MeasureError("no hand-off in the run")
     handoff_edge = int(np.searchsorted(reference, pulses[0])) - 1
     before = min(12, handoff_edge - first + 1)
-    if before < 6:
-        raise MeasureError(f"the hand-off at edge {handoff_edge} comes too soon after run for its trend")
-    excursion, resolution = handoff_excursion(errors, handoff_edge, before=before,
-                                              stop=gear_edge + 1 if gear_edge > handoff_edge else None)
+    if before >= 6:
+        excursion, resolution = handoff_excursion(errors, handoff_edge, before=before,
+                                                  stop=gear_edge + 1 if gear_edge > handoff_edge else None)
+    else:
+        excursion, resolution = handoff_growth(errors, handoff_edge), float("nan")
 
     return {
         "reference_edges": reference,
@@ -384,15 +385,35 @@ def top_figures(table, vdd, reference):
             "analog_power_mw": -1e3 * vdd * measure.average(time, table["i(vsupply)"], start, stop)}
 
 
-def run_transistor_loop(corner, sweep, folder, cycles=TOP_CYCLES, phase_error=60e-12):
-    """The whole loop on transistors, from the presets that sweep (osc_bench.sweep_for_lock) found.
+def transistor_presets(sweep):
+    """Presets one tracking unit below the sweep's, with the fine code carrying that unit's equivalent.
 
-    The sweep puts the locking fine code just below the upper hand-off zone. The run starts one tracking unit
-    lower, with the fine code at the zone's edge, so the integrator enters the zone during acquisition and one
-    hand-off to the tracking bank happens on transistors."""
+    The sweep (osc_bench.sweep_for_lock) finds the tracking code at which the fine code locks just below the
+    upper hand-off zone. One unit lower, the locking fine code lies one equivalent higher, inside the zone, so
+    the loop hands off to the tracking bank at its first closed-loop edge and then locks near the sweep's code."""
     if sweep["track"] < 1:
         raise SimulationError("the sweep's tracking code leaves no unit below it for the hand-off")
-    presets = Presets(band=sweep["band"], fine=64 - HANDOFF_ZONE - 1, track=sweep["track"] - 1)
+    fine = min(63, int(np.floor(sweep["lock_fine"] + sweep["fine_equivalent"])))
+    return Presets(band=sweep["band"], fine=fine, track=sweep["track"] - 1)
+
+
+def handoff_growth(errors, index, after=8):
+    """Largest growth of the phase error away from zero in the after cycles that follow a hand-off at edge index.
+
+    Acquisition pulls the error toward zero from the same edge, so any growth past the error at the hand-off
+    comes from the frequency step that a mismatched equivalent leaves."""
+    errors = np.asarray(errors, float)
+    if index < 0 or index + after >= errors.size:
+        raise MeasureError(f"the hand-off at edge {index} leaves fewer than {after} errors after it")
+    if not np.all(np.isfinite(errors[index:index + after + 1])) or errors[index] == 0:
+        raise MeasureError("the phase error at or after the hand-off is not a usable number")
+    sign = np.sign(errors[index])
+    return max(0.0, float(np.max(sign * errors[index + 1:index + after + 1]) - sign * errors[index]))
+
+
+def run_transistor_loop(corner, sweep, folder, cycles=TOP_CYCLES, phase_error=60e-12):
+    """The whole loop on transistors from the presets that transistor_presets gives."""
+    presets = transistor_presets(sweep)
     figures = run_loop(corner, TOP, presets, phase_error, cycles, folder=folder)
     figures["presets"] = presets
     return figures

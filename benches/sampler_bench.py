@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import measure  # noqa: E402
-from simulate import SimulationError, corner_from_environment, deck_head, run_one  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.simulate import SimulationError, corner_from_environment, deck_head, run_one  # noqa: E402
 
 PERIOD = 10e-9
 EDGE = 50e-12

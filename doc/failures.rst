@@ -6,6 +6,33 @@ Each failure met while the blocks and the loop were brought up, with its cause a
 Oscillator
 ----------
 
+Range lost at the capacitance corners with a MIM fixed capacitor
+   About three quarters of the tank would have been MIM, so its ±15% spread moved the whole range by more than the coarse bank could cover. The fixed capacitance is now inverted nfet gates on the tank.
+
+2.35 V gate to drain on the coarse drains' pull device at tt
+   Off coarse drains started at 0 V and swung to −0.55 V after switching. Both drains of every coarse bit are now held at 0.35 vdd through 100 kΩ of poly in either state, so no pull transistor is needed.
+
+Start-up margin of 0.87 at ss_hot with a 24 µm pair
+   The pair ran in strong inversion (g_m/I_D of 3.5). It was widened to 138 µm.
+
+Swing of 0.63 V in band 31
+   The tank's parallel resistance rises with the square of frequency and the coarse bank's loss vanishes at the top band. The tail was reduced to 4.4 mA.
+
+Fine step 0.33 to 0.56 MHz and tracking step 4.3 to 7.2 MHz across the code
+   The coupling capacitor was comparable to the bank node, so each unit's step depended on how many others were on. The coupling capacitors are now 2 pF (fine) and 4 pF (tracking) a side.
+
+Varactor gate-source voltage of 1.94 V at tt
+   With vvar at 0.45 to 0.5 V the gate dipped below 0 V at the top band's swing. vvar was raised to 0.55 V, which the bias cell now gives.
+
+Miller overshoot to 1.973 V on the proportional control inverter at ff_cold
+   50 ps code edges drove lightly loaded inverter outputs. The coarse inverters are minimum size and the proportional inverter's output carries a 2 × 2 µm MIM.
+
+Proportional step of 0.02 to 0.03 MHz, then 0.10 MHz
+   The proportional units' low control level was first too close to vdd and then too far from it. It is set at 0.7 vdd by a poly divider.
+
+Band steps misread by up to 8 MHz
+   The minimum control inverter takes about 3 ns to swing the gate of the bit-4 switch. The tuning bench settles 4 ns after a band step.
+
 Sampler, retime and output buffer
 ---------------------------------
 
@@ -27,8 +54,35 @@ Oscillator benches
 Start-up margin of 0.85 to 1.35 at ss_hot on the first core
    g_m was 8.4 mS against a G_p + g_o of 9.9 mS, of which the coil alone is 7.7 mS a side at 2.97 GHz. The pair had been sized for a margin of 2.5 with the differential and half-circuit conductances confused by a factor of 2. The pair was widened to W 120 µm.
 
-Divider
--------
+Divider and bias
+----------------
+
+CML divider did not divide at 3.2 GHz at tt
+   The tails sat near triode (0.17 V) and the cross pair's g_m R was about 1.3. The tails are 0.8 mA with a denser clock replica to raise the clock's common mode, and the input and cross pairs are wider.
+
+CML divider failed at 3.4 GHz and below at ss_hot with 200 mV
+   The latch swing was only 0.18 V because the clock pair switched half the current and the cross pair's gain was low. The clock pair went from W 8 to 16 µm, the cross pair from 8 to 12 µm and the loads from 808 to 970 Ω.
+
+Bias settling of 322 ns
+   The varactor bias resistors drew charge from vvar's 22 kΩ source. vvar now comes from a divider of about 6 kΩ with 0.8 pF.
+
+Divider drew 0.58 mA and then 0.15 mA with rst_n low
+   The reset pull-down fought the load resistor, and later the converter's clamps fought the mirror through the input pair. The reset device now steers the slave's tail current, and the first converter gates are NORs with the reset (5.5 nA in standby).
+
+fb led fbb by 29 ps
+   The pass gate on one side was faster than the small first inverter on the other. A smaller pass gate and a larger first inverter leave +1.4 and −6.5 ps at tt.
 
 Loop
 ----
+
+The loop hung at t = 0 inside the Icarus shim of d_cosim
+   The shim passes each port as one 32-bit word, and a wider port with more than about eight bits changing at once looped for ever. The loop bench compiles a wrapper that splits the output vector into slices of at most 32 bits in the same bit order, and klavik_ctrl keeps its single vectors.
+
+The first aligned start was 9 ps instead of 60 ps
+   The reference ramp was aligned from its start rather than from its half-supply crossing. Half the 100 ps edge is now subtracted.
+
+A 150-cycle stand-in run grew to 2.4 GB
+   Every node was saved. The loop deck saves only the probed signals.
+
+Hand-off equivalent 20% above the bank's ratio
+   The first loop filter assumed 5 MHz over 0.4 MHz (12.5 units). The tuning curves at tt give 4.75 MHz over 0.45 MHz near the tracking bank's centre, so the design value is now 10.5 units.

@@ -3,6 +3,7 @@ import pytest
 
 from benches import loop_bench
 from benches.measure import MeasureError
+from benches.simulate import SimulationError
 
 
 def acquisition_path(cycles=40, start=60.0, slope=-4.0, curvature=-0.06):
@@ -93,3 +94,30 @@ def test_reference_source_has_real_edges_and_refuses_overlap():
     assert "1.210000e-08 {vdd}" in text
     with pytest.raises(ValueError):
         loop_bench.reference_source([2e-9, 6e-9], 20e-9)
+
+
+def test_handoff_growth_reads_only_growth_away_from_zero():
+    pulled_in = [60e-12, 55e-12, 48e-12, 40e-12, 33e-12, 25e-12, 18e-12, 10e-12, 4e-12, 0.0]
+    assert loop_bench.handoff_growth(pulled_in, 0) == 0.0
+    hit = [60e-12, 63e-12, 64e-12, 62e-12, 57e-12, 50e-12, 41e-12, 30e-12, 20e-12, 9e-12]
+    assert loop_bench.handoff_growth(hit, 0) == pytest.approx(4e-12)
+    early = [-60e-12, -66e-12, -61e-12, -50e-12, -40e-12, -30e-12, -20e-12, -10e-12, 0.0, 5e-12]
+    assert loop_bench.handoff_growth(early, 0) == pytest.approx(6e-12)
+
+
+def test_handoff_growth_refuses_a_short_or_broken_trace():
+    with pytest.raises(MeasureError):
+        loop_bench.handoff_growth([60e-12, 50e-12, 40e-12], 0)
+    with pytest.raises(MeasureError):
+        loop_bench.handoff_growth([60e-12] + [float("nan")] * 9, 0)
+
+
+def test_transistor_presets_start_one_tracking_unit_lower():
+    sweep = {"band": 15, "track": 17, "lock_fine": 52.51, "fine_equivalent": 10.33}
+    presets = loop_bench.transistor_presets(sweep)
+    assert (presets.band, presets.track, presets.fine) == (15, 16, 62)
+    sweep["lock_fine"] = 54.9
+    assert loop_bench.transistor_presets(sweep).fine == 63
+    sweep["track"] = 0
+    with pytest.raises(SimulationError):
+        loop_bench.transistor_presets(sweep)

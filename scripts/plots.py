@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Makes doc/tuning_curves.png and doc/lock_transient.png from the blocks and loop runs of one corner."""
+
+import argparse
+import json
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build/signoff"
+
+
+def newest(pattern):
+    found = sorted(RUNS.glob(pattern), key=lambda path: path.stat().st_mtime)
+    if not found:
+        raise SystemExit(f"no run matches build/signoff/{pattern}; run the bench first")
+    return found[-1]
+
+
+def tuning(path, output):
+    data = json.loads(path.read_text())
+    rows = data["table"]
+    figure, (bands, groups) = plt.subplots(1, 2, figsize=(10, 4))
+
+    for fine, label in ((0, "fine 0"), (63, "fine 63")):
+        points = sorted((band, frequency) for band, code, prop, track, frequency in rows
+                        if code == fine and track == 16 and prop in (0, 2) and (fine == 0) == (prop == 0))
+        bands.plot([band for band, _ in points], [frequency / 1e9 for _, frequency in points], ".-", label=label)
+    bands.axhspan(3.12, 3.28, color="0.9", label="specified range")
+    bands.set(xlabel="band code", ylabel="frequency (GHz)", title="coarse bands, tracking at 16")
+    bands.legend()
+
+    # a code measured twice keeps its later reading, taken after the longer settling
+    middle = [row for row in rows if row[0] == 16]
+    fine = sorted({code: frequency for _, code, prop, track, frequency in middle if prop == 0 and track == 16}.items())
+    track = sorted({track: frequency for _, code, prop, track, frequency in middle if code == 0 and prop == 0}.items())
+    for points, marker, label in ((fine, ".-", "fine code, band 16"), (track, "s-", "tracking code, fine 0")):
+        groups.plot([code for code, _ in points], [(frequency - points[0][1]) / 1e6 for _, frequency in points],
+                    marker, label=label)
+    groups.set(xlabel="code", ylabel="frequency change (MHz)", title="fine and tracking banks")
+    groups.legend()
+
+    figure.suptitle(f"Oscillator tuning curves, schematic, bench blocks at {data['corner']}")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def transient(path, output):
+    data = json.loads(path.read_text())
+    cycles = range(len(data["phase_error_s"]))
+    errors = [value * 1e12 for value in data["phase_error_s"]]
+    figure, axis = plt.subplots(figsize=(8, 3.6))
+    axis.plot(cycles, errors, ".-")
+    axis.axhline(0, color="0.6", linewidth=0.8)
+    for key, label in (("run_edge", "loop released"), ("handoff_edge", "hand-off"), ("gear_shift_edge", "tracking gear")):
+        axis.axvline(data[key], linestyle="--", color="0.4", linewidth=0.8)
+        axis.annotate(label, (data[key], max(errors)), rotation=90, va="top", ha="right", fontsize=8)
+    axis.set(xlabel="reference cycle", ylabel="fb minus ref (ps)",
+             title=f"Lock transient, whole loop on transistors, bench loop at {data['corner']}")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    arguments = parser.parse_args()
+    tuning(newest(f"*/spec/blocks/{arguments.corner}/tuning.json"), ROOT / "doc/tuning_curves.png")
+    transient(newest(f"*/spec/loop/{arguments.corner}/trace.json"), ROOT / "doc/lock_transient.png")
+
+
+if __name__ == "__main__":
+    main()
