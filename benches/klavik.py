@@ -43,6 +43,7 @@ def blocks(corner):
         "divider": lambda: divider_bench.max_input_ghz(corner, folder / "divider"),
         "tank": lambda: tank_bench.tank_and_startup(corner, folder / "tank", loads="cells"),
         "varactor": lambda: tank_bench.varactor_q(corner, folder / "varactor", loads="cells"),
+        "sampler": lambda: sampler_bench.phase_error(corner, folder / "sampler"),
     })
     tuning = results["tuning"]
     figures = dict(tuning["figures"])
@@ -52,6 +53,8 @@ def blocks(corner):
     figures["startup_margin_max"] = results["tank"]["startup_margin_max"]
     figures["tank_q"] = results["tank"]["tank_q"]
     figures["varactor_q"] = results["varactor"]["varactor_q"]
+    figures["nominal_ref_skew_ps"] = results["sampler"]["ref_skew_ps"]
+    figures["nominal_sampler_offset_ps"] = results["sampler"]["offset_ps"]
     say(f"tuning runs x steps: {tuning['runs']}, cpu seconds {tuning['cpu_seconds']}")
     say(f"largest stress on {tuning['stress_device']}")
     (folder / "tuning.json").write_text(json.dumps({"corner": corner.name, "table": tuning["table"]}))

@@ -10,15 +10,16 @@ class MeasureError(ValueError):
     pass
 
 
-def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, as {name: array}."""
+def read_table(path, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, as {name: array}.
+    The first column must be the scale (time for a transient, frequency for an AC sweep)."""
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path} has no header row starting with time")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path} has no header row starting with {scale}")
     try:
         values = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:

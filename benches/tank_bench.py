@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.measure import MeasureError
 from benches.simulate import deck_head, measured, run_many
 
 COIL = "top/coil.spice"
@@ -25,8 +26,6 @@ CODE_SETS = {
 }
 
 
-class MeasureError(ValueError):
-    pass
 
 
 # sweep data
