@@ -328,7 +328,8 @@ def sweep_for_lock(corner, folder, target_hz=3.2e9, fine_target=55, loads="caps"
     capacitance. The second run steps the tracking bank through 9 codes on that band, about one and a half coarse
     steps either way, and then the fine bank by 8 codes."""
     folder = Path(folder)
-    ends = [Step(0, fine_target, 1, TRACK_CENTRE, 1.5e-9, 2e-9), Step(31, fine_target, 1, TRACK_CENTRE, 1.5e-9, 2e-9)]
+    # 2.5 ns windows hold at least seven periods down to band 0 at ss_hot (2.97 GHz)
+    ends = [Step(0, fine_target, 1, TRACK_CENTRE, 1.5e-9, 2.5e-9), Step(31, fine_target, 1, TRACK_CENTRE, 1.5e-9, 2.5e-9)]
     table, first_log = run_steps({"ends": (folder / "ends", ends, False)}, corner, loads)["ends"]
     lowest, highest = step_frequencies(table, ends)
     if not lowest < target_hz < highest:
@@ -337,8 +338,8 @@ def sweep_for_lock(corner, folder, target_hz=3.2e9, fine_target=55, loads="caps"
     band = int(round(31 * share))
 
     tracks = list(range(TRACK_CENTRE - 4, TRACK_CENTRE + 5))
-    close = [Step(band, fine_target, 1, track, 1e-9, 2e-9) for track in tracks]
-    close += [Step(band, fine_target - 8, 1, tracks[-1], 1e-9, 2e-9)]
+    close = [Step(band, fine_target, 1, track, 1e-9, 2.5e-9) for track in tracks]
+    close += [Step(band, fine_target - 8, 1, tracks[-1], 1e-9, 2.5e-9)]
     table, second_log = run_steps({"tracks": (folder / "tracks", close, False)}, corner, loads)["tracks"]
     values = step_frequencies(table, close)
     track_step = (values[len(tracks) - 1] - values[0]) / (len(tracks) - 1)
