@@ -73,23 +73,24 @@ def loop(corner):
         f"{len(result['reference_edges'])} reference cycles; {result['cpu_seconds']:.0f} s of ngspice CPU")
     say("phase error each cycle (ps): " + " ".join(f"{value * 1e12:.1f}" for value in result["phase_errors"]))
     say(f"power includes {LOGIC_POWER_MW} mW for the logic, a pessimistic estimate until the flow reports it")
+    events = {key: result.get(key) for key in ("run_edge", "gear_shift_edge", "handoff_edge")}
     (folder / "trace.json").write_text(json.dumps({
         "corner": corner.name, "reference_s": list(result["reference_edges"]),
-        "phase_error_s": list(result["phase_errors"]), "run_edge": result["run_edge"],
-        "gear_shift_edge": result["gear_shift_edge"], "handoff_edge": result["handoff_edge"]}))
-    show({
-        "lock_spread_ps": result["lock_spread_ps"],
-        "lock_mean_ps": result["lock_mean_ps"],
-        "initial_phase_error_ps": result["initial_phase_error_ps"],
-        "bank_move_latency_edges": result["bank_move_edge"] - (result["run_edge"] - 1),
-        "gear_shift_edge": result["gear_shift_edge"] - result["run_edge"],
-        "handoff_edge": result["handoff_edge"] - result["run_edge"],
-        "handoff_excursion_ps": result["handoff_excursion_ps"],
-        "duty_pct": result["duty_pct"],
-        "out_swing_mv": result["out_swing_mv"],
-        "analog_power_mw": result["analog_power_mw"],
-        "power_mw": result["analog_power_mw"] + LOGIC_POWER_MW,
-    })
+        "phase_error_s": list(result["phase_errors"]), **events}))
+    for event, reason in result["missing"].items():
+        say(f"no {event} figure: {reason}")
+    figures = {name: result[name] for name in ("lock_spread_ps", "lock_mean_ps", "initial_phase_error_ps", "duty_pct",
+                                               "out_swing_mv", "analog_power_mw")}
+    figures["power_mw"] = result["analog_power_mw"] + LOGIC_POWER_MW
+    # events counted in reference edges from the first edge that reads run
+    if "bank_move_edge" in result:
+        figures["bank_move_latency_edges"] = result["bank_move_edge"] - (result["run_edge"] - 1)
+    for name in ("gear_shift_edge", "handoff_edge"):
+        if name in result:
+            figures[name] = result[name] - result["run_edge"]
+    if "handoff_excursion_ps" in result:
+        figures["handoff_excursion_ps"] = result["handoff_excursion_ps"]
+    show(figures)
 
 
 def sampler(corner):

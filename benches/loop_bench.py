@@ -281,7 +281,11 @@ def rising_edge_after(table, name, start, level):
 
 
 def figures_from_table(table, vdd, run_at):
-    """Every figure of a loop run from its wrdata table."""
+    """Every figure of a loop run from its wrdata table.
+
+    The phase errors and the lock spread are always measured. The events that a locking loop shows (first bank
+    move, gear shift, hand-off, prop latency) are measured where they happened; a loop that never locks lacks
+    some of them, so each one missing is named under "missing" instead of stopping the bench."""
     period = REFERENCE_PERIOD
     reference = edges(table, "v(ref)", vdd / 2)
     reference = reference[reference > FIRST_EDGE + period / 2]
@@ -292,44 +296,7 @@ def figures_from_table(table, vdd, run_at):
     first = int(np.searchsorted(reference, run_at))
     if first >= reference.size - 20:
         raise MeasureError("run rises too late in the run")
-
-    def level_after(name, edge):
-        return float(np.interp(reference[edge] + period / 5, table["time"], table[name]))
-
-    # first bank move after run
-    moved = None
-    for name in ("v(fine_count)", "v(prop_count)", "v(track_count)"):
-        start = level_after(name, first - 1)
-        window = table["time"] > run_at
-        departed = np.nonzero(np.abs(table[name][window] - start) > 0.5)[0]
-        if departed.size:
-            time = float(table["time"][window][departed[0]])
-            moved = time if moved is None else min(moved, time)
-    if moved is None:
-        raise MeasureError("no bank moved after run rose")
-    move_edge = int(np.searchsorted(reference, moved)) - 1
-
-    # gear shift against the first zero crossing of the phase
-    gear_time = rising_edge_after(table, "v(gear)", run_at, vdd / 2)
-    if gear_time is None:
-        raise MeasureError("the gear never shifted")
-    gear_edge = int(np.searchsorted(reference, gear_time)) - 1
-    crossing_edge = first - 1 + measure.first_zero_crossing(errors[first - 1:])
-
-    # hand-offs
-    pulses = measure.crossings(table["time"], table["v(handoff)"], vdd / 2)
-    pulses = pulses[pulses > run_at]
-    if pulses.size == 0:
-        raise MeasureError("no hand-off in the run")
-    handoff_edge = int(np.searchsorted(reference, pulses[0])) - 1
-    before = min(12, handoff_edge - first + 1)
-    if before >= 6:
-        excursion, resolution = handoff_excursion(errors, handoff_edge, before=before,
-                                                  stop=gear_edge + 1 if gear_edge > handoff_edge else None)
-    else:
-        excursion, resolution = handoff_growth(errors, handoff_edge), float("nan")
-
-    return {
+    figures = {
         "reference_edges": reference,
         "phase_errors": errors,
         "run_edge": first,
@@ -337,18 +304,61 @@ def figures_from_table(table, vdd, run_at):
         "initial_phase_error_ps": errors[first - 1] * 1e12,
         "lock_spread_ps": measure.spread(errors, 20) * 1e12,
         "lock_mean_ps": float(np.mean(errors[-20:])) * 1e12,
-        "bank_move_edge": move_edge,
-        "bank_move_delay_ps": (moved - reference[move_edge]) * 1e12,
-        "gear_shift_edge": gear_edge,
-        "zero_crossing_edge": crossing_edge,
-        "handoff_edge": handoff_edge,
-        "handoff_count": int(pulses.size),
-        "handoff_excursion_ps": excursion * 1e12,
-        "handoff_fit_residual_ps": resolution * 1e12,
-        "track_final": level_after("v(track_count)", reference.size - 1),
-        "fine_final": float(np.mean([level_after("v(fine_count)", edge)
-                                     for edge in range(reference.size - 20, reference.size)])),
+        "missing": {},
     }
+
+    def level_after(name, edge):
+        return float(np.interp(reference[edge] + period / 5, table["time"], table[name]))
+
+    def bank_move():
+        moved = None
+        for name in ("v(fine_count)", "v(prop_count)", "v(track_count)"):
+            start = level_after(name, first - 1)
+            window = table["time"] > run_at
+            departed = np.nonzero(np.abs(table[name][window] - start) > 0.5)[0]
+            if departed.size:
+                time = float(table["time"][window][departed[0]])
+                moved = time if moved is None else min(moved, time)
+        if moved is None:
+            raise MeasureError("no bank moved after run rose")
+        edge = int(np.searchsorted(reference, moved)) - 1
+        return {"bank_move_edge": edge, "bank_move_delay_ps": (moved - reference[edge]) * 1e12}
+
+    def gear_shift():
+        gear_time = rising_edge_after(table, "v(gear)", run_at, vdd / 2)
+        if gear_time is None:
+            raise MeasureError("the gear never shifted")
+        return {"gear_shift_edge": int(np.searchsorted(reference, gear_time)) - 1,
+                "zero_crossing_edge": first - 1 + measure.first_zero_crossing(errors[first - 1:])}
+
+    def handoff():
+        pulses = measure.crossings(table["time"], table["v(handoff)"], vdd / 2)
+        pulses = pulses[pulses > run_at]
+        if pulses.size == 0:
+            raise MeasureError("no hand-off in the run")
+        edge = int(np.searchsorted(reference, pulses[0])) - 1
+        before = min(12, edge - first + 1)
+        if before >= 6:
+            gear = figures.get("gear_shift_edge", -1)
+            excursion, resolution = handoff_excursion(errors, edge, before=before,
+                                                      stop=gear + 1 if gear > edge else None)
+        else:
+            excursion, resolution = handoff_growth(errors, edge), float("nan")
+        return {"handoff_edge": edge, "handoff_count": int(pulses.size), "handoff_excursion_ps": excursion * 1e12,
+                "handoff_fit_residual_ps": resolution * 1e12}
+
+    def codes_at_end():
+        return {"track_final": level_after("v(track_count)", reference.size - 1),
+                "fine_final": float(np.mean([level_after("v(fine_count)", edge)
+                                             for edge in range(reference.size - 20, reference.size)]))}
+
+    for name, part in (("bank move", bank_move), ("gear shift", gear_shift), ("hand-off", handoff),
+                       ("final codes", codes_at_end)):
+        try:
+            figures |= part()
+        except MeasureError as error:
+            figures["missing"][name] = str(error)
+    return figures
 
 
 def run_loop(corner, blocks, presets=None, phase_error=60e-12, cycles=200, run_after=3, folder=None,

@@ -61,18 +61,22 @@ def frequency(time, value, start, stop, level=0.0, least=8):
 
 
 def phase_errors(reference, feedback, period):
-    """The feedback edge against each reference edge, fb minus ref (positive: feedback late).
+    """The nearest feedback edge against each reference edge, fb minus ref (positive: feedback late).
 
-    Every reference edge must have exactly one feedback edge within half a period of it."""
+    A loop that slips keeps its error within half a period, so its spread is still measured. Every reference
+    edge must have a feedback edge within half a period, and two feedback edges closer than a quarter period
+    are a glitch, which is refused."""
     reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
     if reference.size == 0 or feedback.size == 0:
         raise MeasureError("no edges to compare")
+    if np.any(np.diff(feedback) < period / 4):
+        raise MeasureError("two feedback edges lie closer than a quarter of the reference period")
     errors = []
     for edge in reference:
-        near = feedback[np.abs(feedback - edge) < period / 2]
-        if near.size != 1:
-            raise MeasureError(f"{near.size} feedback edges within half a period of the reference edge at {edge:.4e} s")
-        errors.append(near[0] - edge)
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) > period / 2:
+            raise MeasureError(f"no feedback edge within half a period of the reference edge at {edge:.4e} s")
+        errors.append(nearest - edge)
     return np.array(errors)
 
 

@@ -57,6 +57,8 @@ def transient(path, output):
     axis.plot(cycles, errors, ".-")
     axis.axhline(0, color="0.6", linewidth=0.8)
     for key, label in (("run_edge", "loop released"), ("handoff_edge", "hand-off"), ("gear_shift_edge", "tracking gear")):
+        if data.get(key) is None:
+            continue
         axis.axvline(data[key], linestyle="--", color="0.4", linewidth=0.8)
         axis.annotate(label, (data[key], max(errors)), rotation=90, va="top", ha="right", fontsize=8)
     axis.set(xlabel="reference cycle", ylabel="fb minus ref (ps)",

@@ -58,11 +58,19 @@ def test_phase_error_sign_follows_the_late_feedback():
 def test_phase_error_refuses_a_missing_or_doubled_edge():
     reference = np.arange(10) * 10e-9
     with pytest.raises(MeasureError):
-        measure.phase_errors(reference, np.delete(reference, 4), 10e-9)
+        measure.phase_errors(reference, np.delete(reference, 4)[:4], 10e-9)
     with pytest.raises(MeasureError):
         measure.phase_errors(reference, np.sort(np.concatenate((reference, [41e-9]))), 10e-9)
     with pytest.raises(MeasureError):
         measure.phase_errors(reference, [], 10e-9)
+
+
+def test_phase_error_of_a_slipping_loop_wraps_within_half_a_period():
+    reference = np.arange(40) * 10e-9
+    feedback = np.arange(42) * 9.6e-9 + 1e-9
+    errors = measure.phase_errors(reference, feedback, 10e-9)
+    assert np.all(np.abs(errors) <= 5e-9)
+    assert measure.spread(errors, 20) > 5e-9
 
 
 def test_spread_takes_only_the_last_cycles():
