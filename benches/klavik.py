@@ -68,7 +68,9 @@ def loop(corner):
         f"fine step {sweep['fine_step_hz'] / 1e6:.3f} MHz, tracking step {sweep['track_step_hz'] / 1e6:.3f} MHz, "
         f"{sweep['fine_equivalent']:.2f} fine units a tracking unit")
     result = loop_bench.run_transistor_loop(corner, sweep, folder / "loop")
-    presets = result["presets"]
+    first, presets = result["sweep_presets"], result["presets"]
+    say(f"analog top at the sweep's presets (band {first.band}, fine {first.fine}, track {first.track}): "
+        f"{result['sweep_frequency_hz'] / 1e9:.5f} GHz")
     say(f"presets: band {presets.band}, fine {presets.fine}, track {presets.track}; "
         f"{len(result['reference_edges'])} reference cycles; {result['cpu_seconds']:.0f} s of ngspice CPU")
     say("phase error each cycle (ps): " + " ".join(f"{value * 1e12:.1f}" for value in result["phase_errors"]))

@@ -26,6 +26,7 @@ VVP = "klavik_ctrl.vvp"
 
 TOP = "top"
 TOP_CYCLES = 70
+TARGET_HZ = 3.2e9
 HANDOFF_ZONE = 8
 TOP_SIGNALS = ("v(clock_p)", "v(clock_n)", "i(vsupply)")
 
@@ -421,11 +422,32 @@ def handoff_growth(errors, index, after=8):
     return max(0.0, float(np.max(sign * errors[index + 1:index + after + 1]) - sign * errors[index]))
 
 
+def corrected_presets(presets, sweep, frequency, target_hz=TARGET_HZ):
+    """Presets moved by the fine units that the loop's own oscillator needs to reach target_hz, keeping the
+    locking fine code inside the upper hand-off zone so the first closed-loop edge hands off."""
+    lock = presets.fine + (target_hz - frequency) / sweep["fine_step_hz"]
+    track = presets.track
+    for _ in range(32):
+        if lock > 63 and track < 32:
+            track, lock = track + 1, lock - sweep["fine_equivalent"]
+        elif lock + sweep["fine_equivalent"] <= 63 and track > 0:
+            track, lock = track - 1, lock + sweep["fine_equivalent"]
+        else:
+            break
+    if not 0 <= lock <= 64:
+        raise SimulationError(f"the oscillator at {frequency:g} Hz lies outside what the banks of band {presets.band} reach")
+    return Presets(band=presets.band, fine=min(63, int(np.floor(lock))), track=track)
+
+
 def run_transistor_loop(corner, sweep, folder, cycles=TOP_CYCLES, phase_error=60e-12):
-    """The whole loop on transistors from the presets that transistor_presets gives."""
+    """The whole loop on transistors. The sweep of the oscillator alone chooses the presets; a short open-loop
+    run of the whole analog top then measures its own frequency there, whose loads and bias differ from the
+    sweep's, and the presets are corrected by that before the closed-loop run."""
     presets = transistor_presets(sweep)
-    figures = run_loop(corner, TOP, presets, phase_error, cycles, folder=folder)
-    figures["presets"] = presets
+    _, frequency = feedback_alignment(corner, TOP, presets, Path(folder) / "preset")
+    corrected = corrected_presets(presets, sweep, frequency)
+    figures = run_loop(corner, TOP, corrected, phase_error, cycles, folder=folder)
+    figures["sweep_presets"], figures["presets"], figures["sweep_frequency_hz"] = presets, corrected, frequency
     return figures
 
 

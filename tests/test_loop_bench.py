@@ -121,3 +121,14 @@ def test_transistor_presets_start_one_tracking_unit_lower():
     sweep["track"] = 0
     with pytest.raises(SimulationError):
         loop_bench.transistor_presets(sweep)
+
+
+def test_corrected_presets_keep_the_lock_inside_the_upper_zone():
+    sweep = {"band": 15, "track": 17, "lock_fine": 52.51, "fine_equivalent": 10.34, "fine_step_hz": 0.461e6}
+    start = loop_bench.Presets(band=15, fine=62, track=16)
+    slow = loop_bench.corrected_presets(start, sweep, 3.1834e9)
+    assert (slow.track, slow.fine) == (20, 56)
+    same = loop_bench.corrected_presets(start, sweep, 3.2e9)
+    assert (same.track, same.fine) == (16, 62)
+    fast = loop_bench.corrected_presets(start, sweep, 3.2030e9)
+    assert (fast.track, fast.fine) == (16, 55)
