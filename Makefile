@@ -7,7 +7,7 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test unit signoff loop blocks sampler plots corners clean
+.PHONY: setup test unit loop blocks sampler plots clean
 
 setup: $(VENV)/.done
 

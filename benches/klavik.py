@@ -81,8 +81,13 @@ def loop(corner):
         "phase_error_s": list(result["phase_errors"]), **events}))
     for event, reason in result["missing"].items():
         say(f"no {event} figure: {reason}")
-    figures = {name: result[name] for name in ("lock_spread_ps", "lock_mean_ps", "initial_phase_error_ps", "duty_pct",
-                                               "out_swing_mv", "analog_power_mw")}
+    figures = {name: result[name] for name in ("initial_phase_error_ps", "duty_pct", "out_swing_mv", "analog_power_mw")}
+    # A loop whose decision never changed sign never locked, and the spread of a stalled phase is no lock spread.
+    if "gear_shift_edge" in result:
+        figures |= {name: result[name] for name in ("lock_spread_ps", "lock_mean_ps")}
+    else:
+        say("the loop never reached tracking gear, so no lock spread is given: "
+            f"the last 20 cycles spread {result['lock_spread_ps']:.2f} ps around a mean of {result['lock_mean_ps']:.1f} ps")
     figures["power_mw"] = result["analog_power_mw"] + LOGIC_POWER_MW
     # events counted in reference edges from the first edge that reads run
     if "bank_move_edge" in result:

@@ -84,5 +84,11 @@ The first aligned start was 9 ps instead of 60 ps
 A 150-cycle stand-in run grew to 2.4 GB
    Every node was saved. The loop deck saves only the probed signals.
 
+Transistor loop preset 16 MHz slow
+   The presets came from the oscillator bench, whose tank carries the next stages but not the analog top's wire estimates and bias, and the loop ran 16 MHz below 3.2 GHz at them (open-loop analog top at tt, 3.185 GHz). The phase error grew by 50 ps a cycle, far beyond what acquisition can pull in. The loop bench now runs the analog top open-loop at the sweep's presets, corrects the fine and tracking codes by the measured offset, and starts within 0.2 MHz of 3.2 GHz at every corner.
+
+The transistor loop does not lock: the fine bank answers a code step with the wrong sign at first
+   With the corrected presets the loop still failed at every corner it was run at. At tt the decision stayed late for the whole run while the fine code rose from 52 to 59, and the phase error grew from 60 ps to 156 ps, stalling there only as the integrator caught up. At ss_hot the phase crossed zero at the 13th cycle, and after the gear shift it ran away while the fine code fell. Both runs show the frequency moving against the code for many reference cycles after each step, although the tuning curves show the static step with the right sign. The likely cause is the shared, AC-coupled gate node of the fine bank: a unit's source and drain swing the full supply when it switches, which kicks the node's DC through the unit's capacitance, and the units held in inversion sit near their threshold at the peaks of the swing, so the kick moves their capacitance the other way until the 67 kΩ bias path restores the node (about 130 ns). This is not yet confirmed by a bench of its own. Candidate fixes are a dummy unit switched in the opposite direction beside each one, a control swing that is centred on the node, or a lower varactor bias that keeps the inverted units away from threshold.
+
 Hand-off equivalent 20% above the bank's ratio
    The first loop filter assumed 5 MHz over 0.4 MHz (12.5 units). The tuning curves at tt give 4.75 MHz over 0.45 MHz near the tracking bank's centre, so the design value is now 10.5 units.

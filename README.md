@@ -13,7 +13,42 @@ Klavik is a 3.2 GHz transmit clock IP for the serializer of a 6.4 Gb/s half-rate
 
 ## Results
 
-RESULTS_TABLE
+Every figure below was made by one run of `bash .ci/run` (which runs `signoff run signoff/klavik.toml`) on a clean clone of the commit "Correct the loop presets from the analog top's own open-loop frequency", from the schematics of the cells. The commits after it change no circuit and no simulation, only what the loop bench prints when the loop has not locked, the pending list and the documents. No layout exists yet, so nothing is extracted, and no figure comes from the phase-domain model, which is not built. Rows that are still open are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency (GHz) | at most 3.12 | 3.003 | 2.972 | 3.031 | blocks |
+| Highest frequency (GHz) | at least 3.28 | 3.433 | 3.464 | 3.398 | blocks |
+| Least band overlap (% of a fine span) | at least 10 | 50.2 | 49.6 | 52.9 | blocks |
+| Start-up margin, least over the codes | 2 to 3 at ss_hot | 2.42 | **1.77** | 3.09 | blocks |
+| Varactor branch Q at 3.2 GHz | at least 40 | 56.7 | 53.6 | 54.5 | blocks |
+| Divider margin above the highest frequency (%) | at least 10 | 133 | 73 | 135 | blocks |
+| Largest device voltage (V), stretch | at most 1.95 | 1.860 | 1.770 | 1.944 | blocks |
+| Loaded tank Q, stretch | none | 6.38 | 6.27 | 5.99 | blocks |
+| Static phase error, worst of 30 samples (ps) | at most 20 | 7.25 | | | sampler |
+| Lock spread over the last 20 cycles (ps) | at most 15 | none, no lock | 426 | none, no lock | loop |
+| Duty cycle at the serializer input (%) | 47 to 53 | 50.0 | 50.0 | 50.0 | loop |
+| Swing at the serializer input (mV, differential peak-to-peak) | at least 500 | 952 | 834 | 1034 | loop |
+| Power, with 4 mW for the logic (mW) | at most 50 at tt | 28.5 | 22.7 | 36.3 | loop |
+| Banks move after the decision's edge (edges) | one | 1 | 1 | 1 | loop |
+
+The closed loop on transistors does not lock yet at any corner, so the rows lock_typical and lock are open. At tt and ff_cold the decision never changed sign in 67 closed-loop cycles and the phase error stalled or grew (near 155 ps at tt, past 450 ps at ff_cold). At ss_hot the phase crossed zero after 13 cycles and then ran away. The loop bench gives a lock spread only once the loop has reached tracking gear. The likely cause, a transient of the wrong sign in the fine bank after each code step, is described in `doc/failures.rst`. The duty cycle, swing and power come from these same runs, not from a run in lock.
+
+| Group step | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Coarse (MHz, least to greatest) | 9.7 to 21.3 | 11.1 to 20.9 | 8.3 to 19.2 |
+| Fine (MHz, mean) | 0.425 | 0.431 | 0.417 |
+| Proportional (MHz) | 0.076 | 0.059 | 0.087 |
+| Tracking (MHz, least to greatest) | 4.25 to 5.60 | 4.31 to 5.58 | 4.15 to 5.58 |
+| Nominal reference-to-replica skew in the sampler (ps) | 5.3 | 4.8 | 3.2 |
+
+The start-up margin is the least over three code sets. It is 1.77 at ss_hot at the low codes, so that row is open. The coarse step exceeds the plan's 12 to 16 MHz away from the middle of the range, because it grows with the cube of frequency, and the largest steps are at the major carries. The bands still overlap by half a fine span everywhere.
+
+![Tuning curves at tt](doc/tuning_curves.png)
+
+![Lock transient at tt](doc/lock_transient.png)
+
+Both plots are made by `scripts/plots.py` from the blocks and loop runs at tt of the sign-off run.
 
 ## Use
 
