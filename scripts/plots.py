@@ -62,7 +62,7 @@ def transient(path, output):
         axis.axvline(data[key], linestyle="--", color="0.4", linewidth=0.8)
         axis.annotate(label, (data[key], max(errors)), rotation=90, va="top", ha="right", fontsize=8)
     axis.set(xlabel="reference cycle", ylabel="fb minus ref (ps)",
-             title=f"Lock transient, whole loop on transistors, bench loop at {data['corner']}")
+             title=f"Phase error of the closed loop on transistors, bench loop at {data['corner']}")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

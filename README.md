@@ -46,9 +46,9 @@ The start-up margin is the least over three code sets. It is 1.77 at ss_hot at t
 
 ![Tuning curves at tt](doc/tuning_curves.png)
 
-![Lock transient at tt](doc/lock_transient.png)
+![Closed-loop phase error at tt](doc/lock_transient.png)
 
-Both plots are made by `scripts/plots.py` from the blocks and loop runs at tt of the sign-off run.
+Both plots are made by `scripts/plots.py` from the blocks and loop runs at tt of that sign-off run. The second shows the loop failing to lock: the phase error grows after the loop is released and stalls near 155 ps.
 
 ## Use
 
