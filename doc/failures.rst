@@ -15,6 +15,9 @@ Range lost at the capacitance corners with a MIM fixed capacitor
 Start-up margin of 0.87 at ss_hot with a 24 µm pair
    The pair ran in strong inversion (g_m/I_D of 3.5). It was widened to 138 µm.
 
+Start-up margin of 1.77 at ss_hot, still open
+   With the bias cell and the high-resistance corner the least margin over the code range is 1.77 at the low codes (2.97 GHz), where the coil's loss is highest, against at least 2. The tail follows the bias reference, whose res_high_po current is about 19% low at this corner. A reference that does not follow the poly, or a core whose margin varies less across the band, is needed. The row stays on the pending list.
+
 Swing of 0.63 V in band 31
    The tank's parallel resistance rises with the square of frequency and the coarse bank's loss vanishes at the top band. The tail was reduced to 4.4 mA.
 
