@@ -90,8 +90,8 @@ A 150-cycle stand-in run grew to 2.4 GB
 Transistor loop preset 16 MHz slow
    The presets came from the oscillator bench, whose tank carries the next stages but not the analog top's wire estimates and bias, and the loop ran 16 MHz below 3.2 GHz at them (open-loop analog top at tt, 3.185 GHz). The phase error grew by 50 ps a cycle, far beyond what acquisition can pull in. The loop bench now runs the analog top open-loop at the sweep's presets, corrects the fine and tracking codes by the measured offset, and starts within 0.2 MHz of 3.2 GHz at every corner.
 
-The transistor loop does not lock: the fine bank answers a code step with the wrong sign at first
-   With the corrected presets the loop still failed at every corner it was run at. At tt the decision stayed late for the whole run while the fine code rose from 52 to 59, and the phase error grew from 60 ps to 156 ps, stalling there only as the integrator caught up. At ss_hot the phase crossed zero at the 13th cycle, and after the gear shift it ran away while the fine code fell. Both runs show the frequency moving against the code for many reference cycles after each step, although the tuning curves show the static step with the right sign. The likely cause is the shared, AC-coupled gate node of the fine bank: a unit's source and drain swing the full supply when it switches, which kicks the node's DC through the unit's capacitance, and the units held in inversion sit near their threshold at the peaks of the swing, so the kick moves their capacitance the other way until the 67 kΩ bias path restores the node (about 130 ns). This is not yet confirmed by a bench of its own. Candidate fixes are a dummy unit switched in the opposite direction beside each one, a control swing that is centred on the node, or a lower varactor bias that keeps the inverted units away from threshold.
+The transistor loop does not lock: the oscillator drifts faster than acquisition can follow
+   With the corrected presets the loop still failed at every corner. The frequency measured cycle by cycle in the loop runs shows why. At tt the analog top's frequency fell by 2 MHz between 14 and 34 ns, after the open-loop run had measured it, because its bias comes from the bias cell, which settles in about 100 ns, where the oscillator bench has ideal sources. The loop was released about four fine units slow. The acquisition gains (a proportional term of three fine units and an integral of 0.094 unit a cycle) needed 25 cycles to catch up, by which time the phase error had grown from 60 to 155 ps, and the decision never changed sign. At ss_hot and ff_cold the hand-off at the first edge was followed by a slow drift of the frequency (7 MHz up at ss_hot, 2.7 MHz down at ff_cold, over 600 ns) against the fine code, which the integrator could not follow. A scratch run of the oscillator bench at tt stepped the fine code from 52 to 55 and gave +1.33 MHz at once with no reversed transient, so the fine bank alone is not the cause. The next steps are to release the loop only after the bias and the bank nodes have settled and to align over that same window, to raise the acquisition gains, and to bench the tracking bank's step response over several hundred nanoseconds.
 
 Hand-off equivalent 20% above the bank's ratio
    The first loop filter assumed 5 MHz over 0.4 MHz (12.5 units). The tuning curves at tt give 4.75 MHz over 0.45 MHz near the tracking bank's centre, so the design value is now 10.5 units.

@@ -32,7 +32,7 @@ Every figure below was made by one run of `bash .ci/run` (which runs `signoff ru
 | Power, with 4 mW for the logic (mW) | at most 50 at tt | 28.5 | 22.7 | 36.3 | loop |
 | Banks move after the decision's edge (edges) | one | 1 | 1 | 1 | loop |
 
-The closed loop on transistors does not lock yet at any corner, so the rows lock_typical and lock are open. At tt and ff_cold the decision never changed sign in 67 closed-loop cycles and the phase error stalled or grew (near 155 ps at tt, past 450 ps at ff_cold). At ss_hot the phase crossed zero after 13 cycles and then ran away. The loop bench gives a lock spread only once the loop has reached tracking gear. The likely cause, a transient of the wrong sign in the fine bank after each code step, is described in `doc/failures.rst`. The duty cycle, swing and power come from these same runs, not from a run in lock.
+The closed loop on transistors does not lock yet at any corner, so the rows lock_typical and lock are open. At tt and ff_cold the decision never changed sign in 67 closed-loop cycles and the phase error stalled or grew (near 155 ps at tt, past 450 ps at ff_cold). At ss_hot the phase crossed zero after 13 cycles and then ran away. The loop bench gives a lock spread only once the loop has reached tracking gear. The oscillator drifts by megahertz over the run (the bias cell settling at tt, and a slow drift after the tracking step at the other corners) faster than the acquisition gains can follow, as `doc/failures.rst` describes. The duty cycle, swing and power come from these same runs, not from a run in lock.
 
 | Group step | tt | ss_hot | ff_cold |
 |---|---|---|---|
