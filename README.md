@@ -59,7 +59,7 @@ make loop
 make test
 ```
 
-`make setup` (which both call) makes a Python virtual environment in `build/venv` with the packages in `requirements.txt`. The machine must provide ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
+`make test` took 94 minutes on 8 cores in the run that made the figures above, well over the 30-minute aim: the loop bench costs about 35 minutes of one core a corner, and the planted fault runs it once more at tt after everything else. `make setup` (which both call) makes a Python virtual environment in `build/venv` with the packages in `requirements.txt`. The machine must provide ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
 
 `signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/klavik.toml` runs every bench at the corners of `signoff/klavik.limits.toml` and judges each row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. `signoff sim signoff/klavik.toml BENCH --corner tt` runs one bench at one corner while designing.
 
