@@ -1,6 +1,7 @@
 """Closed loop in ngspice: the RTL through d_cosim around the oscillator, divider, sampler and retime."""
 
 import dataclasses
+import json
 import resource
 import shutil
 import subprocess
@@ -8,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, simulate
+from benches import measure, osc_bench, simulate
+from benches.printing import say, show
 from benches.osc_bench import STEP as MAX_STEP
 from benches.measure import MeasureError
 from benches.simulate import ROOT, SimulationError
@@ -459,9 +461,45 @@ def phase_trace(folder, vdd=1.8):
     return reference, measure.phase_errors(reference, edges(table, "v(fb)", vdd / 2), REFERENCE_PERIOD)
 
 
-if __name__ == "__main__":
-    corner = simulate.corner_from_environment()
-    figures = run_loop(corner, dict.fromkeys(BLOCKS, "standin"))
-    for key, value in figures.items():
-        if not isinstance(value, np.ndarray):
-            print(f"{key} = {value}")
+# The logic's supply power is not simulated. Until the flow reports it, the loop adds twice the plan's
+# 2.0 mW budget for the reference-rate logic, so the power row errs on the safe side.
+LOGIC_POWER_MW = 4.0
+
+
+def run(corner):
+    folder = corner.folder
+    sweep = osc_bench.sweep_for_lock(corner, folder / "sweep", loads="cells")
+    say(f"code sweep: band {sweep['band']}, track {sweep['track']}, locking fine code {sweep['lock_fine']:.2f}, "
+        f"fine step {sweep['fine_step_hz'] / 1e6:.3f} MHz, tracking step {sweep['track_step_hz'] / 1e6:.3f} MHz, "
+        f"{sweep['fine_equivalent']:.2f} fine units a tracking unit")
+    result = run_transistor_loop(corner, sweep, folder / "loop")
+    first, presets = result["sweep_presets"], result["presets"]
+    say(f"analog top at the sweep's presets (band {first.band}, fine {first.fine}, track {first.track}): "
+        f"{result['sweep_frequency_hz'] / 1e9:.5f} GHz")
+    say(f"presets: band {presets.band}, fine {presets.fine}, track {presets.track}; "
+        f"{len(result['reference_edges'])} reference cycles; {result['cpu_seconds']:.0f} s of ngspice CPU")
+    say("phase error each cycle (ps): " + " ".join(f"{value * 1e12:.1f}" for value in result["phase_errors"]))
+    say(f"power includes {LOGIC_POWER_MW} mW for the logic, a pessimistic estimate until the flow reports it")
+    events = {key: result.get(key) for key in ("run_edge", "gear_shift_edge", "handoff_edge")}
+    (folder / "trace.json").write_text(json.dumps({
+        "corner": corner.name, "reference_s": list(result["reference_edges"]),
+        "phase_error_s": list(result["phase_errors"]), **events}))
+    for event, reason in result["missing"].items():
+        say(f"no {event} figure: {reason}")
+    figures = {name: result[name] for name in ("initial_phase_error_ps", "duty_pct", "out_swing_mv", "analog_power_mw")}
+    # A loop whose decision never changed sign never locked, and the spread of a stalled phase is no lock spread.
+    if "gear_shift_edge" in result:
+        figures |= {name: result[name] for name in ("lock_spread_ps", "lock_mean_ps")}
+    else:
+        say("the loop never reached tracking gear, so no lock spread is given: "
+            f"the last 20 cycles spread {result['lock_spread_ps']:.2f} ps around a mean of {result['lock_mean_ps']:.1f} ps")
+    figures["power_mw"] = result["analog_power_mw"] + LOGIC_POWER_MW
+    # events counted in reference edges from the first edge that reads run
+    if "bank_move_edge" in result:
+        figures["bank_move_latency_edges"] = result["bank_move_edge"] - (result["run_edge"] - 1)
+    for name in ("gear_shift_edge", "handoff_edge"):
+        if name in result:
+            figures[name] = result[name] - result["run_edge"]
+    if "handoff_excursion_ps" in result:
+        figures["handoff_excursion_ps"] = result["handoff_excursion_ps"]
+    show(figures)

@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
+from benches.printing import show  # noqa: E402
 from benches.simulate import SimulationError, corner_from_environment, deck_head, run_one  # noqa: E402
 
 PERIOD = 10e-9
@@ -198,6 +199,10 @@ def outbuf_check(corner, folder):
     return {"out_swing_mv": measure.peak_to_peak(time, positive - negative, start, stop) * 1e3,
             "duty_pct": measure.duty_cycle(time, positive, negative, start, stop),
             "outbuf_ma": -measure.average(time, table["i(vdd)"], start, stop) * 1e3}
+
+
+def run(corner):
+    show(phase_error(corner, corner.folder / "sampler"))
 
 
 if __name__ == "__main__":
