@@ -16,12 +16,12 @@ EDGE = 50e-12
 SOURCE_OHMS = 200
 START = 2e-9
 
-# two warm-up cycles with the feedback far early, then far late, prove the decision's sign before the sweep.
-WARM_UP = [-200e-12, 200e-12]
+# warm-up cycles far early, far late and centred, so the latch has held both states before the sweep
+WARM_UP = [-200e-12, 200e-12, 0.0]
 
-COARSE = np.arange(-40, 40.1, 5.0) * 1e-12
-FINE_STEP = 0.5e-12
-FINE_MARGIN = 1e-12
+# one whole reference period in 500 ps steps, then narrower sweeps around the settling point
+SURVEY = (np.arange(20) - 9.5) * PERIOD / 20
+STAGES = ((20e-12, 0.0), (2.5e-12, 2.5e-12), (0.5e-12, 1e-12))
 MAX_STEP = 50e-12
 OPTIONS = ".option trtol=1 reltol=1e-4"
 
@@ -91,9 +91,7 @@ def sweep(corner, folder, delays):
     table = measure.read_table(Path(folder) / "sweep.txt")
     edges = START + PERIOD * np.arange(len(delays))
     decisions = _decisions(table, edges, corner.vdd)
-    if decisions[:2] != [True, False]:
-        raise SimulationError(f"warm-up decisions {decisions[:2]}, expected early then late")
-    return decisions[2:], table, edges[2:]
+    return decisions[len(WARM_UP):], table, edges[len(WARM_UP):]
 
 
 def flip(delays, decisions):
@@ -108,37 +106,69 @@ def flip(delays, decisions):
     return delays[changes[0] - 1], delays[changes[0]]
 
 
+def settling_point(delays, decisions, period=PERIOD):
+    """Bracket of the change from early to late along increasing delay over one whole period of delays.
+
+    A bang-bang loop settles where the decision turns from early to late, so a detector of the wrong sign
+    settles half a period away from a correct one. The sweep wraps, and the bracket's upper end may lie
+    beyond the last delay by one period."""
+    delays, decisions = np.asarray(delays, float), list(decisions)
+    if len(delays) != len(decisions) or len(delays) < 4 or np.any(np.diff(delays) <= 0):
+        raise measure.MeasureError("the delays must increase and match the decisions")
+    if delays[-1] - delays[0] >= period:
+        raise measure.MeasureError("the delays span more than one period")
+    following = decisions[1:] + decisions[:1]
+    changes = [index for index in range(len(decisions)) if decisions[index] and not following[index]]
+    if len(changes) != 1:
+        pattern = "".join("E" if decision else "L" for decision in decisions)
+        raise measure.MeasureError(f"{len(changes)} early-to-late changes over the period ({pattern})")
+    index = changes[0]
+    upper = delays[index + 1] if index + 1 < len(delays) else delays[0] + period
+    return delays[index], upper
+
+
+def wrapped(delay, period=PERIOD):
+    """A delay taken into the half-open period (-period/2, period/2]."""
+    return delay - period * np.ceil(delay / period - 0.5)
+
+
 def skew(table, edge, vdd):
-    """Replica outputs' crossing minus the clock buffer's 50% rising crossing, for the cycle at edge."""
+    """Replica outputs' crossing, in either direction, minus the clock buffer's 50% rising crossing, for the cycle
+    at edge."""
     window = (table["time"] > edge - PERIOD / 4) & (table["time"] < edge + PERIOD / 4)
     time = table["time"][window]
     clock = measure.crossings(time, table["v(xsampler.clk)"][window], vdd / 2)
-    replica = measure.crossings(time, table["v(xsampler.inp)"][window] - table["v(xsampler.inn)"][window], 0.0)
+    difference = table["v(xsampler.inp)"][window] - table["v(xsampler.inn)"][window]
+    replica = np.concatenate((measure.crossings(time, difference, 0.0), measure.crossings(time, difference, 0.0, False)))
     if clock.size != 1 or replica.size != 1:
         raise measure.MeasureError(f"{clock.size} clock and {replica.size} replica crossings near {edge:.4e} s")
     return float(replica[0] - clock[0])
 
 
 def phase_error(corner, folder):
-    """Static phase error: the fb delay at which the decision flips, coarse sweep then fine sweep."""
+    """Static phase error: the fb delay at which a bang-bang loop around the detector settles, found by a survey
+    of one whole period and three narrower sweeps around the change from early to late."""
     folder = Path(folder)
-    decisions, _, _ = sweep(corner, folder / "coarse", COARSE)
-    low, high = flip(COARSE, decisions)
+    decisions, _, _ = sweep(corner, folder / "survey", SURVEY)
+    low, high = settling_point(SURVEY, decisions)
 
-    count = int(round((high - low + 2 * FINE_MARGIN) / FINE_STEP)) + 1
-    fine = low - FINE_MARGIN + FINE_STEP * np.arange(count)
-    fine = np.concatenate(([0.0], fine)) if fine[0] > 0 or fine[-1] < 0 else fine
-    fine = np.sort(np.unique(np.round(fine, 15)))
-    decisions, table, edges = sweep(corner, folder / "fine", fine)
-    low, high = flip(fine, decisions)
-    zero = int(np.argmin(np.abs(fine)))
-    if abs(fine[zero]) > 1e-15:
-        raise measure.MeasureError("the fine sweep holds no cycle at zero delay for the skew")
+    for stage, (step, margin) in enumerate(STAGES):
+        delays = low - margin + step * np.arange(int(round((high - low + 2 * margin) / step)) + 1)
+        if stage == len(STAGES) - 1 and not np.any(np.abs(delays) < 1e-15):
+            delays = np.concatenate((delays, [0.0]))
+        delays = np.sort(np.unique(np.round(delays, 15)))
+        decisions, table, edges = sweep(corner, folder / f"sweep{stage}", delays)
+        zero = [index for index, delay in enumerate(delays) if abs(delay) < 1e-15]
+        kept = [index for index in range(len(delays)) if index not in zero or low - margin <= 0 <= high + margin]
+        low, high = flip(delays[kept], [decisions[index] for index in kept])
 
-    offset = (low + high) / 2
+    offset = float(wrapped((low + high) / 2))
+    if abs(offset) > 0.25 * PERIOD:
+        print(f"log: the detector settles {offset * 1e12:.0f} ps from the reference edge, so its decision has "
+              "the wrong sign", flush=True)
     supply = -measure.average(table["time"], table["i(vdd)"], edges[0], edges[-1])
     return {"phase_error_ps": abs(offset) * 1e12, "offset_ps": offset * 1e12,
-            "ref_skew_ps": skew(table, edges[zero], corner.vdd) * 1e12, "sampler_ma": supply * 1e3}
+            "ref_skew_ps": skew(table, edges[zero[0]], corner.vdd) * 1e12, "sampler_ma": supply * 1e3}
 
 
 TANK_HZ = 3.2e9
