@@ -90,8 +90,8 @@ A 150-cycle stand-in run grew to 2.4 GB
 Transistor loop preset 16 MHz slow
    The presets came from the oscillator bench, whose tank carries the next stages but not the analog top's wire estimates and bias, and the loop ran 16 MHz below 3.2 GHz at them (open-loop analog top at tt, 3.185 GHz). The phase error grew by 50 ps a cycle, far beyond what acquisition can pull in. The loop bench now runs the analog top open-loop at the sweep's presets, corrects the fine and tracking codes by the measured offset, and starts within 0.2 MHz of 3.2 GHz at every corner.
 
-The transistor loop does not lock: the oscillator drifts faster than acquisition can follow
-   With the corrected presets the loop still failed at every corner. The frequency measured cycle by cycle in the loop runs shows why. At tt the analog top's frequency fell by 2 MHz between 14 and 34 ns, after the open-loop run had measured it, because its bias comes from the bias cell, which settles in about 100 ns, where the oscillator bench has ideal sources. The loop was released about four fine units slow. The acquisition gains (a proportional term of three fine units and an integral of 0.094 unit a cycle) needed 25 cycles to catch up, by which time the phase error had grown from 60 to 155 ps, and the decision never changed sign. At ss_hot and ff_cold the hand-off at the first edge was followed by a slow drift of the frequency (7 MHz up at ss_hot, 2.7 MHz down at ff_cold, over 600 ns) against the fine code, which the integrator could not follow. A scratch run of the oscillator bench at tt stepped the fine code from 52 to 55 and gave +1.33 MHz at once with no reversed transient, so the fine bank alone is not the cause. The next steps are to release the loop only after the bias and the bank nodes have settled and to align over that same window, to raise the acquisition gains, and to bench the tracking bank's step response over several hundred nanoseconds.
+The transistor loop did not lock: released inside the start drift, with device bypass on
+   With the corrected presets the loop still failed at every corner. At tt the analog top's frequency fell by 2 MHz between 14 and 34 ns, after the open-loop run had measured it, because the bank gate nodes, vvar and the coarse drains settle with a time constant near 100 ns after the oscillator starts, and the loop was released at 33 ns, about four fine units slow. The acquisition gains needed 25 cycles to catch up, by which time the phase error had grown from 60 to 155 ps, and the decision never changed sign. At ss_hot and ff_cold the frequency climbed 7 MHz and fell 2.7 MHz over 600 ns after the first hand-off. That slow drift was first put on the oscillator, but it came from the loop deck's ``.options bypass=1``: the same oscillator deck at ss_hot with the codes held and the hand-off applied climbed 6 MHz over 850 ns with device bypass and settled within 0.7 MHz of its start without it, taking the hand-off as a clean +1.24 MHz step. Device bypass is now set in no deck, every closed-loop run starts from settled node voltages and prints the free-running drift over the 20 cycles before release, and the gear shifts only after a window with repeated sign changes.
 
 Hand-off equivalent 20% above the bank's ratio
    The first loop filter assumed 5 MHz over 0.4 MHz (12.5 units). The tuning curves at tt give 4.75 MHz over 0.45 MHz near the tracking bank's centre, so the design value is now 10.5 units.
