@@ -42,16 +42,38 @@ def corner_from_environment(folder=None):
     return hand_corner(os.environ.get("KLAVIK_CORNER", "tt"), folder)
 
 
-HAND_CORNERS = {"tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.71, 105), "ff_cold": ("ff", 1.89, -40)}
+HAND_CORNERS = {"tt": ("tt", 1.8, 27, "typical", "typical"), "ss_hot": ("ss", 1.71, 105, "high", "high"),
+                "ff_cold": ("ff", 1.89, -40, "low", "low")}
+COMBINED = KIT_LIBRARY.parent
 
 
-def hand_corner(name, folder):
-    """Header and netlist for a run outside signoff. The passives stay nominal here; signoff's header sets them."""
-    process, vdd, temp = HAND_CORNERS[name]
+def kit_header(process, vdd, temp, res="typical", cap="typical"):
+    """Model header of one corner from the kit's combined models, as signoff composes it, mismatch off."""
+    nominal = {"typical": "nom", "high": "high", "low": "low"}
+    if process not in ("tt", "ss", "ff", "sf", "fs") or res not in nominal or cap not in nominal:
+        raise ValueError(f"no kit corner {process} with res {res} and cap {cap}")
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    parts = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{nominal[res]}.spice",
+             f"continuous/parameters_cap_{nominal[cap]}.spice"]
+    parts += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    parts += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
+    lines += [f".include {COMBINED / part}" for part in parts]
+    lines += [f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def hand_corner(name, folder, process=None, vdd=None, temp=None, res=None, cap=None):
+    """Header and netlist for a run outside signoff: one of HAND_CORNERS, or any kit corner given in full."""
+    if name in HAND_CORNERS:
+        process, vdd, temp, res, cap = HAND_CORNERS[name]
+    elif None in (process, vdd, temp, res, cap):
+        raise ValueError(f"{name} is no named corner, so give its process, supply, temperature, res and cap")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(f".lib {KIT_LIBRARY} {process}\n.temp {temp}\n.param vdd={vdd}\n")
+    header.write_text(kit_header(process, vdd, temp, res, cap))
     netlist = folder / "cells.spice"
     netlist.write_text("".join(f".include {path}\n" for path in sorted((ROOT / "cells").glob("*.spice"))))
     return Corner(name, process, vdd, temp, header, netlist, folder)
