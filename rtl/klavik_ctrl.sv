@@ -1,32 +1,104 @@
 `timescale 1ns/1ps
 
 module klavik_ctrl (
-    input  logic [21:0]  in_vec,
-    output logic [104:0] out_vec
+    input  logic [46:0]  in_vec,
+    output logic [151:0] out_vec
 );
 
+    logic        clk, rst_n, early, fb, psel, penable, pwrite;
+    logic [7:0]  paddr;
+    logic [31:0] pwdata, prdata, status, codes;
+    logic        pslverr;
+
+    assign clk = in_vec[0];
+    assign rst_n = in_vec[1];
+    assign early = in_vec[2];
+    assign fb = in_vec[3];
+    assign psel = in_vec[4];
+    assign penable = in_vec[5];
+    assign pwrite = in_vec[6];
+    assign paddr = in_vec[14:7];
+    assign pwdata = in_vec[46:15];
+
+    // register block
+    logic        enable, standby_request, manual, hold, gain_override;
+    logic [4:0]  preset_band;
+    logic [6:0]  preset_fine;
+    logic [5:0]  preset_track, trim_track;
+    logic [3:0]  divider_preset, divider_found;
+    logic [4:0]  kp_override;
+    logic [1:0]  gear_override, gear;
+    logic [7:0]  ki_override, bias_wait, oscillator_wait;
+    logic [15:0] equivalent, equivalent_found;
+    logic        divider_update, equivalent_update;
+
+    // sequencer
+    logic [4:0]  state, load_band_value;
+    logic [6:0]  load_fine_value;
+    logic [5:0]  load_track_value;
+    logic        run, idle_wake, measure, lock_enable, search_start, search_active;
+    logic        load_band, load_fine, load_track, search_done, search_fail, measure_done;
+    logic        bias_en, osc_en, buf_en, div_rst_n, standby_pending, failure, band_valid;
+    logic [3:0]  div_preset;
+
+    // loop
+    logic [11:0] fb_count;
+    logic [14:0] integral;
+    logic signed [18:0] offset;
+    logic signed [10:0] stepped_whole;
     logic [4:0]  band;
     logic [63:0] fine;
+    logic [6:0]  fine_ones;
     logic [1:0]  prop;
     logic [31:0] track;
-    logic        tracking, handoff;
+    logic [5:0]  track_count;
+    logic        tracking, handoff, shift_ok, loss, saturated, lock;
 
-    loop_filter filter (
-        .clk          (in_vec[0]),
-        .rst_n        (in_vec[1]),
-        .run          (in_vec[2]),
-        .early        (in_vec[3]),
-        .band_preset  (in_vec[8:4]),
-        .fine_preset  (in_vec[15:9]),
-        .track_preset (in_vec[21:16]),
-        .band         (band),
-        .fine         (fine),
-        .prop         (prop),
-        .track        (track),
-        .tracking     (tracking),
-        .handoff      (handoff)
+    regs registers (
+        .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pslverr,
+        .enable, .standby_request, .manual, .hold, .preset_band, .preset_fine, .preset_track, .divider_preset,
+        .gear_override, .gain_override, .kp_override, .ki_override, .equivalent, .bias_wait, .oscillator_wait,
+        .divider_update, .divider_found, .equivalent_update, .equivalent_found, .status, .codes
     );
 
-    assign out_vec = {handoff, tracking, track, prop, fine, band};
+    sequencer control (
+        .clk, .rst_n, .enable, .standby_request, .manual, .hold, .preset_band, .preset_fine, .preset_track,
+        .divider_preset, .bias_wait, .oscillator_wait, .early, .fb_count, .gear, .saturated, .search_done, .search_fail,
+        .trim_track, .measure_done, .state, .run, .idle_wake, .measure, .lock_enable, .search_start,
+        .search_active, .load_band, .load_band_value, .load_fine, .load_fine_value, .load_track,
+        .load_track_value, .divider_update, .divider_found, .bias_en, .osc_en, .buf_en, .div_rst_n, .div_preset,
+        .standby_pending, .failure, .band_valid
+    );
+
+    fb_counter counter (.clk, .fb, .rst_n, .div_rst_n, .count(fb_count));
+
+    band_search search (
+        .clk, .rst_n, .start(search_start), .active(search_active), .load(load_band), .load_band(load_band_value),
+        .fb_count, .band, .done(search_done), .fail(search_fail), .trim_track
+    );
+
+    loop_filter filter (
+        .clk, .rst_n, .run, .early, .load(load_fine), .load_fine(load_fine_value), .idle_wake, .measure, .shift_ok, .loss,
+        .lock, .gear_override, .gain_override, .kp_override, .ki_override, .offset, .integral, .stepped_whole, .gear,
+        .fine, .fine_ones, .prop, .tracking
+    );
+
+    drift_track drift (
+        .clk, .rst_n, .run, .measure, .load(load_track), .load_track(load_track_value), .stepped_whole, .integral,
+        .equivalent, .fb_count, .offset, .track, .track_count, .handoff, .equivalent_update, .equivalent_found,
+        .measure_done
+    );
+
+    lock_detect detector (
+        .clk, .rst_n, .run, .early, .lock_enable, .integral, .track_count, .fb_count, .shift_ok, .loss, .saturated,
+        .lock
+    );
+
+    // read-back
+    assign status = {22'd0, band_valid, failure, standby_pending, tracking, lock, state};
+    assign codes = {2'd0, track_count, 6'd0, {1'b0, prop[1]} + {1'b0, prop[0]}, 1'b0, fine_ones, 3'd0, band};
+
+    assign out_vec = {state, pslverr, prdata, div_preset, div_rst_n, buf_en, osc_en, bias_en, lock, handoff, tracking,
+                      track, prop, fine, band};
 
 endmodule

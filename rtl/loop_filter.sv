@@ -1,129 +1,138 @@
 `timescale 1ns/1ps
 
-// Gains are in ps per reference cycle at the 100 MHz feedback edge. One fine unit
-// (0.4 MHz) moves the edge by about 1.25 ps a cycle and one proportional unit
-// (0.06 MHz) by about 0.19 ps a cycle.
 module loop_filter #(
     parameter int FRACTION_BITS = 8,
-    // acquisition proportional term of 3 fine units, 3.75 ps a cycle, pulls a 60 ps
-    // start in within about 20 cycles while staying well inside the 64-unit bank
+    // One fine unit (0.4 MHz) moves the 100 MHz edge by about 1.25 ps a cycle, and one proportional
+    // unit (0.06 MHz) by about 0.19 ps.
     parameter int KP_ACQUIRE = 3,
-    // acquisition integral of 24/256 unit, 0.12 ps a cycle per cycle, learns a
-    // start-up offset of 2 to 3 fine units before the first zero crossing
     parameter int KI_ACQUIRE = 24,
-    // tracking integral of 12/256 unit, 0.06 ps a cycle per cycle, a third of the
-    // 0.19 ps proportional step, so the proportional path damps the bang-bang loop
+    // a third of the proportional step, so the proportional path damps the loop
     parameter int KI_TRACK = 12,
-    // fine-code equivalent of one tracking unit, 10.5 units: the tuning curves at tt
-    // give 4.75 MHz over 0.45 MHz near the centre of the tracking bank
-    parameter int HANDOFF_EQUIVALENT = 2688,
-    parameter int HANDOFF_ZONE = 8,
-    parameter int HANDOFF_HOLDOFF = 64
+    // 20 ps and 0.3 MHz a cycle pull in a wake's first edge against 10 C of drift and the start transient
+    parameter int KP_WAKE = 16,
+    parameter int KI_WAKE = 192,
+    parameter int SHIFT_DWELL = 32,
+    parameter int GEAR_SETTLE = 64
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        run,
-    input  logic        early,
-    input  logic [4:0]  band_preset,
-    input  logic [6:0]  fine_preset,
-    input  logic [5:0]  track_preset,
-    output logic [4:0]  band,
-    output logic [63:0] fine,
-    output logic [1:0]  prop,
-    output logic [31:0] track,
-    output logic        tracking,
-    output logic        handoff
+    input  logic                          clk,
+    input  logic                          rst_n,
+    input  logic                          run,
+    input  logic                          early,
+    input  logic                          load,
+    input  logic [6:0]                    load_fine,
+    input  logic                          idle_wake,
+    input  logic                          measure,
+    input  logic                          shift_ok,
+    input  logic                          loss,
+    input  logic                          lock,
+    input  logic [1:0]                    gear_override,
+    input  logic                          gain_override,
+    input  logic [4:0]                    kp_override,
+    input  logic [7:0]                    ki_override,
+    input  logic signed [FRACTION_BITS+10:0] offset,
+    output logic [FRACTION_BITS+6:0]      integral,
+    output logic signed [10:0]            stepped_whole,
+    output logic [1:0]                    gear,
+    output logic [63:0]                   fine,
+    output logic [6:0]                    fine_ones,
+    output logic [1:0]                    prop,
+    output logic                          tracking
 );
 
-    localparam int INTEGRAL_BITS = FRACTION_BITS + 6;
-    localparam int INTEGRAL_MAX = (64 << FRACTION_BITS) - 1;
-    localparam int SUM_BITS = INTEGRAL_BITS + 3;
-    localparam int HOLDOFF_BITS = $clog2(HANDOFF_HOLDOFF + 1);
-    localparam logic signed [SUM_BITS-1:0] STEP_ACQUIRE = SUM_BITS'(KI_ACQUIRE);
-    localparam logic signed [SUM_BITS-1:0] STEP_TRACK = SUM_BITS'(KI_TRACK);
-    localparam logic signed [SUM_BITS-1:0] EQUIVALENT = SUM_BITS'(HANDOFF_EQUIVALENT);
-    localparam logic signed [SUM_BITS-1:0] SUM_MAX = SUM_BITS'(INTEGRAL_MAX);
-    localparam logic signed [8:0] KP = 9'(KP_ACQUIRE);
+    localparam int INTEGRAL_BITS = FRACTION_BITS + 7;
+    localparam int SUM_BITS = FRACTION_BITS + 11;
+    localparam logic signed [SUM_BITS-1:0] INTEGRAL_MAX = SUM_BITS'(64 << FRACTION_BITS);
+    localparam logic [1:0] ACQUIRE = 2'd0;
+    localparam logic [1:0] TRACKING = 2'd1;
+    localparam logic [1:0] WAKE = 2'd2;
 
-    logic [INTEGRAL_BITS-1:0]   integral, integral_next, integral_run;
-    logic [FRACTION_BITS-1:0]   residue, residue_next;
-    logic [5:0]                 track_count, track_next;
-    logic [HOLDOFF_BITS-1:0]    holdoff, holdoff_next;
-    logic                       primed, last_early;
-    logic                       tracking_next, handoff_up, handoff_down;
-    logic signed [SUM_BITS-1:0] step, stepped, whole, shifted;
+    logic [INTEGRAL_BITS-1:0]   integral_next;
+    logic [FRACTION_BITS-1:0]   residue;
     logic [FRACTION_BITS:0]     dither;
+    logic [1:0]                 auto_gear, auto_gear_next;
+    logic [6:0]                 gear_age;
+    logic [4:0]                 kp;
+    logic [7:0]                 ki;
+    logic signed [SUM_BITS-1:0] stepped, shifted;
     logic signed [8:0]          base_count, proportional, fine_count;
-    logic [6:0]                 fine_ones;
+    logic [6:0]                 fine_next;
+    logic [6:0]                 load_units;
 
-    function automatic logic [63:0] thermometer64(input logic [6:0] ones);
+    function automatic logic [63:0] thermometer(input logic [6:0] count);
         for (int unit = 0; unit < 64; unit++)
-            thermometer64[unit] = unit < ones;
+            thermometer[unit] = unit < count;
     endfunction
 
-    function automatic logic [31:0] thermometer32(input logic [5:0] ones);
-        for (int unit = 0; unit < 32; unit++)
-            thermometer32[unit] = unit < ones;
+    function automatic logic [1:0] effective(input logic [1:0] automatic_gear, input logic [1:0] override);
+        case (override)
+            2'd1:    effective = ACQUIRE;
+            2'd2:    effective = TRACKING;
+            2'd3:    effective = WAKE;
+            default: effective = automatic_gear;
+        endcase
     endfunction
 
-    // gear, shifted on the first change of the decision's sign after run
-    assign tracking_next = run & (tracking | (primed & (early != last_early)));
+    // Gear: wake, then acquisition, then tracking, each shift once the window holds after at least
+    // SHIFT_DWELL cycles in the gear, and back to acquisition on a loss of lock. A loss is not taken while
+    // the equivalent is measured, since the design value can be far enough off to leave a run longer than
+    // the loss limit after each measuring step.
+    assign gear = effective(auto_gear, gear_override);
 
-    // integrator step
-    assign step = tracking_next ? STEP_TRACK : STEP_ACQUIRE;
-    assign stepped = $signed({3'b000, integral}) + (early ? -step : step);
-    assign whole = stepped >>> FRACTION_BITS;
+    always_comb begin
+        if (!run)
+            auto_gear_next = idle_wake ? WAKE : ACQUIRE;
+        else if (auto_gear == TRACKING)
+            auto_gear_next = loss && !measure && (lock || gear_age == 7'(GEAR_SETTLE)) ? ACQUIRE : TRACKING;
+        else if (shift_ok && gear_age >= 7'(SHIFT_DWELL))
+            auto_gear_next = auto_gear == ACQUIRE ? TRACKING : ACQUIRE;
+        else
+            auto_gear_next = auto_gear;
+    end
 
-    // hand-off, both banks in the same cycle
-    assign handoff_up = run && holdoff == 0 && whole >= SUM_BITS'(64 - HANDOFF_ZONE) && track_count < 6'd32;
-    assign handoff_down = run && holdoff == 0 && !handoff_up && whole < SUM_BITS'(HANDOFF_ZONE) && track_count > 6'd0;
-    assign shifted = handoff_up ? stepped - EQUIVALENT : handoff_down ? stepped + EQUIVALENT : stepped;
-    assign integral_run = shifted < 0 ? '0 : shifted > SUM_MAX ? SUM_MAX[INTEGRAL_BITS-1:0] : shifted[INTEGRAL_BITS-1:0];
+    // gains of the gear in use
+    assign kp = gain_override ? kp_override : gear == WAKE ? 5'(KP_WAKE) : 5'(KP_ACQUIRE);
+    assign ki = gain_override ? ki_override : gear == TRACKING ? 8'(KI_TRACK) : gear == WAKE ? 8'(KI_WAKE)
+              : 8'(KI_ACQUIRE);
 
-    // presets while run is low
-    assign integral_next = run ? integral_run : {fine_preset > 7'd63 ? 6'd63 : fine_preset[5:0], FRACTION_BITS'(0)};
-    assign track_next = !run ? (track_preset > 6'd32 ? 6'd32 : track_preset)
-                      : handoff_up ? track_count + 6'd1 : handoff_down ? track_count - 6'd1 : track_count;
-    assign holdoff_next = !run || holdoff == 0 ? (handoff_up || handoff_down ? HOLDOFF_BITS'(HANDOFF_HOLDOFF - 1) : '0)
-                        : holdoff - 1'b1;
+    // integrator, then the hand-off offset
+    assign stepped = !run ? $signed({4'd0, integral}) : early ? $signed({4'd0, integral}) - $signed({11'd0, ki})
+                   : $signed({4'd0, integral}) + $signed({11'd0, ki});
+    assign stepped_whole = stepped[SUM_BITS-1:FRACTION_BITS];
+    assign shifted = stepped + offset;
+    assign load_units = load_fine > 7'd64 ? 7'd64 : load_fine;
+
+    assign integral_next = load ? {load_units, FRACTION_BITS'(0)} : !run ? integral : shifted < 0 ? '0
+                         : shifted > INTEGRAL_MAX ? INTEGRAL_MAX[INTEGRAL_BITS-1:0] : shifted[INTEGRAL_BITS-1:0];
 
     // first-order sigma-delta on the fraction, the carry adds one fine unit
-    assign dither = {1'b0, run ? residue : FRACTION_BITS'(0)} + {1'b0, integral_next[FRACTION_BITS-1:0]};
-    assign residue_next = dither[FRACTION_BITS-1:0];
-    assign base_count = {3'b000, integral_next[INTEGRAL_BITS-1:FRACTION_BITS]} + {8'd0, dither[FRACTION_BITS]};
+    assign dither = run ? {1'b0, residue} + {1'b0, integral_next[FRACTION_BITS-1:0]} : '0;
+    assign base_count = {2'b00, integral_next[INTEGRAL_BITS-1:FRACTION_BITS]} + {8'd0, dither[FRACTION_BITS]};
 
-    // proportional path, in fine units while acquiring and on prop while tracking
-    assign proportional = run && !tracking_next ? (early ? -KP : KP) : 9'sd0;
+    // proportional path, in fine units outside tracking gear and on prop in it
+    assign proportional = !run || gear == TRACKING ? 9'sd0 : early ? -$signed({4'd0, kp}) : $signed({4'd0, kp});
     assign fine_count = base_count + proportional;
-    assign fine_ones = fine_count < 9'sd0 ? 7'd0 : fine_count > 9'sd64 ? 7'd64 : fine_count[6:0];
+    assign fine_next = fine_count < 9'sd0 ? 7'd0 : fine_count > 9'sd64 ? 7'd64 : fine_count[6:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integral <= {6'd32, FRACTION_BITS'(0)};
+            integral <= INTEGRAL_BITS'(32 << FRACTION_BITS);
             residue <= '0;
-            track_count <= 6'd16;
-            holdoff <= '0;
-            primed <= 1'b0;
-            last_early <= 1'b0;
-            band <= 5'd16;
-            fine <= thermometer64(7'd32);
+            auto_gear <= ACQUIRE;
+            gear_age <= '0;
+            fine <= thermometer(7'd32);
+            fine_ones <= 7'd32;
             prop <= 2'b01;
-            track <= thermometer32(6'd16);
             tracking <= 1'b0;
-            handoff <= 1'b0;
         end else begin
             integral <= integral_next;
-            residue <= residue_next;
-            track_count <= track_next;
-            holdoff <= holdoff_next;
-            primed <= run;
-            last_early <= early;
-            band <= run ? band : band_preset;
-            fine <= thermometer64(fine_ones);
-            prop <= run && tracking_next ? (early ? 2'b00 : 2'b11) : 2'b01;
-            track <= thermometer32(track_next);
-            tracking <= tracking_next;
-            handoff <= handoff_up | handoff_down;
+            residue <= dither[FRACTION_BITS-1:0];
+            auto_gear <= auto_gear_next;
+            gear_age <= !run || auto_gear_next != auto_gear ? '0 : gear_age == 7'(GEAR_SETTLE) ? gear_age
+                      : gear_age + 1'b1;
+            fine <= thermometer(fine_next);
+            fine_ones <= fine_next;
+            prop <= run && gear == TRACKING ? (early ? 2'b00 : 2'b11) : 2'b01;
+            tracking <= effective(auto_gear_next, gear_override) == TRACKING;
         end
     end
 

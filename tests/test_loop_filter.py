@@ -3,14 +3,14 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "tests/loop_filter_tb.sv", ROOT / "rtl/klavik_ctrl.sv", ROOT / "rtl/loop_filter.sv"]
 
 
-def test_loop_filter_bench_passes_in_icarus(tmp_path):
+def test_manual_loop_closes_in_icarus(tmp_path):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     image = tmp_path / "loop_filter_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
+    sources = [ROOT / "tests/loop_filter_tb.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)

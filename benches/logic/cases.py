@@ -1,0 +1,562 @@
+"""Cases of bench logic. Each runs the RTL (or the twin alone) around the model's plant and returns its checks."""
+
+import copy
+import math
+from pathlib import Path
+
+import numpy as np
+
+from model import controller as ctrl
+from model.parameters import CornerParameters
+
+from benches.logic.loop import Loop, true_equivalent
+
+ROOT = Path(__file__).resolve().parents[2]
+CORNERS = ("tt", "ss_hot", "ff_cold")
+REFERENCE_HZ = 100e6
+TARGET_HZ = 3.2e9
+
+# cycles of 10 ns
+COLD_LOCK_LIMIT = 5000
+RELOCK_LIMIT = 200
+SETTLED_S = 7.5e-12
+ENABLE, STANDBY, MANUAL, HOLD = 1, 2, 4, 8
+
+
+def parameters(corner):
+    return CornerParameters.load(ROOT / f"tests/cases/corner_{corner}.json")
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+
+    def check(self, name, passed, detail=""):
+        self.checks.append((name, bool(passed), str(detail)))
+        return bool(passed)
+
+    def close(self, loop):
+        self.checks += loop.invariants()
+        return self
+
+
+def settled_from(phases, start, tolerance=SETTLED_S, tail=64):
+    """First index at or after start from which every phase sample stays within tolerance of the mean of the last
+    tail samples, or None."""
+    values = np.asarray(phases[start:], float)
+    if values.size < tail or not np.all(np.isfinite(values[-tail:])):
+        return None
+    centre = float(np.mean(values[-tail:]))
+    outside = np.flatnonzero(~(np.abs(values - centre) <= tolerance))
+    if outside.size == 0:
+        return start
+    index = int(outside[-1]) + 1
+    return start + index if index < values.size - tail // 2 else None
+
+
+def searched_preset(loop):
+    """The preset that the search would accept: the first feedback edge the least behind the reference edge."""
+    rises = loop.parameters.divider["first_rise_s"]
+    late = [(rise - 1 / REFERENCE_HZ, preset) for preset, rise in enumerate(rises) if rise > 1 / REFERENCE_HZ]
+    return min(late)[1]
+
+
+def codes_near(plant, frequency_hz, track=16):
+    """Band and fine code, prop at one unit, whose frequency is nearest the target, tracking bank at track."""
+    best = None
+    for band in range(32):
+        for fine in range(65):
+            error = abs(plant.frequency_of(band, fine, 1, track) - frequency_hz)
+            if best is None or error < best[0]:
+                best = (error, band, fine)
+    return best[1], best[2]
+
+
+async def start_cold(loop, case, limit=COLD_LOCK_LIMIT):
+    """Cold start; returns the cycles from the enable to the lock flag, or None."""
+    await loop.reset()
+    await loop.write(ctrl.CTRL, ENABLE)
+    begin = loop.now
+    cycles = await loop.run(limit, until=lambda out: out.lock)
+    case.check("cold start flags lock within 50 us", cycles is not None,
+               f"{loop.now - begin} cycles, state {ctrl.STATE_NAMES[loop.last.state]}")
+    return cycles
+
+
+async def start_manual(loop, band, fine, track, divider=0, hold=False, oscillator_wait=40):
+    await loop.reset()
+    await loop.write(ctrl.TIMING, oscillator_wait << 8)
+    await loop.write(ctrl.PRESET, track << 16 | fine << 8 | band)
+    await loop.write(ctrl.DIVIDER, divider)
+    await loop.write(ctrl.CTRL, ENABLE | MANUAL | (HOLD if hold else 0))
+
+
+async def standby_and_wake(loop, case, degrees, label, stay=100):
+    """Standby from lock, the temperature moved by degrees, then wake. Checks the codes kept and the relock."""
+    await loop.write(ctrl.CTRL, ENABLE | STANDBY)
+    entered = await loop.run(10, until=lambda out: out.state == ctrl.STANDBY)
+    case.check(f"{label}: standby entered from tracking", entered is not None, ctrl.STATE_NAMES[loop.last.state])
+    kept = (loop.last.band, loop.twin.integral, loop.last.track, loop.twin.equivalent)
+    loop.plant.temperature_c = loop.plant.temperature_c + degrees
+    await loop.run(stay)
+    held = (loop.last.band, loop.twin.integral, loop.last.track, loop.twin.equivalent)
+    case.check(f"{label}: standby keeps band, integrator, track and equivalent", held == kept, f"{kept} then {held}")
+    case.check(f"{label}: oscillator, divider and buffer off in standby",
+               not (loop.last.osc_en or loop.last.buf_en or loop.last.div_rst_n or loop.last.bias_en or loop.last.lock))
+    return await wake(loop, case, label)
+
+
+async def wake(loop, case, label, observe=400):
+    await loop.write(ctrl.CTRL, ENABLE | (loop.twin.manual << 2))
+    begin = loop.now
+    locked = await loop.run(observe, until=lambda out: out.lock)
+    await loop.run(observe - (locked or observe))
+    states = {out.state for out in loop.record.outputs[begin:]}
+    case.check(f"{label}: wake runs no band search", ctrl.BAND_SEARCH not in states and ctrl.PRESET_SEARCH not in states,
+               sorted(ctrl.STATE_NAMES[state] for state in states))
+    settled = settled_from(loop.record.phase_s, begin)
+    case.check(f"{label}: phase settles within 2 us of the wake", settled is not None and settled - begin <= RELOCK_LIMIT,
+               f"{None if settled is None else settled - begin} cycles")
+    case.check(f"{label}: lock flagged again after the wake", locked is not None, f"{locked} cycles")
+    return locked
+
+
+# cases
+
+async def cold_start(dut, corner, divider_order="measured"):
+    name = f"cold start at {corner}" + ("" if divider_order == "measured" else f", {divider_order} divider")
+    case = Case(name)
+    corner_parameters = parameters(corner)
+    if divider_order == "reversed":
+        corner_parameters = reversed_divider(corner_parameters)
+    loop = Loop(corner_parameters, dut=dut, seed=11)
+    cycles = await start_cold(loop, case)
+    if cycles is None:
+        return case.close(loop)
+
+    # the first edge after the preset search follows the reference edge
+    starts = [index for index, out in enumerate(loop.record.outputs) if out.state == ctrl.ACQUIRE]
+    first = loop.record.phase_s[starts[0]] if starts else math.nan
+    case.check("preset search puts the first feedback edge 0 to 1 ns behind the reference", 0 < first < 1e-9,
+               f"{first * 1e12:.0f} ps with preset {loop.last.div_preset}")
+    steps = [index for index, out in enumerate(loop.record.outputs) if out.handoff and out.state == ctrl.MEASURE]
+    if case.check("equivalent measured by two steps of the tracking bank", len(steps) == 2, f"{len(steps)} steps"):
+        before, after = loop.record.outputs[steps[0] - 1], loop.record.outputs[steps[0]]
+        low = min(before.track, after.track)
+        fine = loop.record.integral[steps[0] - 1] / 256
+        if after.track < before.track:
+            fine = loop.record.integral[steps[1] - 1] / 256
+        truth = true_equivalent(loop.plant, before.band, fine, low)
+        measured = loop.twin.equivalent
+        case.check("measured equivalent within 2% of the plant's", abs(measured / truth - 1) <= 0.02,
+                   f"{measured} against {truth:.0f}")
+    status, _ = await loop.read(ctrl.STATUS)
+    case.check("STATUS shows lock, tracking gear and a valid band", status & 0x3E0 == 0x260, hex(status))
+    divider, _ = await loop.read(ctrl.DIVIDER)
+    case.check("DIVIDER reads the preset in use", divider == loop.last.div_preset, f"{divider}, {loop.last.div_preset}")
+    begin = loop.now
+    await loop.run(2000)
+    drops = sum(1 for out in loop.record.outputs[begin:] if not out.lock)
+    case.check("lock held for 20 us", drops == 0, f"{drops} cycles unlocked")
+    spread = np.ptp(np.asarray(loop.record.phase_s[-20:]))
+    case.check("phase spread of the last 20 cycles within 15 ps", spread <= 15e-12, f"{spread * 1e12:.1f} ps")
+    return case.close(loop)
+
+
+def reversed_divider(corner_parameters):
+    """The divider counting the other way: each preset step delays the first rising edge by one div_cml period."""
+    changed = copy.deepcopy(corner_parameters)
+    divider = changed.divider
+    period = 2 / divider["input_hz"]
+    offset = divider["first_rise_s"][7] - period
+    divider["first_rise_s"] = [offset + (preset + 1) * period for preset in range(16)]
+    divider["high_in_reset"] = [preset >= 8 for preset in range(16)]
+    divider["first_fall_s"] = [offset + (preset - 7) * period if preset >= 8 else None for preset in range(16)]
+    return CornerParameters(changed.corner, changed.temperature_c, changed.oscillator, changed.noise, divider,
+                            changed.sampler, changed.generated_by)
+
+
+async def standby_temperature(dut, corner, degrees):
+    case = Case(f"standby and wake at {corner}, {degrees:+d} C")
+    loop = Loop(parameters(corner), dut=dut, seed=12)
+    if await start_cold(loop, case) is None:
+        return case.close(loop)
+    await loop.run(300)
+    await standby_and_wake(loop, case, degrees, "first")
+    await loop.run(300)
+    await standby_and_wake(loop, case, -degrees, "second")
+    return case.close(loop)
+
+
+async def standby_in_state(dut, state, degrees):
+    """A request made in the given state is held, shown as pending, and taken only in tracking gear."""
+    name = ctrl.STATE_NAMES[state]
+    case = Case(f"standby requested in {name}")
+    plant_scale = 0.9 if state == ctrl.FAILURE else 1.0
+    loop = Loop(parameters("tt"), dut=dut, seed=13, scale=plant_scale)
+    await loop.reset()
+    if state == ctrl.HOLD:
+        band, fine = codes_near(loop.plant, TARGET_HZ + 1e6)
+        await start_manual(loop, band, fine, 16, divider=searched_preset(loop), hold=True)
+    elif state in (ctrl.STANDBY, ctrl.WAKE_BIAS, ctrl.WAKE_OSC, ctrl.WAKE):
+        if await start_cold(loop, case) is None:
+            return case.close(loop)
+        await loop.run(200)
+        await loop.write(ctrl.CTRL, ENABLE | STANDBY)
+        await loop.run(50)
+        if state != ctrl.STANDBY:
+            await loop.write(ctrl.CTRL, ENABLE)
+    elif state != ctrl.OFF:
+        await loop.write(ctrl.CTRL, ENABLE)
+
+    reached = state == ctrl.OFF or await loop.run(6000, until=lambda out: out.state == state) is not None
+    if state == ctrl.WAKE:
+        await loop.run(100)
+    if not case.check(f"{name} reached", reached, ctrl.STATE_NAMES[loop.last.state]):
+        return case.close(loop)
+    control = ENABLE | STANDBY | (MANUAL | HOLD if state == ctrl.HOLD else 0)
+    await loop.write(ctrl.CTRL, control)
+    if state == ctrl.HOLD:
+        await loop.run(20)
+        await loop.write(ctrl.CTRL, ENABLE | STANDBY | MANUAL)
+
+    if state == ctrl.FAILURE:
+        await loop.run(100)
+        case.check("no standby and nothing pending in FAILURE",
+                   loop.last.state == ctrl.FAILURE and not loop.twin.standby_pending, ctrl.STATE_NAMES[loop.last.state])
+        return case.close(loop)
+
+    begin = loop.now
+    entered = await loop.run(7000, until=lambda out: out.state == ctrl.STANDBY)
+    before = loop.record.outputs[begin:-1]
+    case.check("standby entered once the loop is in tracking gear", entered is not None,
+               ctrl.STATE_NAMES[loop.last.state])
+    waited = [out for out in before if out.state != ctrl.STANDBY]
+    case.check("request shown as pending until standby", all(out.standby_pending for out in waited),
+               f"{sum(1 for out in waited if not out.standby_pending)} of {len(waited)} cycles not pending")
+    if entered is None:
+        return case.close(loop)
+    case.check("pending clears in standby", not loop.last.standby_pending)
+    loop.plant.temperature_c = loop.plant.temperature_c + degrees
+    await loop.run(100)
+    await wake(loop, case, f"{degrees:+d} C")
+    return case.close(loop)
+
+
+async def standby_after_search(dut):
+    """Standby requested 50 cycles after the search, and again 1 us into the wake, each followed by 10 C."""
+    case = Case("standby 50 cycles after the search and 1 us into a wake")
+    loop = Loop(parameters("ss_hot"), dut=dut, seed=14)
+    await loop.reset()
+    await loop.write(ctrl.CTRL, ENABLE)
+    await loop.run(6000, until=lambda out: out.state == ctrl.ACQUIRE)
+    await loop.run(50)
+    await loop.write(ctrl.CTRL, ENABLE | STANDBY)
+    entered = await loop.run(3000, until=lambda out: out.state == ctrl.STANDBY)
+    case.check("first request taken in tracking gear", entered is not None, ctrl.STATE_NAMES[loop.last.state])
+    loop.plant.temperature_c -= 10
+    await loop.run(100)
+    await loop.write(ctrl.CTRL, ENABLE)
+    await loop.run(100)
+    await loop.write(ctrl.CTRL, ENABLE | STANDBY)
+    begin = loop.now
+    entered = await loop.run(3000, until=lambda out: out.state == ctrl.STANDBY)
+    case.check("second request, 1 us into the wake, taken in tracking gear", entered is not None)
+    waited = loop.record.outputs[begin:-1]
+    case.check("second request pending until then", waited and all(out.standby_pending for out in waited)
+               and any(out.state == ctrl.WAKE for out in waited), f"{len(waited)} cycles")
+    loop.plant.temperature_c -= 10
+    await loop.run(100)
+    await wake(loop, case, "after the second standby")
+    return case.close(loop)
+
+
+async def out_of_reach(dut, scale):
+    direction = "slow" if scale < 1 else "fast"
+    case = Case(f"reference out of reach, oscillator {abs(scale - 1) * 100:.0f}% {direction}")
+    loop = Loop(parameters("tt"), dut=dut, seed=15, scale=scale)
+    await loop.reset()
+    await loop.write(ctrl.CTRL, ENABLE)
+    failed = await loop.run(4000, until=lambda out: out.state == ctrl.FAILURE)
+    await loop.run(100)
+    case.check("band search ends in FAILURE", failed is not None, ctrl.STATE_NAMES[loop.last.state])
+    case.check("search stopped at the end band", loop.last.band == (31 if scale < 1 else 0), loop.last.band)
+    case.check("lock never flagged", not any(out.lock for out in loop.record.outputs))
+    status, _ = await loop.read(ctrl.STATUS)
+    case.check("STATUS shows the failure and no valid band", status & 0x320 == 0x100, hex(status))
+    case.check("everything off in FAILURE",
+               not (loop.last.bias_en or loop.last.osc_en or loop.last.buf_en or loop.last.div_rst_n))
+    await loop.write(ctrl.CTRL, 0)
+    await loop.run(2)
+    case.check("clearing enable leaves FAILURE", loop.last.state == ctrl.OFF, ctrl.STATE_NAMES[loop.last.state])
+    return case.close(loop)
+
+
+async def saturation(dut):
+    """The oscillator drifts beyond the fine and tracking banks: one more band search, and failure the second
+    time. The drift is a few hundred times faster than the temperature ramp but slow for the loop."""
+    case = Case("saturation re-runs the band search once, then fails")
+    loop = Loop(parameters("tt"), dut=dut, seed=16)
+    if await start_cold(loop, case) is None:
+        return case.close(loop)
+    first_band = loop.last.band
+
+    async def drift(limit):
+        for _ in range(limit):
+            loop.plant.offset_hz -= 5e3
+            out = await loop.cycle()
+            if out.state in (ctrl.BAND_SEARCH, ctrl.FAILURE):
+                return out.state
+        return None
+
+    found = await drift(30000)
+    case.check("saturation starts a second band search", found == ctrl.BAND_SEARCH, ctrl.STATE_NAMES[loop.last.state])
+    saturated = loop.record.outputs[-2]
+    case.check("fine and tracking banks at their top before the search", saturated.fine == 64 and saturated.track == 32,
+               f"fine {saturated.fine}, track {saturated.track}")
+    locked = await loop.run(6000, until=lambda out: out.lock)
+    case.check("second search finds another band and locks", locked is not None and loop.last.band != first_band,
+               f"band {first_band} then {loop.last.band}")
+    found = await drift(30000)
+    case.check("a second saturation ends in FAILURE", found == ctrl.FAILURE, ctrl.STATE_NAMES[loop.last.state])
+    return case.close(loop)
+
+
+async def beat(dut):
+    """The oscillator a sixth fast with the banks frozen: the decisions beat every six cycles, which keeps the
+    decision window inside the lock limits, so only the feedback count stands between the beat and a lock flag."""
+    case = Case("beat near lock")
+    corner_parameters = parameters("tt")
+    loop = Loop(corner_parameters, dut=dut, seed=17, scale=7 / 6)
+    band, fine = codes_near(loop.plant, TARGET_HZ * 7 / 6)
+    await loop.reset()
+    await loop.write(ctrl.GEAR, 2 | 4)
+    await start_manual(loop, band, fine, 16)
+    await loop.write(ctrl.GEAR, 2 | 4)
+    begin = loop.now
+    windows = 0
+    for _ in range(1500):
+        await loop.cycle()
+        history = loop.twin.history
+        changes = bin((history ^ history >> 1) & ((1 << 62) - 1)).count("1")
+        if (loop.twin.filled == 64 and 27 <= bin(history).count("1") <= 36 and changes >= 16
+                and not ctrl.long_run(history, 63)):
+            windows += 1
+    case.check("the beat keeps the decision window within the lock limits", windows > 100, f"{windows} cycles")
+    case.check("lock never flagged during the beat", not any(out.lock for out in loop.record.outputs[begin:]))
+    case.check("loop held in TRACK through the beat", loop.last.state == ctrl.TRACK, ctrl.STATE_NAMES[loop.last.state])
+    return case.close(loop)
+
+
+async def wake_error(dut, late_s=300e-12, offset_hz=-3e6):
+    case = Case(f"wake {late_s * 1e12:.0f} ps late and {offset_hz / 1e6:+.0f} MHz")
+    loop = Loop(parameters("ss_hot"), dut=dut, seed=18)
+    if await start_cold(loop, case) is None:
+        return case.close(loop)
+    await loop.run(200)
+    await loop.write(ctrl.CTRL, ENABLE | STANDBY)
+    await loop.run(100)
+    loop.plant.offset_hz += offset_hz
+    loop.plant.release_phase_error_s = late_s
+    await loop.write(ctrl.CTRL, ENABLE)
+    begin = loop.now
+    await loop.run(500)
+    phases = np.asarray(loop.record.phase_s[begin:])
+    locks = [index for index, out in enumerate(loop.record.outputs[begin:]) if out.lock]
+    early_lock = [index for index in locks if index < 32 or np.nanmax(np.abs(phases[index - 32:index + 1])) > 50e-12]
+    case.check("no lock flag before the phase has settled", not early_lock, f"{len(early_lock)} cycles")
+    settled = settled_from(loop.record.phase_s, begin)
+    case.check("phase settles within 2 us of the wake", settled is not None and settled - begin <= RELOCK_LIMIT,
+               f"{None if settled is None else settled - begin} cycles")
+    case.check("lock flagged after the phase settles", bool(locks), "never")
+    return case.close(loop)
+
+
+def integral_offset_hz(loop, index):
+    """Frequency error of the integrator's code at a recorded cycle, without the proportional term."""
+    out = loop.record.outputs[index]
+    fine = loop.record.integral[index] / 256
+    low = int(fine)
+    frequency = loop.plant.frequency_of(out.band, low, 1, out.track)
+    if low < 64:
+        above = loop.plant.frequency_of(out.band, low + 1, 1, out.track)
+        frequency += (fine - low) * (above - frequency)
+    return frequency - TARGET_HZ
+
+
+async def first_crossing(dut):
+    """Released 60 ps late with the oscillator 2 MHz fast, so the phase first crosses zero with about 2 MHz left."""
+    case = Case("2 MHz left at the first crossing")
+    loop = Loop(parameters("ss_hot"), dut=dut, seed=19)
+    band, fine = codes_near(loop.plant, TARGET_HZ + 2e6)
+    loop.plant.release_phase_error_s = 60e-12
+    await start_manual(loop, band, fine, 16)
+    await loop.run(3000, until=lambda out: out.state == ctrl.ACQUIRE)
+    begin = loop.now
+    await loop.run(1500)
+    outputs = loop.record.outputs[begin:]
+    phases = np.asarray(loop.record.phase_s[begin:])
+    crossing = next((index for index in range(1, phases.size) if phases[index] < 0), None)
+    if not case.check("phase crosses zero", crossing is not None):
+        return case.close(loop)
+    left = integral_offset_hz(loop, begin + crossing)
+    case.check("more than 1.5 MHz left in the integrator at the first crossing", abs(left) > 1.5e6,
+               f"{left / 1e6:.2f} MHz")
+    case.check("no gear shift at the first crossing", not any(out.gear for out in outputs[:crossing + 3]))
+    shift = next((index for index, out in enumerate(outputs) if out.gear), None)
+    error = abs(integral_offset_hz(loop, begin + shift)) if shift is not None else math.inf
+    case.check("gear shifts with under 0.5 MHz left in the integrator", error < 0.5e6, f"{error / 1e6:.2f} MHz")
+    case.check("phase after the crossing stays within 250 ps", np.nanmax(np.abs(phases[crossing:])) < 250e-12,
+               f"{np.nanmax(np.abs(phases[crossing:])) * 1e12:.0f} ps")
+    case.check("lock flagged", any(out.lock for out in outputs))
+    return case.close(loop)
+
+
+async def wrong_equivalent(dut):
+    """A hand-off with the equivalent 5% high keeps lock, and its residual moves the equivalent toward the truth."""
+    case = Case("hand-off with a 5% wrong equivalent")
+    loop = Loop(parameters("tt"), dut=dut, seed=20)
+    if await start_cold(loop, case) is None:
+        return case.close(loop)
+
+    # walk the fine code up to the edge of the top zone, then creep into it
+    while loop.twin.integral >> 8 < 53:
+        loop.plant.offset_hz -= 2e3
+        await loop.cycle()
+    await loop.run(400)
+    out = loop.last
+    truth = true_equivalent(loop.plant, out.band, loop.twin.integral / 256 - 4, out.track)
+    wrong = round(truth * 1.05)
+    await loop.write(ctrl.EQUIV, wrong)
+    begin = loop.now
+    handoff = None
+    for count in range(6000):
+        loop.plant.offset_hz -= 400
+        out = await loop.cycle()
+        if out.handoff and handoff is None:
+            handoff = loop.now - 1
+        if handoff is not None and loop.now - handoff > 300:
+            break
+    if not case.check("hand-off made", handoff is not None):
+        return case.close(loop)
+    drops = sum(1 for out in loop.record.outputs[begin:] if not out.lock)
+    case.check("lock held through the hand-off", drops == 0, f"{drops} cycles unlocked")
+    excursion = np.nanmax(np.abs(np.asarray(loop.record.phase_s[handoff:])))
+    case.check("phase within 40 ps through the hand-off", excursion < 40e-12, f"{excursion * 1e12:.1f} ps")
+    after = loop.twin.equivalent
+    case.check("refinement halves the error of the equivalent at least", abs(after - truth) <= 0.6 * abs(wrong - truth),
+               f"{wrong} then {after}, plant {truth:.0f}")
+    return case.close(loop)
+
+
+async def acquisition_handoffs(dut):
+    """Acquisition from 15 MHz slow with the fine code near its top: hand-offs while the integrator ramps must
+    not teach the equivalent a wrong value."""
+    case = Case("hand-offs during acquisition")
+    loop = Loop(parameters("tt"), dut=dut, seed=21)
+    band, fine = codes_near(loop.plant, TARGET_HZ - 15e6)
+    truth = true_equivalent(loop.plant, band, 56, 16)
+    start = loop.twin.equivalent
+    loop.plant.release_phase_error_s = 40e-12
+    await start_manual(loop, band, min(fine + 0, 50), 16)
+    begin = loop.now
+    locked = await loop.run(4000, until=lambda out: out.lock)
+    outputs = loop.record.outputs[begin:]
+    during = sum(1 for out in outputs if out.handoff and not out.gear)
+    case.check("hand-offs made in acquisition gear", during >= 2, f"{during}")
+    worst = max(abs(value - truth) for value in loop.record.equivalent[begin:])
+    case.check("equivalent never moved away from the plant's by more than 1%", worst <= abs(start - truth) + 0.01 * truth,
+               f"start {start}, worst error {worst:.0f}, plant {truth:.0f}")
+    case.check("lock flagged", locked is not None)
+    return case.close(loop)
+
+
+async def registers(dut):
+    """APB map, manual hold, gear and gain overrides, preset clamps and an asynchronous reset mid-run."""
+    case = Case("registers, manual hold and overrides")
+    loop = Loop(parameters("tt"), dut=dut, seed=22)
+    await loop.reset()
+    read = {}
+    for address in (ctrl.CTRL, ctrl.PRESET, ctrl.DIVIDER, ctrl.GEAR, ctrl.EQUIV, ctrl.STATUS, ctrl.CODES,
+                    ctrl.TIMING):
+        read[address] = await loop.read(address)
+    case.check("reset values", read[ctrl.PRESET] == (16 << 16 | 32 << 8 | 16, 0) and read[ctrl.EQUIV] == (2688, 0)
+               and read[ctrl.TIMING] == (10 << 8 | 20, 0) and read[ctrl.STATUS] == (0, 0), read)
+    for address, value in ((ctrl.GEAR, 0x55_0A07), (ctrl.EQUIV, 0xBEEF), (ctrl.TIMING, 0x1234)):
+        await loop.write(address, value | 0xFF00_0000)
+        case.check(f"write and read back at {address:#04x}", (await loop.read(address))[0] == value)
+    await loop.write(ctrl.GEAR, 0)
+    await loop.write(ctrl.EQUIV, 2688)
+    await loop.write(ctrl.STATUS, 0xFFFF)
+    case.check("STATUS is read only", (await loop.read(ctrl.STATUS))[0] == 0)
+    for address in (0x20, 0x02, 0xFC):
+        case.check(f"pslverr at {address:#04x}", (await loop.read(address))[1] == 1)
+        await loop.write(address, 1)
+    case.check("nothing enabled by unmapped writes", loop.last.state == ctrl.OFF)
+
+    # presets clamp, codes held while hold is set
+    await start_manual(loop, 12, 100, 40, divider=3, hold=True, oscillator_wait=0)
+    await loop.run(20)
+    out = loop.last
+    case.check("hold keeps the clamped presets", (out.state, out.band, out.fine, out.prop, out.track) ==
+               (ctrl.HOLD, 12, 64, 1, 32), out)
+    case.check("manual release uses the DIVIDER preset", out.div_preset == 3 and out.div_rst_n)
+    band, fine = codes_near(loop.plant, TARGET_HZ + 1e6)
+    await loop.write(ctrl.PRESET, 16 << 16 | fine << 8 | band)
+    await loop.write(ctrl.CTRL, 0)
+    await loop.run(3)
+    await loop.write(ctrl.CTRL, ENABLE | MANUAL)
+    locked = await loop.run(3000, until=lambda out: out.lock)
+    case.check("manual run locks from the presets", locked is not None)
+
+    # overrides
+    for override, gear in ((1, 0), (3, 0), (2, 1)):
+        await loop.write(ctrl.GEAR, override)
+        await loop.run(40)
+        case.check(f"gear override {override}", loop.last.gear == gear)
+    await loop.write(ctrl.GEAR, 1 | 4 | 6 << 8 | 40 << 16)
+    await loop.run(100)
+    await loop.write(ctrl.GEAR, 0)
+    await loop.run(200)
+    await loop.write(ctrl.CTRL, ENABLE | MANUAL | HOLD)
+    await loop.run(5)
+    held = [(out.fine, out.track, out.prop) for out in loop.record.outputs[-3:]]
+    case.check("hold freezes a running loop", len(set(held)) == 1 and held[0][2] == 1, held)
+    codes, _ = await loop.read(ctrl.CODES)
+    out = loop.last
+    case.check("CODES reads the codes driven", codes == out.track << 24 | out.prop << 16 | out.fine << 8 | out.band,
+               hex(codes))
+    await loop.write(ctrl.CTRL, ENABLE | MANUAL)
+    await loop.run(300)
+
+    # asynchronous reset in the middle of a run
+    await loop.reset()
+    await loop.run(2)
+    out = loop.last
+    case.check("reset returns every output to its reset value", (out.state, out.band, out.fine, out.track, out.prop,
+               out.lock, out.bias_en, out.div_rst_n) == (ctrl.OFF, 16, 32, 16, 1, 0, 0, 0), out)
+    return case.close(loop)
+
+
+def all_cases():
+    """(label, case function, arguments after the dut) of every case of the bench, in order."""
+    cases = [(f"cold start at {corner}", cold_start, (corner,)) for corner in CORNERS]
+    cases.append(("cold start at tt, reversed divider", cold_start, ("tt", "reversed")))
+    cases += [(f"standby and wake at {corner}, {degrees:+d} C", standby_temperature, (corner, degrees))
+              for corner, degrees in (("tt", 10), ("tt", -10), ("ff_cold", 10), ("ss_hot", -10))]
+    states = (ctrl.OFF, ctrl.BIAS, ctrl.OSC_START, ctrl.BAND_SEARCH, ctrl.PRESET_SEARCH, ctrl.ACQUIRE, ctrl.MEASURE,
+              ctrl.TRACK, ctrl.STANDBY, ctrl.WAKE_BIAS, ctrl.WAKE_OSC, ctrl.WAKE, ctrl.FAILURE, ctrl.HOLD)
+    cases += [(f"standby requested in {ctrl.STATE_NAMES[state]}", standby_in_state, (state, 10 if index % 2 else -10))
+              for index, state in enumerate(states)]
+    cases += [("standby 50 cycles after the search and 1 us into a wake", standby_after_search, ()),
+              ("reference out of reach, oscillator slow", out_of_reach, (0.9,)),
+              ("reference out of reach, oscillator fast", out_of_reach, (1.1,)),
+              ("saturation", saturation, ()),
+              ("beat near lock", beat, ()),
+              ("wake 300 ps late and -3 MHz", wake_error, ()),
+              ("2 MHz left at the first crossing", first_crossing, ()),
+              ("hand-off with a 5% wrong equivalent", wrong_equivalent, ()),
+              ("hand-offs during acquisition", acquisition_handoffs, ()),
+              ("registers, manual hold and overrides", registers, ())]
+    return cases

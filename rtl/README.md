@@ -1,46 +1,161 @@
 # Logic
 
-The logic is clocked by the 100 MHz reference. loop_filter turns each early or late decision of the sampler, retimed on the falling edge, into bank codes. The codes are decoded to thermometer form ahead of one output register, so a decision sampled at reference edge k is read at edge k+1 and moves the banks right after that edge.
+The logic runs on the 100 MHz reference (clk). It turns the early or late decision of the sampler, retimed on the falling edge, into bank codes, and it sequences the analog blocks from power-up to lock, through standby and back. Every output leaves a flop, and the codes are decoded to thermometer form ahead of that one register, so a decision sampled by the sampler at reference edge k is read by the logic at edge k+1 and moves the banks right after that edge. The only other clock is the divided feedback (fb), which clocks one counter.
 
-## Loop filter
+| Module | Function |
+|---|---|
+| klavik_ctrl | top, one input vector and one output vector for co-simulation |
+| regs | APB register block |
+| sequencer | power-up, band search and divider preset search, acquisition, equivalent measurement, tracking, standby, wake, failure |
+| band_search | 5-bit successive approximation by feedback count, then one count at the chosen band |
+| fb_counter | feedback edge counter in the fb domain, read through a two-flop Gray synchroniser |
+| loop_filter | gears, proportional path, integrator and sigma-delta modulator |
+| drift_track | hand-off to the tracking bank, measurement and refinement of its fine-code equivalent |
+| lock_detect | decision windows for the gear shift, lock and loss of lock |
 
-The proportional path drives prop[1:0]. In tracking gear both units follow the decision (2'b11 when late, 2'b00 when early), and in acquisition the group rests at one unit while a proportional term of KP_ACQUIRE fine units rides on the fine code. The integrator holds the fine code with FRACTION_BITS of fraction, and a first-order sigma-delta modulator on the fraction adds one fine unit on each carry. Acquisition gains hold from the rise of run until the first change of the decision's sign, and tracking gains after it.
+Every module has `timescale 1ns/1ps and compiles in Icarus (`iverilog -g2012`) and in Verilator (`--cc -Wall`) without a warning. model/controller.py is a bit-exact twin of klavik_ctrl at the reference edges, and bench logic compares the two at every edge.
 
-When the integer part of the fine code enters the top or bottom HANDOFF_ZONE codes, the tracking bank steps one unit toward that end and the integrator moves by HANDOFF_EQUIVALENT (fine units with fraction) the other way in the same cycle, so the oscillator moves by a fraction of a fine step. No hand-off follows within HANDOFF_HOLDOFF cycles of another.
-
-While run is low the integrator, band and track load their presets (fine presets above 63 and track presets above 32 are clamped) and the gear returns to acquisition. rst_n resets asynchronously to band 16, fine 32, track 16, prop 2'b01, acquisition gear.
-
-| Parameter | Value | Unit | Per reference cycle at the feedback edge |
-|---|---|---|---|
-| FRACTION_BITS | 8 | bits | |
-| KP_ACQUIRE | 3 | fine units | 3.75 ps |
-| KI_ACQUIRE | 24 | 1/256 fine unit | 0.12 ps per cycle |
-| KI_TRACK | 12 | 1/256 fine unit | 0.06 ps per cycle |
-| HANDOFF_EQUIVALENT | 2688 | 1/256 fine unit | 10.5 fine units, one tracking unit near the bank's centre at tt |
-| HANDOFF_ZONE | 8 | fine codes | |
-| HANDOFF_HOLDOFF | 64 | cycles | |
-
-## Co-simulation top
-
-klavik_ctrl has one input vector and one output vector, because Verilator's vlnggen reorders ports and d_cosim connects vectors.
+## Ports of klavik_ctrl
 
 | in_vec bits | Signal |
 |---|---|
-| 0 | clk (reference) |
-| 1 | rst_n |
-| 2 | run |
-| 3 | early |
-| 8:4 | band preset |
-| 15:9 | fine preset (integer part) |
-| 21:16 | track preset (count of ones) |
+| 0 | clk, the reference |
+| 1 | rst_n, asynchronous reset, low active |
+| 2 | early, the retimed decision (1 when the feedback edge came before the reference edge) |
+| 3 | fb, the divided feedback clock |
+| 4 | psel |
+| 5 | penable |
+| 6 | pwrite |
+| 14:7 | paddr[7:0], byte address |
+| 46:15 | pwdata[31:0] |
 
 | out_vec bits | Signal |
 |---|---|
-| 4:0 | band[4:0] |
-| 68:5 | fine[63:0] |
-| 70:69 | prop[1:0] |
-| 102:71 | track[31:0] |
-| 103 | gear (1 in tracking) |
-| 104 | hand-off, high for the reference cycle in which its codes first apply |
+| 4:0 | band[4:0], binary |
+| 68:5 | fine[63:0], thermometer |
+| 70:69 | prop[1:0], thermometer |
+| 102:71 | track[31:0], thermometer |
+| 103 | gear, 1 in tracking gear |
+| 104 | handoff, high for the reference cycle in which a step of the tracking bank first applies |
+| 105 | lock |
+| 106 | bias_en |
+| 107 | osc_en |
+| 108 | buf_en |
+| 109 | div_rst_n |
+| 113:110 | div_preset[3:0] |
+| 145:114 | prdata[31:0] |
+| 146 | pslverr (pready is always 1) |
+| 151:147 | sequencer state |
 
-d_cosim lists the bits of a vector from the most significant one. Its Icarus shim passes every port as a single 32-bit word and hangs on a wider one, so benches/loop_bench.py compiles a wrapper that splits out_vec into slices of 32 bits at most in the same bit order.
+Verilator's vlnggen reorders ports, and d_cosim connects vectors, hence the two vectors. d_cosim lists the bits of a vector from the most significant one. Its Icarus shim passes every port as one 32-bit word and hangs on a wider one, so a wrapper there must split both vectors into slices of 32 bits at most.
+
+After rst_n every output is known: state OFF, every enable low, div_rst_n low, band 16, fine 32, track 16, prop 2'b01, and gear, handoff, lock, prdata and pslverr low. The feedback counter is also cleared while div_rst_n is low, when fb has no edges, so its reset is released with no removal hazard.
+
+## Registers
+
+APB runs on the reference clock with presetn as rst_n. Read data and pslverr are registered in the setup phase and held through the access phase. An address that is not listed returns pslverr and is not written. Writes to STATUS and CODES are ignored.
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CTRL | [0] enable | 0 | a cold start begins when set, and clearing it turns everything off |
+| | | [1] standby | 0 | standby request, held as pending until the loop is in tracking gear |
+| | | [2] manual | 0 | with enable, start from PRESET and DIVIDER with no search and no measurement |
+| | | [3] hold | 0 | codes held while set |
+| 0x04 | PRESET | [4:0] band, [14:8] fine, [21:16] track | 16, 32, 16 | codes of a manual start, fine in whole units up to 64 and track up to 32 (larger values are clamped) |
+| 0x08 | DIVIDER | [3:0] preset | 0 | divider preset, written by the preset search at cold start and used at every release |
+| 0x0C | GEAR | [1:0] gear override | 0 | 0 automatic, 1 acquisition, 2 tracking, 3 wake |
+| | | [2] gain override | 0 | the gains below replace those of the gear in use |
+| | | [12:8] proportional gain | 0 | fine units, used in acquisition and wake gear |
+| | | [23:16] integral gain | 0 | 1/256 fine unit a cycle, used in every gear |
+| 0x10 | EQUIV | [15:0] | 2688 | fine-code equivalent of one tracking unit in 1/256 fine unit |
+| 0x14 | STATUS | [4:0] state, [5] lock, [6] gear, [7] standby pending, [8] failure, [9] band valid | | read only |
+| 0x18 | CODES | [4:0] band, [14:8] fine, [17:16] prop, [29:24] track | | read only, counts of ones as driven |
+| 0x1C | TIMING | [7:0] bias wait, [15:8] oscillator wait | 20, 10 | reference cycles from bias_en to osc_en, and from osc_en to the divider's release |
+
+The gear override acts on the gains only. The automatic gear keeps following its own rule underneath, and the sequencer reads the gear in use, so an override to tracking lets a manual run reach TRACK and flag lock. Band valid is set by a successful search or a manual start. A bench that starts the loop from settled node voltages can write TIMING to 0, which releases the divider three edges after the write of CTRL.
+
+## Sequencer
+
+| State | Code | Enables | Leaves when |
+|---|---|---|---|
+| OFF | 0 | none | enable is set; the codes are loaded (mid codes, or PRESET in manual mode) |
+| BIAS | 1 | bias | the bias wait has passed |
+| OSC_START | 2 | bias, oscillator, buffer | the oscillator wait has passed; the divider is released on this edge with the DIVIDER preset |
+| BAND_SEARCH | 3 | all | the search ends (FAILURE if it failed) |
+| PRESET_SEARCH | 4 | all | all 16 presets are tried (FAILURE if none fits) |
+| ACQUIRE | 5 | all | the gear reaches tracking (to MEASURE, or to TRACK in manual mode) |
+| MEASURE | 6 | all | both tracking steps are measured (TRACK), or the gear falls back (ACQUIRE) |
+| TRACK | 7 | all | a standby request in tracking gear (STANDBY) |
+| STANDBY | 8 | none | the request is cleared |
+| WAKE_BIAS | 9 | bias | the bias wait has passed |
+| WAKE_OSC | 10 | bias, oscillator, buffer | the oscillator wait has passed; the divider is released with the DIVIDER preset |
+| WAKE | 11 | all | the gear reaches tracking (TRACK) |
+| FAILURE | 12 | none | enable is cleared |
+| HOLD | 13 | all | hold is clear (ACQUIRE, manual mode only) |
+
+Clearing enable returns every state to OFF. The loop runs in ACQUIRE, MEASURE, TRACK, WAKE and HOLD from the second edge after the divider's release, because the decision read at the first edge was sampled before the first feedback edge. While hold is set, and in every other state, the integrator and both banks hold their codes, prop rests at one unit and the fine code carries no dither. Standby keeps band, fine, track and the equivalent, and the logic stays clocked. A standby request in FAILURE is not pending and changes nothing.
+
+When the integrator and the tracking bank sit at the same end for 64 running cycles, the band search runs once more from the mid codes. A second such saturation ends in FAILURE.
+
+### Band search
+
+The search starts at band 16 and tries each bit from the top. Every trial waits 8 cycles and then counts feedback edges over 512 reference cycles, where 512 edges is exactly 3.2 GHz and one count is 6.25 MHz. A band that counts 512 or more loses its bit, so the search ends at the highest band that runs slow. The chosen band is then counted once more. The search fails when it ends at band 31 with fewer than 508 edges or at band 0 with more than 516, since the fine and tracking banks cannot pull in more than that from an end band. Otherwise the residual r of the last count (edges less 512, clamped to ±16) sets the tracking code to 16 − ⌊(21 r + 8)/16⌋, which takes up the residual at about 4.8 MHz a tracking unit and leaves the oscillator within a few megahertz of the target. A cold start spends 6 × 520 cycles (31.2 µs) in the search.
+
+### Divider preset search
+
+With the codes held, each trial holds the divider in reset for two edges with preset p, releases it on the next edge, and notes the decision read two edges after the release, which the sampler took at the first reference edge after it. The feedback count read one edge later tells whether a feedback edge had risen before that reference edge. A trial is late-rising when no edge had risen, so the rising edge came after the reference edge. Each preset step moves the first feedback edge by one div_cml period (625 ps), and 16 steps cover one reference period, so one or two presets are late-rising. After all 16 trials the lowest late-rising preset next to an early one is chosen, else the lowest late-rising preset, and the divider is released once more with it before the loop starts. The first feedback edge then follows the reference edge by less than one preset step plus the divider's release uncertainty. The choice does not depend on which way the preset moves the edge, and a change of the decision at the falling edge of fb is never taken, because a falling edge behind the reference edge always has a rising edge counted before it. No late-rising preset ends in FAILURE. The search takes 83 cycles.
+
+## Loop filter
+
+The integrator holds the fine code in 1/256 unit, from 0 to 64 units. Each running cycle it steps by the integral gain toward the decision (down when early). A first-order sigma-delta modulator on the fraction adds one fine unit on each carry. In acquisition and wake gear the proportional gain rides on the fine code in whole units and prop rests at one unit. In tracking gear prop carries the proportional path (2'b11 when late, 2'b00 when early).
+
+| Gear | Proportional | Integral (1/256 unit) | At the 100 MHz edge |
+|---|---|---|---|
+| wake | 16 fine units | 192 | 20 ps a cycle, and 0.3 MHz a cycle |
+| acquisition | 3 fine units | 24 | 3.75 ps a cycle, and 0.12 ps a cycle per cycle |
+| tracking | prop, 2 units | 12 | 0.19 ps a cycle, and 0.06 ps a cycle per cycle |
+
+The gear starts in acquisition, or in wake after a standby. It shifts one gear on (wake to acquisition, acquisition to tracking) when the newest 32 decisions hold at least 8 sign changes, between 14 and 18 early ones and no run of one sign longer than 8, and the gear has held for at least 32 cycles. The count of early decisions bounds the integrator's error at the shift to about an eighth of the proportional step, because a loop whose integrator is off by e fine units with a proportional step of P units settles to a decision sum of −32 e/P over the window. Without it, a large proportional step lets the window hold with the integrator several units off, and tracking gear then needs hundreds of cycles to slew it. Tracking gear falls back to acquisition on a loss of lock, once lock has been flagged or once the gear has held for 64 cycles, except during MEASURE.
+
+## Hand-off and its equivalent
+
+When the stepped integrator enters the top or bottom 8 fine units, the tracking bank steps one unit toward that end and the integrator moves by the equivalent (EQUIV) the other way in the same cycle. Hand-offs are at least 64 cycles apart.
+
+The integrator is summed over blocks of 64 running cycles, and the blocks restart at every step of the tracking bank. A settled value is the sum of the second and third blocks after a restart, so it starts 64 cycles after a step and spans 128 cycles, about one period of the tracking gear's ringing after a step.
+
+At cold start, once the gear first reaches tracking, MEASURE takes the settled value as reference and steps the tracking bank by one unit (up when the integrator is in the upper half), applying the current equivalent. The change of the settled value after the step is the first measurement, and it sizes the step back the other way, which is then nearly hitless. The mean of both changes is written to EQUIV. A loss of lock is not taken during MEASURE, because the design value of the equivalent can be far enough off to leave a run longer than the loss limit after the first step. The measurement takes 576 cycles and comes before the first lock flag.
+
+After every automatic hand-off, in either gear, the residual of the settled integrator refines EQUIV by half of its error. The hand-off is used only if the two blocks before it and the second and third blocks after it each differ by at most a quarter of a fine unit on average, and if exactly 192 feedback edges were counted over the 192 cycles after it. Hand-offs during acquisition, while the integrator still ramps, therefore leave EQUIV alone.
+
+## Lock
+
+Lock is flagged in TRACK with the tracking gear when the newest 64 decisions hold between 28 and 36 early ones, at least 16 sign changes and no run of one sign longer than 8, when neither the integrator nor the tracking bank has been at an end during those cycles, and when the last block of 64 running cycles counted 64 ± 1 feedback edges. Lock is lost when the integrator and the tracking bank sit at the same end, when a block counts more than one edge away from 64, when a run of one sign exceeds 32, or when the 64-decision window holds fewer than 16 or more than 48 early ones. These wider limits keep the flag through the transient of a hand-off within a few percent of its equivalent. The feedback count is what keeps a beat near lock from flagging lock, since a fast beat keeps the decisions balanced and the runs short.
+
+## Bench logic
+
+benches/logic_bench.py builds klavik_ctrl in Verilator with line coverage and runs the cases of benches/logic/cases.py under cocotb. Each case closes the RTL's loops around the model's plant (model/plant.py) with the corner parameters of tests/cases, steps the twin on the same decisions and feedback edges, and compares every output at every edge. Seeds are fixed and every limit is a cycle count. The driver then runs the reset test of benches/logic/reset_tb.sv in Icarus, which counts the bits of out_vec that are X or Z after a reset taken with every input unknown.
+
+| Figure | Meaning |
+|---|---|
+| failures | failed checks over every case |
+| line_coverage_pct | Verilator line coverage of the RTL over the cases |
+| reset_unknowns | out_vec bits that are X or Z after reset in Icarus |
+
+Every case also counts as failed any edge where the RTL and the twin differ, where a code leaves thermometer form, where lock is flagged outside TRACK and tracking gear or with the phase more than 50 ps off, or where standby is entered from anything but tracking gear.
+
+| Case | What must hold |
+|---|---|
+| cold start at tt, ss_hot, ff_cold, and at tt with the divider counting the other way | lock within 50 µs, first feedback edge 0 to 1 ns behind the reference after the preset search, measured equivalent within 2% of the plant's, lock held for 20 µs with a spread within 15 ps |
+| standby and wake, ±10 °C, at tt, ff_cold (+10) and ss_hot (−10), twice each | codes and equivalent kept in standby, everything off, no search at wake, phase settled within 2 µs of the wake, lock again |
+| standby requested in each of the 14 states, each followed by ±10 °C | the request shown as pending until tracking gear, then the same wake checks; nothing pending in FAILURE |
+| standby 50 cycles after the search and 1 µs into a wake | both requests taken only in tracking gear, relock within 2 µs after −10 °C twice |
+| reference out of reach, oscillator 10% slow or fast | FAILURE at band 31 or 0, no lock ever, everything off |
+| saturation | a slow drift past both banks reruns the search once, the loop locks on another band, a second saturation ends in FAILURE |
+| beat near lock | banks frozen with the oscillator a sixth fast, the decision window within the lock limits, no lock flag |
+| wake 300 ps late and 3 MHz slow | no lock flag before the phase settles, phase settled within 2 µs |
+| 2 MHz left at the first crossing | no gear shift at the crossing, shift with under 0.5 MHz left in the integrator, phase within 250 ps, lock |
+| hand-off with a 5% wrong equivalent | lock held, phase within 40 ps, error of the equivalent at least halved |
+| hand-offs during acquisition | two or more in acquisition gear, equivalent never moved away from the plant's by more than 1% |
+| registers, manual hold and overrides | reset values, read-back, pslverr, clamped presets held, gear and gain overrides, asynchronous reset |
+
+The cases that change the plant use a wrapper that scales and offsets its frequency and, at a release, places the first feedback edge at a chosen phase.
