@@ -1,13 +1,17 @@
 """Divider and bias benches."""
 
 import argparse
+import json
+import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import measure, simulate  # noqa: E402
+from benches import measure, noise_bench, simulate  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+from benches.simulate import SimulationError  # noqa: E402
 
 SOURCE_OHMS = 150
 NOMINAL_SWING_MV = 450
@@ -125,6 +129,127 @@ def latency_ps(corner, folder, presets=(0, 0, 0, 0), phase=0.5, ghz=3.2):
     return (feedback - clock) * 1e12
 
 
+# first edges after a release, for every preset
+
+PRESET_SEGMENT = 16e-9
+PRESET_HOLD = 3.5e-9
+
+
+def release_times(ghz=3.2, count=16):
+    """Reset release of each preset's segment, halfway between two input rising edges."""
+    period = 1 / (ghz * 1e9)
+    return np.array([(math.floor((index * PRESET_SEGMENT + PRESET_HOLD) / period) + 0.5) * period
+                     for index in range(count)])
+
+
+def release_sources(vdd, releases, edge=50e-12):
+    """rst_n low from each segment's start to its release, and the preset bits of that segment's index."""
+    starts = [index * PRESET_SEGMENT for index in range(len(releases))]
+    reset = [(0.0, 0.0)]
+    for start, release in zip(starts, releases):
+        if start > 0:
+            reset += [(start, vdd), (start + edge, 0.0)]
+        reset += [(release, 0.0), (release + edge, vdd)]
+    lines = ["vreset reset_source 0 pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in reset) + ")"]
+    for bit in range(4):
+        points, level = [(0.0, 0.0)], 0.0
+        for index, start in enumerate(starts):
+            wanted = vdd * (index >> bit & 1)
+            if wanted != level:
+                points += [(start + 0.5e-9, level), (start + 0.5e-9 + edge, wanted)]
+                level = wanted
+        lines.append(f"vpreset{bit} preset{bit}_source 0 pwl(" + " ".join(f"{time:.6e} {value:g}"
+                                                                         for time, value in points) + ")")
+    return "\n".join(lines) + "\n"
+
+
+def first_edges(table, releases, vdd, segment=PRESET_SEGMENT):
+    """For each release: the first input rising edge after it, fb's level at it, and fb's first rising and falling
+    edges after it, all within the segment."""
+    time = table["time"]
+    clock = measure.crossings(time, table["clock"], 0.0, rising=True)
+    rises = measure.crossings(time, table["v(fb)"], vdd / 2, rising=True)
+    falls = measure.crossings(time, table["v(fb)"], vdd / 2, rising=False)
+    found = []
+    for release in releases:
+        following = clock[clock > release]
+        if following.size == 0:
+            raise MeasureError(f"no input edge after the release at {release:.4e} s")
+        start = following[0]
+        stop = release + segment - PRESET_HOLD
+        rise = rises[(rises > release) & (rises < stop)]
+        fall = falls[(falls > release) & (falls < stop)]
+        if rise.size == 0:
+            raise MeasureError(f"fb does not rise within {stop - release:.3g} s of the release at {release:.4e} s")
+        high = bool(np.interp(release, time, table["v(fb)"]) > vdd / 2)
+        if high and (fall.size == 0 or fall[0] > rise[0]):
+            raise MeasureError(f"fb high in reset does not fall before it rises after {release:.4e} s")
+        found.append({"rise": float(rise[0] - start), "fall": float(fall[0] - start) if high else None,
+                      "high": high})
+    return found
+
+
+def preset_run(corner, folder, ghz=3.2):
+    """One transient with a release for each preset, saving every node inside the divider."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    releases = release_times(ghz)
+    stop = 16 * PRESET_SEGMENT
+    step = 1 / (ghz * 1e9 * STEPS_PER_CYCLE)
+    inside = noise_bench.internal_nodes([corner.netlist, simulate.ROOT / "top/divider.spice"], "divider", "xdivider")
+    noise_bench.write_corner(folder, corner)
+    (folder / "releases.spice").write_text(release_sources(corner.vdd, releases))
+    (folder / "run.spice").write_text(f".param swing={NOMINAL_SWING_MV / 1000:g} frequency={ghz}g\n"
+                                      + noise_bench.control({"step": f"{step:.6e}", "stop": f"{stop:.6e}",
+                                                             "saved": [f"v({node})" for node in inside]}))
+    text, cpu = noise_bench.run_deck(folder, "divider_presets.sp")
+    if simulate.measured(text, "stop_time") < stop * (1 - 1e-6):
+        raise SimulationError(f"{folder}: the transient stopped early")
+    return releases, measure.read_table(folder / "presets.txt"), measure.read_table(folder / "nodes.txt"), inside, cpu
+
+
+EDGE_CHAIN = ("fb", "xdivider.d8", "xdivider.d4", "xdivider.d2", "xdivider.d1")
+
+
+def chain_moments(nodes, release, vdd, segment=PRESET_SEGMENT):
+    """Instants and slopes of the rising edges that make the first feedback edge after a release: fb, then each
+    stage's rising input edge before it, back to d1."""
+    stop = release + segment - PRESET_HOLD
+    moments, slopes, before = [], [], stop
+    for node in EDGE_CHAIN:
+        moment, slope = noise_bench.crossing(nodes["time"], nodes[f"v({node})"], vdd / 2, True, before)
+        if moment <= release:
+            raise MeasureError(f"{node} has no rising edge between the release and the next stage's edge")
+        moments.append(moment)
+        slopes.append(slope)
+        before = moment
+    return moments, slopes
+
+
+def added_jitter(corner, folder, releases, presets_table, nodes, inside):
+    """Rms jitter that the chain adds to a feedback edge: each stage's node noise, held at the instant of its
+    edge, over its slope, summed in power. An estimate from simulated device noise."""
+    edges = first_edges(presets_table, releases, corner.vdd)
+    latest = int(np.argmax([edge["rise"] for edge in edges]))
+    moments, slopes = chain_moments(nodes, releases[latest], corner.vdd)
+    forced = list(inside) + ["ckp", "ckn", "fb", "fbb"]
+    voltages, cpu = noise_bench.edge_noise(corner, folder, "noise_divider.sp", nodes, forced, EDGE_CHAIN, moments)
+    stages = {node: voltage / slope for node, voltage, slope in zip(EDGE_CHAIN, voltages, slopes)}
+    return math.sqrt(sum(value ** 2 for value in stages.values())), stages, cpu
+
+
+def measure_divider(corner, folder, ghz=3.2):
+    """measurements["divider"] of the model: first feedback edges after a release for presets 0 to 15, from the
+    first input rising edge after the release, and the jitter that the divider adds to a feedback edge."""
+    folder = Path(folder)
+    releases, presets_table, nodes, inside, run_cpu = preset_run(corner, folder / "presets", ghz)
+    edges = first_edges(presets_table, releases, corner.vdd)
+    jitter, stages, noise_cpu = added_jitter(corner, folder / "jitter", releases, presets_table, nodes, inside)
+    return {"input_hz": ghz * 1e9, "first_rise_s": [edge["rise"] for edge in edges],
+            "first_fall_s": [edge["fall"] for edge in edges], "high_in_reset": [edge["high"] for edge in edges],
+            "jitter_s": jitter, "stage_jitter_s": stages, "cpu_seconds": {"presets": run_cpu, "jitter": noise_cpu}}
+
+
 def currents(corner, folder, ghz=3.2):
     """Average supply current of each block in mA, dividing 3.2 GHz at the nominal swing."""
     period = 1 / (ghz * 1e9)
@@ -214,6 +339,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt, ss_hot or ff_cold outside signoff")
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--model", action="store_true",
+                        help="only the model's measurements (first edges for each preset, added jitter), "
+                             "into divider.json")
     arguments = parser.parse_args()
     if arguments.corner:
         folder = Path(arguments.folder or simulate.ROOT / "build/divider" / arguments.corner)
@@ -221,6 +349,11 @@ def main():
     else:
         corner = simulate.corner_from_environment(arguments.folder)
     folder = corner.folder
+    if arguments.model:
+        found = measure_divider(corner, folder)
+        (folder / "divider.json").write_text(json.dumps(found, indent=1))
+        print(f"div_jitter_ps = {found['jitter_s'] * 1e12:.4g}")
+        return
     print(f"div_max_ghz = {max_input_ghz(corner, folder / 'sweep'):.4g}")
     print(f"div_latency_ps = {latency_ps(corner, folder / 'latency'):.4g}")
     for block, value in currents(corner, folder / 'currents').items():

@@ -1,0 +1,1 @@
+"""Cycle-by-cycle phase-domain model of the Klavik loop."""

@@ -1,0 +1,237 @@
+"""The model's figures for bench blocks: lock, relock, temperature ramps, jitter, bandwidth, spur, phase noise."""
+
+import dataclasses
+import json
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model import controller as twin
+from model import noise as noise_model
+from model import spectra
+from model.loop import Loop, Trace, Watch
+from model.parameters import REFERENCE_HZ, CornerParameters
+
+CARRIER_HZ = 3.2e9
+# a settled phase stays within the lock row's spread (15 ps peak to peak) around its final mean
+SETTLED_SPREAD_S = 15e-12
+CONFIRM = 2000
+COLD_LIMIT = 20000
+RELOCK_LIMIT = 4000
+STANDBY_CYCLES = 200
+WAKE_ERROR_S = 470e-12
+DRIFT_C = 10.0
+RAMP_C_PER_CYCLE = 1.0 / 1e5
+RAMP_ENDS = (-40.0, 105.0)
+JITTER_BAND = (10e3, 50e6)
+JITTER_CYCLES = 2 ** 19
+JITTER_SEGMENT = 2 ** 14
+BANDWIDTH_SEGMENT = 2 ** 12
+SPUR_CYCLES = 2 ** 16
+DEVICE_NOISE = ("oscillator", "divider", "sampler")
+ENABLE, STANDBY = 0b01, 0b10
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Settling:
+    cycles: int
+    locked: bool
+    reason: str = ""
+
+
+def settled_at(errors, locks, spread=SETTLED_SPREAD_S, confirm=CONFIRM):
+    """Cycles from the start of the record to the end of the cycle after which the lock flag stays high and the
+    phase error stays within spread around the mean of the last confirm cycles. The record must go on for
+    confirm cycles after that point, or the loop is taken as never settled."""
+    errors, locks = np.asarray(errors, float), np.asarray(locks, int)
+    if errors.size != locks.size or errors.size < confirm:
+        raise ModelError("the record is shorter than the confirmation window")
+    tail = errors[-confirm:]
+    if not np.all(np.isfinite(tail)) or not np.all(locks[-confirm:]):
+        return Settling(errors.size, False, "the lock flag or the phase was lost at the end of the run")
+    centre = float(np.mean(tail))
+    outside = ~np.isfinite(errors) | (np.abs(errors - centre) > spread / 2) | (locks == 0)
+    if np.any(outside[-confirm:]):
+        return Settling(errors.size, False, "the phase wanders beyond the lock spread at the end of the run")
+    last = np.flatnonzero(outside)
+    return Settling(int(last[-1]) + 1 if last.size else 0, True)
+
+
+def cold_start(parameters, temperature_c=None, seed=1, noise=True, limit=COLD_LIMIT):
+    """Reset release, then enable; returns the settling and the loop after it, still in lock."""
+    loop = Loop(parameters, seed=seed, temperature_c=temperature_c, noise=noise)
+    loop.write(twin.CTRL, ENABLE)
+    trace = Trace()
+    loop.run(limit, trace=trace)
+    return settled_at(trace.phase_s, trace.lock), loop, trace
+
+
+def relock(locked, drift_c, wake_error_s, limit=RELOCK_LIMIT):
+    """Standby from lock, drift_c of temperature during it, wake with the first edge wake_error_s off."""
+    loop = locked.copy()
+    loop.write(twin.CTRL, ENABLE | STANDBY)
+    loop.run(1000, until=lambda run: run.outputs.state == twin.STANDBY)
+    if loop.outputs.state != twin.STANDBY:
+        raise ModelError("the twin did not enter standby from lock")
+    loop.plant.temperature_c = loop.plant.temperature_c + drift_c
+    loop.run(STANDBY_CYCLES)
+    loop.plant.release_phase_error_s = wake_error_s
+    loop.write(twin.CTRL, ENABLE)
+    trace = Trace()
+    loop.run(limit, trace=trace)
+    return settled_at(trace.phase_s, trace.lock), trace
+
+
+def ramp(parameters, start_c, stop_c, seed=1, noise=True, log=print):
+    """Cold start at start_c, then the ramp at 1 C/ms to stop_c, watching for slips and lock drops."""
+    settling, loop, _ = cold_start(parameters, temperature_c=start_c, seed=seed, noise=noise)
+    if not settling.locked:
+        raise ModelError(f"no lock at {start_c} C before the ramp: {settling.reason}")
+    watch = Watch()
+    cycles = int(round(abs(stop_c - start_c) / RAMP_C_PER_CYCLE))
+    started = time.process_time()
+    loop.run(cycles, ramp_c_per_cycle=math.copysign(RAMP_C_PER_CYCLE, stop_c - start_c), watch=watch)
+    log(f"ramp {start_c:g} to {stop_c:g} C: {cycles} cycles, {watch.slips} slips (first at {watch.first_slip}), "
+        f"{watch.drops} lock drops (first at {watch.first_drop}), ended at {loop.plant.temperature_c:.2f} C in state "
+        f"{twin.STATE_NAMES[loop.outputs.state]}, tracking code {loop.outputs.track}; "
+        f"{time.process_time() - started:.0f} s of CPU")
+    return watch, loop
+
+
+def tracking_run(locked, cycles, trace=None):
+    trace = trace or Trace()
+    locked.run(cycles, trace=trace)
+    if not all(trace.lock) or not all(math.isfinite(value) for value in trace.output_s):
+        raise ModelError("the loop left lock during the tracking run")
+    return trace
+
+
+def spur_dbc(output_s, carrier_hz=CARRIER_HZ):
+    """Largest line of the output phase below half the reference rate, as a sideband level in dBc."""
+    frequency, amplitude = spectra.largest_line(output_s, REFERENCE_HZ, 0.5e6, REFERENCE_HZ / 2)
+    radians = 2 * math.pi * carrier_hz * amplitude
+    return frequency, 20 * math.log10(max(radians / 2, 1e-15))
+
+
+def cold_start_figure(parameters, found, record, log):
+    settling, locked, trace = cold_start(parameters)
+    first = trace.lock.index(1) if 1 in trace.lock else None
+    log(f"cold start: lock flag first at cycle {first}, settled after {settling.cycles} cycles"
+        + ("" if settling.locked else f", not settled ({settling.reason})"))
+    record["cold_start"] = {"phase_s": trace.phase_s, "lock": trace.lock, "state": trace.state,
+                            "settled_cycle": settling.cycles, "settled": settling.locked}
+    if not settling.locked:
+        raise ModelError(f"no settled lock in {COLD_LIMIT} cycles from reset release")
+    found["lock_us"] = settling.cycles / REFERENCE_HZ * 1e6
+    return locked
+
+
+def relock_figure(locked, found, record, log):
+    """Worst of both drifts and both signs of the first edge's error."""
+    worst = None
+    for drift in (DRIFT_C, -DRIFT_C):
+        for error in (WAKE_ERROR_S, -WAKE_ERROR_S):
+            result, trace = relock(locked, drift, error)
+            log(f"relock after {drift:+g} C with the first edge {error * 1e12:+.0f} ps off: {result.cycles} cycles"
+                + ("" if result.locked else f", not settled ({result.reason})"))
+            if worst is None or (result.locked, -result.cycles) < (worst[0].locked, -worst[0].cycles):
+                worst = (result, trace, drift, error)
+    record["relock"] = {"phase_s": worst[1].phase_s, "lock": worst[1].lock, "drift_c": worst[2],
+                        "wake_error_s": worst[3], "settled": worst[0].locked}
+    if not worst[0].locked:
+        raise ModelError(f"no settled relock in {RELOCK_LIMIT} cycles after {worst[2]:+g} C and "
+                         f"{worst[3] * 1e12:+.0f} ps")
+    found["relock_us"] = worst[0].cycles / REFERENCE_HZ * 1e6
+
+
+def ramp_figure(parameters, found, record, log):
+    slips, record["ramps"] = 0, []
+    for start, stop in (RAMP_ENDS, RAMP_ENDS[::-1]):
+        watch, _ = ramp(parameters, start, stop, log=log)
+        slips += watch.slips + watch.drops
+        record["ramps"].append(dataclasses.asdict(watch))
+    found["ramp_slips"] = slips
+
+
+def noise_figures(parameters, found, record, log):
+    """Jitter from the device sources alone, bandwidth with the reference floor added."""
+    _, quiet, _ = cold_start(parameters, noise=DEVICE_NOISE)
+    trace = tracking_run(quiet, JITTER_CYCLES)
+    output = np.asarray(trace.output_s)
+    found["jitter_ps"] = spectra.integrated_jitter(output, REFERENCE_HZ, *JITTER_BAND, JITTER_SEGMENT) * 1e12
+    frequency, density = spectra.density(output, REFERENCE_HZ, JITTER_SEGMENT)
+    record["closed_loop"] = {"frequency_hz": frequency.tolist(), "timing_s2_per_hz": density.tolist()}
+
+    _, noisy, _ = cold_start(parameters, noise=True)
+    trace = tracking_run(noisy, JITTER_CYCLES)
+    frequency, response, coherence = spectra.transfer(trace.reference_s, trace.output_s, REFERENCE_HZ,
+                                                      BANDWIDTH_SEGMENT)
+    record["transfer"] = {"frequency_hz": frequency.tolist(), "magnitude": np.abs(response).tolist(),
+                          "coherence": coherence.tolist()}
+    record["jitter_with_reference_ps"] = spectra.integrated_jitter(trace.output_s, REFERENCE_HZ, *JITTER_BAND,
+                                                                   JITTER_SEGMENT) * 1e12
+    log(f"jitter {found['jitter_ps']:.3f} ps from the device sources, {record['jitter_with_reference_ps']:.3f} ps "
+        "with the reference floor")
+    found["bw_mhz"] = spectra.bandwidth(frequency, response, 0.2e6) / 1e6
+
+
+def spur_and_phase_noise(parameters, found, record, log):
+    """Spur of the noise-free limit cycle, and the free-running oscillator."""
+    sources = noise_model.oscillator_noise(parameters.noise)
+    found["pn_1mhz_dbc"] = 10 * math.log10(noise_model.total(sources).phase_noise(1e6, CARRIER_HZ))
+    offsets = np.logspace(3, 8, 101)
+    record["free_running"] = {"offset_hz": offsets.tolist(), **{
+        name: (10 * np.log10(source.phase_noise(offsets, CARRIER_HZ))).tolist() for name, source in sources.items()}}
+    _, clean, _ = cold_start(parameters, noise=False)
+    trace = tracking_run(clean, SPUR_CYCLES)
+    record["spur_hz"], found["ref_spur_dbc"] = spur_dbc(trace.output_s)
+    log(f"largest spur of the noise-free limit cycle at {record['spur_hz'] / 1e6:.3f} MHz")
+
+
+def figures(measurements, folder, log=print, ramps=True):
+    """The model's figures at one corner from what the benches measured there. Writes parameters.json and
+    model.json (traces and spectra for the plots) into folder. A figure that cannot be made is left out, with
+    its reason in the log, so its row fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+    parameters = CornerParameters.from_measurements(
+        measurements, generated_by=f"model.blocks from the measurements of bench blocks in {folder}")
+    parameters.save(folder / "parameters.json")
+    found, record = {}, {"corner": parameters.corner, "failures": {}}
+
+    def attempt(name, work, *arguments):
+        begun = time.process_time()
+        try:
+            return work(*arguments, found, record, log)
+        except (ModelError, spectra.SpectrumError) as error:
+            log(f"no {name} figure: {error}")
+            record["failures"][name] = str(error)
+        finally:
+            record.setdefault("cpu_seconds", {})[name] = time.process_time() - begun
+
+    locked = attempt("lock", cold_start_figure, parameters)
+    if locked is not None:
+        attempt("relock", relock_figure, locked)
+    if ramps:
+        attempt("ramp", ramp_figure, parameters)
+    attempt("noise", noise_figures, parameters)
+    attempt("spur", spur_and_phase_noise, parameters)
+
+    record["cpu_seconds"]["total"] = time.process_time() - started
+    record["figures"] = found
+    (folder / "model.json").write_text(json.dumps(record))
+    log(f"model at {parameters.corner}: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in
+                                                      record["cpu_seconds"].items()) + " of CPU")
+    log("every model figure comes from the phase-domain model; jitter_ps, bw_mhz, ref_spur_dbc and pn_1mhz_dbc are "
+        "estimates from simulated device noise (ngspice's devices are silent in a transient)")
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is not a number")
+    return found

@@ -1,0 +1,82 @@
+"""The model against the loop bench's settling run on the response to a phase step."""
+
+import math
+
+import numpy as np
+
+from model import controller as twin
+from model.loop import Loop, Trace
+from model.parameters import FittedParameters
+from model.plant import Codes
+
+SETTLE_LIMIT = 200
+
+
+class CompareError(RuntimeError):
+    pass
+
+
+def first_crossing(errors):
+    """Edges from the first error to the first one of the other sign."""
+    errors = np.asarray(errors, float)
+    if errors.size < 2 or not math.isfinite(errors[0]) or errors[0] == 0:
+        raise CompareError("no usable starting phase error")
+    if not np.all(np.isfinite(errors)):
+        raise CompareError("a phase error is not a number")
+    changed = np.flatnonzero(np.sign(errors) != np.sign(errors[0]))
+    if changed.size == 0:
+        raise CompareError("the phase error never changes sign")
+    return int(changed[0])
+
+
+def held_loop(fitted):
+    """The twin in manual mode with the presets held and the divider released, noise off, set up by the same
+    register writes as the settling run."""
+    loop = Loop(FittedParameters(fitted), noise=False)
+    # the settling run writes the hand-off equivalent of its fitted steps, in 1/256 fine unit
+    loop.write(twin.EQUIV, int(round(256 * fitted["track_step_hz"] / fitted["fine_step_hz"])))
+    loop.write(twin.PRESET, fitted["track"] << 16 | fitted["fine"] << 8 | fitted["band"])
+    loop.write(twin.CTRL, 0b1101)
+    count = loop.run(SETTLE_LIMIT, until=lambda run: run.outputs.state == twin.HOLD and run.controller.settled)
+    if not (loop.outputs.state == twin.HOLD and loop.controller.settled):
+        raise CompareError(f"the twin did not reach HOLD with the divider released in {count} edges")
+    return loop
+
+
+def model_response(fitted, start_phase_error_s, cycles):
+    """Phase error at each edge from the comparison that the first loop step reads, which is start_phase_error_s.
+
+    That comparison's edge is the one at which the write clearing hold takes effect, so the codes stay held over
+    one more period and the loop's first step comes at the next edge, as in the settling run."""
+    loop = held_loop(fitted)
+    outputs = loop.outputs
+    loop.plant.settle(Codes(outputs.band, outputs.fine, outputs.prop, outputs.track), start_phase_error_s)
+    loop.early, loop.fb_edges = loop.plant.retimed, 1
+    loop.write(twin.CTRL, 0b0101)
+    trace = Trace()
+    loop.run(cycles - 1, trace=trace)
+    if loop.outputs.state not in (twin.ACQUIRE, twin.TRACK):
+        raise CompareError(f"the twin left the loop states (state {loop.outputs.state})")
+    return [start_phase_error_s] + trace.phase_s
+
+
+def agreement(fitted, start_phase_error_s, measured_errors_s, release_index):
+    """Model against the settling run from the same start in the same manual mode.
+
+    measured_errors_s are the settling run's phase errors (fb minus ref) at its reference edges, and
+    release_index the first edge at which its loop runs, where the error is start_phase_error_s. The model's
+    error is on the count of edges from there to the first zero crossing, in percent of the measured count."""
+    measured = np.asarray(measured_errors_s, float)
+    if not 0 <= release_index < measured.size:
+        raise CompareError(f"release index {release_index} lies outside the {measured.size} measured errors")
+    if not math.isfinite(start_phase_error_s) or start_phase_error_s == 0:
+        raise CompareError("the start phase error must be a non-zero number")
+    following = measured[release_index:]
+    if np.sign(following[0]) != np.sign(start_phase_error_s):
+        raise CompareError("the measured error at the release has the other sign than the start error")
+    crossing_measured = first_crossing(following)
+    errors = model_response(fitted, start_phase_error_s, max(following.size, 4 * crossing_measured))
+    crossing_model = first_crossing(errors)
+    return {"model_err_pct": 100.0 * abs(crossing_model - crossing_measured) / crossing_measured,
+            "model_errors_s": [float(value) for value in errors],
+            "first_crossing_model": crossing_model, "first_crossing_measured": crossing_measured}

@@ -1,0 +1,302 @@
+"""The analog side of the loop, one reference period at a time: oscillator, divider, sampler and retime."""
+
+import dataclasses
+import math
+
+import numpy as np
+from scipy import signal
+
+from model import noise as noise_model
+from model.parameters import DIVIDE, REFERENCE_HZ, REFERENCE_PERIOD
+
+REFERENCE_FLOOR_DBC_HZ = -150.0
+# the cells give osc_en no input yet: the tail runs whenever the bias is enabled, and the oscillator benches
+# measure the start transient from the bias enable, so the plant starts the oscillator on bias_en alone
+OSC_EN_INPUT = False
+# the divider's reset goes out of the logic's output register with the codes, right after the edge
+RELEASE_DELAY_S = 0.0
+NOISE_SOURCES = ("oscillator", "divider", "sampler", "reference")
+BLOCK = 16384
+HALF = DIVIDE / 2
+
+
+@dataclasses.dataclass
+class Codes:
+    band: int
+    fine: int
+    prop: int
+    track: int
+
+
+@dataclasses.dataclass
+class Enables:
+    bias_en: bool
+    osc_en: bool
+    buf_en: bool
+    div_rst_n: bool
+    div_preset: int
+
+
+@dataclasses.dataclass
+class Sample:
+    early: int
+    fb_edges: int
+    phase_error_s: float
+    frequency_hz: float
+
+
+class PlantError(RuntimeError):
+    pass
+
+
+def start_offsets(start, period=REFERENCE_PERIOD):
+    """Mean frequency offset from the settled value in each reference period after the oscillator's enable.
+
+    The settled value is the mean over the last tenth of the trace, and the trace's first value stands for the
+    time before it."""
+    time = np.asarray(start["time_s"], float)
+    frequency = np.asarray(start["frequency_hz"], float)
+    tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
+    settled = float(np.mean(frequency[tail]))
+    count = int(math.floor(time[-1] / period + 1e-9))
+    offsets = []
+    for index in range(count):
+        grid = np.linspace(index * period, (index + 1) * period, 65)
+        offsets.append(float(np.mean(np.interp(grid, time, frequency))) - settled)
+    return offsets
+
+
+class Plant:
+    """Oscillator, divider, sampler and retime of one corner.
+
+    noise is True (every source), False (none) or a collection of names from NOISE_SOURCES. The reference carries
+    a white phase-noise floor of reference_floor_dbc_hz whenever its noise is on. Sample.early is the retimed
+    decision that the logic reads at the edge ending the period, which the sampler took one edge earlier."""
+
+    def __init__(self, parameters, seed=1, temperature_c=27.0, noise=True,
+                 reference_floor_dbc_hz=REFERENCE_FLOOR_DBC_HZ, oscillator_sources=None):
+        self.parameters = parameters
+        self.tuning = parameters.tuning()
+        if noise is True:
+            self.sources = set(NOISE_SOURCES)
+        elif noise is False or noise is None:
+            self.sources = set()
+        else:
+            self.sources = set(noise)
+            unknown = self.sources - set(NOISE_SOURCES)
+            if unknown:
+                raise PlantError(f"unknown noise sources {sorted(unknown)}")
+        if "oscillator" in self.sources and parameters.noise is None:
+            raise PlantError("these parameters carry no noise measurements")
+        self.random = np.random.default_rng(seed)
+        self.offset_s = float(parameters.sampler["offset_s"])
+
+        # oscillator noise
+        self.diffusion = 0.0
+        self.flicker = 0.0
+        if "oscillator" in self.sources:
+            found = noise_model.oscillator_noise(parameters.noise)
+            if oscillator_sources is not None:
+                missing = set(oscillator_sources) - set(found)
+                if missing:
+                    raise PlantError(f"no oscillator noise source named {sorted(missing)}")
+                found = {name: value for name, value in found.items() if name in oscillator_sources}
+            summed = noise_model.total(found)
+            self.diffusion, self.flicker = summed.diffusion_s2_per_s, summed.flicker
+        self.poles = noise_model.flicker_poles()
+        self.pole_factors = np.exp(-2 * np.pi * self.poles * REFERENCE_PERIOD)
+        variances = noise_model.flicker_variances(self.flicker, self.poles)
+        self.pole_drives = np.sqrt(variances * (1 - self.pole_factors ** 2))
+        self.sampler_sigma = float(parameters.sampler["noise_s"]) if "sampler" in self.sources else 0.0
+        self.divider_sigma = float(parameters.divider["jitter_s"]) if "divider" in self.sources else 0.0
+        self.reference_sigma = (noise_model.reference_jitter_s(reference_floor_dbc_hz, REFERENCE_HZ)
+                                if "reference" in self.sources else 0.0)
+        # each process starts from its stationary spread; lfilter keeps factor times the last output as state
+        self.pole_states = [factor * self.random.normal(0, math.sqrt(variance), 1)
+                            for factor, variance in zip(self.pole_factors, variances)]
+        self._block = None
+        self._used = BLOCK
+
+        # start transient and divider edges
+        self.start = start_offsets(parameters.oscillator["start"]) if parameters.oscillator else []
+        divider = parameters.divider
+        if divider:
+            rate = float(divider["input_hz"])
+            self.rise = [self._split(value, rate) for value in divider["first_rise_s"]]
+            self.fall = [self._split(value, rate) if value is not None else None for value in divider["first_fall_s"]]
+            self.high_in_reset = list(divider["high_in_reset"])
+        else:
+            self.rise = self.fall = self.high_in_reset = None
+
+        self._temperature = None
+        self.weights = None
+        self.temperature_c = temperature_c
+
+        # state
+        self.running = False
+        self.run_periods = 0
+        self.released = False
+        self.started = False
+        self.remaining = 0.0
+        self.fall_remaining = None
+        self.level = 0
+        self.retimed = 0
+        self.frequency = 0.0
+        self.oscillator_error_s = math.nan
+        self.phase_error_s = math.nan
+        self.reference_s = 0.0
+        self.periods = 0
+        self.release_phase_error_s = None
+
+    @staticmethod
+    def _split(seconds, rate):
+        """Whole input cycles and the delay left over, so the edge can follow the oscillator's own frequency."""
+        cycles = math.floor(seconds * rate)
+        return cycles, seconds - cycles / rate
+
+    @property
+    def temperature_c(self):
+        return self._temperature
+
+    @temperature_c.setter
+    def temperature_c(self, value):
+        value = float(value)
+        if value != self._temperature:
+            self.weights = self.tuning.weights(value)
+            self._temperature = value
+
+    def frequency_of(self, band, fine, prop, track):
+        low, middle, high = self.tuning.nodes(band, fine, prop, track)
+        first, second, third = self.weights
+        return first * low + second * middle + third * high
+
+    def _refill(self):
+        """Next block of every noise draw: white timing, flicker frequency, divider, sampler, reference."""
+        draws = self.random.standard_normal((5, BLOCK))
+        flicker = np.zeros(BLOCK)
+        if self.flicker > 0:
+            for index, (factor, drive) in enumerate(zip(self.pole_factors, self.pole_drives)):
+                normals = self.random.standard_normal(BLOCK)
+                path, self.pole_states[index] = signal.lfilter([drive], [1, -factor], normals,
+                                                               zi=self.pole_states[index])
+                flicker += path
+        white = draws[0] * math.sqrt(self.diffusion * REFERENCE_PERIOD)
+        self._block = (white.tolist(), flicker.tolist(), (draws[2] * self.divider_sigma).tolist(),
+                       (draws[3] * self.sampler_sigma).tolist(), (draws[4] * self.reference_sigma).tolist(),
+                       self.random.random(BLOCK).tolist())
+        self._used = 0
+
+    def advance(self, band, fine, prop, track, running, released, preset):
+        """One period with these codes, the oscillator running or not and the divider released or not; returns
+        (early, fb_edges, phase_error_s)."""
+        if self.sources:
+            if self._used >= BLOCK:
+                self._refill()
+            index = self._used
+            self._used += 1
+            block = self._block
+            white, flicker, divider = block[0][index], block[1][index], block[2][index]
+            sampler, reference, uniform = block[3][index], block[4][index], block[5][index]
+        else:
+            white = flicker = divider = sampler = reference = 0.0
+            uniform = 0.5
+
+        # oscillator
+        if running and not self.running:
+            self.run_periods = 0
+        self.running = running
+        edges = 0
+        if running:
+            frequency = self.frequency_of(band, fine, prop, track)
+            if self.run_periods < len(self.start):
+                frequency += self.start[self.run_periods]
+            frequency *= 1 + flicker
+            self.frequency = frequency
+            self.run_periods += 1
+            cycles = frequency * (REFERENCE_PERIOD - white)
+        else:
+            self.frequency = frequency = 0.0
+            cycles = 0.0
+
+        # divider
+        if not released:
+            self.released = self.started = False
+            self.fall_remaining = None
+            self.level = int(self.high_in_reset[preset]) if self.high_in_reset else 0
+        elif running:
+            if not self.released:
+                self._release(frequency, preset, uniform)
+            if self.fall_remaining is not None:
+                self.fall_remaining -= cycles
+                if self.fall_remaining <= 0:
+                    self.fall_remaining = None
+            remaining = self.remaining
+            while remaining <= cycles:
+                edges += 1
+                remaining += DIVIDE
+            self.remaining = remaining - cycles
+            if edges:
+                self.started = True
+
+        # phase error and the sampler's decision at the closing edge
+        if released and running:
+            if self.started:
+                error = (self.remaining if self.remaining <= HALF else self.remaining - DIVIDE) / frequency
+            else:
+                error = self.remaining / frequency
+            self.oscillator_error_s = error
+            measured = error + divider - reference
+            if self.started:
+                decision = 1 if measured < self.offset_s + sampler else 0
+            else:
+                decision = 1 if self.fall_remaining is not None else 0
+        else:
+            self.oscillator_error_s = measured = math.nan
+            decision = self.level if not released else 0
+        self.phase_error_s = measured
+        self.reference_s = reference
+        early, self.retimed = self.retimed, decision
+        self.periods += 1
+        return early, edges, measured
+
+    def _release(self, frequency, preset, uniform):
+        """Place the first feedback edges after the divider's reset is released at the start of this period."""
+        if self.rise is None:
+            raise PlantError("these parameters carry no divider measurements")
+        if not 0 <= preset < len(self.rise):
+            raise PlantError(f"divider preset {preset} is out of range")
+        wait = RELEASE_DELAY_S + uniform / frequency
+        cycles, delay = self.rise[preset]
+        first = wait + cycles / frequency + delay
+        fall = self.fall[preset]
+        if self.release_phase_error_s is not None:
+            nearest = max(1, round(first / REFERENCE_PERIOD))
+            first = nearest * REFERENCE_PERIOD + self.release_phase_error_s
+            fall = None
+            self.release_phase_error_s = None
+        self.remaining = first * frequency
+        self.fall_remaining = ((wait + fall[0] / frequency + fall[1]) * frequency
+                               if fall is not None and self.high_in_reset[preset] else None)
+        self.released = True
+        self.started = False
+
+    def step(self, codes, enables):
+        running = bool(enables.bias_en and (enables.osc_en or not OSC_EN_INPUT))
+        early, edges, error = self.advance(codes.band, codes.fine, codes.prop, codes.track, running,
+                                           bool(enables.div_rst_n), int(enables.div_preset))
+        return Sample(early, edges, float(error), float(self.frequency))
+
+    def settle(self, codes, phase_error_s, early=None):
+        """Put the plant in a running, settled state at a reference edge with the given phase error, as a
+        bench that starts from settled node voltages does. early sets the retimed decision that the logic reads
+        at the next edge (by default the sampler's own at this error)."""
+        frequency = self.frequency_of(codes.band, codes.fine, codes.prop, codes.track)
+        if not abs(phase_error_s) * frequency < HALF:
+            raise PlantError("the phase error must lie within half a feedback period")
+        self.running = self.released = self.started = True
+        self.run_periods = len(self.start)
+        self.fall_remaining = None
+        self.frequency = frequency
+        self.remaining = phase_error_s * frequency if phase_error_s >= 0 else DIVIDE + phase_error_s * frequency
+        self.oscillator_error_s = self.phase_error_s = phase_error_s
+        self.retimed = int(phase_error_s < self.offset_s) if early is None else int(early)

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Makes doc/phase_noise.png from the model's record of a blocks run, and doc/lock_transient.png from a loop run's
+settling trace with the model's response from the same start overlaid."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import compare, spectra  # noqa: E402
+from model.blocks import CARRIER_HZ  # noqa: E402
+
+TRACE_KEYS = ("fitted", "phase_error_s", "release_index")
+
+
+def load(path, keys):
+    path = Path(path)
+    if not path.exists():
+        raise SystemExit(f"{path} is missing; run the bench first")
+    data = json.loads(path.read_text())
+    missing = [key for key in keys if key not in data]
+    if missing:
+        raise SystemExit(f"{path} lacks {', '.join(missing)}")
+    return data
+
+
+def phase_noise(folder, output, shown=4):
+    """The free-running oscillator by source (the largest few at 1 MHz, the rest summed) and the closed loop."""
+    data = load(Path(folder) / "model.json", ("free_running", "closed_loop", "corner"))
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    free = dict(data["free_running"])
+    offsets = np.asarray(free.pop("offset_hz"))
+    powers = {name: 10 ** (np.asarray(values) / 10) for name, values in free.items()}
+    at_1mhz = int(np.argmin(np.abs(offsets - 1e6)))
+    ranked = sorted(powers, key=lambda name: powers[name][at_1mhz], reverse=True)
+    for name in ranked[:shown]:
+        axes.semilogx(offsets, 10 * np.log10(powers[name]), "--", linewidth=1, label=f"{name}, free-running")
+    if len(ranked) > shown:
+        rest = sum(powers[name] for name in ranked[shown:])
+        axes.semilogx(offsets, 10 * np.log10(rest), ":", linewidth=1, label="other sources, free-running")
+    total = sum(powers.values())
+    axes.semilogx(offsets, 10 * np.log10(total), "k--", linewidth=1.5, label="oscillator total, free-running")
+
+    loop = data["closed_loop"]
+    frequency, density = np.asarray(loop["frequency_hz"])[1:], np.asarray(loop["timing_s2_per_hz"])[1:]
+    axes.semilogx(frequency, spectra.phase_noise_dbc(frequency, density, CARRIER_HZ), "k", linewidth=1.5,
+                  label="closed loop, all device sources")
+    axes.set(xlabel="offset (Hz)", ylabel="L(f) (dBc/Hz)", xlim=(1e4, 5e7), ylim=(-170, -40),
+             title=f"Phase noise at {data['corner']}, estimate from simulated device noise (model)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(output, dpi=120)
+
+
+def lock_transient(run, output):
+    trace_path = Path(run) / "trace.json" if Path(run).is_dir() else Path(run)
+    data = load(trace_path, TRACE_KEYS)
+    errors, release = data["phase_error_s"], data["release_index"]
+    measured = np.asarray(errors)[release:]
+    found = compare.agreement(data["fitted"], errors[release], errors, release)
+    model = np.asarray(found["model_errors_s"])[:measured.size]
+    figure, axes = plt.subplots(figsize=(7, 4))
+    axes.plot(np.arange(measured.size), measured * 1e12, ".-", label="settling run (bench loop)")
+    axes.plot(np.arange(model.size), model * 1e12, ".-", label="model")
+    axes.axvline(found["first_crossing_measured"], color="C0", linestyle=":", label="first crossing, settling run")
+    axes.axvline(found["first_crossing_model"], color="C1", linestyle="--", label="first crossing, model")
+    axes.axhline(0, color="0.7", linewidth=0.5)
+    axes.set(xlabel="reference cycles after the release", ylabel="phase error, fb minus ref (ps)",
+             title=f"Phase step at {data['fitted'].get('corner', '')}: model error {found['model_err_pct']:.1f}% "
+                   "on the first crossing")
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(output, dpi=120)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks", help="run folder of bench blocks, holding the model's model.json")
+    parser.add_argument("--loop", help="run folder of bench loop holding trace.json (" + ", ".join(TRACE_KEYS) + ")")
+    parser.add_argument("--doc", default=ROOT / "doc", type=Path, help="folder for the PNGs")
+    arguments = parser.parse_args()
+    if not (arguments.blocks or arguments.loop):
+        parser.error("give --blocks, --loop or both")
+    if arguments.blocks:
+        phase_noise(arguments.blocks, arguments.doc / "phase_noise.png")
+    if arguments.loop:
+        lock_transient(arguments.loop, arguments.doc / "lock_transient.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from model import blocks, compare
+from model import controller as twin
+from model.blocks import ModelError
+from model.loop import Loop, Watch
+from model.parameters import CornerParameters
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+FITTED = {"corner": "tt", "band": 16, "fine": 40, "track": 12, "frequency_hz": 3.2e9, "band_step_hz": 13e6,
+          "fine_step_hz": 0.4e6, "prop_step_hz": 0.06e6, "track_step_hz": 5e6, "sampler_offset_s": 0.0}
+
+
+# settling
+
+def test_settled_at_finds_the_last_excursion():
+    errors = np.zeros(5000)
+    locks = np.ones(5000, int)
+    errors[:100] = 50e-12
+    errors[700] = 9e-12
+    locks[:300] = 0
+    assert blocks.settled_at(errors, locks).cycles == 701
+    errors[700] = 0.0
+    assert blocks.settled_at(errors, locks).cycles == 300
+
+
+def test_settled_at_refuses_a_loop_that_wanders_at_the_end():
+    errors = np.zeros(5000)
+    errors[-10] = 20e-12
+    result = blocks.settled_at(errors, np.ones(5000, int))
+    assert not result.locked and result.cycles == 5000
+    locks = np.ones(5000, int)
+    locks[-1] = 0
+    assert not blocks.settled_at(np.zeros(5000), locks).locked
+    with pytest.raises(ModelError):
+        blocks.settled_at(np.zeros(100), np.ones(100, int))
+
+
+# comparison with a settling run
+
+def test_agreement_of_the_model_with_itself_is_exact():
+    errors = compare.model_response(FITTED, 60e-12, 80)
+    found = compare.agreement(FITTED, 60e-12, [0.0, 0.0] + errors, 2)
+    assert found["model_err_pct"] == 0.0
+    assert found["first_crossing_model"] == found["first_crossing_measured"] > 5
+
+
+def test_agreement_error_is_a_share_of_the_measured_time():
+    errors = compare.model_response(FITTED, 60e-12, 80)
+    crossing = compare.first_crossing(errors)
+    late = [60e-12] * (crossing // 2) + errors
+    found = compare.agreement(FITTED, 60e-12, late, 0)
+    expected = 100 * (crossing // 2) / (crossing + crossing // 2)
+    assert found["model_err_pct"] == pytest.approx(expected)
+    slower = dict(FITTED, fine_step_hz=0.2e6)
+    assert compare.first_crossing(compare.model_response(slower, 60e-12, 200)) > crossing
+
+
+def test_agreement_refuses_garbled_runs():
+    with pytest.raises(compare.CompareError):
+        compare.agreement(FITTED, 60e-12, [60e-12] * 40, 0)
+    with pytest.raises(compare.CompareError):
+        compare.agreement(FITTED, 60e-12, [-60e-12, 10e-12], 0)
+    with pytest.raises(compare.CompareError):
+        compare.agreement(FITTED, 60e-12, [60e-12, np.nan, -1e-12], 0)
+    with pytest.raises(compare.CompareError):
+        compare.agreement(FITTED, 60e-12, [60e-12, -1e-12], 5)
+
+
+# the closed loop
+
+@pytest.fixture(scope="module")
+def locked():
+    parameters = CornerParameters.load(CASES / "corner_tt.json")
+    settling, loop, _ = blocks.cold_start(parameters, noise=False, limit=8000)
+    assert settling.locked
+    return loop
+
+
+def test_watch_counts_no_slip_in_lock_and_every_slip_of_a_pulled_oscillator(locked):
+    loop = locked.copy()
+    watch = Watch()
+    loop.run(2000, watch=watch)
+    assert (watch.slips, watch.drops) == (0, 0)
+
+    loop = locked.copy()
+    loop.write(twin.GEAR, 2 | 1 << 2)
+    frequency = loop.plant.frequency_of
+    loop.plant.frequency_of = lambda *codes: frequency(*codes) + 16e6
+    watch = Watch()
+    loop.run(1000, watch=watch)
+    # 16 MHz at 3.2 GHz moves the edge 50 ps a cycle, a whole reference period in 200 cycles
+    assert watch.slips == pytest.approx(5, abs=1)
+    assert watch.drops == 1
+
+
+def test_ramp_step_moves_the_plant_temperature(locked):
+    loop = locked.copy()
+    start = loop.plant.temperature_c
+    loop.run(1000, ramp_c_per_cycle=1e-3)
+    assert loop.plant.temperature_c == pytest.approx(start + 1.0)
+
+
+# figures
+
+def test_spur_level_of_a_known_phase_modulation():
+    time = np.arange(2 ** 14) / 100e6
+    amplitude = 1e-12
+    frequency, level = blocks.spur_dbc(amplitude * np.sin(2 * np.pi * 25e6 * time))
+    assert frequency == pytest.approx(25e6, rel=1e-3)
+    assert level == pytest.approx(20 * np.log10(np.pi * 3.2e9 * amplitude), abs=0.1)
+
+
+def test_figures_refuse_missing_measurements(tmp_path):
+    parameters = CornerParameters.load(CASES / "corner_tt.json")
+    measurements = {"oscillator": parameters.oscillator, "noise": parameters.noise, "divider": parameters.divider}
+    with pytest.raises(Exception, match="sampler"):
+        blocks.figures(measurements, tmp_path)
+    broken = dict(measurements, sampler={"offset_s": 0.0})
+    with pytest.raises(Exception, match="noise_s"):
+        blocks.figures(broken, tmp_path)

@@ -1,0 +1,57 @@
+# Phase-domain model
+
+The model runs the loop one reference period at a time. At every rising reference edge the controller twin (`controller.py`, bit-exact with `rtl/klavik_ctrl.sv`) takes the retimed decision and the count of feedback edges of the period that the edge ends, and the plant (`plant.py`) then runs the next period with the twin's registered codes and enables. The plant reads only what the benches measured at the same corner, held in `CornerParameters` (`parameters.py`, a JSON file). `loop.py` closes the loop, `blocks.py` gives the figures of bench blocks and `compare.py` the comparison with bench loop.
+
+## Plant
+
+The oscillator's frequency over a period is a function of the four codes and the temperature. At each measured temperature the tank is fitted as
+
+    1/f^2 = A[band] + S[band] (F[fine] + P[prop]) + T[track]
+
+because 1/f^2 is linear in the tank capacitance. S carries the change of the varactor groups' capacitance with the swing from band to band. The tables are solved jointly by Gauss-Newton on the tuning points at the corner's own temperature, where every band is measured, and codes that were not measured are interpolated in code. The other two temperatures are measured at a few codes only, so there the base table's 1/f^2 (u) is corrected by
+
+    c0 + c1 u + c2 S (F + P) + c3 T
+
+fitted to their points, and every code keeps the base table's detail. Between the measured temperatures (-40, 27 and 105 C) the frequency follows the quadratic through the three.
+
+After the oscillator is enabled, the mean offset of the measured start transient over each reference period is added, so cold start and wake both see the bank nodes settle.
+
+The phase is kept as the number of oscillator cycles to the next feedback edge. A period of N oscillator cycles fires every feedback edge whose count it passes, 32 cycles apart, and the phase error at the closing reference edge is the nearest feedback edge less the reference edge.
+
+When div_rst_n rises, the divider's first feedback edges follow the divider bench's measurement for the preset in use: the first rising edge n/f + d after the first oscillator edge after the release, where n and d come from the edge measured at 3.2 GHz, so the count follows the oscillator's own frequency. An output that is high in reset first falls in the same way. The wait for the first oscillator edge is uniform over one period, and half a period with noise off.
+
+The sampler calls the feedback early when
+
+    e + d - r < offset + s
+
+with e the oscillator's phase error, d the divider's added jitter, r the reference edge's jitter and s the sampler's input-referred noise, all in seconds. The retime flop delays the decision by one edge, so `Sample.early` is the decision taken at the previous edge.
+
+## Noise
+
+Every noise figure is an estimate from simulated device noise. ngspice's devices are silent in a transient, so the model draws seeded Gaussian sources sized from `.noise`.
+
+| Source | Measured by | In the model |
+|---|---|---|
+| Oscillator, white | impulse sensitivity h(x) from 22 charge kicks against a kick-free twin, device densities S(x) from `.noise` at 16 bias points of the cycle | edge time a random walk of mean(h^2 S)/2 s^2/s |
+| Oscillator, flicker | the same, densities K(x)/f from `.noise` at 10 and 100 kHz | fractional frequency of density mean(h sqrt(K))^2/f, a sum of 13 first-order processes from 1 kHz to 10 MHz |
+| Divider | node noise at each stage's edge, over the edge's slope | white jitter on every feedback edge |
+| Sampler | buffer edges as the divider's, the StrongARM's input-referred noise over its integration time | white noise on every decision |
+| Reference | a white floor of -150 dBc/Hz | white jitter on every reference edge |
+
+The tank's sources are referred to a current across the tank. The tail device and the bias cell are referred to a current into the tail node and use the tail node's own sensitivity, whose mean over the cycle carries the bias cell's flicker into the phase. The low-frequency noise of the varactor bias (vvar and the bank gate resistors), which would modulate the bank capacitance, is not modelled.
+
+## Figures
+
+| Figure | Run | Definition |
+|---|---|---|
+| lock_us | cold start from reset release with every noise source | the cycle after which the lock flag stays high and the phase error stays within the lock spread (15 ps peak to peak) around its final mean, confirmed over 2000 cycles |
+| relock_us | standby from lock, the temperature moved by +10 C or -10 C during it, the first feedback edge after wake placed 470 ps early or late | the worst of the four, counted from the edge that takes the wake request, with the same rule |
+| ramp_slips | cold start at -40 C, then 1 C/ms to 105 C; the same from 105 C down | every change of the feedback edge nearest each reference edge (less its index) and every drop of the lock flag, both ramps together |
+| jitter_ps | 2^19 cycles in tracking gear with the device sources only | output edge time integrated from 10 kHz to 50 MHz |
+| bw_mhz | 2^19 cycles in tracking gear with the device sources and the reference floor | -3 dB point of the cross spectrum of reference and output edge times over the reference's own spectrum |
+| ref_spur_dbc | 2^16 cycles in tracking gear, noise off | largest line of the output phase below half the reference rate, as a sideband level |
+| pn_1mhz_dbc | free-running oscillator | the sum of the oscillator's sources at 1 MHz |
+
+## Use
+
+`blocks.figures(measurements, folder)` takes the dicts that bench blocks measured and writes `parameters.json` and `model.json` (traces and spectra for `scripts/model_plots.py`) into the folder. `compare.agreement(fitted, start_phase_error_s, measured_errors_s, release_index)` runs the twin in manual mode on the loop bench's fitted stand-ins, noise off, from the settling run's start. `python3 model/cases.py` writes `tests/cases/corner_*.json`, and with `--run` copies them from blocks runs.
