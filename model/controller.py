@@ -24,11 +24,11 @@ CTRL, PRESET, DIVIDER, GEAR, EQUIV, STATUS, CODES, TIMING = range(0x00, 0x20, 4)
 # loop filter
 KP_ACQUIRE, KI_ACQUIRE, KI_TRACK, KP_WAKE, KI_WAKE = 3, 24, 12, 16, 192
 GEAR_SETTLE = 64
-SHIFT_DWELL = 32
+SHIFT_DWELL, WAKE_DWELL = 32, 16
 
 # drift tracking
-HANDOFF_ZONE = 8
-HANDOFF_HOLDOFF = 64
+HANDOFF_ZONE, WAKE_ZONE = 8, 16
+HANDOFF_HOLDOFF, WAKE_HOLDOFF = 64, 8
 BLOCK = 64
 TOLERANCE = BLOCK * 64
 
@@ -38,6 +38,7 @@ SETTLE, WINDOW, TARGET, REACH, TRIM_GAIN = 8, 512, 512, 4, 21
 # lock detection
 LOCK_SUM, LOSS_SUM, LOCK_CHANGES, SHIFT_CHANGES, SHIFT_SUM, RUN_LIMIT, LOSS_RUN = 8, 32, 16, 8, 4, 8, 32
 LOCK_COUNT_ERROR, LOSS_COUNT_ERROR = 1, 1
+WAKE_SHIFT_CHANGES, WAKE_SHIFT_SUM, WAKE_RUN, WAKE_CHANGES = 4, 4, 24, 4
 SATURATION_CYCLES = 64
 
 
@@ -68,10 +69,10 @@ def ones(value):
     return bin(value).count("1")
 
 
-def long_run(history, span):
-    """A run of more than RUN_LIMIT equal decisions among the newest span of history (newest in bit 0)."""
-    full = (1 << (RUN_LIMIT + 1)) - 1
-    for start in range(span - RUN_LIMIT):
+def long_run(history, span, limit=RUN_LIMIT):
+    """A run of more than limit equal decisions among the newest span of history (newest in bit 0)."""
+    full = (1 << (limit + 1)) - 1
+    for start in range(span - limit):
         piece = history >> start & full
         if piece in (0, full):
             return True
@@ -120,6 +121,7 @@ class Controller:
         self.early_seen = [0] * 16
         self.first_late = self.final_release = 0
         self.settled = self.manual_run = self.researched = self.saturation_count = self.band_valid = 0
+        self.measured = self.woken = 0
         self.bias_en = self.osc_en = self.buf_en = self.div_rst_n = 0
         self.div_preset = 0
         self.standby_pending = self.failure = 0
@@ -141,6 +143,7 @@ class Controller:
         self.fine = 32
         self.prop = 0b01
         self.tracking = 0
+        self.acquired = 0
 
         # drift tracking
         self.holdoff = 0
@@ -157,9 +160,10 @@ class Controller:
 
         # lock detection
         self.history = 0
-        self.filled = self.run_length = self.end_age = 0
+        self.filled = self.run_length = self.end_age = self.since_wake = 0
         self.lock_block_phase = self.lock_block_start = self.lock_block_count = 0
         self.lock_block_valid = 0
+        self.lock_block_wait = 0
         self.lock = 0
 
     # register block
@@ -209,9 +213,9 @@ class Controller:
         sequence = self._sequencer(early, fb_count, gear, saturated)
         run = sequence["run"]
         search = self._band_search(sequence, fb_count)
-        detect = self._lock_detect(early, run, sequence["lock_enable"], at_end, saturated, fb_count)
+        detect = self._lock_detect(early, run, gear, sequence["lock_enable"], at_end, saturated, fb_count)
         filtered = self._filter_gains(early, run, gear)
-        drift = self._drift(early, run, sequence, filtered, fb_count)
+        drift = self._drift(early, run, gear, sequence, filtered, fb_count)
         loop = self._filter_update(early, run, gear, sequence, filtered, drift, detect)
 
         # commit every register, as at the clock edge
@@ -237,6 +241,7 @@ class Controller:
         trial_next, trial_step_next = self.trial, self.trial_step
         first_late_next, final_release_next = self.first_late, self.final_release
         manual_run_next, researched_next, band_valid_next = self.manual_run, self.researched, self.band_valid
+        measured_next = self.measured
         div_rst_n_next = self.div_rst_n
         search_start = load_band = load_fine = load_track = divider_update = 0
         load_band_value = self.preset_band if self.manual else 16
@@ -296,13 +301,15 @@ class Controller:
             if not self.hold and self.settled:
                 state_next = ACQUIRE
         elif state == ACQUIRE:
-            if gear == TRACKING:
-                state_next = TRACK if self.manual_run else MEASURE
+            # a cold start measures the equivalent in acquisition gear once the acquisition window holds
+            if not self.manual_run and not self.measured:
+                if self.acquired:
+                    state_next = MEASURE
+            elif gear == TRACKING:
+                state_next = TRACK
         elif state == MEASURE:
             if self.measure_done:
-                state_next = TRACK
-            elif gear != TRACKING:
-                state_next = ACQUIRE
+                state_next, measured_next = ACQUIRE, 1
         elif state == TRACK:
             if self.standby_request and gear == TRACKING:
                 state_next = STANDBY
@@ -327,6 +334,8 @@ class Controller:
             div_rst_n_next = 0
         if state_next in (OFF, FAILURE):
             band_valid_next = 0
+        if state_next in (OFF, BAND_SEARCH):
+            measured_next = 0
 
         powered = state_next not in (OFF, STANDBY, FAILURE)
         oscillating = int(powered and state_next not in (BIAS, WAKE_BIAS))
@@ -340,7 +349,10 @@ class Controller:
             "state": state_next, "timer": timer_next, "trial": trial_next, "trial_step": trial_step_next,
             "rising": rising_next, "early_seen": early_next, "first_late": first_late_next,
             "final_release": final_release_next, "manual_run": manual_run_next, "researched": researched_next,
-            "band_valid": band_valid_next,
+            "band_valid": band_valid_next, "measured": measured_next,
+            # the first lock window after a wake has limits of its own
+            "woken": int(state == STANDBY or bool(self.woken and not self.lock
+                                                  and state_next in (WAKE_BIAS, WAKE_OSC, WAKE, TRACK))),
             "settled": int(bool(self.div_rst_n and div_rst_n_next)),
             "saturation_count": ((self.saturation_count + 1) & (SATURATION_CYCLES - 1)
                                  if run and saturated and state_next == state else 0),
@@ -350,7 +362,12 @@ class Controller:
             "failure": int(state_next == FAILURE),
         }
         return {
-            "run": run, "idle_wake": int(state in (STANDBY, WAKE_BIAS, WAKE_OSC, WAKE)), "measure": int(state == MEASURE),
+            "run": run, "measure": int(state == MEASURE),
+            # the loop starts in wake gear after a standby and after the preset search of a cold start
+            "start_wake": int(state in (STANDBY, WAKE_BIAS, WAKE_OSC, WAKE)
+                              or (not self.manual_run and state in (PRESET_SEARCH, ACQUIRE))),
+            "hold_acquisition": int((state == ACQUIRE and not self.manual_run and not self.measured)
+                                    or state == MEASURE),
             "lock_enable": int(state == TRACK and state_next == TRACK and gear == TRACKING),
             "search_start": search_start, "search_active": int(state == BAND_SEARCH),
             "load_band": load_band, "load_band_value": load_band_value, "load_fine": load_fine,
@@ -397,7 +414,7 @@ class Controller:
 
     # lock detection
 
-    def _lock_detect(self, early, run, lock_enable, at_end, saturated, fb_count):
+    def _lock_detect(self, early, run, gear, lock_enable, at_end, saturated, fb_count):
         history = ((self.history << 1) | early) & ((1 << 64) - 1) if run else 0
         filled = 0 if not run else min(self.filled + 1, 64)
         if not run:
@@ -409,32 +426,48 @@ class Controller:
         end_age = 0 if not run or at_end else min(self.end_age + 1, 64)
         full = filled == 64
 
-        changes32 = ones((history ^ (history >> 1)) & ((1 << 31) - 1))
-        early32 = ones(history & 0xFFFFFFFF)
-        shift_ok = int(bool(run and filled >= 32 and changes32 >= SHIFT_CHANGES and not long_run(history, 32)
-                            and 16 - SHIFT_SUM // 2 <= early32 <= 16 + SHIFT_SUM // 2))
+        # the lock window also needs 32 cycles away from the wake gains
+        since_wake = 0 if not run or gear == WAKE_GEAR else min(self.since_wake + 1, 32)
+
+        # gear-shift windows, the newest 16 decisions in wake gear and the newest 32 otherwise
+        if self.auto_gear == WAKE_GEAR:
+            changes16 = ones((history ^ (history >> 1)) & ((1 << 15) - 1))
+            early16 = ones(history & 0xFFFF)
+            shift_ok = int(bool(run and filled >= 16 and changes16 >= WAKE_SHIFT_CHANGES and not long_run(history, 16)
+                                and 8 - WAKE_SHIFT_SUM // 2 <= early16 <= 8 + WAKE_SHIFT_SUM // 2))
+            shift_late = 16 - 2 * early16
+        else:
+            changes32 = ones((history ^ (history >> 1)) & ((1 << 31) - 1))
+            early32 = ones(history & 0xFFFFFFFF)
+            shift_ok = int(bool(run and filled >= 32 and changes32 >= SHIFT_CHANGES and not long_run(history, 32)
+                                and 16 - SHIFT_SUM // 2 <= early32 <= 16 + SHIFT_SUM // 2))
+            shift_late = 32 - 2 * early32
 
         early64 = ones(history)
         changes64 = ones((history ^ (history >> 1)) & ((1 << 63) - 1))
         count_error = self.lock_block_count - 64
-        window = (full and 32 - LOCK_SUM // 2 <= early64 <= 32 + LOCK_SUM // 2 and changes64 >= LOCK_CHANGES
-                  and not long_run(history, 64) and end_age == 64 and self.lock_block_valid
-                  and abs(count_error) <= LOCK_COUNT_ERROR)
+        run_limit, least_changes = (WAKE_RUN, WAKE_CHANGES) if self.woken else (RUN_LIMIT, LOCK_CHANGES)
+        window = (full and 32 - LOCK_SUM // 2 <= early64 <= 32 + LOCK_SUM // 2 and changes64 >= least_changes
+                  and not long_run(history, 64, run_limit) and end_age == 64 and since_wake == 32
+                  and self.lock_block_valid and abs(count_error) <= LOCK_COUNT_ERROR)
         loss = int(bool(run and (saturated or (self.lock_block_valid and abs(count_error) > LOSS_COUNT_ERROR)
                                  or run_length > LOSS_RUN
                                  or (full and not 32 - LOSS_SUM // 2 <= early64 <= 32 + LOSS_SUM // 2))))
         lock = int(bool(run and lock_enable and (not loss if self.lock else window)))
 
         registers = {"history": history & ((1 << 63) - 1), "filled": filled, "run_length": run_length,
-                     "end_age": end_age, "lock": lock}
+                     "end_age": end_age, "since_wake": since_wake, "lock": lock}
+        # the first block starts two cycles after the loop, as the synchroniser shows the count two cycles late
         if not run:
-            registers.update(lock_block_phase=0, lock_block_start=fb_count, lock_block_valid=0)
+            registers.update(lock_block_phase=0, lock_block_wait=2, lock_block_start=fb_count, lock_block_valid=0)
+        elif self.lock_block_wait:
+            registers.update(lock_block_wait=self.lock_block_wait - 1, lock_block_start=fb_count)
         else:
             registers["lock_block_phase"] = (self.lock_block_phase + 1) & 63
             if self.lock_block_phase == 63:
                 registers.update(lock_block_start=fb_count, lock_block_valid=1,
                                  lock_block_count=(fb_count - self.lock_block_start) & COUNT_MASK)
-        return {"shift_ok": shift_ok, "loss": loss, "registers": registers}
+        return {"shift_ok": shift_ok, "shift_late": shift_late, "loss": loss, "registers": registers}
 
     # loop filter
 
@@ -448,12 +481,22 @@ class Controller:
         return {"kp": kp, "stepped": stepped, "stepped_whole": stepped >> FRACTION_BITS}
 
     def _filter_update(self, early, run, gear, sequence, filtered, drift, detect):
+        # a shift once the window holds after a dwell in the gear, held back in acquisition for the measurement
+        dwell = WAKE_DWELL if self.auto_gear == WAKE_GEAR else SHIFT_DWELL
+        shift = bool(run and self.auto_gear != TRACKING and detect["shift_ok"] and self.gear_age >= dwell)
+        held = shift and self.auto_gear == ACQUISITION and bool(sequence["hold_acquisition"])
+
+        # at an automatic shift the integrator takes the mean code applied over the shift window
+        correction = 0
+        if shift and not held and self.gear_override == 0:
+            correction = filtered["kp"] * detect["shift_late"] * (16 if self.auto_gear == WAKE_GEAR else 8)
+
         if sequence["load_fine"]:
             integral = min(sequence["load_fine_value"], 64) << FRACTION_BITS
         elif not run:
             integral = self.integral
         else:
-            integral = clamp(filtered["stepped"] + drift["offset"], 0, INTEGRAL_MAX)
+            integral = clamp(filtered["stepped"] + drift["offset"] + correction, 0, INTEGRAL_MAX)
 
         # first-order sigma-delta on the fraction
         dither = self.residue + (integral & 0xFF) if run else 0
@@ -461,30 +504,32 @@ class Controller:
         proportional = 0 if not run or gear == TRACKING else -filtered["kp"] if early else filtered["kp"]
         fine = clamp(base + proportional, 0, 64)
 
-        # gear rule: wake, then acquisition, then tracking, each shift once the window holds in the gear
+        # gear rule: wake, then acquisition, then tracking, and back to acquisition on a loss of lock
         if not run:
-            auto_gear = WAKE_GEAR if sequence["idle_wake"] else ACQUISITION
+            auto_gear = WAKE_GEAR if sequence["start_wake"] else ACQUISITION
         elif self.auto_gear == TRACKING:
-            auto_gear = (ACQUISITION if detect["loss"] and not sequence["measure"]
-                         and (self.lock or self.gear_age == GEAR_SETTLE) else TRACKING)
-        elif detect["shift_ok"] and self.gear_age >= SHIFT_DWELL:
+            auto_gear = ACQUISITION if detect["loss"] and (self.lock or self.gear_age == GEAR_SETTLE) else TRACKING
+        elif shift and not held:
             auto_gear = TRACKING if self.auto_gear == ACQUISITION else ACQUISITION
         else:
             auto_gear = self.auto_gear
         gear_age = 0 if not run or auto_gear != self.auto_gear else min(self.gear_age + 1, GEAR_SETTLE)
 
         return {"integral": integral, "residue": dither & 0xFF, "auto_gear": auto_gear, "gear_age": gear_age,
+                "acquired": int(held),
                 "fine": fine, "prop": (0b00 if early else 0b11) if run and gear == TRACKING else 0b01,
                 "tracking": int(effective_gear(auto_gear, self.gear_override) == TRACKING)}
 
     # drift tracking
 
-    def _drift(self, early, run, sequence, filtered, fb_count):
+    def _drift(self, early, run, gear, sequence, filtered, fb_count):
         measure = sequence["measure"]
         whole = filtered["stepped_whole"]
+        wake_gains = gear == WAKE_GEAR
+        zone = WAKE_ZONE if wake_gains else HANDOFF_ZONE
         automatic_ok = run and not measure and self.holdoff == 0
-        up_auto = bool(automatic_ok and whole >= 64 - HANDOFF_ZONE and self.track_count < 32)
-        down_auto = bool(automatic_ok and not up_auto and whole < HANDOFF_ZONE and self.track_count > 0)
+        up_auto = bool(automatic_ok and whole >= 64 - zone and self.track_count < 32)
+        down_auto = bool(automatic_ok and not up_auto and whole < zone and self.track_count > 0)
 
         block_end = bool(run and self.block_phase == BLOCK - 1)
         block_total = self.block_sum + self.integral
@@ -531,7 +576,7 @@ class Controller:
         if not run:
             new["holdoff"] = 0
         elif handoff:
-            new["holdoff"] = HANDOFF_HOLDOFF - 1
+            new["holdoff"] = (WAKE_HOLDOFF if wake_gains else HANDOFF_HOLDOFF) - 1
         else:
             new["holdoff"] = self.holdoff - 1 if self.holdoff else 0
 

@@ -4,6 +4,10 @@ module drift_track #(
     parameter int FRACTION_BITS = 8,
     parameter int HANDOFF_ZONE = 8,
     parameter int HANDOFF_HOLDOFF = 64,
+    // In wake gear the zone is as wide as the proportional step, so the step is never clipped at a bank end,
+    // and the short holdoff lets the tracking bank follow the integrator's slew while a wake pulls in.
+    parameter int WAKE_ZONE = 16,
+    parameter int WAKE_HOLDOFF = 8,
     // a quarter of a fine unit between the averages of consecutive blocks
     parameter int SETTLE_TOLERANCE = 64
 ) (
@@ -11,6 +15,7 @@ module drift_track #(
     input  logic                             rst_n,
     input  logic                             run,
     input  logic                             measure,
+    input  logic                             wake_gains,
     input  logic                             load,
     input  logic [5:0]                       load_track,
     input  logic signed [10:0]               stepped_whole,
@@ -27,8 +32,8 @@ module drift_track #(
 );
 
     // The integrator is summed over blocks of 64 running cycles, which restart at every step of the tracking
-    // bank. A settled value is the sum of the second and third blocks after a restart, 128 cycles that span
-    // about one period of the tracking gear's ringing after a step.
+    // bank. A settled value is the sum of the second and third blocks after a restart, 128 cycles that start
+    // 64 cycles after a step.
     localparam int BLOCK = 64;
     localparam int HOLDOFF_BITS = $clog2(HANDOFF_HOLDOFF + 1);
     localparam logic signed [27:0] TOLERANCE = 28'(BLOCK * SETTLE_TOLERANCE);
@@ -38,7 +43,7 @@ module drift_track #(
     localparam logic [2:0] SECOND = 3'd3;
     localparam logic [2:0] DONE = 3'd4;
 
-    logic [HOLDOFF_BITS-1:0] holdoff;
+    logic [HOLDOFF_BITS-1:0] holdoff, holdoff_start;
     logic [5:0]              block_phase;
     logic [2:0]              blocks, measure_step;
     logic [20:0]             block_sum, block_total, newest, previous;
@@ -49,6 +54,7 @@ module drift_track #(
     logic                    measure_first, measure_second, measure_finish, refine_finish, refine_ok;
     logic                    up, down, handoff_any, settled_before, settled_after, change_up;
     logic [5:0]              track_next;
+    logic signed [10:0]      zone;
     logic [15:0]             first_estimate, step_size;
     logic signed [27:0]      change, first_change, measured, refined;
 
@@ -67,8 +73,10 @@ module drift_track #(
 
     // end zones
     assign automatic_ok = run && !measure && holdoff == '0;
-    assign up_auto = automatic_ok && stepped_whole >= 11'(64 - HANDOFF_ZONE) && track_count < 6'd32;
-    assign down_auto = automatic_ok && !up_auto && stepped_whole < 11'(HANDOFF_ZONE) && track_count > 6'd0;
+    assign zone = wake_gains ? 11'(WAKE_ZONE) : 11'(HANDOFF_ZONE);
+    assign holdoff_start = wake_gains ? HOLDOFF_BITS'(WAKE_HOLDOFF - 1) : HOLDOFF_BITS'(HANDOFF_HOLDOFF - 1);
+    assign up_auto = automatic_ok && stepped_whole >= 11'sd64 - zone && track_count < 6'd32;
+    assign down_auto = automatic_ok && !up_auto && stepped_whole < zone && track_count > 6'd0;
 
     // block sums
     assign block_end = run && block_phase == 6'(BLOCK - 1);
@@ -134,8 +142,7 @@ module drift_track #(
             track_count <= track_next;
             track <= thermometer(track_next);
             handoff <= handoff_any;
-            holdoff <= !run ? '0 : handoff_any ? HOLDOFF_BITS'(HANDOFF_HOLDOFF - 1)
-                     : holdoff != '0 ? holdoff - 1'b1 : '0;
+            holdoff <= !run ? '0 : handoff_any ? holdoff_start : holdoff != '0 ? holdoff - 1'b1 : '0;
 
             // blocks restart with the loop, with the measurement and at every step of the tracking bank
             if (!run || handoff_any || (measure && measure_step == IDLE)) begin

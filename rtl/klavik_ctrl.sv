@@ -36,7 +36,7 @@ module klavik_ctrl (
     logic [4:0]  state, load_band_value;
     logic [6:0]  load_fine_value;
     logic [5:0]  load_track_value;
-    logic        run, idle_wake, measure, lock_enable, search_start, search_active;
+    logic        run, start_wake, hold_acquisition, woken, measure, lock_enable, search_start, search_active;
     logic        load_band, load_fine, load_track, search_done, search_fail, measure_done;
     logic        bias_en, osc_en, buf_en, div_rst_n, standby_pending, failure, band_valid;
     logic [3:0]  div_preset;
@@ -52,7 +52,8 @@ module klavik_ctrl (
     logic [1:0]  prop;
     logic [31:0] track;
     logic [5:0]  track_count;
-    logic        tracking, handoff, shift_ok, loss, saturated, lock;
+    logic        tracking, handoff, shift_ok, loss, saturated, lock, auto_wake, acquired, wake_gains;
+    logic signed [7:0] shift_late;
 
     regs registers (
         .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pslverr,
@@ -63,10 +64,10 @@ module klavik_ctrl (
 
     sequencer control (
         .clk, .rst_n, .enable, .standby_request, .manual, .hold, .preset_band, .preset_fine, .preset_track,
-        .divider_preset, .bias_wait, .oscillator_wait, .early, .fb_count, .gear, .saturated, .search_done, .search_fail,
-        .trim_track, .measure_done, .state, .run, .idle_wake, .measure, .lock_enable, .search_start,
-        .search_active, .load_band, .load_band_value, .load_fine, .load_fine_value, .load_track,
-        .load_track_value, .divider_update, .divider_found, .bias_en, .osc_en, .buf_en, .div_rst_n, .div_preset,
+        .divider_preset, .bias_wait, .oscillator_wait, .early, .fb_count, .gear, .acquired, .lock, .saturated,
+        .search_done, .search_fail, .trim_track, .measure_done, .state, .run, .start_wake, .hold_acquisition, .woken,
+        .measure, .lock_enable, .search_start, .search_active, .load_band, .load_band_value, .load_fine,
+        .load_fine_value, .load_track, .load_track_value, .divider_update, .divider_found, .bias_en, .osc_en, .buf_en, .div_rst_n, .div_preset,
         .standby_pending, .failure, .band_valid
     );
 
@@ -78,21 +79,23 @@ module klavik_ctrl (
     );
 
     loop_filter filter (
-        .clk, .rst_n, .run, .early, .load(load_fine), .load_fine(load_fine_value), .idle_wake, .measure, .shift_ok, .loss,
-        .lock, .gear_override, .gain_override, .kp_override, .ki_override, .offset, .integral, .stepped_whole, .gear,
-        .fine, .fine_ones, .prop, .tracking
+        .clk, .rst_n, .run, .early, .load(load_fine), .load_fine(load_fine_value), .start_wake, .hold_acquisition,
+        .shift_ok, .shift_late, .loss, .lock, .gear_override, .gain_override, .kp_override, .ki_override, .offset,
+        .integral, .stepped_whole, .gear, .auto_wake, .acquired, .fine, .fine_ones, .prop, .tracking
     );
 
     drift_track drift (
-        .clk, .rst_n, .run, .measure, .load(load_track), .load_track(load_track_value), .stepped_whole, .integral,
-        .equivalent, .fb_count, .offset, .track, .track_count, .handoff, .equivalent_update, .equivalent_found,
-        .measure_done
+        .clk, .rst_n, .run, .measure, .wake_gains, .load(load_track), .load_track(load_track_value), .stepped_whole,
+        .integral, .equivalent, .fb_count, .offset, .track, .track_count, .handoff, .equivalent_update,
+        .equivalent_found, .measure_done
     );
 
     lock_detect detector (
-        .clk, .rst_n, .run, .early, .lock_enable, .integral, .track_count, .fb_count, .shift_ok, .loss, .saturated,
-        .lock
+        .clk, .rst_n, .run, .early, .auto_wake, .wake_gains, .woken, .lock_enable, .integral, .track_count,
+        .fb_count, .shift_ok, .shift_late, .loss, .saturated, .lock
     );
+
+    assign wake_gains = gear == 2'd2;
 
     // read-back
     assign status = {22'd0, band_valid, failure, standby_pending, tracking, lock, state};

@@ -8,10 +8,12 @@ module loop_filter #(
     parameter int KI_ACQUIRE = 24,
     // a third of the proportional step, so the proportional path damps the loop
     parameter int KI_TRACK = 12,
-    // 20 ps and 0.3 MHz a cycle pull in a wake's first edge against 10 C of drift and the start transient
+    // 20 ps and 0.3 MHz a cycle pull in a wake's first edge, up to 940 ps late, against 10 C of drift and the
+    // start transient
     parameter int KP_WAKE = 16,
     parameter int KI_WAKE = 192,
     parameter int SHIFT_DWELL = 32,
+    parameter int WAKE_DWELL = 16,
     parameter int GEAR_SETTLE = 64
 ) (
     input  logic                          clk,
@@ -20,9 +22,10 @@ module loop_filter #(
     input  logic                          early,
     input  logic                          load,
     input  logic [6:0]                    load_fine,
-    input  logic                          idle_wake,
-    input  logic                          measure,
+    input  logic                          start_wake,
+    input  logic                          hold_acquisition,
     input  logic                          shift_ok,
+    input  logic signed [7:0]             shift_late,
     input  logic                          loss,
     input  logic                          lock,
     input  logic [1:0]                    gear_override,
@@ -33,6 +36,8 @@ module loop_filter #(
     output logic [FRACTION_BITS+6:0]      integral,
     output logic signed [10:0]            stepped_whole,
     output logic [1:0]                    gear,
+    output logic                          auto_wake,
+    output logic                          acquired,
     output logic [63:0]                   fine,
     output logic [6:0]                    fine_ones,
     output logic [1:0]                    prop,
@@ -53,7 +58,8 @@ module loop_filter #(
     logic [6:0]                 gear_age;
     logic [4:0]                 kp;
     logic [7:0]                 ki;
-    logic signed [SUM_BITS-1:0] stepped, shifted;
+    logic signed [SUM_BITS-1:0] stepped, shifted, correction;
+    logic                       shift, held;
     logic signed [8:0]          base_count, proportional, fine_count;
     logic [6:0]                 fine_next;
     logic [6:0]                 load_units;
@@ -72,33 +78,41 @@ module loop_filter #(
         endcase
     endfunction
 
-    // Gear: wake, then acquisition, then tracking, each shift once the window holds after at least
-    // SHIFT_DWELL cycles in the gear, and back to acquisition on a loss of lock. A loss is not taken while
-    // the equivalent is measured, since the design value can be far enough off to leave a run longer than
-    // the loss limit after each measuring step.
+    // Gear: wake, then acquisition, then tracking, each shift once its window holds after a dwell in the
+    // gear, and back to acquisition on a loss of lock. The shift to tracking waits while the sequencer holds
+    // acquisition for the equivalent measurement.
     assign gear = effective(auto_gear, gear_override);
+    assign auto_wake = auto_gear == WAKE;
+    assign shift = run && auto_gear != TRACKING && shift_ok
+                 && gear_age >= (auto_gear == WAKE ? 7'(WAKE_DWELL) : 7'(SHIFT_DWELL));
+    assign held = shift && auto_gear == ACQUIRE && hold_acquisition;
 
     always_comb begin
         if (!run)
-            auto_gear_next = idle_wake ? WAKE : ACQUIRE;
+            auto_gear_next = start_wake ? WAKE : ACQUIRE;
         else if (auto_gear == TRACKING)
-            auto_gear_next = loss && !measure && (lock || gear_age == 7'(GEAR_SETTLE)) ? ACQUIRE : TRACKING;
-        else if (shift_ok && gear_age >= 7'(SHIFT_DWELL))
+            auto_gear_next = loss && (lock || gear_age == 7'(GEAR_SETTLE)) ? ACQUIRE : TRACKING;
+        else if (shift && !held)
             auto_gear_next = auto_gear == ACQUIRE ? TRACKING : ACQUIRE;
         else
             auto_gear_next = auto_gear;
     end
+
+    // At an automatic shift the integrator takes the mean code applied over the shift window, which adds the
+    // proportional steps' mean, kp (late - early) / N fine units for a window of N decisions.
+    assign correction = !shift || held || gear_override != 2'd0 ? '0
+                      : ($signed({14'd0, kp}) * $signed({{11{shift_late[7]}}, shift_late})) <<< (auto_wake ? 4 : 3);
 
     // gains of the gear in use
     assign kp = gain_override ? kp_override : gear == WAKE ? 5'(KP_WAKE) : 5'(KP_ACQUIRE);
     assign ki = gain_override ? ki_override : gear == TRACKING ? 8'(KI_TRACK) : gear == WAKE ? 8'(KI_WAKE)
               : 8'(KI_ACQUIRE);
 
-    // integrator, then the hand-off offset
+    // integrator, then the hand-off offset and the shift correction
     assign stepped = !run ? $signed({4'd0, integral}) : early ? $signed({4'd0, integral}) - $signed({11'd0, ki})
                    : $signed({4'd0, integral}) + $signed({11'd0, ki});
     assign stepped_whole = stepped[SUM_BITS-1:FRACTION_BITS];
-    assign shifted = stepped + offset;
+    assign shifted = stepped + offset + correction;
     assign load_units = load_fine > 7'd64 ? 7'd64 : load_fine;
 
     assign integral_next = load ? {load_units, FRACTION_BITS'(0)} : !run ? integral : shifted < 0 ? '0
@@ -123,6 +137,7 @@ module loop_filter #(
             fine_ones <= 7'd32;
             prop <= 2'b01;
             tracking <= 1'b0;
+            acquired <= 1'b0;
         end else begin
             integral <= integral_next;
             residue <= dither[FRACTION_BITS-1:0];
@@ -133,6 +148,7 @@ module loop_filter #(
             fine_ones <= fine_next;
             prop <= run && gear == TRACKING ? (early ? 2'b00 : 2'b11) : 2'b01;
             tracking <= effective(auto_gear_next, gear_override) == TRACKING;
+            acquired <= held;
         end
     end
 

@@ -20,6 +20,8 @@ module sequencer #(
     input  logic       early,
     input  logic [11:0] fb_count,
     input  logic [1:0] gear,
+    input  logic       acquired,
+    input  logic       lock,
     input  logic       saturated,
     input  logic       search_done,
     input  logic       search_fail,
@@ -28,7 +30,9 @@ module sequencer #(
 
     output logic [4:0] state,
     output logic       run,
-    output logic       idle_wake,
+    output logic       start_wake,
+    output logic       hold_acquisition,
+    output logic       woken,
     output logic       measure,
     output logic       lock_enable,
     output logic       search_start,
@@ -77,13 +81,16 @@ module sequencer #(
     logic [3:0] choice;
     logic       choice_found, noted;
     logic       first_late, first_late_next, final_release, final_release_next;
-    logic       settled, manual_run, manual_run_next, researched, researched_next;
+    logic       settled, manual_run, manual_run_next, researched, researched_next, measured, measured_next;
     logic       band_valid_next, div_rst_n_next, running, powered;
     logic [SATURATION_BITS-1:0] saturation_count;
 
     assign running = state == ACQUIRE || state == MEASURE || state == TRACK || state == WAKE || state == HOLD;
     assign run = running && settled && !hold;
-    assign idle_wake = state == STANDBY || state == WAKE_BIAS || state == WAKE_OSC || state == WAKE;
+    // the loop starts in wake gear after a standby and after the preset search of a cold start
+    assign start_wake = state == STANDBY || state == WAKE_BIAS || state == WAKE_OSC || state == WAKE
+                      || (!manual_run && (state == PRESET_SEARCH || state == ACQUIRE));
+    assign hold_acquisition = (state == ACQUIRE && !manual_run && !measured) || state == MEASURE;
     assign measure = state == MEASURE;
     assign lock_enable = state == TRACK && state_next == TRACK && gear == TRACKING;
     assign search_active = state == BAND_SEARCH;
@@ -116,6 +123,7 @@ module sequencer #(
         final_release_next = final_release;
         manual_run_next = manual_run;
         researched_next = researched;
+        measured_next = measured;
         band_valid_next = band_valid;
         div_rst_n_next = div_rst_n;
         search_start = 1'b0;
@@ -201,14 +209,18 @@ module sequencer #(
             HOLD:
                 if (!hold && settled)
                     state_next = ACQUIRE;
+            // a cold start measures the equivalent in acquisition gear once the acquisition window holds
             ACQUIRE:
-                if (gear == TRACKING)
-                    state_next = manual_run ? TRACK : MEASURE;
-            MEASURE:
-                if (measure_done)
+                if (!manual_run && !measured) begin
+                    if (acquired)
+                        state_next = MEASURE;
+                end else if (gear == TRACKING)
                     state_next = TRACK;
-                else if (gear != TRACKING)
+            MEASURE:
+                if (measure_done) begin
                     state_next = ACQUIRE;
+                    measured_next = 1'b1;
+                end
             TRACK:
                 if (standby_request && gear == TRACKING)
                     state_next = STANDBY;
@@ -247,6 +259,8 @@ module sequencer #(
             div_rst_n_next = 1'b0;
         if (state_next == OFF || state_next == FAILURE)
             band_valid_next = 1'b0;
+        if (state_next == OFF || state_next == BAND_SEARCH)
+            measured_next = 1'b0;
     end
 
     assign powered = state_next != OFF && state_next != STANDBY && state_next != FAILURE;
@@ -264,6 +278,8 @@ module sequencer #(
             settled <= 1'b0;
             manual_run <= 1'b0;
             researched <= 1'b0;
+            measured <= 1'b0;
+            woken <= 1'b0;
             saturation_count <= '0;
             band_valid <= 1'b0;
             bias_en <= 1'b0;
@@ -284,6 +300,10 @@ module sequencer #(
             final_release <= final_release_next;
             manual_run <= manual_run_next;
             researched <= researched_next;
+            measured <= measured_next;
+            // the first lock window after a wake has limits of its own
+            woken <= state == STANDBY || (woken && !lock && (state_next == WAKE_BIAS || state_next == WAKE_OSC
+                                                             || state_next == WAKE || state_next == TRACK));
             band_valid <= band_valid_next;
             // the loop runs from the second edge after a release, whose decision sees the first feedback edge
             settled <= div_rst_n && div_rst_n_next;

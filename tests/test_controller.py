@@ -116,6 +116,74 @@ def test_gear_holds_with_long_runs_or_a_biased_window():
     assert not any(alternating_gear((0, 0, 0, 1), 300))
 
 
+def shift_step(gear_word=0):
+    """Manual run fed 9 early decisions in every 16, a balanced window; returns the integrator's change over the
+    edge at which the automatic gear shifts to tracking, and that edge's decision."""
+    twin = manual(Controller())
+    run_until(twin, ctrl.HOLD)
+    twin.apb_write(ctrl.GEAR, gear_word)
+    twin.step(0, 1)
+    pattern = (1, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 1, 0, 1, 1, 0)
+    for index in range(200):
+        before, early = twin.integral, pattern[index % 16]
+        twin.step(early, 1)
+        if twin.auto_gear == ctrl.TRACKING:
+            return twin.integral - before, early
+    raise AssertionError("no shift to tracking")
+
+
+def test_shift_to_tracking_takes_the_window_mean():
+    change, early = shift_step()
+    step = -ctrl.KI_ACQUIRE if early else ctrl.KI_ACQUIRE
+    assert change == step + ctrl.KP_ACQUIRE * (32 - 2 * 18) * 8
+
+
+def test_shift_under_a_gear_override_leaves_the_integrator():
+    change, early = shift_step(gear_word=1)
+    assert change == (-ctrl.KI_ACQUIRE if early else ctrl.KI_ACQUIRE)
+
+
+def woken(fine=32):
+    """A manual run taken to TRACK with the tracking gear forced, through standby and back to WAKE."""
+    twin = manual(Controller(), fine=fine)
+    twin.apb_write(ctrl.GEAR, 2)
+    pattern = (0, 1)
+    for index in range(50):
+        twin.step(pattern[index % 2], 1 if twin.div_rst_n else 0)
+    assert twin.state == ctrl.TRACK
+    for word in (0b0111, 0, 0b0101):
+        twin.apb_write(ctrl.GEAR if word == 0 else ctrl.CTRL, word)
+        twin.step(0, 1 if twin.div_rst_n else 0)
+    return run_until(twin, ctrl.WAKE, early=0), twin
+
+
+def test_wake_gear_shifts_on_sixteen_decisions():
+    _, twin = woken()
+    gears = []
+    for index in range(40):
+        twin.step(index % 2, 1)
+        gears.append(twin.auto_gear)
+    assert gears.index(ctrl.ACQUISITION) == 17
+
+
+def test_wake_gear_hands_off_sixteen_units_from_the_top():
+    out, twin = woken(fine=50)
+    track, integral = out.track, twin.integral
+    out = twin.step(0, 1)
+    assert not out.handoff and twin.integral == integral
+    out = twin.step(0, 1)
+    assert out.handoff and out.track == track + 1
+    assert twin.integral == integral + ctrl.KI_WAKE - 2688
+
+
+def test_first_feedback_block_counts_every_edge():
+    twin = manual(Controller())
+    run_until(twin, ctrl.HOLD)
+    for _ in range(80):
+        twin.step(0, 1)
+    assert twin.lock_block_valid and twin.lock_block_count == 64
+
+
 def test_handoff_at_the_top_zone():
     twin = manual(Controller(), fine=55)
     run_until(twin, ctrl.HOLD)

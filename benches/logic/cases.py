@@ -22,6 +22,15 @@ RELOCK_LIMIT = 200
 SETTLED_S = 7.5e-12
 ENABLE, STANDBY, MANUAL, HOLD = 1, 2, 4, 8
 
+# Oscillator offsets that leave the most frequency error after the band search and the trim of the tracking
+# bank, found by sweeping the offset in steps of 0.25 MHz with seed 11.
+WORST_ALIGNMENT_HZ = {"ss_hot": -13.75e6, "ff_cold": -2.0e6}
+
+# Standby next to a hand-off zone, then a wake whose first feedback edge is placed from half an oscillator period
+# early to one preset step and half a period late, the whole range that the preset search allows.
+WAKES = (("top", 10, 940e-12), ("bottom", -10, -310e-12), ("bottom", 10, 470e-12), ("top", -10, 940e-12))
+ZONE_EDGES = {"top": 54, "bottom": 10}
+
 
 def parameters(corner):
     return CornerParameters.load(ROOT / f"tests/cases/corner_{corner}.json")
@@ -73,9 +82,10 @@ def codes_near(plant, frequency_hz, track=16):
     return best[1], best[2]
 
 
-async def start_cold(loop, case, limit=COLD_LOCK_LIMIT):
+async def start_cold(loop, case, limit=COLD_LOCK_LIMIT, reset=True):
     """Cold start; returns the cycles from the enable to the lock flag, or None."""
-    await loop.reset()
+    if reset:
+        await loop.reset()
     await loop.write(ctrl.CTRL, ENABLE)
     begin = loop.now
     cycles = await loop.run(limit, until=lambda out: out.lock)
@@ -124,14 +134,19 @@ async def wake(loop, case, label, observe=400):
 
 # cases
 
-async def cold_start(dut, corner, divider_order="measured"):
+async def cold_start(dut, corner, divider_order="measured", design_equivalent=None):
     name = f"cold start at {corner}" + ("" if divider_order == "measured" else f", {divider_order} divider")
+    if design_equivalent is not None:
+        name += f", EQUIV {design_equivalent} before the measurement"
     case = Case(name)
     corner_parameters = parameters(corner)
     if divider_order == "reversed":
         corner_parameters = reversed_divider(corner_parameters)
     loop = Loop(corner_parameters, dut=dut, seed=11)
-    cycles = await start_cold(loop, case)
+    if design_equivalent is not None:
+        await loop.reset()
+        await loop.write(ctrl.EQUIV, design_equivalent)
+    cycles = await start_cold(loop, case, reset=design_equivalent is None)
     if cycles is None:
         return case.close(loop)
 
@@ -140,6 +155,25 @@ async def cold_start(dut, corner, divider_order="measured"):
     first = loop.record.phase_s[starts[0]] if starts else math.nan
     case.check("preset search puts the first feedback edge 0 to 1 ns behind the reference", 0 < first < 1e-9,
                f"{first * 1e12:.0f} ps with preset {loop.last.div_preset}")
+    check_equivalent(loop, case)
+    status, _ = await loop.read(ctrl.STATUS)
+    case.check("STATUS shows lock, tracking gear and a valid band", status & 0x3E0 == 0x260, hex(status))
+    divider, _ = await loop.read(ctrl.DIVIDER)
+    case.check("DIVIDER reads the preset in use", divider == loop.last.div_preset, f"{divider}, {loop.last.div_preset}")
+    begin = loop.now
+    await loop.run(2000)
+    drops = sum(1 for out in loop.record.outputs[begin:] if not out.lock)
+    case.check("lock held for 20 us", drops == 0, f"{drops} cycles unlocked")
+    spread = np.ptp(np.asarray(loop.record.phase_s[-20:]))
+    case.check("phase spread of the last 20 cycles within 15 ps", spread <= 15e-12, f"{spread * 1e12:.1f} ps")
+    return case.close(loop)
+
+
+def check_equivalent(loop, case):
+    """The cold-start measurement: two steps of the tracking bank and the equivalent within 2% of the plant's."""
+    measuring = [out for out in loop.record.outputs if out.state == ctrl.MEASURE]
+    case.check("equivalent measured in acquisition gear", measuring and not any(out.gear for out in measuring),
+               f"{len(measuring)} cycles, {sum(out.gear for out in measuring)} in tracking gear")
     steps = [index for index, out in enumerate(loop.record.outputs) if out.handoff and out.state == ctrl.MEASURE]
     if case.check("equivalent measured by two steps of the tracking bank", len(steps) == 2, f"{len(steps)} steps"):
         before, after = loop.record.outputs[steps[0] - 1], loop.record.outputs[steps[0]]
@@ -151,16 +185,77 @@ async def cold_start(dut, corner, divider_order="measured"):
         measured = loop.twin.equivalent
         case.check("measured equivalent within 2% of the plant's", abs(measured / truth - 1) <= 0.02,
                    f"{measured} against {truth:.0f}")
-    status, _ = await loop.read(ctrl.STATUS)
-    case.check("STATUS shows lock, tracking gear and a valid band", status & 0x3E0 == 0x260, hex(status))
-    divider, _ = await loop.read(ctrl.DIVIDER)
-    case.check("DIVIDER reads the preset in use", divider == loop.last.div_preset, f"{divider}, {loop.last.div_preset}")
+
+
+async def worst_alignment(dut, corner):
+    """Cold start with the chosen band and the trimmed tracking bank leaving the most frequency error, which the
+    loop must take up in wake gear and with hand-offs before it can measure the equivalent."""
+    case = Case(f"cold start at the worst band alignment at {corner}")
+    loop = Loop(parameters(corner), dut=dut, seed=11, offset_hz=WORST_ALIGNMENT_HZ[corner])
+    await loop.reset()
+    await loop.write(ctrl.CTRL, ENABLE)
     begin = loop.now
-    await loop.run(2000)
+    await loop.run(COLD_LOCK_LIMIT, until=lambda out: out.state == ctrl.ACQUIRE)
+    out = loop.last
+    left = loop.plant.frequency_of(out.band, 32, 1, out.track) - TARGET_HZ
+    case.check("band search and trim leave at least 6 MHz", abs(left) >= 6e6,
+               f"{left / 1e6:+.2f} MHz at band {out.band}, track {out.track}")
+    locked = await loop.run(COLD_LOCK_LIMIT - (loop.now - begin), until=lambda out: out.lock)
+    case.check("cold start flags lock within 50 us", locked is not None,
+               f"{loop.now - begin} cycles, state {ctrl.STATE_NAMES[loop.last.state]}")
+    check_equivalent(loop, case)
+    begin = loop.now
+    await loop.run(1000)
     drops = sum(1 for out in loop.record.outputs[begin:] if not out.lock)
-    case.check("lock held for 20 us", drops == 0, f"{drops} cycles unlocked")
-    spread = np.ptp(np.asarray(loop.record.phase_s[-20:]))
-    case.check("phase spread of the last 20 cycles within 15 ps", spread <= 15e-12, f"{spread * 1e12:.1f} ps")
+    case.check("lock held for 10 us", drops == 0, f"{drops} cycles unlocked")
+    return case.close(loop)
+
+
+async def place_integrator(loop, fine, rate_hz=8e3, settle=500):
+    """Ramp the plant's offset to where the loop settles with the integrator at the given fine code, then let it
+    settle."""
+    out = loop.last
+    wanted = TARGET_HZ - (loop.plant.frequency_of(out.band, fine, 1, out.track) - loop.plant.offset_hz)
+    while abs(wanted - loop.plant.offset_hz) > rate_hz:
+        loop.plant.offset_hz += math.copysign(rate_hz, wanted - loop.plant.offset_hz)
+        await loop.cycle()
+    loop.plant.offset_hz = wanted
+    await loop.run(settle)
+
+
+async def wake_edges(dut, corner):
+    """Standby with the integrator next to either hand-off zone, 10 C either way, and wakes with the first feedback
+    edge from 310 ps early to 940 ps late. Each must settle and flag lock within 2 us and keep the flag."""
+    case = Case(f"wakes with the first edge -310 to +940 ps at {corner}")
+    loop = Loop(parameters(corner), dut=dut, seed=23)
+    if await start_cold(loop, case) is None:
+        return case.close(loop)
+    for zone, degrees, edge_s in WAKES:
+        label = f"{zone} zone, {degrees:+d} C, {edge_s * 1e12:+.0f} ps"
+        await place_integrator(loop, ZONE_EDGES[zone])
+        case.check(f"{label}: integrator next to the zone before standby",
+                   abs(loop.twin.integral / 256 - ZONE_EDGES[zone]) <= 1.5, f"{loop.twin.integral / 256:.2f}")
+        await loop.write(ctrl.CTRL, ENABLE | STANDBY)
+        entered = await loop.run(200, until=lambda out: out.state == ctrl.STANDBY)
+        if not case.check(f"{label}: standby entered", entered is not None, ctrl.STATE_NAMES[loop.last.state]):
+            return case.close(loop)
+        loop.plant.temperature_c += degrees
+        await loop.run(100)
+        loop.plant.release_phase_error_s = edge_s
+        await loop.write(ctrl.CTRL, ENABLE)
+        begin = loop.now
+        await loop.run(400)
+        settled = settled_from(loop.record.phase_s, begin)
+        case.check(f"{label}: phase settles within 2 us of the wake",
+                   settled is not None and settled - begin <= RELOCK_LIMIT,
+                   f"{None if settled is None else settled - begin} cycles")
+        flags = [out.lock for out in loop.record.outputs[begin:]]
+        first = flags.index(1) if 1 in flags else None
+        case.check(f"{label}: lock flagged within 2 us of the wake", first is not None and first < RELOCK_LIMIT,
+                   f"{first} cycles")
+        if first is not None:
+            case.check(f"{label}: lock held once flagged", all(flags[first:]),
+                       f"{flags[first:].count(0)} cycles unlocked")
     return case.close(loop)
 
 
@@ -543,12 +638,18 @@ def all_cases():
     """(label, case function, arguments after the dut) of every case of the bench, in order."""
     cases = [(f"cold start at {corner}", cold_start, (corner,)) for corner in CORNERS]
     cases.append(("cold start at tt, reversed divider", cold_start, ("tt", "reversed")))
+    cases += [(f"cold start at the worst band alignment at {corner}", worst_alignment, (corner,))
+              for corner in WORST_ALIGNMENT_HZ]
+    # the design value of the equivalent 47% low and 37% high against the corners' 11.8 fine units
+    cases += [(f"cold start at tt, EQUIV {value} before the measurement", cold_start, ("tt", "measured", value))
+              for value in (1580, 4120)]
     cases += [(f"standby and wake at {corner}, {degrees:+d} C", standby_temperature, (corner, degrees))
               for corner, degrees in (("tt", 10), ("tt", -10), ("ff_cold", 10), ("ss_hot", -10))]
     states = (ctrl.OFF, ctrl.BIAS, ctrl.OSC_START, ctrl.BAND_SEARCH, ctrl.PRESET_SEARCH, ctrl.ACQUIRE, ctrl.MEASURE,
               ctrl.TRACK, ctrl.STANDBY, ctrl.WAKE_BIAS, ctrl.WAKE_OSC, ctrl.WAKE, ctrl.FAILURE, ctrl.HOLD)
     cases += [(f"standby requested in {ctrl.STATE_NAMES[state]}", standby_in_state, (state, 10 if index % 2 else -10))
               for index, state in enumerate(states)]
+    cases += [(f"wakes with the first edge -310 to +940 ps at {corner}", wake_edges, (corner,)) for corner in CORNERS]
     cases += [("standby 50 cycles after the search and 1 us into a wake", standby_after_search, ()),
               ("reference out of reach, oscillator slow", out_of_reach, (0.9,)),
               ("reference out of reach, oscillator fast", out_of_reach, (1.1,)),

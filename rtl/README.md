@@ -83,8 +83,8 @@ The gear override acts on the gains only. The automatic gear keeps following its
 | OSC_START | 2 | bias, oscillator, buffer | the oscillator wait has passed; the divider is released on this edge with the DIVIDER preset |
 | BAND_SEARCH | 3 | all | the search ends (FAILURE if it failed) |
 | PRESET_SEARCH | 4 | all | all 16 presets are tried (FAILURE if none fits) |
-| ACQUIRE | 5 | all | the gear reaches tracking (to MEASURE, or to TRACK in manual mode) |
-| MEASURE | 6 | all | both tracking steps are measured (TRACK), or the gear falls back (ACQUIRE) |
+| ACQUIRE | 5 | all | at cold start, the acquisition window holds (MEASURE); after the measurement, and in manual mode, the gear reaches tracking (TRACK) |
+| MEASURE | 6 | all | both tracking steps are measured (ACQUIRE) |
 | TRACK | 7 | all | a standby request in tracking gear (STANDBY) |
 | STANDBY | 8 | none | the request is cleared |
 | WAKE_BIAS | 9 | bias | the bias wait has passed |
@@ -105,6 +105,10 @@ The search starts at band 16 and tries each bit from the top. Every trial waits 
 
 With the codes held, each trial holds the divider in reset for two edges with preset p, releases it on the next edge, and notes the decision read two edges after the release, which the sampler took at the first reference edge after it. The feedback count read one edge later tells whether a feedback edge had risen before that reference edge. A trial is late-rising when no edge had risen, so the rising edge came after the reference edge. Each preset step moves the first feedback edge by one div_cml period (625 ps), and 16 steps cover one reference period, so one or two presets are late-rising. After all 16 trials the lowest late-rising preset next to an early one is chosen, else the lowest late-rising preset, and the divider is released once more with it before the loop starts. The first feedback edge then follows the reference edge by less than one preset step plus the divider's release uncertainty. The choice does not depend on which way the preset moves the edge, and a change of the decision at the falling edge of fb is never taken, because a falling edge behind the reference edge always has a rising edge counted before it. No late-rising preset ends in FAILURE. The search takes 83 cycles.
 
+A late-rising preset exists only when the latency from the divider's release to its first rising feedback edge at preset 0 is longer than one preset step (625 ps). That latency is the wait for the first div_cml edge after the release, the ripple through the converter and the four TSPC stages, and the capture offset of the feedback counter. The latest preset then puts its first edge 15 steps later, past the sampled reference edge 10 ns after the release. With a shorter latency every trial counts an edge before the reference edge and the cold start ends in FAILURE. The divider bench measures this latency at each corner, and it must stay above 625 ps with margin. In the corner files of tests/cases the first rise at preset 0 comes 1.27 ns (tt), 1.59 ns (ss_hot) and 1.05 ns (ff_cold) after the release.
+
+A wake releases the divider with the same preset but a new wait for the first div_cml edge, so its first feedback edge lands anywhere from half an oscillator period early (−310 ps) to one preset step and half a period late (+940 ps).
+
 ## Loop filter
 
 The integrator holds the fine code in 1/256 unit, from 0 to 64 units. Each running cycle it steps by the integral gain toward the decision (down when early). A first-order sigma-delta modulator on the fraction adds one fine unit on each carry. In acquisition and wake gear the proportional gain rides on the fine code in whole units and prop rests at one unit. In tracking gear prop carries the proportional path (2'b11 when late, 2'b00 when early).
@@ -115,21 +119,31 @@ The integrator holds the fine code in 1/256 unit, from 0 to 64 units. Each runni
 | acquisition | 3 fine units | 24 | 3.75 ps a cycle, and 0.12 ps a cycle per cycle |
 | tracking | prop, 2 units | 12 | 0.19 ps a cycle, and 0.06 ps a cycle per cycle |
 
-The gear starts in acquisition, or in wake after a standby. It shifts one gear on (wake to acquisition, acquisition to tracking) when the newest 32 decisions hold at least 8 sign changes, between 14 and 18 early ones and no run of one sign longer than 8, and the gear has held for at least 32 cycles. The count of early decisions bounds the integrator's error at the shift to about an eighth of the proportional step, because a loop whose integrator is off by e fine units with a proportional step of P units settles to a decision sum of −32 e/P over the window. Without it, a large proportional step lets the window hold with the integrator several units off, and tracking gear then needs hundreds of cycles to slew it. Tracking gear falls back to acquisition on a loss of lock, once lock has been flagged or once the gear has held for 64 cycles, except during MEASURE.
+The wake gains pull in a first edge up to 940 ps late against 10 °C of drift (3 MHz) and the oscillator's start transient. The tracking gear's proportional step, one prop unit, must stay at or above about 0.045 MHz at every corner. With 0.03 MHz, a fine unit of 0.3 to 0.4 MHz and an oscillator walk of 0.2 ps a cycle, runs of more than 32 decisions drop lock in steady tracking. The corner files give 0.045 MHz at band 0 at ss_hot, at that bound.
+
+The gear starts in wake after the preset search of a cold start and after a standby, and in acquisition in manual mode. Wake gear shifts to acquisition when the newest 16 decisions hold at least 4 sign changes, between 6 and 10 early ones and no run of one sign longer than 8, after at least 16 cycles in the gear. Acquisition shifts to tracking when the newest 32 decisions hold at least 8 sign changes, between 14 and 18 early ones and no run longer than 8, after at least 32 cycles in the gear. At cold start that shift waits until the equivalent has been measured.
+
+A loop whose integrator is off by e fine units with a proportional step of P units settles to a decision sum (late less early) of −N e/P over a window of N decisions. At every automatic shift the integrator therefore takes the mean code applied over the window, moving by P (late − early)/N units. The count of early decisions alone bounds the error at the shift to an eighth of the proportional step, which left tracking gear with up to 3/8 unit to slew and runs of 10 to 30 decisions after the shift. What remains after the correction comes from the phase's drift across the window, a few tenths of a unit at most. No correction is made while GEAR overrides the gear. Tracking gear falls back to acquisition on a loss of lock, once lock has been flagged or once the gear has held for 64 cycles.
 
 ## Hand-off and its equivalent
 
-When the stepped integrator enters the top or bottom 8 fine units, the tracking bank steps one unit toward that end and the integrator moves by the equivalent (EQUIV) the other way in the same cycle. Hand-offs are at least 64 cycles apart.
+When the stepped integrator enters the top or bottom 8 fine units, the tracking bank steps one unit toward that end and the integrator moves by the equivalent (EQUIV) the other way in the same cycle. Hand-offs are at least 64 cycles apart. In wake gear the zones are 16 units wide, as wide as the proportional step, so that step is never clipped at an end of the fine bank, and hand-offs may follow each other after 8 cycles, so the tracking bank keeps up with the integrator while a wake pulls in.
 
-The integrator is summed over blocks of 64 running cycles, and the blocks restart at every step of the tracking bank. A settled value is the sum of the second and third blocks after a restart, so it starts 64 cycles after a step and spans 128 cycles, about one period of the tracking gear's ringing after a step.
+The integrator is summed over blocks of 64 running cycles, and the blocks restart at every step of the tracking bank. A settled value is the sum of the second and third blocks after a restart, so it starts 64 cycles after a step and spans 128 cycles.
 
-At cold start, once the gear first reaches tracking, MEASURE takes the settled value as reference and steps the tracking bank by one unit (up when the integrator is in the upper half), applying the current equivalent. The change of the settled value after the step is the first measurement, and it sizes the step back the other way, which is then nearly hitless. The mean of both changes is written to EQUIV. A loss of lock is not taken during MEASURE, because the design value of the equivalent can be far enough off to leave a run longer than the loss limit after the first step. The measurement takes 576 cycles and comes before the first lock flag.
+At cold start, once the acquisition window first holds, the gear stays in acquisition and MEASURE takes the settled value as reference. It then steps the tracking bank by one unit (up when the integrator is in the upper half), applying the current equivalent. The change of the settled value after the step is the first measurement, and it sizes the step back the other way, which is then nearly hitless. The mean of both changes is written to EQUIV, and ACQUIRE resumes until the gear shifts to tracking. The measurement takes 576 cycles and comes before the first lock flag.
+
+The measurement is made in acquisition gear because tracking gear, with its small steps, answers a step whose design equivalent is 20% or more off with an oscillation of several fine units over several hundred cycles that hardly decays. The mean of both changes was then 15 to 33% off for design values 37% low and 60% high. Acquisition gear settles from a step 60% off within two blocks. Its proportional path biases the settled integrator by a few tenths of a unit, but the bias is the same before and after a step and cancels in the change. With design values from 47% low to 45% high the measured equivalent is within 1.6% of the plant's in the model at every corner.
 
 After every automatic hand-off, in either gear, the residual of the settled integrator refines EQUIV by half of its error. The hand-off is used only if the two blocks before it and the second and third blocks after it each differ by at most a quarter of a fine unit on average, and if exactly 192 feedback edges were counted over the 192 cycles after it. Hand-offs during acquisition, while the integrator still ramps, therefore leave EQUIV alone.
 
 ## Lock
 
-Lock is flagged in TRACK with the tracking gear when the newest 64 decisions hold between 28 and 36 early ones, at least 16 sign changes and no run of one sign longer than 8, when neither the integrator nor the tracking bank has been at an end during those cycles, and when the last block of 64 running cycles counted 64 ± 1 feedback edges. Lock is lost when the integrator and the tracking bank sit at the same end, when a block counts more than one edge away from 64, when a run of one sign exceeds 32, or when the 64-decision window holds fewer than 16 or more than 48 early ones. These wider limits keep the flag through the transient of a hand-off within a few percent of its equivalent. The feedback count is what keeps a beat near lock from flagging lock, since a fast beat keeps the decisions balanced and the runs short.
+Lock is flagged in TRACK with the tracking gear when the newest 64 decisions hold between 28 and 36 early ones, at least 16 sign changes and no run of one sign longer than 8, when neither the integrator nor the tracking bank has been at an end during those cycles, when the wake gains have not been in use for 32 cycles, and when the last block of 64 running cycles counted 64 ± 1 feedback edges. The first block starts two cycles after the loop, because the synchroniser shows the count two cycles late. A block that started with the loop read 62 or 63 edges and held the first lock flag back by a whole block.
+
+Lock is lost when the integrator and the tracking bank sit at the same end, when a block counts more than one edge away from 64, when a run of one sign exceeds 32, or when the 64-decision window holds fewer than 16 or more than 48 early ones. These wider limits keep the flag through the transient of a hand-off within a few percent of its equivalent. The feedback count is what keeps a beat near lock from flagging lock, since a fast beat keeps the decisions balanced and the runs short.
+
+The first lock after a wake allows runs of up to 24 decisions and needs only 4 sign changes. Both gear shifts have by then shown a settled phase, and the tracking gear's small steps give runs of 10 to 30 decisions for a microsecond or two after the shift while the phase moves by a few picoseconds. In steady tracking, too, only about 40% of the 64-decision windows meet the limits of 8 and 16 in the model, against 97% for limits of 16 and 8. The condition on the wake gains matters only when GEAR moves a loop from wake gains straight to tracking gains, because the wake gear's window says nothing about the phase that tracking gear starts from.
 
 ## Bench logic
 
@@ -145,7 +159,10 @@ Every case also counts as failed any edge where the RTL and the twin differ, whe
 
 | Case | What must hold |
 |---|---|
-| cold start at tt, ss_hot, ff_cold, and at tt with the divider counting the other way | lock within 50 µs, first feedback edge 0 to 1 ns behind the reference after the preset search, measured equivalent within 2% of the plant's, lock held for 20 µs with a spread within 15 ps |
+| cold start at tt, ss_hot, ff_cold, and at tt with the divider counting the other way | lock within 50 µs, first feedback edge 0 to 1 ns behind the reference after the preset search, equivalent measured in acquisition gear and within 2% of the plant's, lock held for 20 µs with a spread within 15 ps |
+| cold start at tt with EQUIV written to 1580 or 4120 first (47% low, 37% high) | the same checks |
+| cold start at the worst band alignment at ss_hot and ff_cold | the search and trim leave at least 6 MHz, lock within 50 µs, equivalent within 2%, lock held for 10 µs |
+| wakes with the first edge from −310 to +940 ps at tt, ss_hot and ff_cold | four wakes at each corner with the integrator next to the top or bottom hand-off zone and 10 °C either way, each with the phase settled and lock flagged within 2 µs of the wake and the flag kept |
 | standby and wake, ±10 °C, at tt, ff_cold (+10) and ss_hot (−10), twice each | codes and equivalent kept in standby, everything off, no search at wake, phase settled within 2 µs of the wake, lock again |
 | standby requested in each of the 14 states, each followed by ±10 °C | the request shown as pending until tracking gear, then the same wake checks; nothing pending in FAILURE |
 | standby 50 cycles after the search and 1 µs into a wake | both requests taken only in tracking gear, relock within 2 µs after −10 °C twice |
