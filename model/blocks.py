@@ -21,7 +21,9 @@ CONFIRM = 2000
 COLD_LIMIT = 20000
 RELOCK_LIMIT = 4000
 STANDBY_CYCLES = 200
-WAKE_ERROR_S = 470e-12
+# the preset search leaves the first edge up to a preset step plus the release's wait late, or half a div_cml
+# period early
+WAKE_ERRORS_S = (-310e-12, 470e-12, 940e-12)
 DRIFT_C = 10.0
 RAMP_C_PER_CYCLE = 1.0 / 1e5
 RAMP_ENDS = (-40.0, 105.0)
@@ -48,8 +50,10 @@ class Settling:
 def settled_at(errors, locks, spread=SETTLED_SPREAD_S, confirm=CONFIRM):
     """Cycles from the start of the record to the end of the cycle after which the lock flag stays high and the
     phase error stays within spread around the mean of the last confirm cycles. The record must go on for
-    confirm cycles after that point, or the loop is taken as never settled."""
-    errors, locks = np.asarray(errors, float), np.asarray(locks, int)
+    confirm cycles after that point, or the loop is taken as never settled. With locks None only the phase
+    counts."""
+    errors = np.asarray(errors, float)
+    locks = np.ones(errors.size, int) if locks is None else np.asarray(locks, int)
     if errors.size != locks.size or errors.size < confirm:
         raise ModelError("the record is shorter than the confirmation window")
     tail = errors[-confirm:]
@@ -73,7 +77,8 @@ def cold_start(parameters, temperature_c=None, seed=1, noise=True, limit=COLD_LI
 
 
 def relock(locked, drift_c, wake_error_s, limit=RELOCK_LIMIT):
-    """Standby from lock, drift_c of temperature during it, wake with the first edge wake_error_s off."""
+    """Standby from lock, drift_c of temperature during it, wake with the first edge wake_error_s off. Returns
+    the phase's settling, which the relock row times, and the lock flag's."""
     loop = locked.copy()
     loop.write(twin.CTRL, ENABLE | STANDBY)
     loop.run(1000, until=lambda run: run.outputs.state == twin.STANDBY)
@@ -85,7 +90,7 @@ def relock(locked, drift_c, wake_error_s, limit=RELOCK_LIMIT):
     loop.write(twin.CTRL, ENABLE)
     trace = Trace()
     loop.run(limit, trace=trace)
-    return settled_at(trace.phase_s, trace.lock), trace
+    return settled_at(trace.phase_s, None), settled_at(trace.phase_s, trace.lock), trace
 
 
 def ramp(parameters, start_c, stop_c, seed=1, noise=True, log=print):
@@ -133,13 +138,14 @@ def cold_start_figure(parameters, found, record, log):
 
 
 def relock_figure(locked, found, record, log):
-    """Worst of both drifts and both signs of the first edge's error."""
+    """Worst of both drifts and every first-edge error, timed to the settled phase; the lock flag is logged."""
     worst = None
     for drift in (DRIFT_C, -DRIFT_C):
-        for error in (WAKE_ERROR_S, -WAKE_ERROR_S):
-            result, trace = relock(locked, drift, error)
-            log(f"relock after {drift:+g} C with the first edge {error * 1e12:+.0f} ps off: {result.cycles} cycles"
-                + ("" if result.locked else f", not settled ({result.reason})"))
+        for error in WAKE_ERRORS_S:
+            result, flagged, trace = relock(locked, drift, error)
+            log(f"relock after {drift:+g} C with the first edge {error * 1e12:+.0f} ps off: phase settled after "
+                f"{result.cycles} cycles" + ("" if result.locked else f" (not settled: {result.reason})")
+                + f", lock flag held after {flagged.cycles}" + ("" if flagged.locked else f" (not held: {flagged.reason})"))
             if worst is None or (result.locked, -result.cycles) < (worst[0].locked, -worst[0].cycles):
                 worst = (result, trace, drift, error)
     record["relock"] = {"phase_s": worst[1].phase_s, "lock": worst[1].lock, "drift_c": worst[2],

@@ -120,3 +120,12 @@ def test_figures_refuse_missing_measurements(tmp_path):
     broken = dict(measurements, sampler={"offset_s": 0.0})
     with pytest.raises(Exception, match="noise_s"):
         blocks.figures(broken, tmp_path)
+
+
+def test_settled_phase_ignores_a_late_flag_that_the_flag_timing_counts():
+    errors = np.zeros(5000)
+    errors[:300] = 40e-12
+    locks = np.ones(5000, int)
+    locks[:900] = 0
+    assert blocks.settled_at(errors, None).cycles == 300
+    assert blocks.settled_at(errors, locks).cycles == 900
