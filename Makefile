@@ -7,7 +7,7 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test unit loop blocks sampler plots clean
+.PHONY: setup test unit loop loop-full blocks sampler plots clean
 
 setup: $(VENV)/.done
 
@@ -19,6 +19,10 @@ $(VENV)/.done: requirements.txt
 # the closed loop on transistors at typical
 loop: setup
 	signoff sim signoff/klavik.toml loop --corner tt
+
+# the whole loop on transistors from a 60 ps phase error to a settled lock at every corner, outside CI
+loop-full: setup
+	$(PY) benches/loop_full.py
 
 blocks: setup
 	signoff sim signoff/klavik.toml blocks --corner tt

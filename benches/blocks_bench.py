@@ -2,38 +2,71 @@
 
 import concurrent.futures
 import json
+import os
+import resource
+import time
 
 from benches import divider_bench, osc_bench, sampler_bench, tank_bench
 from benches.printing import say, show
 
 
 def parallel(tasks):
-    """Run {name: callable} at once, each starting its own single-threaded ngspice runs."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(tasks)) as pool:
-        futures = {name: pool.submit(task) for name, task in tasks.items()}
+    """Run {name: callable} at once, each starting its own single-threaded ngspice runs, or one after the other when
+    $KLAVIK_JOBS caps the runs; returns {name: (result, wall seconds)}."""
+    def timed(task):
+        start = time.time()
+        return task(), time.time() - start
+
+    workers = 1 if "KLAVIK_JOBS" in os.environ else len(tasks)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(timed, task) for name, task in tasks.items()}
         return {name: future.result() for name, future in futures.items()}
+
+
+def oscillator_measurements(corner, tuning, start):
+    """What the phase-domain model takes from the oscillator benches at this corner."""
+    return {"corner": corner.name, "vdd": corner.vdd, "tuning": tuning["tuning"],
+            "start": {**start["codes"], "time_s": start["time_s"], "frequency_hz": start["frequency_hz"]},
+            "swing_v": start["swing_v"], "tail_ma": start["tail_ma"]}
 
 
 def run(corner):
     folder = corner.folder
     results = parallel({
-        "tuning": lambda: osc_bench.tuning_curves(corner, folder / "tuning", loads="cells"),
+        "tuning": lambda: osc_bench.tuning(corner, folder / "tuning"),
+        "start": lambda: osc_bench.start_transient(corner, folder / "start"),
+        "tank": lambda: tank_bench.tank_figures(corner, folder / "tank"),
         "divider": lambda: divider_bench.max_input_ghz(corner, folder / "divider"),
-        "tank": lambda: tank_bench.tank_and_startup(corner, folder / "tank", loads="cells"),
-        "varactor": lambda: tank_bench.varactor_q(corner, folder / "varactor", loads="cells"),
         "sampler": lambda: sampler_bench.phase_error(corner, folder / "sampler"),
     })
-    tuning = results["tuning"]
+    (tuning, _), (start, _), (tank, tank_wall) = results["tuning"], results["start"], results["tank"]
+    divider, sampler = results["divider"][0], results["sampler"][0]
+
     figures = dict(tuning["figures"])
-    figures["div_max_ghz"] = results["divider"]
-    figures["div_margin_pct"] = 100 * (results["divider"] / figures["osc_fmax_ghz"] - 1)
-    figures["startup_margin"] = results["tank"]["startup_margin"]
-    figures["startup_margin_max"] = results["tank"]["startup_margin_max"]
-    figures["tank_q"] = results["tank"]["tank_q"]
-    figures["varactor_q"] = results["varactor"]["varactor_q"]
-    figures["nominal_ref_skew_ps"] = results["sampler"]["ref_skew_ps"]
-    figures["nominal_sampler_offset_ps"] = results["sampler"]["offset_ps"]
-    say(f"tuning runs x steps: {tuning['runs']}, cpu seconds {tuning['cpu_seconds']}")
+    figures.update(start["figures"])
+    figures["div_max_ghz"] = divider
+    figures["div_margin_pct"] = 100 * (divider / figures["osc_fmax_ghz"] - 1)
+    for name in ("startup_margin", "startup_margin_max", "tank_q", "varactor_q", "varactor_step_q"):
+        figures[name] = tank["figures"][name]
+    figures["nominal_ref_skew_ps"] = sampler["ref_skew_ps"]
+    figures["nominal_sampler_offset_ps"] = sampler["offset_ps"]
+
+    for name, cost in tuning["cost"].items():
+        say(f"osc run {name}: {cost['steps']} steps, {cost['time_points']} time points, "
+            f"{cost['cpu_seconds']:.0f} s of CPU, {cost['wall_seconds']:.0f} s of wall time")
+    cost = start["cost"]
+    say(f"osc run start: {cost['time_points']} time points, {cost['cpu_seconds']:.0f} s of CPU, "
+        f"{cost['wall_seconds']:.0f} s of wall time")
+    say(f"tank run: {len(tank['sets'])} code sets, {tank['cpu_seconds']:.0f} s of CPU, {tank_wall:.0f} s of wall time")
+    for name in ("divider", "sampler"):
+        say(f"{name} runs: {results[name][1]:.0f} s of wall time")
     say(f"largest stress on {tuning['stress_device']}")
+    say(f"start-up margin least at {tank['least_set']}, largest at {tank['largest_set']}")
+    say("swing by band, larger side (mV): " + " ".join(
+        f"{band}:{1e3 * value:.0f}" for band, value in sorted(tuning["band_swings"].items())))
+    say(f"all ngspice runs of the bench: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s of CPU")
+
     (folder / "tuning.json").write_text(json.dumps({"corner": corner.name, "table": tuning["table"]}))
+    (folder / "oscillator.json").write_text(json.dumps(oscillator_measurements(corner, tuning, start)))
     show(figures)
+    return {"figures": figures, "oscillator": oscillator_measurements(corner, tuning, start)}

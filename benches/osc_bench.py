@@ -1,28 +1,49 @@
-"""Transient benches of the LC oscillator: tuning curves, device stress and the preset sweep for the loop."""
+"""Transient benches of the LC oscillator with its bias cell: tuning curves, the start transient, device stress,
+the hand-off step and the preset sweep for the loop. Every run is benches/osc_tran.sp in its own folder, with the
+corner and the code schedule written beside it."""
 
+import argparse
+import concurrent.futures
 import dataclasses
 import math
+import os
+import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
 
-from benches import measure
-from benches.simulate import SimulationError, deck_head, measured, run_many
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import measure, simulate  # noqa: E402
+from benches.simulate import SimulationError, measured  # noqa: E402
 
-COIL = "top/coil.spice"
+DECK = Path(__file__).with_name("osc_tran.sp")
+COIL = simulate.ROOT / "top/coil.spice"
 BANKS = {"band": 5, "fine": 64, "prop": 2, "track": 32}
 TRACK_CENTRE = 16
-VARACTOR_BIAS = 0.55
-VARACTOR_BIAS_SOURCE = 22e3
-REFERENCE_CURRENT = 50e-6
-LOAD_CAPACITANCE = (25e-15, 25e-15)
+MIDDLE_BAND = 16
 CODE_SOURCE = 1e3
+ENABLE_SOURCE = 500
 EDGE = 50e-12
 STEPS_PER_CYCLE = 50
 # 50 steps a cycle at 3.2 GHz; the loop bench uses the same step, since trap's frequency error grows with it
 STEP = 6.25e-12
 START = 25e-9
 LEAST_CROSSINGS = 6
+TEMPERATURES = (-40.0, 27.0, 105.0)
+
+WINDOW = 2.5e-9
+PROP_WINDOW = 5e-9
+BAND_SETTLE = 2e-9
+FINE_SETTLE = 1e-9
+TRACK_SETTLE = 1.5e-9
+TRACK_JUMP_SETTLE = 10e-9
+
+START_STOP = 420e-9
+ENABLE_AT = 5e-9
+TRACE_WINDOW = 10e-9
+DRIFT_FROM, DRIFT_TO = 20e-9, 240e-9
+SWING_SETTLE = 25e-9
 
 
 @dataclasses.dataclass
@@ -33,6 +54,7 @@ class Step:
     track: int
     settle: float
     window: float
+    label: str = ""
 
     def codes(self):
         return {"band": self.band, "fine": self.fine, "prop": self.prop, "track": self.track}
@@ -60,9 +82,19 @@ def step_times(steps, start=START):
     return times, now
 
 
-def code_sources(steps, vdd):
+def windows(steps, start=START):
+    """(start, stop) of the measuring window that ends each step."""
+    times, _ = step_times(steps, start)
+    found = []
+    for index, (time, step) in enumerate(zip(times, steps)):
+        stop = time + step.settle + step.window + (start if index == 0 else 0.0)
+        found.append((stop - step.window, stop))
+    return found
+
+
+def code_sources(steps, vdd, start=START):
     """PWL sources with 50 ps edges that drive every code port through a logic-like source resistance."""
-    times, _ = step_times(steps)
+    times, _ = step_times(steps, start)
     tables = [port_levels(step.codes(), vdd) for step in steps]
     lines = []
     for port in tables[0]:
@@ -76,103 +108,76 @@ def code_sources(steps, vdd):
     return "\n".join(lines)
 
 
-def ports():
-    return " ".join(f"c{bank}{index}" for bank, width in BANKS.items() for index in range(width))
+def drive_file(steps, vdd, enable_at=None, start=START):
+    """Code, enable and kick sources and the run length, included by the deck as drive.spice.
+
+    The bias is enabled from the start, so the run begins at its operating point, unless enable_at is given. The
+    kick that starts the oscillator comes with the enable."""
+    _, stop = step_times(steps, start)
+    kick = enable_at or 0.0
+    if enable_at is None:
+        enable = f"ven en_source 0 {vdd:g}"
+    else:
+        enable = f"ven en_source 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + 100e-12:.6g} {vdd:g})"
+    return "\n".join([
+        f".csparam step_time={STEP:.6g}",
+        f".csparam stop_time={stop:.6g}",
+        code_sources(steps, vdd, start),
+        enable,
+        f"ren en_source en {ENABLE_SOURCE:g}",
+        "ikick 0 outp pwl(" + ("0 0 " if kick > 0 else "") +
+        f"{kick:.6g} 0 {kick + 10e-12:.6g} 200u {kick + 200e-12:.6g} 200u {kick + 210e-12:.6g} 0)",
+    ]) + "\n"
 
 
-# loads and devices
-
-def loads(kind):
-    if kind == "caps":
-        first, second = LOAD_CAPACITANCE
-        return (f"cdivp outp 0 {first:g}\ncdivn outn 0 {first:g}\n"
-                f"cbufp outp 0 {second:g}\ncbufn outn 0 {second:g}\n")
-    if kind == "cells":
-        return ("iref_load vdd vbn_load 50u\n"
-                "xref_load vbn_load vbn_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 "
-                "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
-                "xdiv vdd 0 outp outn vbn_load vdd divq divqb div_cml\n"
-                "xbuf vdd 0 outp outn vbn_load vdd clkp clkn outbuf\n"
-                "xserp serd clkp sertail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 "
-                "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
-                "xsern serd clkn sertail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 "
-                "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
-                "vserd serd 0 1.2\nrsertail sertail 0 400\n"
-                "cserp clkp 0 50f\ncsern clkn 0 50f\n")
-    raise ValueError(f"loads must be caps or cells, not {kind}")
+def corner_file(corner, temperature=None):
+    """Models, cells and coil of the corner, included by the deck as corner.spice; temperature overrides the
+    corner's own."""
+    lines = [f".include {Path(corner.header).resolve()}", f".include {Path(corner.netlist).resolve()}",
+             f".include {COIL}"]
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    return "\n".join(lines) + "\n"
 
 
-def stressed_devices():
-    """(name, drain, gate, source) of every oscillator device, on the nets of the netlist."""
-    devices = [("m1", "outp", "outn", "xosc.tail"), ("m2", "outn", "outp", "xosc.tail"),
-               ("mt", "xosc.tail", "vbn", "0"),
-               ("mbp", "xosc.vbias", "outp", "xosc.vbias"), ("mbn", "xosc.vbias", "outn", "xosc.vbias")]
-    for bit in range(BANKS["band"]):
-        unit, code = f"xosc.xb{bit}", f"cband{bit}"
-        devices += [(f"b{bit}.mn", f"{unit}.gate", code, "0"), (f"b{bit}.mp", f"{unit}.gate", code, "vdd"),
-                    (f"b{bit}.ms", f"{unit}.dp", f"{unit}.gate", f"{unit}.dn")]
-    for bank, prefix, gates in (("fine", "xf", "gf"), ("track", "xt", "gt"), ("prop", "xp", "gf")):
-        for index in range(BANKS[bank]):
-            unit, code = f"xosc.{prefix}{index}", f"c{bank}{index}"
-            inverter_output = f"{unit}.drive" if bank == "prop" else f"{unit}.sd"
-            devices += [(f"{bank}{index}.mn", inverter_output, code, "0"),
-                        (f"{bank}{index}.mp", inverter_output, code, "vdd"),
-                        (f"{bank}{index}.mvp", f"{unit}.sd", f"xosc.{gates}p", f"{unit}.sd"),
-                        (f"{bank}{index}.mvn", f"{unit}.sd", f"xosc.{gates}n", f"{unit}.sd")]
-    return devices
+@dataclasses.dataclass
+class Run:
+    folder: Path
+    steps: list
+    temperature: float = None
+    enable_at: float = None
+    start: float = START
+
+    def prepare(self, corner):
+        folder = Path(self.folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in ("waveform.txt", "run.log"):
+            (folder / stale).unlink(missing_ok=True)
+        (folder / "corner.spice").write_text(corner_file(corner, self.temperature))
+        (folder / "drive.spice").write_text(drive_file(self.steps, corner.vdd, self.enable_at, self.start))
+        return folder, DECK.read_text()
 
 
-def stress_control(devices):
-    """Control lines that print the largest |Vgs|, |Vgd| and |Vds| of each device over the run."""
-    def node(name):
-        return "0" if name == "0" else f"v({name})"
-    lines = []
-    for name, drain, gate, source in devices:
-        terms = [f"vecmax(abs({node(gate)}-{node(source)}))", f"vecmax(abs({node(gate)}-{node(drain)}))",
-                 f"vecmax(abs({node(drain)}-{node(source)}))"]
-        lines.append(f"let stress_gs = {terms[0]}")
-        lines.append(f"let stress_gd = {terms[1]}")
-        lines.append(f"let stress_ds = {terms[2]}")
-        lines.append(f'echo "stress {name} = $&stress_gs $&stress_gd $&stress_ds"')
-    return "\n".join(lines)
+def run_steps(runs, corner):
+    """Run {name: Run} as parallel single-threaded ngspice runs, at most $KLAVIK_JOBS at once when it is set;
+    returns {name: (table, log, wall seconds)}."""
+    def timed(folder, deck):
+        begin = clock.time()
+        return simulate.run_one(folder, deck), clock.time() - begin
 
-
-def saved_nets(devices):
-    nets = {net for device in devices for net in device[1:] if net != "0"}
-    return " ".join(f"v({net})" for net in sorted(nets)) + " i(vtail_sense)"
-
-
-# decks
-
-def deck(corner, steps, waveform, loads_kind="caps", stress=False):
-    _, stop = step_times(steps)
-    step = STEP
-    devices = stressed_devices()
-    saved = saved_nets(devices) if stress else "v(outp) v(outn) i(vtail_sense)"
-    return (deck_head(corner, COIL)
-            + f"vdd vdd 0 {corner.vdd:g}\n"
-            + f"iref vdd vbn {REFERENCE_CURRENT:g}\n"
-            + "xref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
-            + f"vvar vvar_source 0 {VARACTOR_BIAS * corner.vdd / 1.8:g}\n"
-            + f"rvar vvar_source vvar {VARACTOR_BIAS_SOURCE:g}\n"
-            + "vtail_sense vss 0 0\n"
-            + "xcoil outp outn vdd coil\n"
-            + loads(loads_kind)
-            + code_sources(steps, corner.vdd) + "\n"
-            + f"xosc outp outn vdd vss vbn vvar {ports()} osc\n"
-            + "ikick 0 outp pwl(0 0 10p 200u 200p 200u 210p 0)\n"
-            + ".options method=trap\n"
-            + ".control\n"
-            + f"save {saved}\n"
-            + f"tran {step:.4g} {stop:.6g} 0 {step:.4g}\n"
-            + "let vdiff = v(outp)-v(outn)\n"
-            + "set wr_singlescale\nset wr_vecnames\n"
-            + f"wrdata {waveform} vdiff v(outp) v(outn) i(vtail_sense)\n"
-            + (stress_control(devices) + "\n" if stress else "")
-            + "let last = time[length(time)-1]\n"
-            + 'echo "stop_time = $&last"\n'
-            + "rusage time\n"
-            + ".endc\n.end\n")
+    decks = {name: run.prepare(corner) for name, run in runs.items()}
+    workers = min(len(decks), int(os.environ.get("KLAVIK_JOBS", len(decks))))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(timed, *deck) for name, deck in decks.items()}
+        done = {name: future.result() for name, future in futures.items()}
+    results = {}
+    for name, run in runs.items():
+        log, wall = done[name]
+        _, stop = step_times(run.steps, run.start)
+        if measured(log, "stop_time") < stop * (1 - 1e-6):
+            raise SimulationError(f"{name}: the transient stopped early")
+        results[name] = (measure.read_table(Path(run.folder) / "waveform.txt"), log, wall)
+    return results
 
 
 def cpu_seconds(text):
@@ -182,15 +187,10 @@ def cpu_seconds(text):
 
 # measurement
 
-def step_frequencies(table, steps):
+def step_frequencies(table, steps, start=START):
     """Frequency of every step over its window, from the differential zero crossings."""
-    times, _ = step_times(steps)
-    frequencies = []
-    for index, (time, step) in enumerate(zip(times, steps)):
-        stop = time + step.settle + step.window + (START if index == 0 else 0.0)
-        frequencies.append(measure.frequency(table["time"], table["vdiff"], stop - step.window, stop,
-                                             least=LEAST_CROSSINGS))
-    return frequencies
+    return [measure.frequency(table["time"], table["vdiff"], begin, end, least=LEAST_CROSSINGS)
+            for begin, end in windows(steps, start)]
 
 
 def swing_and_tail(table, start, stop):
@@ -199,138 +199,320 @@ def swing_and_tail(table, start, stop):
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2 * STEPS_PER_CYCLE:
         raise measure.MeasureError(f"too few samples between {start:g} and {stop:g} s")
-    swings = []
-    for side in ("v(outp)", "v(outn)"):
-        values = table[side][window]
-        swings.append(0.5 * float(np.ptp(values)))
+    swings = [0.5 * float(np.ptp(table[side][window])) for side in ("v(outp)", "v(outn)")]
     tail = measure.average(time, table["i(vtail_sense)"], start, stop)
     return swings, tail
 
 
-def run_steps(jobs, corner, loads_kind):
-    """Run {name: (folder, steps, stress)} in parallel; returns {name: (table, log)}."""
-    decks = {}
-    for name, (folder, steps, stress) in jobs.items():
-        folder = Path(folder)
-        decks[name] = (folder, deck(corner, steps, "waveform.txt", loads_kind, stress))
-    logs = run_many(decks, workers=len(decks))
-    results = {}
-    for name, (folder, steps, _) in jobs.items():
-        _, stop = step_times(steps)
-        if measured(logs[name], "stop_time") < stop * (1 - 1e-6):
-            raise SimulationError(f"{name}: the transient stopped early")
-        table = measure.read_table(Path(folder) / "waveform.txt")
-        results[name] = (table, logs[name])
-    return results
+def step_swings(table, steps):
+    """Larger peak swing of the two sides over the window of every step."""
+    return [max(swing_and_tail(table, begin, end)[0]) for begin, end in windows(steps)]
 
 
 def stress_of(text):
-    """Largest voltage across any pair of terminals, and the device that has it."""
-    worst, device = -1.0, ""
+    """Largest voltage across any two terminals of an oscillator device, and that device, from the deck's
+    stress_ lines."""
+    found = {}
     for line in text.splitlines():
         words = line.split()
-        if len(words) == 6 and words[0] == "stress" and words[2] == "=":
-            value = max(float(word) for word in words[3:])
-            if value > worst:
-                worst, device = value, words[1]
-    if worst < 0:
+        if len(words) == 3 and words[0].startswith("stress_") and words[1] == "=":
+            try:
+                found[words[0][len("stress_"):]] = float(words[2])
+            except ValueError:
+                raise SimulationError(f"unreadable stress line: {line.strip()}") from None
+    if not found:
         raise SimulationError("no stress figures in the log")
-    return worst, device
+    if not all(math.isfinite(value) for value in found.values()):
+        raise SimulationError("a stress figure is not a number")
+    device = max(found, key=found.get)
+    return found[device], device
+
+
+def unit_step(before, after, back):
+    """Step of one code change measured as before, after, back (the first code again), with the drift that is
+    linear in time taken out."""
+    return after - 0.5 * (before + back)
+
+
+def band_figures(low, high):
+    """Range, coarse steps and least overlap from {band: frequency} at the low and high ends of the fine bank.
+
+    The overlap of bands b and b+1 is how far band b at the top of the fine bank reaches past band b+1 at its
+    bottom, as a share of the smaller of the two fine spans."""
+    bands = sorted(low)
+    if bands != sorted(high) or bands != list(range(len(bands))) or len(bands) < 2:
+        raise measure.MeasureError("the band sweep must cover the same consecutive bands from 0 at both ends")
+    spans = {band: high[band] - low[band] for band in bands}
+    if min(spans.values()) <= 0:
+        raise measure.MeasureError("the fine bank does not raise the frequency in every band")
+    coarse = [low[band + 1] - low[band] for band in bands[:-1]] + [high[band + 1] - high[band] for band in bands[:-1]]
+    overlap = [(high[band] - low[band + 1]) / min(spans[band], spans[band + 1]) for band in bands[:-1]]
+    return {"osc_fmin_ghz": low[bands[0]] / 1e9, "osc_fmax_ghz": high[bands[-1]] / 1e9,
+            "band_overlap_pct": 100 * min(overlap),
+            "coarse_step_mhz_min": min(coarse) / 1e6, "coarse_step_mhz_max": max(coarse) / 1e6}
+
+
+def frequency_trace(time, value, start, stop, window=TRACE_WINDOW):
+    """Mean frequency over consecutive windows between start and stop, as (window centres, frequencies); a window
+    with too few crossings ends the trace with an error."""
+    edges = measure.crossings(time, value, 0.0)
+    centres, frequencies = [], []
+    begin = start
+    while begin + window <= stop + 1e-15:
+        inside = edges[(edges >= begin) & (edges < begin + window)]
+        if inside.size < LEAST_CROSSINGS:
+            raise measure.MeasureError(f"only {inside.size} rising crossings between {begin:g} and {begin + window:g} s")
+        centres.append(0.5 * (inside[0] + inside[-1]))
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        begin += window
+    if not centres:
+        raise measure.MeasureError(f"no whole window between {start:g} and {stop:g} s")
+    return np.array(centres), np.array(frequencies)
+
+
+def onset(time, value, share=0.5, tail=20e-9):
+    """First time at which |value| reaches share of its peak over the last tail of the run."""
+    time, value = np.asarray(time, float), np.abs(np.asarray(value, float))
+    late = time >= time[-1] - tail
+    if np.count_nonzero(late) < 2:
+        raise measure.MeasureError("the run is shorter than its final window")
+    peak = float(np.max(value[late]))
+    if not peak > 0:
+        raise measure.MeasureError("the oscillator does not run at the end of the run")
+    return float(time[np.nonzero(value >= share * peak)[0][0]])
+
+
+def drift(centres, frequencies, first, second):
+    """Frequency at time second minus frequency at time first, interpolated between the windows' centres."""
+    centres, frequencies = np.asarray(centres, float), np.asarray(frequencies, float)
+    if centres.size < 2 or not (centres[0] <= first < second <= centres[-1]):
+        raise measure.MeasureError(f"the trace does not span {first:g} to {second:g} s")
+    return float(np.interp(second, centres, frequencies) - np.interp(first, centres, frequencies))
+
+
+def settling_constant(centres, frequencies, start):
+    """Time constant of an exponential settling f(t) = f_end + a exp(-t / tau), fitted after start."""
+    centres, frequencies = np.asarray(centres, float), np.asarray(frequencies, float)
+    keep = centres >= start
+    if np.count_nonzero(keep) < 8:
+        raise measure.MeasureError(f"fewer than eight points after {start:g} s")
+    centres, frequencies = centres[keep], frequencies[keep]
+    taus = np.geomspace(2e-9, 2e-6, 400)
+    errors = []
+    for tau in taus:
+        basis = np.column_stack((np.ones_like(centres), np.exp(-(centres - centres[0]) / tau)))
+        coefficients = np.linalg.lstsq(basis, frequencies, rcond=None)[0]
+        errors.append(float(np.sum((basis @ coefficients - frequencies) ** 2)))
+    best = int(np.argmin(errors))
+    if best in (0, taus.size - 1):
+        raise measure.MeasureError("the settling time constant lies at the end of the search")
+    return float(taus[best])
 
 
 # tuning curves
 
-def tuning_schedule(middle_band=16):
-    """Three runs, each one transient in which the codes step and settle: runs x steps for the log.
-
-    A band step waits 4 ns because the switch gates of the upper bits take about 3 ns to swing. The first step on
-    the middle band waits 12 ns for the bank bias nodes after the jump."""
-    bands_low = [Step(band, 0, 0, TRACK_CENTRE, 4e-9, 2.5e-9) for band in range(32)]
-    bands_low += [Step(middle_band, 0, 0, track, 12e-9 if track == TRACK_CENTRE else 2.5e-9, 2.5e-9)
-                  for track in range(TRACK_CENTRE, 33)]
-    bands_high = [Step(band, 63, 2, TRACK_CENTRE, 4e-9, 2.5e-9) for band in range(31, -1, -1)]
-    bands_high += [Step(middle_band, 63, 2, track, 12e-9 if track == TRACK_CENTRE else 2.5e-9, 2.5e-9)
-                   for track in range(TRACK_CENTRE, -1, -1)]
-    fine = [Step(middle_band, code, 0, TRACK_CENTRE, 1e-9, 2.5e-9) for code in range(64)]
-    fine += [Step(middle_band, 32, prop, TRACK_CENTRE, 2e-9, 10e-9) for prop in range(3)]
-    return {"bands_low": bands_low, "bands_high": bands_high, "fine": fine}
+def band_sweep(fine, prop, bands):
+    return [Step(band, fine, prop, TRACK_CENTRE, BAND_SETTLE, WINDOW, "band") for band in bands]
 
 
-def step_swings(table, steps):
-    """Peak swing of each side about its mean over the window of every step."""
-    times, _ = step_times(steps)
-    swings = []
-    for index, (time, step) in enumerate(zip(times, steps)):
-        stop = min(time + step.settle + step.window + (START if index == 0 else 0.0), table["time"][-1])
-        swings += swing_and_tail(table, stop - step.window, stop)[0]
-    return swings
+def walk(codes, units, top):
+    """Ascending codes of one bank: every stride code once, and at each unit code the windows code, code + 1,
+    code, so that no window follows a large jump. Returns (code, label) pairs."""
+    events = sorted([(code, 0) for code in codes] + [(code, 1) for code in units])
+    if events[0][0] != 0 or max(codes) != top or any(not 0 <= code < top for code in units):
+        raise ValueError("the stride codes must run from 0 to the top and the unit codes lie below it")
+    found = []
+    for code, kind in events:
+        found += [(code, "stride")] if kind == 0 else [(code, "unit"), (code + 1, "unit"), (code, "unit")]
+    return found
 
 
-def tuning_curves(corner, folder, loads="caps", middle_band=16):
-    folder = Path(folder)
-    schedule = tuning_schedule(middle_band)
-    jobs = {name: (folder / name, steps, name == "bands_high") for name, steps in schedule.items()}
-    results = run_steps(jobs, corner, loads)
-    frequency = {name: step_frequencies(results[name][0], steps) for name, steps in schedule.items()}
+def group_sweep(band, fine_stride, fine_units, track_stride, track_units):
+    """Fine bank, proportional group and tracking bank on one band, each walked upward by a stride with single
+    units on the way, measured as code, code + 1, code to take out the slow drift. The proportional group is
+    stepped 0, 2, 0, 2 at the middle of the fine bank. The tracking bank is walked last, with the fine bank full,
+    because its large steps leave the slowest tails, and its walk starts after a long settling at code 0."""
+    steps = []
+    for code, kind in walk(range(0, 65, fine_stride), fine_units, 64):
+        steps.append(Step(band, code, 1, TRACK_CENTRE, FINE_SETTLE, WINDOW, "fine" if kind == "stride" else "fine_unit"))
+        if kind == "stride" and code == 32:
+            steps += [Step(band, 32, prop, TRACK_CENTRE, FINE_SETTLE, PROP_WINDOW, "prop") for prop in (0, 2, 0, 2)]
+    for index, (code, kind) in enumerate(walk(range(0, 33, track_stride), track_units, 32)):
+        settle = TRACK_JUMP_SETTLE if index == 0 else TRACK_SETTLE
+        steps.append(Step(band, 64, 1, code, settle, WINDOW, "track" if kind == "stride" else "track_unit"))
+    return steps
 
-    rows = [(step.band, step.fine, step.prop, step.track, value)
-            for name, steps in schedule.items() for step, value in zip(steps, frequency[name])]
-    low = {step.band: value for step, value in zip(schedule["bands_low"][:32], frequency["bands_low"])}
-    high = {step.band: value for step, value in zip(schedule["bands_high"][:32], frequency["bands_high"])}
-    coarse = [low[band + 1] - low[band] for band in range(31)] + [high[band + 1] - high[band] for band in range(31)]
-    overlap = [(high[band] - low[band + 1]) / min(high[band] - low[band], high[band + 1] - low[band + 1])
-               for band in range(31)]
-    fine_curve = frequency["fine"][:64]
-    fine_steps = np.diff(fine_curve)
-    prop_curve = frequency["fine"][64:]
-    track_up = [value for step, value in zip(schedule["bands_low"], frequency["bands_low"]) if step.band == middle_band
-                and step.fine == 0][1:]
-    track_down = [value for step, value in zip(schedule["bands_high"], frequency["bands_high"])
-                  if step.band == middle_band and step.fine == 63][1:]
-    track_steps = np.concatenate((np.diff(track_up), -np.diff(track_down)))
 
-    figures = {
-        "osc_fmin_ghz": low[0] / 1e9,
-        "osc_fmax_ghz": high[31] / 1e9,
-        "band_overlap_pct": 100 * min(overlap),
-        "coarse_step_mhz_min": min(coarse) / 1e6,
-        "coarse_step_mhz_max": max(coarse) / 1e6,
-        "fine_step_mhz": float(np.mean(fine_steps)) / 1e6,
-        "fine_step_mhz_min": float(np.min(fine_steps)) / 1e6,
-        "fine_step_mhz_max": float(np.max(fine_steps)) / 1e6,
-        "fine_span_mhz": (fine_curve[-1] - fine_curve[0]) / 1e6,
-        "prop_step_mhz": (prop_curve[2] - prop_curve[0]) / 2e6,
-        "track_step_mhz_min": float(np.min(track_steps)) / 1e6,
-        "track_step_mhz_max": float(np.max(track_steps)) / 1e6,
+def tuning_schedule(corner_temperature):
+    """Runs of one corner as {name: (temperature, steps)}: both ends of the fine bank over every band and the groups
+    in detail at the corner's own temperature, and a few bands with the groups in brief at the other two."""
+    schedule = {
+        "bands_low": (corner_temperature, band_sweep(0, 0, range(32))),
+        "bands_high": (corner_temperature, band_sweep(64, 2, range(31, -1, -1))),
+        "groups": (corner_temperature, group_sweep(MIDDLE_BAND, 16, (0, 32, 63), 8, (0, 16, 31))),
     }
-    stress, device = stress_of(results["bands_high"][1])
-    figures["stress_v"] = stress
-    swings = [value for name, steps in schedule.items() for value in step_swings(results[name][0], steps)]
-    figures["swing_mv"] = 1e3 * max(swings)
-    figures["swing_mv_min"] = 1e3 * min(swings)
-    times, _ = step_times(schedule["fine"])
-    figures["tail_ma"] = 1e3 * swing_and_tail(results["fine"][0], times[32], times[33])[1]
-    cpu = {name: cpu_seconds(log) for name, (_, log) in results.items()}
-    points = {name: len(table["time"]) for name, (table, _) in results.items()}
-    print(f"osc tuning at {corner.name}: {len(schedule)} runs x " + ", ".join(
-        f"{name} {len(steps)} steps {points[name]} time points {cpu[name]:.0f} s" for name, steps in schedule.items()))
-    return {"figures": figures, "table": rows, "stress_device": device, "cpu_seconds": cpu,
-            "runs": {name: len(steps) for name, steps in schedule.items()}}
+    for temperature in TEMPERATURES:
+        if abs(temperature - corner_temperature) > 1:
+            spot = [Step(band, fine, fine // 32, TRACK_CENTRE, TRACK_JUMP_SETTLE if index == 0 else BAND_SETTLE, WINDOW,
+                         "band_spot") for index, (band, fine) in enumerate(
+                             ((MIDDLE_BAND, 64), (MIDDLE_BAND, 0), (0, 0), (0, 64), (31, 64), (31, 0)))]
+            schedule[f"spot_{temperature:+.0f}"] = (temperature, group_sweep(MIDDLE_BAND, 32, (32,), 16, (16,)) + spot)
+    return schedule
+
+
+def group_figures(steps, frequencies):
+    """Fine span and mean step, unit steps of the fine and tracking banks and the proportional step from a group
+    sweep."""
+    rows = list(zip(steps, frequencies))
+
+    def labelled(label):
+        return [(step, value) for step, value in rows if step.label == label]
+
+    def triples(label, bank):
+        found = labelled(label)
+        if len(found) % 3:
+            raise measure.MeasureError(f"{label} windows do not come in threes")
+        steps_found = []
+        for index in range(0, len(found), 3):
+            (first, before), (second, after), (third, back) = found[index:index + 3]
+            codes = (getattr(first, bank), getattr(second, bank), getattr(third, bank))
+            if codes[1] != codes[0] + 1 or codes[2] != codes[0]:
+                raise measure.MeasureError(f"{label} windows are not code, code + 1, code")
+            steps_found.append(unit_step(before, after, back))
+        return steps_found
+
+    fine = {step.fine: value for step, value in labelled("fine")}
+    track = {step.track: value for step, value in labelled("track")}
+    if 0 not in fine or 64 not in fine or 0 not in track or 32 not in track:
+        raise measure.MeasureError("the group sweep does not reach both ends of the fine and tracking banks")
+    prop = [value for _, value in labelled("prop")]
+    if [step.prop for step, _ in labelled("prop")] != [0, 2, 0, 2]:
+        raise measure.MeasureError("the proportional windows are not 0, 2, 0, 2")
+    rising = unit_step(prop[0], prop[1], prop[2])
+    falling = unit_step(prop[1], prop[2], prop[3])
+    fine_units, track_units = triples("fine_unit", "fine"), triples("track_unit", "track")
+    track_codes = sorted(track)
+    track_strides = [(track[b] - track[a]) / (b - a) for a, b in zip(track_codes[:-1], track_codes[1:])]
+    return {
+        "fine_span_mhz": (fine[64] - fine[0]) / 1e6,
+        "fine_step_mhz": (fine[64] - fine[0]) / 64e6,
+        "fine_step_mhz_min": min(fine_units) / 1e6,
+        "fine_step_mhz_max": max(fine_units) / 1e6,
+        "prop_step_mhz": (rising - falling) / 4e6,
+        "track_span_mhz": (track[32] - track[0]) / 1e6,
+        "track_step_mhz_min": min(track_units + track_strides) / 1e6,
+        "track_step_mhz_max": max(track_units + track_strides) / 1e6,
+    }
+
+
+def tuning(corner, folder):
+    """Tuning curves, stress and swing at the corner, and the frequency against every group's code at the three
+    temperatures. Returns the figures, the points for the model and the cost of each run."""
+    folder = Path(folder)
+    schedule = tuning_schedule(corner.temp)
+    runs = {name: Run(folder / name, steps, None if name in ("bands_low", "bands_high", "groups") else temperature)
+            for name, (temperature, steps) in schedule.items()}
+    results = run_steps(runs, corner)
+    frequency = {name: step_frequencies(results[name][0], run.steps) for name, run in runs.items()}
+
+    low = {step.band: value for step, value in zip(runs["bands_low"].steps, frequency["bands_low"])}
+    high = {step.band: value for step, value in zip(runs["bands_high"].steps, frequency["bands_high"])}
+    figures = band_figures(low, high)
+    figures.update(group_figures(runs["groups"].steps, frequency["groups"]))
+    stresses = [stress_of(results[name][1]) for name in ("bands_low", "bands_high", "groups")]
+    figures["stress_v"], device = max(stresses)
+    swings = [value for name in ("bands_low", "bands_high", "groups")
+              for value in step_swings(results[name][0], runs[name].steps)]
+    figures["swing_mv"], figures["swing_mv_min"] = 1e3 * max(swings), 1e3 * min(swings)
+    middle = [index for index, step in enumerate(runs["groups"].steps) if step.label == "prop"][0]
+    begin, end = windows(runs["groups"].steps)[middle - 1]
+    figures["tail_ma"] = 1e3 * swing_and_tail(results["groups"][0], begin, end)[1]
+
+    points = {}
+    for name, (temperature, _) in schedule.items():
+        points.setdefault(temperature, []).extend(
+            [step.band, step.fine, step.prop, step.track, value] for step, value in zip(runs[name].steps, frequency[name]))
+    band_swings = {}
+    for name in ("bands_low", "bands_high"):
+        for step, value in zip(runs[name].steps, step_swings(results[name][0], runs[name].steps)):
+            band_swings[step.band] = max(value, band_swings.get(step.band, 0.0))
+    cost = {name: {"steps": len(run.steps), "time_points": len(results[name][0]["time"]),
+                   "cpu_seconds": cpu_seconds(results[name][1]), "wall_seconds": results[name][2]}
+            for name, run in runs.items()}
+    return {"figures": figures, "stress_device": device, "cost": cost,
+            "tuning": [{"temperature_c": temperature, "points": rows} for temperature, rows in sorted(points.items())],
+            "band_swings": band_swings, "table": points[corner.temp]}
+
+
+# start transient
+
+def start_transient(corner, folder, codes=None, stop=START_STOP, enable_at=ENABLE_AT):
+    """Frequency against time from the bias cell's enable with the codes held, and the drift it shows. With
+    enable_at None the bias is on from the start and the oscillator starts from a kick at its operating point."""
+    codes = codes or {"band": MIDDLE_BAND, "fine": 32, "prop": 1, "track": TRACK_CENTRE}
+    origin = enable_at or 0.0
+    steps = [Step(codes["band"], codes["fine"], codes["prop"], codes["track"], 0.0, stop, "start")]
+    run = Run(Path(folder), steps, enable_at=enable_at, start=0.0)
+    table, log, wall = run_steps({"start": run}, corner)["start"]
+    begin = onset(table["time"], table["vdiff"])
+    centres, frequencies = frequency_trace(table["time"], table["vdiff"], begin, stop)
+    # the frequency follows the swing as it builds up, so the drift is taken once the swing has settled
+    first = max(origin + DRIFT_FROM, begin + SWING_SETTLE)
+    figures = {
+        "start_drift_mhz": drift(centres, frequencies, first, origin + DRIFT_TO) / 1e6,
+        "start_late_drift_mhz": drift(centres, frequencies, origin + DRIFT_TO, centres[-1]) / 1e6,
+    }
+    late = centres >= stop - 100e-9
+    figures["start_late_spread_mhz"] = float(np.ptp(frequencies[late])) / 1e6
+    swings, tail = swing_and_tail(table, stop - 20e-9, stop)
+    figures["start_onset_ns"] = 1e9 * (begin - origin)
+    figures["start_stress_v"] = stress_of(log)[0]
+    return {"codes": codes, "time_s": [float(value - origin) for value in centres],
+            "frequency_hz": [float(value) for value in frequencies], "figures": figures,
+            "swing_v": max(swings), "tail_ma": 1e3 * tail,
+            "cost": {"steps": 1, "time_points": len(table["time"]), "cpu_seconds": cpu_seconds(log),
+                     "wall_seconds": wall}}
+
+
+# hand-off on the held oscillator
+
+def handoff(corner, folder, band, fine, track, equivalent, at=250e-9, stop=850e-9):
+    """Codes held at a loop preset from the bias cell's enable; at time at the tracking code steps up by one unit
+    and the fine code down by its equivalent, as the loop's hand-off does. Returns the frequency trace by
+    reference period, the step, and the drift before and after it."""
+    lower = max(0, fine - int(round(equivalent)))
+    steps = [Step(band, fine, 1, track, 0.0, at, "before"), Step(band, lower, 1, track + 1, 0.0, stop - at, "after")]
+    run = Run(Path(folder), steps, enable_at=ENABLE_AT, start=0.0)
+    table, log, _ = run_steps({"handoff": run}, corner)["handoff"]
+    settled = onset(table["time"], table["vdiff"]) + SWING_SETTLE
+    # windows are laid so that one ends exactly at the hand-off
+    begin = at - TRACE_WINDOW * math.floor((at - settled) / TRACE_WINDOW)
+    centres, frequencies = frequency_trace(table["time"], table["vdiff"], begin, stop)
+    before = frequencies[(centres > at - 3 * TRACE_WINDOW) & (centres < at)]
+    after = frequencies[(centres > at + TRACE_WINDOW) & (centres < at + 4 * TRACE_WINDOW)]
+    late = frequencies[centres > at + TRACE_WINDOW]
+    return {"fine_after": lower, "step_mhz": float(np.mean(after) - np.mean(before)) / 1e6,
+            "drift_before_mhz": float(frequencies[centres < at][-1] - frequencies[0]) / 1e6,
+            "drift_after_mhz": float(late[-1] - late[0]) / 1e6,
+            "spread_after_mhz": float(np.ptp(late)) / 1e6,
+            "cpu_seconds": cpu_seconds(log), "time_s": centres, "frequency_hz": frequencies}
 
 
 # preset codes for the loop
 
-def sweep_for_lock(corner, folder, target_hz=3.2e9, fine_target=55, loads="caps"):
+def sweep_for_lock(corner, folder, target_hz=3.2e9, fine_target=55, loads="cells"):
     """Band and tracking codes at which the loop locks to target_hz with the fine code at or just below
     fine_target, the fine code that it will lock at, and the measured fine and tracking steps.
 
     The first run reads the two end bands, and the band is interpolated in 1/f^2, which is linear in the coarse
     capacitance. The second run steps the tracking bank through 9 codes on that band, about one and a half coarse
     steps either way, and then the fine bank by 8 codes."""
+    if loads != "cells":
+        raise ValueError("the oscillator deck carries the divider and buffer cells as its loads")
     folder = Path(folder)
     # 2.5 ns windows hold at least seven periods down to band 0 at ss_hot (2.97 GHz)
-    ends = [Step(0, fine_target, 1, TRACK_CENTRE, 1.5e-9, 2.5e-9), Step(31, fine_target, 1, TRACK_CENTRE, 1.5e-9, 2.5e-9)]
-    table, first_log = run_steps({"ends": (folder / "ends", ends, False)}, corner, loads)["ends"]
+    ends = [Step(0, fine_target, 1, TRACK_CENTRE, BAND_SETTLE, WINDOW), Step(31, fine_target, 1, TRACK_CENTRE, BAND_SETTLE, WINDOW)]
+    table, first_log, _ = run_steps({"ends": Run(folder / "ends", ends)}, corner)["ends"]
     lowest, highest = step_frequencies(table, ends)
     if not lowest < target_hz < highest:
         raise SimulationError(f"{target_hz:g} Hz lies outside bands 0 to 31 ({lowest:g} to {highest:g} Hz)")
@@ -338,9 +520,9 @@ def sweep_for_lock(corner, folder, target_hz=3.2e9, fine_target=55, loads="caps"
     band = int(round(31 * share))
 
     tracks = list(range(TRACK_CENTRE - 4, TRACK_CENTRE + 5))
-    close = [Step(band, fine_target, 1, track, 1e-9, 2.5e-9) for track in tracks]
-    close += [Step(band, fine_target - 8, 1, tracks[-1], 1e-9, 2.5e-9)]
-    table, second_log = run_steps({"tracks": (folder / "tracks", close, False)}, corner, loads)["tracks"]
+    close = [Step(band, fine_target, 1, track, TRACK_SETTLE, WINDOW) for track in tracks]
+    close += [Step(band, fine_target - 8, 1, tracks[-1], TRACK_SETTLE, WINDOW)]
+    table, second_log, _ = run_steps({"tracks": Run(folder / "tracks", close)}, corner)["tracks"]
     values = step_frequencies(table, close)
     track_step = (values[len(tracks) - 1] - values[0]) / (len(tracks) - 1)
     fine_step = (values[len(tracks) - 1] - values[-1]) / 8
@@ -360,3 +542,46 @@ def sweep_for_lock(corner, folder, target_hz=3.2e9, fine_target=55, loads="caps"
             "fine_step_hz": fine_step, "track_step_hz": track_step, "fine_equivalent": track_step / fine_step,
             "cpu_seconds": cpu_seconds(first_log) + cpu_seconds(second_log),
             "runs": {"ends": len(ends), "tracks": len(close)}}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Start transient and hand-off step of the held oscillator, by hand.")
+    parser.add_argument("run", choices=("start", "handoff"))
+    parser.add_argument("--corner", help="tt, ss_hot or ff_cold with the kit's models; without it, signoff's corner")
+    parser.add_argument("--folder")
+    parser.add_argument("--stop", type=float, default=800e-9, help="length of the run (s)")
+    parser.add_argument("--at", type=float, default=250e-9, help="time of the hand-off (s)")
+    parser.add_argument("--biased", action="store_true", help="start with the bias on, from a kick at 0 s")
+    arguments = parser.parse_args()
+    folder = Path(arguments.folder or simulate.ROOT / "build/osc" / arguments.run)
+    corner = simulate.hand_corner(arguments.corner, folder) if arguments.corner else \
+        simulate.corner_from_environment(folder)
+
+    if arguments.run == "start":
+        result = start_transient(corner, folder / "start", stop=arguments.stop,
+                                 enable_at=None if arguments.biased else ENABLE_AT)
+        centres, frequencies = np.array(result["time_s"]), np.array(result["frequency_hz"])
+        for name, value in result["figures"].items():
+            print(f"{name} = {value:.6g}")
+        try:
+            start = result["figures"]["start_onset_ns"] * 1e-9 + SWING_SETTLE
+            print(f"start_settling_ns = {1e9 * settling_constant(centres, frequencies, start):.4g}")
+        except measure.MeasureError as error:
+            print(f"log: no settling time constant: {error}")
+        print(f"log: {result['cost']['time_points']} time points, {result['cost']['cpu_seconds']:.0f} s of CPU")
+        return
+
+    sweep = sweep_for_lock(corner, folder / "sweep")
+    print(f"log: preset band {sweep['band']}, track {sweep['track']}, fine {sweep['fine']}, "
+          f"{sweep['fine_equivalent']:.2f} fine units a tracking unit")
+    result = handoff(corner, folder / "handoff", sweep["band"], sweep["fine"], sweep["track"],
+                     sweep["fine_equivalent"], at=arguments.at, stop=arguments.stop)
+    print(f"log: fine code {sweep['fine']} to {result['fine_after']}, tracking code {sweep['track']} to "
+          f"{sweep['track'] + 1} at {arguments.at * 1e9:.0f} ns")
+    for name in ("step_mhz", "drift_before_mhz", "drift_after_mhz", "spread_after_mhz"):
+        print(f"handoff_{name} = {result[name]:.6g}")
+    print(f"log: {result['cpu_seconds']:.0f} s of CPU")
+
+
+if __name__ == "__main__":
+    main()

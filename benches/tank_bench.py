@@ -1,4 +1,5 @@
-"""AC benches of the oscillator tank: loaded Q, start-up margin and varactor Q, with their measurements."""
+"""AC bench of the oscillator tank and banks (benches/tank_ac.sp): start-up margin and loaded Q at every band, and
+varactor Q, with their measurements."""
 
 import math
 import re
@@ -6,26 +7,22 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import simulate
 from benches.measure import MeasureError
-from benches.simulate import deck_head, measured, run_many
+from benches.simulate import measured, run_many
 
-COIL = "top/coil.spice"
+DECK = Path(__file__).with_name("tank_ac.sp")
+COIL = simulate.ROOT / "top/coil.spice"
 OSCILLATOR = "osc"
-VARACTOR_BIAS = 0.55
-REFERENCE_CURRENT = 50e-6
-LOAD_CAPACITANCE = (25e-15, 25e-15)
-SWEEP = (2.4e9, 4.4e9, 2001)
 CARRIER = 3.2e9
 
 BANKS = {"band": 5, "fine": 64, "prop": 2, "track": 32}
 BRANCHES = {"fine": ("fine", "prop"), "track": ("track",)}
-CODE_SETS = {
-    "low": {"band": 0, "fine": 0, "prop": 0, "track": 0},
-    "middle": {"band": 16, "fine": 32, "prop": 1, "track": 16},
-    "high": {"band": 31, "fine": 64, "prop": 2, "track": 32},
-}
-
-
+# the deck's first 64 code sets are every band at both ends of the other groups, the rest inner codes
+END_SETS = 64
+# an inner code may read this far outside its band's two ends before the ends stop counting as bounds
+BOUND_TOLERANCE = 0.005
+STEP_STATES = ("fine_empty", "fine_full", "track_empty", "track_full", "prop_empty", "prop_full")
 
 
 # sweep data
@@ -297,91 +294,88 @@ def bank_branch(netlist, banks, cell=OSCILLATOR, sizes=BANKS):
     return [" ".join(elements[index][0]) for index in sorted(chosen)]
 
 
-# decks
+# the deck and its figures
 
-def _osc_ports():
-    return ["outp", "outn", "vdd", "vss", "vbn", "vvar"] + [f"{bank}{index}" for bank, count in BANKS.items()
-                                                            for index in range(count)]
-
-
-def code_levels(codes, vdd):
-    """Voltage of every code port for {bank: code}: band is binary, the other banks count ones from bit 0."""
-    levels = {}
-    for bank, count in BANKS.items():
-        code = codes[bank]
-        if not 0 <= code <= (2 ** count - 1 if bank == "band" else count):
-            raise MeasureError(f"{bank} code {code} is out of range")
-        for index in range(count):
-            high = (code >> index) & 1 if bank == "band" else index < code
-            levels[f"{bank}{index}"] = vdd if high else 0.0
-    return levels
-
-
-def _bench(corner, codes, loads, bias):
-    """The oscillator on its coil and loads, biased as in the loop, with a differential AC current on the tank."""
-    vdd = corner.vdd
-    lines = [deck_head(corner, COIL), f"vsupply vdd 0 {vdd}", "vground vss 0 0", ""]
-    if bias == "cell":
-        lines.append("xbias vdd vss vdd vbn vbndivider vbnbuffer vvar bias")
-    elif bias == "reference":
-        lines.append(f"vvaractor vvar 0 {VARACTOR_BIAS}")
-        for net in ("vbn", "vbndivider", "vbnbuffer"):
-            lines += [f"i{net} vdd {net} {REFERENCE_CURRENT}",
-                      f"x{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 "
-                      "ps=8.58 $ the bias cell's reference device"]
-    else:
-        raise MeasureError(f"bias must be cell or reference, not {bias}")
-    lines.append("")
-    lines += [f"vcode_{port} {port} 0 {level}" for port, level in code_levels(codes, vdd).items()]
-    lines += ["", "xcoil outp outn vdd coil", "xosc " + " ".join(_osc_ports()) + f" {OSCILLATOR}", ""]
-    if loads == "caps":
-        for side in ("p", "n"):
-            lines += [f"cdivider{side} out{side} 0 {LOAD_CAPACITANCE[0]} $ div_cml clock input",
-                      f"cbuffer{side} out{side} 0 {LOAD_CAPACITANCE[1]} $ outbuf input"]
-    elif loads == "cells":
-        lines += ["xdivider vdd vss outp outn vbndivider vdd dividerq dividerqb div_cml",
-                  "xbuffer vdd vss outp outn vbnbuffer vdd clockp clockn outbuf"]
-    else:
-        raise MeasureError(f"loads must be caps or cells, not {loads}")
-    lines += ["idrive outn outp dc 0 ac 1", ""]
+def parts_file(netlist, cell=OSCILLATOR, sizes=BANKS):
+    """What the deck takes from the corner's netlist, written as parts.spice: the pair's fingers, summed for g_m,
+    and each bank branch as a subcircuit with the bank's code ports."""
+    pair = pair_transistors(netlist, cell)
+    lines = [".control"]
+    for side, paths in pair.items():
+        lines.append(f'set pair_{side} = "' + " + ".join(f"@m.{path}[gm]" for path in paths) + '"')
+    lines.append(".endc")
+    for name, banks in BRANCHES.items():
+        codes = [f"{bank}{index}" for bank in banks for index in range(sizes[bank])]
+        lines.append(f".subckt tank_branch_{name} outp outn vdd vss vvar " + " ".join(codes))
+        lines += bank_branch(netlist, banks, cell, sizes)
+        lines.append(f".ends tank_branch_{name}")
     return "\n".join(lines) + "\n"
 
 
-def _alter(old, new):
-    return [f"alter vcode_{port} dc = {level}" for port, level in new.items() if old[port] != level]
+def corner_file(corner):
+    return "".join(f".include {Path(path).resolve()}\n" for path in (corner.header, corner.netlist, COIL))
 
 
-def core_deck(corner, netlist_paths, loads="caps", bias="cell"):
-    """One deck for the three code sets: the pair's g_m at the operating point, then the admittance sweep."""
-    levels = None
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for name, codes in CODE_SETS.items():
-        new = code_levels(codes, corner.vdd)
-        control += _alter(levels, new) if levels else []
-        levels = new
-        control.append("op")
-        for side, paths in netlist_paths.items():
-            control.append(f"let gm_{name}_{side} = " + " + ".join(f"@m.{path}[gm]" for path in paths))
-            control.append(f"print gm_{name}_{side}")
-        control.append(f"ac lin {SWEEP[2]} {SWEEP[0]} {SWEEP[1]}")
-        control.append(f"wrdata tank_{name}.txt v(outp) v(outn)")
-    control += [".endc", ".end"]
-    return _bench(corner, CODE_SETS["low"], loads, bias) + "\n".join(control) + "\n"
+def code_sets(text):
+    """{index: codes} of every code set the log announces, in order."""
+    found = {}
+    for words in (line.split() for line in text.splitlines()):
+        if len(words) == 11 and words[:2] == ["code", "set"]:
+            try:
+                values = [int(round(float(word))) for word in words[2::2]]
+            except ValueError:
+                raise MeasureError(f"unreadable code set line: {' '.join(words)}") from None
+            if words[3::2] != ["band", "fine", "prop", "track"]:
+                raise MeasureError(f"unreadable code set line: {' '.join(words)}")
+            index, band, fine, prop, track = values
+            found[index] = {"band": band, "fine": fine, "prop": prop, "track": track}
+    if not found or sorted(found) != list(range(len(found))):
+        raise MeasureError("the log does not announce the code sets in order from 0")
+    return found
 
 
 def core_figures(folder, text):
-    """Start-up margin and loaded tank Q of each code set from a finished core deck."""
+    """Start-up margin, loaded tank Q and resonance of every code set of a finished deck, by set index."""
     figures = {}
-    for name in CODE_SETS:
-        frequency, vectors = read_sweep(Path(folder) / f"tank_{name}.txt")
+    for index in code_sets(text):
+        frequency, vectors = read_sweep(Path(folder) / f"tank_{index}.txt")
         admittance = half_circuit_admittance(1.0, vectors["v(outp)"], vectors["v(outn)"])
         centre = resonance(frequency, admittance, near=CARRIER)
-        transconductance = 0.5 * (measured(text, f"gm_{name}_p") + measured(text, f"gm_{name}_n"))
-        figures[f"startup_margin_{name}"] = startup_ratio(value_at(frequency, admittance, centre), transconductance)
-        figures[f"tank_q_{name}"] = phase_slope_q(frequency, admittance + transconductance, near=centre)
-        figures[f"resonance_ghz_{name}"] = centre / 1e9
-        figures[f"pair_gm_ms_{name}"] = transconductance * 1e3
+        transconductance = 0.5 * (measured(text, f"gm_{index}_p") + measured(text, f"gm_{index}_n"))
+        figures[f"startup_margin_{index}"] = startup_ratio(value_at(frequency, admittance, centre), transconductance)
+        figures[f"tank_q_{index}"] = phase_slope_q(frequency, admittance + transconductance, near=centre)
+        figures[f"resonance_ghz_{index}"] = centre / 1e9
+        figures[f"pair_gm_ms_{index}"] = transconductance * 1e3
     return figures
+
+
+def margin_bounds(sets, margins, ends=END_SETS, tolerance=BOUND_TOLERANCE):
+    """(index, margin) of the least and of the largest start-up margin over every code set, after checking that
+    each inner set's margin lies between the margins of its own band at both ends of the other groups, so that
+    the ends bound every code."""
+    ends_of = {}
+    for index in range(ends):
+        ends_of.setdefault(sets[index]["band"], []).append(margins[index])
+    for index in sorted(set(sets) - set(range(ends))):
+        band = sets[index]["band"]
+        if band not in ends_of:
+            raise MeasureError(f"inner code set {index} lies on band {band}, which has no end sets")
+        low, high = min(ends_of[band]), max(ends_of[band])
+        if not low * (1 - tolerance) <= margins[index] <= high * (1 + tolerance):
+            raise MeasureError(f"the start-up margin {margins[index]:.3f} of code set {index} ({sets[index]}) lies "
+                               f"outside its band's ends, {low:.3f} to {high:.3f}")
+    lowest, highest = least(margins), least({index: -value for index, value in margins.items()})
+    return lowest, (highest[0], -highest[1])
+
+
+def check_end_sets(sets, sizes=BANKS):
+    """The first sets must be every band at both ends of the other groups, the codes that bound the margin."""
+    bands = 2 ** sizes["band"]
+    low = {"fine": 0, "prop": 0, "track": 0}
+    high = {bank: sizes[bank] for bank in ("fine", "prop", "track")}
+    expected = [dict(band=band, **ends) for band in range(bands) for ends in (low, high)]
+    if [sets.get(index) for index in range(2 * bands)] != expected:
+        raise MeasureError("the deck's first code sets are not every band at both ends of the other groups")
 
 
 def branch_q(admittance):
@@ -396,80 +390,20 @@ def branch_q(admittance):
     return admittance.imag / admittance.real
 
 
-def _step_states():
-    """Pairs of code sets that differ by one unit of one bank, at both ends of its code, other banks mid-code."""
-    middle = CODE_SETS["middle"]
-    steps = {}
-    for bank in ("fine", "track", "prop"):
-        top = BANKS[bank]
-        for label, code in (("empty", 0), ("full", top - 1)):
-            steps[f"{bank}_{label}"] = (dict(middle, **{bank: code}), dict(middle, **{bank: code + 1}))
-    return steps
-
-
-def _branch_bench(corner, netlist, bias):
-    """Each bank branch taken out of the oscillator, its tank ends held at vdd by a differential AC source."""
-    lines = []
-    if bias == "cell":
-        lines.append("xbiasbranch vdd vss vdd vbnbranch vbndividerbranch vbnbufferbranch vvarbranch bias")
-    else:
-        lines.append(f"vvaractorbranch vvarbranch 0 {VARACTOR_BIAS}")
-    lines.append("vbranchcode branchcode 0 0")
-    for name, banks in BRANCHES.items():
-        codes = [f"{bank}{index}" for bank in banks for index in range(BANKS[bank])]
-        lines.append(f".subckt tank_branch_{name} outp outn vdd vss vvar " + " ".join(codes))
-        lines += bank_branch(netlist, banks)
-        lines.append(f".ends tank_branch_{name}")
-        tied = " ".join(["branchcode"] * len(codes))
-        lines += [f"xbranch{name} branch{name}p branch{name}n vdd vss vvarbranch {tied} tank_branch_{name}",
-                  f"vbranch{name}p branch{name}p 0 dc {corner.vdd} ac 0.5",
-                  f"vbranch{name}n branch{name}n 0 dc {corner.vdd} ac 0.5 180"]
-    return "\n".join(lines) + "\n"
-
-
-def varactor_deck(corner, loads="caps", bias="cell"):
-    """Admittance at 3.2 GHz of each bank branch in both states, then at the tank before and after every unit
-    step, with one repeat of the first step state as a null."""
-    control = [".control"]
-    for state, level in (("low", 0.0), ("high", corner.vdd)):
-        control += [f"alter vbranchcode dc = {level}", f"ac lin 1 {CARRIER} {CARRIER}"]
-        for name in BRANCHES:
-            control.append(f"let y = (i(vbranch{name}n) - i(vbranch{name}p)) / (v(branch{name}p) - v(branch{name}n))")
-            control += [f"let gbranch_{name}_{state} = real(y)", f"let bbranch_{name}_{state} = imag(y)",
-                        f"print gbranch_{name}_{state} bbranch_{name}_{state}"]
-
-    states = []
-    for name, (before, after) in _step_states().items():
-        states += [(f"{name}_before", before), (f"{name}_after", after)]
-    states.append(("null", states[0][1]))
-    levels = code_levels(states[0][1], corner.vdd)
-    for name, codes in states:
-        new = code_levels(codes, corner.vdd)
-        control += _alter(levels, new)
-        levels = new
-        control.append(f"ac lin 1 {CARRIER} {CARRIER}")
-        control.append("let y = 2 / (v(outp) - v(outn))")
-        control += [f"let g_{name} = real(y)", f"let b_{name} = imag(y)", f"print g_{name} b_{name}"]
-    control += [".endc", ".end"]
-    return (_bench(corner, states[0][1], loads, bias) + _branch_bench(corner, corner.netlist, bias)
-            + "\n".join(control) + "\n")
-
-
 def varactor_figures(text):
-    """Branch Q in each state and step Q of each unit from a finished varactor deck. The repeated step state must
-    read back unchanged."""
+    """Branch Q in each state and step Q of each unit from a finished deck. The repeated step state must read back
+    unchanged."""
     def admittance(prefix, name):
         return complex(measured(text, f"g{prefix}_{name}"), measured(text, f"b{prefix}_{name}"))
 
     figures, branches, steps = {}, {}, {}
     for name in BRANCHES:
-        for state in ("low", "high"):
-            branches[f"{name}_{state}"] = branch_q(admittance("branch", f"{name}_{state}"))
+        for state, level in (("low", 0), ("high", 1)):
+            branches[f"{name}_{state}"] = branch_q(admittance("branch", f"{name}_{level}"))
             figures[f"varactor_q_{name}_{state}"] = branches[f"{name}_{state}"]
 
-    first = next(iter(_step_states()))
-    noise = abs(admittance("", "null") - admittance("", f"{first}_before"))
-    for name in _step_states():
+    noise = abs(admittance("", "null") - admittance("", f"{STEP_STATES[0]}_before"))
+    for name in STEP_STATES:
         before, after = admittance("", f"{name}_before"), admittance("", f"{name}_after")
         if noise > 0.01 * abs((after - before).imag) / 40:
             raise MeasureError(f"the repeated state moved by {noise:.3e} S, too much to resolve the {name} step")
@@ -481,55 +415,40 @@ def varactor_figures(text):
     return figures
 
 
-# benches
+# bench
 
-def tank_and_startup(corner, folder, loads="caps", bias="cell"):
-    """Loaded tank Q and start-up margin at the low, middle and high code sets, with the least of each.
+def tank_figures(corner, folder):
+    """Start-up margin, loaded tank Q and varactor Q at the corner, in one run of the deck.
 
-    The operating point is the oscillator's own DC point, the tank at vdd through the coil, with vbn and vvar
-    from the bias cell (bias="cell") or from a 50 uA diode reference and a 0.55 V source (bias="reference").
-    The oscillation frequency is the parallel resonance of the half-circuit admittance at that point. g_m is the
-    small-signal transconductance of the pair's fingers on one side, the mean of both sides. The loaded tank is
-    the half-circuit admittance with g_m added back: coil, banks, loads, the pair's capacitance and its output
-    conductance. Start-up margin is g_m over that tank's conductance. The low and high code sets bound the
-    frequency, so the least of the three is the start-up figure."""
-    folder = Path(folder)
-    paths = pair_transistors(corner.netlist)
-    run = folder / "core"
-    for stale in run.glob("tank_*.txt"):
-        stale.unlink()
-    text = run_many({"core": (run, core_deck(corner, paths, loads, bias))})["core"]
-    figures = core_figures(run, text)
-    figures["startup_margin"] = least({name: figures[f"startup_margin_{name}"] for name in CODE_SETS})[1]
-    figures["startup_margin_max"] = -least({name: -figures[f"startup_margin_{name}"] for name in CODE_SETS})[1]
-    figures["tank_q"] = least({name: figures[f"tank_q_{name}"] for name in CODE_SETS})[1]
-    return figures
-
-
-def tank_q(corner, folder, loads="caps", bias="cell"):
-    """The tank Q figures of tank_and_startup. A driver that wants both should call that once instead."""
-    figures = tank_and_startup(corner, folder, loads, bias)
-    return {name: value for name, value in figures.items() if name.startswith(("tank_q", "resonance"))}
-
-
-def startup_margin(corner, folder, loads="caps", bias="cell"):
-    """The start-up figures of tank_and_startup."""
-    figures = tank_and_startup(corner, folder, loads, bias)
-    return {name: value for name, value in figures.items() if name.startswith(("startup", "pair_gm", "resonance"))}
-
-
-def varactor_q(corner, folder, loads="caps", bias="cell"):
-    """Least Q of a fine, tracking or proportional unit at 3.2 GHz, in either state.
+    The operating point is the oscillator's own DC point, the tank at vdd through the coil, with vbn and vvar from
+    the bias cell. The oscillation frequency is the parallel resonance of the half-circuit admittance at that
+    point. g_m is the small-signal transconductance of the pair's fingers on one side, the mean of both sides. The
+    loaded tank is the half-circuit admittance with g_m added back: coil, banks, loads, the pair's capacitance and
+    its output conductance. Start-up margin is g_m over that tank's conductance, at every band with the fine,
+    proportional and tracking groups at both ends; inner codes on three bands check that those ends bound the
+    margin.
 
     Every unit of a bank shares the bank's coupling capacitors, bias resistors and bank node, so a unit's Q in a
     state is the Q, B / G, of its whole branch with every unit in that state. The branch is every element that the
-    bank's units reach inside the oscillator before its ports (units, coupling capacitors, bias resistors, wire
-    loads), taken out and driven differentially with its tank ends at vdd and its bias from vvar. The proportional
-    units sit on the fine bank's node, so they are measured with that branch.
-
-    The step Q of each unit, |dB| / |dG| of the admittance change that one code bit makes at the tank nodes in
-    place, is also given, at both ends of each bank's code with the other banks at mid-code."""
+    bank's units reach inside the oscillator before its ports, taken out and driven differentially with its tank
+    ends at vdd and its bias from vvar. The proportional units sit on the fine bank's node, so they are measured
+    with that branch. The step Q of each unit, |dB| / |dG| of the admittance change that one code bit makes at the
+    tank nodes in place, is also given."""
     folder = Path(folder)
-    run = folder / "varactor"
-    text = run_many({"varactor": (run, varactor_deck(corner, loads, bias))})["varactor"]
-    return varactor_figures(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("tank_*.txt"):
+        stale.unlink()
+    (folder / "corner.spice").write_text(corner_file(corner))
+    (folder / "parts.spice").write_text(parts_file(corner.netlist))
+    text = run_many({"tank": (folder, DECK.read_text())})["tank"]
+    sets = code_sets(text)
+    check_end_sets(sets)
+    if len(sets) <= END_SETS:
+        raise MeasureError(f"the deck ran {len(sets)} code sets, no more than its {END_SETS} end sets")
+    figures = core_figures(folder, text)
+    margins = {index: figures[f"startup_margin_{index}"] for index in sets}
+    (lowest, figures["startup_margin"]), (highest, figures["startup_margin_max"]) = margin_bounds(sets, margins)
+    figures["tank_q"] = least({index: figures[f"tank_q_{index}"] for index in sets})[1]
+    figures.update(varactor_figures(text))
+    return {"figures": figures, "sets": sets, "least_set": sets[lowest], "largest_set": sets[highest],
+            "cpu_seconds": measured(text, "Total analysis time (seconds)")}

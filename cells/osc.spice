@@ -10,7 +10,7 @@
 * core
 XM1 outp outn tail vss sky130_fd_pr__nfet_01v8 w=138 l=0.15 nf=46 ad=20.01 as=20.88 pd=151.3 ps=157.9 $ start-up margin above 2 at ss_hot in the lowest band
 XM2 outn outp tail vss sky130_fd_pr__nfet_01v8 w=138 l=0.15 nf=46 ad=20.01 as=20.88 pd=151.3 ps=157.9 $ start-up margin above 2 at ss_hot in the lowest band
-XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 w=352 l=0.5 nf=88 ad=51.04 as=52.2 pd=377.5 ps=386.1 $ 88 fingers of the bias reference, 4.4 ma keeps the top band under 0.55 v
+XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=72 ad=41.76 as=42.92 pd=308.9 ps=317.5 $ 72 bias references, the tail at band 31; each coarse bit adds its own segment
 
 * fixed capacitance
 XMBP vbias outp vbias vss sky130_fd_pr__nfet_01v8 w=810 l=0.3 nf=162 ad=117.4 as=118.9 pd=857 ps=867.6 $ most of the tank capacitance, kept off the mim spread
@@ -22,12 +22,12 @@ XRL2 vbias vss vss sky130_fd_pr__res_high_po_0p35 l=16.4 $ lower leg, vbias at 0
 XCBIAS vbias vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ returns the second harmonic of the base capacitance
 XCVAR vvar vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ absorbs the charge kicks of the banks
 
-* coarse bank
-XB0 outp outn vdd vss vbias band0 osc_coarse_bit n=1
-XB1 outp outn vdd vss vbias band1 osc_coarse_bit n=2
-XB2 outp outn vdd vss vbias band2 osc_coarse_bit n=4
-XB3 outp outn vdd vss vbias band3 osc_coarse_bit n=8
-XB4 outp outn vdd vss vbias band4 osc_coarse_bit n=16
+* coarse bank and its tail segments
+XB0 outp outn vdd vss vbias tail vbn band0 osc_coarse_bit n=1
+XB1 outp outn vdd vss vbias tail vbn band1 osc_coarse_bit n=2
+XB2 outp outn vdd vss vbias tail vbn band2 osc_coarse_bit n=4
+XB3 outp outn vdd vss vbias tail vbn band3 osc_coarse_bit n=8
+XB4 outp outn vdd vss vbias tail vbn band4 osc_coarse_bit n=16
 
 * fine and proportional banks
 XCFP outp gfp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ coupling, twenty times the bank node so the steps stay even

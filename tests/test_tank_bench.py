@@ -178,31 +178,81 @@ def write_sweep(path, frequency, admittance):
     path.write_text("\n".join(rows) + "\n")
 
 
+def code_set_lines(sets):
+    return [f"code set {index} band {codes[0]} fine {codes[1]} prop {codes[2]} track {codes[3]}"
+            for index, codes in enumerate(sets)]
+
+
 def test_core_figures_from_files(tmp_path):
     frequency = sweep()
-    lines = []
-    for name, transconductance in (("low", 20e-3), ("middle", 25e-3), ("high", 15e-3)):
-        write_sweep(tmp_path / f"tank_{name}.txt", frequency, tank(frequency, conductance=1e-3 - transconductance))
-        lines += [f"gm_{name}_p = {transconductance:e}", f"gm_{name}_n = {transconductance:e}"]
+    lines = code_set_lines([(0, 0, 0, 0), (16, 32, 1, 16), (31, 64, 2, 32)])
+    for index, transconductance in enumerate((20e-3, 25e-3, 15e-3)):
+        write_sweep(tmp_path / f"tank_{index}.txt", frequency, tank(frequency, conductance=1e-3 - transconductance))
+        lines += [f"gm_{index}_p = {transconductance:e}", f"gm_{index}_n = {transconductance:e}"]
     figures = tank_bench.core_figures(tmp_path, "\n".join(lines))
     loss = 1 / RESISTANCE + 1e-3
-    assert figures["startup_margin_middle"] == pytest.approx(25e-3 / loss, rel=0.01)
-    assert figures["startup_margin_high"] == pytest.approx(15e-3 / loss, rel=0.01)
-    assert figures["tank_q_low"] == pytest.approx(2 * math.pi * 3.2e9 * CAPACITANCE / loss, rel=0.02)
+    assert figures["startup_margin_1"] == pytest.approx(25e-3 / loss, rel=0.01)
+    assert figures["startup_margin_2"] == pytest.approx(15e-3 / loss, rel=0.01)
+    assert figures["tank_q_0"] == pytest.approx(2 * math.pi * 3.2e9 * CAPACITANCE / loss, rel=0.02)
     with pytest.raises(SimulationError):
         tank_bench.core_figures(tmp_path, "\n".join(lines[:-1]))
-    (tmp_path / "tank_high.txt").unlink()
+    (tmp_path / "tank_2.txt").unlink()
     with pytest.raises(MeasureError):
         tank_bench.core_figures(tmp_path, "\n".join(lines))
+
+
+def test_code_sets_must_be_announced_in_order():
+    lines = code_set_lines([(0, 0, 0, 0), (0, 64, 2, 32)])
+    assert tank_bench.code_sets("\n".join(lines))[1] == {"band": 0, "fine": 64, "prop": 2, "track": 32}
+    with pytest.raises(MeasureError):
+        tank_bench.code_sets(lines[1])
+    with pytest.raises(MeasureError):
+        tank_bench.code_sets(lines[0].replace("fine", "fin"))
+    with pytest.raises(MeasureError):
+        tank_bench.code_sets("no sets here")
+
+
+def bound_sets():
+    sets = {0: {"band": 0}, 1: {"band": 0}, 2: {"band": 1}, 3: {"band": 1}, 4: {"band": 0}, 5: {"band": 1}}
+    return sets, {0: 2.3, 1: 2.5, 2: 2.4, 3: 2.6, 4: 2.45, 5: 2.41}
+
+
+def test_margin_bounds_in_both_orders():
+    sets, margins = bound_sets()
+    assert tank_bench.margin_bounds(sets, margins, ends=4) == ((0, 2.3), (3, 2.6))
+    swapped = {0: 2.5, 1: 2.3, 2: 2.6, 3: 2.4, 4: 2.45, 5: 2.41}
+    assert tank_bench.margin_bounds(sets, swapped, ends=4) == ((1, 2.3), (2, 2.6))
+
+
+def test_end_sets_must_cover_every_band_at_both_ends():
+    sizes = {"band": 2, "fine": 64, "prop": 2, "track": 32}
+    sets = {}
+    for band in range(4):
+        sets[2 * band] = {"band": band, "fine": 0, "prop": 0, "track": 0}
+        sets[2 * band + 1] = {"band": band, "fine": 64, "prop": 2, "track": 32}
+    tank_bench.check_end_sets(sets, sizes)
+    with pytest.raises(MeasureError):
+        tank_bench.check_end_sets({**sets, 5: {"band": 2, "fine": 63, "prop": 2, "track": 32}}, sizes)
+    with pytest.raises(MeasureError):
+        tank_bench.check_end_sets({index: codes for index, codes in sets.items() if index != 7}, sizes)
+
+
+def test_margin_bounds_refuse_an_inner_code_outside_its_band():
+    sets, margins = bound_sets()
+    for outside in (2.2, 2.7):
+        with pytest.raises(MeasureError):
+            tank_bench.margin_bounds(sets, {**margins, 4: outside}, ends=4)
+    with pytest.raises(MeasureError):
+        tank_bench.margin_bounds({**sets, 5: {"band": 7}}, margins, ends=4)
 
 
 def varactor_text(null_shift=0.0):
     lines = []
     for name in tank_bench.BRANCHES:
-        for state, loss in (("low", 20e-6), ("high", 10e-6)):
+        for state, loss in ((0, 20e-6), (1, 10e-6)):
             lines += [f"gbranch_{name}_{state} = {loss:e}", f"bbranch_{name}_{state} = 1.0e-03"]
     rest = complex(7e-3, 1e-4)
-    for name in tank_bench._step_states():
+    for name in tank_bench.STEP_STATES:
         step = complex(2e-8, 2e-5) if name.startswith("track") else complex(1e-8, 2e-6)
         for label, value in (("before", rest), ("after", rest + step)):
             lines += [f"g_{name}_{label} = {value.real:.12e}", f"b_{name}_{label} = {value.imag:.12e}"]
@@ -220,7 +270,7 @@ def test_varactor_figures_from_text():
     with pytest.raises(MeasureError):
         tank_bench.varactor_figures(varactor_text(null_shift=1e-7))
     with pytest.raises(SimulationError):
-        tank_bench.varactor_figures(varactor_text().replace("gbranch_track_high", "gbranch_track_hi"))
+        tank_bench.varactor_figures(varactor_text().replace("gbranch_track_1", "gbranch_track_x"))
 
 
 # netlist and codes
@@ -250,14 +300,13 @@ def test_bank_branch_stops_at_the_ports():
         tank_bench.bank_branch(CASES / "tank_banks.spice", ("track",), "osc", tank_bench.BANKS)
 
 
-def test_code_levels():
-    levels = tank_bench.code_levels({"band": 5, "fine": 3, "prop": 1, "track": 32}, 1.8)
-    assert [levels[f"band{index}"] for index in range(5)] == [1.8, 0.0, 1.8, 0.0, 0.0]
-    assert sum(levels[f"fine{index}"] > 0 for index in range(64)) == 3 and levels["fine2"] == 1.8
-    assert levels["prop0"] == 1.8 and levels["prop1"] == 0.0
-    assert all(levels[f"track{index}"] == 1.8 for index in range(32))
+def test_parts_file_sums_the_fingers_and_keeps_the_branches():
+    text = tank_bench.parts_file(CASES / "tank_banks.spice", sizes=SMALL_BANKS)
+    assert 'set pair_p = "@m.xosc.xm1.msky130_fd_pr__nfet_01v8[gm]"' in text
+    assert ".subckt tank_branch_track outp outn vdd vss vvar track0 track1" in text
+    assert ".subckt tank_branch_fine outp outn vdd vss vvar fine0 fine1 prop0" in text
     with pytest.raises(MeasureError):
-        tank_bench.code_levels({"band": 32, "fine": 0, "prop": 0, "track": 0}, 1.8)
+        tank_bench.parts_file(CASES / "tank_banks.spice")
 
 
 # the same code on an ngspice sweep of the same tanks
