@@ -1,505 +1,976 @@
-"""Closed loop in ngspice: the RTL through d_cosim around the oscillator, divider, sampler and retime."""
+"""Bench loop: code sweep, settling run and transistor run of the closed loop at one corner."""
 
+import concurrent.futures
 import dataclasses
 import json
+import math
+import os
 import resource
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
 
-from benches import measure, osc_bench, simulate
-from benches.printing import say, show
-from benches.osc_bench import STEP as MAX_STEP
+from benches import measure, osc_bench
 from benches.measure import MeasureError
-from benches.simulate import ROOT, SimulationError
+from benches.printing import say, show
+from benches.simulate import FATAL, ROOT, SimulationError
 
-BLOCKS = ("osc", "divider", "sampler", "retime")
-STANDINS = {
-    "osc": "benches/standin/osc.spice",
-    "divider": "benches/standin/divider.spice",
-    "sampler": "benches/standin/sampler.spice",
-    "retime": "benches/standin/retime.spice",
-}
-LEVELS = {"osc": "top/coil.spice", "divider": "top/divider.spice"}
-RTL = ("rtl/klavik_ctrl.sv", "rtl/loop_filter.sv")
-VVP = "klavik_ctrl.vvp"
-
-TOP = "top"
-TOP_CYCLES = 70
-TARGET_HZ = 3.2e9
-HANDOFF_ZONE = 8
-TOP_SIGNALS = ("v(clock_p)", "v(clock_n)", "i(vsupply)")
+BENCHES = ROOT / "benches"
+SWEEP_DECK = BENCHES / "loop_sweep.sp"
+TOP_DECK = BENCHES / "loop_top.sp"
+SETTLE_DECK = BENCHES / "loop_settle.sp"
+LOGIC_WRAPPER = BENCHES / "loop_logic.sv"
+RTL = ROOT / "rtl"
 
 REFERENCE_PERIOD = 10e-9
 REFERENCE_EDGE = 100e-12
-FIRST_EDGE = 2e-9
-LOGIC_RELEASE = 1e-9
-DIVIDER_RELEASE = 3e-9
-ALIGN_AFTER = 12e-9
-SIGNALS = ("v(ref)", "v(fb)", "v(early)", "v(fine_count)", "v(prop_count)", "v(track_count)",
-           "v(gear)", "v(handoff)", "v(run)")
+MAX_STEP = osc_bench.STEP
+CODE_EDGE = osc_bench.EDGE
+TARGET_HZ = 3.2e9
+DIVIDE_RATIO = 32
+CORES = 3
 
+FINE_MIDDLE = 32
+TRACK_MIDDLE = 16
+PROP_REST = 1
+SURVEY_BANDS = (16, 0, 31)
 
-@dataclasses.dataclass
-class Presets:
-    band: int = 16
-    fine: int = 54
-    track: int = 16
+# the slow nodes sit in the oscillator, its coil and the bias; the other blocks settle within a few cycles
+FAST_BLOCKS = (".xdivider.", ".xdetector.", ".xoutbuf.")
+COMPENSATION_WINDOW = (4.5e-9, 6.5e-9)
+COMPENSATION_REACH = 100e-3
+PROBE_STOP = 14e-9
+TOP_ROUNDS = 3
 
+HOLD_CYCLES = 20
+SETTLE_CYCLES = 150
+VERIFY_CYCLES = 3
+HOLD_FROM = 10e-9
+TOP_ACQUISITION = 10
+TOP_TRACKING = 10
+SETTLE_START_ERROR = 60e-12
+TOP_START_ERROR = 10e-12
+CODE_SETTLE = 1.5e-9
 
-@dataclasses.dataclass
-class StandinOscillator:
-    f0: float = 2.88938e9
-    band_step: float = 13e6
-    fine_step: float = 0.4e6
-    prop_step: float = 0.06e6
-    track_step: float = 5e6
+# a decision is judged against its own sampler's threshold, which may sit anywhere inside the static phase error
+# that the specification allows; the single-ended phase error resolves the sampler's differential inputs to
+# about a picosecond, so decisions that close to the threshold are not judged
+THRESHOLD_LIMIT = 20e-12
+DECISION_RESOLUTION = 1e-12
+
+# The logic's supply power is not simulated. Until the flow reports it, the loop adds twice the plan's 2.0 mW
+# budget for the reference-rate logic, so the power row errs on the safe side.
+LOGIC_POWER_MW = 4.0
+
+# register map
+CTRL, PRESET, DIVIDER, GEAR, EQUIV, TIMING = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x1C
+ENABLE, MANUAL, HOLD = 0b0001, 0b0100, 0b1000
+GEAR_AUTOMATIC, GEAR_ACQUISITION, GEAR_TRACKING = 0, 1, 2
+GAIN_OVERRIDE = 0b100
+SEQUENCER_HOLD = 13
+FRACTION = 256
 
 
 def bus(name, count):
     return [f"{name}{index}" for index in range(count)]
 
 
-# The Icarus shim of d_cosim passes each port as one 32-bit word and hangs on a wider one, so out_vec
-# leaves through slices of 32 bits at most, listed from the top so that the bit order is unchanged.
-SLICES = ((104, 96), (95, 64), (63, 32), (31, 0))
-WRAPPER = "\n".join([
-    "`timescale 1ns/1ps",
-    "module klavik_ctrl_ivlng (",
-    "    input  logic [21:0] in_vec,",
-    ",\n".join(f"    output logic [{high - low}:0] out_{high}_{low}" for high, low in SLICES),
-    ");",
-    "    logic [104:0] out_vec;",
-    "    klavik_ctrl ctrl (.in_vec(in_vec), .out_vec(out_vec));",
-    *[f"    assign out_{high}_{low} = out_vec[{high}:{low}];" for high, low in SLICES],
-    "endmodule",
-    ""])
+ENABLES = ["bias_en", "osc_en", "buf_en", "div_rst_n"]
+PORTS = ENABLES + bus("div_preset", 4) + bus("band", 5) + bus("fine", 64) + ["prop0", "prop1"] + bus("track", 32)
 
 
-def compile_rtl(folder):
-    """Icarus image of klavik_ctrl in the run folder, where d_cosim loads it by a lower-case relative path."""
+@dataclasses.dataclass(frozen=True)
+class Codes:
+    band: int
+    fine: int
+    prop: int
+    track: int
+
+    def moved(self, **changes):
+        return dataclasses.replace(self, **changes)
+
+    def levels(self, vdd, divider_preset=0):
+        """Level of every port that the logic drives, with the enables on and the divider released."""
+        levels = osc_bench.port_levels(dataclasses.asdict(self), vdd)
+        levels |= dict.fromkeys(ENABLES, vdd)
+        levels |= {f"div_preset{bit}": vdd * (divider_preset >> bit & 1) for bit in range(4)}
+        return levels
+
+    def held_outputs(self, divider_preset=0):
+        """out_vec of klavik_ctrl holding these codes in manual mode with everything on, the sequencer in HOLD.
+        Every bit is given, so no output of the logic moves when it takes over from the boot."""
+        value = self.band
+        value |= ((1 << self.fine) - 1) << 5
+        value |= ((1 << self.prop) - 1) << 69
+        value |= ((1 << self.track) - 1) << 71
+        value |= 0b1111 << 106
+        value |= divider_preset << 110
+        value |= SEQUENCER_HOLD << 147
+        return value
+
+
+@dataclasses.dataclass
+class Segment:
+    codes: Codes
+    settle: float
+    window: float
+
+
+# run folders
+
+def prepare(folder, corner):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    includes = (Path(corner.header).resolve(), Path(corner.netlist).resolve())
+    (folder / "corner.spice").write_text("".join(f".include {path}\n" for path in includes))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    return folder
+
+
+def run_deck(folder, deck, minutes=90):
+    """One single-threaded ngspice run of a bench deck in its run folder; returns the log, raises on any error."""
+    folder = Path(folder)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    started = time.time()
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    (folder / "run.log").write_text(text)
+    found = FATAL.search(text)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{folder}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'})")
+    (folder / "wall.txt").write_text(f"{time.time() - started:.1f}\n")
+    return text
+
+
+def run_seconds(folder):
+    """Analysis CPU time that ngspice reported and the wall time of a finished run."""
+    text = (Path(folder) / "run.log").read_text()
+    found = [line for line in text.splitlines() if "Total analysis time" in line]
+    cpu = float(found[-1].split("=")[1]) if found else 0.0
+    return cpu, float((Path(folder) / "wall.txt").read_text())
+
+
+def stop_reached(folder, stop):
+    text = (Path(folder) / "run.log").read_text()
+    found = [line for line in text.splitlines() if line.startswith("stop_time =")]
+    if not found or float(found[-1].split("=")[1]) < stop * (1 - 1e-5):
+        raise SimulationError(f"{folder}: the transient stopped before {stop:g} s")
+
+
+def write_settings(folder, parameters=None, **variables):
+    lines = [f".param {name}={value:.9e}" for name, value in (parameters or {}).items()]
+    lines += [".control"] + [f"set {name}={value}" for name, value in variables.items()] + [".endc"]
+    (Path(folder) / "run.spice").write_text("\n".join(lines) + "\n")
+
+
+def port_sources(segments, vdd, released_at=None):
+    """PWL sources with real edges on the drive side of every logic port, one segment after another."""
+    starts, now = [], 0.0
+    for segment in segments:
+        starts.append(now)
+        now += segment.settle + segment.window
+    tables = [segment.codes.levels(vdd) for segment in segments]
+    lines = []
+    for port in PORTS:
+        if port == "div_rst_n" and released_at is not None:
+            points = [(0.0, 0.0), (released_at, 0.0), (released_at + CODE_EDGE, vdd)]
+        else:
+            points = [(0.0, tables[0][port])]
+            for start, table, previous in zip(starts[1:], tables[1:], tables[:-1]):
+                if table[port] != previous[port]:
+                    points += [(start, previous[port]), (start + CODE_EDGE, table[port])]
+        if len(points) == 1:
+            lines.append(f"v{port} {port}_drive 0 {points[0][1]:.4g}")
+        else:
+            values = " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
+            lines.append(f"v{port} {port}_drive 0 pwl({values})")
+    return "\n".join(lines) + "\n", starts, now
+
+
+def reference_source(rises, stop, edge=REFERENCE_EDGE):
+    """PWL points of the reference with real edges, high for half of each cycle (half a period at most)."""
+    rises = np.asarray(rises, float)
+    if rises.size and (rises[0] < edge or np.any(np.diff(rises) < 4 * edge)):
+        raise ValueError("reference edges overlap")
+    points = [(0.0, "0")]
+    for index, rise in enumerate(rises):
+        following = rises[index + 1] if index + 1 < rises.size else rise + REFERENCE_PERIOD
+        high = min(REFERENCE_PERIOD / 2, 0.5 * (following - rise))
+        points += [(rise, "0"), (rise + edge, "{vdd}"), (rise + high, "{vdd}"), (rise + high + edge, "0")]
+    if points[-1][0] < stop:
+        points.append((stop, "0"))
+    return " ".join(f"{moment:.6e} {level}" for moment, level in points)
+
+
+def write_reference(folder, rises, stop):
+    text = "vreference reference_source 0 "
+    text += f"pwl({reference_source(rises, stop)})\n" if len(rises) else "0\n"
+    (Path(folder) / "reference.spice").write_text(text)
+
+
+def write_state(folder, state=None, codes=None, vdd=None, kick=200e-6):
+    """Start state of a run: the operating point with a kick, or a restart from saved node voltages."""
+    if state is None:
+        (Path(folder) / "state.spice").write_text(f".param kick={kick:g} restart_coil_p=0 restart_coil_n=0\n")
+        return
+    values = dict(state)
+    if codes is not None:
+        for port, level in codes.levels(vdd).items():
+            values[f"v({port})"] = level
+            values[f"v({port}_drive)"] = level
+    lines = [f".param kick=0 restart_coil_p={values['i(l.xtop.xcoil.lp)']:.12e} "
+             f"restart_coil_n={values['i(l.xtop.xcoil.ln)']:.12e}"]
+    lines += [f".ic {name}={value:.12e}" for name, value in values.items()
+              if name.startswith("v(") and "#" not in name]
+    (Path(folder) / "state.spice").write_text("\n".join(lines) + "\n")
+
+
+def write_saves(folder, names):
+    lines = []
+    for start in range(0, len(names), 8):
+        lines.append(".save " + " ".join(names[start:start + 8]))
+    (Path(folder) / "saves.spice").write_text("\n".join(lines) + "\n")
+
+
+TANK = ("v(xtop.tankp)", "v(xtop.tankn)")
+MEASURED = ["v(xtop.tankp)", "v(xtop.tankn)", "v(ref)", "v(fb)", "v(early)", "v(clock_p)", "v(clock_n)",
+            "i(vsupply)"]
+
+
+def state_saves(op):
+    """Every node voltage of the deck and the coil's branch currents, which a restart needs."""
+    nodes = [name for name in op if name.startswith("v(") and "#" not in name]
+    return nodes + ["l.xtop.xcoil.lp#branch", "l.xtop.xcoil.ln#branch", "i(vsupply)"]
+
+
+def last_state(table):
+    return {name: float(values[-1]) for name, values in table.items() if name != "time"}
+
+
+def tank_crossings(table, start=0.0):
+    crossings = measure.crossings(table["time"], table[TANK[0]] - table[TANK[1]], 0.0)
+    return crossings[crossings >= start]
+
+
+# sweep on the analog top
+
+def operating_point(corner, folder):
+    """Node voltages of the analog top at its operating point, the divider held in reset."""
+    folder = prepare(folder, corner)
+    codes = Codes(16, FINE_MIDDLE, PROP_REST, TRACK_MIDDLE)
+    sources, _, _ = port_sources([Segment(codes, 0.0, 1e-9)], corner.vdd, released_at=1.0)
+    (folder / "ports.spice").write_text(sources)
+    write_state(folder)
+    write_saves(folder, ["all"])
+    write_reference(folder, [], 0.0)
+    write_settings(folder, operating_point=1, transient=0, restart=0, print_step="1e-12", stop_time="1e-9",
+                   store_from=0, max_step=f"{MAX_STEP:.6e}")
+    run_deck(folder, SWEEP_DECK)
+    return {name: float(values[0]) for name, values in measure.read_raw(folder / "op.raw").items()}
+
+
+def sweep_run(corner, folder, segments, op, state=None, released_at=None):
+    """One transient of the analog top through the segments, from the operating point or a restart state."""
+    folder = prepare(folder, corner)
+    sources, starts, stop = port_sources(segments, corner.vdd, released_at)
+    (folder / "ports.spice").write_text(sources)
+    write_state(folder, state, segments[0].codes if state is not None else None, corner.vdd)
+    write_saves(folder, state_saves(op))
+    write_reference(folder, [], stop)
+    write_settings(folder, operating_point=0, transient=1, restart=int(state is not None), print_step="1e-12",
+                   stop_time=f"{stop:.9e}", store_from=0, max_step=f"{MAX_STEP:.6e}")
+    run_deck(folder, SWEEP_DECK)
+    stop_reached(folder, stop)
+    table = measure.read_raw(folder / "waves.raw")
+    crossings = tank_crossings(table)
+    frequencies = []
+    for start, segment in zip(starts, segments):
+        window_start = start + segment.settle
+        frequencies.append(measure.window_frequencies(crossings, [window_start, window_start + segment.window])[0])
+    return table, np.array(frequencies), starts
+
+
+def compensate(state, probe, op, targets=None, previous=None, original=None, window=COMPENSATION_WINDOW,
+               reach=COMPENSATION_REACH):
+    """Restart state whose slow nodes average to their operating point.
+
+    In a settled oscillator every node that the coil, the bias and the banks tie to a resistive bias carries no
+    average current, so its average over a whole number of cycles equals its operating point. The probe is a
+    short restart from state with the run's codes; the shift that puts each such node's average back on its
+    operating point is added to state. Nodes that switch within the window, or whose average lies further than
+    reach from the operating point, are left alone. targets replaces the operating point of the nodes it names,
+    where a longer run showed where they settle.
+
+    On a later round, previous holds the shifts of the round before and original the state before them. A node
+    whose offset did not move at all settles by itself within the probe to an average of its own, so it goes back
+    to its original value rather than collect the same shift round after round."""
+    targets = {**op, **(targets or {})}
+    crossings = tank_crossings(probe)
+    crossings = crossings[(crossings >= window[0]) & (crossings <= window[1])]
+    if crossings.size < 5:
+        raise MeasureError("the probe holds too few oscillator cycles for the compensation")
+    middle = crossings[crossings.size // 2]
+    result, shifted = dict(state), {}
+    for name, values in probe.items():
+        if not (name.startswith("v(xtop.") and "#" not in name and name in op and name in state):
+            continue
+        if any(block in name for block in FAST_BLOCKS):
+            continue
+        average = measure.average(probe["time"], values, crossings[0], crossings[-1])
+        first = measure.average(probe["time"], values, crossings[0], middle)
+        second = measure.average(probe["time"], values, middle, crossings[-1])
+        offset = targets[name] - average
+        if abs(offset) >= reach or abs(first - second) >= 0.1 * reach:
+            continue
+        if previous is not None and name in previous and offset * previous[name] > 0.81 * previous[name] ** 2:
+            result[name] = original[name]
+            continue
+        result[name] = state[name] + offset
+        shifted[name] = offset
+    if not shifted:
+        raise MeasureError("no node qualified for the compensation")
+    return result, shifted
+
+
+def probe_run(corner, folder, state, codes, op):
+    """Short restart with the run's codes, for the compensation and the first feedback edges."""
+    segments = [Segment(codes, 0.0, PROBE_STOP)]
+    table, _, _ = sweep_run(corner, folder, segments, op, state)
+    return table
+
+
+def settled_state(corner, folder, state, codes, op, rounds=1, targets=None):
+    """Restart state for codes, compensated on probes; also the last probe's feedback edges and the probe."""
+    folder = Path(folder)
+    original, shifted = dict(state), None
+    for round_ in range(rounds):
+        probe = probe_run(corner, folder.parent / f"{folder.name}{round_ + 1}", state, codes, op)
+        state, shifted = compensate(state, probe, op, targets, shifted, original)
+        largest = max(shifted, key=lambda name: abs(shifted[name]))
+        say(f"restart for band {codes.band}, fine {codes.fine}, prop {codes.prop}, track {codes.track} "
+            f"({folder.name}{round_ + 1}): {len(shifted)} nodes put back on their operating-point average, "
+            f"largest {1e3 * shifted[largest]:.2f} mV on {largest}")
+    feedback = measure.crossings(probe["time"], probe["v(fb)"], corner.vdd / 2)
+    return state, feedback, probe
+
+
+def choose_band(survey):
+    """Band whose frequency with the fine and tracking banks centred lies nearest the target.
+
+    1/f^2 is linear in the coarse capacitance, so the bands are interpolated in 1/f^2 between the surveyed ones."""
+    bands = np.array(sorted(survey))
+    inverse = np.array([survey[band] ** -2 for band in bands])
+    every = np.arange(32)
+    predicted = np.interp(every, bands, inverse) ** -0.5
+    if not predicted[0] < TARGET_HZ < predicted[-1]:
+        raise SimulationError(f"{TARGET_HZ:g} Hz lies outside bands 0 to 31 ({predicted[0]:g} to {predicted[-1]:g} Hz)")
+    return int(np.argmin(np.abs(predicted - TARGET_HZ)))
+
+
+def step_schedule(base):
+    """Code steps of the fine, proportional and tracking groups around the base, each both ways, with the base
+    between them. The run ends on a long stretch of the base, whose end state the later restarts start from; the
+    band step is measured apart, since a coarse switch leaves its drains settling for tens of nanoseconds."""
+    fine, track = base.fine, base.track
+    return [
+        Segment(base, 5e-9, 2.5e-9),
+        Segment(base.moved(fine=fine + 8), 1e-9, 2.5e-9),
+        Segment(base.moved(fine=fine - 8), 1e-9, 2.5e-9),
+        Segment(base, 1e-9, 2.5e-9),
+        Segment(base.moved(prop=2), 1e-9, 4e-9),
+        Segment(base.moved(prop=0), 1e-9, 4e-9),
+        Segment(base, 1e-9, 2.5e-9),
+        Segment(base.moved(track=track + 1), 1e-9, 2.5e-9),
+        Segment(base.moved(track=track - 1), 1e-9, 2.5e-9),
+        Segment(base, 8e-9, 2.5e-9),
+    ]
+
+
+def fit_steps(segments, frequencies, starts):
+    """The fine, proportional and tracking steps with their signs, with the base's slow change taken out between
+    bases, and the base's frequency at the end of the run."""
+    base = segments[0].codes
+    middles = np.array([start + segment.settle + segment.window / 2 for start, segment in zip(starts, segments)])
+    at_base = np.array([segment.codes == base for segment in segments])
+    drift = frequencies - np.interp(middles, middles[at_base], frequencies[at_base])
+    offsets = {segment.codes: value for segment, value in zip(segments, drift)}
+
+    def step(changed, low, high):
+        return (offsets[base.moved(**{changed: high})] - offsets[base.moved(**{changed: low})]) / (high - low)
+
+    return {
+        "base_hz": frequencies[at_base][-1],
+        "fine_step_hz": step("fine", base.fine - 8, base.fine + 8),
+        "prop_step_hz": step("prop", 0, 2),
+        "track_step_hz": step("track", base.track - 1, base.track + 1),
+    }
+
+
+def choose_presets(base, fit, target_hz=TARGET_HZ):
+    """Fine and tracking codes that put the oscillator nearest the target by the measured steps, the fine code
+    kept clear of the hand-off zones and the tracking code moved only where the fine bank falls short."""
+    best = None
+    for track_move in range(-4, 5):
+        track = base.track + track_move
+        offset = track_move * fit["track_step_hz"]
+        fine = int(round(base.fine + (target_hz - fit["base_hz"] - offset) / fit["fine_step_hz"]))
+        rank = (abs(track_move), abs(fine - FINE_MIDDLE))
+        if 0 <= track <= 32 and 16 <= fine <= 48 and (best is None or rank < best[1]):
+            best = (base.moved(fine=fine, track=track), rank)
+    if best is None:
+        raise SimulationError(f"no tracking code near {base.track} brings band {base.band} to {target_hz:g} Hz "
+                              "with the fine code between 16 and 48")
+    presets = best[0]
+    return presets, (fit["base_hz"] + (presets.fine - base.fine) * fit["fine_step_hz"]
+                     + (presets.track - base.track) * fit["track_step_hz"])
+
+
+def divider_edges(table, vdd, count=4):
+    """Rise time of fb and fall time of fbb (20 to 80%) and the lead of fbb's fall on fb's rise, over the last
+    edges of a sweep run."""
+    time_, low, high = table["time"], 0.2 * vdd, 0.8 * vdd
+    rises = [measure.crossings(time_, table["v(fb)"], level, True) for level in (low, vdd / 2, high)]
+    falls = [measure.crossings(time_, table["v(fbb)"], level, False) for level in (high, vdd / 2, low)]
+    if min(len(edges) for edges in rises + falls) < count:
+        raise MeasureError(f"fewer than {count} feedback edges in the sweep")
+    rises, falls = [edges[-count:] for edges in rises], [edges[-count:] for edges in falls]
+    return {"fb_rise_s": float(np.mean(rises[2] - rises[0])), "fbb_fall_s": float(np.mean(falls[2] - falls[0])),
+            "fbb_lead_s": float(np.mean(rises[1] - falls[1]))}
+
+
+def code_sweep(corner, folder):
+    """Survey of the bands, then the steps of every group on the chosen band, the second run restarted from the
+    first with its slow nodes settled."""
+    folder = Path(folder)
+    started = time.time()
+    op = operating_point(corner, folder / "op")
+
+    survey_codes = [Codes(band, FINE_MIDDLE, PROP_REST, TRACK_MIDDLE) for band in SURVEY_BANDS]
+    segments = [Segment(survey_codes[0], 5e-9, 2.5e-9)] + [Segment(codes, 4e-9, 2.5e-9) for codes in survey_codes[1:]]
+    table, frequencies, _ = sweep_run(corner, folder / "survey", segments, op, released_at=1e-9)
+    survey = dict(zip(SURVEY_BANDS, frequencies))
+    band = choose_band(survey)
+
+    base = Codes(band, FINE_MIDDLE, PROP_REST, TRACK_MIDDLE)
+    neighbour = base.moved(band=band + 1 if band < 31 else band - 1)
+    survey_end = last_state(table)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        # both probes restart from the survey's end, so their slow start is the same and leaves the band step
+        neighbour_probe = pool.submit(probe_run, corner, folder / "probe_band", survey_end, neighbour, op)
+        state, _, base_probe = settled_state(corner, folder / "probe_steps", survey_end, base, op)
+        band_window = [COMPENSATION_WINDOW[0], PROBE_STOP]
+        band_step = (measure.window_frequencies(tank_crossings(neighbour_probe.result()), band_window)[0]
+                     - measure.window_frequencies(tank_crossings(base_probe), band_window)[0])
+        band_step /= neighbour.band - base.band
+        segments = step_schedule(base)
+        table, frequencies, starts = sweep_run(corner, folder / "steps", segments, op, state)
+    fit = fit_steps(segments, frequencies, starts) | {"band_step_hz": band_step}
+    divider = divider_edges(table, corner.vdd)
+    presets, preset_hz = choose_presets(base, fit)
+
+    runs = ["op", "survey", "probe_band", "probe_steps1", "steps"]
+    seconds = [run_seconds(folder / name) for name in runs]
+    say(f"code sweep ({folder}): {len(runs)} runs (operating point, band survey of {len(SURVEY_BANDS)} steps, "
+        f"two restart probes, {len(segments)} code steps), analog top on transistors at {MAX_STEP * 1e12:.2f} ps steps, "
+        f"{sum(cpu for cpu, _ in seconds):.0f} s of ngspice CPU, {time.time() - started:.0f} s of wall time")
+    say("band survey (GHz): " + ", ".join(f"band {band_} {value / 1e9:.5f}" for band_, value in survey.items())
+        + f"; band {band} chosen")
+    say(f"steps on band {band} near fine {base.fine}, track {base.track}, read within 3.5 ns of each step, the band "
+        f"step from two restarts 4.5 to 14 ns in (MHz): "
+        f"band {fit['band_step_hz'] / 1e6:+.3f}, fine {fit['fine_step_hz'] / 1e6:+.4f}, "
+        f"prop {fit['prop_step_hz'] / 1e6:+.4f}, track {fit['track_step_hz'] / 1e6:+.3f}; "
+        f"base {fit['base_hz'] / 1e9:.6f} GHz")
+    say(f"divider edges: fb rise {divider['fb_rise_s'] * 1e12:.1f} ps, fbb fall {divider['fbb_fall_s'] * 1e12:.1f} ps, "
+        f"fbb falls {divider['fbb_lead_s'] * 1e12:.1f} ps ahead of fb's rise")
+    return {"op": op, "state": last_state(table), "fit": fit, "divider": divider, "presets": presets,
+            "preset_hz": preset_hz, "seconds": seconds}
+
+
+def restart_start(corner, folder, sweep, codes, settled_hz, targets=None):
+    """Compensated restart state for codes, with the first feedback edge and period that the transistor run
+    aligns its reference to. The compensation moves the frequency from the probe's, so the probe's edge is scaled
+    to the settled estimate."""
+    state, feedback, probe = settled_state(corner, folder, sweep["state"], codes, sweep["op"], TOP_ROUNDS, targets)
+    probe_hz = float(np.mean(measure.window_frequencies(tank_crossings(probe), [1e-9, PROBE_STOP])))
+    first = feedback[feedback > 0.5e-9][0] * probe_hz / settled_hz
+    return {"codes": codes, "state": state, "first_feedback": first, "feedback_period": DIVIDE_RATIO / settled_hz}
+
+
+def drifting_targets(table, op, window, reach=COMPENSATION_REACH):
+    """Averages that slow nodes reached at the end of a compensated run, for those that moved away from their
+    operating point in it. A few such nodes carry a small average current in the running oscillator, so they
+    settle slightly off their operating point."""
+    crossings = tank_crossings(table)
+    crossings = crossings[(crossings >= window[0]) & (crossings <= window[1])]
+    if crossings.size < 10:
+        raise MeasureError("the run holds too few oscillator cycles for the settling targets")
+    first, last = crossings[:crossings.size // 4], crossings[-(crossings.size // 4):]
+    targets = {}
+    for name, values in table.items():
+        if not (name.startswith("v(xtop.") and "#" not in name and name in op):
+            continue
+        if any(block in name for block in FAST_BLOCKS):
+            continue
+        early = measure.average(table["time"], values, first[0], first[-1])
+        late = measure.average(table["time"], values, last[0], last[-1])
+        if abs(late - op[name]) < reach and abs(late - op[name]) > abs(early - op[name]):
+            targets[name] = late
+    return targets
+
+
+def verified_start(corner, folder, sweep):
+    """The presets measured on the settled analog top. A compensated restart at the sweep's presets and a few held
+    cycles give the settled frequency there; the settled fine step between the sweep's base and that point moves
+    the fine code to the target, and the start state is compensated at the final presets."""
+    folder = Path(folder)
+    presets, fit = sweep["presets"], sweep["fit"]
+    state, _, _ = settled_state(corner, folder / "probe_verify", sweep["state"], presets, sweep["op"])
+    table = hold_run(corner, folder / "verify", state, presets, sweep["op"], VERIFY_CYCLES, state_saves(sweep["op"]))
+    bounds = HOLD_FROM + REFERENCE_PERIOD * np.arange(VERIFY_CYCLES + 1)
+    measured = float(np.mean(measure.window_frequencies(tank_crossings(table), bounds)))
+    targets = drifting_targets(table, sweep["op"], (bounds[0], bounds[-1]))
+    step = fit["fine_step_hz"]
+    if presets.fine != FINE_MIDDLE and presets.track == TRACK_MIDDLE:
+        step = (measured - fit["base_hz"]) / (presets.fine - FINE_MIDDLE)
+    final = presets.moved(fine=presets.fine + int(round((TARGET_HZ - measured) / step)))
+    preset_hz = measured + (final.fine - presets.fine) * step
+    say(f"presets band {presets.band}, fine {presets.fine}, track {presets.track} on the settled analog top "
+        f"({folder / 'verify'}): {measured / 1e9:.6f} GHz, a settled fine step of {step / 1e6:.4f} MHz; "
+        f"presets band {final.band}, fine {final.fine}, track {final.track}, {preset_hz / 1e9:.6f} GHz")
+    start = restart_start(corner, folder / "probe_start", sweep, final, preset_hz, targets)
+    return start | {"presets": final, "preset_hz": preset_hz, "settled_fine_step_hz": step, "targets": targets}
+
+
+# the logic
+
+def script_text(entries, boot=False, held=0, boot_cycles=32):
+    """The scripted APB master's include: entries of (boot, cycle, address, data)."""
+    lines = [f"localparam bit BOOT = 1'b{int(boot)};", f"localparam int BOOT_CYCLES = {boot_cycles};",
+             f"localparam logic [151:0] HELD = 152'h{held:038x};", f"localparam int ENTRIES = {len(entries)};",
+             "function automatic logic [72:0] script(input int index);", "    case (index)"]
+    for index, (boot, cycle, address, data) in enumerate(entries):
+        lines.append(f"        {index}: script = {{1'b{int(boot)}, 32'd{cycle}, 8'h{address:02x}, 32'h{data:08x}}};")
+    lines += ["        default: script = '0;", "    endcase", "endfunction"]
+    return "\n".join(lines) + "\n"
+
+
+def compile_logic(folder, entries, **boot):
+    """Icarus image of the wrapped klavik_ctrl in the run folder, where d_cosim loads it by a relative path."""
     if shutil.which("iverilog") is None:
         raise SimulationError("iverilog is not on PATH")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "klavik_ctrl_ivlng.sv").write_text(WRAPPER)
-    done = subprocess.run(["iverilog", "-g2012", "-s", "klavik_ctrl_ivlng", "-o", str(folder / VVP),
-                           str(folder / "klavik_ctrl_ivlng.sv"), *[str(ROOT / path) for path in RTL]],
-                          capture_output=True, text=True)
+    (folder / "loop_script.svh").write_text(script_text(entries, **boot))
+    sources = [str(LOGIC_WRAPPER)] + sorted(str(path) for path in RTL.glob("*.sv"))
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", "klavik_ctrl_bench", "-o",
+                           str(folder / "klavik_ctrl.vvp"), *sources], capture_output=True, text=True)
     if done.returncode != 0:
         raise SimulationError(f"iverilog failed: {done.stderr.strip()}")
 
 
-def reference_source(rises, stop, edge=REFERENCE_EDGE):
-    """PWL points of a 100 MHz clock with real edges, low for half a period after every rising edge."""
-    points = [(0.0, "0")]
-    for rise in rises:
-        points += [(rise, "0"), (rise + edge, "{vdd}"), (rise + REFERENCE_PERIOD / 2, "{vdd}"),
-                   (rise + REFERENCE_PERIOD / 2 + edge, "0")]
-    if np.any(np.diff([time for time, _ in points]) <= 0):
-        raise ValueError("reference edges overlap")
-    if points[-1][0] < stop:
-        points.append((stop, "0"))
-    return " ".join(f"{time:.6e} {level}" for time, level in points)
+def preset_word(codes):
+    return codes.track << 16 | codes.fine << 8 | codes.band
 
 
-def step_source(time, edge=100e-12, rising=True):
-    low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
-    return f"pwl(0 {low} {time:.6e} {low} {time + edge:.6e} {high})"
+def equivalent_word(fit):
+    return int(round(FRACTION * fit["track_step_hz"] / fit["fine_step_hz"]))
 
 
-def loop_deck(corner, blocks, presets, rises, stop, run_at, oscillator=None, divider_presets=(0, 0, 0, 0)):
-    """The loop deck. blocks maps each of osc, divider, sampler, retime to 'standin' or 'cell', or is TOP,
-    for the analog top (top/analog.spice) with every block on transistors."""
-    if blocks == TOP:
-        return top_deck(corner, presets, rises, stop, run_at, divider_presets)
-    if set(blocks) != set(BLOCKS) or not set(blocks.values()) <= {"standin", "cell"}:
-        raise ValueError(f"blocks must give standin or cell for each of {', '.join(BLOCKS)}")
-    oscillator = oscillator or StandinOscillator()
-    cells = {name for name, kind in blocks.items() if kind == "cell"}
-    includes = [STANDINS[name] for name in BLOCKS if blocks[name] == "standin"]
-    includes += [LEVELS[name] for name in ("osc", "divider") if name in cells]
-    for path in includes:
-        if not (ROOT / path).exists():
-            raise SimulationError(f"{path} does not exist")
+# tables of a loop run
 
-    codes = bus("band", 5) + bus("fine", 64) + ["prop0", "prop1"] + bus("track", 32)
-    lines = [simulate.deck_head(corner, *includes)]
-    lines += [".options method=trap", "vsupply vdd 0 {vdd}", "vground vss 0 0", ""]
-
-    lines += ["* reference through a 50 ohm source", f"vreference reference_source 0 pwl({reference_source(rises, stop)})",
-              "rreference reference_source ref 50", "cw_ref ref 0 20f", ""]
-
-    lines.append("* oscillator")
-    osc_ports = " ".join(["outp", "outn", "vdd", "vss", "vbn_osc", "vvar"] + codes)
-    if "osc" in cells:
-        lines += [f"xosc {osc_ports} osc", "xcoil outp outn vdd coil"]
-    else:
-        lines.append(f"xosc {osc_ports} osc_standin f0={oscillator.f0} band_step={oscillator.band_step} "
-                     f"fine_step={oscillator.fine_step} prop_step={oscillator.prop_step} "
-                     f"track_step={oscillator.track_step}")
-    if cells & {"osc", "divider"}:
-        lines += ["xbias vdd vss vdd vbn_osc vbn_div vbn_buf vvar bias"]
-    else:
-        lines += ["* bias nodes unused by the stand-ins", "rvbn_osc vbn_osc 0 1meg", "rvbn_div vbn_div 0 1meg",
-                  "rvvar vvar 0 1meg"]
-    if "osc" in cells:
-        # output buffer and the serializer's clock input as the tank's second load
-        lines += ["xoutbuf vdd vss outp outn vbn_buf vdd clock_p clock_n outbuf",
-                  "xserializer_p serializer_dp clock_p serializer_tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 "
-                  "ad=1.16 as=1.16 pd=8.58 ps=8.58",
-                  "xserializer_n serializer_dn clock_n serializer_tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 "
-                  "ad=1.16 as=1.16 pd=8.58 ps=8.58",
-                  "rserializer_p vdd serializer_dp 600", "rserializer_n vdd serializer_dn 600",
-                  "iserializer serializer_tail vss 1m", "cw_clock_p clock_p 0 50f", "cw_clock_n clock_n 0 50f"]
-    lines.append("")
-
-    lines.append("* divider, sampler and retime")
-    presets_text = " ".join("vdd" if level else "vss" for level in divider_presets)
-    divider_name = "divider" if "divider" in cells else "divider_standin"
-    lines.append(f"xdivider vdd vss outp outn vbn_div divider_rst_n {presets_text} fb fbb {divider_name}")
-    lines.append(f"vdivider_reset divider_rst_n 0 {step_source(DIVIDER_RELEASE)}")
-    sampler_name = "sampler" if "sampler" in cells else "sampler_standin"
-    lines.append(f"xsampler vdd vss ref fb fbb decision decision_b {sampler_name}")
-    retime_name = "retime" if "retime" in cells else "retime_standin"
-    lines.append(f"xretime vdd vss ref decision early {retime_name}")
-    lines.append("")
-
-    lines += logic_lines(presets, run_at, codes)
-    lines += control_lines(stop, SIGNALS)
-    return "\n".join(lines) + "\n"
+def logic_table(folder, vdd):
+    table = measure.read_raw(Path(folder) / "waves.raw")
+    table["reference"] = measure.crossings(table["time"], table["v(ref)"], vdd / 2)
+    table["feedback"] = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
+    return table
 
 
-def logic_lines(presets, run_at, codes):
-    """The RTL through d_cosim, its bridges and the code probes. in_vec and out_vec go most significant bit first."""
-    inputs = ([f"d_track_preset{index}" for index in range(5, -1, -1)]
-              + [f"d_fine_preset{index}" for index in range(6, -1, -1)]
-              + [f"d_band_preset{index}" for index in range(4, -1, -1)]
-              + ["d_early", "d_run", "d_rst_n", "d_clk"])
-    outputs = ["d_handoff", "d_gear"] + [f"d_{name}" for name in reversed(codes)]
-    lines = ["* logic", f"vlogic_reset logic_rst_n 0 {step_source(LOGIC_RELEASE)}", f"vrun run 0 {step_source(run_at)}",
-              "aclock [ref logic_rst_n run early] [d_clk d_rst_n d_run d_early] logic_input",
-              ".model logic_input adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)"]
-    for name, value, width in (("band", presets.band, 5), ("fine", presets.fine, 7), ("track", presets.track, 6)):
-        for index in range(width):
-            level = "logic_one" if value >> index & 1 else "logic_zero"
-            lines.append(f"a{name}_preset{index} d_{name}_preset{index} {level}")
-    lines += [".model logic_one d_pullup(load=0)", ".model logic_zero d_pulldown(load=0)",
-              f"actrl [{' '.join(inputs)}] [{' '.join(outputs)}] null klavik_ctrl",
-              f'.model klavik_ctrl d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=10e-12',
-              f"acodes [{' '.join('d_' + name for name in codes)} d_gear d_handoff] [{' '.join(codes)} gear handoff] "
-              "code_output",
-              ".model code_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0 "
-              "t_rise=50e-12 t_fall=50e-12)", ""]
-
-    def count(names):
-        return "+".join(f"v({name})" for name in names)
-
-    lines += ["* code probes in units",
-              f"bfine_count fine_count 0 v=({count(bus('fine', 64))})/{{vdd}}",
-              f"bprop_count prop_count 0 v=({count(['prop0', 'prop1'])})/{{vdd}}",
-              f"btrack_count track_count 0 v=({count(bus('track', 32))})/{{vdd}}", ""]
-    return lines
+def level(table, name, moment):
+    return float(np.interp(moment, table["time"], table[name]))
 
 
-def control_lines(stop, signals):
-    return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(signals)}",
-            f"tran 1e-12 {stop:.6e} 0 {MAX_STEP:.6e}", "rusage time",
-            f"wrdata loop.txt {' '.join(signals)}", ".endc", ".end"]
+def decisions(table, edges, vdd):
+    """Decision of each comparison edge as the logic reads it at the next edge: True when late."""
+    edges = np.asarray(edges, float)
+    return np.array([level(table, "v(early)", moment) < vdd / 2 for moment in edges + REFERENCE_PERIOD - 0.5e-9])
 
 
-def top_deck(corner, presets, rises, stop, run_at, divider_presets=(0, 0, 0, 0)):
-    """The loop around the analog top, every block on transistors, loaded by the serializer's clock input."""
-    codes = bus("band", 5) + bus("fine", 64) + ["prop0", "prop1"] + bus("track", 32)
-    presets_text = " ".join("vdd" if level else "vss" for level in divider_presets)
-    lines = [simulate.deck_head(corner, "top/coil.spice", "top/divider.spice", "top/analog.spice")]
-    # KLU and device bypass cut the run by about a third, with the same steps and iterations
-    lines += [".options method=trap klu bypass=1", "vsupply vdd 0 {vdd}", "vground vss 0 0",
-              "vload vdd_load 0 {vdd}", ""]
-    lines += ["* reference through a 50 ohm source", f"vreference reference_source 0 pwl({reference_source(rises, stop)})",
-              "rreference reference_source ref 50", "cw_ref ref 0 20f", ""]
-    lines += ["* analog top", f"vdivider_reset divider_rst_n 0 {step_source(DIVIDER_RELEASE)}",
-              f"xtop vdd vss vdd vdd ref divider_rst_n {presets_text} {' '.join(codes)} early fb fbb clock_p clock_n "
-              "klavik_analog",
-              "* a 200 ps current kick into one side of the tank starts the symmetric oscillator",
-              "ikick 0 xtop.tankp pwl(0 0 10p 200u 200p 200u 210p 0)", ""]
-    lines += ["* serializer clock input: a differential pair with 50 fF of wire a side",
-              "xserializer_p serializer_dp clock_p serializer_tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 "
-              "ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "xserializer_n serializer_dn clock_n serializer_tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 "
-              "ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "rserializer_p vdd_load serializer_dp 600", "rserializer_n vdd_load serializer_dn 600",
-              "iserializer serializer_tail vss 1m", "cw_clock_p clock_p 0 50f", "cw_clock_n clock_n 0 50f", ""]
-    lines += logic_lines(presets, run_at, codes)
-    lines += control_lines(stop, SIGNALS + TOP_SIGNALS)
-    return "\n".join(lines) + "\n"
+def counts(table, moments):
+    return {group: np.array([round(level(table, f"v({group}_count)", moment)) for moment in moments])
+            for group in ("fine", "prop", "track")}
 
 
-def edges(table, name, level):
-    return measure.crossings(table["time"], table[name], level)
+# settling run
+
+SETTLE_STEP = 50e-12
+SETTLE_RELEASE = HOLD_CYCLES + 1
 
 
-def feedback_alignment(corner, blocks, presets, folder, oscillator=None):
-    """Time of the first feedback rising edge after ALIGN_AFTER, from a short open-loop run with presets held."""
+def boot_script(presets, fit, gear):
+    """Writes that the logic takes on its boot clock: presets, no waits, manual mode with the codes held."""
+    return [(True, 0, TIMING, 0), (True, 0, PRESET, preset_word(presets)), (True, 0, DIVIDER, 0),
+            (True, 0, EQUIV, equivalent_word(fit)), (True, 0, GEAR, gear), (True, 0, CTRL, ENABLE | MANUAL | HOLD)]
+
+
+def sharpness(transition, frequency):
+    """Gain of the stand-in divider's tanh that gives a 20 to 80% transition of the given time."""
+    return 2 * math.atanh(0.6) * DIVIDE_RATIO / (2 * math.pi * frequency * transition)
+
+
+def settle_files(corner, folder, presets, fit, preset_hz, divider, rises, stop, release=SETTLE_RELEASE):
+    folder = prepare(folder, corner)
+    parameters = {"f_preset": preset_hz, "band_preset": presets.band, "fine_preset": presets.fine,
+                  "track_preset": presets.track, "band_step": fit["band_step_hz"], "fine_step": fit["fine_step_hz"],
+                  "prop_step": fit["prop_step_hz"], "track_step": fit["track_step_hz"],
+                  "rise_sharpness": sharpness(divider["fb_rise_s"], preset_hz),
+                  "fall_sharpness": sharpness(divider["fbb_fall_s"], preset_hz),
+                  "fbb_lead": divider["fbb_lead_s"] * preset_hz}
+    (folder / "fit.spice").write_text("".join(f".param {name}={value:.9e}\n" for name, value in parameters.items()))
+    write_reference(folder, rises, stop)
+    write_settings(folder, {"reset_release": 0.3e-9}, print_step="1e-12", stop_time=f"{stop:.9e}",
+                   max_step=f"{SETTLE_STEP:.6e}")
+    entries = boot_script(presets, fit, GEAR_AUTOMATIC)
+    if release is not None:
+        entries.append((False, release, CTRL, ENABLE | MANUAL))
+    compile_logic(folder, entries, boot=True, held=presets.held_outputs())
+    return folder
+
+
+def phase_frequencies(table, bounds):
+    """The stand-in's mean frequency between consecutive bounds, from its integrated phase."""
+    phase = np.interp(bounds, table["time"], table["v(phase)"])
+    return np.diff(phase) / np.diff(bounds)
+
+
+def standin_feedback(corner, folder, fit, divider, presets, preset_hz):
+    """First feedback edge of the stand-in divider, which runs from the start of every settling-deck run."""
+    align = settle_files(corner, folder, presets, fit, preset_hz, divider, [], 2.5 * REFERENCE_PERIOD)
+    run_deck(align, SETTLE_DECK)
+    stop_reached(align, 2.5 * REFERENCE_PERIOD)
+    feedback = logic_table(align, corner.vdd)["feedback"]
+    if feedback.size < 2:
+        raise MeasureError("the stand-in divider gave fewer than two feedback edges in the alignment run")
+    return float(feedback[0])
+
+
+THRESHOLD_SWEEP = np.concatenate(([100e-12, -100e-12, 100e-12], np.arange(20e-12, -41e-12, -2e-12)))
+
+
+def threshold_run(corner, folder, fit, divider, presets, preset_hz, first_feedback):
+    """Phase error at which the detector, fed by the fitted divider, turns from early to late: one reference
+    cycle for each phase error, swept down after a warm-up on both sides, with the codes held."""
+    period = DIVIDE_RATIO / preset_hz
+    count = int(np.ceil((1e-9 + REFERENCE_EDGE - first_feedback) / period))
+    edges = first_feedback + period * (count + np.arange(THRESHOLD_SWEEP.size + 1))
+    rises = edges - np.append(THRESHOLD_SWEEP, 0.0) - REFERENCE_EDGE / 2
+    stop = rises[-1] + REFERENCE_PERIOD
+    folder = settle_files(corner, folder, presets, fit, preset_hz, divider, rises, stop, release=None)
+    run_deck(folder, SETTLE_DECK)
+    stop_reached(folder, stop)
+    table = logic_table(folder, corner.vdd)
+    swept = table["reference"][3:THRESHOLD_SWEEP.size]
+    errors = measure.phase_errors(swept, table["feedback"], REFERENCE_PERIOD)
+    threshold, wrong = measure.decision_threshold(errors, decisions(table, swept, corner.vdd), 2 * THRESHOLD_LIMIT)
+    return threshold, wrong
+
+
+def settling_run(corner, folder, fit, divider, presets, preset_hz, first_feedback):
+    """Stand-in oscillator and divider fitted by the sweep, the detector on transistors and the RTL, from the held
+    presets with a 60 ps phase error until the phase has settled."""
     folder = Path(folder)
-    compile_rtl(folder)
-    stop = ALIGN_AFTER + 2 * REFERENCE_PERIOD
-    deck = loop_deck(corner, blocks, presets, [FIRST_EDGE], stop, stop + 1e-9, oscillator)
-    simulate.run_one(folder, deck)
-    table = measure.read_table(folder / "loop.txt")
-    rises = edges(table, "v(fb)", corner.vdd / 2)
-    later = rises[rises > ALIGN_AFTER]
-    if later.size < 2:
-        raise MeasureError("the divider gave fewer than two feedback edges in the alignment run")
-    return float(later[0]), float(32 / (later[1] - later[0]))
+    started = time.time()
+    period = DIVIDE_RATIO / preset_hz
 
+    # the comparison that the first loop step reads comes two edges after the release write
+    comparison = SETTLE_RELEASE + 2
+    count = int(np.ceil((comparison * REFERENCE_PERIOD + 1e-9 - first_feedback) / period))
+    landing = first_feedback + count * period - SETTLE_START_ERROR - REFERENCE_EDGE / 2
+    rises = landing + REFERENCE_PERIOD * (np.arange(comparison + SETTLE_CYCLES + 1) - comparison)
+    stop = rises[-1] + REFERENCE_PERIOD / 2
 
-def handoff_excursion(errors, index, before=12, after=8, stop=None):
-    """Largest departure of the phase error from its own trend after a hand-off at reference edge index.
+    run = settle_files(corner, folder, presets, fit, preset_hz, divider, rises, stop)
+    run_deck(run, SETTLE_DECK, minutes=60)
+    stop_reached(run, stop)
+    table = logic_table(run, corner.vdd)
+    reference, feedback = table["reference"], table["feedback"]
+    if reference.size != rises.size:
+        raise MeasureError(f"{reference.size} reference edges in the settling run, not {rises.size}")
+    errors = measure.phase_errors(reference, feedback, REFERENCE_PERIOD)
+    held = phase_frequencies(table, reference[comparison - HOLD_CYCLES:comparison + 1])
+    gear = np.array([level(table, "v(gear)", moment + 1e-9) > corner.vdd / 2 for moment in reference])
 
-    The codes change right after edge index, so edge index + 1 is the first one it can move. The trend is the
-    quadratic through the before errors up to edge index, which is the path that a run of equal decisions
-    gives. The window ends at stop (exclusive) when the gear shifts inside it. Returns the excursion and the
-    rms residual of the fit, both in the units of errors."""
-    errors = np.asarray(errors, float)
-    stop = min(index + 1 + after, errors.size if stop is None else stop)
-    if index - before + 1 < 0 or stop - (index + 1) < 3:
-        raise MeasureError(f"the hand-off at edge {index} leaves too few errors around it for the trend")
-    if not np.all(np.isfinite(errors[index - before + 1:stop])):
-        raise MeasureError("a phase error around the hand-off is not a number")
-    cycles = np.arange(index - before + 1, index + 1)
-    trend = np.polyfit(cycles, errors[cycles], 2)
-    residual = float(np.sqrt(np.mean((np.polyval(trend, cycles) - errors[cycles]) ** 2)))
-    following = np.arange(index + 1, stop)
-    return float(np.max(np.abs(errors[following] - np.polyval(trend, following)))), residual
+    moved = None
+    before = counts(table, [reference[comparison] + REFERENCE_PERIOD / 2])
+    for edge in range(comparison + 1, comparison + 4):
+        after = counts(table, [reference[edge] + REFERENCE_PERIOD / 2])
+        if any(after[group][0] != before[group][0] for group in after):
+            moved = edge - comparison
+            break
 
-
-def rising_edge_after(table, name, start, level):
-    """First time after start at which a probe rises through level, or None."""
-    window = table["time"] > start
-    times = measure.crossings(table["time"][window], table[name][window], level)
-    return float(times[0]) if times.size else None
-
-
-def figures_from_table(table, vdd, run_at):
-    """Every figure of a loop run from its wrdata table.
-
-    The phase errors and the lock spread are always measured. The events that a locking loop shows (first bank
-    move, gear shift, hand-off, prop latency) are measured where they happened; a loop that never locks lacks
-    some of them, so each one missing is named under "missing" instead of stopping the bench."""
-    period = REFERENCE_PERIOD
-    reference = edges(table, "v(ref)", vdd / 2)
-    reference = reference[reference > FIRST_EDGE + period / 2]
-    feedback = edges(table, "v(fb)", vdd / 2)
-    if reference.size < 40:
-        raise MeasureError(f"only {reference.size} reference edges")
-    errors = measure.phase_errors(reference, feedback, period)
-    first = int(np.searchsorted(reference, run_at))
-    if first >= reference.size - 20:
-        raise MeasureError("run rises too late in the run")
-    figures = {
-        "reference_edges": reference,
-        "phase_errors": errors,
-        "run_edge": first,
-        "aligned_phase_error_ps": errors[0] * 1e12,
-        "initial_phase_error_ps": errors[first - 1] * 1e12,
-        "lock_spread_ps": measure.spread(errors, 20) * 1e12,
-        "lock_mean_ps": float(np.mean(errors[-20:])) * 1e12,
-        "missing": {},
+    cpu, _ = run_seconds(folder)
+    return {
+        "errors": errors, "release_index": comparison, "held_hz": held,
+        "tracking_from": int(np.argmax(gear)) if gear.any() else None, "bank_move_edges": moved, "cpu": cpu,
+        "wall": time.time() - started, "cycles": reference.size,
+        "final": counts(table, reference[-21:-1] + REFERENCE_PERIOD / 2),
+        "band": round(level(table, "v(band_code)", reference[-2])),
     }
 
-    def level_after(name, edge):
-        return float(np.interp(reference[edge] + period / 5, table["time"], table[name]))
 
-    def bank_move():
-        moved = None
-        for name in ("v(fine_count)", "v(prop_count)", "v(track_count)"):
-            start = level_after(name, first - 1)
-            window = table["time"] > run_at
-            departed = np.nonzero(np.abs(table[name][window] - start) > 0.5)[0]
-            if departed.size:
-                time = float(table["time"][window][departed[0]])
-                moved = time if moved is None else min(moved, time)
-        if moved is None:
-            raise MeasureError("no bank moved after run rose")
-        edge = int(np.searchsorted(reference, moved)) - 1
-        return {"bank_move_edge": edge, "bank_move_delay_ps": (moved - reference[edge]) * 1e12}
+# transistor run
 
-    def gear_shift():
-        gear_time = rising_edge_after(table, "v(gear)", run_at, vdd / 2)
-        if gear_time is None:
-            raise MeasureError("the gear never shifted")
-        return {"gear_shift_edge": int(np.searchsorted(reference, gear_time)) - 1,
-                "zero_crossing_edge": first - 1 + measure.first_zero_crossing(errors[first - 1:])}
-
-    def handoff():
-        pulses = measure.crossings(table["time"], table["v(handoff)"], vdd / 2)
-        pulses = pulses[pulses > run_at]
-        if pulses.size == 0:
-            raise MeasureError("no hand-off in the run")
-        edge = int(np.searchsorted(reference, pulses[0])) - 1
-        before = min(12, edge - first + 1)
-        if before >= 6:
-            gear = figures.get("gear_shift_edge", -1)
-            excursion, resolution = handoff_excursion(errors, edge, before=before,
-                                                      stop=gear + 1 if gear > edge else None)
-        else:
-            excursion, resolution = handoff_growth(errors, edge), float("nan")
-        return {"handoff_edge": edge, "handoff_count": int(pulses.size), "handoff_excursion_ps": excursion * 1e12,
-                "handoff_fit_residual_ps": resolution * 1e12}
-
-    def codes_at_end():
-        return {"track_final": level_after("v(track_count)", reference.size - 1),
-                "fine_final": float(np.mean([level_after("v(fine_count)", edge)
-                                             for edge in range(reference.size - 20, reference.size)]))}
-
-    for name, part in (("bank move", bank_move), ("gear shift", gear_shift), ("hand-off", handoff),
-                       ("final codes", codes_at_end)):
-        try:
-            figures |= part()
-        except MeasureError as error:
-            figures["missing"][name] = str(error)
-    return figures
+TOP_LEAD = (1.5e-9, 4e-9)
+TOP_COMPARISON = 2
+TOP_EDGES = TOP_COMPARISON + TOP_ACQUISITION + TOP_TRACKING + 2
 
 
-def run_loop(corner, blocks, presets=None, phase_error=60e-12, cycles=200, run_after=3, folder=None,
-             oscillator=None):
-    """Align, run the loop from presets with the given starting phase error (positive: feedback late) and
-    measure it. Returns the figures with the CPU seconds of both ngspice runs."""
-    presets = presets or Presets()
-    folder = Path(folder or corner.folder / "loop")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    feedback_edge, frequency = feedback_alignment(corner, blocks, presets, folder / "align", oscillator)
-    # the phase error is taken where ref crosses half the supply, half an edge after the ramp starts
-    first = feedback_edge - phase_error - REFERENCE_EDGE / 2
-    rises = [FIRST_EDGE] + [first + index * REFERENCE_PERIOD for index in range(cycles)]
-    run_at = rises[run_after] + REFERENCE_PERIOD / 2 + 1e-9
-    stop = rises[-1] + REFERENCE_PERIOD / 2
-    compile_rtl(folder / "run")
-    simulate.run_one(folder / "run", loop_deck(corner, blocks, presets, rises, stop, run_at, oscillator))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    table = measure.read_table(folder / "run/loop.txt")
-    figures = figures_from_table(table, corner.vdd, run_at)
-    if blocks == TOP:
-        figures |= top_figures(table, corner.vdd, figures["reference_edges"])
-    figures["preset_frequency_hz"] = frequency
-    figures["cpu_seconds"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return figures
+def top_script(codes, fit, boot_gear, release=0, gear_writes=()):
+    """Boot writes, the release of the hold at reference cycle release, then any gear writes (cycle, gear)."""
+    entries = boot_script(codes, fit, boot_gear) + [(False, release, CTRL, ENABLE | MANUAL)]
+    return entries + [(False, cycle, GEAR, gear) for cycle, gear in gear_writes]
 
 
-def top_figures(table, vdd, reference):
-    """Duty cycle and swing at the serializer input, and supply power, over the last 20 reference cycles."""
-    start, stop = reference[-21], reference[-1]
-    time, positive, negative = table["time"], table["v(clock_p)"], table["v(clock_n)"]
-    return {"duty_pct": measure.duty_cycle(time, positive, negative, start, stop),
-            "out_swing_mv": 1e3 * measure.peak_to_peak(time, positive - negative, start, stop),
-            "analog_power_mw": -1e3 * vdd * measure.average(time, table["i(vsupply)"], start, stop)}
+# The acquisition half runs on the register block's test gains, two fine units of proportional step and no
+# integral, so that it dithers close to the detector's threshold and hands tracking gear a phase that the
+# proportional group can cross within its ten cycles. With the product's three units and its integral the phase
+# can leave acquisition 8 ps off the threshold, which tracking gear takes longer than ten cycles to cross.
+TOP_ACQUISITION_GEAR = GEAR_ACQUISITION | GAIN_OVERRIDE | 2 << 8
+TOP_GEAR_WRITES = ((TOP_COMPARISON + TOP_ACQUISITION - 2, GEAR_TRACKING),)
 
 
-def transistor_presets(sweep):
-    """Presets one tracking unit below the sweep's, with the fine code carrying that unit's equivalent.
-
-    The sweep (osc_bench.sweep_for_lock) finds the tracking code at which the fine code locks just below the
-    upper hand-off zone. One unit lower, the locking fine code lies one equivalent higher, inside the zone, so
-    the loop hands off to the tracking bank at its first closed-loop edge and then locks near the sweep's code."""
-    if sweep["track"] < 1:
-        raise SimulationError("the sweep's tracking code leaves no unit below it for the hand-off")
-    fine = min(63, int(np.floor(sweep["lock_fine"] + sweep["fine_equivalent"])))
-    return Presets(band=sweep["band"], fine=fine, track=sweep["track"] - 1)
-
-
-def handoff_growth(errors, index, after=8):
-    """Largest growth of the phase error away from zero in the after cycles that follow a hand-off at edge index.
-
-    Acquisition pulls the error toward zero from the same edge, so any growth past the error at the hand-off
-    comes from the frequency step that a mismatched equivalent leaves."""
-    errors = np.asarray(errors, float)
-    if index < 0 or index + after >= errors.size:
-        raise MeasureError(f"the hand-off at edge {index} leaves fewer than {after} errors after it")
-    if not np.all(np.isfinite(errors[index:index + after + 1])) or errors[index] == 0:
-        raise MeasureError("the phase error at or after the hand-off is not a usable number")
-    sign = np.sign(errors[index])
-    return max(0.0, float(np.max(sign * errors[index + 1:index + after + 1]) - sign * errors[index]))
+def top_reference(feedback_first, feedback_period, error, held=0, edges=TOP_EDGES, lead=TOP_LEAD):
+    """Reference rises: two short lead cycles while the logic settles on its first edges, then edges a reference
+    period apart. The comparison that the first loop step reads, held cycles after the lead, lands the given error
+    ahead of its predicted feedback edge (positive: feedback late)."""
+    earliest = lead[1] + 2.5e-9 + held * REFERENCE_PERIOD
+    count = max(0, int(np.ceil((earliest - feedback_first) / feedback_period)))
+    comparison = feedback_first + count * feedback_period - error - REFERENCE_EDGE / 2
+    aligned = comparison + REFERENCE_PERIOD * (np.arange(edges - TOP_COMPARISON) - held)
+    return np.concatenate((lead, aligned))
 
 
-def corrected_presets(presets, sweep, frequency, target_hz=TARGET_HZ):
-    """Presets moved by the fine units that the loop's own oscillator needs to reach target_hz, keeping the
-    locking fine code inside the upper hand-off zone so the first closed-loop edge hands off."""
-    lock = presets.fine + (target_hz - frequency) / sweep["fine_step_hz"]
-    track = presets.track
-    for _ in range(32):
-        if lock > 63 and track < 32:
-            track, lock = track + 1, lock - sweep["fine_equivalent"]
-        elif lock + sweep["fine_equivalent"] <= 63 and track > 0:
-            track, lock = track - 1, lock + sweep["fine_equivalent"]
-        else:
-            break
-    if not 0 <= lock <= 64:
-        raise SimulationError(f"the oscillator at {frequency:g} Hz lies outside what the banks of band {presets.band} reach")
-    return Presets(band=presets.band, fine=min(63, int(np.floor(lock))), track=track)
+def hold_run(corner, folder, state, codes, op, cycles=HOLD_CYCLES, saves=MEASURED):
+    """The analog top restarted from a settled state with its codes held: the frequency of each reference-long
+    window from HOLD_FROM, past the restart's own transient of a few nanoseconds, and the feedback edges."""
+    stop = HOLD_FROM + (cycles + 0.2) * REFERENCE_PERIOD
+    folder = prepare(folder, corner)
+    sources, _, _ = port_sources([Segment(codes, 0.0, stop)], corner.vdd)
+    (folder / "ports.spice").write_text(sources)
+    write_state(folder, state, codes, corner.vdd)
+    write_saves(folder, saves)
+    write_reference(folder, [], stop)
+    write_settings(folder, operating_point=0, transient=1, restart=1, print_step="1e-12", stop_time=f"{stop:.9e}",
+                   store_from=0, max_step=f"{MAX_STEP:.6e}")
+    run_deck(folder, SWEEP_DECK)
+    stop_reached(folder, stop)
+    table = measure.read_raw(folder / "waves.raw")
+    if saves is not MEASURED:
+        return table
+    bounds = HOLD_FROM + REFERENCE_PERIOD * np.arange(cycles + 1)
+    feedback = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2)
+    return measure.window_frequencies(tank_crossings(table), bounds), feedback
 
 
-def run_transistor_loop(corner, sweep, folder, cycles=TOP_CYCLES, phase_error=60e-12):
-    """The whole loop on transistors. The sweep of the oscillator alone chooses the presets; a short open-loop
-    run of the whole analog top then measures its own frequency there, whose loads and bias differ from the
-    sweep's, and the presets are corrected by that before the closed-loop run."""
-    presets = transistor_presets(sweep)
-    _, frequency = feedback_alignment(corner, TOP, presets, Path(folder) / "preset")
-    corrected = corrected_presets(presets, sweep, frequency)
-    figures = run_loop(corner, TOP, corrected, phase_error, cycles, folder=folder)
-    figures["sweep_presets"], figures["presets"], figures["sweep_frequency_hz"] = presets, corrected, frequency
-    return figures
+def top_run(corner, folder, start, start_error, script, held=0, edges=TOP_EDGES):
+    """The whole analog top on transistors with the logic, restarted from a settled state whose feedback edges are
+    known; returns the run's table."""
+    folder = prepare(folder, corner)
+    state, codes = start["state"], start["codes"]
+    rises = top_reference(start["first_feedback"], start["feedback_period"], start_error, held, edges)
+    stop = rises[-1] + 0.6 * REFERENCE_PERIOD
+    write_state(folder, state, codes, corner.vdd)
+    write_reference(folder, rises, stop)
+    write_settings(folder, {"reset_release": 0.3e-9}, print_step="1e-12", stop_time=f"{stop:.9e}",
+                   max_step=f"{MAX_STEP:.6e}")
+    compile_logic(folder, script, boot=True, held=codes.held_outputs())
+    run_deck(folder, TOP_DECK, minutes=600)
+    stop_reached(folder, stop)
+    return logic_table(folder, corner.vdd)
 
 
-def phase_trace(folder, vdd=1.8):
-    """Reference edge times and the phase error at each (fb minus ref, seconds) of a finished run."""
-    table = measure.read_table(Path(folder) / "loop.txt")
-    reference = edges(table, "v(ref)", vdd / 2)
-    reference = reference[reference > FIRST_EDGE + REFERENCE_PERIOD / 2]
-    return reference, measure.phase_errors(reference, edges(table, "v(fb)", vdd / 2), REFERENCE_PERIOD)
+def top_figures(table, vdd):
+    """Count and sign of every judged cycle, duty cycle, swing and power of a transistor run."""
+    reference, feedback = table["reference"], table["feedback"]
+    if reference.size < TOP_EDGES:
+        raise MeasureError(f"the transistor run has {reference.size} reference edges, not {TOP_EDGES}")
+    judged = reference[TOP_COMPARISON:TOP_COMPARISON + TOP_ACQUISITION + TOP_TRACKING]
+    errors = measure.phase_errors(judged, feedback, REFERENCE_PERIOD)
+    late = decisions(table, judged, vdd)
+
+    # each decision's codes apply from the next edge; their frequency is read after the code edges settle
+    applied = reference[TOP_COMPARISON + 1:TOP_COMPARISON + 1 + judged.size + 1]
+    crossings = tank_crossings(table)
+    frequencies = measure.window_frequencies(crossings, applied, skip=CODE_SETTLE)
+    middles = applied[:-1] + REFERENCE_PERIOD / 2
+    codes = counts(table, middles)
+    varying = {group: values for group, values in codes.items() if np.ptp(values) > 0}
+    steps = measure.group_steps(frequencies, middles, varying) if varying else {}
+
+    halves = np.array(["acquisition"] * TOP_ACQUISITION + ["tracking"] * TOP_TRACKING)
+    corrections = np.zeros(judged.size)
+    for half, group in (("acquisition", "fine"), ("tracking", "prop")):
+        member = halves == half
+        values = codes[group][member].astype(float)
+        if group not in steps or late[member].all() or not late[member].any():
+            continue
+        centre = 0.5 * (values[late[member]].mean() + values[~late[member]].mean())
+        corrections[member] = steps[group] * (values - centre)
+    wrong, threshold, flags = measure.sign_errors(errors, late, corrections, halves, THRESHOLD_LIMIT,
+                                                  DECISION_RESOLUTION)
+
+    edges = feedback[(feedback >= judged[0] - REFERENCE_PERIOD / 2) & (feedback <= applied[-1])]
+    cycles = measure.cycles_between(crossings, edges)
+    start, stop = judged[0], applied[-1]
+    time_, positive, negative = table["time"], table["v(clock_p)"], table["v(clock_n)"]
+    return {
+        "errors": errors, "late": late, "corrections": corrections, "frequencies": frequencies, "codes": codes,
+        "steps": steps, "threshold": threshold, "wrong": flags, "sign_errors": wrong,
+        "cycles": cycles, "count_errors": int(np.count_nonzero(cycles != DIVIDE_RATIO)),
+        "duty_pct": measure.duty_cycle(time_, positive, negative, start, stop),
+        "out_swing_mv": 1e3 * measure.peak_to_peak(time_, positive - negative, start, stop),
+        "analog_power_mw": -1e3 * vdd * measure.average(time_, table["i(vsupply)"], start, stop),
+    }
 
 
-# The logic's supply power is not simulated. Until the flow reports it, the loop adds twice the plan's
-# 2.0 mW budget for the reference-rate logic, so the power row errs on the safe side.
-LOGIC_POWER_MW = 4.0
+# the bench
+
+def codes_in_lock(settle):
+    """The settling run's codes at its end: band and tracking as they stand, fine rounded from its mean."""
+    final = settle["final"]
+    if np.ptp(final["track"]) != 0:
+        raise MeasureError("the tracking code moved during the settling run's last 20 cycles")
+    return Codes(settle["band"], int(round(float(np.mean(final["fine"])))), PROP_REST, int(final["track"][0]))
+
+
+def model_comparison(fitted, settle):
+    errors = settle["errors"]
+    start = float(errors[settle["release_index"]])
+    try:
+        from model import compare
+    except ImportError as error:
+        say(f"no model_err_pct: the model comparison cannot be imported ({error})")
+        return None
+    try:
+        result = compare.agreement(fitted, start, list(map(float, errors)), settle["release_index"])
+    except Exception as error:  # noqa: BLE001 - any failure of the comparison leaves the figure missing
+        say(f"no model_err_pct: the model comparison failed ({type(error).__name__}: {error})")
+        return None
+    say(f"model comparison (settling run): first zero crossing after {result['first_crossing_measured']} edges "
+        f"measured and {result['first_crossing_model']} in the model")
+    return result["model_err_pct"]
 
 
 def run(corner):
-    folder = corner.folder
-    sweep = osc_bench.sweep_for_lock(corner, folder / "sweep", loads="cells")
-    say(f"code sweep: band {sweep['band']}, track {sweep['track']}, locking fine code {sweep['lock_fine']:.2f}, "
-        f"fine step {sweep['fine_step_hz'] / 1e6:.3f} MHz, tracking step {sweep['track_step_hz'] / 1e6:.3f} MHz, "
-        f"{sweep['fine_equivalent']:.2f} fine units a tracking unit")
-    result = run_transistor_loop(corner, sweep, folder / "loop")
-    first, presets = result["sweep_presets"], result["presets"]
-    say(f"analog top at the sweep's presets (band {first.band}, fine {first.fine}, track {first.track}): "
-        f"{result['sweep_frequency_hz'] / 1e9:.5f} GHz")
-    say(f"presets: band {presets.band}, fine {presets.fine}, track {presets.track}; "
-        f"{len(result['reference_edges'])} reference cycles; {result['cpu_seconds']:.0f} s of ngspice CPU")
-    say("phase error each cycle (ps): " + " ".join(f"{value * 1e12:.1f}" for value in result["phase_errors"]))
-    say(f"power includes {LOGIC_POWER_MW} mW for the logic, a pessimistic estimate until the flow reports it")
-    events = {key: result.get(key) for key in ("run_edge", "gear_shift_edge", "handoff_edge")}
-    (folder / "trace.json").write_text(json.dumps({
-        "corner": corner.name, "reference_s": list(result["reference_edges"]),
-        "phase_error_s": list(result["phase_errors"]), **events}))
-    for event, reason in result["missing"].items():
-        say(f"no {event} figure: {reason}")
-    figures = {name: result[name] for name in ("initial_phase_error_ps", "duty_pct", "out_swing_mv", "analog_power_mw")}
-    # A loop whose decision never changed sign never locked, and the spread of a stalled phase is no lock spread.
-    if "gear_shift_edge" in result:
-        figures |= {name: result[name] for name in ("lock_spread_ps", "lock_mean_ps")}
+    folder = Path(corner.folder)
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {}
+
+    sweep = code_sweep(corner, folder / "sweep")
+    fit, divider = sweep["fit"], sweep["divider"]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=CORES) as pool:
+        # the detector's threshold, on the stand-ins at the sweep's presets, while the presets are measured
+        def detector():
+            first = standin_feedback(corner, folder / "threshold_align", fit, divider, sweep["presets"],
+                                     sweep["preset_hz"])
+            return threshold_run(corner, folder / "threshold", fit, divider, sweep["presets"], sweep["preset_hz"],
+                                 first)
+        threshold_future = pool.submit(detector)
+        start = verified_start(corner, folder / "start", sweep)
+        threshold, threshold_wrong = threshold_future.result()
+        presets, preset_hz = start["presets"], start["preset_hz"]
+
+        # the transistor run starts at the presets, where the settling run is expected to lock; it is repeated
+        # from the settling run's codes should they differ
+        held_future = pool.submit(hold_run, corner, folder / "hold", start["state"], presets, sweep["op"])
+        script = top_script(presets, fit, TOP_ACQUISITION_GEAR, 0, TOP_GEAR_WRITES)
+        top_error = threshold + TOP_START_ERROR
+        top_future = pool.submit(top_run, corner, folder / "top", start, top_error, script)
+        first = standin_feedback(corner, folder / "settle_align", fit, divider, presets, preset_hz)
+        settle = settling_run(corner, folder / "settle", fit, divider, presets, preset_hz, first)
+        codes = codes_in_lock(settle)
+        table = top_future.result()
+        if codes != presets:
+            say(f"the settling run locked at fine {codes.fine}, track {codes.track}, not at the presets, so the "
+                "transistor run is repeated from its codes")
+            settled_hz = preset_hz + (codes.fine - presets.fine) * start["settled_fine_step_hz"]
+            start = restart_start(corner, folder / "probe_top", sweep, codes, settled_hz, start["targets"])
+            script = top_script(codes, fit, TOP_ACQUISITION_GEAR, 0, TOP_GEAR_WRITES)
+            table = top_run(corner, folder / "top", start, top_error, script)
+        top = top_figures(table, corner.vdd)
+        held, _ = held_future.result()
+
+    fitted = {"corner": corner.name, "band": presets.band, "fine": presets.fine, "track": presets.track,
+              "frequency_hz": preset_hz, "sampler_offset_s": threshold,
+              **{name: fit[name] for name in ("band_step_hz", "fine_step_hz", "prop_step_hz", "track_step_hz")}}
+    say(f"stand-ins fitted at {corner.name}: presets band {presets.band}, fine {presets.fine}, track {presets.track} "
+        f"at {preset_hz / 1e9:.6f} GHz on the settled analog top, steps from the code sweep, divider edges as the "
+        "sweep measured them")
+    say(f"detector threshold ({folder / 'threshold'}): late above {threshold * 1e12:+.2f} ps with the fitted divider "
+        f"edges, {threshold_wrong} decisions off a single threshold")
+
+    errors = settle["errors"]
+    say(f"settling run ({folder / 'settle'}): {settle['cycles']} reference cycles, stand-in oscillator and divider, "
+        f"sampler and retime on transistors, RTL through d_cosim, {settle['cpu']:.0f} s of ngspice CPU, "
+        f"{settle['wall']:.0f} s of wall time")
+    drift = measure.drift(settle["held_hz"])
+    say(f"settling run, presets held over the {HOLD_CYCLES} cycles before release: "
+        f"{np.mean(settle['held_hz']) / 1e9:.6f} GHz, drift {drift / 1e3:+.2f} kHz "
+        f"({abs(drift) / fit['fine_step_hz']:.3f} fine step)")
+    say(f"settling run: phase error at the first loop comparison {errors[settle['release_index']] * 1e12:.2f} ps; "
+        "each cycle from there (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors[settle["release_index"]:]))
+    if settle["tracking_from"] is None:
+        say("settling run: the logic never shifted to tracking gear")
     else:
-        say("the loop never reached tracking gear, so no lock spread is given: "
-            f"the last 20 cycles spread {result['lock_spread_ps']:.2f} ps around a mean of {result['lock_mean_ps']:.1f} ps")
-    figures["power_mw"] = result["analog_power_mw"] + LOGIC_POWER_MW
-    # events counted in reference edges from the first edge that reads run
-    if "bank_move_edge" in result:
-        figures["bank_move_latency_edges"] = result["bank_move_edge"] - (result["run_edge"] - 1)
-    for name in ("gear_shift_edge", "handoff_edge"):
-        if name in result:
-            figures[name] = result[name] - result["run_edge"]
-    if "handoff_excursion_ps" in result:
-        figures["handoff_excursion_ps"] = result["handoff_excursion_ps"]
+        say(f"settling run: tracking gear from edge {settle['tracking_from'] - settle['release_index']} after the "
+            "first loop comparison")
+    if settle["bank_move_edges"] is not None:
+        figures["bank_move_latency_edges"] = settle["bank_move_edges"]
+    figures["lock_spread_ps"] = measure.spread(errors, 20) * 1e12
+    say(f"lock_spread_ps is from the settling run ({folder / 'settle'})")
+    (folder / "trace.json").write_text(json.dumps({
+        "corner": corner.name, "run": "settling run", "phase_error_s": list(map(float, errors)),
+        "run_edge": settle["release_index"], "gear_shift_edge": settle["tracking_from"], "fitted": fitted}))
+
+    model_err = model_comparison(fitted, settle)
+    if model_err is not None:
+        figures["model_err_pct"] = model_err
+        say("model_err_pct compares the model with the settling run")
+
+    drift = measure.drift(held)
+    say(f"hold run ({folder / 'hold'}), the restart state at the presets with the codes held, over {HOLD_CYCLES} "
+        f"reference cycles from {HOLD_FROM * 1e9:.0f} ns: {np.mean(held) / 1e9:.6f} GHz, drift {drift / 1e3:+.2f} kHz "
+        f"({abs(drift) / fit['fine_step_hz']:.3f} fine step)")
+    say(f"transistor run ({folder / 'top'}) starts from the settling run's codes: band {codes.band}, fine "
+        f"{codes.fine}, track {codes.track}, {TOP_START_ERROR * 1e12:.0f} ps late of the detector threshold")
+    say(f"transistor run: phase error at the first loop comparison {top['errors'][0] * 1e12:.2f} ps; each cycle (ps): "
+        + " ".join(f"{value * 1e12:.1f}" for value in top["errors"]))
+    say("transistor run decisions (L late, E early): " + "".join("L" if value else "E" for value in top["late"])
+        + f"; fitted threshold {top['threshold'] * 1e12:+.2f} ps")
+    say("transistor run corrections (MHz): " + " ".join(f"{value / 1e6:+.3f}" for value in top["corrections"])
+        + "; steps fitted in the run (MHz): " + ", ".join(f"{name} {value / 1e6:+.4f}"
+                                                           for name, value in top["steps"].items()))
+    say("transistor run oscillator cycles per feedback period: " + " ".join(str(value) for value in top["cycles"]))
+    say(f"power_mw adds {LOGIC_POWER_MW} mW for the logic, a pessimistic estimate, since the logic is not simulated")
+    say("duty_pct, out_swing_mv, power_mw, count_errors and sign_errors are from the transistor run")
+    for name in ("duty_pct", "out_swing_mv", "count_errors", "sign_errors"):
+        figures[name] = top[name]
+    figures["power_mw"] = top["analog_power_mw"] + LOGIC_POWER_MW
+
+    names = sorted(str(path.parent.relative_to(folder)) for path in folder.rglob("wall.txt"))
+    for name in names:
+        cpu, wall = run_seconds(folder / name)
+        say(f"run {name}: {cpu:.0f} s of ngspice CPU, {wall:.0f} s of wall time")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"bench loop at {corner.name}: {len(names)} ngspice runs, at most {CORES} at once, "
+        f"{(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.0f} s of CPU, "
+        f"{time.time() - started:.0f} s of wall time")
     show(figures)

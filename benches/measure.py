@@ -142,3 +142,130 @@ def worst(values, key=abs):
     if not values or not all(math.isfinite(value) for value in values):
         raise MeasureError("no finite values to choose from")
     return max(values, key=key)
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file of one real transient or operating point, as {name: array}.
+    Names are lower case as ngspice writes them (v(node), i(source)); time is the scale of a transient."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    lines = data[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in lines if ":" in line}
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + index].split()[1].lower() for index in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise MeasureError(f"{path} has a garbled header") from None
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError(f"{path} holds complex data")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) < 8 * count * points or points < 1:
+        raise MeasureError(f"{path} holds fewer than its {points} points of {count} vectors")
+    values = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path} holds a value that is not a number")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
+def cycles_between(crossings, edges):
+    """Count of crossings in each interval [edges[k], edges[k+1]), as the oscillator cycles per divided period."""
+    crossings, edges = np.sort(np.asarray(crossings, float)), np.asarray(edges, float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("at least two increasing edges are needed")
+    if crossings.size == 0 or crossings[0] > edges[0] or crossings[-1] < edges[-1]:
+        raise MeasureError("the crossings do not cover the edges")
+    return np.diff(np.searchsorted(crossings, edges, side="left"))
+
+
+def window_frequencies(crossings, boundaries, skip=0.0, least=4):
+    """Mean frequency over each interval between boundaries, from the crossings inside it after skip."""
+    crossings = np.sort(np.asarray(crossings, float))
+    result = []
+    for start, stop in zip(boundaries[:-1], boundaries[1:]):
+        inside = crossings[(crossings >= start + skip) & (crossings <= stop)]
+        if inside.size < least:
+            raise MeasureError(f"only {inside.size} crossings between {start + skip:g} and {stop:g} s")
+        result.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
+def drift(frequencies):
+    """Change of frequency across a run of equal cycles, from the least-squares line through them."""
+    frequencies = np.asarray(frequencies, float)
+    if frequencies.size < 3 or not np.all(np.isfinite(frequencies)):
+        raise MeasureError("at least three finite frequencies are needed for a drift")
+    index = np.arange(frequencies.size)
+    return float(np.polyfit(index, frequencies, 1)[0] * (frequencies.size - 1))
+
+
+def group_steps(frequencies, times, counts):
+    """Frequency step of each code group, by least squares over cycles of known counts.
+
+    counts maps each group to its count in every cycle; a constant and a linear drift in time are fitted with
+    them. A group that never changes cannot be told apart and is refused."""
+    frequencies, times = np.asarray(frequencies, float), np.asarray(times, float)
+    names = list(counts)
+    columns = [np.ones_like(times), times - times.mean()]
+    for name in names:
+        column = np.asarray(counts[name], float)
+        if column.shape != frequencies.shape:
+            raise MeasureError(f"the {name} counts do not match the frequencies")
+        if np.ptp(column) == 0:
+            raise MeasureError(f"the {name} count never changes, so its step cannot be fitted")
+        columns.append(column)
+    matrix = np.column_stack(columns)
+    if frequencies.size < matrix.shape[1] + 2 or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasureError("the cycles do not determine every step")
+    solution = np.linalg.lstsq(matrix, frequencies, rcond=None)[0]
+    return {name: float(value) for name, value in zip(names, solution[2:])}
+
+
+def decision_threshold(errors, late, limit):
+    """Phase error that best separates late from early decisions, within +-limit, and the decisions it leaves wrong.
+
+    A late decision is right above the threshold and an early one below it. Among the thresholds that leave
+    fewest wrong, the middle of the widest interval is returned."""
+    errors, late = np.asarray(errors, float), np.asarray(late, bool)
+    if errors.size == 0 or errors.shape != late.shape or not np.all(np.isfinite(errors)):
+        raise MeasureError("decisions and phase errors must be equal non-empty lists")
+    points = np.unique(np.clip(errors, -limit, limit))
+    edges = np.concatenate(([-limit], points, [limit]))
+    best, chosen = None, None
+    for low, high in zip(edges[:-1], edges[1:]):
+        threshold = 0.5 * (low + high) if high > low else low
+        wrong = int(np.count_nonzero(late != (errors > threshold)))
+        if best is None or wrong < best[0] or (wrong == best[0] and high - low > best[1]):
+            best, chosen = (wrong, high - low), threshold
+    return chosen, best[0]
+
+
+def sign_errors(errors, late, corrections, halves, limit, resolution=0.0):
+    """Cycles whose decision or correction has the wrong sign for the measured phase error.
+
+    errors are fb minus ref at each comparison, late the decisions, corrections the frequency change that each
+    decision made (positive: faster), halves a label per cycle. The decision threshold is fitted within +-limit,
+    and a cycle within resolution of it is not judged. A half without decisions of both kinds or corrections of
+    both signs counts all of its cycles."""
+    errors, late = np.asarray(errors, float), np.asarray(late, bool)
+    corrections, halves = np.asarray(corrections, float), np.asarray(halves)
+    if not (errors.shape == late.shape == corrections.shape == halves.shape) or errors.size == 0:
+        raise MeasureError("errors, decisions, corrections and halves must be equal non-empty lists")
+    if not np.all(np.isfinite(corrections)):
+        raise MeasureError("a correction is not a number")
+    threshold, _ = decision_threshold(errors, late, limit)
+    needed = errors > threshold
+    judged = np.abs(errors - threshold) > resolution
+    wrong = judged & ((late != needed) | ((corrections > 0) != needed)) | (corrections == 0)
+    for half in np.unique(halves):
+        member = halves == half
+        both = late[member].any() and (~late[member]).any()
+        both &= (corrections[member] > 0).any() and (corrections[member] < 0).any()
+        if not both:
+            wrong[member] = True
+    return int(np.count_nonzero(wrong)), threshold, wrong

@@ -2,133 +2,196 @@ import numpy as np
 import pytest
 
 from benches import loop_bench
+from benches.loop_bench import Codes, Segment
 from benches.measure import MeasureError
 from benches.simulate import SimulationError
 
 
-def acquisition_path(cycles=40, start=60.0, slope=-4.0, curvature=-0.06):
-    index = np.arange(cycles)
-    return start + slope * index + curvature * index ** 2
-
-
-# hand-off excursion
-
-def test_excursion_of_a_smooth_path_is_zero():
-    excursion, residual = loop_bench.handoff_excursion(acquisition_path(), 20)
-    assert excursion == pytest.approx(0.0, abs=1e-9)
-    assert residual == pytest.approx(0.0, abs=1e-9)
-
-
-def test_excursion_of_a_frequency_step_grows_with_the_window():
-    errors = acquisition_path()
-    errors[21:] += 0.5 * np.arange(1, errors.size - 20)
-    excursion, _ = loop_bench.handoff_excursion(errors, 20, after=8)
-    assert excursion == pytest.approx(4.0, rel=1e-6)
-    shorter, _ = loop_bench.handoff_excursion(errors, 20, after=8, stop=25)
-    assert shorter == pytest.approx(2.0, rel=1e-6)
-
-
-def test_excursion_keeps_its_size_for_either_sign():
-    errors = acquisition_path()
-    up, down = errors.copy(), errors.copy()
-    up[21:] += 3.0
-    down[21:] -= 3.0
-    assert loop_bench.handoff_excursion(up, 20)[0] == pytest.approx(3.0)
-    assert loop_bench.handoff_excursion(down, 20)[0] == pytest.approx(3.0)
-
-
-def test_excursion_ignores_edges_up_to_the_handoff():
-    errors = acquisition_path()
-    errors[20] += 5.0
-    excursion, residual = loop_bench.handoff_excursion(errors, 20)
-    assert residual > 0.5
-    errors = acquisition_path()
-    errors[21] += 5.0
-    assert loop_bench.handoff_excursion(errors, 20)[0] == pytest.approx(5.0)
-
-
-def test_excursion_refuses_too_few_or_garbled_errors():
-    with pytest.raises(MeasureError):
-        loop_bench.handoff_excursion(acquisition_path(), 5)
-    with pytest.raises(MeasureError):
-        loop_bench.handoff_excursion(acquisition_path(), 38)
-    errors = acquisition_path()
-    errors[22] = np.nan
-    with pytest.raises(MeasureError):
-        loop_bench.handoff_excursion(errors, 20)
-
-
-# deck
-
-def test_deck_refuses_an_unknown_block_choice(tmp_path):
-    corner = loop_bench.simulate.Corner("tt", "tt", 1.8, 27, tmp_path / "h", tmp_path / "n", tmp_path)
-    with pytest.raises(ValueError):
-        loop_bench.loop_deck(corner, {"osc": "standin"}, loop_bench.Presets(), [2e-9], 20e-9, 10e-9)
-    with pytest.raises(ValueError):
-        loop_bench.loop_deck(corner, dict.fromkeys(loop_bench.BLOCKS, "ideal"), loop_bench.Presets(), [2e-9],
-                             20e-9, 10e-9)
-
-
-def test_deck_lists_logic_bits_from_the_top():
-    corner = loop_bench.simulate.Corner("tt", "tt", 1.8, 27, "h", "n", ".")
-    deck = loop_bench.loop_deck(corner, dict.fromkeys(loop_bench.BLOCKS, "standin"),
-                                loop_bench.Presets(band=5, fine=54, track=16), [2e-9, 12e-9], 20e-9, 10e-9)
-    line = next(line for line in deck.splitlines() if line.startswith("actrl"))
-    inputs, outputs = (part.split("]")[0].split() for part in line.split("[")[1:3])
-    assert inputs[0] == "d_track_preset5" and inputs[-4:] == ["d_early", "d_run", "d_rst_n", "d_clk"]
-    assert len(inputs) == 22 and len(outputs) == 105
-    assert outputs[:3] == ["d_handoff", "d_gear", "d_track31"] and outputs[-1] == "d_band0"
-    presets = {}
-    for line in deck.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0].startswith("a") and "_preset" in words[0]:
-            presets[words[1]] = words[2]
-    assert presets["d_band_preset0"] == "logic_one" and presets["d_band_preset1"] == "logic_zero"
-    assert presets["d_band_preset2"] == "logic_one" and presets["d_fine_preset1"] == "logic_one"
-
+# stimulus
 
 def test_reference_source_has_real_edges_and_refuses_overlap():
     text = loop_bench.reference_source([2e-9, 12e-9], 20e-9)
     values = text.split()
     assert values[:2] == ["0.000000e+00", "0"]
-    assert "1.210000e-08 {vdd}" in text
+    assert "1.210000e-08 {vdd}" in text and "1.700000e-08 {vdd}" in text
     with pytest.raises(ValueError):
-        loop_bench.reference_source([2e-9, 6e-9], 20e-9)
+        loop_bench.reference_source([2e-9, 2.2e-9], 20e-9)
 
 
-def test_handoff_growth_reads_only_growth_away_from_zero():
-    pulled_in = [60e-12, 55e-12, 48e-12, 40e-12, 33e-12, 25e-12, 18e-12, 10e-12, 4e-12, 0.0]
-    assert loop_bench.handoff_growth(pulled_in, 0) == 0.0
-    hit = [60e-12, 63e-12, 64e-12, 62e-12, 57e-12, 50e-12, 41e-12, 30e-12, 20e-12, 9e-12]
-    assert loop_bench.handoff_growth(hit, 0) == pytest.approx(4e-12)
-    early = [-60e-12, -66e-12, -61e-12, -50e-12, -40e-12, -30e-12, -20e-12, -10e-12, 0.0, 5e-12]
-    assert loop_bench.handoff_growth(early, 0) == pytest.approx(6e-12)
+def test_reference_source_keeps_a_short_lead_cycle_half_high():
+    text = loop_bench.reference_source([1.5e-9, 4e-9, 14e-9], 20e-9)
+    assert "2.750000e-09 {vdd}" in text and "2.850000e-09 0" in text
 
 
-def test_handoff_growth_refuses_a_short_or_broken_trace():
-    with pytest.raises(MeasureError):
-        loop_bench.handoff_growth([60e-12, 50e-12, 40e-12], 0)
-    with pytest.raises(MeasureError):
-        loop_bench.handoff_growth([60e-12] + [float("nan")] * 9, 0)
+def test_port_sources_step_only_the_ports_that_change():
+    base = Codes(16, 32, 1, 16)
+    text, starts, stop = loop_bench.port_sources([Segment(base, 1e-9, 2e-9), Segment(base.moved(fine=33), 1e-9, 2e-9)],
+                                                 1.8)
+    assert starts == pytest.approx([0.0, 3e-9]) and stop == pytest.approx(6e-9)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert lines["vfine32"] == "vfine32 fine32_drive 0 pwl(0.000000e+00 0 3.000000e-09 0 3.050000e-09 1.8)"
+    assert lines["vfine31"] == "vfine31 fine31_drive 0 1.8"
+    assert lines["vband4"].endswith(" 1.8") and lines["vband3"].endswith(" 0")
+    assert lines["vprop0"].endswith(" 1.8") and lines["vprop1"].endswith(" 0")
 
 
-def test_transistor_presets_start_one_tracking_unit_lower():
-    sweep = {"band": 15, "track": 17, "lock_fine": 52.51, "fine_equivalent": 10.33}
-    presets = loop_bench.transistor_presets(sweep)
-    assert (presets.band, presets.track, presets.fine) == (15, 16, 62)
-    sweep["lock_fine"] = 54.9
-    assert loop_bench.transistor_presets(sweep).fine == 63
-    sweep["track"] = 0
+def test_held_outputs_follow_the_output_vector():
+    value = Codes(band=5, fine=3, prop=1, track=2).held_outputs(divider_preset=0b1001)
+    assert value & 0x1F == 5
+    assert value >> 5 & (2 ** 64 - 1) == 0b111
+    assert value >> 69 & 0b11 == 0b01
+    assert value >> 71 & (2 ** 32 - 1) == 0b11
+    assert value >> 103 & 0b111 == 0
+    assert value >> 106 & 0b1111 == 0b1111
+    assert value >> 110 & 0b1111 == 0b1001
+    assert value >> 114 & (2 ** 33 - 1) == 0 and value >> 147 == 13
+
+
+def test_script_lists_every_write_in_order():
+    text = loop_bench.script_text([(True, 0, 0x04, 0x102910), (False, 21, 0x00, 0x5)], boot=True, held=0x3)
+    assert "localparam bit BOOT = 1'b1;" in text and "localparam int ENTRIES = 2;" in text
+    assert "0: script = {1'b1, 32'd0, 8'h04, 32'h00102910};" in text
+    assert "1: script = {1'b0, 32'd21, 8'h00, 32'h00000005};" in text
+    assert "152'h" + "0" * 37 + "3;" in text
+
+
+# sweep and presets
+
+def test_choose_band_interpolates_in_inverse_square_frequency():
+    survey = {band: (1.0 / np.sqrt(1e-19 - 1.4e-21 * band)) for band in (0, 16, 31)}
+    expected = int(np.argmin([abs((1e-19 - 1.4e-21 * band) ** -0.5 - 3.2e9) for band in range(32)]))
+    assert loop_bench.choose_band(survey) == expected
     with pytest.raises(SimulationError):
-        loop_bench.transistor_presets(sweep)
+        loop_bench.choose_band({0: 3.3e9, 16: 3.4e9, 31: 3.5e9})
 
 
-def test_corrected_presets_keep_the_lock_inside_the_upper_zone():
-    sweep = {"band": 15, "track": 17, "lock_fine": 52.51, "fine_equivalent": 10.34, "fine_step_hz": 0.461e6}
-    start = loop_bench.Presets(band=15, fine=62, track=16)
-    slow = loop_bench.corrected_presets(start, sweep, 3.1834e9)
-    assert (slow.track, slow.fine) == (20, 56)
-    same = loop_bench.corrected_presets(start, sweep, 3.2e9)
-    assert (same.track, same.fine) == (16, 62)
-    fast = loop_bench.corrected_presets(start, sweep, 3.2030e9)
-    assert (fast.track, fast.fine) == (16, 55)
+def step_run(base, steps, base_hz=3.196e9, slope=2e3):
+    """Frequencies of a step schedule from known steps, with a slow drift of the base."""
+    segments = loop_bench.step_schedule(base)
+    _, starts, _ = loop_bench.port_sources(segments, 1.8)
+    frequencies = []
+    for start, segment in zip(starts, segments):
+        codes = segment.codes
+        value = base_hz + slope * (start + segment.settle) * 1e9
+        value += steps["fine"] * (codes.fine - base.fine) + steps["prop"] * (codes.prop - base.prop)
+        value += steps["track"] * (codes.track - base.track) + steps["band"] * (codes.band - base.band)
+        frequencies.append(value)
+    return segments, np.array(frequencies), starts
+
+
+def test_fit_steps_recovers_every_step_with_its_sign_under_a_drift():
+    base = Codes(16, 32, 1, 16)
+    steps = {"fine": 0.44e6, "prop": -0.075e6, "track": 4.8e6, "band": 12.3e6}
+    fit = loop_bench.fit_steps(*step_run(base, steps))
+    assert fit["fine_step_hz"] == pytest.approx(0.44e6, rel=1e-3)
+    assert fit["prop_step_hz"] == pytest.approx(-0.075e6, rel=1e-2)
+    assert fit["track_step_hz"] == pytest.approx(4.8e6, rel=1e-3)
+    assert "band_step_hz" not in fit
+    segments = loop_bench.step_schedule(base)
+    _, starts, _ = loop_bench.port_sources(segments, 1.8)
+    assert fit["base_hz"] == pytest.approx(3.196e9 + 2e3 * (starts[-1] + segments[-1].settle) * 1e9, rel=1e-9)
+
+
+def test_choose_presets_moves_fine_before_the_tracking_bank():
+    base = Codes(16, 32, 1, 16)
+    steps = {"fine": 0.44e6, "prop": 0.075e6, "track": 4.8e6, "band": 12.3e6}
+    fit = loop_bench.fit_steps(*step_run(base, steps, slope=0.0))
+    presets, frequency = loop_bench.choose_presets(base, fit)
+    assert (presets.band, presets.fine, presets.track) == (16, 41, 16)
+    assert frequency == pytest.approx(3.196e9 + 9 * 0.44e6, rel=1e-9)
+    far = loop_bench.fit_steps(*step_run(base, steps, base_hz=3.188e9, slope=0.0))
+    presets, frequency = loop_bench.choose_presets(base, far)
+    assert presets.track == 17 and abs(frequency - 3.2e9) < 0.44e6
+
+
+def test_choose_presets_refuses_a_band_out_of_reach():
+    base = Codes(16, 32, 1, 16)
+    steps = {"fine": 0.44e6, "prop": 0.075e6, "track": 4.8e6, "band": 12.3e6}
+    fit = loop_bench.fit_steps(*step_run(base, steps, base_hz=3.1e9, slope=0.0))
+    with pytest.raises(SimulationError):
+        loop_bench.choose_presets(base, fit)
+
+
+# restart compensation
+
+def probe_table(offset=3e-3, ripple=0.2, switching=False):
+    time = np.linspace(0.0, 8e-9, 8001)
+    phase = 2 * np.pi * 3.2e9 * time
+    table = {"time": time, "v(xtop.tankp)": 1.8 + 0.4 * np.sin(phase), "v(xtop.tankn)": 1.8 - 0.4 * np.sin(phase),
+             "v(xtop.xosc.vbias)": 0.640 + offset + ripple * np.sin(2 * phase),
+             "v(xtop.xosc.tail)": 0.3 + 0.05 * np.sin(2 * phase),
+             "v(xtop.xdivider.d1)": 0.9 + 0.9 * np.sign(np.sin(phase / 2))}
+    if switching:
+        table["v(xtop.xosc.vbias)"] = table["v(xtop.xosc.vbias)"] + 20e-3 * (time > 5.5e-9)
+    return table
+
+
+def test_compensate_puts_a_slow_node_back_on_its_operating_point():
+    op = {"v(xtop.xosc.vbias)": 0.640, "v(xtop.xosc.tail)": 0.15, "v(xtop.tankp)": 1.8, "v(xtop.tankn)": 1.8,
+          "v(xtop.xdivider.d1)": 0.0}
+    state = {name: 1.0 for name in op}
+    result, shifted = loop_bench.compensate(state, probe_table(), op)
+    assert result["v(xtop.xosc.vbias)"] == pytest.approx(1.0 - 3e-3, abs=2e-5)
+    assert result["v(xtop.xosc.tail)"] == 1.0 and result["v(xtop.xdivider.d1)"] == 1.0
+    assert set(shifted) == {"v(xtop.xosc.vbias)", "v(xtop.tankp)", "v(xtop.tankn)"}
+
+
+def test_compensate_leaves_a_node_that_moves_inside_the_window():
+    op = {"v(xtop.xosc.vbias)": 0.640, "v(xtop.tankp)": 1.8}
+    state = {name: 1.0 for name in op}
+    result, shifted = loop_bench.compensate(state, probe_table(switching=True), op)
+    assert "v(xtop.xosc.vbias)" not in shifted and result["v(xtop.xosc.vbias)"] == 1.0
+
+
+def test_compensate_refuses_a_probe_without_oscillation():
+    table = probe_table()
+    table["v(xtop.tankp)"] = table["v(xtop.tankn)"] = np.full_like(table["time"], 1.8)
+    with pytest.raises(MeasureError):
+        loop_bench.compensate({"v(xtop.xosc.vbias)": 1.0}, table, {"v(xtop.xosc.vbias)": 0.64})
+
+
+# transistor run
+
+def test_top_reference_puts_the_comparison_the_start_error_ahead():
+    rises = loop_bench.top_reference(4.3e-9, 10.0003e-9, 10e-12)
+    assert list(rises[:2]) == [1.5e-9, 4e-9]
+    comparison = rises[loop_bench.TOP_COMPARISON]
+    assert comparison == pytest.approx(14.3003e-9 - 10e-12 - 50e-12)
+    assert np.diff(rises[2:]) == pytest.approx(np.full(rises.size - 3, 10e-9))
+    assert rises.size == loop_bench.TOP_EDGES
+
+
+def test_compensate_aims_at_a_given_target():
+    op = {"v(xtop.xosc.vbias)": 0.640, "v(xtop.tankp)": 1.8}
+    state = {name: 1.0 for name in op}
+    result, _ = loop_bench.compensate(state, probe_table(), op, targets={"v(xtop.xosc.vbias)": 0.6398})
+    assert result["v(xtop.xosc.vbias)"] == pytest.approx(1.0 - 3.2e-3, abs=2e-5)
+
+
+def test_drifting_targets_keep_only_nodes_moving_away_from_their_operating_point():
+    table = probe_table(offset=0.0, ripple=0.0)
+    time = table["time"]
+    table["v(xtop.xosc.vbias)"] = 0.640 - 0.2e-3 * time / time[-1]
+    table["v(xtop.xosc.gfp)"] = 0.552 - 1e-3 * time / time[-1]
+    op = {"v(xtop.xosc.vbias)": 0.640, "v(xtop.xosc.gfp)": 0.550, "v(xtop.tankp)": 1.8, "v(xtop.tankn)": 1.8}
+    targets = loop_bench.drifting_targets(table, op, (1e-9, 8e-9))
+    assert set(targets) == {"v(xtop.xosc.vbias)"}
+    assert 0.6398 < targets["v(xtop.xosc.vbias)"] < 0.63985
+
+
+def test_top_reference_holds_cycles_before_the_comparison():
+    rises = loop_bench.top_reference(4.3e-9, 10e-9, 60e-12, held=20, edges=60)
+    comparison = rises[loop_bench.TOP_COMPARISON + 20]
+    assert comparison == pytest.approx(4.3e-9 + 21 * 10e-9 - 60e-12 - 50e-12)
+    assert rises[2] > 6.4e-9 and rises.size == 60
+
+
+def test_compensate_sends_back_a_node_that_ignored_its_shift():
+    op = {"v(xtop.xosc.vbias)": 0.640, "v(xtop.xosc.tail)": 0.29, "v(xtop.tankp)": 1.8}
+    original = {name: 1.0 for name in op}
+    state = dict(original, **{"v(xtop.xosc.vbias)": 0.997, "v(xtop.xosc.tail)": 0.99})
+    previous = {"v(xtop.xosc.vbias)": -3e-3, "v(xtop.xosc.tail)": -10e-3}
+    result, shifted = loop_bench.compensate(state, probe_table(offset=0.5e-3), op, previous=previous,
+                                            original=original)
+    assert result["v(xtop.xosc.vbias)"] == pytest.approx(0.997 - 0.5e-3, abs=2e-5)
+    assert result["v(xtop.xosc.tail)"] == 1.0 and "v(xtop.xosc.tail)" not in shifted

@@ -142,3 +142,145 @@ def test_read_table_refuses_missing_and_garbled_files(tmp_path):
     short.write_text("time v(a) v(b)\n0 1 2\n1e-9 1\n")
     with pytest.raises(MeasureError):
         measure.read_table(short)
+
+
+# binary raw files
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    path.write_bytes(("\n".join(header) + "\n").encode() + np.asarray(rows, "<f8").tobytes())
+
+
+def test_read_raw_of_a_written_file(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "V(Out)", "i(vsupply)"], [[0.0, 1.0, -2e-3], [1e-9, 1.5, -3e-3], [2e-9, 0.5, -1e-3]])
+    table = measure.read_raw(path)
+    assert list(table) == ["time", "v(out)", "i(vsupply)"]
+    assert table["v(out)"][1] == pytest.approx(1.5)
+    assert table["i(vsupply)"][2] == pytest.approx(-1e-3)
+
+
+def test_read_raw_refuses_missing_short_and_text_files(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "absent.raw")
+    short = tmp_path / "short.raw"
+    write_raw(short, ["time", "v(a)"], [[0.0, 1.0]], points=3)
+    with pytest.raises(MeasureError):
+        measure.read_raw(short)
+    text = tmp_path / "text.raw"
+    text.write_text("Title: test\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\nValues:\n 0\t0\n")
+    with pytest.raises(MeasureError):
+        measure.read_raw(text)
+
+
+# cycles, windows and drift
+
+def test_cycles_between_counts_each_divided_period():
+    crossings = np.arange(200) / 3.2e9
+    edges = crossings[[5, 37, 69, 100]] + 1e-12
+    assert list(measure.cycles_between(crossings, edges)) == [32, 32, 31]
+
+
+def test_cycles_between_refuses_edges_outside_the_crossings():
+    crossings = np.arange(100) / 3.2e9
+    with pytest.raises(MeasureError):
+        measure.cycles_between(crossings, [1e-9, 40e-9])
+    with pytest.raises(MeasureError):
+        measure.cycles_between(crossings, [2e-9, 1e-9])
+
+
+def test_window_frequencies_of_a_stepped_oscillator():
+    first = np.arange(32) / 3.2e9
+    second = first[-1] + (np.arange(1, 33)) / 3.201e9
+    frequencies = measure.window_frequencies(np.concatenate((first, second)), [0.0, first[-1], second[-1]])
+    assert frequencies == pytest.approx([3.2e9, 3.201e9], rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.window_frequencies(first, [0.0, 0.5e-9])
+
+
+def test_drift_is_the_change_along_the_line_and_keeps_its_sign():
+    rising = 3.2e9 + 2e3 * np.arange(20)
+    assert measure.drift(rising) == pytest.approx(38e3)
+    assert measure.drift(rising[::-1]) == pytest.approx(-38e3)
+    with pytest.raises(MeasureError):
+        measure.drift([3.2e9, 3.2e9])
+
+
+# steps and signs of a loop run
+
+def test_group_steps_recovers_each_sign_and_size():
+    rng = np.random.default_rng(3)
+    fine = rng.integers(28, 35, 30)
+    prop = rng.integers(0, 3, 30)
+    times = np.arange(30) * 10e-9
+    frequencies = 3.2e9 + 0.44e6 * fine - 0.08e6 * prop + 1e3 * np.arange(30)
+    steps = measure.group_steps(frequencies, times, {"fine": fine, "prop": prop})
+    assert steps["fine"] == pytest.approx(0.44e6, rel=1e-6)
+    assert steps["prop"] == pytest.approx(-0.08e6, rel=1e-6)
+
+
+def test_group_steps_refuses_a_group_that_never_moves():
+    with pytest.raises(MeasureError):
+        measure.group_steps(np.full(10, 3.2e9), np.arange(10.0), {"prop": np.ones(10)})
+
+
+def test_decision_threshold_finds_the_sampler_offset_in_either_order():
+    errors = np.array([-20, -9, -4, 1, 3, 6, 12, 30]) * 1e-12
+    late = errors > 2e-12
+    threshold, wrong = measure.decision_threshold(errors, late, 20e-12)
+    assert wrong == 0 and 1e-12 < threshold < 3e-12
+    threshold, wrong = measure.decision_threshold(errors[::-1], late[::-1], 20e-12)
+    assert wrong == 0 and 1e-12 < threshold < 3e-12
+
+
+def test_decision_threshold_stays_inside_its_limit():
+    errors = np.array([-10, -5, 5, 10, 25, 30]) * 1e-12
+    late = errors > 27e-12
+    threshold, wrong = measure.decision_threshold(errors, late, 20e-12)
+    assert threshold <= 20e-12 and wrong == 1
+
+
+def locked_run(cycles=20, offset=2e-12):
+    errors = 1e-12 * np.array([10, 7, 3, -1, -4, -2, 1, 4, 2, -1] * (cycles // 10), float)
+    late = errors > offset
+    corrections = np.where(late, 1.0e6, -1.0e6)
+    halves = np.array(["acquisition"] * (cycles // 2) + ["tracking"] * (cycles // 2))
+    return errors, late, corrections, halves
+
+
+def test_sign_errors_of_a_working_loop_is_zero():
+    count, threshold, _ = measure.sign_errors(*locked_run(), 20e-12)
+    assert count == 0 and 1e-12 < threshold < 3e-12
+
+
+def test_sign_errors_catches_an_inverted_group_in_its_half():
+    errors, late, corrections, halves = locked_run()
+    corrections[halves == "tracking"] *= -1
+    count, _, wrong = measure.sign_errors(errors, late, corrections, halves, 20e-12)
+    assert count == 10 and wrong[halves == "tracking"].all() and not wrong[halves == "acquisition"].any()
+
+
+def test_sign_errors_counts_a_half_stuck_at_one_decision():
+    errors, late, corrections, halves = locked_run()
+    late[:10] = True
+    corrections[:10] = 1.0e6
+    count, _, wrong = measure.sign_errors(errors, late, corrections, halves, 20e-12)
+    assert wrong[:10].all() and count >= 10
+
+
+def test_sign_errors_refuses_unequal_inputs():
+    errors, late, corrections, halves = locked_run()
+    with pytest.raises(MeasureError):
+        measure.sign_errors(errors[:-1], late, corrections, halves, 20e-12)
+
+
+def test_sign_errors_leave_decisions_within_the_resolution_unjudged():
+    errors = 1e-12 * np.array([-6, 1.5, 1.8, 2.2, 2.5, 8, -6, 1.5, 2.5, 8])
+    late = np.array([False, False, True, False, True, True, False, False, True, True])
+    corrections = np.where(late, 1.0e6, -1.0e6)
+    halves = np.array(["acquisition"] * 5 + ["tracking"] * 5)
+    assert measure.sign_errors(errors, late, corrections, halves, 20e-12)[0] == 1
+    assert measure.sign_errors(errors, late, corrections, halves, 20e-12, resolution=1e-12)[0] == 0

@@ -1,35 +1,19 @@
 * behavioural divide-by-32 for the loop benches, never used in cells/ or top/
-* five master-slave toggle stages on the rising clock, reset to their preset levels
-.subckt toggle_standin vdd vss clkp clkn rst_n preset q qb tau=3p width=0.05
-.param load=10f
-* clock high and reset asserted, as smooth switches
-bclock clock vss v=0.5*(1+tanh(v(clkp,clkn)/width))
-breset reset vss v=0.5*(1-tanh((v(rst_n,vss)-0.5*v(vdd,vss))/0.05))
+* It counts the stand-in oscillator's cycles from the release of rst_n, and fb rises 15 cycles after it and every 32
+* cycles after that. The edges take the rise and fall times and the lead of fbb that the sweep measured on the
+* analog top. The presets are not modelled, since the bench aligns its reference to the first edges.
+.subckt divider_standin vdd vss frequency rst_n preset0 preset1 preset2 preset3 fb fbb
++ rise_sharpness=70 fall_sharpness=70 fbb_lead=0
+breleased released vss v=0.5*(1+tanh((v(rst_n,vss)-0.5*v(vdd,vss))/0.05))
+brate rate vss v=v(frequency,vss)*v(released,vss)
+acount %vd(rate vss) %vd(count vss) cycle_counter
+.model cycle_counter int(gain=1e9 out_ic=0 out_lower_limit=-1e12 out_upper_limit=1e12)
+bq q vss v=0.5*v(vdd,vss)*(1+tanh(rise_sharpness*sin(2*pi*(v(count,vss)-15)/32)))
+bqb qb vss v=0.5*v(vdd,vss)*(1-tanh(fall_sharpness*sin(2*pi*(v(count,vss)-15+fbb_lead)/32)))
 
-* each latch regenerates to the rails through a comparator on the other one
-bslave_b slave_b vss v=0.5*v(vdd,vss)*(1-tanh((v(slave,vss)-0.5*v(vdd,vss))/0.02))
-bmaster_level master_level vss v=0.5*v(vdd,vss)*(1+tanh((v(master,vss)-0.5*v(vdd,vss))/0.02))
-
-* master follows the inverted slave while the clock is low
-bmaster vss master i={load/tau}*((1-v(clock,vss))*(1-v(reset,vss))*(v(slave_b,vss)-v(master,vss))
-+ + v(reset,vss)*(v(vdd,vss)-v(preset,vss)-v(master,vss)))
-cmaster master vss {load}
-rmaster master vss 1e12
-
-* slave follows the master while the clock is high
-bslave vss slave i={load/tau}*(v(clock,vss)*(1-v(reset,vss))*(v(master_level,vss)-v(slave,vss))
-+ + v(reset,vss)*(v(preset,vss)-v(slave,vss)))
-cslave slave vss {load}
-rslave slave vss 1e12
-
-bq q vss v=0.5*v(vdd,vss)*(1+tanh((v(slave,vss)-0.5*v(vdd,vss))/0.1))
-bqb qb vss v=v(vdd,vss)-v(q,vss)
-.ends toggle_standin
-
-.subckt divider_standin vdd vss ckp ckn vbn rst_n preset0 preset1 preset2 preset3 fb fbb
-xcml vdd vss ckp ckn rst_n vss div2 div2b toggle_standin
-xstage0 vdd vss div2 div2b rst_n preset0 div4 div4b toggle_standin
-xstage1 vdd vss div4 div4b rst_n preset1 div8 div8b toggle_standin
-xstage2 vdd vss div8 div8b rst_n preset2 div16 div16b toggle_standin
-xstage3 vdd vss div16 div16b rst_n preset3 fb fbb toggle_standin
+* output stage of the last tspc and its route to the sampler
+rfb q fb 100
+rfbb qb fbb 100
+cwfb fb vss 5f
+cwfbb fbb vss 5f
 .ends divider_standin
