@@ -6,7 +6,8 @@ import os
 import resource
 import time
 
-from benches import divider_bench, osc_bench, sampler_bench, tank_bench
+import model.blocks
+from benches import divider_bench, noise_bench, osc_bench, sampler_bench, tank_bench
 from benches.printing import say, show
 
 
@@ -30,6 +31,13 @@ def oscillator_measurements(corner, tuning, start):
             "swing_v": start["swing_v"], "tail_ma": start["tail_ma"]}
 
 
+def sampler_and_noise(corner, folder):
+    """The sampler's static phase error, then the noise, divider and sampler measurements of the model, which take
+    the sampler's offset."""
+    sampler = sampler_bench.phase_error(corner, folder / "sampler")
+    return sampler, noise_bench.model_measurements(corner, folder / "model_benches", sampler["offset_ps"] * 1e-12)
+
+
 def run(corner):
     folder = corner.folder
     results = parallel({
@@ -37,10 +45,10 @@ def run(corner):
         "start": lambda: osc_bench.start_transient(corner, folder / "start"),
         "tank": lambda: tank_bench.tank_figures(corner, folder / "tank"),
         "divider": lambda: divider_bench.max_input_ghz(corner, folder / "divider"),
-        "sampler": lambda: sampler_bench.phase_error(corner, folder / "sampler"),
+        "sampler": lambda: sampler_and_noise(corner, folder),
     })
     (tuning, _), (start, _), (tank, tank_wall) = results["tuning"], results["start"], results["tank"]
-    divider, sampler = results["divider"][0], results["sampler"][0]
+    divider, (sampler, noise_measurements) = results["divider"][0], results["sampler"][0]
 
     figures = dict(tuning["figures"])
     figures.update(start["figures"])
@@ -68,5 +76,8 @@ def run(corner):
 
     (folder / "tuning.json").write_text(json.dumps({"corner": corner.name, "table": tuning["table"]}))
     (folder / "oscillator.json").write_text(json.dumps(oscillator_measurements(corner, tuning, start)))
+    # the phase-domain model, fed only by what this bench measured at this corner
+    measurements = {"oscillator": oscillator_measurements(corner, tuning, start), **noise_measurements}
+    figures.update(model.blocks.figures(measurements, folder / "model", log=say))
     show(figures)
-    return {"figures": figures, "oscillator": oscillator_measurements(corner, tuning, start)}
+    return {"figures": figures, "oscillator": measurements["oscillator"]}
