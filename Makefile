@@ -7,7 +7,7 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test unit loop loop-full blocks sampler plots clean
+.PHONY: setup test unit loop loop-full blocks sampler logic crossings plots clean
 
 setup: $(VENV)/.done
 
@@ -16,7 +16,7 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# the closed loop on transistors at typical
+# bench loop at typical: the settling run and twenty transistor cycles
 loop: setup
 	signoff sim signoff/klavik.toml loop --corner tt
 
@@ -26,6 +26,13 @@ loop-full: setup
 
 blocks: setup
 	signoff sim signoff/klavik.toml blocks --corner tt
+
+logic: setup
+	signoff sim signoff/klavik.toml logic --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: setup
+	$(PY) scripts/crossings.py
 
 sampler: setup
 	signoff sim signoff/klavik.toml sampler --corner tt
@@ -40,6 +47,7 @@ unit: setup
 
 plots: setup
 	$(PY) scripts/plots.py
+	$(PY) scripts/model_plots.py --blocks build/signoff/klavik/spec/blocks/tt/model --loop build/signoff/klavik/spec/loop/tt
 
 clean:
 	rm -rf build

@@ -15,8 +15,26 @@ Range lost at the capacitance corners with a MIM fixed capacitor
 Start-up margin of 0.87 at ss_hot with a 24 µm pair
    The pair ran in strong inversion (g_m/I_D of 3.5). It was widened to 138 µm.
 
-Start-up margin of 1.77 at ss_hot, still open
-   With the bias cell and the high-resistance corner the least margin over the code range is 1.77 at the low codes (2.97 GHz), where the coil's loss is highest, against at least 2. The tail follows the bias reference, whose res_high_po current is about 19% low at this corner. A reference that does not follow the poly, or a core whose margin varies less across the band, is needed. The row stays on the pending list.
+Start-up margin of 1.77 to 2.79 at ss_hot across the codes
+   With the bias cell and the high-resistance corner the least margin over the code range was 1.77 at the low codes (2.97 GHz), where the coil's loss is highest, and the largest 2.79 at the high codes. The tail followed a res_high_po reference whose current runs about 19% low at this corner. The bias is now a constant-g_m reference, and each coarse bit switches a tail segment of its own, so the tail is 72 + 2.25 (31 − band) reference units. The margin at ss_hot is 2.33 to 2.59 over every band with the other banks at both ends.
+
+Coarse step of 0.5 to 3 MHz at bands 8, 16 and 24 with two tail segments
+   The first band trim switched two tail segments with band[4:3]. The frequency falls about 18 MHz per milliampere of tail current, so the current steps at those carries cancelled most of the coarse step. One segment per coarse bit keeps the tail linear in the band code.
+
+Start-up margin still 2.19 to 2.70 across the bands at ss_hot
+   A trim of 1.5 reference units per coarse unit left the margin rising with the band. 2.25 units flatten it.
+
+Varactors at 2.2 V and +3.2 MHz after a wake
+   vvar collapsed in standby because the lower leg of its divider stayed connected, and on enable the bank nodes recharged through their 100 ns chains. The lower leg now opens in standby and a 5 µA divider of the same ratio holds vvar.
+
+Code-edge kick of 1.958 V at ff_cold
+   Larger coarse inverters raised the kick at code edges, and the same kick on the fine, tracking and proportional outputs (1.95 to 1.96 V) had never been measured, because stress was read only in the band sweep. Every inverter output now carries a MIM capacitor (75 fF coarse and tracking, 20 fF fine, 35 fF proportional), and stress is read on one unit at each end of every bank.
+
+Tracking unit step read −2.2 MHz after a 32-unit jump
+   Minimum tracking inverters loaded by 75 fF settled in about 5 ns at ss_hot. They are now twice minimum, the tuning run walks the code upward, and the one large jump gets 10 ns to settle.
+
+Start drift of +23.6 MHz at ss_hot
+   The drift was first read from 20 ns after enable, while the swing was still building. It now starts 25 ns after the swing reaches half its final value.
 
 Swing of 0.63 V in band 31
    The tank's parallel resistance rises with the square of frequency and the coarse bank's loss vanishes at the top band. The tail was reduced to 4.4 mA.
@@ -34,7 +52,7 @@ Proportional step of 0.02 to 0.03 MHz, then 0.10 MHz
    The proportional units' low control level was first too close to vdd and then too far from it. It is set at 0.7 vdd by a poly divider.
 
 Band steps misread by up to 8 MHz
-   The minimum control inverter takes about 3 ns to swing the gate of the bit-4 switch. The tuning bench settles 4 ns after a band step.
+   The minimum control inverter took about 3 ns to swing the gate of the bit-4 switch, and 4 ns after a carry the frequency was still creeping about 0.3 MHz/ns. The coarse inverters now grow with the bit's weight and settle in 2 ns.
 
 Sampler, retime and output buffer
 ---------------------------------
@@ -95,3 +113,51 @@ The transistor loop did not lock: released inside the start drift, with device b
 
 Hand-off equivalent 20% above the bank's ratio
    The first loop filter assumed 5 MHz over 0.4 MHz (12.5 units). The tuning curves at tt give 4.75 MHz over 0.45 MHz near the tracking bank's centre, so the design value is now 10.5 units.
+
+Logic
+-----
+
+Tracking gear ran away after a gear shift taken on the sign-change window alone
+   The window rule let the integrator sit several fine units off at the shift, and relock took 2.2 to 3.6 µs. The gear now runs wake, acquisition and tracking, and a shift also needs 14 to 18 early decisions of 32 after at least 32 cycles in the gear. At each automatic shift the integrator takes the mean code applied over the window.
+
+Equivalent measurement off by 7% and more
+   Measured in 16-cycle blocks, the step response's ringing entered the result. In tracking gear, a design value 37% low or 60% high left the measurement 15 to 33% off, because tracking gear answers a large step with an oscillation that hardly decays. The equivalent is now measured in acquisition gear, over 64-cycle blocks and 128-cycle settled sums, and comes within 1.6% for design values from 47% low to 45% high.
+
+Preset search failed at ff_cold for one seed
+   An edge within the sampler's offset of the reference read late although the feedback counter had already counted it. Each trial is now classed by the feedback count.
+
+Feedback counter X in Icarus
+   With rst_n low from the start and no fb edge, the fb-domain counter stayed unknown. It is also held in reset while the divider is.
+
+Lock stayed flagged for 170 cycles after a 120 MHz jump
+   The feedback-count limit of two edges from 64 was too loose. Lock is lost when a 64-cycle block counts more than one edge away from 64.
+
+Lock after a wake lagged the settled phase by 1 to 4 µs
+   The first 64-cycle feedback count read 62 or 63 edges because the synchroniser shows the count two cycles late, and settled tracking meets the lock window (runs up to 8, at least 16 sign changes) in only about 42% of windows. The first block now starts two cycles later, and the first lock after a wake allows runs up to 24 with 4 sign changes. Lock also needs 32 cycles without the wake gains, since a GEAR override from wake to tracking gains had flagged lock 47 to 73 ps off.
+
+Wake proportional step clipped at the fine bank's end
+   With the integrator near the upper hand-off zone before standby, a late decision added only 9 or 10 units, and the integrator landed 8 units off. Wake gear now has 16-unit hand-off zones.
+
+UNOPTFLAT missed by lint
+   ``verilator --lint-only`` did not report two ``always_comb`` blocks that read each other's outputs. They are assigns now, and lint runs with ``--cc -Wall``.
+
+Bench logic on several cores
+   NumPy's thread pool inside the simulator's embedded Python took several cores. The driver holds every thread pool to one.
+
+Model
+-----
+
+Tuning fit took 200 sweeps
+   Alternating least squares left 640 Hz of residual after 30 sweeps. The fit is Gauss-Newton on all tables at once (0.07 s a corner).
+
+Impulse-sensitivity run took 904 s
+   It ran 200 steps a cycle with 40 kicks from 30 ns. The amplitude settles by 14 ns, so 22 kicks start at 15 ns at 100 steps a cycle, which gave the same ISF within 0.3% rms because the kicked and kick-free oscillators share every time step.
+
+StrongARM noise read at the clock's 50% crossing
+   With the tail barely on it gave 288 nV/√Hz. It is read at 90% of the clock, with the tail fully on (61 nV/√Hz).
+
+Slips miscounted in the model
+   Counting periods without exactly one feedback edge was wrong, because a phase crossing zero legitimately gives none or two. A slip is now a change in the index of the feedback edge nearest each reference edge.
+
+Bandwidth of 8.5 MHz at tt
+   The jitter-transfer bandwidth is set by the proportional path (0.24 ps a cycle against 0.99 ps of detector input jitter) with the strong tracking integral adding 7 dB of peaking, which a linear loop with the two-cycle latency reproduces (8.7 MHz). Three attempts were recorded in the model: the proportional step scaled down (0.054 MHz gave 6.9 MHz), the tracking integral gain cut from 12 to 3 (7.4 MHz), and a grid of both, in which nothing below 5.6 MHz held lock. The oscillator's flicker FM, 98.5% of it from the bias reference through the tail, meets the reference floor near 4.6 MHz, so a narrower loop lets the slow phase error outgrow the detector's white noise and lock drops. In the model, a tail-gate filter at 30 kHz or lower, a tracking gear that drops to an integral gain of 1 and half the proportional gain after 256 cycles, and wider loss limits give 2.95 MHz with 0.51 ps of jitter and no lock drops. None of it is built yet, so the row stays open.

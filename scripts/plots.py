@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Makes doc/tuning_curves.png and doc/lock_transient.png from the blocks and loop runs of one corner."""
+"""Makes doc/tuning_curves.png from the blocks run of one corner. scripts/model_plots.py makes the lock transient
+and the phase noise by source."""
 
 import argparse
 import json
@@ -26,7 +27,7 @@ def tuning(path, output):
     rows = data["table"]
     figure, (bands, groups) = plt.subplots(1, 2, figsize=(10, 4))
 
-    for fine, label in ((0, "fine 0"), (63, "fine 63")):
+    for fine, label in ((0, "fine 0"), (64, "fine 64")):
         points = sorted((band, frequency) for band, code, prop, track, frequency in rows
                         if code == fine and track == 16 and prop in (0, 2) and (fine == 0) == (prop == 0))
         bands.plot([band for band, _ in points], [frequency / 1e9 for _, frequency in points], ".-", label=label)
@@ -49,30 +50,11 @@ def tuning(path, output):
     figure.savefig(output, dpi=90)
 
 
-def transient(path, output):
-    data = json.loads(path.read_text())
-    cycles = range(len(data["phase_error_s"]))
-    errors = [value * 1e12 for value in data["phase_error_s"]]
-    figure, axis = plt.subplots(figsize=(8, 3.6))
-    axis.plot(cycles, errors, ".-")
-    axis.axhline(0, color="0.6", linewidth=0.8)
-    for key, label in (("run_edge", "loop released"), ("handoff_edge", "hand-off"), ("gear_shift_edge", "tracking gear")):
-        if data.get(key) is None:
-            continue
-        axis.axvline(data[key], linestyle="--", color="0.4", linewidth=0.8)
-        axis.annotate(label, (data[key], max(errors)), rotation=90, va="top", ha="right", fontsize=8)
-    axis.set(xlabel="reference cycle", ylabel="fb minus ref (ps)",
-             title=f"Phase error of the closed loop on transistors, bench loop at {data['corner']}")
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
     tuning(newest(f"*/spec/blocks/{arguments.corner}/tuning.json"), ROOT / "doc/tuning_curves.png")
-    transient(newest(f"*/spec/loop/{arguments.corner}/trace.json"), ROOT / "doc/lock_transient.png")
 
 
 if __name__ == "__main__":
