@@ -111,6 +111,27 @@ Transistor loop preset 16 MHz slow
 The transistor loop did not lock: released inside the start drift, with device bypass on
    With the corrected presets the loop still failed at every corner. At tt the analog top's frequency fell by 2 MHz between 14 and 34 ns, after the open-loop run had measured it, because the bank gate nodes, vvar and the coarse drains settle with a time constant near 100 ns after the oscillator starts, and the loop was released at 33 ns, about four fine units slow. The acquisition gains needed 25 cycles to catch up, by which time the phase error had grown from 60 to 155 ps, and the decision never changed sign. At ss_hot and ff_cold the frequency climbed 7 MHz and fell 2.7 MHz over 600 ns after the first hand-off. That slow drift was first put on the oscillator, but it came from the loop deck's ``.options bypass=1``: the same oscillator deck at ss_hot with the codes held and the hand-off applied climbed 6 MHz over 850 ns with device bypass and settled within 0.7 MHz of its start without it, taking the hand-off as a clean +1.24 MHz step. Device bypass is now set in no deck, every closed-loop run starts from settled node voltages and prints the free-running drift over the 20 cycles before release, and the gear shifts only after a window with repeated sign changes.
 
+Restart with uic left 80 to 280 kHz of slow offset
+   ngspice ignores .ic lines on the kit models' internal body nodes, so a restart from saved node voltages kicked vbias by 0.36 mV and the coarse drains further. Each restart of the loop bench now runs a 14 ns probe and shifts every slow oscillator and bias node so its average over whole cycles sits at its operating point, in three rounds, with a reach of 100 mV and a node that ignores its shift put back.
+
+Settling from the operating point with codes held took too long
+   The top drifted 1.5 MHz over 400 ns and was still moving about 0.1 MHz per 200 ns, which would cost more than the whole CI budget. The compensated restarts replace it. The drift over the 20 held cycles before release is still 0.21 fine step at tt and 0.10 at ss_hot against a tenth, from a few coarse drains and vbias left 0.1 to 3 mV off their operating point.
+
+Presets up to 0.78 MHz off
+   The fine step read 1 to 3.5 ns after a code step was 12% (tt) to 25% (ff_cold) above the settled step. The presets are now measured on the settled top and corrected with the settled step.
+
+Settling run at 0.23 s of CPU a nanosecond
+   The first stand-in divider, flip-flops of B-sources with 3 ps time constants, needed 28 000 steps per 100 ns. The stand-in divider now counts the stand-in oscillator's phase and copies the transistor divider's measured edges (0.05 s/ns).
+
+Transistor run decided late for all 20 cycles
+   The whole top's detector turns from early to late near −15 ps, where the symmetric stand-in divider had given −7 ps, because fbb falls 9 to 12 ps ahead of fb and fb rises in 83 to 112 ps. The stand-in divider now takes the measured edges and the transistor run starts 10 ps from the measured threshold.
+
+Tracking half of the transistor run one-sided
+   With the product acquisition gains the run left acquisition 8 ps past the threshold, and tracking gear did not cross back within ten cycles (10 sign errors). The acquisition half uses the register block's test gains (two fine units proportional, no integral).
+
+Time reversal in the Icarus shim at ff_cold
+   A time step rejected at 0.66 ns fell behind the shim's time when the sequencer-state outputs switched as the logic took over from the boot script. Every output bit now has a held value.
+
 Hand-off equivalent 20% above the bank's ratio
    The first loop filter assumed 5 MHz over 0.4 MHz (12.5 units). The tuning curves at tt give 4.75 MHz over 0.45 MHz near the tracking bank's centre, so the design value is now 10.5 units.
 
