@@ -10,6 +10,8 @@ PROP_UNITS = 2
 TRACK_UNITS = 32
 TRACK_CENTRE = 16
 SWEEPS = 20
+# runs that disagree by more than this rms are fitted apart (CodeTable._staged)
+AGREEMENT_HZ = 100e3
 
 
 class TuningError(ValueError):
@@ -63,6 +65,78 @@ class CodeTable:
     def __init__(self, points):
         points, codes = checked_points(points)
         self.points = points
+        band, fine, prop, track = codes.T
+        self._joint(points, codes)
+        if self.residual_hz <= AGREEMENT_HZ:
+            return
+        sweep = ((fine == 0) & (prop == 0)) | ((fine == FINE_UNITS) & (prop == PROP_UNITS))
+        if np.count_nonzero(sweep) >= 4 and np.count_nonzero(~sweep) >= 8:
+            self._staged(points, codes, sweep)
+
+    def _staged(self, points, codes, sweep):
+        """Band sweeps and the detail runs on one band, fitted apart.
+
+        A band sweep reads each band a few nanoseconds after its step, while the tail current that the band trims
+        is still settling, so its readings are offset by megahertz in the sweep's direction, and differently in
+        the upward and the downward sweep. The group tables therefore come from the detail runs alone, with a
+        level of their own and a drift linear in the order of their points, which takes up most of the bank nodes'
+        slow settling over the run, and each band's level is the mean of its sweep readings less those tables. The band
+        scales stay at one, since a varactor's capacitance adds the same 1/f^2 in every band to first order."""
+        inverse = points[:, 4] ** -2.0
+        band, fine, prop, track = codes.T
+        detail = ~sweep
+        seen = {name: np.zeros(size, bool) for name, size in (("fine", FINE_UNITS + 1), ("prop", PROP_UNITS + 1),
+                                                               ("track", TRACK_UNITS + 1))}
+        for name, column in (("fine", fine), ("prop", prop), ("track", track)):
+            seen[name][column[detail]] = True
+        levels = sorted(set(band[detail].tolist()))
+        reference = {"fine": int(np.flatnonzero(seen["fine"])[0]), "prop": int(np.flatnonzero(seen["prop"])[0]),
+                     "track": int(min(np.flatnonzero(seen["track"]), key=lambda code: abs(code - TRACK_CENTRE)))}
+        columns = [("level", code) for code in levels] + [("drift", 0)]
+        columns += [(name, int(code)) for name in ("fine", "prop", "track") for code in np.flatnonzero(seen[name])
+                    if code != reference[name]]
+        position = {column: index for index, column in enumerate(columns)}
+        rows = np.flatnonzero(detail)
+        matrix = np.zeros((rows.size, len(columns)))
+        for row_index, row in enumerate(rows):
+            matrix[row_index, position[("level", int(band[row]))]] = 1.0
+            matrix[row_index, position[("drift", 0)]] = (row_index - (rows.size - 1) / 2) / rows.size
+            for name, column in (("fine", fine), ("prop", prop), ("track", track)):
+                key = (name, int(column[row]))
+                if key in position:
+                    matrix[row_index, position[key]] = 1.0
+        solution, _, rank, _ = np.linalg.lstsq(matrix, inverse[rows], rcond=None)
+        if rank < len(columns):
+            raise TuningError("the detail runs do not separate the groups")
+        tables = {}
+        for name, size in (("fine", FINE_UNITS + 1), ("prop", PROP_UNITS + 1), ("track", TRACK_UNITS + 1)):
+            table = np.zeros(size)
+            for code in np.flatnonzero(seen[name]):
+                if code != reference[name]:
+                    table[code] = solution[position[(name, int(code))]]
+            tables[name] = _filled(table, seen[name], name)
+
+        groups = tables["fine"][fine] + tables["prop"][prop] + tables["track"][track]
+        band_level = np.zeros(BANDS)
+        known = np.zeros(BANDS, bool)
+        for code in range(BANDS):
+            mine = sweep & (band == code)
+            if np.any(mine):
+                band_level[code] = np.mean(inverse[mine] - groups[mine])
+                known[code] = True
+        for code in levels:
+            if not known[code]:
+                band_level[code] = solution[position[("level", code)]]
+                known[code] = True
+        self.band = _filled(band_level, known, "band")
+        self.fine, self.prop, self.track = tables["fine"], tables["prop"], tables["track"]
+        self.scale = np.ones(BANDS)
+        self.band = self.band + self.track[TRACK_CENTRE]
+        self.track = self.track - self.track[TRACK_CENTRE]
+        found = np.array([self.frequency(*row) for row in codes])
+        self.residual_hz = float(np.sqrt(np.mean((found - points[:, 4]) ** 2)))
+
+    def _joint(self, points, codes):
         inverse = points[:, 4] ** -2.0
         band, fine, prop, track = codes.T
 
