@@ -1,7 +1,8 @@
 """Bit-exact twin of rtl/klavik_ctrl.sv at the rising reference edges.
 
-Each step() computes every next value from the registers as they were before the edge, in the order of the RTL's
-combinational paths, and then commits them all, as the flops do."""
+Each edge computes every next value from the registers as they were before the edge, in the order of the RTL's
+combinational paths, and then commits them, as the flops do. A register that no later block reads in the same
+edge is written back as soon as its own block has used it."""
 
 import dataclasses
 
@@ -14,9 +15,17 @@ OFF, BIAS, OSC_START, BAND_SEARCH, PRESET_SEARCH, ACQUIRE, MEASURE, TRACK = rang
 STANDBY, WAKE_BIAS, WAKE_OSC, WAKE, FAILURE, HOLD = range(8, 14)
 STATE_NAMES = ("OFF", "BIAS", "OSC_START", "BAND_SEARCH", "PRESET_SEARCH", "ACQUIRE", "MEASURE", "TRACK", "STANDBY",
                "WAKE_BIAS", "WAKE_OSC", "WAKE", "FAILURE", "HOLD")
+LOOP_STATES = (ACQUIRE, MEASURE, TRACK, WAKE, HOLD)
+DIVIDER_HELD = (OFF, BIAS, OSC_START, STANDBY, WAKE_BIAS, WAKE_OSC, FAILURE)
+WAKE_STATES = (STANDBY, WAKE_BIAS, WAKE_OSC, WAKE)
+WOKEN_STATES = (WAKE_BIAS, WAKE_OSC, WAKE, TRACK)
+
+# bank ends
+INTEGRAL_ENDS, TRACK_ENDS = (0, INTEGRAL_MAX), (0, 32)
 
 # gears
 ACQUISITION, TRACKING, WAKE_GEAR = 0, 1, 2
+OVERRIDE_GEARS = (None, ACQUISITION, TRACKING, WAKE_GEAR)
 
 # register addresses
 CTRL, PRESET, DIVIDER, GEAR, EQUIV, STATUS, CODES, TIMING = range(0x00, 0x20, 4)
@@ -40,6 +49,12 @@ LOCK_SUM, LOSS_SUM, LOCK_CHANGES, SHIFT_CHANGES, SHIFT_SUM, RUN_LIMIT, LOSS_RUN 
 LOCK_COUNT_ERROR, LOSS_COUNT_ERROR = 1, 1
 WAKE_SHIFT_CHANGES, WAKE_SHIFT_SUM, WAKE_RUN, WAKE_CHANGES = 4, 4, 24, 4
 SATURATION_CYCLES = 64
+LOCK_LOW, LOCK_HIGH = 32 - LOCK_SUM // 2, 32 + LOCK_SUM // 2
+LOSS_LOW, LOSS_HIGH = 32 - LOSS_SUM // 2, 32 + LOSS_SUM // 2
+SHIFT_LOW, SHIFT_HIGH = 16 - SHIFT_SUM // 2, 16 + SHIFT_SUM // 2
+WAKE_SHIFT_LOW, WAKE_SHIFT_HIGH = 8 - WAKE_SHIFT_SUM // 2, 8 + WAKE_SHIFT_SUM // 2
+HISTORY_MASK = (1 << 64) - 1
+HISTORY_KEPT = (1 << 63) - 1
 
 
 @dataclasses.dataclass
@@ -66,17 +81,19 @@ def clamp(value, low, high):
 
 
 def ones(value):
-    return bin(value).count("1")
+    return value.bit_count()
 
 
 def long_run(history, span, limit=RUN_LIMIT):
     """A run of more than limit equal decisions among the newest span of history (newest in bit 0)."""
-    full = (1 << (limit + 1)) - 1
-    for start in range(span - limit):
-        piece = history >> start & full
-        if piece in (0, full):
-            return True
-    return False
+    # such a run is limit equal neighbours in a row, found by doubling the length of the rows of equal bits
+    equal = ~(history ^ history >> 1) & ((1 << (span - 1)) - 1)
+    length = 1
+    while length < limit:
+        shift = min(length, limit - length)
+        equal &= equal >> shift
+        length += shift
+    return equal != 0
 
 
 def choose_preset(rising, early):
@@ -92,7 +109,7 @@ def choose_preset(rising, early):
 
 
 def effective_gear(automatic, override):
-    return {1: ACQUISITION, 2: TRACKING, 3: WAKE_GEAR}.get(override, automatic)
+    return OVERRIDE_GEARS[override] if override else automatic
 
 
 class Controller:
@@ -193,78 +210,80 @@ class Controller:
                        self.standby_pending, self.failure)
 
     def step(self, early, fb_edges):
+        self.edge(early, fb_edges)
+        return self.outputs()
+
+    def edge(self, early, fb_edges):
+        """step() without building the outputs, for loops that read the output registers directly."""
         early = 1 if early else 0
         if fb_edges not in (0, 1, 2):
             raise ValueError(f"fb_edges must be 0, 1 or 2, not {fb_edges}")
 
         # feedback counter, held in reset while the divider is
-        if self.div_rst_n:
-            self.fb_edges_total = (self.fb_edges_total + fb_edges) & COUNT_MASK
-        else:
-            self.fb_edges_total = 0
+        div_rst_n = self.div_rst_n
+        fb_total = (self.fb_edges_total + fb_edges) & COUNT_MASK if div_rst_n else 0
         fb_count = self.sync_second
 
         # gear in use and bank ends, from the registers
-        gear = effective_gear(self.auto_gear, self.gear_override)
-        saturated = ((self.integral == INTEGRAL_MAX and self.track_count == 32)
-                     or (self.integral == 0 and self.track_count == 0))
-        at_end = self.integral in (0, INTEGRAL_MAX) or self.track_count in (0, 32)
+        auto_gear, gear_override = self.auto_gear, self.gear_override
+        gear = OVERRIDE_GEARS[gear_override] if gear_override else auto_gear
+        integral, track_count = self.integral, self.track_count
+        at_end = integral in INTEGRAL_ENDS or track_count in TRACK_ENDS
+        saturated = at_end and (integral == INTEGRAL_MAX and track_count == 32 or integral == 0 and track_count == 0)
+        lock = self.lock
 
-        sequence = self._sequencer(early, fb_count, gear, saturated)
-        run = sequence["run"]
-        search = self._band_search(sequence, fb_count)
-        detect = self._lock_detect(early, run, gear, sequence["lock_enable"], at_end, saturated, fb_count)
-        filtered = self._filter_gains(early, run, gear)
-        drift = self._drift(early, run, gear, sequence, filtered, fb_count)
-        loop = self._filter_update(early, run, gear, sequence, filtered, drift, detect)
-
-        # commit every register, as at the clock edge
-        self._commit_regs(sequence, drift)
-        for name, value in {**search, **detect["registers"], **loop, **drift["registers"],
-                            **sequence["registers"]}.items():
-            setattr(self, name, value)
-        self.sync_second = self.sync_first
-        self.sync_first = self.fb_edges_total
-        if not self.div_rst_n:
-            self.fb_edges_total = 0
-        return self.outputs()
-
-    # sequencer
-
-    def _sequencer(self, early, fb_count, gear, saturated):
+        # sequencer
         state = self.state
-        running = state in (ACQUIRE, MEASURE, TRACK, WAKE, HOLD)
-        run = int(running and self.settled and not self.hold)
-
+        run = state in LOOP_STATES and self.settled and not self.hold
+        enable, standby_request = self.enable, self.standby_request
+        manual_run, measured = self.manual_run, self.measured
         state_next = state
-        timer_next = self.timer - 1 if self.timer else 0
-        trial_next, trial_step_next = self.trial, self.trial_step
-        first_late_next, final_release_next = self.first_late, self.final_release
-        manual_run_next, researched_next, band_valid_next = self.manual_run, self.researched, self.band_valid
-        measured_next = self.measured
-        div_rst_n_next = self.div_rst_n
+        timer = self.timer
+        timer_next = timer - 1 if timer else 0
+        div_rst_n_next = div_rst_n
         search_start = load_band = load_fine = load_track = divider_update = 0
-        load_band_value = self.preset_band if self.manual else 16
-        load_fine_value = self.preset_fine if self.manual else 32
-        load_track_value = self.preset_track if self.manual else 16
-        rising_next, early_next = list(self.rising), list(self.early_seen)
-        divider_found = choose_preset(rising_next, early_next) or 0
 
-        if state == OFF:
-            if self.enable:
+        if state == TRACK:
+            if standby_request and gear == TRACKING:
+                state_next = STANDBY
+        elif state == ACQUIRE:
+            # a cold start measures the equivalent in acquisition gear once the acquisition window holds
+            if not manual_run and not measured:
+                if self.acquired:
+                    state_next = MEASURE
+            elif gear == TRACKING:
+                state_next = TRACK
+        elif state == MEASURE:
+            if self.measure_done:
+                state_next, self.measured = ACQUIRE, 1
+        elif state == WAKE:
+            if gear == TRACKING:
+                state_next = TRACK
+        elif state == HOLD:
+            if not self.hold and self.settled:
+                state_next = ACQUIRE
+        elif state == STANDBY:
+            if not standby_request:
+                state_next, timer_next = WAKE_BIAS, self.bias_wait
+        elif state == OFF:
+            if enable:
                 state_next, timer_next = BIAS, self.bias_wait
                 load_band = load_fine = load_track = 1
-                manual_run_next, researched_next, band_valid_next = self.manual, 0, self.manual
-        elif state in (BIAS, WAKE_BIAS):
-            if self.timer == 0:
+                manual = self.manual
+                load_band_value = self.preset_band if manual else 16
+                load_fine_value = self.preset_fine if manual else 32
+                load_track_value = self.preset_track if manual else 16
+                self.manual_run, self.researched, self.band_valid = manual, 0, manual
+        elif state == BIAS or state == WAKE_BIAS:
+            if timer == 0:
                 state_next = OSC_START if state == BIAS else WAKE_OSC
                 timer_next = self.oscillator_wait
-        elif state in (OSC_START, WAKE_OSC):
-            if self.timer == 0:
+        elif state == OSC_START or state == WAKE_OSC:
+            if timer == 0:
                 div_rst_n_next = 1
                 if state == WAKE_OSC:
                     state_next = WAKE
-                elif self.manual_run:
+                elif manual_run:
                     state_next = HOLD
                 else:
                     state_next, search_start = BAND_SEARCH, 1
@@ -273,349 +292,352 @@ class Controller:
                 if self.search_fail:
                     state_next = FAILURE
                 else:
-                    state_next, band_valid_next = PRESET_SEARCH, 1
+                    state_next, self.band_valid = PRESET_SEARCH, 1
                     load_track, load_track_value = 1, self.trim_track
-                    trial_next = trial_step_next = 0
-                    final_release_next, div_rst_n_next = 0, 0
+                    trial_next = self.trial = self.trial_step = 0
+                    self.final_release = div_rst_n_next = 0
         elif state == PRESET_SEARCH:
-            trial_step_next = (self.trial_step + 1) & 7
-            if self.trial_step == 1:
+            trial, trial_step = self.trial, self.trial_step
+            trial_next, trial_step_next = trial, (trial_step + 1) & 7
+            if trial_step == 1:
                 div_rst_n_next = 1
                 if self.final_release:
                     state_next = ACQUIRE
-            if self.trial_step == 3:
-                first_late_next = 1 - early
-            if self.trial_step == 4:
+            elif trial_step == 3:
+                self.first_late = 1 - early
+            elif trial_step == 4:
                 trial_step_next, div_rst_n_next = 0, 0
-                rising_next[self.trial] = int(fb_count == 0)
-                early_next[self.trial] = 1 - self.first_late
-                trial_next = (self.trial + 1) & 15
-                if self.trial == 15:
-                    choice = choose_preset(rising_next, early_next)
+                rising, early_seen = list(self.rising), list(self.early_seen)
+                rising[trial] = int(fb_count == 0)
+                early_seen[trial] = 1 - self.first_late
+                self.rising, self.early_seen = rising, early_seen
+                trial_next = (trial + 1) & 15
+                if trial == 15:
+                    choice = choose_preset(rising, early_seen)
                     if choice is None:
                         state_next = FAILURE
                     else:
-                        final_release_next = divider_update = 1
+                        self.final_release = divider_update = 1
                         trial_next = divider_found = choice
-        elif state == HOLD:
-            if not self.hold and self.settled:
-                state_next = ACQUIRE
-        elif state == ACQUIRE:
-            # a cold start measures the equivalent in acquisition gear once the acquisition window holds
-            if not self.manual_run and not self.measured:
-                if self.acquired:
-                    state_next = MEASURE
-            elif gear == TRACKING:
-                state_next = TRACK
-        elif state == MEASURE:
-            if self.measure_done:
-                state_next, measured_next = ACQUIRE, 1
-        elif state == TRACK:
-            if self.standby_request and gear == TRACKING:
-                state_next = STANDBY
-        elif state == WAKE:
-            if gear == TRACKING:
-                state_next = TRACK
-        elif state == STANDBY:
-            if not self.standby_request:
-                state_next, timer_next = WAKE_BIAS, self.bias_wait
+            self.trial, self.trial_step = trial_next, trial_step_next
 
         # fine and tracking banks saturated together: one more band search, then failure
-        if run and saturated and self.saturation_count == SATURATION_CYCLES - 1:
+        saturation_count = self.saturation_count
+        if run and saturated and saturation_count == SATURATION_CYCLES - 1:
             if self.researched:
                 state_next = FAILURE
             else:
-                state_next, search_start, researched_next, band_valid_next = BAND_SEARCH, 1, 1, 0
+                state_next, search_start, self.band_valid, self.researched = BAND_SEARCH, 1, 0, 1
                 load_fine, load_fine_value, load_track, load_track_value = 1, 32, 1, 16
-
-        if not self.enable:
+        if not enable:
             state_next = OFF
-        if state_next in (OFF, BIAS, OSC_START, STANDBY, WAKE_BIAS, WAKE_OSC, FAILURE):
-            div_rst_n_next = 0
-        if state_next in (OFF, FAILURE):
-            band_valid_next = 0
-        if state_next in (OFF, BAND_SEARCH):
-            measured_next = 0
 
-        powered = state_next not in (OFF, STANDBY, FAILURE)
-        oscillating = int(powered and state_next not in (BIAS, WAKE_BIAS))
+        # registers decoded from the next state are written only when the state changes, since a state that is
+        # kept already holds its decode, with div_rst_n low where the divider is held, as after reset
+        if state_next != state:
+            if state_next in DIVIDER_HELD:
+                div_rst_n_next = 0
+            if state_next == OFF or state_next == FAILURE:
+                self.band_valid = 0
+            if state_next == OFF or state_next == BAND_SEARCH:
+                self.measured = 0
+            powered = state_next != OFF and state_next != STANDBY and state_next != FAILURE
+            self.state, self.bias_en, self.failure = state_next, int(powered), int(state_next == FAILURE)
+            self.osc_en = self.buf_en = int(powered and state_next != BIAS and state_next != WAKE_BIAS)
         if state_next == PRESET_SEARCH:
             div_preset = trial_next
         elif state == PRESET_SEARCH:
-            div_preset = self.trial
+            div_preset = trial
         else:
             div_preset = self.divider_preset
-        registers = {
-            "state": state_next, "timer": timer_next, "trial": trial_next, "trial_step": trial_step_next,
-            "rising": rising_next, "early_seen": early_next, "first_late": first_late_next,
-            "final_release": final_release_next, "manual_run": manual_run_next, "researched": researched_next,
-            "band_valid": band_valid_next, "measured": measured_next,
-            # the first lock window after a wake has limits of its own
-            "woken": int(state == STANDBY or bool(self.woken and not self.lock
-                                                  and state_next in (WAKE_BIAS, WAKE_OSC, WAKE, TRACK))),
-            "settled": int(bool(self.div_rst_n and div_rst_n_next)),
-            "saturation_count": ((self.saturation_count + 1) & (SATURATION_CYCLES - 1)
-                                 if run and saturated and state_next == state else 0),
-            "bias_en": int(powered), "osc_en": oscillating, "buf_en": oscillating, "div_rst_n": div_rst_n_next,
-            "div_preset": div_preset,
-            "standby_pending": int(bool(self.enable and self.standby_request and state_next not in (STANDBY, FAILURE))),
-            "failure": int(state_next == FAILURE),
-        }
-        return {
-            "run": run, "measure": int(state == MEASURE),
-            # the loop starts in wake gear after a standby and after the preset search of a cold start
-            "start_wake": int(state in (STANDBY, WAKE_BIAS, WAKE_OSC, WAKE)
-                              or (not self.manual_run and state in (PRESET_SEARCH, ACQUIRE))),
-            "hold_acquisition": int((state == ACQUIRE and not self.manual_run and not self.measured)
-                                    or state == MEASURE),
-            "lock_enable": int(state == TRACK and state_next == TRACK and gear == TRACKING),
-            "search_start": search_start, "search_active": int(state == BAND_SEARCH),
-            "load_band": load_band, "load_band_value": load_band_value, "load_fine": load_fine,
-            "load_fine_value": load_fine_value, "load_track": load_track, "load_track_value": load_track_value,
-            "divider_update": divider_update, "divider_found": divider_found, "registers": registers,
-        }
+        measure = state == MEASURE
+        lock_enable = state == TRACK and state_next == TRACK and gear == TRACKING
+        equivalent_update = False
 
-    # band search
-
-    def _band_search(self, sequence, fb_count):
-        new = {"search_done": 0}
-        count = (fb_count - self.count_start) & COUNT_MASK
-        if sequence["search_start"]:
-            new.update(band=16, bit_index=4, search_busy=1, counting=0, verifying=0, search_timer=SETTLE - 1,
-                       search_fail=0)
-        elif sequence["load_band"]:
-            new["band"] = sequence["load_band_value"]
-        elif not sequence["search_active"]:
-            new["search_busy"] = 0
+        # band search
+        self.search_done = 0
+        if search_start:
+            self.band, self.bit_index, self.search_busy, self.counting, self.verifying = 16, 4, 1, 0, 0
+            self.search_timer, self.search_fail = SETTLE - 1, 0
+        elif load_band:
+            self.band = load_band_value
+        elif state != BAND_SEARCH:
+            self.search_busy = 0
         elif self.search_busy:
             if self.search_timer:
-                new["search_timer"] = self.search_timer - 1
+                self.search_timer -= 1
             elif not self.counting:
-                new.update(counting=1, search_timer=WINDOW - 1, count_start=fb_count)
+                self.counting, self.search_timer, self.count_start = 1, WINDOW - 1, fb_count
             elif not self.verifying:
                 # a trial band that runs fast loses its bit, and the next bit down is tried
-                band = self.band
-                if count >= TARGET:
-                    band &= ~(1 << self.bit_index)
-                if self.bit_index:
-                    band |= 1 << (self.bit_index - 1)
-                new.update(band=band, counting=0, search_timer=SETTLE - 1)
-                if self.bit_index == 0:
-                    new["verifying"] = 1
+                band, bit_index = self.band, self.bit_index
+                if (fb_count - self.count_start) & COUNT_MASK >= TARGET:
+                    band &= ~(1 << bit_index)
+                if bit_index:
+                    band |= 1 << (bit_index - 1)
+                self.band, self.counting, self.search_timer = band, 0, SETTLE - 1
+                if bit_index == 0:
+                    self.verifying = 1
                 else:
-                    new["bit_index"] = self.bit_index - 1
+                    self.bit_index = bit_index - 1
             else:
+                count = (fb_count - self.count_start) & COUNT_MASK
                 residual = clamp(count - TARGET, -16, 16)
                 trim = 16 - ((residual * TRIM_GAIN + 8) >> 4)
-                new.update(search_busy=0, search_done=1, trim_track=clamp(trim, 0, 32),
-                           search_fail=int((self.band == 31 and count < TARGET - REACH)
-                                           or (self.band == 0 and count > TARGET + REACH)))
-        return new
+                self.search_busy, self.search_done, self.trim_track = 0, 1, clamp(trim, 0, 32)
+                self.search_fail = int((self.band == 31 and count < TARGET - REACH)
+                                       or (self.band == 0 and count > TARGET + REACH))
 
-    # lock detection
-
-    def _lock_detect(self, early, run, gear, lock_enable, at_end, saturated, fb_count):
-        history = ((self.history << 1) | early) & ((1 << 64) - 1) if run else 0
-        filled = 0 if not run else min(self.filled + 1, 64)
-        if not run:
-            run_length = 0
-        elif self.filled and early == (self.history & 1):
-            run_length = min(self.run_length + 1, 63)
-        else:
-            run_length = 1
-        end_age = 0 if not run or at_end else min(self.end_age + 1, 64)
-        full = filled == 64
-
-        # the lock window also needs 32 cycles away from the wake gains
-        since_wake = 0 if not run or gear == WAKE_GEAR else min(self.since_wake + 1, 32)
-
-        # gear-shift windows, the newest 16 decisions in wake gear and the newest 32 otherwise
-        if self.auto_gear == WAKE_GEAR:
-            changes16 = ones((history ^ (history >> 1)) & ((1 << 15) - 1))
-            early16 = ones(history & 0xFFFF)
-            shift_ok = int(bool(run and filled >= 16 and changes16 >= WAKE_SHIFT_CHANGES and not long_run(history, 16)
-                                and 8 - WAKE_SHIFT_SUM // 2 <= early16 <= 8 + WAKE_SHIFT_SUM // 2))
-            shift_late = 16 - 2 * early16
-        else:
-            changes32 = ones((history ^ (history >> 1)) & ((1 << 31) - 1))
-            early32 = ones(history & 0xFFFFFFFF)
-            shift_ok = int(bool(run and filled >= 32 and changes32 >= SHIFT_CHANGES and not long_run(history, 32)
-                                and 16 - SHIFT_SUM // 2 <= early32 <= 16 + SHIFT_SUM // 2))
-            shift_late = 32 - 2 * early32
-
-        early64 = ones(history)
-        changes64 = ones((history ^ (history >> 1)) & ((1 << 63) - 1))
-        count_error = self.lock_block_count - 64
-        run_limit, least_changes = (WAKE_RUN, WAKE_CHANGES) if self.woken else (RUN_LIMIT, LOCK_CHANGES)
-        window = (full and 32 - LOCK_SUM // 2 <= early64 <= 32 + LOCK_SUM // 2 and changes64 >= least_changes
-                  and not long_run(history, 64, run_limit) and end_age == 64 and since_wake == 32
-                  and self.lock_block_valid and abs(count_error) <= LOCK_COUNT_ERROR)
-        loss = int(bool(run and (saturated or (self.lock_block_valid and abs(count_error) > LOSS_COUNT_ERROR)
-                                 or run_length > LOSS_RUN
-                                 or (full and not 32 - LOSS_SUM // 2 <= early64 <= 32 + LOSS_SUM // 2))))
-        lock = int(bool(run and lock_enable and (not loss if self.lock else window)))
-
-        registers = {"history": history & ((1 << 63) - 1), "filled": filled, "run_length": run_length,
-                     "end_age": end_age, "since_wake": since_wake, "lock": lock}
-        # the first block starts two cycles after the loop, as the synchroniser shows the count two cycles late
-        if not run:
-            registers.update(lock_block_phase=0, lock_block_wait=2, lock_block_start=fb_count, lock_block_valid=0)
-        elif self.lock_block_wait:
-            registers.update(lock_block_wait=self.lock_block_wait - 1, lock_block_start=fb_count)
-        else:
-            registers["lock_block_phase"] = (self.lock_block_phase + 1) & 63
-            if self.lock_block_phase == 63:
-                registers.update(lock_block_start=fb_count, lock_block_valid=1,
-                                 lock_block_count=(fb_count - self.lock_block_start) & COUNT_MASK)
-        return {"shift_ok": shift_ok, "shift_late": shift_late, "loss": loss, "registers": registers}
-
-    # loop filter
-
-    def _filter_gains(self, early, run, gear):
-        if self.gain_override:
-            kp, ki = self.kp_override, self.ki_override
-        else:
-            kp = KP_WAKE if gear == WAKE_GEAR else KP_ACQUIRE
-            ki = KI_TRACK if gear == TRACKING else KI_WAKE if gear == WAKE_GEAR else KI_ACQUIRE
-        stepped = self.integral if not run else self.integral - ki if early else self.integral + ki
-        return {"kp": kp, "stepped": stepped, "stepped_whole": stepped >> FRACTION_BITS}
-
-    def _filter_update(self, early, run, gear, sequence, filtered, drift, detect):
-        # a shift once the window holds after a dwell in the gear, held back in acquisition for the measurement
-        dwell = WAKE_DWELL if self.auto_gear == WAKE_GEAR else SHIFT_DWELL
-        shift = bool(run and self.auto_gear != TRACKING and detect["shift_ok"] and self.gear_age >= dwell)
-        held = shift and self.auto_gear == ACQUISITION and bool(sequence["hold_acquisition"])
-
-        # at an automatic shift the integrator takes the mean code applied over the shift window
-        correction = 0
-        if shift and not held and self.gear_override == 0:
-            correction = filtered["kp"] * detect["shift_late"] * (16 if self.auto_gear == WAKE_GEAR else 8)
-
-        if sequence["load_fine"]:
-            integral = min(sequence["load_fine_value"], 64) << FRACTION_BITS
-        elif not run:
-            integral = self.integral
-        else:
-            integral = clamp(filtered["stepped"] + drift["offset"] + correction, 0, INTEGRAL_MAX)
-
-        # first-order sigma-delta on the fraction
-        dither = self.residue + (integral & 0xFF) if run else 0
-        base = (integral >> FRACTION_BITS) + (dither >> FRACTION_BITS)
-        proportional = 0 if not run or gear == TRACKING else -filtered["kp"] if early else filtered["kp"]
-        fine = clamp(base + proportional, 0, 64)
-
-        # gear rule: wake, then acquisition, then tracking, and back to acquisition on a loss of lock
-        if not run:
-            auto_gear = WAKE_GEAR if sequence["start_wake"] else ACQUISITION
-        elif self.auto_gear == TRACKING:
-            auto_gear = ACQUISITION if detect["loss"] and (self.lock or self.gear_age == GEAR_SETTLE) else TRACKING
-        elif shift and not held:
-            auto_gear = TRACKING if self.auto_gear == ACQUISITION else ACQUISITION
-        else:
-            auto_gear = self.auto_gear
-        gear_age = 0 if not run or auto_gear != self.auto_gear else min(self.gear_age + 1, GEAR_SETTLE)
-
-        return {"integral": integral, "residue": dither & 0xFF, "auto_gear": auto_gear, "gear_age": gear_age,
-                "acquired": int(held),
-                "fine": fine, "prop": (0b00 if early else 0b11) if run and gear == TRACKING else 0b01,
-                "tracking": int(effective_gear(auto_gear, self.gear_override) == TRACKING)}
-
-    # drift tracking
-
-    def _drift(self, early, run, gear, sequence, filtered, fb_count):
-        measure = sequence["measure"]
-        whole = filtered["stepped_whole"]
-        wake_gains = gear == WAKE_GEAR
-        zone = WAKE_ZONE if wake_gains else HANDOFF_ZONE
-        automatic_ok = run and not measure and self.holdoff == 0
-        up_auto = bool(automatic_ok and whole >= 64 - zone and self.track_count < 32)
-        down_auto = bool(automatic_ok and not up_auto and whole < zone and self.track_count > 0)
-
-        block_end = bool(run and self.block_phase == BLOCK - 1)
-        block_total = self.block_sum + self.integral
-        pair_total = self.newest + block_total
-
-        first_up = self.track_count == 0 or (self.track_count < 32 and self.integral >> FRACTION_BITS >= 32)
-        measure_first = bool(measure and self.measure_step == 1 and block_end and self.blocks == 2)
-        measure_second = bool(measure and self.measure_step == 2 and block_end and self.blocks == 2)
-        measure_finish = bool(measure and self.measure_step == 3 and block_end and self.blocks == 2)
-
-        up = up_auto or (measure_first and first_up) or (measure_second and not self.measure_up)
-        down = down_auto or (measure_first and not first_up) or (measure_second and self.measure_up)
-        handoff = up or down
-
-        # change of the settled integrator across a step, positive for a step of the expected sign
-        change_up = (self.measure_up ^ measure_finish) if measure else self.refine_up
-        change = self.reference - pair_total if change_up else pair_total - self.reference
-
-        # the first measuring step's change sizes the step back, and the mean of both is written at the end
-        first_estimate = clamp((change + BLOCK) >> 7, 0, 0xFFFF)
-        measured = (self.first_change + change + 2 * BLOCK) >> 8
-        size = first_estimate if measure_second else self.equivalent
-        offset = -size if up else size if down else 0
-        if sequence["load_track"]:
-            track_count = min(sequence["load_track_value"], 32)
-        else:
-            track_count = self.track_count + 1 if up else self.track_count - 1 if down else self.track_count
-
-        settled_before = self.blocks >= 2 and abs(self.newest - self.previous) <= TOLERANCE
-        settled_after = abs(block_total - self.newest) <= TOLERANCE
-        refine_finish = bool(self.refine_active and not measure and block_end and self.blocks == 2)
-        refine_ok = refine_finish and settled_after and ((fb_count - self.refine_start) & COUNT_MASK) == 3 * BLOCK
-        refined = self.equivalent + ((change - 2 * BLOCK * self.equivalent + 2 * BLOCK) >> 8)
-
-        update = measure_second or measure_finish or refine_ok
-        if measure_finish:
-            found = clamp(measured, 0, 0xFFFF)
-        elif measure_second:
-            found = first_estimate
-        else:
-            found = clamp(refined, 0, 0xFFFF)
-
-        new = {"track_count": track_count, "handoff": int(handoff), "measure_done": 0}
-        if not run:
-            new["holdoff"] = 0
-        elif handoff:
-            new["holdoff"] = (WAKE_HOLDOFF if wake_gains else HANDOFF_HOLDOFF) - 1
-        else:
-            new["holdoff"] = self.holdoff - 1 if self.holdoff else 0
-
-        # blocks restart with the loop and at every step of the tracking bank
-        if not run or handoff or (measure and self.measure_step == 0):
-            new.update(block_phase=0, block_sum=0, blocks=0)
-        else:
-            new["block_phase"] = (self.block_phase + 1) & (BLOCK - 1)
-            if block_end:
-                new.update(previous=self.newest, newest=block_total, block_sum=0, blocks=min(self.blocks + 1, 7))
+        if run:
+            # decision history, newest in bit 0
+            history_before, filled = self.history, self.filled
+            history = (history_before << 1 | early) & HISTORY_MASK
+            if filled and early == history_before & 1:
+                run_length = self.run_length
+                run_length = run_length + 1 if run_length < 63 else 63
             else:
-                new["block_sum"] = block_total
+                run_length = 1
+            filled = filled + 1 if filled < 64 else 64
+            full = filled == 64
+            if at_end:
+                end_age = 0
+            else:
+                end_age = self.end_age
+                end_age = end_age + 1 if end_age < 64 else 64
+            # the lock window also needs 32 cycles away from the wake gains
+            if gear == WAKE_GEAR:
+                since_wake = 0
+            else:
+                since_wake = self.since_wake
+                since_wake = since_wake + 1 if since_wake < 32 else 32
 
-        # refinement after an automatic hand-off
-        if not run or measure:
-            new["refine_active"] = 0
-        elif up_auto or down_auto:
-            new.update(refine_active=int(settled_before), refine_up=int(up_auto),
-                       reference=self.newest + self.previous, refine_start=fb_count)
-        elif refine_finish:
-            new["refine_active"] = 0
+            # loss of lock and lock window
+            block_valid = self.lock_block_valid
+            count_error = self.lock_block_count - 64
+            early64 = history.bit_count()
+            loss = (saturated or (block_valid and abs(count_error) > LOSS_COUNT_ERROR) or run_length > LOSS_RUN
+                    or (full and not LOSS_LOW <= early64 <= LOSS_HIGH))
+            if not lock_enable:
+                lock_next = 0
+            elif lock:
+                lock_next = 0 if loss else 1
+            else:
+                run_limit, least_changes = (WAKE_RUN, WAKE_CHANGES) if self.woken else (RUN_LIMIT, LOCK_CHANGES)
+                lock_next = int(bool(full and end_age == 64 and since_wake == 32 and block_valid
+                                     and abs(count_error) <= LOCK_COUNT_ERROR and LOCK_LOW <= early64 <= LOCK_HIGH
+                                     and ((history ^ history >> 1) & HISTORY_KEPT).bit_count() >= least_changes
+                                     and not long_run(history, 64, run_limit)))
 
-        # measurement steps
-        if not run or not measure:
-            new["measure_step"] = 0
-        elif self.measure_step == 0:
-            new["measure_step"] = 1
-        elif self.measure_step == 1 and measure_first:
-            new.update(measure_step=2, measure_up=int(first_up), reference=pair_total)
-        elif self.measure_step == 2 and measure_second:
-            new.update(measure_step=3, first_change=change, reference=pair_total)
-        elif self.measure_step == 3 and measure_finish:
-            new.update(measure_step=4, measure_done=1)
+            # the first feedback block starts two cycles after the loop, as the synchroniser shows the count two
+            # cycles late
+            if self.lock_block_wait:
+                self.lock_block_wait -= 1
+                self.lock_block_start = fb_count
+            else:
+                lock_block_phase = self.lock_block_phase
+                self.lock_block_phase = (lock_block_phase + 1) & 63
+                if lock_block_phase == 63:
+                    self.lock_block_count = (fb_count - self.lock_block_start) & COUNT_MASK
+                    self.lock_block_start, self.lock_block_valid = fb_count, 1
 
-        return {"offset": offset, "equivalent_update": update, "equivalent_found": found, "registers": new}
+            # loop filter gains and the stepped integrator
+            if self.gain_override:
+                kp, ki = self.kp_override, self.ki_override
+            elif gear == TRACKING:
+                kp, ki = KP_ACQUIRE, KI_TRACK
+            elif gear == WAKE_GEAR:
+                kp, ki = KP_WAKE, KI_WAKE
+            else:
+                kp, ki = KP_ACQUIRE, KI_ACQUIRE
+            stepped = integral - ki if early else integral + ki
 
-    # register block, written after every other block has read it
+            # automatic hand-off
+            holdoff = self.holdoff
+            up = down = up_auto = down_auto = False
+            if holdoff == 0 and not measure:
+                zone = WAKE_ZONE if gear == WAKE_GEAR else HANDOFF_ZONE
+                whole = stepped >> FRACTION_BITS
+                if whole >= 64 - zone and track_count < 32:
+                    up = up_auto = True
+                elif whole < zone and track_count > 0:
+                    down = down_auto = True
 
-    def _commit_regs(self, sequence, drift):
+            # sums of the integrator over blocks, and the measuring and refining steps that end with a block
+            block_phase, block_total = self.block_phase, self.block_sum + integral
+            measure_step = self.measure_step
+            size = self.equivalent
+            ending = 0
+            refine_finish = False
+            if block_phase == BLOCK - 1:
+                blocks, newest = self.blocks, self.newest
+                pair_total = newest + block_total
+                if measure and blocks == 2:
+                    ending = measure_step
+                measure_up = self.measure_up
+                first_up = track_count == 0 or (track_count < 32 and integral >> FRACTION_BITS >= 32)
+                if ending == 1:
+                    up, down = up or first_up, down or not first_up
+                elif ending == 2:
+                    up, down = up or not measure_up, down or measure_up
+
+                # change of the settled integrator across a step, positive for a step of the expected sign
+                change_up = (measure_up ^ (ending == 3)) if measure else self.refine_up
+                change = self.reference - pair_total if change_up else pair_total - self.reference
+
+                # the first measuring step's change sizes the step back, and the mean of both is written at the end
+                equivalent = size
+                first_estimate = clamp((change + BLOCK) >> 7, 0, 0xFFFF)
+                refine_finish = self.refine_active and not measure and blocks == 2
+                if ending == 3:
+                    equivalent_update = True
+                    equivalent_found = clamp((self.first_change + change + 2 * BLOCK) >> 8, 0, 0xFFFF)
+                elif ending == 2:
+                    equivalent_update, equivalent_found, size = True, first_estimate, first_estimate
+                elif (refine_finish and abs(block_total - newest) <= TOLERANCE
+                      and ((fb_count - self.refine_start) & COUNT_MASK) == 3 * BLOCK):
+                    equivalent_update = True
+                    equivalent_found = clamp(equivalent + ((change - 2 * BLOCK * equivalent + 2 * BLOCK) >> 8), 0,
+                                             0xFFFF)
+            offset = -size if up else size if down else 0
+            handoff = up or down
+            if load_track:
+                track_next = min(load_track_value, 32)
+            else:
+                track_next = track_count + 1 if up else track_count - 1 if down else track_count
+            if handoff:
+                self.holdoff = (WAKE_HOLDOFF if gear == WAKE_GEAR else HANDOFF_HOLDOFF) - 1
+            elif holdoff:
+                self.holdoff = holdoff - 1
+
+            # refinement after an automatic hand-off
+            if measure:
+                self.refine_active = 0
+            elif up_auto or down_auto:
+                newest, previous = self.newest, self.previous
+                self.refine_active = int(self.blocks >= 2 and abs(newest - previous) <= TOLERANCE)
+                self.refine_up, self.reference, self.refine_start = int(up_auto), newest + previous, fb_count
+            elif refine_finish:
+                self.refine_active = 0
+
+            # measurement steps
+            self.measure_done = 0
+            if not measure:
+                self.measure_step = 0
+            elif measure_step == 0:
+                self.measure_step = 1
+            elif ending == 1:
+                self.measure_step, self.measure_up, self.reference = 2, int(first_up), pair_total
+            elif ending == 2:
+                self.measure_step, self.first_change, self.reference = 3, change, pair_total
+            elif ending == 3:
+                self.measure_step, self.measure_done = 4, 1
+
+            # blocks restart at every step of the tracking bank
+            if handoff or (measure and measure_step == 0):
+                self.block_phase = self.block_sum = self.blocks = 0
+            else:
+                self.block_phase = (block_phase + 1) & (BLOCK - 1)
+                if block_phase == BLOCK - 1:
+                    self.previous, self.newest, self.block_sum = newest, block_total, 0
+                    self.blocks = blocks + 1 if blocks < 7 else 7
+                else:
+                    self.block_sum = block_total
+
+            # a shift once the window holds after a dwell in the gear, held back in acquisition for the measurement
+            shift = held = False
+            correction = 0
+            if auto_gear != TRACKING and self.gear_age >= (WAKE_DWELL if auto_gear == WAKE_GEAR else SHIFT_DWELL):
+                if auto_gear == WAKE_GEAR:
+                    early_count = (history & 0xFFFF).bit_count()
+                    shift = (filled >= 16 and ((history ^ history >> 1) & 0x7FFF).bit_count() >= WAKE_SHIFT_CHANGES
+                             and not long_run(history, 16) and WAKE_SHIFT_LOW <= early_count <= WAKE_SHIFT_HIGH)
+                    late_sum = 16 - 2 * early_count
+                else:
+                    early_count = (history & 0xFFFFFFFF).bit_count()
+                    shift = (filled >= 32 and ((history ^ history >> 1) & 0x7FFFFFFF).bit_count() >= SHIFT_CHANGES
+                             and not long_run(history, 32) and SHIFT_LOW <= early_count <= SHIFT_HIGH)
+                    late_sum = 32 - 2 * early_count
+                if shift:
+                    held = auto_gear == ACQUISITION and ((state == ACQUIRE and not manual_run and not measured)
+                                                         or state == MEASURE)
+                    # at an automatic shift the integrator takes the mean code applied over the shift window
+                    if not held and gear_override == 0:
+                        correction = kp * late_sum * (16 if auto_gear == WAKE_GEAR else 8)
+            if load_fine:
+                integral_next = min(load_fine_value, 64) << FRACTION_BITS
+            else:
+                integral_next = stepped + offset + correction
+                if integral_next < 0:
+                    integral_next = 0
+                elif integral_next > INTEGRAL_MAX:
+                    integral_next = INTEGRAL_MAX
+
+            # first-order sigma-delta on the fraction
+            dither = self.residue + (integral_next & 0xFF)
+            fine = (integral_next >> FRACTION_BITS) + (dither >> FRACTION_BITS)
+            if gear == TRACKING:
+                self.prop = 0b00 if early else 0b11
+            else:
+                fine += -kp if early else kp
+                self.prop = 0b01
+            self.residue = dither & 0xFF
+            self.fine = 0 if fine < 0 else 64 if fine > 64 else fine
+
+            # gear rule: wake, then acquisition, then tracking, and back to acquisition on a loss of lock
+            if auto_gear == TRACKING:
+                gear_next = ACQUISITION if loss and (lock or self.gear_age == GEAR_SETTLE) else TRACKING
+            elif shift and not held:
+                gear_next = TRACKING if auto_gear == ACQUISITION else ACQUISITION
+            else:
+                gear_next = auto_gear
+            if gear_next != auto_gear:
+                self.gear_age = 0
+            elif self.gear_age < GEAR_SETTLE:
+                self.gear_age += 1
+        else:
+            # with the loop held, windows, blocks and steps restart and the codes are loaded or kept
+            history = filled = run_length = end_age = since_wake = lock_next = 0
+            self.lock_block_phase, self.lock_block_valid = 0, 0
+            self.lock_block_wait, self.lock_block_start = 2, fb_count
+            held = handoff = False
+            track_next = min(load_track_value, 32) if load_track else track_count
+            self.holdoff = self.refine_active = self.measure_step = self.measure_done = 0
+            self.block_phase = self.block_sum = self.blocks = 0
+            integral_next = min(load_fine_value, 64) << FRACTION_BITS if load_fine else integral
+            self.fine = clamp(integral_next >> FRACTION_BITS, 0, 64)
+            self.prop, self.residue = 0b01, 0
+            # the loop starts in wake gear after a standby and after the preset search of a cold start
+            wake = state in WAKE_STATES or (not manual_run and (state == PRESET_SEARCH or state == ACQUIRE))
+            gear_next = WAKE_GEAR if wake else ACQUISITION
+            self.gear_age = 0
+        self.auto_gear, self.acquired = gear_next, 1 if held else 0
+        self.tracking = 1 if (OVERRIDE_GEARS[gear_override] if gear_override else gear_next) == TRACKING else 0
+
+        # register block, written after every other block has read it
+        if self.pending or divider_update or equivalent_update:
+            self._commit_regs(divider_found if divider_update else None,
+                              equivalent_found if equivalent_update else None)
+
+        # commit the rest
+        self.integral, self.track_count, self.handoff = integral_next, track_next, 1 if handoff else 0
+        self.history, self.filled, self.run_length = history & HISTORY_KEPT, filled, run_length
+        self.end_age, self.since_wake, self.lock = end_age, since_wake, lock_next
+        self.timer, self.div_rst_n, self.div_preset = timer_next, div_rst_n_next, div_preset
+        # the first lock window after a wake has limits of its own
+        self.woken = 1 if state == STANDBY or (self.woken and not lock and state_next in WOKEN_STATES) else 0
+        self.settled = 1 if div_rst_n and div_rst_n_next else 0
+        self.saturation_count = ((saturation_count + 1) & (SATURATION_CYCLES - 1)
+                                 if run and saturated and state_next == state else 0)
+        self.standby_pending = 1 if (enable and standby_request and state_next != STANDBY
+                                     and state_next != FAILURE) else 0
+        self.sync_second, self.sync_first = self.sync_first, fb_total
+        self.fb_edges_total = fb_total if div_rst_n_next else 0
+
+    # register block
+
+    def _commit_regs(self, divider_found, equivalent_found):
+        """APB writes of this edge, then the divider preset found by the search and the measured equivalent, each
+        unless written in the same edge (None when there is none)."""
         writes = self.pending
         self.pending = []
         divider_written = equivalent_written = False
@@ -634,7 +656,7 @@ class Controller:
                 self.equivalent, equivalent_written = data & 0xFFFF, True
             elif address == TIMING:
                 self.bias_wait, self.oscillator_wait = data & 0xFF, data >> 8 & 0xFF
-        if sequence["divider_update"] and not divider_written:
-            self.divider_preset = sequence["divider_found"]
-        if drift["equivalent_update"] and not equivalent_written:
-            self.equivalent = drift["equivalent_found"]
+        if divider_found is not None and not divider_written:
+            self.divider_preset = divider_found
+        if equivalent_found is not None and not equivalent_written:
+            self.equivalent = equivalent_found

@@ -54,22 +54,31 @@ class Loop:
         which it holds. The temperature moves by ramp_c_per_cycle every period. With a Watch, count every cycle
         slip (a change of the feedback edge nearest each reference edge, less its index) and every drop of the
         lock flag."""
-        step, advance, plant = self.controller.step, self.plant.advance, self.plant
-        early, fb_edges, outputs = self.early, self.fb_edges, self.outputs
+        controller, plant = self.controller, self.plant
+        edge, advance = controller.edge, plant.advance
+        early, fb_edges = self.early, self.fb_edges
         temperature = plant.temperature_c
         edges_total, cycle, slip_index = self.edges_total, self.cycle, self.slip_index
-        locked = outputs.lock
+        locked = self.outputs.lock
+        if trace is not None:
+            records = (trace.phase_s.append, trace.output_s.append, trace.reference_s.append, trace.lock.append,
+                       trace.state.append, trace.codes.append)
         count = 0
         for count in range(1, cycles + 1):
-            outputs = step(early, fb_edges)
+            # the twin's output registers, which the analog sees until the next edge
+            edge(early, fb_edges)
+            band, fine, track = controller.band, controller.fine, controller.track_count
+            prop, lock = controller.prop.bit_count(), controller.lock
             if ramp_c_per_cycle:
                 temperature += ramp_c_per_cycle
                 plant.temperature_c = temperature
-            early, fb_edges, error = advance(outputs.band, outputs.fine, outputs.prop, outputs.track,
-                                             outputs.bias_en and (outputs.osc_en or not OSC_EN_INPUT),
-                                             outputs.div_rst_n, outputs.div_preset)
+            early, fb_edges, error = advance(band, fine, prop, track,
+                                             controller.bias_en and (controller.osc_en or not OSC_EN_INPUT),
+                                             controller.div_rst_n, controller.div_preset)
             cycle += 1
             edges_total += fb_edges
+
+            # slips and lock drops
             if plant.started and plant.running:
                 index = edges_total + (plant.remaining <= HALF) - cycle
                 if watch is not None and slip_index is not None and index != slip_index:
@@ -80,23 +89,25 @@ class Loop:
             else:
                 slip_index = None
             if watch is not None:
-                if locked and not outputs.lock:
+                if locked and not lock:
                     watch.drops += 1
                     if watch.first_drop < 0:
                         watch.first_drop = cycle
-                locked = outputs.lock
+                locked = lock
+
             if trace is not None:
-                trace.phase_s.append(error)
-                trace.output_s.append(plant.oscillator_error_s)
-                trace.reference_s.append(plant.reference_s)
-                trace.lock.append(outputs.lock)
-                trace.state.append(outputs.state)
-                trace.codes.append((outputs.band, outputs.fine, outputs.prop, outputs.track))
+                phase, output, reference, locks, states, codes = records
+                phase(error)
+                output(plant.oscillator_error_s)
+                reference(plant.reference_s)
+                locks(lock)
+                states(controller.state)
+                codes((band, fine, prop, track))
             if until is not None:
-                self.early, self.fb_edges, self.outputs = early, fb_edges, outputs
+                self.early, self.fb_edges, self.outputs = early, fb_edges, controller.outputs()
                 self.edges_total, self.cycle, self.slip_index = edges_total, cycle, slip_index
                 if until(self):
                     return count
-        self.early, self.fb_edges, self.outputs = early, fb_edges, outputs
+        self.early, self.fb_edges, self.outputs = early, fb_edges, controller.outputs()
         self.edges_total, self.cycle, self.slip_index = edges_total, cycle, slip_index
         return count

@@ -18,6 +18,8 @@ RELEASE_DELAY_S = 0.0
 NOISE_SOURCES = ("oscillator", "divider", "sampler", "reference")
 BLOCK = 16384
 HALF = DIVIDE / 2
+# the noise draws of a period with every source off
+QUIET = (1.0, REFERENCE_PERIOD, 0.0, 0.0, 0.0, 0.5)
 
 
 @dataclasses.dataclass
@@ -128,6 +130,14 @@ class Plant:
         else:
             self.rise = self.fall = self.high_in_reset = None
 
+        # frequency nodes of the codes in use, and the tuning's weight polynomials in temperature when it has them,
+        # padded with zeros for the weight of a temperature that was not measured
+        self._nodes = {}
+        polynomials = getattr(self.tuning, "polynomials", None)
+        self._coefficients = None
+        if polynomials is not None and len(polynomials) <= 3:
+            padded = list(polynomials) + [(0.0, 0.0, 0.0)] * (3 - len(polynomials))
+            self._coefficients = tuple(float(value) for polynomial in padded for value in polynomial)
         self._temperature = None
         self.weights = None
         self.temperature_c = temperature_c
@@ -162,11 +172,27 @@ class Plant:
     def temperature_c(self, value):
         value = float(value)
         if value != self._temperature:
-            self.weights = self.tuning.weights(value)
+            if self._coefficients is None or not math.isfinite(value):
+                self.weights = self.tuning.weights(value)
+            else:
+                # the tuning's weights() in its own order of operations, made here as a ramp sets every period
+                a0, b0, c0, a1, b1, c1, a2, b2, c2 = self._coefficients
+                self.weights = ((a0 * value + b0) * value + c0, (a1 * value + b1) * value + c1,
+                                (a2 * value + b2) * value + c2)
             self._temperature = value
 
+    def nodes(self, band, fine, prop, track):
+        """Frequency at each measured temperature, cached as plain floats. The tuning gives NumPy scalars, whose
+        arithmetic gives the same values at several times the cost."""
+        key = band | fine << 5 | prop << 12 | track << 14
+        found = self._nodes.get(key)
+        if found is None:
+            found = self._nodes[key] = tuple(float(value) for value in self.tuning.nodes(band, fine, prop, track))
+        return found
+
     def frequency_of(self, band, fine, prop, track):
-        low, middle, high = self.tuning.nodes(band, fine, prop, track)
+        low, middle, high = (self._nodes.get(band | fine << 5 | prop << 12 | track << 14)
+                             or self.nodes(band, fine, prop, track))
         first, second, third = self.weights
         return first * low + second * middle + third * high
 
@@ -181,44 +207,43 @@ class Plant:
                                                                zi=self.pole_states[index])
                 flicker += path
         white = draws[0] * math.sqrt(self.diffusion * REFERENCE_PERIOD)
-        self._block = (white.tolist(), flicker.tolist(), (draws[2] * self.divider_sigma).tolist(),
-                       (draws[3] * self.sampler_sigma).tolist(), (draws[4] * self.reference_sigma).tolist(),
-                       self.random.random(BLOCK).tolist())
+        # one tuple a period: frequency gain, oscillator time, divider, sampler and reference jitter, release wait
+        self._block = list(zip((1 + flicker).tolist(), (REFERENCE_PERIOD - white).tolist(),
+                               (draws[2] * self.divider_sigma).tolist(), (draws[3] * self.sampler_sigma).tolist(),
+                               (draws[4] * self.reference_sigma).tolist(), self.random.random(BLOCK).tolist()))
         self._used = 0
 
     def advance(self, band, fine, prop, track, running, released, preset):
         """One period with these codes, the oscillator running or not and the divider released or not; returns
         (early, fb_edges, phase_error_s)."""
         if self.sources:
-            if self._used >= BLOCK:
-                self._refill()
             index = self._used
-            self._used += 1
-            block = self._block
-            white, flicker, divider = block[0][index], block[1][index], block[2][index]
-            sampler, reference, uniform = block[3][index], block[4][index], block[5][index]
+            if index >= BLOCK:
+                self._refill()
+                index = 0
+            self._used = index + 1
+            gain, span, divider, sampler, reference, uniform = self._block[index]
         else:
-            white = flicker = divider = sampler = reference = 0.0
-            uniform = 0.5
+            gain, span, divider, sampler, reference, uniform = QUIET
 
         # oscillator
         if running and not self.running:
             self.run_periods = 0
         self.running = running
-        edges = 0
         if running:
             frequency = self.frequency_of(band, fine, prop, track)
-            if self.run_periods < len(self.start):
-                frequency += self.start[self.run_periods]
-            frequency *= 1 + flicker
-            self.frequency = frequency
-            self.run_periods += 1
-            cycles = frequency * (REFERENCE_PERIOD - white)
+            periods = self.run_periods
+            if periods < len(self.start):
+                frequency += self.start[periods]
+            frequency *= gain
+            self.run_periods = periods + 1
+            cycles = frequency * span
         else:
-            self.frequency = frequency = 0.0
-            cycles = 0.0
+            frequency = cycles = 0.0
+        self.frequency = frequency
 
         # divider
+        edges = 0
         if not released:
             self.released = self.started = False
             self.fall_remaining = None
@@ -234,22 +259,21 @@ class Plant:
             while remaining <= cycles:
                 edges += 1
                 remaining += DIVIDE
-            self.remaining = remaining - cycles
+            self.remaining = remaining = remaining - cycles
             if edges:
                 self.started = True
 
         # phase error and the sampler's decision at the closing edge
         if released and running:
             if self.started:
-                error = (self.remaining if self.remaining <= HALF else self.remaining - DIVIDE) / frequency
-            else:
-                error = self.remaining / frequency
-            self.oscillator_error_s = error
-            measured = error + divider - reference
-            if self.started:
+                error = (remaining if remaining <= HALF else remaining - DIVIDE) / frequency
+                measured = error + divider - reference
                 decision = 1 if measured < self.offset_s + sampler else 0
             else:
+                error = remaining / frequency
+                measured = error + divider - reference
                 decision = 1 if self.fall_remaining is not None else 0
+            self.oscillator_error_s = error
         else:
             self.oscillator_error_s = measured = math.nan
             decision = self.level if not released else 0

@@ -55,3 +55,11 @@ The tank's sources are referred to a current across the tank. The tail device an
 ## Use
 
 `blocks.figures(measurements, folder)` takes the dicts that bench blocks measured and writes `parameters.json` and `model.json` (traces and spectra for `scripts/model_plots.py`) into the folder. `compare.agreement(fitted, start_phase_error_s, measured_errors_s, release_index)` runs the twin in manual mode on the loop bench's fitted stand-ins, noise off, from the settling run's start. `python3 model/cases.py` writes `tests/cases/corner_*.json`, and with `--run` copies them from blocks runs.
+
+## Run time
+
+The two ramps of ramp_slips set the model's time at a corner, 14.5 million reference periods each, which may not be compressed. Twin and plant together cost about 7 us of one core a period, so a ramp takes under two minutes and every figure of a corner about four minutes.
+
+`Loop.run` keeps its own counters in locals, calls `Controller.edge()`, which is `step()` without building an `Outputs` record, and reads the twin's output registers directly. The twin computes an edge in one method on local values, in the order of the RTL's blocks. Registers decoded from the sequencer state are written only when the state changes, and a run of equal decisions is found by shifting and masking the decision history rather than by a scan of every window. The plant draws its noise in blocks of 16384 periods as one tuple a period. It caches the frequency at each measured temperature as plain floats, because the tuning's NumPy scalars give the same values at several times the cost, and it evaluates the tuning's temperature weights itself, in the same order of operations, because a ramp sets the temperature every period.
+
+Bench logic and the unit tests drive the twin through `step()` and the plant through `Plant.step()`. `tests/test_model_speed.py` checks that `Loop.run` gives the same records, registers and phase as that path, with and without a ramp, and that the run-length test agrees with a scan of every window.
