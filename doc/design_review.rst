@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S5. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row marked pending names the work it waits for, and its rows stand in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S5. The first loop, which locked at no corner, was then reviewed from its netlists, benches and logs with reruns of the loop and the oscillator (R9 to R13, R19), and the revised plan was worked through by hand once more (R14 to R18). Each row gives the failing case, its severity, the fix and the test or run that covers it. A row marked pending names the work it waits for, and its rows stand in ``signoff/pending``.
 
 Faults found in the plan
 ------------------------
@@ -93,3 +93,125 @@ Cases from the second reading
      - high
      - One coupling capacitor and one bias resistor per side for each bank, with the proportional units on the fine bank's node. The resistor is split into sections with their capacitance in the schematic.
      - Bench blocks: varactor_q at every corner.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - With codes held the oscillator drifted 1.1 MHz (tt) and 1.2 MHz (ss_hot) between 20 and 240 ns as the bank gate nodes, vvar and the coarse drains settled, and the loop was released at 33 ns, about four fine units from where the oscillator would settle.
+     - high
+     - Every closed-loop run starts from settled node voltages and measures its presets there. The model carries the start transient into cold start and wake.
+     - Bench loop prints the free-running drift over the 20 cycles before release (under a tenth of a fine step). relock_time and lock_time (model) use the start transient measured by bench blocks.
+   * - R10
+     - The gear shifted at the first sign change. At ss_hot the phase crossed zero at cycle 13 with megahertz of error left, and tracking gains ran it away to 426 ps.
+     - high
+     - Acquisition gains until a 32-cycle window holds at least 8 sign changes and no run longer than 8, and back to acquisition on loss of lock.
+     - Bench logic case with 2 MHz left at the first crossing. lock_typical and lock at every corner.
+   * - R11
+     - The whole top on transistors costs about 10 minutes of one core for 70 reference cycles idle and 34 to 38 under CI's load, so a settled lock exceeds 30 minutes a corner.
+     - high
+     - Two runs in CI: the settling run with behavioural oscillator and dividers fitted at that corner, and twenty transistor cycles started in lock. The full transistor settling is ``make loop-full``.
+     - divide_count and decision_sign at every corner. .ci/run prints its wall time.
+   * - R12
+     - The start-up margin was 1.77 at ss_hot at the low codes and 2.79 at the high codes, because the tail followed a res_high_po reference that runs 19% low there.
+     - medium
+     - A reference whose g_m does not follow the poly, and a tail trimmed with the band where needed.
+     - startup_margin and startup_margin_high at ss_hot. device_stress at ff_cold.
+   * - R13
+     - The loop deck drove the code ports from ideal bridges with no source resistance.
+     - low
+     - Every logic output reaches the analog ports through 1 kΩ and 50 ps edges, as in the oscillator bench.
+     - The loop decks (benches/loop_*.sp).
+   * - R14
+     - A wake at ss_hot 470 ps late and 3 MHz slow, with the acquisition gains of the first loop, settles near cycle 210, about 2.4 µs with the start.
+     - high
+     - Wake gains of at least 10 ps pull-in and 0.1 MHz slew a cycle. The first edge falls within half a div_cml period plus half an oscillator period, and the preset search accepts only an early-to-late change on the rising feedback edge.
+     - relock_time (model) with 470 ps and 10 °C either way. Bench logic wake cases.
+   * - R15
+     - A hand-off equivalent 5% wrong leaves runs of 15 to 19 decisions of one sign, so lock drops and a refinement that waits for lock never runs.
+     - high
+     - The equivalent is measured at cold start by one tracking step each way and refined after any hand-off without a slip, in either gear. Loss of lock has hysteresis.
+     - ramp_slips (model, counting lock drops) from each end. Bench logic hand-off cases.
+   * - R16
+     - A standby accepted in acquisition, or a second standby 1 µs into a wake, leaves the next wake 6 to 15 MHz away.
+     - medium
+     - Standby is entered only from tracking gear. A request in any other state is held and shown as pending.
+     - Bench logic: standby in every state, 50 cycles after the search and 1 µs into a wake, each followed by 10 °C.
+   * - R17
+     - Ten transistor cycles in tracking gear from 10 ps leave every decision late, so a detector stuck at late or an inverted proportional group would pass.
+     - medium
+     - Ten cycles in acquisition gear and ten in tracking gear, each half needing decisions and corrections of both signs. The stand-ins take each step's measured sign.
+     - decision_sign at every corner. The fault inverted_prop.
+   * - R18
+     - The tuning curves cost about 24 minutes a corner under load, and the loop bench would repeat them.
+     - medium
+     - The loop fits its stand-ins from a short sweep near lock, and the blocks bench's curves are cut.
+     - Each bench prints its runs, steps, CPU and wall seconds. .ci/run prints its wall time.
+   * - R19
+     - The loop deck ran with device bypass. The oscillator then climbed 6 MHz over 850 ns at ss_hot with codes held, a drift the circuit does not have.
+     - high
+     - No device bypass in any deck.
+     - The hand-off run on the project's oscillator bench at ss_hot.
+
+Review of the logic as built
+----------------------------
+
+The logic departs from the plan in its gear sequence (wake, acquisition, tracking, with a balanced-window condition on each shift), its wake gains (16 fine units and 192/256 unit a cycle), a sixth count of the band search at the chosen band, a preset search over all 16 presets, an equivalent measured over 64-cycle blocks, a tighter feedback-count loss and a TIMING register. A reviewer with only the specification, the plan and the RTL worked cases through these changes with the twin on a simple plant of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The preset search needs some preset's first rising edge after the sampled reference edge, so release to first edge plus the divider's ripple plus the counter's capture offset must exceed one 625 ps preset step. At 0.5 ns the cold start ends in the failure state.
+     - medium
+     - None in the search, which is correct. The condition is stated in ``rtl/README.md``. The divider bench measures 1.27, 1.59 and 1.05 ns at tt, ss_hot and ff_cold.
+     - The model's divider measurement at every corner (bench blocks), cold start in the model.
+   * - A2
+     - The first edge at wake can land up to 940 ps late or 310 ps early, and the wake proportional step clips at the fine bank's end, so relock reached 2.12 µs.
+     - medium
+     - Wake gear has 16-unit hand-off zones, allows hand-offs 8 cycles apart while pulling in, and shifts on a 16-decision window.
+     - relock_time (model) with the first edge at −310, +470 and +940 ps and ±10 °C. Bench logic wake cases with the integrator near either zone.
+   * - A3
+     - At the worst band alignment the band search leaves 6.5 MHz, and cold start took 52.5 to 53.1 µs.
+     - medium
+     - The loop starts in wake gear after the preset search.
+     - Bench logic cold starts at the worst alignment at ss_hot and ff_cold. lock_time (model).
+   * - A4
+     - After a wake the lock flag came 1.4 to 3.7 µs after the request while the phase had settled in 1.1 to 1.65 µs.
+     - medium
+     - The first lock block starts two cycles later, the first lock after a wake allows runs up to 24 with 4 sign changes, and an automatic shift loads the integrator with the mean code of the shift window.
+     - Bench logic wake cases. relock_time (model), with the lock flag logged.
+   * - A5
+     - The measured equivalent's error grew with the design value's error, to 8 to 10% at 37% off.
+     - low
+     - The equivalent is measured in acquisition gear.
+     - Bench logic cold starts with EQUIV written to 1580 and 4120 beforehand.
+   * - A6
+     - With a proportional step of 0.03 MHz and 0.2 ps a cycle of oscillator walk, steady lock dropped.
+     - low
+     - The proportional step must stay at or above about 0.045 MHz. It is 0.068 to 0.083 MHz on the schematic.
+     - Bench blocks prints the proportional step at every corner. ramp_slips (model) counts every drop.
+
+The reviewer also found sound the band search's timing and trim, an unreachable reference ending in the failure state with no lock flag, the preset search given a late-rising preset, standby in every state, the gear rule's residual error, a beat near lock, the equivalent's arithmetic, a ramp run 33 times faster than specified, the jitter terms and the TIMING defaults.
+
+Open after these reviews
+------------------------
+
+The jitter-transfer bandwidth is 7.1 MHz at tt in the model against 2 to 4 MHz. In the model the oscillator's flicker FM, almost all of it from the bias reference through the tail, meets the reference floor near 4.6 MHz, so a narrower loop drops lock. A filter on the tail's gate with a bypass for start and wake, a tracking gear that lowers its gains after it has settled, and wider loss limits gave 2.95 MHz there. None of it is built, and the row is on the pending list.
+
+The drift over the 20 held cycles before the transistor run's release is 0.21 of a fine step at tt and 0.10 at ss_hot, over the tenth that R9 asks. It comes from a few coarse drains and vbias left 0.1 to 3 mV off their operating point by the restart.

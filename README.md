@@ -5,6 +5,7 @@ Klavik is a 3.2 GHz transmit clock IP for the serializer of a 6.4 Gb/s half-rate
 ```
  ref 100 MHz ──► sampler (replica-buffered StrongARM + SR latch) ──► retime ──► logic (ref domain)
                    ▲ fb, fbb                                          │ band[4:0] fine[63:0] prop[1:0] track[31:0]
+                   │                                                  │ bias_en buf_en div_rst_n div_preset[3:0]
                    │                                                  ▼
  fb 100 MHz ◄── div_tspc ×4 ◄── div_cml ◄──┐
                                   outp/outn ├── osc (pair, tail, coarse, fine, prop, track) ◄── bias
@@ -13,53 +14,62 @@ Klavik is a 3.2 GHz transmit clock IP for the serializer of a 6.4 Gb/s half-rate
 
 ## Results
 
-Every figure below was made by one run of `bash .ci/run` (which runs `signoff run signoff/klavik.toml`) on a clean clone of the commit "Correct the loop presets from the analog top's own open-loop frequency", from the schematics of the cells. The commits after it change no circuit and no simulation, only what the loop bench prints when the loop has not locked, the pending list and the documents. No layout exists yet, so nothing is extracted, and no figure comes from the phase-domain model, which is not built. Rows that are still open are listed in `signoff/pending`.
+The figures below are from the schematics (no layout exists yet) or from the phase-domain model, as marked. Each names its run. "loop dev" runs are bench loop run by hand at the named corner with the kit's models composed as signoff composes them (`benches/klavik.py loop --corner`), "blocks r3" runs are `signoff sim signoff/klavik.toml blocks --corner` on the schematic, and the model figures come from the model fed by the sign-off run's blocks measurements at that corner (`model.blocks`, see below). Rows still open are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench |
+| Row | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 3.12 | 3.003 | 2.972 | 3.031 | blocks |
-| Highest frequency (GHz) | at least 3.28 | 3.433 | 3.464 | 3.398 | blocks |
-| Least band overlap (% of a fine span) | at least 10 | 50.2 | 49.6 | 52.9 | blocks |
-| Start-up margin, least over the codes | 2 to 3 at ss_hot | 2.42 | **1.77** | 3.09 | blocks |
-| Varactor branch Q at 3.2 GHz | at least 40 | 56.7 | 53.6 | 54.5 | blocks |
-| Divider margin above the highest frequency (%) | at least 10 | 133 | 73 | 135 | blocks |
-| Largest device voltage (V), stretch | at most 1.95 | 1.860 | 1.770 | 1.944 | blocks |
-| Loaded tank Q, stretch | none | 6.38 | 6.27 | 5.99 | blocks |
-| Static phase error, worst of 30 samples (ps) | at most 20 | 7.25 | | | sampler |
-| Lock spread over the last 20 cycles (ps) | at most 15 | none, no lock | 426 | none, no lock | loop |
-| Duty cycle at the serializer input (%) | 47 to 53 | 50.0 | 50.0 | 50.0 | loop |
-| Swing at the serializer input (mV, differential peak-to-peak) | at least 500 | 952 | 834 | 1034 | loop |
-| Power, with 4 mW for the logic (mW) | at most 50 at tt | 28.5 | 22.7 | 36.3 | loop |
-| Banks move after the decision's edge (edges) | one | 1 | 1 | 1 | loop |
+| Lowest frequency (GHz) | at most 3.12 | 3.030 | 2.991 | 3.057 | schematic, blocks r3 |
+| Highest frequency (GHz) | at least 3.28 | 3.411 | 3.438 | 3.378 | schematic, blocks r3 |
+| Least band overlap (% of a fine span) | at least 10 | 64.1 | 60.6 | 66.8 | schematic, blocks r3 |
+| Start-up margin, least and largest over every band | 2 to 3 at ss_hot | 2.68, 3.06 | 2.33, 2.59 | 2.90, 3.47 | schematic, blocks r3 |
+| Varactor branch Q | at least 40 | 56.7 | 53.6 | 54.6 | schematic, blocks r3 |
+| Divider margin above the highest frequency (%) | at least 10 | 135 | 104 | 137 | schematic, blocks r3 |
+| Largest device voltage (V), stretch | at most 1.95 | 1.833 | 1.735 | 1.918 | schematic, blocks r3 |
+| Static phase error, worst of 30 samples (ps) | at most 20 | 7.25 | | | schematic, sampler bench, `signoff sim` at tt |
+| Lock spread over the last 20 cycles (ps) | at most 15 | 2.33 | 1.72 | 1.91 | settling run, loop dev |
+| Model against the settling run, first zero crossing (%) | at most 20 | 0 | 0 | 0 | model and settling run, loop dev |
+| Feedback periods not of 32 oscillator cycles | 0 | 0 | 0 | 0 | transistor run, loop dev |
+| Decisions or corrections of the wrong sign | 0 | 0 | 0 | 0 | transistor run, loop dev |
+| Duty cycle at the serializer input (%) | 47 to 53 | 50.00 | 50.00 | 50.00 | transistor run, loop dev |
+| Swing at the serializer input (mV) | at least 500 | 890 | 927 | 762 | transistor run, loop dev |
+| Power, with 4 mW for the logic (mW) | at most 50 at tt | 28.7 | 25.2 | 30.0 | transistor run, loop dev |
+| Cold-start lock (µs) | at most 50 | 38.9 | 39.1 | | model |
+| Relock after standby with ±10 °C (µs) | at most 2 | 1.42 | 1.43 | | model |
+| Integrated jitter, 10 kHz to 50 MHz (ps) | at most 2 at tt | 0.78 | | | model, estimate from simulated device noise |
+| Jitter-transfer bandwidth (MHz) | 2 to 4 at tt | **7.1** | | | model |
+| Bench logic failures, line coverage, reset unknowns | 0, at least 90%, 0 | 0, 99.2%, 0 | | | RTL in Verilator and Icarus, `signoff sim` logic |
 
-The closed loop on transistors does not lock yet at any corner, so the rows lock_typical and lock are open. At tt and ff_cold the decision never changed sign in 67 closed-loop cycles and the phase error stalled or grew (near 155 ps at tt, past 450 ps at ff_cold). At ss_hot the phase crossed zero after 13 cycles and then ran away. The loop bench gives a lock spread only once the loop has reached tracking gear. The oscillator drifts by megahertz over the run (the bias cell settling at tt, and a slow drift after the tracking step at the other corners) faster than the acquisition gains can follow, as `doc/failures.rst` describes. The duty cycle, swing and power come from these same runs, not from a run in lock.
+The loop dev runs are `build/loop/dev/cur4_tt`, `cur4_ss_hot` and `cur6_ff_cold` of the bench as committed; the blocks r3 runs are `build/analog/sim_r3_{tt,ss_hot,ff_cold}`. The model figures at tt and ss_hot were made by `model.blocks` from the blocks measurements of the sign-off run described under "CI" below, with the tuning fit as committed. The model's cold start at ff_cold and its temperature ramps are given by the sign-off run itself. The jitter-transfer bandwidth misses its row: the proportional path with the strong tracking integral puts it near 7 MHz, and a narrower loop lets the oscillator's flicker FM, which comes mostly from the bias reference through the tail, outgrow the detector's noise, so lock drops (see `doc/failures.rst`).
 
 | Group step | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Coarse (MHz, least to greatest) | 9.7 to 21.3 | 11.1 to 20.9 | 8.3 to 19.2 |
-| Fine (MHz, mean) | 0.425 | 0.431 | 0.417 |
-| Proportional (MHz) | 0.076 | 0.059 | 0.087 |
-| Tracking (MHz, least to greatest) | 4.25 to 5.60 | 4.31 to 5.58 | 4.15 to 5.58 |
-| Nominal reference-to-replica skew in the sampler (ps) | 5.3 | 4.8 | 3.2 |
+| Coarse (MHz, least to greatest) | 8.1 to 18.9 | 9.9 to 17.4 | 6.4 to 17.1 |
+| Fine (MHz, mean) | 0.426 | 0.438 | 0.417 |
+| Proportional (MHz) | 0.080 | 0.068 | 0.083 |
+| Tracking (MHz, least to greatest) | 4.14 to 5.71 | 4.18 to 5.67 | 4.04 to 5.70 |
 
-The start-up margin is the least over three code sets. It is 1.77 at ss_hot at the low codes, so that row is open. The coarse step exceeds the plan's 12 to 16 MHz away from the middle of the range, because it grows with the cube of frequency, and the largest steps are at the major carries. The bands still overlap by half a fine span everywhere.
+The band sweeps read each band 2 ns after its step, while the tail current that the band trims is still settling, so the coarse steps above carry a few megahertz of error in the sweep's direction. The model therefore takes its group steps from the detail runs on band 16.
+
+`make loop-full` ran the whole analog top on transistors at tt from a 60 ps phase error: the phase crossed zero after 14 reference edges, tracking gear followed from edge 67, and the loop locked with a spread of 1.50 ps over the last 20 cycles and no count error (3128 s of ngspice CPU for 183 reference cycles, run `build/loop/full`). Its drift over the 20 held cycles before release was 0.28 of a fine step.
 
 ![Tuning curves at tt](doc/tuning_curves.png)
 
-![Closed-loop phase error at tt](doc/lock_transient.png)
+![Phase noise by source at tt](doc/phase_noise.png)
 
-Both plots are made by `scripts/plots.py` from the blocks and loop runs at tt of that sign-off run. The second shows the loop failing to lock: the phase error grows after the loop is released and stalls near 155 ps.
+![Lock transient, settling run and model](doc/lock_transient.png)
+
+`scripts/plots.py` and `scripts/model_plots.py` make the plots from a blocks and a loop run (`make plots`). The lock transient was drawn from a development settling run at tt.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. The first runs the closed loop on transistors at the typical corner, and the second runs the unit tests and then the whole sign-off:
+Two commands do all the set-up on a fresh machine. The first runs bench loop at the typical corner (the settling run and twenty transistor cycles), and the second runs the unit tests and then the whole sign-off:
 
 ```
 make loop
 make test
 ```
 
-`make test` took 94 minutes on 8 cores in the run that made the figures above, well over the 30-minute aim: the loop bench costs about 35 minutes of one core a corner, and the planted fault runs it once more at tt after everything else. `make setup` (which both call) makes a Python virtual environment in `build/venv` with the packages in `requirements.txt`. The machine must provide ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
+`make setup` (which both call) makes a Python virtual environment in `build/venv` with the packages in `requirements.txt`. The machine must provide ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, Verilator, the SKY130 PDK under `$PDK_ROOT`, and `signoff`. `make loop-full` runs the full transistor settling at every corner, and `make crossings` runs each block's shortest bench at the crossings of the ranges; both are outside CI.
 
 `signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/klavik.toml` runs every bench at the corners of `signoff/klavik.limits.toml` and judges each row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. `signoff sim signoff/klavik.toml BENCH --corner tt` runs one bench at one corner while designing.
 
@@ -68,19 +78,26 @@ make test
 | Folder | Contents |
 |---|---|
 | `cells/` | Leaf cells in SPICE on sky130_fd_pr devices: osc (with its banks in `osc_banks.spice`), bias, div_cml, div_tspc, sampler, retime, outbuf |
-| `top/` | Levels above the leaves: coil (pi model), divider, the analog top |
-| `rtl/` | Loop filter and the co-simulation top in SystemVerilog |
-| `benches/` | The bench driver `klavik.py`, its bench modules and the behavioural stand-ins used to bring the loop up |
+| `top/` | Levels above the leaves: coil (pi model), divider, the analog top and the detector |
+| `rtl/` | The logic in SystemVerilog, documented in `rtl/README.md` |
+| `model/` | The phase-domain model in NumPy and SciPy, documented in `model/README.md` |
+| `benches/` | The bench driver `klavik.py`, its bench modules, the ngspice decks, the stand-ins of the settling run and bench logic |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, design failures and plots |
-| `tests/` | Unit tests, test cases and the planted fault |
+| `scripts/` | Plots and the crossings |
+| `tests/` | Unit tests, test cases and the planted faults |
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| blocks | Tuning curves with codes stepped inside three running transients, the divider's highest input, start-up margin and tank Q from AC admittances, varactor branch Q, bias current in standby | osc_fmin_ghz, osc_fmax_ghz, band_overlap_pct, group steps, stress_v, div_margin_pct, startup_margin, tank_q, varactor_q, standby_ua |
-| loop | A short code sweep for the preset codes, then the whole transistor loop with the RTL in Icarus through d_cosim, from a 60 ps phase error | lock_spread_ps, duty_pct, out_swing_mv, power_mw, bank-move edge, hand-off excursion |
-| sampler | fb delay swept across the reference edge in one transient, for each mismatch sample | phase_error_ps, ref_skew_ps |
+| blocks | Tuning in short stepped transients at −40, 27 and 105 °C, the start transient from bias enable, start-up margin over every band, tank and varactor Q from one AC deck, the divider's highest input, the sampler's static phase error, the model's noise, divider and sampler measurements, then the model | range, overlap, group steps, stress_v, start-up margin, tank_q, varactor_q, div_margin_pct, and the model's lock_us, relock_us, ramp_slips, jitter_ps, bw_mhz, ref_spur_dbc, pn_1mhz_dbc |
+| loop | A short code sweep that fits the stand-ins, the settling run (behavioural oscillator and dividers, transistor sampler and retime, the RTL through d_cosim) from 60 ps, and twenty cycles of the whole analog top on transistors started in lock, ten in acquisition and ten in tracking gear | lock_spread_ps, model_err_pct, duty_pct, out_swing_mv, power_mw, count_errors, sign_errors |
+| sampler | The feedback delay swept over a whole reference period and then around the point where a bang-bang loop would settle, for each mismatch sample | phase_error_ps, ref_skew_ps |
+| logic | The RTL in Verilator under cocotb around the model's plant, checked against the Python twin every cycle, and the reset test in Icarus | failures, line_coverage_pct, reset_unknowns |
 
-Every simulation is a single-threaded ngspice run in a folder of its own, and independent runs of a bench go in parallel.
+Every simulation is a single-threaded ngspice run in a folder of its own. No deck sets device bypass.
+
+## CI
+
+`bash .ci/run` checks the tools, runs `make test` and prints `signoff/pending` and its wall time.
