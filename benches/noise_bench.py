@@ -17,6 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure, simulate  # noqa: E402
+from benches.tank_bench import netlist_statements  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.simulate import ROOT, SimulationError  # noqa: E402
 
@@ -359,40 +360,11 @@ def check_forcing(folder, targets, count, tolerance=1e-3):
 
 # netlist nodes
 
-def statements(path, seen=None):
-    """Statements of a netlist and its includes, continuation lines joined, comments dropped, lower case."""
-    path = Path(path)
-    seen = seen if seen is not None else set()
-    if path in seen:
-        return []
-    seen.add(path)
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    found = []
-    for raw in path.read_text().lower().split("\n"):
-        line = re.split(r"\s[;$]|^[;$]", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if found:
-                found[-1] += " " + line[1:].strip()
-            continue
-        found.append(line)
-    expanded = []
-    for line in found:
-        words = line.split()
-        if words[0] in (".include", ".inc"):
-            expanded += statements(path.parent / words[1].strip("'\""), seen)
-        else:
-            expanded.append(line)
-    return expanded
-
-
 def internal_nodes(paths, cell, instance):
     """Hierarchical names of every node inside instance of cell, down through the project's subcircuits."""
     cells, current = {}, None
     for path in paths:
-        for line in statements(path):
+        for line in netlist_statements(path):
             words = line.split()
             if words[0] == ".subckt":
                 current = words[1]

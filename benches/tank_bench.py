@@ -168,7 +168,7 @@ def least(named):
 
 # netlist reading
 
-def _statements(path, seen=None):
+def netlist_statements(path, seen=None):
     """Statements of a netlist and everything it includes, joined across continuation lines, comments dropped,
     in lower case. The kit's .lib calls are not followed."""
     path = Path(path)
@@ -193,7 +193,7 @@ def _statements(path, seen=None):
     for line in statements:
         words = line.split()
         if words[0] in (".include", ".inc"):
-            expanded += _statements(path.parent / words[1].strip("'\""), seen)
+            expanded += netlist_statements(path.parent / words[1].strip("'\""), seen)
         else:
             expanded.append(line)
     return expanded
@@ -233,7 +233,7 @@ def _nodes(words):
 def pair_transistors(netlist, cell=OSCILLATOR, instance="xosc"):
     """ngspice paths of the cross-coupled pair's nfets in cell, as {"p": [...], "n": [...]}: side p has its drain
     on outp and its gate on outn. Nested subcircuits are followed and extracted fingers are all found."""
-    cells = _subcircuits(_statements(netlist))
+    cells = _subcircuits(netlist_statements(netlist))
     if cell not in cells:
         raise MeasureError(f"{netlist} defines no subcircuit {cell}")
     found = {"p": [], "n": []}
@@ -266,7 +266,7 @@ def bank_branch(netlist, banks, cell=OSCILLATOR, sizes=BANKS):
     """Element lines of the branch that holds the units of banks: every element of cell that a unit reaches through
     the cell's inner nets, stopping at its ports. For a bank coupled to the tank that is its units, coupling
     capacitors, bias resistors and wire loads."""
-    cells = _subcircuits(_statements(netlist))
+    cells = _subcircuits(netlist_statements(netlist))
     if cell not in cells:
         raise MeasureError(f"{netlist} defines no subcircuit {cell}")
     ports, body = cells[cell]
