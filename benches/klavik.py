@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import blocks_bench, loop_bench, sampler_bench, simulate  # noqa: E402
+from benches import blocks_bench, cores, loop_bench, sampler_bench, simulate  # noqa: E402
 from benches.printing import say  # noqa: E402
 
 BENCHES = {"blocks": blocks_bench.run, "loop": loop_bench.run, "sampler": sampler_bench.run}
@@ -20,6 +20,7 @@ def main():
     parser.add_argument("--corner", help="tt, ss_hot or ff_cold, with the kit's models, outside signoff")
     parser.add_argument("--folder", help="run folder outside signoff")
     arguments = parser.parse_args()
+    cores.set_rank(arguments.bench)
     if arguments.corner:
         folder = Path(arguments.folder or simulate.ROOT / "build/bench" / arguments.bench / arguments.corner)
         corner = simulate.hand_corner(arguments.corner, folder)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, osc_bench
+from benches import cores, measure, osc_bench
 from benches.measure import MeasureError
 from benches.printing import say, show
 from benches.simulate import FATAL, ROOT, SimulationError
@@ -136,12 +136,13 @@ def run_deck(folder, deck, minutes=90):
     """One single-threaded ngspice run of a bench deck in its run folder; returns the log, raises on any error."""
     folder = Path(folder)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    started = time.time()
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{folder}: ngspice ran past {minutes} minutes") from None
+    with cores.core():
+        started = time.time()
+        try:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True,
+                                  text=True, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{folder}: ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
     found = FATAL.search(text)

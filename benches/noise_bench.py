@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import measure, simulate  # noqa: E402
+from benches import cores, measure, simulate  # noqa: E402
 from benches.tank_bench import netlist_statements  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.simulate import ROOT, SimulationError  # noqa: E402
@@ -63,13 +63,14 @@ def run_deck(folder, deck, minutes=30):
     folder = Path(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        done = subprocess.run(["ngspice", "-b", str(BENCHES / deck)], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=minutes * 60)
+        with cores.core():
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            done = subprocess.run(["ngspice", "-b", str(BENCHES / deck)], cwd=folder, env=environment,
+                                  capture_output=True, text=True, timeout=minutes * 60)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{folder}: ngspice ran past {minutes} minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
     found = simulate.FATAL.search(text)

@@ -7,6 +7,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from benches import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -94,8 +96,9 @@ def run_one(folder, deck, minutes=60):
     (folder / "run.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
+        with cores.core():
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                                  text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{folder}: ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr

@@ -1,8 +1,10 @@
 """The model's figures for bench blocks: lock, relock, temperature ramps, jitter, bandwidth, spur, phase noise."""
 
+import concurrent.futures
 import dataclasses
 import json
 import math
+import multiprocessing
 import time
 from pathlib import Path
 
@@ -156,10 +158,26 @@ def relock_figure(locked, found, record, log):
     found["relock_us"] = worst[0].cycles / REFERENCE_HZ * 1e6
 
 
+def _ramp_lines(parameters, start_c, stop_c):
+    """One ramp in a worker process: its watch and the lines it would log."""
+    lines, begun = [], time.process_time()
+    watch, _ = ramp(parameters, start_c, stop_c, log=lines.append)
+    return watch, lines, time.process_time() - begun
+
+
 def ramp_figure(parameters, found, record, log):
+    """Both ramps at once in two worker processes (each a fixed seed, so the result is the same as one after the
+    other); their lines are logged in order."""
     slips, record["ramps"] = 0, []
-    for start, stop in (RAMP_ENDS, RAMP_ENDS[::-1]):
-        watch, _ = ramp(parameters, start, stop, log=log)
+    ends = (RAMP_ENDS, RAMP_ENDS[::-1])
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(ends),
+                                                mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = [pool.submit(_ramp_lines, parameters, start, stop) for start, stop in ends]
+        done = [future.result() for future in futures]
+    record["worker_cpu_seconds"] = record.get("worker_cpu_seconds", 0.0) + sum(cpu for _, _, cpu in done)
+    for watch, lines, _ in done:
+        for line in lines:
+            log(line)
         slips += watch.slips + watch.drops
         record["ramps"].append(dataclasses.asdict(watch))
     found["ramp_slips"] = slips
@@ -220,7 +238,9 @@ def figures(measurements, folder, log=print, ramps=True):
             log(f"no {name} figure: {error}")
             record["failures"][name] = str(error)
         finally:
-            record.setdefault("cpu_seconds", {})[name] = time.process_time() - begun
+            workers = record.pop("worker_cpu_seconds", 0.0)
+            record.setdefault("cpu_seconds", {})[name] = time.process_time() - begun + workers
+            record["cpu_seconds"]["workers"] = record["cpu_seconds"].get("workers", 0.0) + workers
 
     locked = attempt("lock", cold_start_figure, parameters)
     if locked is not None:
@@ -230,7 +250,7 @@ def figures(measurements, folder, log=print, ramps=True):
     attempt("noise", noise_figures, parameters)
     attempt("spur", spur_and_phase_noise, parameters)
 
-    record["cpu_seconds"]["total"] = time.process_time() - started
+    record["cpu_seconds"]["total"] = time.process_time() - started + record["cpu_seconds"].pop("workers", 0.0)
     record["figures"] = found
     (folder / "model.json").write_text(json.dumps(record))
     log(f"model at {parameters.corner}: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in
