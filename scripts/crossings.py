@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Each block's shortest bench at the crossings of the specification's ranges, one run after another on one core.
-Prints a table and writes build/crossings/results.json."""
+"""Each block's shortest bench at the crossings of the specification's ranges: the crossings side by side, and within
+one crossing one run after another, each run holding one core slot (benches/cores.py). Prints one line of figures a
+crossing and writes build/crossings/results.json."""
 
 import argparse
+import concurrent.futures
 import json
 import os
 import sys
@@ -51,12 +53,17 @@ def main():
     parser.add_argument("names", nargs="*", default=list(CROSSINGS))
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
-    results = {}
-    for name in arguments.names:
+    def timed(name):
         started = time.time()
-        results[name] = crossing(name, folder / name)
-        results[name]["wall_seconds"] = time.time() - started
-        print(name, json.dumps(results[name]), flush=True)
+        found = crossing(name, folder / name)
+        found["wall_seconds"] = time.time() - started
+        return found
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(arguments.names)) as pool:
+        futures = {name: pool.submit(timed, name) for name in arguments.names}
+        results = {name: future.result() for name, future in futures.items()}
+    for name, found in results.items():
+        print(name, json.dumps(found), flush=True)
     (folder / "results.json").write_text(json.dumps(results, indent=1))
     failed = [f"{name}.{block}" for name, found in results.items() for block, value in found.items()
               if isinstance(value, dict) and "error" in value]
