@@ -26,20 +26,20 @@ The figures below are from the schematics (no layout exists yet) or from the pha
 | Divider margin above the highest frequency (%) | at least 10 | 135 | 104 | 137 | schematic, blocks r3 |
 | Largest device voltage (V), stretch | at most 1.95 | 1.833 | 1.735 | 1.918 | schematic, blocks r3 |
 | Static phase error, worst of 30 samples (ps) | at most 20 | 7.25 | | | schematic, sampler bench, `signoff sim` at tt |
-| Lock spread over the last 20 cycles (ps) | at most 15 | 2.33 | 1.72 | 1.91 | settling run, loop dev |
+| Lock spread over the last 20 cycles (ps) | at most 15 | 2.39 | 1.73 | 1.91 | settling run, CI of 2026-12-22 |
 | Model against the settling run, first zero crossing (%) | at most 20 | 0 | 0 | 0 | model and settling run, loop dev |
 | Feedback periods not of 32 oscillator cycles | 0 | 0 | 0 | 0 | transistor run, loop dev |
 | Decisions or corrections of the wrong sign | 0 | 0 | 0 | 0 | transistor run, loop dev |
 | Duty cycle at the serializer input (%) | 47 to 53 | 50.00 | 50.00 | 50.00 | transistor run, loop dev |
 | Swing at the serializer input (mV) | at least 500 | 890 | 927 | 762 | transistor run, loop dev |
 | Power, with 4 mW for the logic (mW) | at most 50 at tt | 28.7 | 25.2 | 30.0 | transistor run, loop dev |
-| Cold-start lock (µs) | at most 50 | 38.9 | 39.1 | | model |
-| Relock after standby with ±10 °C (µs) | at most 2 | 1.42 | 1.43 | | model |
+| Cold-start lock (µs) | at most 50 | 38.9 | 39.1 | 38.8 | model |
+| Relock after standby with ±10 °C (µs) | at most 2 | 1.42 | 1.43 | 1.27 | model |
 | Integrated jitter, 10 kHz to 50 MHz (ps) | at most 2 at tt | 0.78 | | | model, estimate from simulated device noise |
 | Jitter-transfer bandwidth (MHz) | 2 to 4 at tt | **7.1** | | | model |
 | Bench logic failures, line coverage, reset unknowns | 0, at least 90%, 0 | 0, 99.2%, 0 | | | RTL in Verilator and Icarus, `signoff sim` logic |
 
-The loop dev runs are `build/loop/dev/cur4_tt`, `cur4_ss_hot` and `cur6_ff_cold` of the bench as committed; the blocks r3 runs are `build/analog/sim_r3_{tt,ss_hot,ff_cold}`. The model figures at tt and ss_hot were made by `model.blocks` from the blocks measurements of the sign-off run described under "CI" below, with the tuning fit as committed. The model's cold start at ff_cold and its temperature ramps are given by the sign-off run itself. The jitter-transfer bandwidth misses its row: the proportional path with the strong tracking integral puts it near 7 MHz, and a narrower loop lets the oscillator's flicker FM, which comes mostly from the bias reference through the tail, outgrow the detector's noise, so lock drops (see `doc/failures.rst`).
+The CI run of 2026-12-22 (a clean clone of the commit that ran the crossings, `bash .ci/run`, see "CI" below) gave every other figure of this table as listed, to the digits shown, at the corners where its rows are judged (the start-up margins at ss_hot only); the lock spread and the model's figures at ff_cold are its own. The loop dev runs are `build/loop/dev/cur4_tt`, `cur4_ss_hot` and `cur6_ff_cold` of the bench as committed; the blocks r3 runs are `build/analog/sim_r3_{tt,ss_hot,ff_cold}`. The model figures at tt and ss_hot were made by `model.blocks` from the blocks measurements of the sign-off run described under "CI" below, with the tuning fit as committed. The model's cold start at ff_cold and its temperature ramps are given by the sign-off run itself. The jitter-transfer bandwidth misses its row: the proportional path with the strong tracking integral puts it near 7 MHz, and a narrower loop lets the oscillator's flicker FM, which comes mostly from the bias reference through the tail, outgrow the detector's noise, so lock drops (see `doc/failures.rst`).
 
 | Group step | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -101,3 +101,5 @@ Every simulation is a single-threaded ngspice run in a folder of its own. No dec
 ## CI
 
 `bash .ci/run` checks the tools, runs `make test` and prints `signoff/pending` and its wall time.
+
+The last CI run (2026-12-22, clean clone, empty HOME, 8 cores) took **37 min 20 s** of wall time and 194 min of CPU, against a budget of 30 minutes: set-up and unit tests (214 passed) about 1 minute, the spec group 1265 s, the three planted faults 931 s; it ended SIGNOFF OPEN with only pending rows failing. Each bench prints its runs, CPU and wall seconds; in that run the blocks bench took 1208 to 1263 s a corner, the loop bench 618 to 694 s, a sampler sample 33 s. Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), ranked sampler, loop, blocks, so the benches that signoff starts side by side never run more simulations than cores. The blocks bench at the lowest rank ends the spec group, and the inverted_prop fault reruns the loop bench at two corners after it; the miss stands in `signoff/pending` as ci-wall-time.
