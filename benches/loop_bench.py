@@ -436,7 +436,7 @@ def choose_presets(base, fit, target_hz=TARGET_HZ):
 
 
 def divider_edges(table, vdd, count=4):
-    """Rise time of fb and fall time of fbb (20 to 80%) and the lead of fbb's fall on fb's rise, over the last
+    """Rise time of fb and fall time of fbb (20 to 80%) and the advance of fbb's fall on fb's rise, over the last
     edges of a sweep run."""
     time_, low, high = table["time"], 0.2 * vdd, 0.8 * vdd
     rises = [measure.crossings(time_, table["v(fb)"], level, True) for level in (low, vdd / 2, high)]
@@ -445,7 +445,7 @@ def divider_edges(table, vdd, count=4):
         raise MeasureError(f"fewer than {count} feedback edges in the sweep")
     rises, falls = [edges[-count:] for edges in rises], [edges[-count:] for edges in falls]
     return {"fb_rise_s": float(np.mean(rises[2] - rises[0])), "fbb_fall_s": float(np.mean(falls[2] - falls[0])),
-            "fbb_lead_s": float(np.mean(rises[1] - falls[1]))}
+            "fbb_advance_s": float(np.mean(rises[1] - falls[1]))}
 
 
 def code_sweep(corner, folder):
@@ -491,7 +491,7 @@ def code_sweep(corner, folder):
         f"prop {fit['prop_step_hz'] / 1e6:+.4f}, track {fit['track_step_hz'] / 1e6:+.3f}; "
         f"base {fit['base_hz'] / 1e9:.6f} GHz")
     say(f"divider edges: fb rise {divider['fb_rise_s'] * 1e12:.1f} ps, fbb fall {divider['fbb_fall_s'] * 1e12:.1f} ps, "
-        f"fbb falls {divider['fbb_lead_s'] * 1e12:.1f} ps ahead of fb's rise")
+        f"fbb falls {divider['fbb_advance_s'] * 1e12:.1f} ps ahead of fb's rise")
     return {"op": op, "state": last_state(table), "fit": fit, "divider": divider, "presets": presets,
             "preset_hz": preset_hz, "seconds": seconds}
 
@@ -633,7 +633,7 @@ def settle_files(corner, folder, presets, fit, preset_hz, divider, rises, stop, 
                   "prop_step": fit["prop_step_hz"], "track_step": fit["track_step_hz"],
                   "rise_sharpness": sharpness(divider["fb_rise_s"], preset_hz),
                   "fall_sharpness": sharpness(divider["fbb_fall_s"], preset_hz),
-                  "fbb_lead": divider["fbb_lead_s"] * preset_hz}
+                  "fbb_advance": divider["fbb_advance_s"] * preset_hz}
     (folder / "fit.spice").write_text("".join(f".param {name}={value:.9e}\n" for name, value in parameters.items()))
     write_reference(folder, rises, stop)
     write_settings(folder, {"reset_release": 0.3e-9}, print_step="1e-12", stop_time=f"{stop:.9e}",
@@ -728,7 +728,7 @@ def settling_run(corner, folder, fit, divider, presets, preset_hz, first_feedbac
 
 # transistor run
 
-TOP_LEAD = (1.5e-9, 4e-9)
+TOP_RUN_IN = (1.5e-9, 4e-9)
 TOP_COMPARISON = 2
 TOP_EDGES = TOP_COMPARISON + TOP_ACQUISITION + TOP_TRACKING + 2
 
@@ -747,15 +747,15 @@ TOP_ACQUISITION_GEAR = GEAR_ACQUISITION | GAIN_OVERRIDE | 2 << 8
 TOP_GEAR_WRITES = ((TOP_COMPARISON + TOP_ACQUISITION - 2, GEAR_TRACKING),)
 
 
-def top_reference(feedback_first, feedback_period, error, held=0, edges=TOP_EDGES, lead=TOP_LEAD):
-    """Reference rises: two short lead cycles while the logic settles on its first edges, then edges a reference
-    period apart. The comparison that the first loop step reads, held cycles after the lead, lands the given error
+def top_reference(feedback_first, feedback_period, error, held=0, edges=TOP_EDGES, run_in=TOP_RUN_IN):
+    """Reference rises: two short run-in cycles while the logic settles on its first edges, then edges a reference
+    period apart. The comparison that the first loop step reads, held cycles after the run-in, lands the given error
     ahead of its predicted feedback edge (positive: feedback late)."""
-    earliest = lead[1] + 2.5e-9 + held * REFERENCE_PERIOD
+    earliest = run_in[1] + 2.5e-9 + held * REFERENCE_PERIOD
     count = max(0, int(np.ceil((earliest - feedback_first) / feedback_period)))
     comparison = feedback_first + count * feedback_period - error - REFERENCE_EDGE / 2
     aligned = comparison + REFERENCE_PERIOD * (np.arange(edges - TOP_COMPARISON) - held)
-    return np.concatenate((lead, aligned))
+    return np.concatenate((run_in, aligned))
 
 
 def hold_run(corner, folder, state, codes, op, cycles=HOLD_CYCLES, saves=MEASURED):

@@ -31,7 +31,7 @@ xosc frequency phase vdd vss band0 band1 band2 band3 band4 fine0 fine1 fine2 fin
 + f_preset={f_preset} band_preset={band_preset} fine_preset={fine_preset} track_preset={track_preset}
 + band_step={band_step} fine_step={fine_step} prop_step={prop_step} track_step={track_step}
 xdivider vdd vss frequency div_rst_n div_preset0 div_preset1 div_preset2 div_preset3 fb fbb divider_standin
-+ rise_sharpness={rise_sharpness} fall_sharpness={fall_sharpness} fbb_lead={fbb_lead}
++ rise_sharpness={rise_sharpness} fall_sharpness={fall_sharpness} fbb_advance={fbb_advance}
 xdetector vdd vss ref fb fbb early klavik_detector
 
 * the stand-ins leave the enables unloaded
