@@ -18,7 +18,7 @@ import tempfile
 import time
 from pathlib import Path
 
-RANKS = {"sampler": 0, "loop": 1, "blocks": 2}
+RANKS = {"sampler": 0, "loop": 1, "blocks": 2, "osc": 2}
 LOWEST = max(RANKS.values())
 POLL_SECONDS = 0.2
 

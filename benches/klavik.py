@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Klavik's bench driver. signoff runs it once a corner as bench blocks, loop or sampler; by hand, give --corner."""
+"""Klavik's bench driver. signoff runs it once a corner as bench blocks, loop, sampler or osc; by hand, give
+--corner."""
 
 import argparse
 import sys
@@ -8,10 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import blocks_bench, cores, loop_bench, sampler_bench, simulate  # noqa: E402
+from benches import blocks_bench, cores, loop_bench, osc_range, sampler_bench, simulate  # noqa: E402
 from benches.printing import say  # noqa: E402
 
-BENCHES = {"blocks": blocks_bench.run, "loop": loop_bench.run, "sampler": sampler_bench.run}
+BENCHES = {"blocks": blocks_bench.run, "loop": loop_bench.run, "sampler": sampler_bench.run, "osc": osc_range.run}
 
 
 def main():

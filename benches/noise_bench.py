@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import cores, measure, simulate  # noqa: E402
+from benches import cores, measure, osc_bench, simulate  # noqa: E402
 from benches.tank_bench import netlist_statements  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.simulate import ROOT, SimulationError  # noqa: E402
@@ -43,16 +43,21 @@ TAIL_KICKS = 6
 READ_FROM = 0.75
 BIAS_POINTS = 16
 
-# nodes that swing with the tank, forced to their values at each bias point
-FORCED = ["tail", "gfp", "gfn", "gtp", "gtn"] + [f"xb{bit}.{side}" for bit in range(5) for side in ("dp", "dn")]
+# nets of the oscillator itself that swing with the tank, forced to their values at each bias point together
+# with the drains of every coarse-bank instance
+SWINGING = ["tail", "gfp", "gfn", "gtp", "gtn"]
 LOW_HZ = (1e4, 1e5)
 
-# devices whose noise is taken at the tail node, through the tail's own sensitivity
-TAIL_DEVICES = re.compile(r"^(xo\.xmt|xbias\.)")
 GROUPS = (("coil", r"^xcoil\."), ("pair", r"^xo\.xm[12]\."), ("tail", r"^xo\.xmt\."), ("bias", r"^xbias\."),
           ("fixed capacitance", r"^xo\.(xmb|xrl|xcbias)"), ("coarse bank", r"^xo\.xb\d"),
           ("fine bank", r"^xo\.(xf\d|xcf|xrf)"), ("proportional group", r"^xo\.xp\d"),
           ("tracking bank", r"^xo\.(xt\d|xct|xrt)"))
+# the same groups in a flat oscillator, whose devices are renumbered, by the nets that each device touches: first
+# the inner nets of a unit, then the bank's gate nets
+NET_GROUPS = (("coarse bank", r"xb\w*_"), ("fine bank", r"xf\d+_"), ("proportional group", r"xp\d+_"),
+              ("tracking bank", r"xt\d+_"), ("fine bank", r"gf[pn]\d*$"), ("tracking bank", r"gt[pn]\d*$"))
+# groups whose noise is taken at the tail node, through the tail's own sensitivity
+TAIL_GROUPS = ("tail", "bias")
 
 
 # decks and runs
@@ -139,7 +144,7 @@ def isf_run(corner, folder, codes=CODES, tank_kicks=TANK_KICKS, tail_kicks=TAIL_
                                         + kick_source("ikicktail", "vss", "xk.tail", times[tank_kicks:]))
     step = 1 / (ESTIMATED_HZ * steps_per_cycle)
     stop = times[-1] + KICK_SPACING
-    forced = ["v(fp)", "v(fn)"] + [f"v(xf.{node})" for node in FORCED]
+    forced = ["v(fp)", "v(fn)"] + [f"v(xf.{node})" for node in forced_nodes(corner.netlist)]
     (folder / "run.spice").write_text(control({"step": f"{step:.6e}", "stop": f"{stop:.6e}", "forced": forced}))
     text, cpu = run_deck(folder, "noise_isf.sp")
     if simulate.measured(text, "stop_time") < stop * (1 - 1e-6):
@@ -292,11 +297,37 @@ def device_path(device):
     return ".".join(path)
 
 
-def group_of(path):
+def group_of(path, groups=None):
+    """Source group of a device path; groups gives those of a flat oscillator's devices (xo.x12), which their names
+    do not tell, and also holds for a device nested in one (xo.x12.x0.rbody)."""
+    device = ".".join(path.split(".")[:2])
+    if groups and device in groups:
+        return groups[device]
     for name, pattern in GROUPS:
         if re.match(pattern, path + "."):
             return name
     return "other"
+
+
+def flat_group(nets):
+    """Source group of a device of a flat oscillator, from the nets it touches."""
+    for name, pattern in NET_GROUPS:
+        if any(re.match(pattern, net) for net in nets):
+            return name
+    if {"outp", "outn", "tail"} <= set(nets):
+        return "pair"
+    if {"tail", "vbn"} <= set(nets):
+        return "tail"
+    return "fixed capacitance" if "vbias" in nets else "other"
+
+
+def device_groups(netlist, instance="xo"):
+    """{device path: group} for the oscillator's devices where its netlist is flat, as an extracted one is; empty
+    for the schematic, whose names GROUPS reads."""
+    if not osc_bench.flat_cell(netlist):
+        return {}
+    body, _ = osc_bench.cell_body(netlist)
+    return {f"{instance}.{words[0]}": flat_group(words[1:-1]) for words in body if words[0][0] in "xmrcd"}
 
 
 def referred(folder, kind, point):
@@ -315,8 +346,9 @@ def referred(folder, kind, point):
     return table["frequency"], found
 
 
-def source_densities(folder, count):
-    """{group: {"white_a2_per_hz": [...], "flicker_a2": [...]}} for the tank and, separately, the tail node."""
+def source_densities(folder, count, groups=None):
+    """{group: {"white_a2_per_hz": [...], "flicker_a2": [...]}} for the tank and, separately, the tail node;
+    groups as for group_of."""
     sources = {"tank": {}, "tail": {}}
     for point in range(1, count + 1):
         for node in ("tank", "tail"):
@@ -325,21 +357,32 @@ def source_densities(folder, count):
             if frequencies.size != 2:
                 raise MeasureError(f"{node}_low_{point}.txt should hold two frequencies")
             for path, density in white.items():
-                if (node == "tail") != bool(TAIL_DEVICES.match(path)):
+                name = group_of(path, groups)
+                if (node == "tail") != (name in TAIL_GROUPS):
                     continue
                 excess = (low[path][0] - low[path][1]) / (1 / frequencies[0] - 1 / frequencies[1])
-                group = sources[node].setdefault(group_of(path), {"white_a2_per_hz": [0.0] * count,
-                                                                  "flicker_a2": [0.0] * count})
+                group = sources[node].setdefault(name, {"white_a2_per_hz": [0.0] * count, "flicker_a2": [0.0] * count})
                 group["white_a2_per_hz"][point - 1] += float(density[0])
                 group["flicker_a2"][point - 1] += max(0.0, float(excess))
     return sources
 
 
+def forced_nodes(netlist):
+    """Nodes inside the oscillator that swing with the tank, as the netlist names them."""
+    name = osc_bench.inner_nets(netlist)
+    drains = [name(f"{instance}.{side}") for instances in osc_bench.coarse_bits(netlist).values()
+              for instance in instances for side in ("dp", "dn")]
+    return SWINGING + drains
+
+
 def forced_targets(values):
     """{node in the noise deck: values} from the free oscillator's saved nodes."""
     targets = {"op": values["v(fp)"], "on": values["v(fn)"]}
-    for node in FORCED:
-        targets[f"xo.{node}"] = values[f"v(xf.{node})"]
+    for name, value in values.items():
+        if name.startswith("v(xf.") and name.endswith(")"):
+            targets[f"xo.{name[len('v(xf.'):-1]}"] = value
+    if len(targets) == 2:
+        raise MeasureError("no node inside the free oscillator was saved")
     return targets
 
 
@@ -454,7 +497,7 @@ def noise_from_runs(corner, folder, waves, nodes, times, tank_kicks=TANK_KICKS, 
     targets = {node: [float(value) for value in values] for node, values in forced_targets(values).items()}
     _, points_cpu = points_run(corner, folder / "points", targets, carrier)
     check_forcing(folder / "points", targets, len(bias_phase))
-    densities = source_densities(folder / "points", len(bias_phase))
+    densities = source_densities(folder / "points", len(bias_phase), device_groups(corner.netlist))
 
     sources = dict(densities["tank"])
     for name, source in densities["tail"].items():

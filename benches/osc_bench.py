@@ -1,12 +1,14 @@
 """Transient benches of the LC oscillator with its bias cell: tuning curves, the start transient, device stress,
 the hand-off step and the preset sweep for the loop. Every run is benches/osc_tran.sp in its own folder, with the
-corner and the code schedule written beside it."""
+corner, the code schedule and the names of the probed inner nets written beside it."""
 
 import argparse
 import concurrent.futures
 import dataclasses
 import math
+import numbers
 import os
+import re
 import sys
 import time as clock
 from pathlib import Path
@@ -16,9 +18,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure, simulate  # noqa: E402
 from benches.simulate import SimulationError, measured  # noqa: E402
+from benches.tank_bench import netlist_statements  # noqa: E402
 
 DECK = Path(__file__).with_name("osc_tran.sp")
 COIL = simulate.ROOT / "top/coil.spice"
+CELLS = simulate.ROOT / "cells"
+OSCILLATOR = "osc"
+# bias cell, divider input and output buffer around the oscillator in the deck
+LOADS = ("bias", "div_cml", "outbuf")
 BANKS = {"band": 5, "fine": 64, "prop": 2, "track": 32}
 TRACK_CENTRE = 16
 MIDDLE_BAND = 16
@@ -132,12 +139,95 @@ def drive_file(steps, vdd, enable_at=None, start=START):
 
 def corner_file(corner, temperature=None):
     """Models, cells and coil of the corner, included by the deck as corner.spice; temperature overrides the
-    corner's own."""
-    lines = [f".include {Path(corner.header).resolve()}", f".include {Path(corner.netlist).resolve()}",
-             f".include {COIL}"]
+    corner's own. A load cell that the corner's netlist lacks, as in a bench of the oscillator alone, comes from its
+    schematic."""
+    defined = subcircuits(corner.netlist)
+    lines = [f".include {Path(corner.header).resolve()}", f".include {Path(corner.netlist).resolve()}"]
+    lines += [f".include {CELLS / f'{cell}.spice'}" for cell in LOADS if cell not in defined]
+    lines.append(f".include {COIL}")
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
     return "\n".join(lines) + "\n"
+
+
+# nets inside the oscillator
+
+def subcircuits(netlist):
+    """{name: statements} of every subcircuit in the netlist and its includes, each statement split into words with
+    parameters dropped. A name defined twice keeps its first definition, as in ngspice."""
+    bodies, current = {}, None
+    for line in netlist_statements(netlist):
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1] if words[1] not in bodies else None
+            if current:
+                bodies[current] = []
+        elif words[0] == ".ends":
+            current = None
+        elif current and not words[0].startswith("."):
+            bodies[current].append([word for word in words if "=" not in word and not word.startswith("{")])
+    return bodies
+
+
+def cell_body(netlist, cell=OSCILLATOR):
+    """Statements of the cell, and the names of every subcircuit of the netlist."""
+    bodies = subcircuits(netlist)
+    if cell not in bodies:
+        raise SimulationError(f"{netlist} defines no subcircuit {cell}")
+    return bodies[cell], set(bodies)
+
+
+def flat_cell(netlist, cell=OSCILLATOR):
+    """True when the netlist's cell is flat, as an extracted cell is: none of its X lines instantiates a subcircuit
+    of the netlist. Its inner nets are then named xb0_gate, where the schematic has xb0.gate."""
+    body, defined = cell_body(netlist, cell)
+    return not any(words[0].startswith("x") and words[-1] in defined for words in body)
+
+
+def inner_nets(netlist, cell=OSCILLATOR):
+    """A function that names a net of the cell's own subcircuits, given by its schematic path (xb0.gate), as the
+    netlist does."""
+    if flat_cell(netlist, cell):
+        return lambda path: path.replace(".", "_")
+    return lambda path: path
+
+
+def coarse_bits(netlist, cell=OSCILLATOR):
+    """{bit: instances} of the coarse bank, by schematic name (xb4a) in netlist order: the X lines on each band
+    port, or in a flat cell the instances whose gate net (xb4a_gate) meets the band port on a device."""
+    body, defined = cell_body(netlist, cell)
+    found = {bit: [] for bit in range(BANKS["band"])}
+    for words in body:
+        nodes, model = words[1:-1], words[-1]
+        for bit, names in found.items():
+            if not words[0].startswith("x") or f"band{bit}" not in nodes:
+                continue
+            if model in defined:
+                names.append(words[0])
+                continue
+            for node in nodes:
+                match = re.fullmatch(r"(x\w+)_gate", node)
+                if match and match[1] not in names:
+                    names.append(match[1])
+    empty = [bit for bit, names in found.items() if not names]
+    if empty:
+        raise SimulationError(f"no coarse-bank instance on band{empty[0]} in {cell}")
+    return found
+
+
+def probe_file(netlist, instance="xosc"):
+    """ngspice variables that name the oscillator's inner nets in osc_tran.sp, as the netlist names them, included by
+    the deck as probes.spice. Each coarse bit is probed on its first instance, and each other bank on its first and
+    last units."""
+    name = inner_nets(netlist)
+    nets = {}
+    for bit, instances in coarse_bits(netlist).items():
+        nets.update({f"b{bit}_{net}": f"{instances[0]}.{net}" for net in ("gate", "dp", "dn", "seg")})
+    units = {"fine0": "xf0", "fine63": "xf63", "track0": "xt0", "track31": "xt31", "prop0": "xp0", "prop1": "xp1"}
+    nets.update({f"{label}_sd": f"{path}.sd" for label, path in units.items()})
+    nets.update({f"{label}_drive": f"{units[label]}.drive" for label in ("prop0", "prop1")})
+    lines = [".control"] + [f"set {variable} = {instance}.{name(path)}" for variable, path in nets.items()]
+    return "\n".join(lines + [".endc"]) + "\n"
 
 
 @dataclasses.dataclass
@@ -154,6 +244,7 @@ class Run:
         for stale in ("waveform.txt", "run.log"):
             (folder / stale).unlink(missing_ok=True)
         (folder / "corner.spice").write_text(corner_file(corner, self.temperature))
+        (folder / "probes.spice").write_text(probe_file(corner.netlist))
         (folder / "drive.spice").write_text(drive_file(self.steps, corner.vdd, self.enable_at, self.start))
         return folder, DECK.read_text()
 
@@ -242,6 +333,9 @@ def band_figures(low, high):
     bands = sorted(low)
     if bands != sorted(high) or bands != list(range(len(bands))) or len(bands) < 2:
         raise measure.MeasureError("the band sweep must cover the same consecutive bands from 0 at both ends")
+    if not all(isinstance(sweep[band], numbers.Real) and math.isfinite(sweep[band]) for sweep in (low, high)
+               for band in bands):
+        raise measure.MeasureError("a band's frequency is not a number")
     spans = {band: high[band] - low[band] for band in bands}
     if min(spans.values()) <= 0:
         raise measure.MeasureError("the fine bank does not raise the frequency in every band")

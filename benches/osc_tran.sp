@@ -4,6 +4,9 @@
 .include corner.spice
 .include drive.spice
 
+* variables that name the oscillator's inner nets as the netlist does (b0_gate, fine0_sd)
+.include probes.spice
+
 vsupply vdd 0 {vdd}
 vtail_sense vss 0 0
 
@@ -34,11 +37,10 @@ csern clkn 0 50f
 .control
 save v(outp) v(outn) v(vdd) i(vtail_sense) v(vbn) v(vvar) v(xosc.tail) v(xosc.vbias) v(xosc.gfp) v(xosc.gfn)
 + v(xosc.gtp) v(xosc.gtn) v(cband0) v(cband1) v(cband2) v(cband3) v(cband4) v(cfine0) v(cfine63) v(cprop0)
-+ v(cprop1) v(ctrack0) v(ctrack31) v(xosc.xb0.gate) v(xosc.xb0.dp) v(xosc.xb0.dn) v(xosc.xb0.seg)
-+ v(xosc.xb1.gate) v(xosc.xb1.dp) v(xosc.xb1.dn) v(xosc.xb1.seg) v(xosc.xb2.gate) v(xosc.xb2.dp)
-+ v(xosc.xb2.dn) v(xosc.xb2.seg) v(xosc.xb3.gate) v(xosc.xb3.dp) v(xosc.xb3.dn) v(xosc.xb3.seg)
-+ v(xosc.xb4.gate) v(xosc.xb4.dp) v(xosc.xb4.dn) v(xosc.xb4.seg) v(xosc.xf0.sd) v(xosc.xf63.sd)
-+ v(xosc.xt0.sd) v(xosc.xt31.sd) v(xosc.xp0.sd) v(xosc.xp1.sd) v(xosc.xp0.drive) v(xosc.xp1.drive)
++ v(cprop1) v(ctrack0) v(ctrack31) v($b0_gate) v($b0_dp) v($b0_dn) v($b0_seg) v($b1_gate) v($b1_dp) v($b1_dn)
++ v($b1_seg) v($b2_gate) v($b2_dp) v($b2_dn) v($b2_seg) v($b3_gate) v($b3_dp) v($b3_dn) v($b3_seg) v($b4_gate)
++ v($b4_dp) v($b4_dn) v($b4_seg) v($fine0_sd) v($fine63_sd) v($track0_sd) v($track31_sd) v($prop0_sd)
++ v($prop1_sd) v($prop0_drive) v($prop1_drive)
 tran $&step_time $&stop_time 0 $&step_time
 
 let vdiff = v(outp) - v(outn)
@@ -47,7 +49,8 @@ set wr_vecnames
 wrdata waveform.txt vdiff v(outp) v(outn) i(vtail_sense) v(vbn) v(vvar)
 
 * device stress, the largest of |vgs| |vgd| |vds| over the run; units of a bank share every waveform
-* with the units in the same state, so the first and last unit of each bank stand for all of them
+* with the units in the same state, so the first and last unit of each bank stand for all of them,
+* and the first instance of a coarse bit for its other parts
 define larger(a, b) (a + b + abs(a - b)) / 2
 define stress(d, g, s) larger(larger(vecmax(abs(g - s)), vecmax(abs(g - d))), vecmax(abs(d - s)))
 let stress_pair_p = stress(v(outp), v(outn), v(xosc.tail))
@@ -55,55 +58,55 @@ let stress_pair_n = stress(v(outn), v(outp), v(xosc.tail))
 let stress_tail = stress(v(xosc.tail), v(vbn), 0)
 let stress_base_p = stress(v(xosc.vbias), v(outp), v(xosc.vbias))
 let stress_base_n = stress(v(xosc.vbias), v(outn), v(xosc.vbias))
-let stress_b0_inverter_n = stress(v(xosc.xb0.gate), v(cband0), 0)
-let stress_b0_inverter_p = stress(v(xosc.xb0.gate), v(cband0), v(vdd))
-let stress_b0_switch = stress(v(xosc.xb0.dp), v(xosc.xb0.gate), v(xosc.xb0.dn))
-let stress_b0_segment = stress(v(xosc.xb0.seg), v(vbn), 0)
-let stress_b0_segment_switch = stress(v(xosc.tail), v(xosc.xb0.gate), v(xosc.xb0.seg))
-let stress_b1_inverter_n = stress(v(xosc.xb1.gate), v(cband1), 0)
-let stress_b1_inverter_p = stress(v(xosc.xb1.gate), v(cband1), v(vdd))
-let stress_b1_switch = stress(v(xosc.xb1.dp), v(xosc.xb1.gate), v(xosc.xb1.dn))
-let stress_b1_segment = stress(v(xosc.xb1.seg), v(vbn), 0)
-let stress_b1_segment_switch = stress(v(xosc.tail), v(xosc.xb1.gate), v(xosc.xb1.seg))
-let stress_b2_inverter_n = stress(v(xosc.xb2.gate), v(cband2), 0)
-let stress_b2_inverter_p = stress(v(xosc.xb2.gate), v(cband2), v(vdd))
-let stress_b2_switch = stress(v(xosc.xb2.dp), v(xosc.xb2.gate), v(xosc.xb2.dn))
-let stress_b2_segment = stress(v(xosc.xb2.seg), v(vbn), 0)
-let stress_b2_segment_switch = stress(v(xosc.tail), v(xosc.xb2.gate), v(xosc.xb2.seg))
-let stress_b3_inverter_n = stress(v(xosc.xb3.gate), v(cband3), 0)
-let stress_b3_inverter_p = stress(v(xosc.xb3.gate), v(cband3), v(vdd))
-let stress_b3_switch = stress(v(xosc.xb3.dp), v(xosc.xb3.gate), v(xosc.xb3.dn))
-let stress_b3_segment = stress(v(xosc.xb3.seg), v(vbn), 0)
-let stress_b3_segment_switch = stress(v(xosc.tail), v(xosc.xb3.gate), v(xosc.xb3.seg))
-let stress_b4_inverter_n = stress(v(xosc.xb4.gate), v(cband4), 0)
-let stress_b4_inverter_p = stress(v(xosc.xb4.gate), v(cband4), v(vdd))
-let stress_b4_switch = stress(v(xosc.xb4.dp), v(xosc.xb4.gate), v(xosc.xb4.dn))
-let stress_b4_segment = stress(v(xosc.xb4.seg), v(vbn), 0)
-let stress_b4_segment_switch = stress(v(xosc.tail), v(xosc.xb4.gate), v(xosc.xb4.seg))
-let stress_fine0_inverter_n = stress(v(xosc.xf0.sd), v(cfine0), 0)
-let stress_fine0_inverter_p = stress(v(xosc.xf0.sd), v(cfine0), v(vdd))
-let stress_fine0_varactor_p = stress(v(xosc.xf0.sd), v(xosc.gfp), v(xosc.xf0.sd))
-let stress_fine0_varactor_n = stress(v(xosc.xf0.sd), v(xosc.gfn), v(xosc.xf0.sd))
-let stress_fine63_inverter_n = stress(v(xosc.xf63.sd), v(cfine63), 0)
-let stress_fine63_inverter_p = stress(v(xosc.xf63.sd), v(cfine63), v(vdd))
-let stress_fine63_varactor_p = stress(v(xosc.xf63.sd), v(xosc.gfp), v(xosc.xf63.sd))
-let stress_fine63_varactor_n = stress(v(xosc.xf63.sd), v(xosc.gfn), v(xosc.xf63.sd))
-let stress_track0_inverter_n = stress(v(xosc.xt0.sd), v(ctrack0), 0)
-let stress_track0_inverter_p = stress(v(xosc.xt0.sd), v(ctrack0), v(vdd))
-let stress_track0_varactor_p = stress(v(xosc.xt0.sd), v(xosc.gtp), v(xosc.xt0.sd))
-let stress_track0_varactor_n = stress(v(xosc.xt0.sd), v(xosc.gtn), v(xosc.xt0.sd))
-let stress_track31_inverter_n = stress(v(xosc.xt31.sd), v(ctrack31), 0)
-let stress_track31_inverter_p = stress(v(xosc.xt31.sd), v(ctrack31), v(vdd))
-let stress_track31_varactor_p = stress(v(xosc.xt31.sd), v(xosc.gtp), v(xosc.xt31.sd))
-let stress_track31_varactor_n = stress(v(xosc.xt31.sd), v(xosc.gtn), v(xosc.xt31.sd))
-let stress_prop0_inverter_n = stress(v(xosc.xp0.drive), v(cprop0), 0)
-let stress_prop0_inverter_p = stress(v(xosc.xp0.drive), v(cprop0), v(vdd))
-let stress_prop0_varactor_p = stress(v(xosc.xp0.sd), v(xosc.gfp), v(xosc.xp0.sd))
-let stress_prop0_varactor_n = stress(v(xosc.xp0.sd), v(xosc.gfn), v(xosc.xp0.sd))
-let stress_prop1_inverter_n = stress(v(xosc.xp1.drive), v(cprop1), 0)
-let stress_prop1_inverter_p = stress(v(xosc.xp1.drive), v(cprop1), v(vdd))
-let stress_prop1_varactor_p = stress(v(xosc.xp1.sd), v(xosc.gfp), v(xosc.xp1.sd))
-let stress_prop1_varactor_n = stress(v(xosc.xp1.sd), v(xosc.gfn), v(xosc.xp1.sd))
+let stress_b0_inverter_n = stress(v($b0_gate), v(cband0), 0)
+let stress_b0_inverter_p = stress(v($b0_gate), v(cband0), v(vdd))
+let stress_b0_switch = stress(v($b0_dp), v($b0_gate), v($b0_dn))
+let stress_b0_segment = stress(v($b0_seg), v(vbn), 0)
+let stress_b0_segment_switch = stress(v(xosc.tail), v($b0_gate), v($b0_seg))
+let stress_b1_inverter_n = stress(v($b1_gate), v(cband1), 0)
+let stress_b1_inverter_p = stress(v($b1_gate), v(cband1), v(vdd))
+let stress_b1_switch = stress(v($b1_dp), v($b1_gate), v($b1_dn))
+let stress_b1_segment = stress(v($b1_seg), v(vbn), 0)
+let stress_b1_segment_switch = stress(v(xosc.tail), v($b1_gate), v($b1_seg))
+let stress_b2_inverter_n = stress(v($b2_gate), v(cband2), 0)
+let stress_b2_inverter_p = stress(v($b2_gate), v(cband2), v(vdd))
+let stress_b2_switch = stress(v($b2_dp), v($b2_gate), v($b2_dn))
+let stress_b2_segment = stress(v($b2_seg), v(vbn), 0)
+let stress_b2_segment_switch = stress(v(xosc.tail), v($b2_gate), v($b2_seg))
+let stress_b3_inverter_n = stress(v($b3_gate), v(cband3), 0)
+let stress_b3_inverter_p = stress(v($b3_gate), v(cband3), v(vdd))
+let stress_b3_switch = stress(v($b3_dp), v($b3_gate), v($b3_dn))
+let stress_b3_segment = stress(v($b3_seg), v(vbn), 0)
+let stress_b3_segment_switch = stress(v(xosc.tail), v($b3_gate), v($b3_seg))
+let stress_b4_inverter_n = stress(v($b4_gate), v(cband4), 0)
+let stress_b4_inverter_p = stress(v($b4_gate), v(cband4), v(vdd))
+let stress_b4_switch = stress(v($b4_dp), v($b4_gate), v($b4_dn))
+let stress_b4_segment = stress(v($b4_seg), v(vbn), 0)
+let stress_b4_segment_switch = stress(v(xosc.tail), v($b4_gate), v($b4_seg))
+let stress_fine0_inverter_n = stress(v($fine0_sd), v(cfine0), 0)
+let stress_fine0_inverter_p = stress(v($fine0_sd), v(cfine0), v(vdd))
+let stress_fine0_varactor_p = stress(v($fine0_sd), v(xosc.gfp), v($fine0_sd))
+let stress_fine0_varactor_n = stress(v($fine0_sd), v(xosc.gfn), v($fine0_sd))
+let stress_fine63_inverter_n = stress(v($fine63_sd), v(cfine63), 0)
+let stress_fine63_inverter_p = stress(v($fine63_sd), v(cfine63), v(vdd))
+let stress_fine63_varactor_p = stress(v($fine63_sd), v(xosc.gfp), v($fine63_sd))
+let stress_fine63_varactor_n = stress(v($fine63_sd), v(xosc.gfn), v($fine63_sd))
+let stress_track0_inverter_n = stress(v($track0_sd), v(ctrack0), 0)
+let stress_track0_inverter_p = stress(v($track0_sd), v(ctrack0), v(vdd))
+let stress_track0_varactor_p = stress(v($track0_sd), v(xosc.gtp), v($track0_sd))
+let stress_track0_varactor_n = stress(v($track0_sd), v(xosc.gtn), v($track0_sd))
+let stress_track31_inverter_n = stress(v($track31_sd), v(ctrack31), 0)
+let stress_track31_inverter_p = stress(v($track31_sd), v(ctrack31), v(vdd))
+let stress_track31_varactor_p = stress(v($track31_sd), v(xosc.gtp), v($track31_sd))
+let stress_track31_varactor_n = stress(v($track31_sd), v(xosc.gtn), v($track31_sd))
+let stress_prop0_inverter_n = stress(v($prop0_drive), v(cprop0), 0)
+let stress_prop0_inverter_p = stress(v($prop0_drive), v(cprop0), v(vdd))
+let stress_prop0_varactor_p = stress(v($prop0_sd), v(xosc.gfp), v($prop0_sd))
+let stress_prop0_varactor_n = stress(v($prop0_sd), v(xosc.gfn), v($prop0_sd))
+let stress_prop1_inverter_n = stress(v($prop1_drive), v(cprop1), 0)
+let stress_prop1_inverter_p = stress(v($prop1_drive), v(cprop1), v(vdd))
+let stress_prop1_varactor_p = stress(v($prop1_sd), v(xosc.gfp), v($prop1_sd))
+let stress_prop1_varactor_n = stress(v($prop1_sd), v(xosc.gfn), v($prop1_sd))
 print stress_pair_p stress_pair_n stress_tail stress_base_p stress_base_n
 print stress_b0_inverter_n stress_b0_inverter_p stress_b0_switch stress_b0_segment stress_b0_segment_switch
 print stress_b1_inverter_n stress_b1_inverter_p stress_b1_switch stress_b1_segment stress_b1_segment_switch

@@ -19,19 +19,24 @@ XMBN vbias outn vbias vss sky130_fd_pr__nfet_01v8 w=810 l=0.3 nf=162 ad=117.4 as
 * switch and base bias
 XRL1 vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=30.5 $ upper leg, 40 ua for a 20 ns recovery
 XRL2 vbias vss vss sky130_fd_pr__res_high_po_0p35 l=16.4 $ lower leg, vbias at 0.35 vdd
-XCBIAS vbias vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ returns the second harmonic of the base capacitance
-XCVAR vvar vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ absorbs the charge kicks of the banks
+XCBIASA vbias vss sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ returns the second harmonic of the base capacitance
+XCBIASB vbias vss sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ a further part of the same capacitor
+XCVARA vvar vss sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29 $ absorbs the charge kicks of the banks
+XCVARB vvar vss sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29 $ a further part of the same capacitor
 
 * coarse bank and its tail segments
 XB0 outp outn vdd vss vbias tail vbn band0 osc_coarse_bit n=1
 XB1 outp outn vdd vss vbias tail vbn band1 osc_coarse_bit n=2
 XB2 outp outn vdd vss vbias tail vbn band2 osc_coarse_bit n=4
 XB3 outp outn vdd vss vbias tail vbn band3 osc_coarse_bit n=8
-XB4 outp outn vdd vss vbias tail vbn band4 osc_coarse_bit n=16
+XB4A outp outn vdd vss vbias tail vbn band4 osc_coarse_bit n=8 $ the upper bit drawn as two halves under the mim's 30 um limit
+XB4B outp outn vdd vss vbias tail vbn band4 osc_coarse_bit n=8 $ the upper bit drawn as two halves under the mim's 30 um limit
 
 * fine and proportional banks
-XCFP outp gfp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ coupling, twenty times the bank node so the steps stay even
-XCFN outn gfn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ coupling, twenty times the bank node so the steps stay even
+XCFPA outp gfp sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ coupling, twenty times the bank node so the steps stay even
+XCFPB outp gfp sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ a further part of the same capacitor
+XCFNA outn gfn sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ coupling, twenty times the bank node so the steps stay even
+XCFNB outn gfn sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ a further part of the same capacitor
 XRFP0 gfp gfp1 vss sky130_fd_pr__res_high_po_0p35 l=17 $ a quarter of the bias, q above 100 on the bank node
 XRFP1 gfp1 gfp2 vss sky130_fd_pr__res_high_po_0p35 l=17 $ a quarter of the bias, q above 100 on the bank node
 XRFP2 gfp2 gfp3 vss sky130_fd_pr__res_high_po_0p35 l=17 $ a quarter of the bias, q above 100 on the bank node
@@ -108,8 +113,14 @@ XP0 gfp gfn vdd vss prop0 osc_prop_unit
 XP1 gfp gfn vdd vss prop1 osc_prop_unit
 
 * tracking bank
-XCTP outp gtp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ coupling, ten times the bank node so the steps stay even
-XCTN outn gtn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ coupling, ten times the bank node so the steps stay even
+XCTPA outp gtp sky130_fd_pr__cap_mim_m3_1 w=22.29 l=22.29 $ coupling, ten times the bank node so the steps stay even
+XCTPB outp gtp sky130_fd_pr__cap_mim_m3_1 w=22.29 l=22.29 $ a further part of the same capacitor
+XCTPC outp gtp sky130_fd_pr__cap_mim_m3_1 w=22.29 l=22.29 $ a further part of the same capacitor
+XCTPD outp gtp sky130_fd_pr__cap_mim_m3_1 w=22.29 l=22.29 $ a further part of the same capacitor
+XCTNA outn gtn sky130_fd_pr__cap_mim_m3_1 w=22.29 l=22.29 $ coupling, ten times the bank node so the steps stay even
+XCTNB outn gtn sky130_fd_pr__cap_mim_m3_1 w=22.29 l=22.29 $ a further part of the same capacitor
+XCTNC outn gtn sky130_fd_pr__cap_mim_m3_1 w=22.29 l=22.29 $ a further part of the same capacitor
+XCTND outn gtn sky130_fd_pr__cap_mim_m3_1 w=22.29 l=22.29 $ a further part of the same capacitor
 XRTP0 gtp gtp1 vss sky130_fd_pr__res_high_po_0p35 l=5 $ a quarter of the bias, q above 100 on the bank node
 XRTP1 gtp1 gtp2 vss sky130_fd_pr__res_high_po_0p35 l=5 $ a quarter of the bias, q above 100 on the bank node
 XRTP2 gtp2 gtp3 vss sky130_fd_pr__res_high_po_0p35 l=5 $ a quarter of the bias, q above 100 on the bank node
