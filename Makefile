@@ -7,7 +7,10 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test unit loop loop-full blocks sampler logic crossings plots clean
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: setup test unit layout extracted layout-png osc loop loop-full blocks sampler logic crossings plots clean
 
 setup: $(VENV)/.done
 
@@ -15,6 +18,23 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON_BASE) -m venv --clear $(VENV)
 	$(PY) -m pip install --quiet -r requirements.txt
 	touch $@
+
+# the oscillator's layout from its script, always redrawn so that a patched script is never stale
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/osc.tcl < /dev/null > magic.log 2>&1 || { tail -40 magic.log; exit 1; }
+	test -s build/layout/osc.gds
+
+# the extracted osc with each transistor's fingers merged, which both configurations simulate
+extracted: layout
+	signoff extract signoff/osc.toml osc -D extracted=
+	$(PYTHON_BASE) scripts/merge_fingers.py build/extracted/osc.spice build/extracted/osc_fingers.spice
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/osc.gds doc/layout.png
+
+osc: setup extracted
+	signoff sim signoff/osc.toml osc --corner tt
 
 # bench loop at typical: the settling run and twenty transistor cycles
 loop: setup
@@ -37,10 +57,13 @@ crossings: setup
 sampler: setup
 	signoff sim signoff/klavik.toml sampler --corner tt
 
-# unit tests, then the whole sign-off
-test: setup
+# unit tests, then the whole sign-off of both configurations side by side
+test: setup extracted
 	$(PY) -m pytest -q
-	signoff run signoff/klavik.toml
+	signoff run signoff/osc.toml > build/osc-signoff.log 2>&1 & drawn=$$!; \
+	signoff run signoff/klavik.toml; status=$$?; \
+	wait $$drawn; drawn_status=$$?; echo; cat build/osc-signoff.log; \
+	test $$status -eq 0 -a $$drawn_status -eq 0
 
 unit: setup
 	$(PY) -m pytest -q

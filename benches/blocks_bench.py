@@ -1,27 +1,37 @@
 """Bench blocks: each block through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at one corner."""
 
 import concurrent.futures
+import contextlib
 import json
 import os
 import resource
 import time
 
 import model.blocks
-from benches import divider_bench, noise_bench, osc_bench, sampler_bench, tank_bench
+from benches import cores, divider_bench, noise_bench, osc_bench, sampler_bench, sampler_noise, tank_bench
 from benches.printing import say, show
 
+# runs whose measurements the model waits for, longest first; the tank and the divider's range feed only figures,
+# so they may still run while the model does
+MODEL_TASKS = ("start", "noise", "model_divider", "sampler", "tuning")
+FIGURE_TASKS = ("tank", "divider")
+MODEL_PROCESSES = 2
 
-def parallel(tasks):
-    """Run {name: callable} at once, each starting its own single-threaded ngspice runs, or one after the other when
-    $KLAVIK_JOBS caps the runs; returns {name: (result, wall seconds)}."""
-    def timed(task):
+
+def launch(tasks, pool):
+    """Submit {name: (rank, callable)} to the pool, each timed and run at its rank; returns {name: future}."""
+    def timed(rank, task):
         start = time.time()
-        return task(), time.time() - start
+        with cores.ranked(rank):
+            return task(), time.time() - start
 
-    workers = 1 if "KLAVIK_JOBS" in os.environ else len(tasks)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(timed, task) for name, task in tasks.items()}
-        return {name: future.result() for name, future in futures.items()}
+    return {name: pool.submit(timed, rank, task) for name, (rank, task) in tasks.items()}
+
+
+def workers(count):
+    """Threads for count tasks: all at once, each starting its own single-threaded ngspice runs, or one after the
+    other when $KLAVIK_JOBS caps the runs."""
+    return 1 if "KLAVIK_JOBS" in os.environ else count
 
 
 def oscillator_measurements(corner, tuning, start):
@@ -32,23 +42,44 @@ def oscillator_measurements(corner, tuning, start):
 
 
 def sampler_and_noise(corner, folder):
-    """The sampler's static phase error, then the noise, divider and sampler measurements of the model, which take
-    the sampler's offset."""
+    """The sampler's static phase error, then its timing noise for the model, which takes the sampler's offset."""
     sampler = sampler_bench.phase_error(corner, folder / "sampler")
-    return sampler, noise_bench.model_measurements(corner, folder / "model_benches", sampler["offset_ps"] * 1e-12)
+    noise = sampler_noise.timing_noise(corner, folder / "model_benches" / "sampler")
+    return sampler, {"offset_s": sampler["offset_ps"] * 1e-12, **noise}
 
 
 def run(corner):
     folder = corner.folder
-    results = parallel({
-        "tuning": lambda: osc_bench.tuning(corner, folder / "tuning"),
-        "start": lambda: osc_bench.start_transient(corner, folder / "start"),
-        "tank": lambda: tank_bench.tank_figures(corner, folder / "tank"),
-        "divider": lambda: divider_bench.max_input_ghz(corner, folder / "divider"),
-        "sampler": lambda: sampler_and_noise(corner, folder),
-    })
-    (tuning, _), (start, _), (tank, tank_wall) = results["tuning"], results["start"], results["tank"]
-    divider, (sampler, noise_measurements) = results["divider"][0], results["sampler"][0]
+    model_folder = folder / "model_benches"
+    # the start transient and the model benches' chains wait at the loop's rank, since with the model after them
+    # they are as long as the loop's own chain; the many independent runs fill the cores that are left
+    own = cores.current_rank()
+    tasks = {
+        "start": (cores.CHAIN, lambda: osc_bench.start_transient(corner, folder / "start")),
+        "noise": (cores.CHAIN, lambda: noise_bench.measure_noise(corner, model_folder / "noise")),
+        "model_divider": (cores.CHAIN, lambda: divider_bench.measure_divider(corner, model_folder / "divider")),
+        "sampler": (cores.CHAIN, lambda: sampler_and_noise(corner, folder)),
+        "tuning": (own, lambda: osc_bench.tuning(corner, folder / "tuning")),
+        "tank": (own, lambda: tank_bench.tank_figures(corner, folder / "tank")),
+        "divider": (own, lambda: divider_bench.max_input_ghz(corner, folder / "divider")),
+    }
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers(len(tasks))) as pool:
+        futures = launch(tasks, pool)
+        results = {name: futures[name].result() for name in MODEL_TASKS}
+        (tuning, _), (start, _) = results["tuning"], results["start"]
+        sampler, sampler_measurements = results["sampler"][0]
+        # the phase-domain model, fed only by what this bench measured at this corner
+        measurements = {"oscillator": oscillator_measurements(corner, tuning, start),
+                        "noise": results["noise"][0], "divider": results["model_divider"][0],
+                        "sampler": sampler_measurements}
+        # the model's two temperature ramps run in worker processes, so it holds two core slots
+        with contextlib.ExitStack() as held:
+            for _ in range(min(MODEL_PROCESSES, cores.count())):
+                held.enter_context(cores.core(cores.CHAIN))
+            model_figures = model.blocks.figures(measurements, folder / "model", log=say)
+        results.update({name: futures[name].result() for name in FIGURE_TASKS})
+    tank, tank_wall = results["tank"]
+    divider = results["divider"][0]
 
     figures = dict(tuning["figures"])
     figures.update(start["figures"])
@@ -66,18 +97,17 @@ def run(corner):
     say(f"osc run start: {cost['time_points']} time points, {cost['cpu_seconds']:.0f} s of CPU, "
         f"{cost['wall_seconds']:.0f} s of wall time")
     say(f"tank run: {len(tank['sets'])} code sets, {tank['cpu_seconds']:.0f} s of CPU, {tank_wall:.0f} s of wall time")
-    for name in ("divider", "sampler"):
+    for name in ("divider", "sampler", "noise", "model_divider"):
         say(f"{name} runs: {results[name][1]:.0f} s of wall time")
     say(f"largest stress on {tuning['stress_device']}")
     say(f"start-up margin least at {tank['least_set']}, largest at {tank['largest_set']}")
     say("swing by band, larger side (mV): " + " ".join(
         f"{band}:{1e3 * value:.0f}" for band, value in sorted(tuning["band_swings"].items())))
-    say(f"all ngspice runs of the bench: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s of CPU")
+    say(f"all ngspice runs of the bench and the model's ramp workers: "
+        f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s of CPU")
 
     (folder / "tuning.json").write_text(json.dumps({"corner": corner.name, "table": tuning["table"]}))
-    (folder / "oscillator.json").write_text(json.dumps(oscillator_measurements(corner, tuning, start)))
-    # the phase-domain model, fed only by what this bench measured at this corner
-    measurements = {"oscillator": oscillator_measurements(corner, tuning, start), **noise_measurements}
-    figures.update(model.blocks.figures(measurements, folder / "model", log=say))
+    (folder / "oscillator.json").write_text(json.dumps(measurements["oscillator"]))
+    figures.update(model_figures)
     show(figures)
     return {"figures": figures, "oscillator": measurements["oscillator"]}

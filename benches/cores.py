@@ -8,27 +8,59 @@ process ends, so a crashed run frees its slot.
 A waiting run announces its rank with a shared lock on a rank file; a run of a lower rank takes a free slot only
 while no run of a higher rank waits. The ranks follow the critical path of a whole sign-off: the sampler's short
 runs first (the loop benches start only after them), then the loop's chain of runs, then the blocks bench, whose
-many independent runs fill the cores that are left.
+many independent runs fill the cores that are left. A thread may move its own runs to another rank (`ranked`):
+the blocks bench lifts its start transient and the model benches' chains to the loop's rank, and the loop's hold
+run, which nothing waits for, drops to the lowest.
 """
 
 import contextlib
 import fcntl
 import os
 import tempfile
+import threading
 import time
 from pathlib import Path
 
 RANKS = {"sampler": 0, "loop": 1, "blocks": 2, "osc": 2}
 LOWEST = max(RANKS.values())
+CHAIN = RANKS["loop"]
 POLL_SECONDS = 0.2
 
 _rank = LOWEST
+_thread = threading.local()
 
 
 def set_rank(bench):
     """The rank of this process's runs, by bench name; a bench not listed waits at the lowest rank."""
     global _rank
     _rank = RANKS.get(bench, LOWEST)
+
+
+def current_rank():
+    """The rank that a run started from this thread waits at."""
+    rank = getattr(_thread, "rank", None)
+    return _rank if rank is None else rank
+
+
+@contextlib.contextmanager
+def ranked(rank):
+    """Runs started from this thread inside the with-statement wait at rank."""
+    before = getattr(_thread, "rank", None)
+    _thread.rank = rank
+    try:
+        yield
+    finally:
+        _thread.rank = before
+
+
+def carry(task):
+    """task wrapped to run at the submitting thread's rank, for a worker thread of a pool."""
+    rank = current_rank()
+
+    def wrapped(*arguments, **keywords):
+        with ranked(rank):
+            return task(*arguments, **keywords)
+    return wrapped
 
 
 def count():
@@ -77,7 +109,7 @@ def _take_slot(place, slots):
 @contextlib.contextmanager
 def core(rank=None):
     """Hold one core slot for the body of the with-statement; waits, without a time limit, for a free one."""
-    rank = _rank if rank is None else rank
+    rank = current_rank() if rank is None else rank
     place = folder()
     slots = count()
     waiting = open(place / f"rank{rank}", "a+")

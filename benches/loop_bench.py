@@ -8,6 +8,7 @@ import os
 import resource
 import shutil
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -32,6 +33,7 @@ CODE_EDGE = osc_bench.EDGE
 TARGET_HZ = 3.2e9
 DIVIDE_RATIO = 32
 CORES = 3
+CANCEL_POLL_SECONDS = 1.0
 
 FINE_MIDDLE = 32
 TRACK_MIDDLE = 16
@@ -132,22 +134,42 @@ def prepare(folder, corner):
     return folder
 
 
-def run_deck(folder, deck, minutes=90):
-    """One single-threaded ngspice run of a bench deck in its run folder; returns the log, raises on any error."""
+class Cancelled(Exception):
+    pass
+
+
+def run_deck(folder, deck, minutes=90, cancel=None):
+    """One single-threaded ngspice run of a bench deck in its run folder; returns the log, raises on any error.
+    Setting the event cancel stops the run and raises Cancelled."""
     folder = Path(folder)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     with cores.core():
+        if cancel is not None and cancel.is_set():
+            raise Cancelled(str(folder))
         started = time.time()
-        try:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True,
-                                  text=True, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{folder}: ngspice ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
+        with subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=environment, text=True,
+                              stdout=subprocess.PIPE, stderr=subprocess.PIPE) as process:
+            while True:
+                try:
+                    stdout, stderr = process.communicate(timeout=CANCEL_POLL_SECONDS)
+                    break
+                except subprocess.TimeoutExpired:
+                    cancelled = cancel is not None and cancel.is_set()
+                    if cancelled or time.time() - started > minutes * 60:
+                        process.kill()
+                        process.communicate()
+                        if cancelled:
+                            raise Cancelled(str(folder)) from None
+                        raise SimulationError(f"{folder}: ngspice ran past {minutes} minutes") from None
+                except BaseException:
+                    process.kill()
+                    raise
+    text = stdout + stderr
     (folder / "run.log").write_text(text)
     found = FATAL.search(text)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"{folder}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'})")
+    if process.returncode != 0 or found:
+        reason = found[0].strip() if found else f"exit {process.returncode}"
+        raise SimulationError(f"{folder}: ngspice failed ({reason})")
     (folder / "wall.txt").write_text(f"{time.time() - started:.1f}\n")
     return text
 
@@ -349,16 +371,22 @@ def probe_run(corner, folder, state, codes, op):
     return table
 
 
-def settled_state(corner, folder, state, codes, op, rounds=1, targets=None):
-    """Restart state for codes, compensated on probes; also the last probe's feedback edges and the probe."""
+def settled_state(corner, folder, state, codes, op, rounds=1, targets=None, first_probe=None):
+    """Restart state for codes, compensated on probes; also the last probe's feedback edges and the probe.
+    first_probe is a finished probe from the same state with the same codes, which the first round then takes in
+    place of its own run, as (name, table)."""
     folder = Path(folder)
     original, shifted = dict(state), None
     for round_ in range(rounds):
-        probe = probe_run(corner, folder.parent / f"{folder.name}{round_ + 1}", state, codes, op)
+        name = f"{folder.name}{round_ + 1}"
+        if round_ == 0 and first_probe is not None:
+            name, probe = first_probe
+        else:
+            probe = probe_run(corner, folder.parent / name, state, codes, op)
         state, shifted = compensate(state, probe, op, targets, shifted, original)
-        largest = max(shifted, key=lambda name: abs(shifted[name]))
+        largest = max(shifted, key=lambda node: abs(shifted[node]))
         say(f"restart for band {codes.band}, fine {codes.fine}, prop {codes.prop}, track {codes.track} "
-            f"({folder.name}{round_ + 1}): {len(shifted)} nodes put back on their operating-point average, "
+            f"({name}): {len(shifted)} nodes put back on their operating-point average, "
             f"largest {1e3 * shifted[largest]:.2f} mV on {largest}")
     feedback = measure.crossings(probe["time"], probe["v(fb)"], corner.vdd / 2)
     return state, feedback, probe
@@ -496,11 +524,12 @@ def code_sweep(corner, folder):
             "preset_hz": preset_hz, "seconds": seconds}
 
 
-def restart_start(corner, folder, sweep, codes, settled_hz, targets=None):
+def restart_start(corner, folder, sweep, codes, settled_hz, targets=None, first_probe=None):
     """Compensated restart state for codes, with the first feedback edge and period that the transistor run
     aligns its reference to. The compensation moves the frequency from the probe's, so the probe's edge is scaled
     to the settled estimate."""
-    state, feedback, probe = settled_state(corner, folder, sweep["state"], codes, sweep["op"], TOP_ROUNDS, targets)
+    state, feedback, probe = settled_state(corner, folder, sweep["state"], codes, sweep["op"], TOP_ROUNDS, targets,
+                                           first_probe)
     probe_hz = float(np.mean(measure.window_frequencies(tank_crossings(probe), [1e-9, PROBE_STOP])))
     first = feedback[feedback > 0.5e-9][0] * probe_hz / settled_hz
     return {"codes": codes, "state": state, "first_feedback": first, "feedback_period": DIVIDE_RATIO / settled_hz}
@@ -534,7 +563,7 @@ def verified_start(corner, folder, sweep):
     the fine code to the target, and the start state is compensated at the final presets."""
     folder = Path(folder)
     presets, fit = sweep["presets"], sweep["fit"]
-    state, _, _ = settled_state(corner, folder / "probe_verify", sweep["state"], presets, sweep["op"])
+    state, _, probe = settled_state(corner, folder / "probe_verify", sweep["state"], presets, sweep["op"])
     table = hold_run(corner, folder / "verify", state, presets, sweep["op"], VERIFY_CYCLES, state_saves(sweep["op"]))
     bounds = HOLD_FROM + REFERENCE_PERIOD * np.arange(VERIFY_CYCLES + 1)
     measured = float(np.mean(measure.window_frequencies(tank_crossings(table), bounds)))
@@ -547,8 +576,16 @@ def verified_start(corner, folder, sweep):
     say(f"presets band {presets.band}, fine {presets.fine}, track {presets.track} on the settled analog top "
         f"({folder / 'verify'}): {measured / 1e9:.6f} GHz, a settled fine step of {step / 1e6:.4f} MHz; "
         f"presets band {final.band}, fine {final.fine}, track {final.track}, {preset_hz / 1e9:.6f} GHz")
-    start = restart_start(corner, folder / "probe_start", sweep, final, preset_hz, targets)
-    return start | {"presets": final, "preset_hz": preset_hz, "settled_fine_step_hz": step, "targets": targets}
+    # a first round at the sweep's presets would repeat the probe just run from the same state
+    verify_probe = (presets, ("probe_verify1", probe))
+    start = restart_start(corner, folder / "probe_start", sweep, final, preset_hz, targets, reused(verify_probe, final))
+    return start | {"presets": final, "preset_hz": preset_hz, "settled_fine_step_hz": step, "targets": targets,
+                    "verify_probe": verify_probe}
+
+
+def reused(probe, codes):
+    """The named probe of (codes, (name, table)) where its codes are these, else None."""
+    return probe[1] if probe[0] == codes else None
 
 
 # the logic
@@ -780,7 +817,7 @@ def hold_run(corner, folder, state, codes, op, cycles=HOLD_CYCLES, saves=MEASURE
     return measure.window_frequencies(tank_crossings(table), bounds), feedback
 
 
-def top_run(corner, folder, start, start_error, script, held=0, edges=TOP_EDGES):
+def top_run(corner, folder, start, start_error, script, held=0, edges=TOP_EDGES, cancel=None):
     """The whole analog top on transistors with the logic, restarted from a settled state whose feedback edges are
     known; returns the run's table."""
     folder = prepare(folder, corner)
@@ -792,7 +829,7 @@ def top_run(corner, folder, start, start_error, script, held=0, edges=TOP_EDGES)
     write_settings(folder, {"reset_release": 0.3e-9}, print_step="1e-12", stop_time=f"{stop:.9e}",
                    max_step=f"{MAX_STEP:.6e}")
     compile_logic(folder, script, boot=True, held=codes.held_outputs())
-    run_deck(folder, TOP_DECK, minutes=600)
+    run_deck(folder, TOP_DECK, minutes=600, cancel=cancel)
     stop_reached(folder, stop)
     return logic_table(folder, corner.vdd)
 
@@ -889,22 +926,37 @@ def run(corner):
         threshold, threshold_wrong = threshold_future.result()
         presets, preset_hz = start["presets"], start["preset_hz"]
 
-        # the transistor run starts at the presets, where the settling run is expected to lock; it is repeated
-        # from the settling run's codes should they differ
-        held_future = pool.submit(hold_run, corner, folder / "hold", start["state"], presets, sweep["op"])
+        # the hold run feeds only a log line, so it waits behind every run of a chain
+        def hold():
+            with cores.ranked(cores.LOWEST):
+                return hold_run(corner, folder / "hold", start["state"], presets, sweep["op"])
+        held_future = pool.submit(hold)
+
+        # the transistor run starts at the presets, where the settling run is expected to lock; should the
+        # settling run lock elsewhere, it is stopped and started again from the settling run's codes
         script = top_script(presets, fit, TOP_ACQUISITION_GEAR, 0, TOP_GEAR_WRITES)
         top_error = threshold + TOP_START_ERROR
-        top_future = pool.submit(top_run, corner, folder / "top", start, top_error, script)
-        first = standin_feedback(corner, folder / "settle_align", fit, divider, presets, preset_hz)
-        settle = settling_run(corner, folder / "settle", fit, divider, presets, preset_hz, first)
-        codes = codes_in_lock(settle)
-        table = top_future.result()
-        if codes != presets:
+        cancel = threading.Event()
+        top_future = pool.submit(top_run, corner, folder / "top", start, top_error, script, cancel=cancel)
+        try:
+            first = standin_feedback(corner, folder / "settle_align", fit, divider, presets, preset_hz)
+            settle = settling_run(corner, folder / "settle", fit, divider, presets, preset_hz, first)
+            codes = codes_in_lock(settle)
+        except BaseException:
+            cancel.set()
+            raise
+        if codes == presets:
+            table = top_future.result()
+        else:
+            cancel.set()
             say(f"the settling run locked at fine {codes.fine}, track {codes.track}, not at the presets, so the "
-                "transistor run is repeated from its codes")
+                "transistor run is stopped and started again from its codes")
             settled_hz = preset_hz + (codes.fine - presets.fine) * start["settled_fine_step_hz"]
-            start = restart_start(corner, folder / "probe_top", sweep, codes, settled_hz, start["targets"])
+            start = restart_start(corner, folder / "probe_top", sweep, codes, settled_hz, start["targets"],
+                                  reused(start["verify_probe"], codes))
             script = top_script(codes, fit, TOP_ACQUISITION_GEAR, 0, TOP_GEAR_WRITES)
+            # the stopped run must have left its folder before the new one clears it
+            concurrent.futures.wait([top_future])
             table = top_run(corner, folder / "top", start, top_error, script)
         top = top_figures(table, corner.vdd)
         held, _ = held_future.result()

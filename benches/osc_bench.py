@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import measure, simulate  # noqa: E402
+from benches import cores, measure, simulate  # noqa: E402
 from benches.simulate import SimulationError, measured  # noqa: E402
 from benches.tank_bench import netlist_statements  # noqa: E402
 
@@ -259,7 +259,7 @@ def run_steps(runs, corner):
     decks = {name: run.prepare(corner) for name, run in runs.items()}
     workers = min(len(decks), int(os.environ.get("KLAVIK_JOBS", len(decks))))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(timed, *deck) for name, deck in decks.items()}
+        futures = {name: pool.submit(cores.carry(timed), *deck) for name, deck in decks.items()}
         done = {name: future.result() for name, future in futures.items()}
     results = {}
     for name, run in runs.items():

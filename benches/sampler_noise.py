@@ -138,18 +138,25 @@ def strongarm_noise(corner, folder, table, edge, inside):
                                   "input_slope_v_per_s": abs(float(slope))}, cpu
 
 
-def measure_sampler(corner, folder, offset_s=None):
-    """measurements["sampler"] of the model: the offset (from the sampler bench, run here unless given) and the
-    timing noise estimate."""
+def timing_noise(corner, folder):
+    """The sampler's timing noise estimate for the model, without its offset."""
     folder = Path(folder)
     table, edge, inside, run_cpu = edge_run(corner, folder / "edges")
     reference, feedback, buffer_cpu = buffer_noise(corner, folder / "buffers", table, edge, inside)
     strongarm, details, strongarm_cpu = strongarm_noise(corner, folder / "strongarm", table, edge, inside)
-    if offset_s is None:
-        offset_s = sampler_bench.phase_error(corner, folder / "offset")["offset_ps"] * 1e-12
-    return {"offset_s": offset_s, "noise_s": math.sqrt(reference ** 2 + feedback ** 2 + strongarm ** 2),
+    return {"noise_s": math.sqrt(reference ** 2 + feedback ** 2 + strongarm ** 2),
             "parts_s": {"reference buffer": reference, "feedback buffers": feedback, "strongarm": strongarm},
             "strongarm": details, "cpu_seconds": {"edges": run_cpu, "buffers": buffer_cpu, "strongarm": strongarm_cpu}}
+
+
+def measure_sampler(corner, folder, offset_s=None):
+    """measurements["sampler"] of the model: the offset (from the sampler bench, run here unless given) and the
+    timing noise estimate."""
+    folder = Path(folder)
+    noise = timing_noise(corner, folder)
+    if offset_s is None:
+        offset_s = sampler_bench.phase_error(corner, folder / "offset")["offset_ps"] * 1e-12
+    return {"offset_s": offset_s, **noise}
 
 
 def main():

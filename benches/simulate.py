@@ -113,7 +113,7 @@ def run_many(jobs, workers=None):
     """Run {name: (folder, deck)} in parallel single-threaded runs; returns {name: log text}."""
     workers = workers or int(os.environ.get("KLAVIK_JOBS", "2"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(run_one, folder, deck) for name, (folder, deck) in jobs.items()}
+        futures = {name: pool.submit(cores.carry(run_one), folder, deck) for name, (folder, deck) in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 

@@ -18,6 +18,7 @@ CARRIER = 3.2e9
 
 BANKS = {"band": 5, "fine": 64, "prop": 2, "track": 32}
 BRANCHES = {"fine": ("fine", "prop"), "track": ("track",)}
+BRANCH_PORTS = {"outp", "outn", "vdd", "vss", "vvar", "0", "gnd"}
 # the deck's first 64 code sets are every band at both ends of the other groups, the rest inner codes
 END_SETS = 64
 # an inner code may read this far outside its band's two ends before the ends stop counting as bounds
@@ -265,7 +266,12 @@ def pair_transistors(netlist, cell=OSCILLATOR, instance="xosc"):
 def bank_branch(netlist, banks, cell=OSCILLATOR, sizes=BANKS):
     """Element lines of the branch that holds the units of banks: every element of cell that a unit reaches through
     the cell's inner nets, stopping at its ports. For a bank coupled to the tank that is its units, coupling
-    capacitors, bias resistors and wire loads."""
+    capacitors, bias resistors and wire loads.
+
+    Plain C elements are wiring, as an extraction writes it, and are never followed to further nets, so that a
+    wiring capacitor to another bank, the bias or the tail does not join those to the branch. Each one on a net of
+    the branch is kept, with any end outside the branch and the branch's own ports moved to vss, the AC ground of
+    a differential drive."""
     cells = _subcircuits(netlist_statements(netlist))
     if cell not in cells:
         raise MeasureError(f"{netlist} defines no subcircuit {cell}")
@@ -274,13 +280,14 @@ def bank_branch(netlist, banks, cell=OSCILLATOR, sizes=BANKS):
     codes = {f"{bank}{index}" for bank in banks for index in range(sizes[bank])}
     others = {f"{bank}{index}" for bank in sizes if bank not in banks for index in range(sizes[bank])}
     elements = [(words, set(_nodes(words))) for words in body]
-    chosen = {index for index, (words, nodes) in enumerate(elements) if nodes & codes}
+    wiring = {index for index, (words, _) in enumerate(elements) if words[0].startswith("c")}
+    chosen = {index for index, (words, nodes) in enumerate(elements) if index not in wiring and nodes & codes}
     nets = set().union(*(elements[index][1] for index in chosen)) - boundary if chosen else set()
     grown = True
     while grown:
         grown = False
         for index, (words, nodes) in enumerate(elements):
-            if index not in chosen and nodes & nets:
+            if index not in chosen and index not in wiring and nodes & nets:
                 chosen.add(index)
                 nets |= nodes - boundary
                 grown = True
@@ -291,7 +298,17 @@ def bank_branch(netlist, banks, cell=OSCILLATOR, sizes=BANKS):
         raise MeasureError(f"the branch of {', '.join(banks)} shares nets with another bank")
     if not {"outp", "outn"} <= touched:
         raise MeasureError(f"the branch of {', '.join(banks)} does not reach both tank nodes")
-    return [" ".join(elements[index][0]) for index in sorted(chosen)]
+
+    lines = {index: " ".join(elements[index][0]) for index in chosen}
+    kept = nets | codes | BRANCH_PORTS
+    for index in wiring:
+        words = list(elements[index][0])
+        if not set(words[1:3]) & nets:
+            continue
+        words[1:3] = [node if node in kept else "vss" for node in words[1:3]]
+        if words[1] != words[2]:
+            lines[index] = " ".join(words)
+    return [lines[index] for index in sorted(lines)]
 
 
 # the deck and its figures

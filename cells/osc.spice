@@ -13,8 +13,8 @@ XM2 outn outp tail vss sky130_fd_pr__nfet_01v8 w=138 l=0.15 nf=46 ad=20.01 as=20
 XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=72 ad=41.76 as=42.92 pd=308.9 ps=317.5 $ 72 bias references, the tail at band 31; each coarse bit adds its own segment
 
 * fixed capacitance
-XMBP vbias outp vbias vss sky130_fd_pr__nfet_01v8 w=810 l=0.3 nf=162 ad=117.4 as=118.9 pd=857 ps=867.6 $ most of the tank capacitance, kept off the mim spread
-XMBN vbias outn vbias vss sky130_fd_pr__nfet_01v8 w=810 l=0.3 nf=162 ad=117.4 as=118.9 pd=857 ps=867.6 $ most of the tank capacitance, kept off the mim spread
+XMBP vbias outp vbias vss sky130_fd_pr__nfet_01v8 w=576 l=0.3 nf=160 ad=83.5 as=83.5 pd=616 ps=616 $ most of the tank capacitance, kept off the mim spread; sized on the extracted tank
+XMBN vbias outn vbias vss sky130_fd_pr__nfet_01v8 w=576 l=0.3 nf=160 ad=83.5 as=83.5 pd=616 ps=616 $ most of the tank capacitance, kept off the mim spread; sized on the extracted tank
 
 * switch and base bias
 XRL1 vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=30.5 $ upper leg, 40 ua for a 20 ns recovery
@@ -162,12 +162,4 @@ XT29 gtp gtn vdd vss track29 osc_track_unit
 XT30 gtp gtn vdd vss track30 osc_track_unit
 XT31 gtp gtn vdd vss track31 osc_track_unit
 
-* wire loads
-cwoutp outp vss 40f $ tank routing to the coil and the banks
-cwoutn outn vss 40f $ tank routing to the coil and the banks
-cwgfp gfp vss 5f $ fine bank gate bus
-cwgfn gfn vss 5f $ fine bank gate bus
-cwgtp gtp vss 10f $ tracking bank gate bus
-cwgtn gtn vss 10f $ tracking bank gate bus
-cwtail tail vss 10f $ common source strap
 .ends osc

@@ -75,3 +75,35 @@ def test_bad_core_count_refused(monkeypatch, given):
     monkeypatch.setenv("KLAVIK_CORES", given)
     with pytest.raises(ValueError):
         cores.count()
+
+
+def test_a_thread_runs_at_its_own_rank(slots):
+    cores.set_rank("blocks")
+    seen = {}
+
+    def worker(name, rank=None):
+        if rank is None:
+            seen[name] = cores.current_rank()
+            return
+        with cores.ranked(rank):
+            seen[name] = cores.current_rank()
+
+    threads = [threading.Thread(target=worker, args=("plain",)),
+               threading.Thread(target=worker, args=("lifted", cores.CHAIN))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert seen == {"plain": cores.RANKS["blocks"], "lifted": cores.CHAIN}
+    assert cores.current_rank() == cores.RANKS["blocks"]
+
+
+def test_a_pool_worker_carries_the_submitting_rank(slots):
+    import concurrent.futures
+
+    cores.set_rank("blocks")
+    with cores.ranked(cores.CHAIN):
+        task = cores.carry(cores.current_rank)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        assert pool.submit(task).result() == cores.CHAIN
+        assert pool.submit(cores.current_rank).result() == cores.RANKS["blocks"]

@@ -1,3 +1,7 @@
+import os
+import threading
+import time
+
 import numpy as np
 import pytest
 
@@ -195,3 +199,64 @@ def test_compensate_sends_back_a_node_that_ignored_its_shift():
                                             original=original)
     assert result["v(xtop.xosc.vbias)"] == pytest.approx(0.997 - 0.5e-3, abs=2e-5)
     assert result["v(xtop.xosc.tail)"] == 1.0 and "v(xtop.xosc.tail)" not in shifted
+
+
+# runs
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that sleeps for the seconds in $FAKE_NGSPICE_SECONDS, then prints a clean log."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text('#!/bin/sh\n[ "$FAKE_NGSPICE_SECONDS" = 0 ] || exec sleep "$FAKE_NGSPICE_SECONDS"\n'
+                      'echo "stop_time = 1"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("KLAVIK_CORE_SLOTS", str(tmp_path / "slots"))
+    monkeypatch.setattr(loop_bench, "CANCEL_POLL_SECONDS", 0.05)
+    return tmp_path
+
+
+def test_run_deck_finishes_and_records_its_wall_time(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_NGSPICE_SECONDS", "0")
+    assert "stop_time = 1" in loop_bench.run_deck(fake_ngspice, "deck.sp", cancel=threading.Event())
+    assert (fake_ngspice / "wall.txt").exists()
+
+
+def test_a_cancelled_run_stops_at_once(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_NGSPICE_SECONDS", "30")
+    cancel = threading.Event()
+    threading.Timer(0.2, cancel.set).start()
+    started = time.time()
+    with pytest.raises(loop_bench.Cancelled):
+        loop_bench.run_deck(fake_ngspice, "deck.sp", cancel=cancel)
+    assert time.time() - started < 5
+    assert not (fake_ngspice / "wall.txt").exists()
+    with pytest.raises(loop_bench.Cancelled):
+        loop_bench.run_deck(fake_ngspice, "deck.sp", cancel=cancel)
+
+
+def test_settled_state_takes_a_finished_first_probe(monkeypatch, tmp_path):
+    probes, rounds = [], []
+    table = {"time": np.linspace(0, 14e-9, 141), "v(fb)": np.zeros(141)}
+
+    def probe_run(corner, folder, state, codes, op):
+        probes.append(folder.name)
+        return table
+
+    def compensate(state, probe, op, targets, previous, original):
+        rounds.append(probe is table)
+        return dict(state, **{"v(xtop.n)": state["v(xtop.n)"] + 1e-3}), {"v(xtop.n)": 1e-3}
+
+    monkeypatch.setattr(loop_bench, "probe_run", probe_run)
+    monkeypatch.setattr(loop_bench, "compensate", compensate)
+    corner = type("Corner", (), {"vdd": 1.8})()
+    codes = Codes(16, 32, 1, 16)
+    state, _, _ = loop_bench.settled_state(corner, tmp_path / "probe_start", {"v(xtop.n)": 0.5}, codes, {}, rounds=3,
+                                           first_probe=("probe_verify1", table))
+    assert probes == ["probe_start2", "probe_start3"]
+    assert rounds == [True, True, True] and state["v(xtop.n)"] == pytest.approx(0.503)
+    probes.clear()
+    loop_bench.settled_state(corner, tmp_path / "probe_start", {"v(xtop.n)": 0.5}, codes, {}, rounds=2)
+    assert probes == ["probe_start1", "probe_start2"]

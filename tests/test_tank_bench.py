@@ -300,6 +300,23 @@ def test_bank_branch_stops_at_the_ports():
         tank_bench.bank_branch(CASES / "tank_banks.spice", ("track",), "osc", tank_bench.BANKS)
 
 
+def test_bank_branch_keeps_wiring_capacitors_without_following_them():
+    fine = tank_bench.bank_branch(CASES / "tank_banks_wired.spice", ("fine", "prop"), "osc", SMALL_BANKS)
+    names = [line.split()[0] for line in fine]
+    assert names == ["xcfp", "xcfn", "xrfp", "xrfn", "xf0_mvp", "xf0_mvn", "xf0_mn", "xf1_mvp", "xf1_mvn", "xf1_mn",
+                     "xp0_mvp", "xp0_mvn", "xp0_mn", "c0", "c1", "c3", "c4", "c6"]
+    wiring = {line.split()[0]: line.split()[1:3] for line in fine if line.startswith("c")}
+    assert wiring == {"c0": ["gfp", "vss"], "c1": ["gfn", "vss"], "c3": ["gfp", "vss"], "c4": ["xf0_sd", "vss"],
+                      "c6": ["outp", "gfp"]}
+
+    track = tank_bench.bank_branch(CASES / "tank_banks_wired.spice", ("track",), "osc", SMALL_BANKS)
+    names = [line.split()[0] for line in track]
+    assert "xmb" not in names and "xmt" not in names and "xm1" not in names
+    assert [name for name in names if name.startswith("c")] == ["c0", "c2", "c5"]
+    assert all(line.split()[1:3] in (["vss", "gtp"], ["gtn", "vss"], ["gtp", "vss"])
+               for line in track if line.startswith("c"))
+
+
 def test_parts_file_sums_the_fingers_and_keeps_the_branches():
     text = tank_bench.parts_file(CASES / "tank_banks.spice", sizes=SMALL_BANKS)
     assert 'set pair_p = "@m.xosc.xm1.msky130_fd_pr__nfet_01v8[gm]"' in text
