@@ -21,7 +21,7 @@ import threading
 import time
 from pathlib import Path
 
-RANKS = {"sampler": 0, "loop": 1, "blocks": 2, "osc": 2}
+RANKS = {"sampler": 0, "osc": 0, "loop": 1, "blocks": 2}
 LOWEST = max(RANKS.values())
 CHAIN = RANKS["loop"]
 POLL_SECONDS = 0.2

@@ -54,6 +54,29 @@ Proportional step of 0.02 to 0.03 MHz, then 0.10 MHz
 Band steps misread by up to 8 MHz
    The minimum control inverter took about 3 ns to swing the gate of the bit-4 switch, and 4 ns after a carry the frequency was still creeping about 0.3 MHz/ns. The coarse inverters now grow with the bit's weight and settle in 2 ns.
 
+Oscillator layout
+-----------------
+
+Figures in this section are from `signoff sim signoff/osc.toml osc --corner tt` on the extracted netlist, unless another run is named.
+
+MIM capacitors over the generator's 30 µm limit
+   The bias, vvar and coupling capacitors (31.5 to 44.6 µm square) and the coarse bit with 16 units (a 59.8 µm capacitor) could not be drawn. The large capacitors are now two or four equal squares of the same total area, and the upper coarse bit is two bits of 8 units (XB4A and XB4B) on band4, each with its own switch, tail segment and inverter.
+
+Range 2.790 to 3.046 GHz at tt once extracted, against 3.030 to 3.410 GHz on the schematic
+   The estimated wire loads (40 fF on each tank node, 5 and 10 fF on the bank gate buses) were far too small. Extraction put about 580 fF on each tank node (89 fF to vbias beside the fixed capacitors, 85 fF to the substrate, 40 fF to the tail, 38 fF to the other tank node, and 91 and 182 fF in parallel with the fine and tracking coupling capacitors) and 250 to 360 fF on each bank gate bus, which divides the bank steps down. The fixed capacitors were first cut from 810 to 520 µm, which gave 3.080 to 3.448 GHz at tt, 40 MHz of margin at the low end against 168 at the high end. At 576 µm the least margin at every corner is the band overlap, 9.8 to 10.4 MHz (`signoff run signoff/osc.toml`).
+
+Bench osc stopped with no coarse-bank instance on band4
+   The two halves of the upper coarse bit are interchangeable, so the sign-off's match could not give their inner nets the schematic's names, and the benches' probes of xb4a and xb4b found nothing. The coarse bit now labels its dp, dn, gate and seg nets, and the top cell names them by instance (xb4a_gate and so on).
+
+Every oscillator run four times slower on the extracted netlist
+   Magic lists one device a finger, so the core alone became 484 transistors where the schematic has eight, and the osc bench took 8 min 10 s a corner against 2 min. `make extracted` now merges each transistor's parallel fingers into one device of the same total width and junction area (scripts/merge_fingers.py) and both configurations simulate that netlist, which keeps every extracted capacitor. The bench takes about 3 minutes a corner.
+
+The proportional fault no longer reached the simulated netlist
+   With osc drawn, the benches simulate its extraction, so a slip planted in the schematic alone changed nothing but the match. The planted slip now sits in the schematic and the drawing alike.
+
+Resistors lost from the extraction and the GDS
+   In one Magic session, a GDS write or a full-rules DRC before an extraction left the res_high_po arrays with no device, and a second GDS write dropped the resistor implant. The layout script draws, saves and writes the GDS once, and extraction runs in a separate session.
+
 Sampler, retime and output buffer
 ---------------------------------
 
