@@ -439,7 +439,7 @@ def group_sweep(band, fine_stride, fine_units, track_stride, track_units):
 
 def tuning_schedule(corner_temperature):
     """Runs of one corner as {name: (temperature, steps)}: both ends of the fine bank over every band and the groups
-    in detail at the corner's own temperature, and a few bands with the groups in brief at the other two."""
+    in detail at the corner's own temperature, and a few bands with a coarse walk of the groups at the other two."""
     schedule = {
         "bands_low": (corner_temperature, band_sweep(0, 0, range(32))),
         "bands_high": (corner_temperature, band_sweep(64, 2, range(31, -1, -1))),

@@ -188,7 +188,7 @@ def test_corner_cases_say_how_they_were_made_and_cover_the_range(corner):
 
 def spot_schedule():
     """The oscillator bench's codes at the other temperatures: three bands at both ends of the fine bank, and the
-    groups in brief on the middle band."""
+    groups walked coarsely on the middle band."""
     codes = [(band, fine, fine // 32, 16) for band in (0, 16, 31) for fine in (0, 64)]
     codes += [(16, fine, 1, 16) for fine in range(0, 65, 16)] + [(16, 32, 1, 16), (16, 33, 1, 16)]
     codes += [(16, 32, prop, 16) for prop in (0, 2)] + [(16, 32, 1, track) for track in range(0, 33, 8)]

@@ -135,4 +135,4 @@ Every simulation is a single-threaded ngspice run in a folder of its own. No dec
 
 `bash .ci/run` checks the tools, runs `make test` and prints `signoff/pending` and its wall time.
 
-The CI run ci5 (2026-12-22, clean clone of ab2fb06, empty HOME, 8 cores) took **51 min 30 s** of wall time against a budget of 30 minutes: set-up, the layout and its extraction and the unit tests about 1 minute, the spec group of `signoff/klavik.toml` 1425 s, its three planted faults 1620 s; `signoff/osc.toml` runs beside it. In that run the blocks bench took 1327 to 1413 s a corner and the loop bench 836 to 1174 s, on the extracted oscillator, and the inverted_prop fault reran the loop bench at every corner. Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), ranked sampler and osc, then loop, then blocks, so the benches that signoff starts side by side never run more simulations than cores. The bench osc timed out in that run at its lowest rank and now runs first. The miss stands in `signoff/pending` as ci-wall-time. ci5 ended SIGNOFF FAIL: decision_sign missed at ss_hot on the extracted oscillator, which in turn left the inverted_prop fault unjudgeable, and neither was listed yet; both are pending now.
+The CI run ci5 (2026-12-22, clean clone of ab2fb06, empty HOME, 8 cores) took **51 min 30 s** of wall time against a budget of 30 minutes: set-up, the layout and its extraction and the unit tests about 1 minute, the spec group of `signoff/klavik.toml` 1425 s, its three planted faults 1620 s; `signoff/osc.toml` runs beside it. In that run the blocks bench took 1327 to 1413 s a corner and the loop bench 836 to 1174 s, on the extracted oscillator, and the inverted_prop fault reran the loop bench at every corner. Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), ranked sampler and osc, then loop, then blocks, so the benches that signoff starts side by side never run more simulations than cores. The bench osc timed out in that run at its lowest rank and now runs first. The miss stands in `signoff/pending` as ci-wall-time. ci5 ended SIGNOFF FAIL: decision_sign missed at ss_hot on the extracted oscillator, which in turn left the inverted_prop fault unjudgeable, and neither was listed yet; both are pending now. The next run, ci6 (clean clone of 9c70527), took 45 min 17 s (spec group 1453 s, faults 1223 s) and ended SIGNOFF OPEN for `signoff/klavik.toml` and SIGNOFF PASS for `signoff/osc.toml`, with every figure equal to ci5's.
