@@ -14,7 +14,8 @@ from model import controller as twin
 from model import noise as noise_model
 from model import spectra
 from model.loop import Loop, Trace, Watch
-from model.parameters import REFERENCE_HZ, CornerParameters
+from model.parameters import REFERENCE_HZ, TEMPERATURES, CornerParameters
+from model.plant import PlantError
 
 CARRIER_HZ = 3.2e9
 # a settled phase stays within the lock row's spread (15 ps peak to peak) around its final mean
@@ -35,6 +36,7 @@ JITTER_SEGMENT = 2 ** 14
 BANDWIDTH_SEGMENT = 2 ** 12
 SPUR_CYCLES = 2 ** 16
 DEVICE_NOISE = ("oscillator", "divider", "sampler")
+PHASE_NOISE_OFFSETS = (100e3, 1e6)
 ENABLE, STANDBY = 0b01, 0b10
 
 
@@ -69,9 +71,10 @@ def settled_at(errors, locks, spread=SETTLED_SPREAD_S, confirm=CONFIRM):
     return Settling(int(last[-1]) + 1 if last.size else 0, True)
 
 
-def cold_start(parameters, temperature_c=None, seed=1, noise=True, limit=COLD_LIMIT):
-    """Reset release, then enable; returns the settling and the loop after it, still in lock."""
-    loop = Loop(parameters, seed=seed, temperature_c=temperature_c, noise=noise)
+def cold_start(parameters, temperature_c=None, seed=1, noise=True, limit=COLD_LIMIT, **options):
+    """Reset release, then enable; returns the settling and the loop after it, still in lock. options go to the
+    loop and its plant (controller, oscillator_sources, reference_floor_dbc_hz)."""
+    loop = Loop(parameters, seed=seed, temperature_c=temperature_c, noise=noise, **options)
     loop.write(twin.CTRL, ENABLE)
     trace = Trace()
     loop.run(limit, trace=trace)
@@ -95,27 +98,39 @@ def relock(locked, drift_c, wake_error_s, limit=RELOCK_LIMIT):
     return settled_at(trace.phase_s, None), settled_at(trace.phase_s, trace.lock), trace
 
 
-def ramp(parameters, start_c, stop_c, seed=1, noise=True, log=print):
+def first_seen(count, cycle, temperature_c):
+    return f"first at cycle {cycle}, {temperature_c:.2f} C" if count else "none"
+
+
+def ramp(parameters, start_c, stop_c, seed=1, noise=True, log=print, **options):
     """Cold start at start_c, then the ramp at 1 C/ms to stop_c, watching for slips and lock drops."""
-    settling, loop, _ = cold_start(parameters, temperature_c=start_c, seed=seed, noise=noise)
+    settling, loop, _ = cold_start(parameters, temperature_c=start_c, seed=seed, noise=noise, **options)
     if not settling.locked:
         raise ModelError(f"no lock at {start_c} C before the ramp: {settling.reason}")
     watch = Watch()
     cycles = int(round(abs(stop_c - start_c) / RAMP_C_PER_CYCLE))
     started = time.process_time()
     loop.run(cycles, ramp_c_per_cycle=math.copysign(RAMP_C_PER_CYCLE, stop_c - start_c), watch=watch)
-    log(f"ramp {start_c:g} to {stop_c:g} C: {cycles} cycles, {watch.slips} slips (first at {watch.first_slip}), "
-        f"{watch.drops} lock drops (first at {watch.first_drop}), ended at {loop.plant.temperature_c:.2f} C in state "
-        f"{twin.STATE_NAMES[loop.outputs.state]}, tracking code {loop.outputs.track}; "
-        f"{time.process_time() - started:.0f} s of CPU")
+    log(f"ramp {start_c:g} to {stop_c:g} C: {cycles} cycles, {watch.slips} cycle slips "
+        f"({first_seen(watch.slips, watch.first_slip, watch.first_slip_c)}), {watch.drops} lock-flag drops "
+        f"({first_seen(watch.drops, watch.first_drop, watch.first_drop_c)}), ended at {loop.plant.temperature_c:.2f} C "
+        f"in state {twin.STATE_NAMES[loop.outputs.state]}, tracking code {loop.outputs.track}; the oscillator's noise, "
+        f"the detector's noise and its offset are those measured at {parameters.temperature_c:g} C and are used over "
+        f"the whole ramp; {time.process_time() - started:.0f} s of CPU")
     return watch, loop
 
 
 def tracking_run(locked, cycles, trace=None):
     trace = trace or Trace()
     locked.run(cycles, trace=trace)
-    if not all(trace.lock) or not all(math.isfinite(value) for value in trace.output_s):
-        raise ModelError("the loop left lock during the tracking run")
+    flags = np.asarray(trace.lock, int)
+    drops = np.flatnonzero(flags[1:] < flags[:-1]) + 1
+    if not flags[0] or drops.size:
+        first = 0 if not flags[0] else int(drops[0])
+        raise ModelError(f"the lock flag dropped in the tracking run of {cycles} cycles ({drops.size + (not flags[0])} "
+                         f"drops, the first at cycle {first})")
+    if not all(math.isfinite(value) for value in trace.output_s):
+        raise ModelError("the phase was lost during the tracking run")
     return trace
 
 
@@ -139,6 +154,28 @@ def cold_start_figure(parameters, found, record, log):
     return locked
 
 
+def drift_figure(parameters, locked, found, record, log):
+    """The tuning's temperature fit: each temperature's residual, and the drift at the codes of the lock."""
+    tuning = parameters.tuning()
+    for temperature, table in zip(tuning.temperatures, tuning.tables):
+        log(f"tuning fit at {temperature:g} C: {table.residual_hz / 1e3:.1f} kHz rms over {len(table.points)} points")
+    outputs = locked.outputs
+    codes = (outputs.band, outputs.fine, outputs.prop, outputs.track)
+    grid = np.arange(RAMP_ENDS[0], RAMP_ENDS[1] + 0.5, 1.0)
+    frequencies = np.array([tuning.frequency(*codes, temperature) for temperature in grid])
+    neighbour = codes[3] + 1 if codes[3] < 32 else codes[3] - 1
+    step = abs(tuning.frequency(*codes[:3], neighbour, parameters.temperature_c)
+               - tuning.frequency(*codes, parameters.temperature_c))
+    span = float(np.ptp(frequencies))
+    log(f"fitted drift at the codes of the lock (band {codes[0]}, fine {codes[1]}, prop {codes[2]}, track {codes[3]}): "
+        + ", ".join(f"{tuning.frequency(*codes, temperature) / 1e9:.4f} GHz at {temperature:g} C"
+                    for temperature in TEMPERATURES)
+        + f"; span {span / 1e6:.1f} MHz from {grid[0]:g} to {grid[-1]:g} C, {span / step:.1f} tracking steps of "
+          f"{step / 1e6:.2f} MHz")
+    record["drift"] = {"codes": codes, "temperature_c": grid.tolist(), "frequency_hz": frequencies.tolist(),
+                       "residual_hz": [table.residual_hz for table in tuning.tables]}
+
+
 def relock_figure(locked, found, record, log):
     """Worst of both drifts and every first-edge error, timed to the settled phase; the lock flag is logged."""
     worst = None
@@ -158,40 +195,46 @@ def relock_figure(locked, found, record, log):
     found["relock_us"] = worst[0].cycles / REFERENCE_HZ * 1e6
 
 
-def _ramp_lines(parameters, start_c, stop_c):
+def _ramp_lines(parameters, start_c, stop_c, options):
     """One ramp in a worker process: its watch and the lines it would log."""
     lines, begun = [], time.process_time()
-    watch, _ = ramp(parameters, start_c, stop_c, log=lines.append)
+    watch, _ = ramp(parameters, start_c, stop_c, log=lines.append, **options)
     return watch, lines, time.process_time() - begun
 
 
-def ramp_figure(parameters, found, record, log):
+def ramp_figure(parameters, found, record, log, options=None):
     """Both ramps at once in two worker processes (each a fixed seed, so the result is the same as one after the
-    other); their lines are logged in order."""
-    slips, record["ramps"] = 0, []
+    other); their lines are logged in order. options go to cold_start()."""
+    slips, drops, record["ramps"] = 0, 0, []
     ends = (RAMP_ENDS, RAMP_ENDS[::-1])
     with concurrent.futures.ProcessPoolExecutor(max_workers=len(ends),
                                                 mp_context=multiprocessing.get_context("fork")) as pool:
-        futures = [pool.submit(_ramp_lines, parameters, start, stop) for start, stop in ends]
+        futures = [pool.submit(_ramp_lines, parameters, start, stop, options or {}) for start, stop in ends]
         done = [future.result() for future in futures]
     record["worker_cpu_seconds"] = record.get("worker_cpu_seconds", 0.0) + sum(cpu for _, _, cpu in done)
     for watch, lines, _ in done:
         for line in lines:
             log(line)
-        slips += watch.slips + watch.drops
+        slips += watch.slips
+        drops += watch.drops
         record["ramps"].append(dataclasses.asdict(watch))
-    found["ramp_slips"] = slips
+    found["ramp_cycle_slips"], found["ramp_lock_drops"] = slips, drops
+    found["ramp_slips"] = slips + drops
 
 
-def noise_figures(parameters, found, record, log):
-    """Jitter from the device sources alone, bandwidth with the reference floor added."""
+def jitter_figure(parameters, found, record, log):
+    """Jitter from the device sources alone."""
     _, quiet, _ = cold_start(parameters, noise=DEVICE_NOISE)
     trace = tracking_run(quiet, JITTER_CYCLES)
     output = np.asarray(trace.output_s)
     found["jitter_ps"] = spectra.integrated_jitter(output, REFERENCE_HZ, *JITTER_BAND, JITTER_SEGMENT) * 1e12
     frequency, density = spectra.density(output, REFERENCE_HZ, JITTER_SEGMENT)
     record["closed_loop"] = {"frequency_hz": frequency.tolist(), "timing_s2_per_hz": density.tolist()}
+    log(f"jitter {found['jitter_ps']:.3f} ps from the device sources")
 
+
+def bandwidth_figure(parameters, found, record, log):
+    """Jitter transfer with the device sources and the reference floor."""
     _, noisy, _ = cold_start(parameters, noise=True)
     trace = tracking_run(noisy, JITTER_CYCLES)
     frequency, response, coherence = spectra.transfer(trace.reference_s, trace.output_s, REFERENCE_HZ,
@@ -200,18 +243,54 @@ def noise_figures(parameters, found, record, log):
                           "coherence": coherence.tolist()}
     record["jitter_with_reference_ps"] = spectra.integrated_jitter(trace.output_s, REFERENCE_HZ, *JITTER_BAND,
                                                                    JITTER_SEGMENT) * 1e12
-    log(f"jitter {found['jitter_ps']:.3f} ps from the device sources, {record['jitter_with_reference_ps']:.3f} ps "
-        "with the reference floor")
+    log(f"jitter {record['jitter_with_reference_ps']:.3f} ps with the reference floor")
     found["bw_mhz"] = spectra.bandwidth(frequency, response, 0.2e6) / 1e6
 
 
-def spur_and_phase_noise(parameters, found, record, log):
-    """Spur of the noise-free limit cycle, and the free-running oscillator."""
+def phase_noise_figure(parameters, found, record, log):
+    """The free-running oscillator by source, the tank's own sources together, and the bias reference's margin
+    below them at 1 MHz."""
     sources = noise_model.oscillator_noise(parameters.noise)
-    found["pn_1mhz_dbc"] = 10 * math.log10(noise_model.total(sources).phase_noise(1e6, CARRIER_HZ))
-    offsets = np.logspace(3, 8, 101)
-    record["free_running"] = {"offset_hz": offsets.tolist(), **{
-        name: (10 * np.log10(source.phase_noise(offsets, CARRIER_HZ))).tolist() for name, source in sources.items()}}
+    missing = [name for name in noise_model.TANK_SOURCES + (noise_model.TAIL_SOURCE, noise_model.BIAS_SOURCE)
+               if name not in sources]
+    if missing:
+        raise ModelError(f"the noise measurements lack the sources {', '.join(missing)}")
+    tank = {name: sources[name] for name in noise_model.TANK_SOURCES}
+    groups = {name: {name: source} for name, source in sources.items()}
+    groups["tank's own sources together"] = tank
+    groups["all sources"] = sources
+
+    def level(group, offset):
+        return 10 * math.log10(noise_model.phase_noise(group, offset, CARRIER_HZ))
+
+    for name, group in groups.items():
+        spectral = any(isinstance(source, noise_model.SpectralNoise) for source in group.values())
+        log(f"phase noise of {name}: " + ", ".join(f"{level(group, offset):.1f} dBc/Hz at " + (
+            f"{offset / 1e6:g} MHz" if offset >= 1e6 else f"{offset / 1e3:g} kHz") for offset in PHASE_NOISE_OFFSETS)
+            + (" (from its spectrum)" if spectral and len(group) == 1 else ""))
+    processes = noise_model.time_domain(sources, noise_model.flicker_poles())
+    for name, fit in processes.fits.items():
+        log(f"processes of {name} within {100 * fit.error:.1f}% of its spectrum (bound {100 * noise_model.FIT_BOUND:g}%)")
+    found["pn_1mhz_dbc"] = level(sources, 1e6)
+    found["bias_margin_db"] = level(tank, 1e6) - level(groups[noise_model.BIAS_SOURCE], 1e6)
+    log(f"bias reference {found['bias_margin_db']:.1f} dB below the tank's own sources at 1 MHz")
+
+    low = max([1e3] + [source.frequency_hz[0] for source in sources.values()
+                       if isinstance(source, noise_model.SpectralNoise)])
+    high = min([1e8] + [source.frequency_hz[-1] for source in sources.values()
+                        if isinstance(source, noise_model.SpectralNoise)])
+    offsets = np.logspace(math.log10(low), math.log10(high), 101)
+    record["free_running"] = {
+        "offset_hz": offsets.tolist(),
+        "sources": {name: (10 * np.log10(source.phase_noise(offsets, CARRIER_HZ))).tolist()
+                    for name, source in sources.items()},
+        "tank": (10 * np.log10(noise_model.phase_noise(tank, offsets, CARRIER_HZ))).tolist(),
+        "total": (10 * np.log10(noise_model.phase_noise(sources, offsets, CARRIER_HZ))).tolist(),
+    }
+
+
+def spur_figure(parameters, found, record, log):
+    """Spur of the noise-free limit cycle."""
     _, clean, _ = cold_start(parameters, noise=False)
     trace = tracking_run(clean, SPUR_CYCLES)
     record["spur_hz"], found["ref_spur_dbc"] = spur_dbc(trace.output_s)
@@ -234,7 +313,7 @@ def figures(measurements, folder, log=print, ramps=True):
         begun = time.process_time()
         try:
             return work(*arguments, found, record, log)
-        except (ModelError, spectra.SpectrumError) as error:
+        except (ModelError, PlantError, spectra.SpectrumError, noise_model.NoiseError) as error:
             log(f"no {name} figure: {error}")
             record["failures"][name] = str(error)
         finally:
@@ -244,19 +323,22 @@ def figures(measurements, folder, log=print, ramps=True):
 
     locked = attempt("lock", cold_start_figure, parameters)
     if locked is not None:
+        attempt("drift", drift_figure, parameters, locked)
         attempt("relock", relock_figure, locked)
     if ramps:
         attempt("ramp", ramp_figure, parameters)
-    attempt("noise", noise_figures, parameters)
-    attempt("spur", spur_and_phase_noise, parameters)
+    attempt("jitter", jitter_figure, parameters)
+    attempt("bandwidth", bandwidth_figure, parameters)
+    attempt("phase noise", phase_noise_figure, parameters)
+    attempt("spur", spur_figure, parameters)
 
     record["cpu_seconds"]["total"] = time.process_time() - started + record["cpu_seconds"].pop("workers", 0.0)
     record["figures"] = found
     (folder / "model.json").write_text(json.dumps(record))
     log(f"model at {parameters.corner}: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in
                                                       record["cpu_seconds"].items()) + " of CPU")
-    log("every model figure comes from the phase-domain model; jitter_ps, bw_mhz, ref_spur_dbc and pn_1mhz_dbc are "
-        "estimates from simulated device noise (ngspice's devices are silent in a transient)")
+    log("every model figure comes from the phase-domain model; jitter_ps, bw_mhz, ref_spur_dbc, pn_1mhz_dbc and "
+        "bias_margin_db are estimates from simulated device noise (ngspice's devices are silent in a transient)")
     for name, value in found.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is not a number")

@@ -7,6 +7,7 @@ files are built from the group steps of the last sign-off run, with the noise, d
 the model's benches wrote (--measured) and stated placeholder values for the rest."""
 
 import argparse
+import dataclasses
 import json
 import math
 import sys
@@ -147,6 +148,24 @@ def from_signoff(corner, measured=None):
         generated_by += "; " + ", ".join(placeholders) + " placeholders (the sampler offset is the sign-off run's)"
     return CornerParameters(corner, own, oscillator, sections["noise"], sections["divider"], sections["sampler"],
                             generated_by)
+
+
+def tail_filter(parameters, corner_hz=10e3, source="bias (tail node)", frequencies=np.logspace(3, 8, 21)):
+    """A copy of the parameters in which the source carries a measured spectrum made from its own white and flicker
+    at each bias point through a one-pole low-pass at corner_hz, as the tail-gate filter would give. It stands in
+    for the noise bench's spectra, and the source's white at the carrier is left as measured."""
+    data = json.loads(json.dumps(dataclasses.asdict(parameters)))
+    entry = data["noise"]["sources"].get(source)
+    if entry is None:
+        raise ValueError(f"the noise measurements carry no source {source!r}")
+    frequencies = np.asarray(frequencies, float)
+    white = np.asarray(entry["white_a2_per_hz"], float)[:, None]
+    flicker = np.asarray(entry["flicker_a2"], float)[:, None]
+    spectrum = (white + flicker / frequencies) / (1 + (frequencies / corner_hz) ** 2)
+    entry["spectrum_hz"] = frequencies.tolist()
+    entry["spectrum_a2_per_hz"] = spectrum.tolist()
+    data["generated_by"] += f"; {source} through a synthetic one-pole tail filter at {corner_hz:g} Hz (model/cases.py)"
+    return CornerParameters(**data)
 
 
 def from_run(folder):

@@ -4,7 +4,7 @@ import copy
 import dataclasses
 
 from model import controller as twin
-from model.plant import HALF, OSC_EN_INPUT, Plant
+from model.plant import HALF, OSC_EN_INPUT, Plant, PlantError
 
 
 @dataclasses.dataclass
@@ -20,21 +20,27 @@ class Trace:
 
 @dataclasses.dataclass
 class Watch:
-    """Cycle slips and drops of the lock flag seen while watching."""
+    """Cycle slips and drops of the lock flag seen while watching, with the cycle and temperature of the first."""
     slips: int = 0
     drops: int = 0
     first_slip: int = -1
     first_drop: int = -1
+    first_slip_c: float = None
+    first_drop_c: float = None
 
 
 class Loop:
     """The twin and the plant of one corner. The twin steps at each reference edge with the plant's sample of
     the period that the edge ends, and the plant then runs the next period on the twin's outputs."""
 
-    def __init__(self, parameters, seed=1, temperature_c=None, noise=True, **plant_options):
+    def __init__(self, parameters, seed=1, temperature_c=None, noise=True, controller=None, **plant_options):
         temperature = parameters.temperature_c if temperature_c is None else temperature_c
         self.plant = Plant(parameters, seed=seed, temperature_c=temperature, noise=noise, **plant_options)
-        self.controller = twin.Controller()
+        self.controller = controller or twin.Controller()
+        # the plant reads the tail filter's bypass switch only where its start record says when the bench opened it
+        self.switched = self.plant.start.opening is not None
+        if self.switched and not hasattr(self.controller, "bias_bypass"):
+            raise PlantError("the start record carries bypass_open_s, but the twin has no bias_bypass output")
         self.outputs = self.controller.outputs()
         self.early = 0
         self.fb_edges = 0
@@ -60,6 +66,8 @@ class Loop:
         temperature = plant.temperature_c
         edges_total, cycle, slip_index = self.edges_total, self.cycle, self.slip_index
         locked = self.outputs.lock
+        switched = self.switched
+        bypass = 0
         if trace is not None:
             records = (trace.phase_s.append, trace.output_s.append, trace.reference_s.append, trace.lock.append,
                        trace.state.append, trace.codes.append)
@@ -72,9 +80,11 @@ class Loop:
             if ramp_c_per_cycle:
                 temperature += ramp_c_per_cycle
                 plant.temperature_c = temperature
+            if switched:
+                bypass = controller.bias_bypass
             early, fb_edges, error = advance(band, fine, prop, track,
                                              controller.bias_en and (controller.osc_en or not OSC_EN_INPUT),
-                                             controller.div_rst_n, controller.div_preset)
+                                             controller.div_rst_n, controller.div_preset, bypass)
             cycle += 1
             edges_total += fb_edges
 
@@ -84,7 +94,7 @@ class Loop:
                 if watch is not None and slip_index is not None and index != slip_index:
                     watch.slips += 1
                     if watch.first_slip < 0:
-                        watch.first_slip = cycle
+                        watch.first_slip, watch.first_slip_c = cycle, plant.temperature_c
                 slip_index = index
             else:
                 slip_index = None
@@ -92,7 +102,7 @@ class Loop:
                 if locked and not lock:
                     watch.drops += 1
                     if watch.first_drop < 0:
-                        watch.first_drop = cycle
+                        watch.first_drop, watch.first_drop_c = cycle, plant.temperature_c
                 locked = lock
 
             if trace is not None:

@@ -69,6 +69,10 @@ def check_oscillator(oscillator):
         raise ParameterError("oscillator.start.time_s must increase")
     if any(value <= 0 for value in frequencies):
         raise ParameterError("oscillator.start.frequency_hz must be positive")
+    if start.get("bypass_open_s") is not None:
+        opening = _number(start, "bypass_open_s", "oscillator.start", positive=True)
+        if not times[0] < opening < times[-1]:
+            raise ParameterError("oscillator.start.bypass_open_s must lie within the record")
     _number(oscillator, "swing_v", where, positive=True)
     _number(oscillator, "tail_ma", where, positive=True)
 
@@ -101,6 +105,22 @@ def check_noise(noise):
             _numbers(source, "isf_seconds_per_coulomb", where, len(own))
             if len(own) < 5:
                 raise ParameterError(f"{where} needs five or more kicks of its own")
+        if "spectrum_hz" in source or "spectrum_a2_per_hz" in source:
+            check_spectrum(source, where, count)
+
+
+def check_spectrum(source, where, count):
+    frequencies = _numbers(source, "spectrum_hz", where)
+    if len(frequencies) < 2 or frequencies[0] <= 0 or any(later <= earlier for earlier, later
+                                                          in zip(frequencies, frequencies[1:])):
+        raise ParameterError(f"{where}.spectrum_hz must be positive and increase")
+    rows = source.get("spectrum_a2_per_hz")
+    if not isinstance(rows, list) or len(rows) != count:
+        raise ParameterError(f"{where}.spectrum_a2_per_hz must hold a row at each of the {count} bias points")
+    for row in rows:
+        values = _numbers({"row": row}, "row", f"{where}.spectrum_a2_per_hz", len(frequencies))
+        if any(value < 0 for value in values):
+            raise ParameterError(f"{where}.spectrum_a2_per_hz holds a negative density")
 
 
 def check_divider(divider):

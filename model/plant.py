@@ -37,6 +37,7 @@ class Enables:
     buf_en: bool
     div_rst_n: bool
     div_preset: int
+    bias_bypass: bool = False
 
 
 @dataclasses.dataclass
@@ -56,16 +57,44 @@ def start_offsets(start, period=REFERENCE_PERIOD):
 
     The settled value is the mean over the last tenth of the trace, and the trace's first value stands for the
     time before it."""
-    time = np.asarray(start["time_s"], float)
-    frequency = np.asarray(start["frequency_hz"], float)
-    tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
-    settled = float(np.mean(frequency[tail]))
-    count = int(math.floor(time[-1] / period + 1e-9))
-    offsets = []
-    for index in range(count):
-        grid = np.linspace(index * period, (index + 1) * period, 65)
-        offsets.append(float(np.mean(np.interp(grid, time, frequency))) - settled)
-    return offsets
+    return StartTransient.from_record(start, period).measured
+
+
+@dataclasses.dataclass
+class StartTransient:
+    """The start record as offsets from the settled frequency, one a reference period.
+
+    measured runs from the enable as the bench ran it. With the tail filter's bypass switch in the record, opening
+    is the period in which the bench opened the switch, held is the offset over the period just before it, and after
+    holds the offsets of the periods that follow it."""
+    measured: list
+    opening: int = None
+    held: float = 0.0
+    after: list = dataclasses.field(default_factory=list)
+
+    @classmethod
+    def from_record(cls, start, period=REFERENCE_PERIOD):
+        time = np.asarray(start["time_s"], float)
+        frequency = np.asarray(start["frequency_hz"], float)
+        tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
+        settled = float(np.mean(frequency[tail]))
+
+        def mean_over(begin, end):
+            grid = np.linspace(begin, end, 65)
+            return float(np.mean(np.interp(grid, time, frequency))) - settled
+
+        count = int(math.floor(time[-1] / period + 1e-9))
+        measured = [mean_over(index * period, (index + 1) * period) for index in range(count)]
+        if start.get("bypass_open_s") is None:
+            return cls(measured)
+        opening_s = float(start["bypass_open_s"])
+        opening = int(round(opening_s / period))
+        if not period <= opening_s <= time[-1] - period:
+            raise PlantError("the bypass switch must open at least a reference period after the enable and before "
+                             "the end of the start record")
+        after = [mean_over(opening_s + index * period, opening_s + (index + 1) * period)
+                 for index in range(int(math.floor((time[-1] - opening_s) / period + 1e-9)))]
+        return cls(measured, opening, mean_over(opening_s - period, opening_s), after)
 
 
 class Plant:
@@ -94,33 +123,48 @@ class Plant:
         self.offset_s = float(parameters.sampler["offset_s"])
 
         # oscillator noise
-        self.diffusion = 0.0
-        self.flicker = 0.0
-        if "oscillator" in self.sources:
-            found = noise_model.oscillator_noise(parameters.noise)
-            if oscillator_sources is not None:
-                missing = set(oscillator_sources) - set(found)
-                if missing:
-                    raise PlantError(f"no oscillator noise source named {sorted(missing)}")
-                found = {name: value for name, value in found.items() if name in oscillator_sources}
-            summed = noise_model.total(found)
-            self.diffusion, self.flicker = summed.diffusion_s2_per_s, summed.flicker
         self.poles = noise_model.flicker_poles()
         self.pole_factors = np.exp(-2 * np.pi * self.poles * REFERENCE_PERIOD)
-        variances = noise_model.flicker_variances(self.flicker, self.poles)
-        self.pole_drives = np.sqrt(variances * (1 - self.pole_factors ** 2))
+        processes = noise_model.Processes(0.0, np.zeros(self.poles.size), np.zeros(self.poles.size), {})
+        if "oscillator" in self.sources:
+            measured = noise_model.oscillator_noise(parameters.noise)
+            found = measured
+            if oscillator_sources is not None:
+                missing = set(oscillator_sources) - set(measured)
+                if missing:
+                    raise PlantError(f"no oscillator noise source named {sorted(missing)}")
+                found = {name: value for name, value in measured.items() if name in oscillator_sources}
+            processes = noise_model.time_domain(found, self.poles, measured)
+        self.processes = processes
+        self.diffusion = processes.diffusion_s2_per_s
+        factors = self.pole_factors
+        self.pole_drives = np.sqrt(processes.first * (1 - factors ** 2))
+        self.first_order = bool(np.any(processes.first > 0))
+        # a pole applied twice: y = g e / (1 - a z^-1)^2 has the variance g^2 (1 + a^2) / (1 - a^2)^3
+        self.second_poles = np.flatnonzero(processes.second > 0)
+        self.second_drives = np.sqrt(processes.second * (1 - factors ** 2) ** 3 / (1 + factors ** 2))
         self.sampler_sigma = float(parameters.sampler["noise_s"]) if "sampler" in self.sources else 0.0
         self.divider_sigma = float(parameters.divider["jitter_s"]) if "divider" in self.sources else 0.0
         self.reference_sigma = (noise_model.reference_jitter_s(reference_floor_dbc_hz, REFERENCE_HZ)
                                 if "reference" in self.sources else 0.0)
-        # each process starts from its stationary spread; lfilter keeps factor times the last output as state
+        # each process starts from its stationary spread; lfilter keeps factor times the last output as state, and
+        # for a pole applied twice the two states of its last two outputs, whose correlation is 2a / (1 + a^2)
         self.pole_states = [factor * self.random.normal(0, math.sqrt(variance), 1)
-                            for factor, variance in zip(self.pole_factors, variances)]
+                            for factor, variance in zip(self.pole_factors, processes.first)]
+        self.second_states = {}
+        for index in self.second_poles:
+            factor, spread = self.pole_factors[index], math.sqrt(processes.second[index])
+            correlation = 2 * factor / (1 + factor ** 2)
+            newest, older = self.random.standard_normal(2)
+            before = spread * (correlation * newest + math.sqrt(1 - correlation ** 2) * older)
+            last = spread * newest
+            self.second_states[index] = np.array([2 * factor * last - factor ** 2 * before, -factor ** 2 * last])
         self._block = None
         self._used = BLOCK
 
         # start transient and divider edges
-        self.start = start_offsets(parameters.oscillator["start"]) if parameters.oscillator else []
+        self.start = (StartTransient.from_record(parameters.oscillator["start"]) if parameters.oscillator
+                      else StartTransient([]))
         divider = parameters.divider
         if divider:
             rate = float(divider["input_hz"])
@@ -145,6 +189,8 @@ class Plant:
         # state
         self.running = False
         self.run_periods = 0
+        self.starting = False
+        self.opened = None
         self.released = False
         self.started = False
         self.remaining = 0.0
@@ -200,12 +246,18 @@ class Plant:
         """Next block of every noise draw: white timing, flicker frequency, divider, sampler, reference."""
         draws = self.random.standard_normal((5, BLOCK))
         flicker = np.zeros(BLOCK)
-        if self.flicker > 0:
+        if self.first_order:
             for index, (factor, drive) in enumerate(zip(self.pole_factors, self.pole_drives)):
                 normals = self.random.standard_normal(BLOCK)
                 path, self.pole_states[index] = signal.lfilter([drive], [1, -factor], normals,
                                                                zi=self.pole_states[index])
                 flicker += path
+        for index in self.second_poles:
+            factor = self.pole_factors[index]
+            normals = self.random.standard_normal(BLOCK)
+            path, self.second_states[index] = signal.lfilter([self.second_drives[index]], [1, -2 * factor, factor ** 2],
+                                                             normals, zi=self.second_states[index])
+            flicker += path
         white = draws[0] * math.sqrt(self.diffusion * REFERENCE_PERIOD)
         # one tuple a period: frequency gain, oscillator time, divider, sampler and reference jitter, release wait
         self._block = list(zip((1 + flicker).tolist(), (REFERENCE_PERIOD - white).tolist(),
@@ -213,9 +265,9 @@ class Plant:
                                (draws[4] * self.reference_sigma).tolist(), self.random.random(BLOCK).tolist()))
         self._used = 0
 
-    def advance(self, band, fine, prop, track, running, released, preset):
-        """One period with these codes, the oscillator running or not and the divider released or not; returns
-        (early, fb_edges, phase_error_s)."""
+    def advance(self, band, fine, prop, track, running, released, preset, bypass=False):
+        """One period with these codes, the oscillator running or not, the divider released or not and the tail
+        filter's bypass switch closed or not; returns (early, fb_edges, phase_error_s)."""
         if self.sources:
             index = self._used
             if index >= BLOCK:
@@ -229,12 +281,13 @@ class Plant:
         # oscillator
         if running and not self.running:
             self.run_periods = 0
+            self.starting, self.opened = True, None
         self.running = running
         if running:
             frequency = self.frequency_of(band, fine, prop, track)
             periods = self.run_periods
-            if periods < len(self.start):
-                frequency += self.start[periods]
+            if self.starting:
+                frequency += self._start_offset(periods, bypass)
             frequency *= gain
             self.run_periods = periods + 1
             cycles = frequency * span
@@ -283,6 +336,31 @@ class Plant:
         self.periods += 1
         return early, edges, measured
 
+    def _start_offset(self, periods, bypass):
+        """Offset of the start transient in this period, counted from the enable.
+
+        Up to the bench's opening of the switch the record applies as measured. If the switch has opened by then,
+        as at a wake, where the logic opens it at the bench's moment, the record goes on as measured. If it is still
+        closed, as through a cold start's band search, the level before the opening is held until the first period
+        with the switch open, and the record after the opening runs from there."""
+        start = self.start
+        if start.opening is not None:
+            if self.opened is None and not bypass:
+                self.opened = periods
+            opened = self.opened
+            if periods >= start.opening and (opened is None or opened > start.opening):
+                if opened is None:
+                    return start.held
+                index = periods - opened
+                if index < len(start.after):
+                    return start.after[index]
+                self.starting = False
+                return 0.0
+        if periods < len(start.measured):
+            return start.measured[periods]
+        self.starting = False
+        return 0.0
+
     def _release(self, frequency, preset, uniform):
         """Place the first feedback edges after the divider's reset is released at the start of this period."""
         if self.rise is None:
@@ -307,7 +385,7 @@ class Plant:
     def step(self, codes, enables):
         running = bool(enables.bias_en and (enables.osc_en or not OSC_EN_INPUT))
         early, edges, error = self.advance(codes.band, codes.fine, codes.prop, codes.track, running,
-                                           bool(enables.div_rst_n), int(enables.div_preset))
+                                           bool(enables.div_rst_n), int(enables.div_preset), bool(enables.bias_bypass))
         return Sample(early, edges, float(error), float(self.frequency))
 
     def settle(self, codes, phase_error_s, early=None):
@@ -318,7 +396,8 @@ class Plant:
         if not abs(phase_error_s) * frequency < HALF:
             raise PlantError("the phase error must lie within half a feedback period")
         self.running = self.released = self.started = True
-        self.run_periods = len(self.start)
+        self.run_periods = len(self.start.measured)
+        self.starting = False
         self.fall_remaining = None
         self.frequency = frequency
         self.remaining = phase_error_s * frequency if phase_error_s >= 0 else DIVIDE + phase_error_s * frequency

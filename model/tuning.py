@@ -12,6 +12,8 @@ TRACK_CENTRE = 16
 SWEEPS = 20
 # runs that disagree by more than this rms are fitted apart (CodeTable._staged)
 AGREEMENT_HZ = 100e3
+# a corrected temperature must meet its own points within this rms, about a quarter of a tracking step
+CORRECTION_HZ = 1e6
 
 
 class TuningError(ValueError):
@@ -234,6 +236,7 @@ class CorrectedTable:
 
     def __init__(self, base, points):
         points, codes = checked_points(points, least=4)
+        self.points = points
         self.base = base
         parts = np.array([base.parts(*row) for row in codes])
         matrix = np.column_stack((np.ones(len(parts)), parts))
@@ -271,6 +274,10 @@ class MeasuredTuning:
         base = CodeTable(entries[richest]["points"])
         self.tables = [base if index == richest else CorrectedTable(base, entry["points"])
                        for index, entry in enumerate(entries)]
+        for temperature, table in zip(self.temperatures, self.tables):
+            if table is not base and not table.residual_hz <= CORRECTION_HZ:
+                raise TuningError(f"the correction at {temperature:g} C misses its points by "
+                                  f"{table.residual_hz / 1e3:.0f} kHz rms, more than {CORRECTION_HZ / 1e3:.0f} kHz")
         self.polynomials = []
         for index, node in enumerate(self.temperatures):
             others = [other for other_index, other in enumerate(self.temperatures) if other_index != index]

@@ -33,31 +33,32 @@ def load(path, keys):
     return data
 
 
-def phase_noise(folder, output, shown=4):
-    """The free-running oscillator by source (the largest few at 1 MHz, the rest summed) and the closed loop."""
+def phase_noise(folder, output):
+    """The free-running oscillator by source, the tank's own sources together, all sources, and the closed loop."""
     data = load(Path(folder) / "model.json", ("free_running", "closed_loop", "corner"))
-    figure, axes = plt.subplots(figsize=(7, 4.5))
-    free = dict(data["free_running"])
-    offsets = np.asarray(free.pop("offset_hz"))
-    powers = {name: 10 ** (np.asarray(values) / 10) for name, values in free.items()}
+    free = data["free_running"]
+    missing = [key for key in ("offset_hz", "sources", "tank", "total") if key not in free]
+    if missing:
+        raise SystemExit(f"the free-running record lacks {', '.join(missing)}; rerun the model")
+    figure, axes = plt.subplots(figsize=(8, 5.5))
+    offsets = np.asarray(free["offset_hz"])
     at_1mhz = int(np.argmin(np.abs(offsets - 1e6)))
-    ranked = sorted(powers, key=lambda name: powers[name][at_1mhz], reverse=True)
-    for name in ranked[:shown]:
-        axes.semilogx(offsets, 10 * np.log10(powers[name]), "--", linewidth=1, label=f"{name}, free-running")
-    if len(ranked) > shown:
-        rest = sum(powers[name] for name in ranked[shown:])
-        axes.semilogx(offsets, 10 * np.log10(rest), ":", linewidth=1, label="other sources, free-running")
-    total = sum(powers.values())
-    axes.semilogx(offsets, 10 * np.log10(total), "k--", linewidth=1.5, label="oscillator total, free-running")
+    ranked = sorted(free["sources"], key=lambda name: free["sources"][name][at_1mhz], reverse=True)
+    colours = plt.get_cmap("tab10")
+    for index, name in enumerate(ranked):
+        axes.semilogx(offsets, free["sources"][name], "--" if "tail node" in name else ":", linewidth=1,
+                      color=colours(index % 10), label=name)
+    axes.semilogx(offsets, free["tank"], "b-", linewidth=1.5, label="tank's own sources together")
+    axes.semilogx(offsets, free["total"], "k--", linewidth=1.5, label="all sources, free-running")
 
     loop = data["closed_loop"]
     frequency, density = np.asarray(loop["frequency_hz"])[1:], np.asarray(loop["timing_s2_per_hz"])[1:]
     axes.semilogx(frequency, spectra.phase_noise_dbc(frequency, density, CARRIER_HZ), "k", linewidth=1.5,
                   label="closed loop, all device sources")
-    axes.set(xlabel="offset (Hz)", ylabel="L(f) (dBc/Hz)", xlim=(1e4, 5e7), ylim=(-170, -40),
+    axes.set(xlabel="offset (Hz)", ylabel="L(f) (dBc/Hz)", xlim=(1e4, 5e7), ylim=(-180, -40),
              title=f"Phase noise at {data['corner']}, estimate from simulated device noise (model)")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.legend(fontsize=7, loc="lower left", ncol=2)
     figure.tight_layout()
     figure.savefig(output, dpi=120)
 

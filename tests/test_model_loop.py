@@ -1,11 +1,14 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from model import blocks, compare
+from model import blocks, compare, noise
 from model import controller as twin
 from model.blocks import ModelError
-from model.loop import Loop, Watch
+from model.loop import Loop, Trace, Watch
 from model.parameters import CornerParameters
+from model.plant import PlantError
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 FITTED = {"corner": "tt", "band": 16, "fine": 40, "track": 12, "frequency_hz": 3.2e9, "band_step_hz": 13e6,
@@ -89,10 +92,13 @@ def test_watch_counts_no_slip_in_lock_and_every_slip_of_a_pulled_oscillator(lock
     frequency = loop.plant.frequency_of
     loop.plant.frequency_of = lambda *codes: frequency(*codes) + 16e6
     watch = Watch()
-    loop.run(1000, watch=watch)
+    begun, start = loop.cycle, loop.plant.temperature_c
+    loop.run(1000, watch=watch, ramp_c_per_cycle=1e-3)
     # 16 MHz at 3.2 GHz moves the edge 50 ps a cycle, a whole reference period in 200 cycles
     assert watch.slips == pytest.approx(5, abs=1)
     assert watch.drops == 1
+    assert watch.first_slip_c == pytest.approx(start + 1e-3 * (watch.first_slip - begun))
+    assert watch.first_drop_c == pytest.approx(start + 1e-3 * (watch.first_drop - begun))
 
 
 def test_ramp_step_moves_the_plant_temperature(locked):
@@ -129,3 +135,107 @@ def test_settled_phase_ignores_a_late_flag_that_the_flag_timing_counts():
     locks[:900] = 0
     assert blocks.settled_at(errors, None).cycles == 300
     assert blocks.settled_at(errors, locks).cycles == 900
+
+
+# the tail filter's bypass switch, with a stand-in for the twin's bias_bypass
+
+SWITCH_CLOSED = (twin.BIAS, twin.OSC_START, twin.BAND_SEARCH, twin.WAKE_BIAS, twin.WAKE_OSC)
+
+
+class SwitchedTwin(twin.Controller):
+    def __init__(self):
+        super().__init__()
+        self.bias_bypass = 0
+
+    def edge(self, early, fb_edges):
+        super().edge(early, fb_edges)
+        self.bias_bypass = int(self.state in SWITCH_CLOSED)
+
+
+def switched(opening_s):
+    from test_model_plant import switched_parameters, switched_record
+    return switched_parameters(CornerParameters.load(CASES / "corner_tt.json"), switched_record(opening_s))
+
+
+def test_a_switched_record_needs_the_twin_output():
+    with pytest.raises(PlantError, match="bias_bypass"):
+        Loop(switched(300e-9), noise=False)
+
+
+def test_cold_start_opens_the_switch_after_the_band_search():
+    settling, loop, trace = blocks.cold_start(switched(300e-9), noise=False, limit=8000, controller=SwitchedTwin())
+    assert settling.locked
+    assert loop.plant.opened == trace.state.index(twin.PRESET_SEARCH) - trace.state.index(twin.BIAS)
+    assert loop.plant.opened > 2500
+
+
+def test_wake_opens_the_switch_where_the_bench_did():
+    _, locked, _ = blocks.cold_start(switched(320e-9), noise=False, limit=8000, controller=SwitchedTwin())
+    loop = locked.copy()
+    loop.write(twin.CTRL, blocks.ENABLE | blocks.STANDBY)
+    loop.run(1000, until=lambda run: run.outputs.state == twin.STANDBY)
+    loop.run(blocks.STANDBY_CYCLES)
+    loop.write(twin.CTRL, blocks.ENABLE)
+    trace = Trace()
+    loop.run(300, trace=trace)
+    assert loop.plant.opened == loop.plant.start.opening == 32
+    assert trace.state.index(twin.WAKE) - trace.state.index(twin.WAKE_BIAS) == 32
+
+
+# phase noise by source
+
+def known_noise(bias_spectrum=None):
+    """Seven tank sources of 1e-22 A^2/Hz on a 50 s/C sine sensitivity, a white tail and a flicker bias on a
+    constant 20 s/C at the tail node."""
+    phases = np.arange(32) / 32
+    kicks = (np.arange(8) / 8).tolist()
+    tank = {"white_a2_per_hz": [1e-22] * 16, "flicker_a2": [0.0] * 16}
+    sources = {name: dict(tank) for name in noise.TANK_SOURCES}
+    own = {"isf_phase": kicks, "isf_seconds_per_coulomb": [20.0] * 8}
+    sources[noise.TAIL_SOURCE] = dict(own, white_a2_per_hz=[1e-22] * 16, flicker_a2=[0.0] * 16)
+    sources[noise.BIAS_SOURCE] = dict(own, white_a2_per_hz=[0.0] * 16, flicker_a2=[1e-16] * 16)
+    if bias_spectrum is not None:
+        frequency, densities = bias_spectrum
+        sources[noise.BIAS_SOURCE].update(spectrum_hz=frequency.tolist(), spectrum_a2_per_hz=[densities.tolist()] * 16)
+    return {"isf": {"phase": phases.tolist(), "seconds_per_coulomb": (50 * np.sin(2 * np.pi * phases)).tolist()},
+            "bias_phase": (np.arange(16) / 16).tolist(), "sources": sources}
+
+
+def test_bias_margin_of_known_sources():
+    # tank 7 x 50^2 x 1e-22 / 4 s^2/s against a bias flicker of 20^2 x 1e-16 / (2 f) at 1 MHz
+    expected = 10 * np.log10(7 * 50 ** 2 * 1e-22 / 4 / (20 ** 2 * 1e-16 / 2e6))
+    frequency = np.logspace(3, 8, 21)
+    for spectrum, extra in ((None, 0.0), ((frequency, 1e-16 / frequency), 0.0),
+                            ((frequency, 1e-16 / frequency / (1 + (frequency / 10e3) ** 2)), 10 * np.log10(1 + 100 ** 2))):
+        found, record = {}, {}
+        blocks.phase_noise_figure(SimpleNamespace(noise=known_noise(spectrum)), found, record, lambda line: None)
+        assert found["bias_margin_db"] == pytest.approx(expected + extra, abs=0.01)
+        assert set(record["free_running"]["sources"]) == set(known_noise()["sources"])
+
+
+def test_bias_margin_needs_the_tank_and_the_bias():
+    measurements = known_noise()
+    del measurements["sources"][noise.BIAS_SOURCE]
+    with pytest.raises(ModelError, match="bias"):
+        blocks.phase_noise_figure(SimpleNamespace(noise=measurements), {}, {}, lambda line: None)
+
+
+def test_tracking_run_counts_the_drops(locked):
+    loop = locked.copy()
+    frequency = loop.plant.frequency_of
+    loop.plant.frequency_of = lambda *codes: frequency(*codes) + 16e6
+    with pytest.raises(ModelError, match=r"dropped in the tracking run of 500 cycles \(1 drops, the first at cycle"):
+        blocks.tracking_run(loop, 500)
+
+
+def test_drift_at_the_codes_of_the_lock(locked):
+    from model import cases
+    parameters = CornerParameters.load(CASES / "corner_tt.json")
+    found, record, lines = {}, {}, []
+    blocks.drift_figure(parameters, locked, found, record, lines.append)
+    drift = record["drift"]
+    own = parameters.tuning().frequency(*drift["codes"], 27.0)
+    span = own * (cases.drift_ratio(-40.0, 27.0) - cases.drift_ratio(105.0, 27.0))
+    assert np.ptp(drift["frequency_hz"]) == pytest.approx(span, rel=1e-3)
+    assert drift["frequency_hz"][0] > drift["frequency_hz"][-1]
+    assert "span 45." in lines[-1] and len(lines) == 4

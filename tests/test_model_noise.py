@@ -7,7 +7,7 @@ from benches import noise_bench
 from benches.measure import MeasureError
 from model import noise, spectra
 from model.noise import NoiseError
-from model.parameters import REFERENCE_PERIOD, CornerParameters
+from model.parameters import REFERENCE_PERIOD, CornerParameters, ParameterError
 from model.plant import Codes, Plant
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -99,9 +99,10 @@ def test_negative_or_mismatched_densities_are_refused():
 
 # the plant's noise against its own density
 
-def free_running(parameters, periods, sources=("oscillator",)):
+def free_running(parameters, periods, sources=("oscillator",), oscillator_sources=None):
     """Time of the next feedback edge after every reference edge, less the ideal edge of the same count."""
-    plant = Plant(parameters, seed=7, temperature_c=parameters.temperature_c, noise=sources)
+    plant = Plant(parameters, seed=7, temperature_c=parameters.temperature_c, noise=sources,
+                  oscillator_sources=oscillator_sources)
     plant.settle(Codes(16, 32, 1, 16), 0.0)
     feedback_period = 32 / plant.frequency_of(16, 32, 1, 16)
     edges = np.empty(periods)
@@ -117,7 +118,7 @@ def free_running(parameters, periods, sources=("oscillator",)):
 def test_plant_oscillator_noise_matches_its_phase_noise_at_1_mhz():
     parameters = CornerParameters.load(CASES / "corner_tt.json")
     sources = noise.oscillator_noise(parameters.noise)
-    expected = 10 * np.log10(noise.total(sources).phase_noise(1e6, CARRIER))
+    expected = 10 * np.log10(noise.phase_noise(sources, 1e6, CARRIER))
     edges = free_running(parameters, 2 ** 18)
     frequency, density = spectra.density(edges - edges[0], 1 / REFERENCE_PERIOD, 8192)
     found = spectra.phase_noise_dbc(frequency, density, CARRIER)
@@ -139,3 +140,116 @@ def test_missing_noise_measurements_fail():
     with pytest.raises(KeyError):
         noise.oscillator_noise({"isf": parameters.noise["isf"]})
     assert math.isfinite(noise.reference_jitter_s(-150, 100e6))
+
+
+# measured spectra of tail-node sources
+
+SPECTRUM_HZ = np.logspace(3, 8, 21)
+
+
+def tail_source(flicker=1e-13, white=0.0, corner_hz=None, phases=np.arange(16) / 16):
+    """A tail-node source with a constant sensitivity of 20 s/C, white and flicker alike at every bias point."""
+    kicks = np.arange(8) / 8
+    filter_gain = 1.0 if corner_hz is None else 1 / (1 + (SPECTRUM_HZ / corner_hz) ** 2)
+    row = (white + flicker / SPECTRUM_HZ) * filter_gain
+    return {"isf_phase": kicks.tolist(), "isf_seconds_per_coulomb": [20.0] * 8,
+            "white_a2_per_hz": [white] * phases.size, "flicker_a2": [flicker] * phases.size,
+            "spectrum_hz": SPECTRUM_HZ.tolist(), "spectrum_a2_per_hz": [row.tolist()] * phases.size}
+
+
+def spectral(source, phases=np.arange(16) / 16):
+    return noise.spectral_noise(source["isf_phase"], source["isf_seconds_per_coulomb"], phases,
+                                source["white_a2_per_hz"], source["spectrum_hz"], source["spectrum_a2_per_hz"])
+
+
+def test_a_one_over_f_spectrum_gives_the_flicker_variances():
+    poles = noise.flicker_poles()
+    found = noise.time_domain({"bias": spectral(tail_source())}, poles)
+    old = noise.flicker_variances(20.0 ** 2 * 1e-13, poles)
+    assert found.first == pytest.approx(old, rel=1e-6)
+    assert np.max(found.second) < 1e-9 * old[0]
+    assert found.diffusion_s2_per_s < 1e-9 * old[0] * poles[0]
+    assert found.fits["bias"].error < 1e-6
+
+
+def test_a_filtered_spectrum_is_met_within_the_bound():
+    poles = noise.flicker_poles()
+    found = noise.time_domain({"bias": spectral(tail_source(corner_hz=10e3))}, poles)
+    assert found.fits["bias"].error <= noise.FIT_BOUND
+    frequency = np.logspace(4, 6, 21)
+    made = (noise.first_order(frequency, poles) @ found.first + noise.second_order(frequency, poles) @ found.second
+            + 2 * found.diffusion_s2_per_s)
+    expected = 20.0 ** 2 * 1e-13 / frequency / (1 + (frequency / 10e3) ** 2)
+    assert made / expected == pytest.approx(np.ones(frequency.size), rel=noise.FIT_BOUND)
+
+
+def test_a_spectral_source_gives_its_phase_noise():
+    source = spectral(tail_source(flicker=1e-13, white=1e-22))
+    density = 20.0 ** 2 * (1e-22 + 1e-13 / 1e6)
+    assert source.phase_noise(1e6, CARRIER) == pytest.approx(0.5 * density * (CARRIER / 1e6) ** 2, rel=1e-9)
+    assert source.diffusion_s2_per_s == pytest.approx(0.0, abs=1e-30)
+    with pytest.raises(NoiseError):
+        source.phase_noise(500.0, CARRIER)
+
+
+def test_the_white_at_the_harmonics_is_kept_apart():
+    phases = np.arange(16) / 16
+    found = noise.spectral_noise(np.arange(32) / 32, 50 * np.sin(2 * np.pi * np.arange(32) / 32), phases,
+                                 np.full(16, 1e-22), SPECTRUM_HZ, np.full((16, SPECTRUM_HZ.size), 1e-22))
+    assert found.diffusion_s2_per_s == pytest.approx(50 ** 2 * 1e-22 / 4, rel=1e-6)
+    assert np.max(found.density) < 1e-6 * 50 ** 2 * 1e-22
+
+
+def test_garbled_or_missing_spectra_fail():
+    phases = np.arange(16) / 16
+    source = tail_source()
+    for key, value in (("spectrum_a2_per_hz", [[float("nan")] * 21] * 16),
+                       ("spectrum_a2_per_hz", [[-1.0] * 21] * 16),
+                       ("spectrum_a2_per_hz", [[1e-20] * 21] * 15),
+                       ("spectrum_a2_per_hz", [[1e-20] * 20] * 16),
+                       ("spectrum_hz", SPECTRUM_HZ[::-1].tolist()),
+                       ("spectrum_hz", "none")):
+        with pytest.raises(NoiseError):
+            spectral(dict(source, **{key: value}))
+    measurements = {"isf": {"phase": [0.0], "seconds_per_coulomb": [0.0]}, "bias_phase": phases.tolist(),
+                    "sources": {"bias": {key: value for key, value in source.items() if key != "spectrum_hz"}}}
+    with pytest.raises(NoiseError, match="partner"):
+        noise.oscillator_noise(measurements)
+    short = dict(source, spectrum_hz=np.logspace(3, 6, 21).tolist())
+    with pytest.raises(NoiseError, match="reach"):
+        noise.time_domain({"bias": spectral(short)}, noise.flicker_poles())
+
+
+def test_a_spectrum_the_processes_cannot_follow_fails():
+    rising = dict(tail_source(), spectrum_a2_per_hz=[(1e-30 * SPECTRUM_HZ ** 2).tolist()] * 16)
+    with pytest.raises(NoiseError, match="miss"):
+        noise.time_domain({"bias": spectral(rising)}, noise.flicker_poles())
+
+
+def test_garbled_spectra_fail_in_the_parameters():
+    parameters = CornerParameters.load(CASES / "corner_tt.json")
+    data = {field: getattr(parameters, field) for field in ("corner", "temperature_c", "oscillator", "divider",
+                                                            "sampler")}
+    for broken in ({"spectrum_hz": SPECTRUM_HZ.tolist()},
+                   {"spectrum_hz": SPECTRUM_HZ.tolist(), "spectrum_a2_per_hz": [[1e-20] * 21] * 3},
+                   {"spectrum_hz": SPECTRUM_HZ.tolist(), "spectrum_a2_per_hz": [[1e-20] * 20 + [None]] * 16},
+                   {"spectrum_hz": [0.0] + SPECTRUM_HZ[1:].tolist(), "spectrum_a2_per_hz": [[1e-20] * 21] * 16}):
+        sources = dict(parameters.noise["sources"])
+        sources["bias (tail node)"] = dict(sources["bias (tail node)"], **broken)
+        with pytest.raises(ParameterError):
+            CornerParameters(noise=dict(parameters.noise, sources=sources), **data)
+
+
+def test_plant_follows_a_filtered_bias_source():
+    from model import cases
+    parameters = cases.tail_filter(CornerParameters.load(CASES / "corner_ss_hot.json"))
+    plant = Plant(parameters, noise=["oscillator"], oscillator_sources=["bias (tail node)"])
+    assert plant.second_poles.size > 0
+    source = noise.oscillator_noise(parameters.noise)["bias (tail node)"]
+    edges = free_running(parameters, 2 ** 19, oscillator_sources=["bias (tail node)"])
+    # the fractional frequency, whose density falls slower than the phase's, so the window leaks less into the skirt
+    frequency, density = spectra.density(-np.diff(edges) / REFERENCE_PERIOD, 1 / REFERENCE_PERIOD, 2 ** 16)
+    for low, high in ((15e3, 25e3), (80e3, 125e3), (0.8e6, 1.25e6)):
+        near = (frequency > low) & (frequency < high)
+        assert np.median(10 * np.log10(density[near] / source.fractional_density(frequency[near]))) == \
+            pytest.approx(0.0, abs=1.0)

@@ -6,7 +6,7 @@ import pytest
 
 from model.parameters import REFERENCE_PERIOD, CornerParameters, FittedParameters, ParameterError
 from model.plant import Codes, Enables, Plant, start_offsets
-from model.tuning import LinearTuning, MeasuredTuning, TuningError
+from model.tuning import CORRECTION_HZ, LinearTuning, MeasuredTuning, TuningError
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 RUNNING = Enables(True, True, True, True, 0)
@@ -213,3 +213,89 @@ def test_other_temperatures_keep_every_band_of_the_base_table():
     for codes in ((5, 10, 1, 3), (22, 50, 2, 29), (31, 64, 2, 32), (0, 0, 0, 0)):
         for temperature in (-40.0, 105.0):
             assert fitted.frequency(*codes, temperature) == pytest.approx(truth(*codes, temperature), abs=20e3)
+
+
+# start transient with the tail filter's bypass switch
+
+def switched_record(opening_s=300e-9):
+    """Closed switch: settles to 2 MHz above the final frequency. Open: falls to it with 50 ns."""
+    time = np.arange(1, 801) * 1e-9
+    closed = 2e6 + 1e6 * np.exp(-time / 50e-9)
+    opened = 2e6 * np.exp(-np.clip(time - opening_s, 0, None) / 50e-9)
+    frequency = 3.2e9 + np.where(time < opening_s, closed, opened)
+    return {"band": 16, "fine": 32, "prop": 1, "track": 16, "time_s": time.tolist(),
+            "frequency_hz": frequency.tolist(), "bypass_open_s": opening_s}
+
+
+def switched_parameters(typical, record):
+    return CornerParameters(typical.corner, typical.temperature_c, dict(typical.oscillator, start=record),
+                            typical.noise, typical.divider, typical.sampler)
+
+
+def offsets_with_switch(plant, closed_periods, periods=80):
+    codes = Codes(16, 32, 1, 16)
+    base = plant.frequency_of(16, 32, 1, 16)
+    return [plant.step(codes, Enables(True, True, True, False, 0, index < closed_periods)).frequency_hz - base
+            for index in range(periods)]
+
+
+def test_start_record_splits_at_the_opening(typical):
+    start = Plant(switched_parameters(typical, switched_record()), noise=False).start
+    assert start.opening == 30
+    assert start.held == pytest.approx(2e6, rel=0.01)
+    assert start.after[0] == pytest.approx(2e6 * 5 * (1 - math.exp(-0.2)), rel=0.01)
+    assert start.measured[40] == pytest.approx(start.after[10], abs=1.0)
+
+
+def test_cold_start_holds_the_closed_level_until_the_switch_opens(typical):
+    plant = Plant(switched_parameters(typical, switched_record()), noise=False)
+    found = offsets_with_switch(plant, 50)
+    start = plant.start
+    assert found[:30] == pytest.approx(start.measured[:30], abs=1e-3)
+    assert found[30:50] == pytest.approx([start.held] * 20, abs=1e-3)
+    assert found[50:] == pytest.approx(start.after[:30], abs=1e-3)
+    assert found[40] == pytest.approx(2e6, rel=0.01)
+
+
+def test_wake_applies_the_record_as_measured(typical):
+    for closed in (30, 25, 0):
+        plant = Plant(switched_parameters(typical, switched_record()), noise=False)
+        found = offsets_with_switch(plant, closed)
+        assert found[:len(plant.start.measured)] == pytest.approx(plant.start.measured, abs=1e-3)
+        assert found[40] == pytest.approx(2e6 * math.exp(-2) * 5 * (1 - math.exp(-0.2)), rel=0.02)
+
+
+def test_record_without_the_switch_ignores_it(typical):
+    record = switched_record()
+    del record["bypass_open_s"]
+    plant = Plant(switched_parameters(typical, record), noise=False)
+    assert plant.start.opening is None
+    found = offsets_with_switch(plant, 50)
+    assert found[:len(plant.start.measured)] == pytest.approx(plant.start.measured, abs=1e-3)
+
+
+def test_an_opening_outside_the_record_fails(typical):
+    for opening in (0.9e-9, 900e-9, -5e-9, float("nan")):
+        with pytest.raises(ParameterError):
+            switched_parameters(typical, switched_record(opening))
+
+
+def test_a_correction_that_misses_its_points_fails():
+    from model import cases
+    tables = cases.tank(cases.SIGNOFF["tt"])
+
+    def truth(band, fine, prop, track, temperature):
+        return cases.frequency(tables, band, fine, prop, track, cases.drift_ratio(temperature, 27.0))
+
+    def tuning(error_hz):
+        entries = [{"temperature_c": 27.0, "points": [[*codes, truth(*codes, 27.0)] for codes in cases.schedule()]}]
+        for temperature in (-40.0, 105.0):
+            points = [[*codes, truth(*codes, temperature)] for codes in spot_schedule()]
+            points[0][4] += error_hz
+            entries.append({"temperature_c": temperature, "points": points})
+        return MeasuredTuning(entries)
+
+    assert max(table.residual_hz for table in tuning(0.0).tables) < 1e3
+    assert tuning(3e6).tables[0].residual_hz < CORRECTION_HZ
+    with pytest.raises(TuningError, match="-40 C"):
+        tuning(8e6)
