@@ -593,7 +593,7 @@ def reused(probe, codes):
 def script_text(entries, boot=False, held=0, boot_cycles=32):
     """The scripted APB master's include: entries of (boot, cycle, address, data)."""
     lines = [f"localparam bit BOOT = 1'b{int(boot)};", f"localparam int BOOT_CYCLES = {boot_cycles};",
-             f"localparam logic [151:0] HELD = 152'h{held:038x};", f"localparam int ENTRIES = {len(entries)};",
+             f"localparam logic [152:0] HELD = 153'h{held:039x};", f"localparam int ENTRIES = {len(entries)};",
              "function automatic logic [72:0] script(input int index);", "    case (index)"]
     for index, (boot, cycle, address, data) in enumerate(entries):
         lines.append(f"        {index}: script = {{1'b{int(boot)}, 32'd{cycle}, 8'h{address:02x}, 32'h{data:08x}}};")

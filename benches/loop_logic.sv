@@ -5,7 +5,7 @@
 // The APB writes come from the run's script (loop_script.svh in the run folder).
 module klavik_ctrl_bench (
     input  logic [3:0]  in_ports,
-    output logic [23:0] out_151_128,
+    output logic [24:0] out_152_128,
     output logic [31:0] out_127_96,
     output logic [31:0] out_95_64,
     output logic [31:0] out_63_32,
@@ -20,7 +20,7 @@ module klavik_ctrl_bench (
     logic         psel, penable, pwrite;
     logic [7:0]   paddr;
     logic [31:0]  pwdata;
-    logic [151:0] out_vec, driven;
+    logic [152:0] out_vec, driven;
 
     assign ref_clk = in_ports[0];
     assign ref_rst_n = in_ports[1];
@@ -128,6 +128,6 @@ module klavik_ctrl_bench (
     end
 
     assign driven = booting ? HELD : out_vec;
-    assign {out_151_128, out_127_96, out_95_64, out_63_32, out_31_0} = driven;
+    assign {out_152_128, out_127_96, out_95_64, out_63_32, out_31_0} = driven;
 
 endmodule

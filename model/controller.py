@@ -17,6 +17,7 @@ STATE_NAMES = ("OFF", "BIAS", "OSC_START", "BAND_SEARCH", "PRESET_SEARCH", "ACQU
                "WAKE_BIAS", "WAKE_OSC", "WAKE", "FAILURE", "HOLD")
 LOOP_STATES = (ACQUIRE, MEASURE, TRACK, WAKE, HOLD)
 DIVIDER_HELD = (OFF, BIAS, OSC_START, STANDBY, WAKE_BIAS, WAKE_OSC, FAILURE)
+BYPASS_STATES = (BIAS, OSC_START, BAND_SEARCH, WAKE_BIAS, WAKE_OSC)
 WAKE_STATES = (STANDBY, WAKE_BIAS, WAKE_OSC, WAKE)
 WOKEN_STATES = (WAKE_BIAS, WAKE_OSC, WAKE, TRACK)
 
@@ -67,6 +68,7 @@ class Outputs:
     handoff: int
     lock: int
     bias_en: int
+    bias_bypass: int
     osc_en: int
     buf_en: int
     div_rst_n: int
@@ -139,7 +141,7 @@ class Controller:
         self.first_late = self.final_release = 0
         self.settled = self.manual_run = self.researched = self.saturation_count = self.band_valid = 0
         self.measured = self.woken = 0
-        self.bias_en = self.osc_en = self.buf_en = self.div_rst_n = 0
+        self.bias_en = self.bias_bypass = self.osc_en = self.buf_en = self.div_rst_n = 0
         self.div_preset = 0
         self.standby_pending = self.failure = 0
 
@@ -206,8 +208,8 @@ class Controller:
 
     def outputs(self):
         return Outputs(self.band, self.fine, ones(self.prop), self.track_count, self.tracking, self.handoff, self.lock,
-                       self.bias_en, self.osc_en, self.buf_en, self.div_rst_n, self.div_preset, self.state,
-                       self.standby_pending, self.failure)
+                       self.bias_en, self.bias_bypass, self.osc_en, self.buf_en, self.div_rst_n, self.div_preset,
+                       self.state, self.standby_pending, self.failure)
 
     def step(self, early, fb_edges):
         self.edge(early, fb_edges)
@@ -343,6 +345,7 @@ class Controller:
                 self.measured = 0
             powered = state_next != OFF and state_next != STANDBY and state_next != FAILURE
             self.state, self.bias_en, self.failure = state_next, int(powered), int(state_next == FAILURE)
+            self.bias_bypass = int(state_next in BYPASS_STATES)
             self.osc_en = self.buf_en = int(powered and state_next != BIAS and state_next != WAKE_BIAS)
         if state_next == PRESET_SEARCH:
             div_preset = trial_next

@@ -2,7 +2,7 @@
 
 module klavik_ctrl (
     input  logic [46:0]  in_vec,
-    output logic [151:0] out_vec
+    output logic [152:0] out_vec
 );
 
     logic        clk, rst_n, early, fb, psel, penable, pwrite;
@@ -38,7 +38,7 @@ module klavik_ctrl (
     logic [5:0]  load_track_value;
     logic        run, start_wake, hold_acquisition, woken, measure, lock_enable, search_start, search_active;
     logic        load_band, load_fine, load_track, search_done, search_fail, measure_done;
-    logic        bias_en, osc_en, buf_en, div_rst_n, standby_pending, failure, band_valid;
+    logic        bias_en, bias_bypass, osc_en, buf_en, div_rst_n, standby_pending, failure, band_valid;
     logic [3:0]  div_preset;
 
     // loop
@@ -67,8 +67,8 @@ module klavik_ctrl (
         .divider_preset, .bias_wait, .oscillator_wait, .early, .fb_count, .gear, .acquired, .lock, .saturated,
         .search_done, .search_fail, .trim_track, .measure_done, .state, .run, .start_wake, .hold_acquisition, .woken,
         .measure, .lock_enable, .search_start, .search_active, .load_band, .load_band_value, .load_fine,
-        .load_fine_value, .load_track, .load_track_value, .divider_update, .divider_found, .bias_en, .osc_en, .buf_en, .div_rst_n, .div_preset,
-        .standby_pending, .failure, .band_valid
+        .load_fine_value, .load_track, .load_track_value, .divider_update, .divider_found, .bias_en, .bias_bypass,
+        .osc_en, .buf_en, .div_rst_n, .div_preset, .standby_pending, .failure, .band_valid
     );
 
     fb_counter counter (.clk, .fb, .rst_n, .div_rst_n, .count(fb_count));
@@ -101,7 +101,7 @@ module klavik_ctrl (
     assign status = {22'd0, band_valid, failure, standby_pending, tracking, lock, state};
     assign codes = {2'd0, track_count, 6'd0, {1'b0, prop[1]} + {1'b0, prop[0]}, 1'b0, fine_ones, 3'd0, band};
 
-    assign out_vec = {state, pslverr, prdata, div_preset, div_rst_n, buf_en, osc_en, bias_en, lock, handoff, tracking,
+    assign out_vec = {bias_bypass, state, pslverr, prdata, div_preset, div_rst_n, buf_en, osc_en, bias_en, lock, handoff, tracking,
                       track, prop, fine, band};
 
 endmodule

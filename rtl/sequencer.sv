@@ -47,6 +47,7 @@ module sequencer #(
     output logic [3:0] divider_found,
 
     output logic       bias_en,
+    output logic       bias_bypass,
     output logic       osc_en,
     output logic       buf_en,
     output logic       div_rst_n,
@@ -283,6 +284,7 @@ module sequencer #(
             saturation_count <= '0;
             band_valid <= 1'b0;
             bias_en <= 1'b0;
+            bias_bypass <= 1'b0;
             osc_en <= 1'b0;
             buf_en <= 1'b0;
             div_rst_n <= 1'b0;
@@ -309,6 +311,9 @@ module sequencer #(
             settled <= div_rst_n && div_rst_n_next;
             saturation_count <= run && saturated && state_next == state ? saturation_count + 1'b1 : '0;
             bias_en <= powered;
+            // the tail filter is bypassed while the bias starts and while the band search moves the tail trim
+            bias_bypass <= state_next == BIAS || state_next == OSC_START || state_next == BAND_SEARCH
+                           || state_next == WAKE_BIAS || state_next == WAKE_OSC;
             osc_en <= powered && state_next != BIAS && state_next != WAKE_BIAS;
             buf_en <= powered && state_next != BIAS && state_next != WAKE_BIAS;
             div_rst_n <= div_rst_n_next;

@@ -5,7 +5,7 @@ module loop_filter_tb;
     logic         clk = 1'b0, rst_n, early = 1'b0, fb = 1'b0, psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
     logic [7:0]   paddr = '0;
     logic [31:0]  pwdata = '0, value;
-    logic [151:0] out_vec;
+    logic [152:0] out_vec;
     real          phase_ps = 60.0, offset_mhz = 0.8, frequency_mhz;
     int           errors = 0, handoffs = 0, locked_at, gear_at;
 

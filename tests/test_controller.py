@@ -298,14 +298,14 @@ def test_reset_bench_counts_unknown_outputs(tmp_path):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     stub = tmp_path / "klavik_ctrl.sv"
-    stub.write_text("`timescale 1ns/1ps\nmodule klavik_ctrl (input logic [46:0] in_vec, output logic [151:0] out_vec);\n"
-                    "    assign out_vec = {5'bxxzxx, 147'd0};\nendmodule\n")
+    stub.write_text("`timescale 1ns/1ps\nmodule klavik_ctrl (input logic [46:0] in_vec, output logic [152:0] out_vec);\n"
+                    "    assign out_vec = {1'bx, 5'bxxzxx, 147'd0};\nendmodule\n")
     image = tmp_path / "reset.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches/logic/reset_tb.sv"),
                                str(stub)], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
-    assert logic_bench.reset_unknowns(ran.stdout) == 5
+    assert logic_bench.reset_unknowns(ran.stdout) == 6
 
 
 def test_reset_bench_finds_no_unknown_in_the_rtl(tmp_path):

@@ -56,7 +56,7 @@ def test_script_lists_every_write_in_order():
     assert "localparam bit BOOT = 1'b1;" in text and "localparam int ENTRIES = 2;" in text
     assert "0: script = {1'b1, 32'd0, 8'h04, 32'h00102910};" in text
     assert "1: script = {1'b0, 32'd21, 8'h00, 32'h00000005};" in text
-    assert "152'h" + "0" * 37 + "3;" in text
+    assert "153'h" + "0" * 38 + "3;" in text
 
 
 # sweep and presets

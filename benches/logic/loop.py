@@ -39,8 +39,9 @@ def decode(value):
     fine, prop, track = field(5, 64), field(69, 2), field(71, 32)
     outputs = Outputs(band=field(0, 5), fine=bin(fine).count("1"), prop=bin(prop).count("1"),
                       track=bin(track).count("1"), gear=field(103, 1), handoff=field(104, 1), lock=field(105, 1),
-                      bias_en=field(106, 1), osc_en=field(107, 1), buf_en=field(108, 1), div_rst_n=field(109, 1),
-                      div_preset=field(110, 4), state=field(147, 5), standby_pending=0, failure=0)
+                      bias_en=field(106, 1), bias_bypass=field(152, 1), osc_en=field(107, 1), buf_en=field(108, 1),
+                      div_rst_n=field(109, 1), div_preset=field(110, 4), state=field(147, 5), standby_pending=0,
+                      failure=0)
     shapes = thermometer(fine, 64) and thermometer(prop, 2) and thermometer(track, 32)
     return outputs, field(114, 32), field(146, 1), shapes
 

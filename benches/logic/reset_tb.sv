@@ -5,19 +5,19 @@ module reset_tb;
     logic         clk, rst_n, early, fb, psel, penable, pwrite;
     logic [7:0]   paddr;
     logic [31:0]  pwdata;
-    logic [151:0] out_vec, unknown;
+    logic [152:0] out_vec, unknown;
 
     klavik_ctrl dut (.in_vec({pwdata, paddr, pwrite, penable, psel, fb, early, rst_n, clk}), .out_vec(out_vec));
 
     // x or z in each bit, with no reduction that Icarus folds to a single unknown
-    function automatic logic [151:0] unknown_bits(input logic [151:0] value);
-        for (int bit_index = 0; bit_index < 152; bit_index++)
+    function automatic logic [152:0] unknown_bits(input logic [152:0] value);
+        for (int bit_index = 0; bit_index < 153; bit_index++)
             unknown_bits[bit_index] = value[bit_index] !== 1'b0 && value[bit_index] !== 1'b1;
     endfunction
 
-    function automatic int ones(input logic [151:0] value);
+    function automatic int ones(input logic [152:0] value);
         ones = 0;
-        for (int bit_index = 0; bit_index < 152; bit_index++)
+        for (int bit_index = 0; bit_index < 153; bit_index++)
             ones += int'(value[bit_index]);
     endfunction
 
