@@ -87,6 +87,16 @@ def test_hold_keeps_clamped_presets():
     assert out.div_rst_n and out.div_preset == 3 and out.osc_en and out.bias_en
 
 
+def test_bypass_closed_from_the_bias_enable_to_the_divider_release():
+    twin = manual(Controller())
+    found = []
+    for _ in range(3):
+        out = twin.step(0, 1 if twin.div_rst_n else 0)
+        found.append((out.state, out.bias_en, out.bias_bypass, out.div_rst_n))
+    assert found == [(ctrl.BIAS, 1, 1, 0), (ctrl.OSC_START, 1, 1, 0), (ctrl.HOLD, 1, 0, 1)]
+    assert Controller().outputs().bias_bypass == 0
+
+
 def test_acquisition_step_moves_fine_by_the_proportional_gain():
     twin = manual(Controller(), fine=20)
     run_until(twin, ctrl.HOLD)
@@ -229,6 +239,8 @@ def test_preset_choice_takes_the_late_edge_next_to_an_early_one():
 @pytest.mark.parametrize("label, function, arguments", [case for case in cases.all_cases()
                                                           if case[0] in ("cold start at tt",
                                                                          "cold start at tt, reversed divider",
+                                                                         "bias bypass at cold start, wake and a "
+                                                                         "second band search",
                                                                          "registers, manual hold and overrides")])
 def test_twin_cases(label, function, arguments):
     case = asyncio.run(function(None, *arguments))

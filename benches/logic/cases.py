@@ -418,6 +418,83 @@ async def saturation(dut):
     return case.close(loop)
 
 
+def first_index(outputs, start, condition):
+    return next((index for index in range(start, len(outputs)) if condition(outputs[index])), None)
+
+
+def check_closed_span(case, label, outputs, start, end):
+    """The bypass closed on every edge from start up to end and open on the edges at start - 1 and end."""
+    if not case.check(f"{label}: span found", start is not None and end is not None, f"edges {start} to {end}"):
+        return
+    open_edges = sum(1 for out in outputs[start:end] if not out.bias_bypass)
+    case.check(f"{label}: bypass closed on every edge of the span", open_edges == 0,
+               f"{open_edges} of {end - start} edges open")
+    case.check(f"{label}: bypass open on the edges either side", not (outputs[start - 1].bias_bypass
+                                                                      or outputs[end].bias_bypass),
+               f"{outputs[start - 1].bias_bypass}, {outputs[end].bias_bypass}")
+
+
+async def bias_bypass(dut):
+    """The switch across the tail filter's resistor at a cold start, in tracking and standby, at a wake and through a
+    second band search after saturation."""
+    case = Case("bias bypass at cold start, wake and a second band search")
+    loop = Loop(parameters("tt"), dut=dut, seed=24)
+    if await start_cold(loop, case) is None:
+        return case.close(loop)
+    outputs = loop.record.outputs
+
+    # cold start: from the bias enable to the edge that starts the preset search
+    start = first_index(outputs, 0, lambda out: out.bias_en)
+    end = first_index(outputs, 0, lambda out: out.state == ctrl.PRESET_SEARCH)
+    check_closed_span(case, "cold start", outputs, start, end)
+    if end is not None:
+        searched = sum(1 for out in outputs[start:end] if out.state == ctrl.BAND_SEARCH)
+        case.check("cold start: the span holds the whole band search", searched >= 6 * 520
+                   and outputs[end - 1].state == ctrl.BAND_SEARCH, f"{searched} edges in BAND_SEARCH")
+
+    # tracking, standby and the wake
+    await loop.run(300)
+    await loop.write(ctrl.CTRL, ENABLE | STANDBY)
+    entered = await loop.run(200, until=lambda out: out.state == ctrl.STANDBY)
+    if not case.check("standby entered", entered is not None, ctrl.STATE_NAMES[loop.last.state]):
+        return case.close(loop)
+    await loop.run(100)
+    await loop.write(ctrl.CTRL, ENABLE)
+    begin = loop.now
+    locked = await loop.run(400, until=lambda out: out.lock)
+    case.check("lock flagged again after the wake", locked is not None, f"{locked} cycles")
+    start = first_index(outputs, begin, lambda out: out.bias_en)
+    end = None if start is None else first_index(outputs, start, lambda out: out.div_rst_n)
+    check_closed_span(case, "wake", outputs, start, end)
+    if end is not None:
+        case.check("wake: bypass opens on the edge that releases the divider into WAKE",
+                   outputs[end].state == ctrl.WAKE and not outputs[end - 1].div_rst_n,
+                   ctrl.STATE_NAMES[outputs[end].state])
+    for state in (ctrl.TRACK, ctrl.STANDBY):
+        seen = [out.bias_bypass for out in outputs if out.state == state]
+        case.check(f"bypass open in {ctrl.STATE_NAMES[state]}", seen and not any(seen),
+                   f"{sum(seen)} of {len(seen)} edges closed")
+
+    # a drift past both banks starts the second search
+    begin = loop.now
+    for _ in range(30000):
+        loop.plant.offset_hz -= 5e3
+        out = await loop.cycle()
+        if out.state in (ctrl.BAND_SEARCH, ctrl.FAILURE):
+            break
+    if not case.check("saturation starts a second band search", loop.last.state == ctrl.BAND_SEARCH,
+                      ctrl.STATE_NAMES[loop.last.state]):
+        return case.close(loop)
+    await loop.run(6 * 520 + 10, until=lambda out: out.state != ctrl.BAND_SEARCH)
+    start = first_index(outputs, begin, lambda out: out.state == ctrl.BAND_SEARCH)
+    end = first_index(outputs, start, lambda out: out.state != ctrl.BAND_SEARCH)
+    check_closed_span(case, "second band search", outputs, start, end)
+    if end is not None:
+        case.check("second band search ends in the preset search", outputs[end].state == ctrl.PRESET_SEARCH,
+                   ctrl.STATE_NAMES[outputs[end].state])
+    return case.close(loop)
+
+
 async def beat(dut):
     """The oscillator a sixth fast with the banks frozen: the decisions beat every six cycles, which keeps the
     decision window inside the lock limits, so only the feedback count stands between the beat and a lock flag."""
@@ -654,6 +731,7 @@ def all_cases():
               ("reference out of reach, oscillator slow", out_of_reach, (0.9,)),
               ("reference out of reach, oscillator fast", out_of_reach, (1.1,)),
               ("saturation", saturation, ()),
+              ("bias bypass at cold start, wake and a second band search", bias_bypass, ()),
               ("beat near lock", beat, ()),
               ("wake 300 ps late and -3 MHz", wake_error, ()),
               ("2 MHz left at the first crossing", first_crossing, ()),

@@ -13,6 +13,7 @@ from model.plant import Codes, Enables, Plant
 PERIOD_NS = 10
 # lock may be flagged only with the phase inside this, and only in TRACK with the tracking gear
 SETTLED_S = 50e-12
+BYPASSED = (controller.BIAS, controller.OSC_START, controller.BAND_SEARCH, controller.WAKE_BIAS, controller.WAKE_OSC)
 
 
 class ShiftedPlant(Plant):
@@ -73,6 +74,8 @@ class Loop:
         self.unsettled_locks = 0
         self.first_unsettled = None
         self.bad_standby = 0
+        self.bad_bypass = 0
+        self.first_bad_bypass = None
         self.bad_shapes = 0
         self.read_errors = 0
         self.last = self.twin.outputs()
@@ -159,6 +162,10 @@ class Loop:
         if outputs.state == controller.STANDBY and self.last.state != controller.STANDBY:
             if self.last.state != controller.TRACK or not self.last.gear:
                 self.bad_standby += 1
+        if outputs.bias_bypass != (outputs.state in BYPASSED):
+            self.bad_bypass += 1
+            if self.first_bad_bypass is None:
+                self.first_bad_bypass = (len(self.record.outputs), controller.STATE_NAMES[outputs.state])
         self.last = outputs
 
         sample = self.plant.step(Codes(outputs.band, outputs.fine, outputs.prop, outputs.track),
@@ -226,7 +233,9 @@ class Loop:
         """(name, passed, detail) of the checks made at every edge."""
         checks = [("lock only in TRACK, tracking gear, phase within 50 ps", self.unsettled_locks == 0,
                    f"{self.unsettled_locks} cycles, first at {self.first_unsettled}"),
-                  ("standby entered only from tracking gear", self.bad_standby == 0, f"{self.bad_standby} entries")]
+                  ("standby entered only from tracking gear", self.bad_standby == 0, f"{self.bad_standby} entries"),
+                  ("bias bypass closed exactly in BIAS, OSC_START, BAND_SEARCH, WAKE_BIAS and WAKE_OSC",
+                   self.bad_bypass == 0, f"{self.bad_bypass} cycles, first at {self.first_bad_bypass}")]
         if self.dut is not None:
             detail = "none"
             if self.first_mismatch is not None:

@@ -46,10 +46,11 @@ Every module has `timescale 1ns/1ps and compiles in Icarus (`iverilog -g2012`) a
 | 145:114 | prdata[31:0] |
 | 146 | pslverr (pready is always 1) |
 | 151:147 | sequencer state |
+| 152 | bias_bypass |
 
 Verilator's vlnggen reorders ports, and d_cosim connects vectors, hence the two vectors. d_cosim lists the bits of a vector from the most significant one. Its Icarus shim passes every port as one 32-bit word and hangs on a wider one, so a wrapper there must split both vectors into slices of 32 bits at most.
 
-After rst_n every output is known: state OFF, every enable low, div_rst_n low, band 16, fine 32, track 16, prop 2'b01, and gear, handoff, lock, prdata and pslverr low. The feedback counter is also cleared while div_rst_n is low, when fb has no edges, so its reset is released with no removal hazard.
+After rst_n every output is known: state OFF, every enable and bias_bypass low, div_rst_n low, band 16, fine 32, track 16, prop 2'b01, and gear, handoff, lock, prdata and pslverr low. The feedback counter is also cleared while div_rst_n is low, when fb has no edges, so its reset is released with no removal hazard.
 
 ## Registers
 
@@ -79,23 +80,25 @@ The gear override acts on the gains only. The automatic gear keeps following its
 | State | Code | Enables | Leaves when |
 |---|---|---|---|
 | OFF | 0 | none | enable is set; the codes are loaded (mid codes, or PRESET in manual mode) |
-| BIAS | 1 | bias | the bias wait has passed |
-| OSC_START | 2 | bias, oscillator, buffer | the oscillator wait has passed; the divider is released on this edge with the DIVIDER preset |
-| BAND_SEARCH | 3 | all | the search ends (FAILURE if it failed) |
-| PRESET_SEARCH | 4 | all | all 16 presets are tried (FAILURE if none fits) |
-| ACQUIRE | 5 | all | at cold start, the acquisition window holds (MEASURE); after the measurement, and in manual mode, the gear reaches tracking (TRACK) |
-| MEASURE | 6 | all | both tracking steps are measured (ACQUIRE) |
-| TRACK | 7 | all | a standby request in tracking gear (STANDBY) |
+| BIAS | 1 | bias, bypass | the bias wait has passed |
+| OSC_START | 2 | bias, bypass, oscillator, buffer | the oscillator wait has passed; the divider is released on this edge with the DIVIDER preset |
+| BAND_SEARCH | 3 | bias, bypass, oscillator, buffer | the search ends (FAILURE if it failed) |
+| PRESET_SEARCH | 4 | bias, oscillator, buffer | all 16 presets are tried (FAILURE if none fits) |
+| ACQUIRE | 5 | bias, oscillator, buffer | at cold start, the acquisition window holds (MEASURE); after the measurement, and in manual mode, the gear reaches tracking (TRACK) |
+| MEASURE | 6 | bias, oscillator, buffer | both tracking steps are measured (ACQUIRE) |
+| TRACK | 7 | bias, oscillator, buffer | a standby request in tracking gear (STANDBY) |
 | STANDBY | 8 | none | the request is cleared |
-| WAKE_BIAS | 9 | bias | the bias wait has passed |
-| WAKE_OSC | 10 | bias, oscillator, buffer | the oscillator wait has passed; the divider is released with the DIVIDER preset |
-| WAKE | 11 | all | the gear reaches tracking (TRACK) |
+| WAKE_BIAS | 9 | bias, bypass | the bias wait has passed |
+| WAKE_OSC | 10 | bias, bypass, oscillator, buffer | the oscillator wait has passed; the divider is released with the DIVIDER preset |
+| WAKE | 11 | bias, oscillator, buffer | the gear reaches tracking (TRACK) |
 | FAILURE | 12 | none | enable is cleared |
-| HOLD | 13 | all | hold is clear (ACQUIRE, manual mode only) |
+| HOLD | 13 | bias, oscillator, buffer | hold is clear (ACQUIRE, manual mode only) |
+
+The bypass (bias_bypass) closes the switch across the resistor of the tail-gate filter in the bias cell, so that the filter node settles through the switch while the bias starts and while the band search moves the band, which also trims the tail. Like bias_en it is registered from the next state. It opens on the edge that starts the preset search and, at a wake, on the edge that releases the divider. The filter is in place in every state that runs the loop.
 
 Clearing enable returns every state to OFF. The loop runs in ACQUIRE, MEASURE, TRACK, WAKE and HOLD from the second edge after the divider's release, because the decision read at the first edge was sampled before the first feedback edge. While hold is set, and in every other state, the integrator and both banks hold their codes, prop rests at one unit and the fine code carries no dither. Standby keeps band, fine, track and the equivalent, and the logic stays clocked. A standby request in FAILURE is not pending and changes nothing.
 
-When the integrator and the tracking bank sit at the same end for 64 running cycles, the band search runs once more from the mid codes. A second such saturation ends in FAILURE.
+When the integrator and the tracking bank sit at the same end for 64 running cycles, the band search runs once more from the mid codes, with the bypass closed again. A second such saturation ends in FAILURE.
 
 ### Band search
 
@@ -155,7 +158,7 @@ benches/logic_bench.py builds klavik_ctrl in Verilator with line coverage and ru
 | line_coverage_pct | Verilator line coverage of the RTL over the cases |
 | reset_unknowns | out_vec bits that are X or Z after reset in Icarus |
 
-Every case also counts as failed any edge where the RTL and the twin differ, where a code leaves thermometer form, where lock is flagged outside TRACK and tracking gear or with the phase more than 50 ps off, or where standby is entered from anything but tracking gear.
+Every case also counts as failed any edge where the RTL and the twin differ, where a code leaves thermometer form, where lock is flagged outside TRACK and tracking gear or with the phase more than 50 ps off, where standby is entered from anything but tracking gear, or where bias_bypass is closed outside BIAS, OSC_START, BAND_SEARCH, WAKE_BIAS and WAKE_OSC or open in one of them.
 
 | Case | What must hold |
 |---|---|
@@ -168,6 +171,7 @@ Every case also counts as failed any edge where the RTL and the twin differ, whe
 | standby 50 cycles after the search and 1 µs into a wake | both requests taken only in tracking gear, relock within 2 µs after −10 °C twice |
 | reference out of reach, oscillator 10% slow or fast | FAILURE at band 31 or 0, no lock ever, everything off |
 | saturation | a slow drift past both banks reruns the search once, the loop locks on another band, a second saturation ends in FAILURE |
+| bias bypass at cold start, wake and a second band search | bypass closed from bias_en through the whole band search and open from the edge that starts the preset search, closed at a wake from bias_en until the divider's release and open from that edge, open in TRACK and STANDBY, closed through a second band search after a drift past both banks |
 | beat near lock | banks frozen with the oscillator a sixth fast, the decision window within the lock limits, no lock flag |
 | wake 300 ps late and 3 MHz slow | no lock flag before the phase settles, phase settled within 2 µs |
 | 2 MHz left at the first crossing | no gear shift at the crossing, shift with under 0.5 MHz left in the integrator, phase within 250 ps, lock |
