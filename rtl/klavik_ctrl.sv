@@ -101,7 +101,7 @@ module klavik_ctrl (
     assign status = {22'd0, band_valid, failure, standby_pending, tracking, lock, state};
     assign codes = {2'd0, track_count, 6'd0, {1'b0, prop[1]} + {1'b0, prop[0]}, 1'b0, fine_ones, 3'd0, band};
 
-    assign out_vec = {bias_bypass, state, pslverr, prdata, div_preset, div_rst_n, buf_en, osc_en, bias_en, lock, handoff, tracking,
-                      track, prop, fine, band};
+    assign out_vec = {bias_bypass, state, pslverr, prdata, div_preset, div_rst_n, buf_en, osc_en, bias_en, lock,
+                      handoff, tracking, track, prop, fine, band};
 
 endmodule
