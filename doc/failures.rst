@@ -203,5 +203,8 @@ StrongARM noise read at the clock's 50% crossing
 Slips miscounted in the model
    Counting periods without exactly one feedback edge was wrong, because a phase crossing zero legitimately gives none or two. A slip is now a change in the index of the feedback edge nearest each reference edge.
 
+Filtered bias spectrum missed by the flicker processes
+   A one-pole low-pass on 1/f noise falls as 1/f³ above its pole, and no sum of first-order processes falls faster than 1/f². On the synthetic filtered bias source at ss_hot (the committed case file with a pole at 10 kHz), first-order processes alone missed the density by up to 94% of it, −12.2 to +4.7 dB between 10 kHz and 1 MHz. Second-order processes at the same poles were added, and the fit is now within 2.4%.
+
 Bandwidth of 8.5 MHz at tt
    The jitter-transfer bandwidth is set by the proportional path (0.24 ps a cycle against 0.99 ps of detector input jitter) with the strong tracking integral adding 7 dB of peaking, which a linear loop with the two-cycle latency reproduces (8.7 MHz). Three attempts were recorded in the model: the proportional step scaled down (0.054 MHz gave 6.9 MHz), the tracking integral gain cut from 12 to 3 (7.4 MHz), and a grid of both, in which nothing below 5.6 MHz held lock. The oscillator's flicker FM, 98.5% of it from the bias reference through the tail, meets the reference floor near 4.6 MHz, so a narrower loop lets the slow phase error outgrow the detector's white noise and lock drops. In the model, a tail-gate filter at 30 kHz or lower, a tracking gear that drops to an integral gain of 1 and half the proportional gain after 256 cycles, and wider loss limits give 2.95 MHz with 0.51 ps of jitter and no lock drops. None of it is built yet, so the row stays open.

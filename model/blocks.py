@@ -73,7 +73,7 @@ def settled_at(errors, locks, spread=SETTLED_SPREAD_S, confirm=CONFIRM):
 
 def cold_start(parameters, temperature_c=None, seed=1, noise=True, limit=COLD_LIMIT, **options):
     """Reset release, then enable; returns the settling and the loop after it, still in lock. options go to the
-    loop and its plant (controller, oscillator_sources, reference_floor_dbc_hz)."""
+    plant (oscillator_sources, reference_floor_dbc_hz)."""
     loop = Loop(parameters, seed=seed, temperature_c=temperature_c, noise=noise, **options)
     loop.write(twin.CTRL, ENABLE)
     trace = Trace()

@@ -4,7 +4,7 @@ import copy
 import dataclasses
 
 from model import controller as twin
-from model.plant import HALF, OSC_EN_INPUT, Plant, PlantError
+from model.plant import HALF, OSC_EN_INPUT, Plant
 
 
 @dataclasses.dataclass
@@ -33,14 +33,12 @@ class Loop:
     """The twin and the plant of one corner. The twin steps at each reference edge with the plant's sample of
     the period that the edge ends, and the plant then runs the next period on the twin's outputs."""
 
-    def __init__(self, parameters, seed=1, temperature_c=None, noise=True, controller=None, **plant_options):
+    def __init__(self, parameters, seed=1, temperature_c=None, noise=True, **plant_options):
         temperature = parameters.temperature_c if temperature_c is None else temperature_c
         self.plant = Plant(parameters, seed=seed, temperature_c=temperature, noise=noise, **plant_options)
-        self.controller = controller or twin.Controller()
+        self.controller = twin.Controller()
         # the plant reads the tail filter's bypass switch only where its start record says when the bench opened it
         self.switched = self.plant.start.opening is not None
-        if self.switched and not hasattr(self.controller, "bias_bypass"):
-            raise PlantError("the start record carries bypass_open_s, but the twin has no bias_bypass output")
         self.outputs = self.controller.outputs()
         self.early = 0
         self.fb_edges = 0

@@ -8,7 +8,6 @@ from model import controller as twin
 from model.blocks import ModelError
 from model.loop import Loop, Trace, Watch
 from model.parameters import CornerParameters
-from model.plant import PlantError
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 FITTED = {"corner": "tt", "band": 16, "fine": 40, "track": 12, "frequency_hz": 3.2e9, "band_step_hz": 13e6,
@@ -137,40 +136,22 @@ def test_settled_phase_ignores_a_late_flag_that_the_flag_timing_counts():
     assert blocks.settled_at(errors, locks).cycles == 900
 
 
-# the tail filter's bypass switch, with a stand-in for the twin's bias_bypass
-
-SWITCH_CLOSED = (twin.BIAS, twin.OSC_START, twin.BAND_SEARCH, twin.WAKE_BIAS, twin.WAKE_OSC)
-
-
-class SwitchedTwin(twin.Controller):
-    def __init__(self):
-        super().__init__()
-        self.bias_bypass = 0
-
-    def edge(self, early, fb_edges):
-        super().edge(early, fb_edges)
-        self.bias_bypass = int(self.state in SWITCH_CLOSED)
-
+# the tail filter's bypass switch
 
 def switched(opening_s):
     from test_model_plant import switched_parameters, switched_record
     return switched_parameters(CornerParameters.load(CASES / "corner_tt.json"), switched_record(opening_s))
 
 
-def test_a_switched_record_needs_the_twin_output():
-    with pytest.raises(PlantError, match="bias_bypass"):
-        Loop(switched(300e-9), noise=False)
-
-
 def test_cold_start_opens_the_switch_after_the_band_search():
-    settling, loop, trace = blocks.cold_start(switched(300e-9), noise=False, limit=8000, controller=SwitchedTwin())
+    settling, loop, trace = blocks.cold_start(switched(300e-9), noise=False, limit=8000)
     assert settling.locked
     assert loop.plant.opened == trace.state.index(twin.PRESET_SEARCH) - trace.state.index(twin.BIAS)
     assert loop.plant.opened > 2500
 
 
 def test_wake_opens_the_switch_where_the_bench_did():
-    _, locked, _ = blocks.cold_start(switched(320e-9), noise=False, limit=8000, controller=SwitchedTwin())
+    _, locked, _ = blocks.cold_start(switched(320e-9), noise=False, limit=8000)
     loop = locked.copy()
     loop.write(twin.CTRL, blocks.ENABLE | blocks.STANDBY)
     loop.run(1000, until=lambda run: run.outputs.state == twin.STANDBY)

@@ -170,7 +170,7 @@ class Loop:
 
         sample = self.plant.step(Codes(outputs.band, outputs.fine, outputs.prop, outputs.track),
                                  Enables(bool(outputs.bias_en), bool(outputs.osc_en), bool(outputs.buf_en),
-                                         bool(outputs.div_rst_n), outputs.div_preset))
+                                         bool(outputs.div_rst_n), outputs.div_preset, bool(outputs.bias_bypass)))
         self.record.outputs.append(outputs)
         self.record.phase_s.append(sample.phase_error_s)
         self.record.frequency_hz.append(sample.frequency_hz)

@@ -12,9 +12,18 @@ because 1/f^2 is linear in the tank capacitance. S carries the change of the var
 
     c0 + c1 u + c2 S (F + P) + c3 T
 
-fitted to their points, and every code keeps the base table's detail. Between the measured temperatures (-40, 27 and 105 C) the frequency follows the quadratic through the three.
+fitted to their points, and every code keeps the base table's detail. The correction must meet its own points within 1 MHz rms (about a quarter of a tracking step), or the parameters are refused. Between the measured temperatures (-40, 27 and 105 C) the frequency follows the quadratic through the three. After the cold start's lock the log gives each temperature's residual and the drift at the lock's codes (the frequency at each measured temperature, and the span from -40 to 105 C in megahertz and in tracking steps).
 
-After the oscillator is enabled, the mean offset of the measured start transient over each reference period is added, so cold start and wake both see the bank nodes settle.
+After the oscillator is enabled, the mean offset of the measured start transient over each reference period is added, so cold start and wake both see the bank nodes settle. Each offset is taken from the record's settled value, the mean over its last tenth. The record may carry bypass_open_s, the time from the enable at which the bench opened the switch across the tail filter's resistor. The bench opens it at the wake's timing, and the plant then reads the twin's bias_bypass and applies the record as follows.
+
+| Periods after the enable | Offset applied |
+|---|---|
+| Before the bench's opening | the record as measured |
+| From the bench's opening, with bias_bypass low by then (a wake, where it falls with the divider's release, 32 periods after the enable with the register defaults) | the record as measured, to its end |
+| From the bench's opening, with bias_bypass still high (a cold start, where it stays high through the band search) | the mean over the period before the opening, held |
+| From the first period with bias_bypass low, after a hold | the record after the opening, from its first period |
+
+The part after the opening therefore carries its excursion from the level before the opening on top of that level. A record without bypass_open_s is applied as measured from the enable, whatever bias_bypass does, and so is a switched record for a driver that never asserts bias_bypass. A switch that closes again while the oscillator runs (a second band search) is not modelled.
 
 The phase is kept as the number of oscillator cycles to the next feedback edge. A period of N oscillator cycles fires every feedback edge whose count it passes, 32 cycles apart, and the phase error at the closing reference edge is the nearest feedback edge less the reference edge.
 
@@ -34,11 +43,16 @@ Every noise figure is an estimate from simulated device noise. ngspice's devices
 |---|---|---|
 | Oscillator, white | impulse sensitivity h(x) from 22 charge kicks against a kick-free twin, device densities S(x) from `.noise` at 16 bias points of the cycle | edge time a random walk of mean(h^2 S)/2 s^2/s |
 | Oscillator, flicker | the same, densities K(x)/f from `.noise` at 10 and 100 kHz | fractional frequency of density mean(h sqrt(K))^2/f, a sum of 13 first-order processes from 1 kHz to 10 MHz |
+| Tail node, measured spectrum | densities S(x, f) of the current into the tail node at each bias point and frequency (spectrum_hz, spectrum_a2_per_hz) | fractional frequency of density mean(h sqrt(S(f)))^2, fitted by first- and second-order processes at the same poles, in place of the flicker fit |
 | Divider | node noise at each stage's edge, over the edge's slope | white jitter on every feedback edge |
 | Sampler | buffer edges as the divider's, the StrongARM's input-referred noise over its integration time | white noise on every decision |
 | Reference | a white floor of -150 dBc/Hz | white jitter on every reference edge |
 
 The tank's sources are referred to a current across the tank. The tail device and the bias cell are referred to a current into the tail node and use the tail node's own sensitivity, whose mean over the cycle carries the bias cell's flicker into the phase. The low-frequency noise of the varactor bias (vvar and the bank gate resistors), which would modulate the bank capacitance, is not modelled.
+
+A source that carries a spectrum is fitted by non-negative least squares: a variance for each first-order process, for each second-order process (the same pole applied twice, which follows slopes steeper than 1/f^2, such as the tail filter's) and a white term. The target is the spectrum as the flicker processes see it, with their roll-off outside 1 kHz to 10 MHz, so a 1/f spectrum gives exactly the flicker variances. The spectrum must reach from 1 kHz to 10 MHz, and the fit must meet it within 10% at every frequency from 1 kHz to 50 MHz, or within 10% of a hundredth of the whole oscillator's density where the source lies lower. Otherwise the model fails and names the source. A baseband spectrum cannot show the white noise at the carrier's harmonics, so that share of the white measured at the carrier, mean(h^2 S) - mean(h sqrt(S))^2, is kept as a random walk.
+
+Phase noise is printed for every source at 100 kHz and 1 MHz, together with the tank's own sources summed (pair, coil, fixed capacitance and the coarse, fine, proportional and tracking banks), the tail device and the bias reference. bias_margin_db is the bias reference's level below the tank's own sum at 1 MHz. The bias cell must keep it at 10 dB or more, and no row judges it.
 
 ## Figures
 
@@ -46,15 +60,21 @@ The tank's sources are referred to a current across the tank. The tail device an
 |---|---|---|
 | lock_us | cold start from reset release with every noise source | the cycle after which the lock flag stays high and the phase error stays within the lock spread (15 ps peak to peak) around its final mean, confirmed over 2000 cycles |
 | relock_us | standby from lock, the temperature moved by +10 C or -10 C during it, the first feedback edge after wake placed 470 ps early or late | the worst of the four, counted from the edge that takes the wake request, with the same rule |
-| ramp_slips | cold start at -40 C, then 1 C/ms to 105 C; the same from 105 C down | every change of the feedback edge nearest each reference edge (less its index) and every drop of the lock flag, both ramps together |
+| ramp_slips | cold start at -40 C, then 1 C/ms to 105 C, and the same from 105 C down | every change of the feedback edge nearest each reference edge (less its index) and every drop of the lock flag, both ramps together |
+| ramp_cycle_slips, ramp_lock_drops | the same two ramps | the slips and the lock-flag drops apart, each ramp's log line giving the cycle and temperature of the first of each |
 | jitter_ps | 2^19 cycles in tracking gear with the device sources only | output edge time integrated from 10 kHz to 50 MHz |
 | bw_mhz | 2^19 cycles in tracking gear with the device sources and the reference floor | -3 dB point of the cross spectrum of reference and output edge times over the reference's own spectrum |
 | ref_spur_dbc | 2^16 cycles in tracking gear, noise off | largest line of the output phase below half the reference rate, as a sideband level |
 | pn_1mhz_dbc | free-running oscillator | the sum of the oscillator's sources at 1 MHz |
+| bias_margin_db | free-running oscillator | the tank's own sources summed, less the bias reference, at 1 MHz |
+
+The oscillator's noise, the detector's noise and its offset are measured at the corner's own temperature and are used over the whole ramp, and each ramp's log line says so. Only the tuning follows the temperature.
 
 ## Use
 
-`blocks.figures(measurements, folder)` takes the dicts that bench blocks measured and writes `parameters.json` and `model.json` (traces and spectra for `scripts/model_plots.py`) into the folder. `compare.agreement(fitted, start_phase_error_s, measured_errors_s, release_index)` runs the twin in manual mode on the loop bench's fitted stand-ins, noise off, from the settling run's start. `python3 model/cases.py` writes `tests/cases/corner_*.json`, and with `--run` copies them from blocks runs.
+`blocks.figures(measurements, folder)` takes the dicts that bench blocks measured and writes `parameters.json` and `model.json` (traces and spectra for `scripts/model_plots.py`) into the folder. `compare.agreement(fitted, start_phase_error_s, measured_errors_s, release_index)` runs the twin in manual mode on the loop bench's fitted stand-ins, noise off, from the settling run's start. `python3 model/cases.py` writes `tests/cases/corner_*.json`, and with `--run` copies them from blocks runs. `cases.tail_filter(parameters, corner_hz)` gives the bias source a spectrum made from its own white and flicker through a one-pole low-pass, as a stand-in for measured spectra.
+
+`scripts/model_corner.py CASE FOLDER` runs every figure of a corner from a case file, `--tail-filter HZ` adds the synthetic filter, and `--ramps` runs the two ramps alone, with `--without-source NAME` or `--without-noise KIND` to take one thing out.
 
 ## Run time
 
