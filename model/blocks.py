@@ -270,7 +270,8 @@ def phase_noise_figure(parameters, found, record, log):
             + (" (from its spectrum)" if spectral and len(group) == 1 else ""))
     processes = noise_model.time_domain(sources, noise_model.flicker_poles())
     for name, fit in processes.fits.items():
-        log(f"processes of {name} within {100 * fit.error:.1f}% of its spectrum (bound {100 * noise_model.FIT_BOUND:g}%)")
+        log(f"processes of {name} within {100 * fit.error:.1f}% of its spectrum "
+            f"(bound {100 * noise_model.FIT_BOUND:g}%)")
     found["pn_1mhz_dbc"] = level(sources, 1e6)
     found["bias_margin_db"] = level(tank, 1e6) - level(groups[noise_model.BIAS_SOURCE], 1e6)
     log(f"bias reference {found['bias_margin_db']:.1f} dB below the tank's own sources at 1 MHz")

@@ -225,7 +225,7 @@ def fit_spectrum(source, poles, whole=None, highest_hz=NYQUIST_HZ):
     The target is the source's baseband density seen through the same band ends as the flicker processes, so a
     1/f spectrum gives exactly flicker_variances(). The second-order processes are needed for slopes steeper than
     1/f^2, as after a low-pass filter. whole gives the oscillator's whole density, against a hundredth of which the
-    error is judged where the source lies lower; the fit fails beyond FIT_BOUND."""
+    error is judged where the source lies lower. The fit fails beyond FIT_BOUND."""
     low, high = source.frequency_hz[0], source.frequency_hz[-1]
     if low > poles[0] * (1 + 1e-9) or high < poles[-1] * (1 - 1e-9):
         raise NoiseError(f"the spectrum must reach from {poles[0]:g} to {poles[-1]:g} Hz, not {low:g} to {high:g} Hz")

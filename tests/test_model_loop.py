@@ -186,8 +186,9 @@ def test_bias_margin_of_known_sources():
     # tank 7 x 50^2 x 1e-22 / 4 s^2/s against a bias flicker of 20^2 x 1e-16 / (2 f) at 1 MHz
     expected = 10 * np.log10(7 * 50 ** 2 * 1e-22 / 4 / (20 ** 2 * 1e-16 / 2e6))
     frequency = np.logspace(3, 8, 21)
+    filtered = 1e-16 / frequency / (1 + (frequency / 10e3) ** 2)
     for spectrum, extra in ((None, 0.0), ((frequency, 1e-16 / frequency), 0.0),
-                            ((frequency, 1e-16 / frequency / (1 + (frequency / 10e3) ** 2)), 10 * np.log10(1 + 100 ** 2))):
+                            ((frequency, filtered), 10 * np.log10(1 + 100 ** 2))):
         found, record = {}, {}
         blocks.phase_noise_figure(SimpleNamespace(noise=known_noise(spectrum)), found, record, lambda line: None)
         assert found["bias_margin_db"] == pytest.approx(expected + extra, abs=0.01)
