@@ -37,7 +37,8 @@ def workers(count):
 def oscillator_measurements(corner, tuning, start):
     """What the phase-domain model takes from the oscillator benches at this corner."""
     return {"corner": corner.name, "vdd": corner.vdd, "tuning": tuning["tuning"],
-            "start": {**start["codes"], "time_s": start["time_s"], "frequency_hz": start["frequency_hz"]},
+            "start": {**start["codes"], "time_s": start["time_s"], "frequency_hz": start["frequency_hz"],
+                      "bypass_open_s": start["bypass_open_s"]},
             "swing_v": start["swing_v"], "tail_ma": start["tail_ma"]}
 
 
@@ -67,6 +68,9 @@ def run(corner):
         futures = launch(tasks, pool)
         results = {name: futures[name].result() for name in MODEL_TASKS}
         (tuning, _), (start, _) = results["tuning"], results["start"]
+        # the tuning has finished here, so the hold is judged against a tenth of its mean fine step
+        tolerance_hz = 1e5 * tuning["figures"]["fine_step_mhz"]
+        hold = osc_bench.hold_figures(start, tolerance_hz)
         sampler, sampler_measurements = results["sampler"][0]
         # the phase-domain model, fed only by what this bench measured at this corner
         measurements = {"oscillator": oscillator_measurements(corner, tuning, start),
@@ -83,6 +87,7 @@ def run(corner):
 
     figures = dict(tuning["figures"])
     figures.update(start["figures"])
+    figures.update(hold)
     figures["div_max_ghz"] = divider
     figures["div_margin_pct"] = 100 * (divider / figures["osc_fmax_ghz"] - 1)
     for name in ("startup_margin", "startup_margin_max", "tank_q", "varactor_q", "varactor_step_q"):
@@ -96,6 +101,8 @@ def run(corner):
     cost = start["cost"]
     say(f"osc run start: {cost['time_points']} time points, {cost['cpu_seconds']:.0f} s of CPU, "
         f"{cost['wall_seconds']:.0f} s of wall time")
+    say(f"start hold after the bypass opens at {1e9 * start['bypass_open_s']:.0f} ns: within "
+        f"{tolerance_hz / 1e6:.4f} MHz, a tenth of the mean fine step of this bench's tuning")
     say(f"tank run: {len(tank['sets'])} code sets, {tank['cpu_seconds']:.0f} s of CPU, {tank_wall:.0f} s of wall time")
     for name in ("divider", "sampler", "noise", "model_divider"):
         say(f"{name} runs: {results[name][1]:.0f} s of wall time")

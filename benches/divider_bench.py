@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import measure, noise_bench, simulate  # noqa: E402
+from benches import measure, noise_bench, osc_bench, simulate  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.simulate import SimulationError  # noqa: E402
 
@@ -19,8 +19,10 @@ STEPS_PER_CYCLE = 50
 # fine steps near the oscillator's top and the 10 percent margin, coarse above
 SWEEP_GHZ = (3.3, 3.5, 3.7, 4.0, 4.5, 5.0, 5.5, 6.0, 7.0, 8.0)
 
-# mirror gates that hang on each bias line, total width in um at l=0.5
-MIRROR_LOADS = {"vbn_osc": 400, "vbn_div": 196, "vbn_buf": 480}
+# mirror gates that hang on each bias line, total width in um at l=0.5, and the wiring of the drawn oscillator's
+# tail gate
+MIRROR_LOADS = {"vbn_osc": 567, "vbn_div": 196, "vbn_buf": 480}
+TAIL_GATE_WIRING = 262e-15
 
 
 def _control(stop, step, vectors, extra=""):
@@ -52,7 +54,7 @@ def _sampler_load(node):
 def _divider_deck(corner, ghz, swing_mv, release, stop, presets=(0, 0, 0, 0)):
     levels = " ".join("vdd" if bit else "0" for bit in presets)
     body = (f"Vdd vdd 0 {corner.vdd}\nVdiv vddd 0 {corner.vdd}\n"
-            "Xbias vdd 0 vdd vbo vbn vbb vvar bias\n"
+            "Xbias vdd 0 vdd 0 vbo vbn vbb vvar bias\n"
             + _clock(corner, ghz, swing_mv) + _reset(corner, release)
             + f"Xdiv vddd 0 ckp ckn vbn rst_n {levels} fb fbb divider\n"
             + _sampler_load("fb") + _sampler_load("fbb"))
@@ -256,7 +258,7 @@ def currents(corner, folder, ghz=3.2):
     start, stop = 10e-9, 10e-9 + 160 * period
     body = (f"Vdd vdd 0 {corner.vdd}\n"
             + "".join(f"V{name} vdd_{name} 0 {corner.vdd}\n" for name in ("bias", "cml", "t0", "t1", "t2", "t3"))
-            + "Xbias vdd_bias 0 vdd_bias vbo vbn vbb vvar bias\n"
+            + "Xbias vdd_bias 0 vdd_bias 0 vbo vbn vbb vvar bias\n"
             + _clock(corner, ghz, NOMINAL_SWING_MV) + _reset(corner, 1e-9)
             + "Xcml vdd_cml 0 ckp ckn vbn rst_n d1 d1b div_cml\n"
               "Xt0 vdd_t0 0 d1 rst_n 0 d2 d2b div_tspc\n"
@@ -282,11 +284,16 @@ def currents(corner, folder, ghz=3.2):
 
 
 def _bias_deck(corner, enable_at, disable_at, stop):
+    """The bias cell from its enable, the filter bypass closed until the wake would release the divider."""
     vdd = corner.vdd
+    opened = enable_at + osc_bench.BYPASS_OPEN
     body = (f"Vdd vdd 0 {vdd}\nVbias vdd_bias 0 {vdd}\n"
             f"Ven esrc 0 pwl 0 0 {enable_at:.4g} 0 {enable_at + 100e-12:.4g} {vdd} "
             f"{disable_at:.4g} {vdd} {disable_at + 100e-12:.4g} 0\nRen esrc en 500\n"
-            "Xbias vdd_bias 0 en vbn_osc vbn_div vbn_buf vvar bias\n")
+            f"Vbypass bsrc 0 pwl 0 0 {enable_at:.4g} 0 {enable_at + 100e-12:.4g} {vdd} "
+            f"{opened:.4g} {vdd} {opened + 100e-12:.4g} 0\nRbypass bsrc bypass 1k\n"
+            "Xbias vdd_bias 0 en bypass vbn_osc vbn_div vbn_buf vvar bias\n"
+            f"Cwvbn_osc vbn_osc 0 {TAIL_GATE_WIRING:g}\n")
     for node, width in MIRROR_LOADS.items():
         fingers = width // 10
         body += (f"XM{node} vdd {node} 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w={width} nf={fingers} "

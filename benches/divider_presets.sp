@@ -8,7 +8,7 @@
 
 vdd vdd 0 {vdd}
 vdivider vddd 0 {vdd}
-xbias vdd 0 vdd vbo vbn vbb vvar bias
+xbias vdd 0 vdd 0 vbo vbn vbb vvar bias
 
 * differential sine around vdd, as the centre-tapped tank gives, through the tank's impedance
 vclockp clockp_source 0 sin({vdd} {swing} {frequency} 0 0 0)

@@ -81,7 +81,8 @@ def bus(name, count):
 
 
 ENABLES = ["bias_en", "osc_en", "buf_en", "div_rst_n"]
-PORTS = ENABLES + bus("div_preset", 4) + bus("band", 5) + bus("fine", 64) + ["prop0", "prop1"] + bus("track", 32)
+PORTS = (["bias_en", "bias_bypass", "osc_en", "buf_en", "div_rst_n"] + bus("div_preset", 4) + bus("band", 5)
+         + bus("fine", 64) + ["prop0", "prop1"] + bus("track", 32))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -95,9 +96,11 @@ class Codes:
         return dataclasses.replace(self, **changes)
 
     def levels(self, vdd, divider_preset=0):
-        """Level of every port that the logic drives, with the enables on and the divider released."""
+        """Level of every port that the logic drives, with the enables on, the divider released and the bias filter
+        in place, as in tracking."""
         levels = osc_bench.port_levels(dataclasses.asdict(self), vdd)
         levels |= dict.fromkeys(ENABLES, vdd)
+        levels["bias_bypass"] = 0.0
         levels |= {f"div_preset{bit}": vdd * (divider_preset >> bit & 1) for bit in range(4)}
         return levels
 

@@ -1,5 +1,6 @@
 * logic outputs through the 1 kohm source resistance of a standard cell
 rbias_en bias_en_drive bias_en 1k
+rbias_bypass bias_bypass_drive bias_bypass 1k
 rosc_en osc_en_drive osc_en 1k
 rbuf_en buf_en_drive buf_en 1k
 rdiv_rst_n div_rst_n_drive div_rst_n 1k

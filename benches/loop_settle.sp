@@ -36,6 +36,7 @@ xdetector vdd vss ref fb fbb early klavik_detector
 
 * the stand-ins leave the enables unloaded
 cwbias_en bias_en vss 2f
+cwbias_bypass bias_bypass vss 2f
 cwosc_en osc_en vss 2f
 cwbuf_en buf_en vss 2f
 

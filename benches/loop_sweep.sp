@@ -21,7 +21,7 @@ cwref ref 0 20f
 
 .include loop_ports.sp
 
-xtop vdd vss bias_en osc_en buf_en ref div_rst_n div_preset0 div_preset1 div_preset2 div_preset3
+xtop vdd vss bias_en bias_bypass osc_en buf_en ref div_rst_n div_preset0 div_preset1 div_preset2 div_preset3
 + band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10
 + fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24
 + fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38

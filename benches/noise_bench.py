@@ -20,6 +20,7 @@ from benches import cores, measure, osc_bench, simulate  # noqa: E402
 from benches.tank_bench import netlist_statements  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.simulate import ROOT, SimulationError  # noqa: E402
+from model import noise as model_noise  # noqa: E402
 
 BENCHES = ROOT / "benches"
 BANKS = {"band": 5, "fine": 64, "prop": 2, "track": 32}
@@ -58,6 +59,12 @@ NET_GROUPS = (("coarse bank", r"xb\w*_"), ("fine bank", r"xf\d+_"), ("proportion
               ("tracking bank", r"xt\d+_"), ("fine bank", r"gf[pn]\d*$"), ("tracking bank", r"gt[pn]\d*$"))
 # groups whose noise is taken at the tail node, through the tail's own sensitivity
 TAIL_GROUPS = ("tail", "bias")
+# the tail node's noise over frequency, lowest and highest (Hz) and points a decade
+SPECTRUM = (1e3, 1e8, 4)
+# Some of the kit's poly resistors (res_xhigh_po) keep their body in a voltage-dependent expression, which ngspice
+# makes a behavioural source with no noise. The noise deck therefore adds the missing thermal noise of every such
+# resistor in the bias cell, whose filter resistor sets the tail gate's noise above its pole.
+BIAS_INSTANCE = "xbias"
 
 
 # decks and runs
@@ -240,13 +247,125 @@ def forcing_sources(targets, free=None):
 def points_run(corner, folder, targets, carrier_hz, codes=CODES):
     folder = Path(folder)
     write_corner(folder, corner)
+    bodies, bodies_cpu = silent_noise(corner, folder / "bodies")
+    (folder / "bodies.spice").write_text(body_sources(bodies))
     (folder / "codes.spice").write_text(code_sources(("o",), codes, corner.vdd))
     (folder / "forces.spice").write_text(forcing_sources(targets))
     count = len(next(iter(targets.values())))
     (folder / "run.spice").write_text(control({
         "points": list(range(1, count + 1)), "forced": [f"v({node})" for node in targets],
-        "carrier": f"{carrier_hz:.6e}", "low": f"{LOW_HZ[0]:g}", "high": f"{LOW_HZ[1]:g}"}))
-    return run_deck(folder, "noise_points.sp")
+        "carrier": f"{carrier_hz:.6e}", "low": f"{LOW_HZ[0]:g}", "high": f"{LOW_HZ[1]:g}",
+        "spectrum_low": f"{SPECTRUM[0]:g}", "spectrum_high": f"{SPECTRUM[1]:g}", "spectrum_points": SPECTRUM[2]}))
+    text, cpu = run_deck(folder, "noise_points.sp")
+    return text, cpu + bodies_cpu, bodies
+
+
+# resistor bodies of the bias cell
+
+def cell_resistors(netlist, cell="bias"):
+    """The cell's ports, and [(instance, first node, second node, model, length)] of every kit poly resistor in it,
+    as the netlist gives them."""
+    found, ports, inside = [], None, False
+    for line in netlist_statements(netlist):
+        words = line.split()
+        if words[0] == ".subckt":
+            inside = words[1] == cell
+            if inside:
+                ports = [word for word in words[2:] if "=" not in word]
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and len(words) > 4 and words[0].startswith("x") and re.match(r"sky130_fd_pr__res_\w*po", words[4]):
+            lengths = [word[2:] for word in words[5:] if word.startswith("l=")]
+            if len(lengths) != 1:
+                raise MeasureError(f"{words[0]} in {cell} has no single length")
+            found.append((words[0], words[1], words[2], words[4], float(lengths[0])))
+    if ports is None or not found:
+        raise MeasureError(f"no subcircuit {cell} with a kit resistor in {netlist}")
+    return ports, found
+
+
+def deck_nets(deck, instance=BIAS_INSTANCE):
+    """The nets that an instance's ports meet in a deck of benches/."""
+    lines = [line.split() for line in (BENCHES / deck).read_text().lower().split("\n")]
+    found = [words[1:-1] for words in lines if words and words[0] == instance]
+    if len(found) != 1:
+        raise MeasureError(f"{deck} holds no single {instance}")
+    return found[0]
+
+
+def silent_noise(corner, folder, reference_ohms=1e6):
+    """{instance: (first node, second node, ohms)} for every kit resistor of the bias cell that ngspice leaves
+    partly silent: a plain resistor between its nodes, in the noise deck's terms, whose thermal noise current is
+    the part of its own that the kit model does not make. Each resistor is copied alone with a test current, and its
+    noise is compared with that of a plain resistor, 4kT R, at the corner's temperature."""
+    folder = Path(folder)
+    write_corner(folder, corner)
+    ports, resistors = cell_resistors(corner.netlist)
+    nets = deck_nets("noise_points.sp")
+    if len(nets) != len(ports):
+        raise MeasureError(f"{BIAS_INSTANCE} in noise_points.sp has {len(nets)} nets for {len(ports)} ports")
+    outside = dict(zip(ports, nets))
+    lines = [f"rcopy_reference copy_reference 0 {reference_ohms:g}", "icopy_reference 0 copy_reference dc 0 ac 1"]
+    for instance, _, _, model, length in resistors:
+        lines += [f"xcopy_{instance} copy_{instance} 0 0 {model} l={length:g}",
+                  f"icopy_{instance} 0 copy_{instance} dc 0 ac 1"]
+    (folder / "copies.spice").write_text("\n".join(lines) + "\n")
+    names = ["reference"] + [instance for instance, *_ in resistors]
+    (folder / "run.spice").write_text(control({"copies": names}))
+    _, cpu = run_deck(folder, "noise_bodies.sp")
+
+    def voltage_noise(name):
+        table = noise_table(folder / f"copy_{name}.txt")
+        if not {"inoise_spectrum", "onoise_spectrum"} <= set(table) or table["frequency"].size != 1:
+            raise MeasureError(f"copy_{name}.txt holds no single noise point")
+        output, referred_input = table["onoise_spectrum"][0], table["inoise_spectrum"][0]
+        if not (output > 0 and referred_input > 0):
+            raise MeasureError(f"copy_{name}.txt holds no noise")
+        return output ** 2, output / referred_input
+
+    reference, _ = voltage_noise("reference")
+    found = {}
+    for instance, first, second, _, _ in resistors:
+        simulated, ohms = voltage_noise(instance)
+        missing = reference * ohms / reference_ohms - simulated
+        if missing > 1e-3 * simulated:
+            nodes = [outside.get(node, f"{BIAS_INSTANCE}.{node}") for node in (first, second)]
+            found[instance] = (*nodes, ohms ** 2 * reference / (reference_ohms * missing))
+    return found, cpu
+
+
+def operating_row(path):
+    """{vector: value} of a wrdata file of one operating point."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(rows) != 2 or len(rows[1]) != len(rows[0]):
+        raise MeasureError(f"{path} is not one row of values")
+    try:
+        return dict(zip([name.lower() for name in rows[0]], map(float, rows[1])))
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def body_name(instance):
+    return f"rbody_{instance}"
+
+
+def body_sources(bodies):
+    """A plain resistor for each partly silent kit resistor, shorted by a zero-volt source whose current a
+    current-controlled source repeats across the kit resistor: the missing thermal noise, with no change to the
+    circuit."""
+    lines = []
+    for resistor, (first, second, ohms) in bodies.items():
+        name = body_name(resistor)
+        lines += [f"{name} {name}_node 0 {ohms:.6e}", f"v{name} {name}_node 0 0", f"f{name} {first} {second} v{name} 1"]
+    return "\n".join(lines) + "\n"
+
+
+def body_groups(bodies):
+    """{noise element: group} of the bodies' stand-ins, which are elements of the deck itself."""
+    return {body_name(resistor): "bias" for resistor in bodies}
 
 
 def noise_table(path):
@@ -367,6 +486,69 @@ def source_densities(folder, count, groups=None):
     return sources
 
 
+def tail_spectra(folder, count, groups=None):
+    """{group: {"spectrum_hz": [...], "spectrum_a2_per_hz": [[...] at each bias point]}} of the tail-node groups:
+    the input-referred current into the tail node at every frequency of the sweep; groups as for group_of."""
+    low, high, per_decade = SPECTRUM
+    expected = int(round(per_decade * np.log10(high / low))) + 1
+    found, frequencies = {}, None
+    for point in range(1, count + 1):
+        these, densities = referred(folder, "tail_spectrum", point)
+        if these.size != expected or not np.isclose(these[0], low) or not np.isclose(these[-1], high):
+            raise MeasureError(f"tail_spectrum_{point}.txt does not run from {low:g} to {high:g} Hz in "
+                               f"{expected} frequencies")
+        if frequencies is None:
+            frequencies = these
+        elif not np.allclose(these, frequencies):
+            raise MeasureError(f"tail_spectrum_{point}.txt holds other frequencies than the first point")
+        totals = {}
+        for path, density in densities.items():
+            name = group_of(path, groups)
+            if name in TAIL_GROUPS:
+                totals[name] = totals.get(name, 0.0) + density
+        for name in TAIL_GROUPS:
+            if name not in totals:
+                raise MeasureError(f"tail_spectrum_{point}.txt holds no device of the {name} group")
+            group = found.setdefault(name, {"spectrum_hz": frequencies.tolist(), "spectrum_a2_per_hz": []})
+            group["spectrum_a2_per_hz"].append(totals[name].tolist())
+    return found
+
+
+def tail_phase_noise(source, bias_phase, carrier_hz, offsets_hz):
+    """Phase noise L(f) (1/Hz, not dB) of a tail-node source at the given offsets, from its spectrum.
+
+    The tail node's noise is slow beside the carrier, so its fractional frequency noise is
+    S_y(f) = (mean over the bias points of h(x) sqrt(S_i(x, f)))^2, with h the tail's sensitivity (s/C) at each
+    point, and L(f) = S_y(f) f0^2 / (2 f^2). S_y is interpolated in log-log between the sweep's frequencies."""
+    sensitivity = model_noise.periodic_value(
+        model_noise.periodic_fit(source["isf_phase"], source["isf_seconds_per_coulomb"]), bias_phase)
+    frequencies = np.asarray(source["spectrum_hz"], float)
+    densities = np.asarray(source["spectrum_a2_per_hz"], float)
+    offsets = np.atleast_1d(np.asarray(offsets_hz, float))
+    if densities.shape != (sensitivity.size, frequencies.size) or frequencies.size < 2:
+        raise MeasureError("the spectrum needs a density at every frequency for every bias point")
+    if not (np.all(np.isfinite(densities)) and np.all(densities >= 0) and np.all(np.diff(frequencies) > 0)):
+        raise MeasureError("the spectrum holds a negative or unreadable density, or unordered frequencies")
+    if np.any(offsets < frequencies[0]) or np.any(offsets > frequencies[-1]):
+        raise MeasureError(f"an offset lies outside the spectrum's {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    fractional = np.mean(sensitivity[:, None] * np.sqrt(densities), axis=0) ** 2
+    if np.any(fractional <= 0):
+        raise MeasureError("the source's frequency noise cancels at some frequency")
+    at_offsets = np.exp(np.interp(np.log(offsets), np.log(frequencies), np.log(fractional)))
+    return at_offsets * carrier_hz ** 2 / (2 * offsets ** 2)
+
+
+def tank_own_noise(found, offset_hz):
+    """Phase noise L (1/Hz) of the tank's own sources together, every source at the tank node but the deck's own
+    elements (other)."""
+    tank = {name: source for name, source in found["sources"].items()
+            if not name.endswith("(tail node)") and name != "other"}
+    if not tank:
+        raise MeasureError("the measurements hold no source at the tank node")
+    total = model_noise.total(model_noise.oscillator_noise(dict(found, sources=tank)))
+    return float(total.phase_noise(offset_hz, found["frequency_hz"]))
+
+
 def forced_nodes(netlist):
     """Nodes inside the oscillator that swing with the tank, as the netlist names them."""
     name = osc_bench.inner_nets(netlist)
@@ -389,13 +571,7 @@ def forced_targets(values):
 def check_forcing(folder, targets, count, tolerance=1e-3):
     """Every forced node must sit at its target at each bias point's operating point."""
     for point in range(1, count + 1):
-        path = Path(folder) / f"op_{point}.txt"
-        if not path.exists():
-            raise MeasureError(f"{path} is missing")
-        rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
-        if len(rows) != 2 or len(rows[1]) != len(rows[0]):
-            raise MeasureError(f"{path} is not one row of node voltages")
-        found = dict(zip([name.lower() for name in rows[0]], map(float, rows[1])))
+        found = operating_row(Path(folder) / f"op_{point}.txt")
         for node, values in targets.items():
             if abs(found[f"v({node})"] - values[point - 1]) > tolerance:
                 raise MeasureError(f"{node} sits at {found[f'v({node})']:.4f} V at point {point}, "
@@ -495,14 +671,17 @@ def noise_from_runs(corner, folder, waves, nodes, times, tank_kicks=TANK_KICKS, 
 
     bias_phase, values, carrier = bias_points(waves, nodes)
     targets = {node: [float(value) for value in values] for node, values in forced_targets(values).items()}
-    _, points_cpu = points_run(corner, folder / "points", targets, carrier)
+    _, points_cpu, bodies = points_run(corner, folder / "points", targets, carrier)
     check_forcing(folder / "points", targets, len(bias_phase))
-    densities = source_densities(folder / "points", len(bias_phase), device_groups(corner.netlist))
+    groups = {**device_groups(corner.netlist), **body_groups(bodies)}
+    densities = source_densities(folder / "points", len(bias_phase), groups)
+    spectra = tail_spectra(folder / "points", len(bias_phase), groups)
 
     sources = dict(densities["tank"])
     for name, source in densities["tail"].items():
         sources[f"{name} (tail node)"] = dict(source, isf_phase=phases[tank_kicks:].tolist(),
-                                               isf_seconds_per_coulomb=per_coulomb[tank_kicks:].tolist())
+                                               isf_seconds_per_coulomb=per_coulomb[tank_kicks:].tolist(),
+                                               **spectra[name])
     edges = rising(waves["time"], waves["free"])
     return {
         "frequency_hz": carrier,
@@ -536,6 +715,15 @@ def main():
     found = measure_noise(corner, folder)
     (folder / "noise.json").write_text(json.dumps(found, indent=1))
     print(f"wrote {folder / 'noise.json'}; cpu seconds {found['cpu_seconds']}")
+
+    # The bias reference against the tank's own sources. Only the bias group is compared from its spectrum, since
+    # the tail device's noise near twice the carrier, which it converts too, lies outside the sweep.
+    tank = 10 * np.log10(tank_own_noise(found, 1e6))
+    bias = found["sources"]["bias (tail node)"]
+    low, high = 10 * np.log10(tail_phase_noise(bias, found["bias_phase"], found["frequency_hz"], (1e5, 1e6)))
+    print(f"tank's own sources: {tank:.1f} dBc/Hz at 1 MHz")
+    print(f"bias reference: {low:.1f} dBc/Hz at 100 kHz, {high:.1f} dBc/Hz at 1 MHz, {tank - high:.1f} dB under the "
+          "tank's own sources at 1 MHz")
 
 
 if __name__ == "__main__":

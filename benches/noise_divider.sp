@@ -8,7 +8,7 @@
 
 vdd vdd 0 {vdd}
 vdivider vddd 0 {vdd}
-xbias vdd 0 vdd vbo vbn vbb vvar bias
+xbias vdd 0 vdd 0 vbo vbn vbb vvar bias
 
 * the clock sources at their centre, each behind the tank's impedance, and the logic's levels
 vclockp clockp_source 0 dc {vdd} ac 1

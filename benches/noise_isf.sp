@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * kicked oscillator
-xbiask vdd vss vdd vbnk vbndk vbnbk vvark bias
+xbiask vdd vss vdd vss vbnk vbndk vbnbk vvark bias
 xcoilk kp kn vdd coil
 xk kp kn vdd vss vbnk vvark
 + kband0 kband1 kband2 kband3 kband4 kfine0 kfine1 kfine2 kfine3 kfine4 kfine5 kfine6 kfine7 kfine8
@@ -28,7 +28,7 @@ cloadkp kp vss 50f $ divider and output buffer inputs
 cloadkn kn vss 50f $ divider and output buffer inputs
 
 * kick-free twin
-xbiasf vdd vss vdd vbnf vbndf vbnbf vvarf bias
+xbiasf vdd vss vdd vss vbnf vbndf vbnbf vvarf bias
 xcoilf fp fn vdd coil
 xf fp fn vdd vss vbnf vvarf
 + fband0 fband1 fband2 fband3 fband4 ffine0 ffine1 ffine2 ffine3 ffine4 ffine5 ffine6 ffine7 ffine8

@@ -2,15 +2,16 @@
 .include corner.spice
 .include ../top/coil.spice
 
-* per run: code levels, forcing sources of the bias points and analysis settings
+* per run: code levels, forcing sources of the bias points, the bias cell's resistor bodies and analysis settings
 .include codes.spice
 .include forces.spice
+.include bodies.spice
 .include run.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-xbias vdd vss vdd vbn vbnd vbnb vvar bias
+xbias vdd vss vdd vss vbn vbnd vbnb vvar bias
 xo op on vdd vss vbn vvar
 + oband0 oband1 oband2 oband3 oband4 ofine0 ofine1 ofine2 ofine3 ofine4 ofine5 ofine6 ofine7 ofine8
 + ofine9 ofine10 ofine11 ofine12 ofine13 ofine14 ofine15 ofine16 ofine17 ofine18 ofine19 ofine20
@@ -60,6 +61,10 @@ foreach point $points
   noise v(xo.tail) itail dec 1 $low $high 1
   setplot noise1
   wrdata tail_low_{$point}.txt all
+  destroy all
+  noise v(xo.tail) itail dec $spectrum_points $spectrum_low $spectrum_high 1
+  setplot noise1
+  wrdata tail_spectrum_{$point}.txt all
   destroy all
 end
 rusage time

@@ -46,11 +46,24 @@ FINE_SETTLE = 1e-9
 TRACK_SETTLE = 1.5e-9
 TRACK_JUMP_SETTLE = 10e-9
 
-START_STOP = 420e-9
 ENABLE_AT = 5e-9
 TRACE_WINDOW = 10e-9
 DRIFT_FROM, DRIFT_TO = 20e-9, 240e-9
 SWING_SETTLE = 25e-9
+
+# The sequencer opens the filter bypass on the edge that releases the divider. At the reset TIMING register it
+# counts 20 reference cycles in WAKE_BIAS and 10 in WAKE_OSC, and leaves each state one edge after its timer
+# reaches zero, so that edge comes 32 reference periods after the one that raises bias_en.
+REFERENCE_PERIOD = 10e-9
+BYPASS_CYCLES = 32
+BYPASS_OPEN = BYPASS_CYCLES * REFERENCE_PERIOD
+OPEN_RUN = 200e-9
+START_STOP = ENABLE_AT + BYPASS_OPEN + OPEN_RUN
+
+# hold after the opening
+FINAL_SPAN = 50e-9
+HOLD_PROOF = 100e-9
+HOLD_BOUND_HZ = 30e3
 
 
 @dataclasses.dataclass
@@ -62,6 +75,7 @@ class Step:
     settle: float
     window: float
     label: str = ""
+    bypass: bool = False
 
     def codes(self):
         return {"band": self.band, "fine": self.fine, "prop": self.prop, "track": self.track}
@@ -115,8 +129,24 @@ def code_sources(steps, vdd, start=START):
     return "\n".join(lines)
 
 
+def bypass_source(steps, vdd, enable_at=None, start=START):
+    """The bias cell's filter bypass, high in the steps that stand for the band search and low in those that stand
+    for tracking, driven like a code port; with enable_at it rises no earlier than the enable."""
+    times, _ = step_times(steps, start)
+    levels = [vdd if step.bypass else 0.0 for step in steps]
+    if enable_at is None:
+        points = [(0.0, levels[0])]
+    else:
+        points = [(0.0, 0.0), (enable_at, 0.0), (enable_at + EDGE, levels[0])]
+    for time, level, previous in zip(times[1:], levels[1:], levels[:-1]):
+        if level != previous:
+            points += [(time, previous), (time + EDGE, level)]
+    values = " ".join(f"{time:.6g} {level:.4g}" for time, level in points)
+    return f"vbypass bypass_source 0 pwl({values})\nrbypass bypass_source bypass {CODE_SOURCE:g}"
+
+
 def drive_file(steps, vdd, enable_at=None, start=START):
-    """Code, enable and kick sources and the run length, included by the deck as drive.spice.
+    """Code, enable, bypass and kick sources and the run length, included by the deck as drive.spice.
 
     The bias is enabled from the start, so the run begins at its operating point, unless enable_at is given. The
     kick that starts the oscillator comes with the enable."""
@@ -130,6 +160,7 @@ def drive_file(steps, vdd, enable_at=None, start=START):
         f".csparam step_time={STEP:.6g}",
         f".csparam stop_time={stop:.6g}",
         code_sources(steps, vdd, start),
+        bypass_source(steps, vdd, enable_at, start),
         enable,
         f"ren en_source en {ENABLE_SOURCE:g}",
         "ikick 0 outp pwl(" + ("0 0 " if kick > 0 else "") +
@@ -406,7 +437,7 @@ def settling_constant(centres, frequencies, start):
 # tuning curves
 
 def band_sweep(fine, prop, bands):
-    return [Step(band, fine, prop, TRACK_CENTRE, BAND_SETTLE, WINDOW, "band") for band in bands]
+    return [Step(band, fine, prop, TRACK_CENTRE, BAND_SETTLE, WINDOW, "band", bypass=True) for band in bands]
 
 
 def walk(codes, units, top):
@@ -445,12 +476,17 @@ def tuning_schedule(corner_temperature):
         "bands_high": (corner_temperature, band_sweep(64, 2, range(31, -1, -1))),
         "groups": (corner_temperature, group_sweep(MIDDLE_BAND, 16, (0, 32, 63), 8, (0, 16, 31))),
     }
+    # The spot runs keep the bypass closed throughout. Their band steps stand for the band search, and closing the
+    # switch in mid-run upsets pg and the tail for about 100 ns; the group steps at the corner's own temperature
+    # come from the groups run, which is open.
     for temperature in TEMPERATURES:
         if abs(temperature - corner_temperature) > 1:
             spot = [Step(band, fine, fine // 32, TRACK_CENTRE, TRACK_JUMP_SETTLE if index == 0 else BAND_SETTLE, WINDOW,
                          "band_spot") for index, (band, fine) in enumerate(
                              ((MIDDLE_BAND, 64), (MIDDLE_BAND, 0), (0, 0), (0, 64), (31, 64), (31, 0)))]
-            schedule[f"spot_{temperature:+.0f}"] = (temperature, group_sweep(MIDDLE_BAND, 32, (32,), 16, (16,)) + spot)
+            steps = group_sweep(MIDDLE_BAND, 32, (32,), 16, (16,)) + spot
+            schedule[f"spot_{temperature:+.0f}"] = (temperature, [dataclasses.replace(step, bypass=True)
+                                                                  for step in steps])
     return schedule
 
 
@@ -540,15 +576,27 @@ def tuning(corner, folder):
 
 # start transient
 
+def start_steps(codes, stop, enable_at=ENABLE_AT):
+    """The codes held from the enable, the bypass closed until the opening and open after it."""
+    opening = (enable_at or 0.0) + BYPASS_OPEN
+    if stop <= opening:
+        raise ValueError(f"the run stops at {stop:g} s, before the bypass opens at {opening:g} s")
+    held = (codes["band"], codes["fine"], codes["prop"], codes["track"])
+    return [Step(*held, 0.0, opening, "bypassed", bypass=True), Step(*held, 0.0, stop - opening, "start")]
+
+
 def start_transient(corner, folder, codes=None, stop=START_STOP, enable_at=ENABLE_AT):
-    """Frequency against time from the bias cell's enable with the codes held, and the drift it shows. With
-    enable_at None the bias is on from the start and the oscillator starts from a kick at its operating point."""
+    """Frequency against time from the bias cell's enable with the codes held, the filter bypass closed until a wake
+    would release the divider, and the drift it shows. With enable_at None the bias is on from the start and the
+    oscillator starts from a kick at its operating point."""
     codes = codes or {"band": MIDDLE_BAND, "fine": 32, "prop": 1, "track": TRACK_CENTRE}
     origin = enable_at or 0.0
-    steps = [Step(codes["band"], codes["fine"], codes["prop"], codes["track"], 0.0, stop, "start")]
-    run = Run(Path(folder), steps, enable_at=enable_at, start=0.0)
+    opening = origin + BYPASS_OPEN
+    run = Run(Path(folder), start_steps(codes, stop, enable_at), enable_at=enable_at, start=0.0)
     table, log, wall = run_steps({"start": run}, corner)["start"]
     begin = onset(table["time"], table["vdiff"])
+    # windows are laid so that one starts exactly at the opening
+    begin = opening - TRACE_WINDOW * math.floor((opening - begin) / TRACE_WINDOW)
     centres, frequencies = frequency_trace(table["time"], table["vdiff"], begin, stop)
     # the frequency follows the swing as it builds up, so the drift is taken once the swing has settled
     first = max(origin + DRIFT_FROM, begin + SWING_SETTLE)
@@ -562,20 +610,59 @@ def start_transient(corner, folder, codes=None, stop=START_STOP, enable_at=ENABL
     figures["start_onset_ns"] = 1e9 * (begin - origin)
     figures["start_stress_v"] = stress_of(log)[0]
     return {"codes": codes, "time_s": [float(value - origin) for value in centres],
-            "frequency_hz": [float(value) for value in frequencies], "figures": figures,
-            "swing_v": max(swings), "tail_ma": 1e3 * tail,
-            "cost": {"steps": 1, "time_points": len(table["time"]), "cpu_seconds": cpu_seconds(log),
+            "frequency_hz": [float(value) for value in frequencies], "bypass_open_s": BYPASS_OPEN,
+            "figures": figures, "swing_v": max(swings), "tail_ma": 1e3 * tail,
+            "cost": {"steps": len(run.steps), "time_points": len(table["time"]), "cpu_seconds": cpu_seconds(log),
                      "wall_seconds": wall}}
+
+
+def open_hold(centres, frequencies, opening, tolerance_hz, window=TRACE_WINDOW):
+    """Time from the bypass opening until the frequency stays within tolerance_hz of its final value, and the
+    deviation from that value, with its sign, that lies furthest from it after the opening.
+
+    The trace's windows must be consecutive, one starting at the opening. The final value is the mean over the last
+    FINAL_SPAN, and the hold must begin at least HOLD_PROOF before the trace ends; a trace that shows no such hold
+    raises MeasureError."""
+    centres, frequencies = np.asarray(centres, float), np.asarray(frequencies, float)
+    if centres.shape != frequencies.shape or centres.ndim != 1:
+        raise measure.MeasureError("the trace needs one frequency for each window centre")
+    if not (np.all(np.isfinite(centres)) and np.all(np.isfinite(frequencies)) and tolerance_hz > 0):
+        raise measure.MeasureError("the trace or the tolerance is not a number")
+    after = frequencies[centres > opening]
+    final_count, proof_count = round(FINAL_SPAN / window), round(HOLD_PROOF / window)
+    if after.size < proof_count:
+        raise measure.MeasureError(f"the trace ends within {HOLD_PROOF:g} s of the opening")
+    if abs(centres[centres > opening][0] - (opening + window / 2)) > window / 4:
+        raise measure.MeasureError("no window of the trace starts at the opening")
+    final = float(np.mean(after[-final_count:]))
+    deviation = after - final
+    outside = np.flatnonzero(np.abs(deviation) > tolerance_hz)
+    first = int(outside[-1]) + 1 if outside.size else 0
+    if after.size - first < proof_count:
+        raise measure.MeasureError(f"the frequency does not hold within {tolerance_hz:g} Hz of its final value for "
+                                   f"{HOLD_PROOF:g} s before the run ends")
+    return first * window, float(deviation[np.argmax(np.abs(deviation))]), final
+
+
+def hold_figures(start, tolerance_hz):
+    """start_hold_ns and start_open_drift_mhz of a start record, the time origin at the enable."""
+    hold, excursion, _ = open_hold(start["time_s"], start["frequency_hz"], start["bypass_open_s"], tolerance_hz)
+    return {"start_hold_ns": 1e9 * hold, "start_open_drift_mhz": excursion / 1e6}
 
 
 # hand-off on the held oscillator
 
-def handoff(corner, folder, band, fine, track, equivalent, at=250e-9, stop=850e-9):
-    """Codes held at a loop preset from the bias cell's enable; at time at the tracking code steps up by one unit
-    and the fine code down by its equivalent, as the loop's hand-off does. Returns the frequency trace by
-    reference period, the step, and the drift before and after it."""
+def handoff(corner, folder, band, fine, track, equivalent, at=450e-9, stop=950e-9):
+    """Codes held at a loop preset from the bias cell's enable, the bypass open as at a wake; at time at the tracking
+    code steps up by one unit and the fine code down by its equivalent, as the loop's hand-off does. Returns the
+    frequency trace by reference period, the step, and the drift before and after it."""
+    opening = ENABLE_AT + BYPASS_OPEN
+    if not opening < at < stop:
+        raise ValueError(f"the hand-off at {at:g} s must come after the bypass opens at {opening:g} s")
     lower = max(0, fine - int(round(equivalent)))
-    steps = [Step(band, fine, 1, track, 0.0, at, "before"), Step(band, lower, 1, track + 1, 0.0, stop - at, "after")]
+    steps = [Step(band, fine, 1, track, 0.0, opening, "bypassed", bypass=True),
+             Step(band, fine, 1, track, 0.0, at - opening, "before"),
+             Step(band, lower, 1, track + 1, 0.0, stop - at, "after")]
     run = Run(Path(folder), steps, enable_at=ENABLE_AT, start=0.0)
     table, log, _ = run_steps({"handoff": run}, corner)["handoff"]
     settled = onset(table["time"], table["vdiff"]) + SWING_SETTLE
@@ -605,7 +692,7 @@ def sweep_for_lock(corner, folder, target_hz=3.2e9, fine_target=55, loads="cells
         raise ValueError("the oscillator deck carries the divider and buffer cells as its loads")
     folder = Path(folder)
     # 2.5 ns windows hold at least seven periods down to band 0 at ss_hot (2.97 GHz)
-    ends = [Step(0, fine_target, 1, TRACK_CENTRE, BAND_SETTLE, WINDOW), Step(31, fine_target, 1, TRACK_CENTRE, BAND_SETTLE, WINDOW)]
+    ends = [Step(band, fine_target, 1, TRACK_CENTRE, BAND_SETTLE, WINDOW, bypass=True) for band in (0, 31)]
     table, first_log, _ = run_steps({"ends": Run(folder / "ends", ends)}, corner)["ends"]
     lowest, highest = step_frequencies(table, ends)
     if not lowest < target_hz < highest:
@@ -643,8 +730,8 @@ def main():
     parser.add_argument("run", choices=("start", "handoff"))
     parser.add_argument("--corner", help="tt, ss_hot or ff_cold with the kit's models; without it, signoff's corner")
     parser.add_argument("--folder")
-    parser.add_argument("--stop", type=float, default=800e-9, help="length of the run (s)")
-    parser.add_argument("--at", type=float, default=250e-9, help="time of the hand-off (s)")
+    parser.add_argument("--stop", type=float, help="length of the run (s)")
+    parser.add_argument("--at", type=float, default=450e-9, help="time of the hand-off (s)")
     parser.add_argument("--biased", action="store_true", help="start with the bias on, from a kick at 0 s")
     arguments = parser.parse_args()
     folder = Path(arguments.folder or simulate.ROOT / "build/osc" / arguments.run)
@@ -652,7 +739,7 @@ def main():
         simulate.corner_from_environment(folder)
 
     if arguments.run == "start":
-        result = start_transient(corner, folder / "start", stop=arguments.stop,
+        result = start_transient(corner, folder / "start", stop=arguments.stop or START_STOP,
                                  enable_at=None if arguments.biased else ENABLE_AT)
         centres, frequencies = np.array(result["time_s"]), np.array(result["frequency_hz"])
         for name, value in result["figures"].items():
@@ -662,6 +749,11 @@ def main():
             print(f"start_settling_ns = {1e9 * settling_constant(centres, frequencies, start):.4g}")
         except measure.MeasureError as error:
             print(f"log: no settling time constant: {error}")
+        figures = hold_figures(result, HOLD_BOUND_HZ)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"log: hold within the fixed bound of {HOLD_BOUND_HZ / 1e6:.3f} MHz, since no tuning ran; the bypass "
+              f"opens {1e9 * result['bypass_open_s']:.0f} ns after the enable")
         print(f"log: {result['cost']['time_points']} time points, {result['cost']['cpu_seconds']:.0f} s of CPU")
         return
 
@@ -669,7 +761,7 @@ def main():
     print(f"log: preset band {sweep['band']}, track {sweep['track']}, fine {sweep['fine']}, "
           f"{sweep['fine_equivalent']:.2f} fine units a tracking unit")
     result = handoff(corner, folder / "handoff", sweep["band"], sweep["fine"], sweep["track"],
-                     sweep["fine_equivalent"], at=arguments.at, stop=arguments.stop)
+                     sweep["fine_equivalent"], at=arguments.at, stop=arguments.stop or 950e-9)
     print(f"log: fine code {sweep['fine']} to {result['fine_after']}, tracking code {sweep['track']} to "
           f"{sweep['track'] + 1} at {arguments.at * 1e9:.0f} ns")
     for name in ("step_mhz", "drift_before_mhz", "drift_after_mhz", "spread_after_mhz"):

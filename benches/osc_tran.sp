@@ -10,7 +10,7 @@
 vsupply vdd 0 {vdd}
 vtail_sense vss 0 0
 
-xbias vdd 0 en vbn vbn_div vbn_buf vvar bias
+xbias vdd 0 en bypass vbn vbn_div vbn_buf vvar bias
 xcoil outp outn vdd coil
 xosc outp outn vdd vss vbn vvar cband0 cband1 cband2 cband3 cband4 cfine0 cfine1 cfine2 cfine3 cfine4 cfine5
 + cfine6 cfine7 cfine8 cfine9 cfine10 cfine11 cfine12 cfine13 cfine14 cfine15 cfine16 cfine17 cfine18 cfine19

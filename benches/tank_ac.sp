@@ -7,7 +7,7 @@
 .csparam supply={vdd}
 vsupply vdd 0 {vdd}
 vground vss 0 0
-xbias vdd vss vdd vbn vbn_div vbn_buf vvar bias
+xbias vdd vss vdd vss vbn vbn_div vbn_buf vvar bias
 
 * code ports in groups that give fine 0 1 32 63 64 and tracking 0 1 16 31 32
 vband0 cband0 0 0
@@ -54,7 +54,7 @@ csern clockn 0 50f
 idrive outn outp dc 0 ac 1
 
 * each bank branch alone, its tank ends held at the supply by a differential AC source
-xbiasbranch vdd vss vdd vbnbranch vbn_divbranch vbn_bufbranch vvarbranch bias
+xbiasbranch vdd vss vdd vss vbnbranch vbn_divbranch vbn_bufbranch vvarbranch bias
 vbranchcode branchcode 0 0
 xbranchfine branchfinep branchfinen vdd vss vvarbranch branchcode branchcode branchcode branchcode branchcode
 + branchcode branchcode branchcode branchcode branchcode branchcode branchcode branchcode branchcode

@@ -116,6 +116,26 @@ Divider drew 0.58 mA and then 0.15 mA with rst_n low
 fb led fbb by 29 ps
    The pass gate on one side was faster than the small first inverter on the other. A smaller pass gate and a larger first inverter leave +1.4 and −6.5 ps at tt.
 
+Tail bias filter
+----------------
+
+Figures in this section are from the bias cell alone with a 567 µm tail device (l 0.5 µm) as its load, enabled at 5 ns with the bypass closed and opened 320 ns later, at tt unless another corner or run is named.
+
+Filter charged at 65 µA with a pfet passing pg to the copies
+   The first bypass passed pg to the switched copies of XMpo through a pfet. pg sits at 0.40 V at tt, and the pfet could not pull the copies' gates below 0.70 V, so only XMpo charged the filter and the tail carried 0.19 mA 300 ns after the enable. With an nfet in the pfet's place and nothing else changed, it carried 5.85 mA.
+
+Diode 6.8 mV low with the bypass closed
+   The copies of XMro were first one device of seven fingers. At the same bias the kit model gave it 45.1 µA a finger against 42.1 µA in the single-finger XMro, so with the bypass closed the diode sat at 0.8216 V against 0.8284 V with it open (operating points of the same deck), and the filter would have crept back over its own time constant after the opening. The copies are now separate single-finger instances, and the same operating points give 0.828374 and 0.828375 V.
+
+Divider and buffer bias 35 mV low for 50 ns at the opening
+   The copies of XMpo were then kept on pg and switched at their drains. At the opening their drains rose to vdd and kicked pg through the gate-drain capacitance, so vbn_div and vbn_buf fell by 35 mV for about 50 ns, just when a wake releases the divider, and the bias settling bench read 364 ns at tt. The start transient of the extracted oscillator at tt with that cell jumped 0.55 MHz at the opening and came back within a tenth of a fine step 80 ns later. With the copies switched at their gates again, through an nfet pass, and nothing else changed, the references stayed within 0.9 mV after the opening at every corner and the settling bench read 78 ns at tt. The start transient with the cell as built moves by 0.008 MHz at most after the opening.
+
+Filter 0.30 mV low after the opening at ff_cold
+   With the copies leaving on the same edge as the switch, the pfet copies stopped at once while the diode copies still sank current and the switch still conducted, and the filter was left 0.30 mV low (a tail 19.6 µA low) at ff_cold. With the pfet copies leaving about 1 ns later, through a long inverter, the same run left 0.06 mV.
+
+Filter resistor's noise missing from the noise bench
+   The kit model of res_xhigh_po keeps its body in a voltage-dependent expression, which ngspice turns into a behavioural source with no noise. A res_xhigh_po_0p35 of 100 µm alone under an AC test current gave 1.9 nV/√Hz, its two heads' share, where its 0.74 MΩ should give 110 nV/√Hz at 27 °C. The noise bench now compares each kit resistor of the bias cell with a plain resistor at the corner and adds the missing thermal noise beside it. The 3.9 MΩ filter resistor then makes 96% of the bias reference's noise at the tail node at 1 MHz (`benches/noise_bench.py` at tt on the extracted oscillator).
+
 Loop
 ----
 

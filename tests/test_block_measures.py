@@ -264,3 +264,72 @@ def test_flip_refuses_a_wrong_sign_or_a_chatter():
         sampler_bench.flip(delays, [True, True, True, True])
     with pytest.raises(MeasureError):
         sampler_bench.flip(delays[:3], [True, False, False, False])
+
+
+# start transient and the bypass opening
+
+def opened_trace(offset_hz, tau=30e-9, opening=325e-9, stop=525e-9, window=10e-9, final=3.2e9):
+    """Window centres and frequencies that settle exponentially onto final after the opening."""
+    centres = np.arange(opening - 200e-9 + window / 2, stop, window)
+    settling = np.where(centres > opening, np.exp(-(centres - opening) / tau), 1.0)
+    return centres, final + offset_hz * settling
+
+
+def test_open_hold_known_answer():
+    centres, frequencies = opened_trace(offset_hz=200e3)
+    hold, excursion, final = osc_bench.open_hold(centres, frequencies, 325e-9, 30e3)
+    # 200 kHz exp(-t / 30 ns) falls under 30 kHz after 57 ns, so the window from 60 ns on is the first to hold
+    assert hold == pytest.approx(60e-9)
+    assert excursion == pytest.approx(200e3 * np.exp(-5 / 30), rel=1e-2)
+    assert final == pytest.approx(3.2e9, abs=1e3)
+    assert osc_bench.open_hold(*opened_trace(offset_hz=-200e3), 325e-9, 30e3)[1] < 0
+    assert osc_bench.open_hold(*opened_trace(offset_hz=10e3), 325e-9, 30e3)[0] == 0.0
+
+
+def test_open_hold_fails_on_a_trace_that_never_holds():
+    centres, frequencies = opened_trace(offset_hz=0.0)
+    drifting = frequencies + 1e12 * (centres - centres[0])
+    with pytest.raises(MeasureError):
+        osc_bench.open_hold(centres, drifting, 325e-9, 30e3)
+    with pytest.raises(MeasureError):
+        osc_bench.open_hold(*opened_trace(offset_hz=200e3, tau=80e-9), 325e-9, 30e3)
+
+
+def test_open_hold_fails_on_a_garbled_trace():
+    centres, frequencies = opened_trace(offset_hz=200e3)
+    broken = frequencies.copy()
+    broken[-3] = np.nan
+    for arguments in ((centres, broken, 325e-9, 30e3), (centres, frequencies[:-1], 325e-9, 30e3),
+                      (centres, frequencies, 320e-9, 30e3), (centres, frequencies, 325e-9, 0.0),
+                      (centres[:25], frequencies[:25], 325e-9, 30e3)):
+        with pytest.raises(MeasureError):
+            osc_bench.open_hold(*arguments)
+
+
+def test_hold_figures_take_the_start_record():
+    centres, frequencies = opened_trace(offset_hz=200e3)
+    start = {"time_s": (centres - 5e-9).tolist(), "frequency_hz": frequencies.tolist(), "bypass_open_s": 320e-9}
+    figures = osc_bench.hold_figures(start, 30e3)
+    assert figures["start_hold_ns"] == pytest.approx(60.0)
+    assert figures["start_open_drift_mhz"] == pytest.approx(0.2 * np.exp(-5 / 30), rel=1e-2)
+
+
+def test_start_steps_open_the_bypass_when_a_wake_releases_the_divider():
+    codes = {"band": 16, "fine": 32, "prop": 1, "track": 16}
+    steps = osc_bench.start_steps(codes, osc_bench.START_STOP)
+    assert osc_bench.BYPASS_OPEN == pytest.approx(320e-9)
+    assert [step.bypass for step in steps] == [True, False]
+    assert osc_bench.step_times(steps, 0.0)[0][1] == pytest.approx(osc_bench.ENABLE_AT + 320e-9)
+    held = osc_bench.drive_file(steps, 1.8, enable_at=osc_bench.ENABLE_AT, start=0.0)
+    assert "vbypass bypass_source 0 pwl(0 0 5e-09 0 5.05e-09 1.8 3.25e-07 1.8 3.2505e-07 0)" in held
+    assert "rbypass bypass_source bypass 1000" in held
+    with pytest.raises(ValueError):
+        osc_bench.start_steps(codes, 300e-9)
+
+
+def test_band_sweeps_close_the_bypass_and_the_group_sweep_opens_it():
+    schedule = osc_bench.tuning_schedule(27.0)
+    assert all(step.bypass for step in schedule["bands_low"][1] + schedule["bands_high"][1])
+    assert not any(step.bypass for step in schedule["groups"][1])
+    assert all(step.bypass for name in ("spot_-40", "spot_+105") for step in schedule[name][1])
+    assert "vbypass bypass_source 0 pwl(0 0)" in osc_bench.drive_file(schedule["groups"][1], 1.8)

@@ -1,6 +1,7 @@
 import threading
 import types
 
+import numpy as np
 import pytest
 
 from benches import blocks_bench, cores
@@ -24,10 +25,14 @@ def stubs(tmp_path, monkeypatch):
             return value
         return run
 
-    tuning = {"figures": {"osc_fmax_ghz": 3.4}, "tuning": [], "table": [], "cost": {}, "stress_device": "xm1",
-              "band_swings": {0: 0.5}}
-    start = {"figures": {"start_drift_mhz": 1.0}, "codes": {"band": 16}, "time_s": [0.0], "frequency_hz": [3.2e9],
-             "swing_v": 0.5, "tail_ma": 5.0, "cost": {"time_points": 1, "cpu_seconds": 1.0, "wall_seconds": 1.0}}
+    tuning = {"figures": {"osc_fmax_ghz": 3.4, "fine_step_mhz": 0.3}, "tuning": [], "table": [], "cost": {},
+              "stress_device": "xm1", "band_swings": {0: 0.5}}
+    # the frequency 40 kHz high for the first 20 ns after the opening at 320 ns, then at its final value
+    times = 5e-9 + 10e-9 * np.arange(52)
+    frequencies = 3.2e9 + np.where((times > 320e-9) & (times < 340e-9), 40e3, 0.0)
+    start = {"figures": {"start_drift_mhz": 1.0}, "codes": {"band": 16}, "time_s": times.tolist(),
+             "frequency_hz": frequencies.tolist(), "bypass_open_s": 320e-9, "swing_v": 0.5, "tail_ma": 5.0,
+             "cost": {"time_points": 1, "cpu_seconds": 1.0, "wall_seconds": 1.0}}
     tank = {"figures": dict.fromkeys(("startup_margin", "startup_margin_max", "tank_q", "varactor_q",
                                       "varactor_step_q"), 2.5),
             "sets": {}, "least_set": {}, "largest_set": {}, "cpu_seconds": 1.0}
@@ -59,7 +64,9 @@ def test_the_model_runs_while_the_figure_runs_wait(stubs):
     assert seen["sampler"] == {"offset_s": 2e-12, "noise_s": 3e-13}
     assert seen["noise"] == {"frequency_hz": 3.2e9} and seen["divider"] == {"jitter_s": 1e-13}
     assert seen["oscillator"]["tuning"] == [] and seen["oscillator"]["swing_v"] == 0.5
+    assert seen["oscillator"]["start"]["bypass_open_s"] == 320e-9
     figures = result["figures"]
+    assert figures["start_hold_ns"] == pytest.approx(20.0) and figures["start_open_drift_mhz"] == pytest.approx(0.04)
     assert figures["div_margin_pct"] == pytest.approx(100 * (8.0 / 3.4 - 1))
     assert figures["nominal_sampler_offset_ps"] == 2.0 and figures["jitter_ps"] == 0.7
 

@@ -130,3 +130,107 @@ def test_release_sources_step_the_presets_in_binary():
         numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
         assert np.all(np.diff(numbers[0::2]) > 0)
     assert np.all(np.diff(releases) > 0) and np.all(releases % divider_bench.PRESET_SEGMENT > 3e-9)
+
+
+# tail-node spectrum
+
+SPECTRUM_HZ = np.logspace(3, 8, 21)
+
+
+def write_spectrum(folder, point, densities, gain=2.0, frequencies=SPECTRUM_HZ):
+    """A tail_spectrum file in ngspice's wrdata form: each device's output noise is gain times its input-referred
+    density's square root."""
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum"]
+    columns = [frequencies, np.ones_like(frequencies), np.full_like(frequencies, gain)]
+    for device, density in densities.items():
+        names += [f"onoise.{device}", f"onoise.{device}.thermal"]
+        columns += [gain * np.sqrt(density), gain * np.sqrt(density)]
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in np.array(columns).T]
+    (folder / f"tail_spectrum_{point}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_tail_spectra_sum_each_group_at_every_frequency(tmp_path):
+    diode = 1e-13 / SPECTRUM_HZ
+    for point, scale in ((1, 1.0), (2, 4.0)):
+        write_spectrum(tmp_path, point, {"m.xbias.xmro.msky130_fd_pr__nfet_01v8": scale * diode,
+                                         "rbody_xrf": np.full(SPECTRUM_HZ.size, 1e-22),
+                                         "m.xo.xmt.msky130_fd_pr__nfet_01v8": np.full(SPECTRUM_HZ.size, 3e-21)})
+    found = noise_bench.tail_spectra(tmp_path, 2, {"rbody_xrf": "bias"})
+    assert found["bias"]["spectrum_hz"] == pytest.approx(SPECTRUM_HZ.tolist())
+    bias = np.array(found["bias"]["spectrum_a2_per_hz"])
+    assert bias.shape == (2, 21)
+    assert bias[1] == pytest.approx(4 * diode + 1e-22, rel=1e-6)
+    assert found["tail"]["spectrum_a2_per_hz"][0] == pytest.approx([3e-21] * 21, rel=1e-6)
+
+
+def test_tail_spectra_fail_on_a_missing_or_garbled_file(tmp_path):
+    devices = {"m.xbias.xmro.msky130_fd_pr__nfet_01v8": np.full(21, 1e-20),
+               "m.xo.xmt.msky130_fd_pr__nfet_01v8": np.full(21, 1e-20)}
+    write_spectrum(tmp_path, 1, devices)
+    with pytest.raises(MeasureError):
+        noise_bench.tail_spectra(tmp_path, 2)
+    write_spectrum(tmp_path, 2, devices, frequencies=SPECTRUM_HZ * 1.01)
+    with pytest.raises(MeasureError):
+        noise_bench.tail_spectra(tmp_path, 2)
+    write_spectrum(tmp_path, 2, devices)
+    text = (tmp_path / "tail_spectrum_2.txt").read_text().split("\n")
+    (tmp_path / "tail_spectrum_2.txt").write_text("\n".join(text[:5] + [text[5].replace("e-", "x-", 1)] + text[6:]))
+    with pytest.raises(MeasureError):
+        noise_bench.tail_spectra(tmp_path, 2)
+    write_spectrum(tmp_path, 2, {"m.xo.xmt.msky130_fd_pr__nfet_01v8": np.full(21, 1e-20)})
+    with pytest.raises(MeasureError):
+        noise_bench.tail_spectra(tmp_path, 2)
+
+
+def tail_source(sensitivity, densities):
+    phases = np.arange(6) / 6
+    return {"isf_phase": phases.tolist(), "isf_seconds_per_coulomb": sensitivity(phases).tolist(),
+            "spectrum_hz": SPECTRUM_HZ.tolist(), "spectrum_a2_per_hz": densities.tolist()}
+
+
+def test_tail_phase_noise_known_answer():
+    points = np.arange(16) / 16
+    flicker = 1e-13
+    source = tail_source(lambda phase: np.full_like(phase, 5.0), np.tile(flicker / SPECTRUM_HZ, (16, 1)))
+    found = noise_bench.tail_phase_noise(source, points, 3.2e9, (1e5, 1e6))
+    # fractional frequency noise 25 K / f, so L = 25 K f0^2 / (2 f^3)
+    assert found == pytest.approx(25 * flicker * 3.2e9 ** 2 / (2 * np.array([1e5, 1e6]) ** 3), rel=1e-6)
+    # the sensitivity keeps its sign: 40 sin(x) against a density (1 + sin x)^2 gives a mean of 20 sqrt(K / f)
+    shaped = np.outer((1 + np.sin(2 * np.pi * points)) ** 2, flicker / SPECTRUM_HZ)
+    found = noise_bench.tail_phase_noise(tail_source(lambda phase: 40 * np.sin(2 * np.pi * phase), shaped), points,
+                                         3.2e9, 1e6)
+    assert found == pytest.approx(400 * flicker * 3.2e9 ** 2 / (2 * 1e18), rel=1e-3)
+
+
+def test_tail_phase_noise_refuses_a_short_or_broken_spectrum():
+    points = np.arange(16) / 16
+    good = np.tile(1e-13 / SPECTRUM_HZ, (16, 1))
+    with pytest.raises(MeasureError):
+        noise_bench.tail_phase_noise(tail_source(np.cos, good[:15]), points, 3.2e9, 1e6)
+    broken = good.copy()
+    broken[3, 4] = -1e-20
+    with pytest.raises(MeasureError):
+        noise_bench.tail_phase_noise(tail_source(np.cos, broken), points, 3.2e9, 1e6)
+    with pytest.raises(MeasureError):
+        noise_bench.tail_phase_noise(tail_source(np.cos, good), points, 3.2e9, 1e9)
+
+
+# bias cell resistors
+
+def test_cell_resistors_and_their_noise_stand_ins(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        ".subckt bias vdd vss en bypass vbn_osc\n"
+        "XRs ns vss vss sky130_fd_pr__res_high_po_0p35 l=7.4 ; core\n"
+        "XRf vbn_ref vbn_osc vss sky130_fd_pr__res_xhigh_po_0p35 l=530\n"
+        "XCf vbn_osc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n"
+        ".ends bias\n")
+    ports, resistors = noise_bench.cell_resistors(tmp_path / "cells.spice")
+    assert ports == ["vdd", "vss", "en", "bypass", "vbn_osc"]
+    assert resistors == [("xrs", "ns", "vss", "sky130_fd_pr__res_high_po_0p35", 7.4),
+                         ("xrf", "vbn_ref", "vbn_osc", "sky130_fd_pr__res_xhigh_po_0p35", 530.0)]
+    with pytest.raises(MeasureError):
+        noise_bench.cell_resistors(tmp_path / "cells.spice", cell="missing")
+    text = noise_bench.body_sources({"xrf": ("xbias.vbn_ref", "vbn", 3.9e6)})
+    assert text.split("\n")[:3] == ["rbody_xrf rbody_xrf_node 0 3.900000e+06", "vrbody_xrf rbody_xrf_node 0 0",
+                                    "frbody_xrf xbias.vbn_ref vbn vrbody_xrf 1"]
+    assert noise_bench.deck_nets("noise_points.sp") == ["vdd", "vss", "vdd", "vss", "vbn", "vbnd", "vbnb", "vvar"]

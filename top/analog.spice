@@ -1,4 +1,4 @@
-.subckt klavik_analog vdd vss bias_en osc_en buf_en ref div_rst_n div_preset0 div_preset1
+.subckt klavik_analog vdd vss bias_en bias_bypass osc_en buf_en ref div_rst_n div_preset0 div_preset1
 + div_preset2 div_preset3 band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20
 + fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34
@@ -9,7 +9,7 @@
 + track23 track24 track25 track26 track27 track28 track29 track30 track31 early fb fbb clkp clkn
 + coil_ip=0 coil_in=0
 
-xbias vdd vss bias_en vbn_osc vbn_div vbn_buf vvar bias
+xbias vdd vss bias_en bias_bypass vbn_osc vbn_div vbn_buf vvar bias
 xcoil tankp tankn vdd coil ip={coil_ip} in={coil_in}
 xosc tankp tankn vdd vss vbn_osc vvar band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4
 + fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18
