@@ -87,6 +87,16 @@ def test_hold_keeps_clamped_presets():
     assert out.div_rst_n and out.div_preset == 3 and out.osc_en and out.bias_en
 
 
+def test_bypass_closed_from_the_bias_enable_to_the_divider_release():
+    twin = manual(Controller())
+    found = []
+    for _ in range(3):
+        out = twin.step(0, 1 if twin.div_rst_n else 0)
+        found.append((out.state, out.bias_en, out.bias_bypass, out.div_rst_n))
+    assert found == [(ctrl.BIAS, 1, 1, 0), (ctrl.OSC_START, 1, 1, 0), (ctrl.HOLD, 1, 0, 1)]
+    assert Controller().outputs().bias_bypass == 0
+
+
 def test_acquisition_step_moves_fine_by_the_proportional_gain():
     twin = manual(Controller(), fine=20)
     run_until(twin, ctrl.HOLD)
@@ -229,6 +239,8 @@ def test_preset_choice_takes_the_late_edge_next_to_an_early_one():
 @pytest.mark.parametrize("label, function, arguments", [case for case in cases.all_cases()
                                                           if case[0] in ("cold start at tt",
                                                                          "cold start at tt, reversed divider",
+                                                                         "bias bypass at cold start, wake and a "
+                                                                         "second band search",
                                                                          "registers, manual hold and overrides")])
 def test_twin_cases(label, function, arguments):
     case = asyncio.run(function(None, *arguments))
@@ -298,14 +310,14 @@ def test_reset_bench_counts_unknown_outputs(tmp_path):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     stub = tmp_path / "klavik_ctrl.sv"
-    stub.write_text("`timescale 1ns/1ps\nmodule klavik_ctrl (input logic [46:0] in_vec, output logic [151:0] out_vec);\n"
-                    "    assign out_vec = {5'bxxzxx, 147'd0};\nendmodule\n")
+    stub.write_text("`timescale 1ns/1ps\nmodule klavik_ctrl (input logic [46:0] in_vec, output logic [152:0] out_vec);\n"
+                    "    assign out_vec = {1'bx, 5'bxxzxx, 147'd0};\nendmodule\n")
     image = tmp_path / "reset.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches/logic/reset_tb.sv"),
                                str(stub)], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
-    assert logic_bench.reset_unknowns(ran.stdout) == 5
+    assert logic_bench.reset_unknowns(ran.stdout) == 6
 
 
 def test_reset_bench_finds_no_unknown_in_the_rtl(tmp_path):
