@@ -40,9 +40,10 @@ osc: setup extracted
 loop: setup
 	signoff sim signoff/klavik.toml loop --corner tt
 
-# the whole loop on transistors from a 60 ps phase error to a settled lock at every corner, outside CI
-loop-full: setup
-	$(PY) benches/loop_full.py
+# the whole loop on transistors from a 60 ps phase error to a settled lock, with the extracted osc, at every corner
+# or at those given (make loop-full CORNERS=tt), outside CI
+loop-full: setup extracted
+	$(PY) benches/loop_full.py $(CORNERS) --oscillator build/extracted/osc_fingers.spice
 
 blocks: setup
 	signoff sim signoff/klavik.toml blocks --corner tt

@@ -28,6 +28,11 @@ def launch(tasks, pool):
     return {name: pool.submit(timed, rank, task) for name, (rank, task) in tasks.items()}
 
 
+def plain(value):
+    """A NumPy value as JSON takes it."""
+    return value.tolist() if hasattr(value, "tolist") else float(value)
+
+
 def workers(count):
     """Threads for count tasks: all at once, each starting its own single-threaded ngspice runs, or one after the
     other when $KLAVIK_JOBS caps the runs."""
@@ -77,6 +82,10 @@ def run(corner):
         measurements = {"oscillator": oscillator_measurements(corner, tuning, start),
                         "noise": results["noise"][0], "divider": results["model_divider"][0],
                         "sampler": sampler_measurements}
+        # written ahead of the model, so a model that refuses them leaves them to be read
+        (folder / "tuning.json").write_text(json.dumps({"corner": corner.name, "table": tuning["table"]}))
+        (folder / "oscillator.json").write_text(json.dumps(measurements["oscillator"]))
+        (folder / "measurements.json").write_text(json.dumps(measurements, default=plain))
         # the model's two temperature ramps run in worker processes, so it holds two core slots
         with contextlib.ExitStack() as held:
             for _ in range(min(MODEL_PROCESSES, cores.count())):
@@ -114,8 +123,6 @@ def run(corner):
     say(f"all ngspice runs of the bench and the model's ramp workers: "
         f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s of CPU")
 
-    (folder / "tuning.json").write_text(json.dumps({"corner": corner.name, "table": tuning["table"]}))
-    (folder / "oscillator.json").write_text(json.dumps(measurements["oscillator"]))
     figures.update(model_figures)
     show(figures)
     return {"figures": figures, "oscillator": measurements["oscillator"]}

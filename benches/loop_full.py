@@ -81,11 +81,13 @@ def main():
     parser.add_argument("corners", nargs="*", default=list(simulate.HAND_CORNERS))
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the release")
     parser.add_argument("--folder", default=str(simulate.ROOT / "build/loop_full"))
+    parser.add_argument("--oscillator", default=None, help="netlist of osc in place of its schematic, such as "
+                        "build/extracted/osc_fingers.spice")
     arguments = parser.parse_args()
     failed = False
     # one corner after another, so no more than two simulations run at once
     for name in arguments.corners:
-        corner = simulate.hand_corner(name, Path(arguments.folder).resolve() / name)
+        corner = simulate.hand_corner(name, Path(arguments.folder).resolve() / name, oscillator=arguments.oscillator)
         try:
             full_settling(corner, arguments.cycles)
         except Exception as error:  # noqa: BLE001 - every corner reports, then the run fails

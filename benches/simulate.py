@@ -66,8 +66,9 @@ def kit_header(process, vdd, temp, res="typical", cap="typical"):
     return "\n".join(lines) + "\n"
 
 
-def hand_corner(name, folder, process=None, vdd=None, temp=None, res=None, cap=None):
-    """Header and netlist for a run outside signoff: one of HAND_CORNERS, or any kit corner given in full."""
+def hand_corner(name, folder, process=None, vdd=None, temp=None, res=None, cap=None, oscillator=None):
+    """Header and netlist for a run outside signoff: one of HAND_CORNERS, or any kit corner given in full. With
+    oscillator (a netlist of osc, such as the extracted one) it stands in for the schematic of osc."""
     if name in HAND_CORNERS:
         process, vdd, temp, res, cap = HAND_CORNERS[name]
     elif None in (process, vdd, temp, res, cap):
@@ -77,7 +78,12 @@ def hand_corner(name, folder, process=None, vdd=None, temp=None, res=None, cap=N
     header = folder / "header.spice"
     header.write_text(kit_header(process, vdd, temp, res, cap))
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {path}\n" for path in sorted((ROOT / "cells").glob("*.spice"))))
+    paths = sorted((ROOT / "cells").glob("*.spice"))
+    if oscillator is not None:
+        if not Path(oscillator).is_file():
+            raise FileNotFoundError(f"no oscillator netlist {oscillator}")
+        paths = [path for path in paths if not path.name.startswith("osc")] + [Path(oscillator).resolve()]
+    netlist.write_text("".join(f".include {path}\n" for path in paths))
     return Corner(name, process, vdd, temp, header, netlist, folder)
 
 

@@ -209,6 +209,96 @@ The logic departs from the plan in its gear sequence (wake, acquisition, trackin
 
 The reviewer also found sound the band search's timing and trim, an unreachable reference ending in the failure state with no lock flag, the preset search given a late-rising preset, standby in every state, the gear rule's residual error, a beat near lock, the equivalent's arithmetic, a ramp run 33 times faster than specified, the jitter terms and the TIMING defaults.
 
+Review of the drawn oscillator in the loop
+------------------------------------------
+
+The oscillator was drawn, extracted and run back in the loop. A clean clone was run through CI, the model's ramp was rerun at ss_hot from that run's parameters with single sources removed, and three reviewers read the logic, the model and the benches. A reviewer with only the specification and the revised plan then worked the fixes through by hand (R28 to R31), a quick synthesis of the RTL added R32, and a reviewer worked R32's restructure through the RTL's arithmetic (R33, R34). Rows marked pending wait for the work named in them and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R20
+     - With nominal devices the whole detector decides late above −12.5 ps (tt, ff_cold) and −14.5 to −19.5 ps (ss_hot), because fbb falls 9 to 12 ps ahead of fb. The sampler bench drives fb and fbb from ideal complementary sources, so static_phase_error leaves that offset out.
+     - high
+     - fb and fbb leave the last div_tspc within 2 ps of each other at every corner. The sampler bench drives them from that stage, with div_tspc among its cells, and the nominal detector offset stays within ±5 ps.
+     - Pending on the detector work: static_phase_error with the real last stage, the loop bench's threshold run at every corner.
+   * - R21
+     - model_agreement compares the model with the settling run, whose oscillator and divider are the model's own linear fit, so it reads 0% at every corner.
+     - high
+     - The model is compared with the transistor run's response to a reference phase step, from the same state with the same gains.
+     - Pending on the detector work: model_agreement from the transistor run.
+   * - R22
+     - decision_sign signs each correction with steps fitted inside the same 20 cycles, and at ss_hot the tracking half started 5 ps past the threshold and held early decisions for all ten cycles.
+     - high
+     - Corrections are signed with the steps of the bench's own code sweep. The tracking half starts from the settled lock state and the acquisition half follows a reference phase step.
+     - Pending on the detector work: decision_sign at every corner, inverted_prop judged at every corner.
+   * - R23
+     - early updates at the falling reference edge and passes through the lock windows, the gear shift, a multiply, three wide adds, two clamps and the decoder before the code flops. A rising-edge input delay would time it over a whole period.
+     - high
+     - early's input delay is set from the falling edge, and the next-state arithmetic is computed for both decisions from registered state, so early only selects.
+     - Pending on the logic at 100 MHz: flow_setup with the falling-edge input delay.
+   * - R24
+     - In lock the feedback edge sits on the reference edge, so the Gray synchroniser samples the count as it changes, and the refinement's exact count fails about half the time on silicon.
+     - high
+     - Lock detection and refinement read a second synchroniser that samples on the falling reference edge.
+     - Pending on the logic at 100 MHz: bench logic case with feedback edges on the clock edge in either order.
+   * - R25
+     - The bias reference's flicker reaches the tail through an unfiltered 72:1 mirror, −68 dBc/Hz at 100 kHz and −98 at 1 MHz at ss_hot, 21 dB above the tank's own sources. The ss_hot ramps drop lock 157 and 171 times with no slip, and none without that source.
+     - high
+     - A low-pass filter on the tail gate of the kit's resistors and capacitors keeps the bias reference at least 10 dB below the tank's own sources at 1 MHz. The model prints phase noise by source and the ramps' slips and drops apart.
+     - Bench blocks at every corner: phase noise by source and bias_margin_db (model), ramp_slips from each end with slips and lock drops printed apart.
+   * - R26
+     - The tracking gear's integral step and the proportional swing give ζ near 0.38 at tt and 0.31 at ss_hot and about 7 MHz of bandwidth with 7.6 dB of peaking.
+     - high
+     - Tracking gains set for ζ of at least 0.7 and 2 to 4 MHz once the flicker is filtered, with each gear's gains, the detector's jitter, the linear bandwidth and ζ printed at every corner.
+     - Pending on the logic at 100 MHz: bandwidth at tt, jitter, ramp_slips.
+   * - R27
+     - A tail filter with a 5 µs time constant that standby discharges makes the tail and the frequency creep for about 15 µs after a wake, against a 2 µs relock.
+     - high
+     - A switch across the filter's resistor at enable and at wake (R29). The start transient runs until the frequency holds within a tenth of a fine step after the switch opens.
+     - Bench blocks: the start transient's hold time and drift after the switch opens (start_hold_ns, start_open_drift_mhz), carried into relock_time and lock_time (model).
+   * - R28
+     - ζ of 0.7 cuts the tracking integral to about 0.005 MHz a cycle, so a gear shift that leaves 0.3 MHz settles 1.45 µs later, the R14 wake takes about 7 µs, and cold start passes 50 µs if the design equivalent is 12% off.
+     - high
+     - In tracking gear a run of more than 8 decisions of one sign uses the acquisition integral step until the sign changes.
+     - Pending on the logic at 100 MHz: relock_time and lock_time at every corner, bench logic cases with 0.3 MHz at the shift and the R14 wake.
+   * - R29
+     - The tail filter cannot be held through standby: the keep-alive bias moves the diode's voltage 45 to 90 mV, an isolated capacitor leaks about 10 mV in 10 ms at 105 °C, and a cold start with no bypass needs 24 µs to charge it, while every band trim kicks the filtered gate.
+     - high
+     - A switch across the filter's resistor, driven by the sequencer's bias_bypass, closed from bias enable through the oscillator start and the whole band search, and at a wake from enable until the divider is released.
+     - Bench logic case on bias_bypass through a cold start, a second band search and a wake. The start transient as in R27. startup_margin at ss_hot.
+   * - R30
+     - In 20 transistor cycles the integral moves the phase by 4.4 ps of a 31 to 36 ps step, so a missing or doubled integral passes a 20% comparison, and a tracking half that starts 2 ps off the threshold holds one sign.
+     - high
+     - The compared half overrides the gains so that the integral dominates, with a step near 13 ps crossing after edge 8. The tracking half starts at the bench's own measured threshold.
+     - Pending on the detector work: model_agreement and decision_sign from the transistor run.
+   * - R31
+     - A single pole at 30 kHz gives 30.5 dB at 1 MHz, under 10 dB below the tank, and the gate filter does nothing for the tail device's own flicker.
+     - medium
+     - At least 35 dB at 1 MHz, and the tail device printed as a source of its own.
+     - Bench blocks at every corner: phase noise by source (model), the filter's attenuation at 1 MHz from the noise bench.
+   * - R32
+     - The integrator's next state runs from the integral through the stepped sum, the clamps, the sigma-delta, the proportional add and the decoder in one cycle: 41.7 ns at ss_100C_1v60 against 10 ns.
+     - high
+     - The proportional path keeps its latency and the integral path takes one more edge, with the tracking code and the hand-off flag delayed by exactly that edge.
+     - Pending on the logic at 100 MHz: the quick synthesis, then flow_setup at the slow and fast corners.
+   * - R33
+     - Computed a cycle ahead, the gear-shift correction and the hand-off shift one edge late or fire twice, and the equivalent is then never refined after cold start.
+     - high
+     - shift, shift_late and the old gear's kp are registered and applied one edge later, the zone is tested per decision or on the registered integral, and holdoff loads from the registered flag.
+     - Pending on the logic at 100 MHz: bench logic cases on the first gear shift and a hand-off near the zone edge.
+   * - R34
+     - Merged adds change the clamp order, so at integral 16379 with a late decision the residue and the dither differ from the RTL's from then on.
+     - medium
+     - Base and residue come from the merged sum only when the integrator did not clamp.
+     - Pending on the logic at 100 MHz: bench logic case at the bank's ends with the twin compared every edge.
+
 Open after these reviews
 ------------------------
 

@@ -226,5 +226,14 @@ Slips miscounted in the model
 Filtered bias spectrum missed by the flicker processes
    A one-pole low-pass on 1/f noise falls as 1/f³ above its pole, and no sum of first-order processes falls faster than 1/f². On the synthetic filtered bias source at ss_hot (the committed case file with a pole at 10 kHz), first-order processes alone missed the density by up to 94% of it, −12.2 to +4.7 dB between 10 kHz and 1 MHz. Second-order processes at the same poles were added, and the fit is now within 2.4%.
 
+Lock drops in the ss_hot ramps put on the smaller bank steps
+   After the layout the pending list put the ramps' misses on the extracted oscillator's smaller bank steps. In the CI run of cf3d565 the ss_hot ramps dropped the lock flag 157 and 171 times with no cycle slip, and the tracking code ended at 17 and 20, so the bank never ran out. The up-ramp rerun from that run's parameters with the bias reference's source left out dropped lock 0 times, and with the reference floor left out still 89. The bias reference's flicker through the tail was the cause. With the tail-gate filter the same ramps drop the flag once (bench blocks at ss_hot, 2026-12-23).
+
+One lock drop a ramp after a hand-off
+   With the filter the up-ramp still drops the lock flag once at tt (22.0 °C) and at ss_hot (25.7 °C), with no cycle slip. With every noise source left out it still does (``scripts/model_corner.py --ramps`` with the four noise kinds left out, on the parameters of the blocks runs of 2026-12-23: tt up-ramp at 23.9 °C, ss_hot down-ramp at −32.0 °C). At tt the drop follows a hand-off from tracking code 19 to 18, whose unit needed 1.47 fine units more than the equivalent (11.77 units). The tracking gear's integral step of 12/256 unit took 34 late decisions to absorb it, over the loss limit of 32. The tracking units vary by ±14% across the bank (3.61 to 4.83 MHz at tt), and one equivalent cannot follow every unit. A boost to the acquisition integral step (24/256 unit) after 8 decisions of one sign, tried in the twin with today's gains, lost lock in steady tracking (814 drops in 2^19 cycles at ss_hot) and no cold start settled, because the larger step against the small proportional group is underdamped. Not fixed here, since the boost has to be set together with the tracking gear's gains and the logic's latency.
+
+Temperature correction missed the end bands by 6 MHz
+   The correction c0 + c1 u + c2 S (F + P) + c3 T met the spot points of the middle band within about 1 MHz, but missed bands 0 and 31 by 2.4 to 8.3 MHz, 1.9 MHz rms at 27 °C and 2.9 MHz rms at 105 °C at ff_cold (bench blocks at ff_cold, 2026-12-23), which the bound of 1 MHz refused. The coarse bank's capacitance and the fixed capacitance drift differently with temperature, so the end bands move against the middle. A term in u^2 brings the same points to 0.56 and 0.73 MHz rms.
+
 Bandwidth of 8.5 MHz at tt
    The jitter-transfer bandwidth is set by the proportional path (0.24 ps a cycle against 0.99 ps of detector input jitter) with the strong tracking integral adding 7 dB of peaking, which a linear loop with the two-cycle latency reproduces (8.7 MHz). Three attempts were recorded in the model: the proportional step scaled down (0.054 MHz gave 6.9 MHz), the tracking integral gain cut from 12 to 3 (7.4 MHz), and a grid of both, in which nothing below 5.6 MHz held lock. The oscillator's flicker FM, 98.5% of it from the bias reference through the tail, meets the reference floor near 4.6 MHz, so a narrower loop lets the slow phase error outgrow the detector's white noise and lock drops. In the model, a tail-gate filter at 30 kHz or lower, a tracking gear that drops to an integral gain of 1 and half the proportional gain after 256 cycles, and wider loss limits give 2.95 MHz with 0.51 ps of jitter and no lock drops. None of it is built yet, so the row stays open.

@@ -232,28 +232,31 @@ class CodeTable:
 
 class CorrectedTable:
     """A temperature measured at a few codes: the base table's 1/f^2 (u) corrected by
-    c0 + c1 u + c2 varactor + c3 tracking, fitted to its points, so every code keeps the base table's detail."""
+    c0 + c1 u + c2 varactor + c3 tracking + c4 u^2, fitted to its points, so every code keeps the base table's
+    detail. The u^2 term carries a temperature coefficient that differs between the coarse bank's capacitance and
+    the fixed capacitance, which moves the end bands against the middle ones."""
 
     def __init__(self, base, points):
-        points, codes = checked_points(points, least=4)
+        points, codes = checked_points(points, least=5)
         self.points = points
         self.base = base
         parts = np.array([base.parts(*row) for row in codes])
-        matrix = np.column_stack((np.ones(len(parts)), parts))
+        matrix = np.column_stack((np.ones(len(parts)), parts, parts[:, 0] ** 2))
         norms = np.linalg.norm(matrix, axis=0)
         if np.any(norms == 0):
             raise TuningError("the tuning points at this temperature do not move every group")
         coefficients, _, rank, _ = np.linalg.lstsq(matrix / norms, points[:, 4] ** -2.0 - parts[:, 0], rcond=None)
-        if rank < 4:
-            raise TuningError("the tuning points at this temperature do not separate the groups")
+        if rank < 5:
+            raise TuningError("the tuning points at this temperature do not separate the groups and the bands")
         self.coefficients = tuple(float(value) for value in coefficients / norms)
         found = np.array([self.frequency(*row) for row in codes])
         self.residual_hz = float(np.sqrt(np.mean((found - points[:, 4]) ** 2)))
 
     def frequency(self, band, fine, prop, track):
         inverse, varactor, tracking = self.base.parts(band, fine, prop, track)
-        offset, gain, varactor_gain, tracking_gain = self.coefficients
-        return (inverse + offset + gain * inverse + varactor_gain * varactor + tracking_gain * tracking) ** -0.5
+        offset, gain, varactor_gain, tracking_gain, curvature = self.coefficients
+        return (inverse + offset + gain * inverse + varactor_gain * varactor + tracking_gain * tracking
+                + curvature * inverse ** 2) ** -0.5
 
 
 class MeasuredTuning:

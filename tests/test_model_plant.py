@@ -299,3 +299,21 @@ def test_a_correction_that_misses_its_points_fails():
     assert tuning(3e6).tables[0].residual_hz < CORRECTION_HZ
     with pytest.raises(TuningError, match="-40 C"):
         tuning(8e6)
+
+
+def test_end_bands_that_drift_apart_from_the_middle_are_fitted():
+    from model import cases
+    tables = cases.tank(cases.SIGNOFF["tt"])
+
+    def truth(band, fine, prop, track, bend=0.0):
+        inverse = cases.frequency(tables, band, fine, prop, track, 1.0) ** -2.0
+        middle = cases.frequency(tables, 16, 32, 1, 16) ** -2.0
+        return (inverse * (1.004 + bend * (inverse / middle - 1))) ** -0.5
+
+    entries = [{"temperature_c": 27.0, "points": [[*codes, truth(*codes)] for codes in cases.schedule()]}]
+    for temperature in (-40.0, 105.0):
+        entries.append({"temperature_c": temperature,
+                        "points": [[*codes, truth(*codes, bend=0.01)] for codes in spot_schedule()]})
+    fitted = MeasuredTuning(entries)
+    for codes in ((0, 0, 0, 16), (16, 32, 1, 16), (31, 64, 2, 16)):
+        assert fitted.frequency(*codes, -40.0) == pytest.approx(truth(*codes, bend=0.01), abs=50e3)

@@ -5,10 +5,10 @@ Klavik is a 3.2 GHz transmit clock IP for the serializer of a 6.4 Gb/s half-rate
 ```
  ref 100 MHz ──► sampler (replica-buffered StrongARM + SR latch) ──► retime ──► logic (ref domain)
                    ▲ fb, fbb                                          │ band[4:0] fine[63:0] prop[1:0] track[31:0]
-                   │                                                  │ bias_en buf_en div_rst_n div_preset[3:0]
+                   │                                                  │ bias_en bias_bypass buf_en div_rst_n div_preset[3:0]
                    │                                                  ▼
  fb 100 MHz ◄── div_tspc ×4 ◄── div_cml ◄──┐
-                                  outp/outn ├── osc (pair, tail, coarse, fine, prop, track) ◄── bias
+                                  outp/outn ├── osc (pair, tail, coarse, fine, prop, track) ◄── bias (tail-gate filter)
  serializer ◄── outbuf ◄──────────────────┘        │ coil (pi model, outside the drawn block)
 ```
 

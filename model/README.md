@@ -10,7 +10,7 @@ The oscillator's frequency over a period is a function of the four codes and the
 
 because 1/f^2 is linear in the tank capacitance. S carries the change of the varactor groups' capacitance with the swing from band to band. The tables are solved jointly by Gauss-Newton on the tuning points at the corner's own temperature, where every band is measured, and codes that were not measured are interpolated in code. The other two temperatures are measured at a few codes only, so there the base table's 1/f^2 (u) is corrected by
 
-    c0 + c1 u + c2 S (F + P) + c3 T
+    c0 + c1 u + c2 S (F + P) + c3 T + c4 u^2
 
 fitted to their points, and every code keeps the base table's detail. The correction must meet its own points within 1 MHz rms (about a quarter of a tracking step), or the parameters are refused. Between the measured temperatures (-40, 27 and 105 C) the frequency follows the quadratic through the three. After the cold start's lock the log gives each temperature's residual and the drift at the lock's codes (the frequency at each measured temperature, and the span from -40 to 105 C in megahertz and in tracking steps).
 
