@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S5. The first loop, which locked at no corner, was then reviewed from its netlists, benches and logs with reruns of the loop and the oscillator (R9 to R13, R19), and the revised plan was worked through by hand once more (R14 to R18). Each row gives the failing case, its severity, the fix and the test or run that covers it. A row marked pending names the work it waits for, and its rows stand in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S5. The first loop, which locked at no corner, was then reviewed from its netlists, benches and logs with reruns of the loop and the oscillator (R9 to R13, R19), and the revised plan was worked through by hand once more (R14 to R18). The drawn oscillator in the loop was reviewed from a CI run, reruns of the model and a quick synthesis of the RTL (R20 to R34). Each row gives the failing case, its severity, the fix and the test or run that covers it. A row marked pending names the work it waits for, and its rows stand in ``signoff/pending``.
 
 Faults found in the plan
 ------------------------
@@ -302,6 +302,6 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
 Open after these reviews
 ------------------------
 
-The jitter-transfer bandwidth is 7.1 MHz at tt in the model against 2 to 4 MHz. In the model the oscillator's flicker FM, almost all of it from the bias reference through the tail, meets the reference floor near 4.6 MHz, so a narrower loop drops lock. A filter on the tail's gate with a bypass for start and wake, a tracking gear that lowers its gains after it has settled, and wider loss limits gave 2.95 MHz there. None of it is built, and the row is on the pending list.
+The tail-gate filter, its bypass and the model's spectral sources (R25, R27, R29, R31) are built. The bias reference now lies 18.6 to 31.3 dB below the tank's own sources at 1 MHz, and the ss_hot ramps that dropped lock 157 and 171 times drop it once. The ramp still drops the lock flag once at tt and ss_hot after a hand-off whose tracking unit is about 12% larger than the equivalent, which the tracking gear's integral step absorbs only in 34 decisions against the loss limit of 32 (``doc/failures.rst``). That fix, the run-length boost of R28, has to be set together with the tracking gear's gains of R26, and the jitter-transfer bandwidth (7.2 MHz at tt) waits for the same work. Both rows are on the pending list.
 
-The drift over the 20 held cycles before the transistor run's release is 0.21 of a fine step at tt and 0.10 at ss_hot, over the tenth that R9 asks. It comes from a few coarse drains and vbias left 0.1 to 3 mV off their operating point by the restart.
+The drift over the 20 held cycles before the transistor run's release is 0.11 of a fine step at tt, over the tenth that R9 asks. It comes from a few coarse drains and vbias left 0.1 to 3 mV off their operating point by the restart.

@@ -178,6 +178,9 @@ Time reversal in the Icarus shim at ff_cold
 Hand-off equivalent 20% above the bank's ratio
    The first loop filter assumed 5 MHz over 0.4 MHz (12.5 units). The tuning curves at tt give 4.75 MHz over 0.45 MHz near the tracking bank's centre, so the design value is now 10.5 units.
 
+Presets 0.62 MHz low in the transistor run at ss_hot
+   The verify run takes the settled fine step as the difference between its own frequency and the code sweep's base, which comes from another restarted run. In the CI run of 8ba0fba it read 0.222 MHz at ss_hot against 0.375 MHz within the sweep, so the hold run at the presets ran at 3.199292 GHz against 3.199909 GHz predicted, and all 20 decisions of the transistor run were late. The same bench on cf3d565, before the tail filter, read 0.713 MHz and left the hold run 0.32 MHz off (`signoff sim signoff/klavik.toml loop --corner ss_hot`, 2026-12-23). The two runs disagree by several tenths of a megahertz in either design. Whether the filter's slow node adds to it was not isolated. Not fixed.
+
 Logic
 -----
 
@@ -236,4 +239,4 @@ Temperature correction missed the end bands by 6 MHz
    The correction c0 + c1 u + c2 S (F + P) + c3 T met the spot points of the middle band within about 1 MHz, but missed bands 0 and 31 by 2.4 to 8.3 MHz, 1.9 MHz rms at 27 °C and 2.9 MHz rms at 105 °C at ff_cold (bench blocks at ff_cold, 2026-12-23), which the bound of 1 MHz refused. The coarse bank's capacitance and the fixed capacitance drift differently with temperature, so the end bands move against the middle. A term in u^2 brings the same points to 0.56 and 0.73 MHz rms.
 
 Bandwidth of 8.5 MHz at tt
-   The jitter-transfer bandwidth is set by the proportional path (0.24 ps a cycle against 0.99 ps of detector input jitter) with the strong tracking integral adding 7 dB of peaking, which a linear loop with the two-cycle latency reproduces (8.7 MHz). Three attempts were recorded in the model: the proportional step scaled down (0.054 MHz gave 6.9 MHz), the tracking integral gain cut from 12 to 3 (7.4 MHz), and a grid of both, in which nothing below 5.6 MHz held lock. The oscillator's flicker FM, 98.5% of it from the bias reference through the tail, meets the reference floor near 4.6 MHz, so a narrower loop lets the slow phase error outgrow the detector's white noise and lock drops. In the model, a tail-gate filter at 30 kHz or lower, a tracking gear that drops to an integral gain of 1 and half the proportional gain after 256 cycles, and wider loss limits give 2.95 MHz with 0.51 ps of jitter and no lock drops. None of it is built yet, so the row stays open.
+   The jitter-transfer bandwidth is set by the proportional path (0.24 ps a cycle against 0.99 ps of detector input jitter) with the strong tracking integral adding 7 dB of peaking, which a linear loop with the two-cycle latency reproduces (8.7 MHz). Three attempts were recorded in the model: the proportional step scaled down (0.054 MHz gave 6.9 MHz), the tracking integral gain cut from 12 to 3 (7.4 MHz), and a grid of both, in which nothing below 5.6 MHz held lock. The oscillator's flicker FM, 98.5% of it from the bias reference through the tail, meets the reference floor near 4.6 MHz, so a narrower loop lets the slow phase error outgrow the detector's white noise and lock drops. In the model, a tail-gate filter at 30 kHz or lower, a tracking gear that drops to an integral gain of 1 and half the proportional gain after 256 cycles, and wider loss limits give 2.95 MHz with 0.51 ps of jitter and no lock drops. The filter is now built, with its pole at 1.3 kHz, and the model on the extracted oscillator gives 7.2 MHz at tt (bench blocks of 2026-12-23), higher than before because the detector sees less jitter. The tracking gear's gains are not changed yet, so the row stays open.

@@ -22,8 +22,17 @@ def newest(pattern):
     return found[-1]
 
 
+def netlist_source(run):
+    """Extracted or schematic, as the run's cell netlist says of osc."""
+    cells = Path(run) / "cells.spice"
+    if not cells.exists():
+        raise SystemExit(f"{cells} is missing; the plot cannot say which netlist of osc was run")
+    return "extracted osc" if "osc, extracted" in cells.read_text() else "schematic"
+
+
 def tuning(path, output):
     data = json.loads(path.read_text())
+    source = netlist_source(path.parent)
     rows = data["table"]
     figure, (bands, groups) = plt.subplots(1, 2, figsize=(10, 4))
 
@@ -37,15 +46,15 @@ def tuning(path, output):
 
     # a code measured twice keeps its later reading, taken after the longer settling
     middle = [row for row in rows if row[0] == 16]
-    fine = sorted({code: frequency for _, code, prop, track, frequency in middle if prop == 0 and track == 16}.items())
-    track = sorted({track: frequency for _, code, prop, track, frequency in middle if code == 0 and prop == 0}.items())
-    for points, marker, label in ((fine, ".-", "fine code, band 16"), (track, "s-", "tracking code, fine 0")):
+    fine = sorted({code: frequency for _, code, prop, track, frequency in middle if prop == 1 and track == 16}.items())
+    track = sorted({track: frequency for _, code, prop, track, frequency in middle if code == 64 and prop == 1}.items())
+    for points, marker, label in ((fine, ".-", "fine code, band 16"), (track, "s-", "tracking code, fine 64")):
         groups.plot([code for code, _ in points], [(frequency - points[0][1]) / 1e6 for _, frequency in points],
                     marker, label=label)
     groups.set(xlabel="code", ylabel="frequency change (MHz)", title="fine and tracking banks")
     groups.legend()
 
-    figure.suptitle(f"Oscillator tuning curves, schematic, bench blocks at {data['corner']}")
+    figure.suptitle(f"Oscillator tuning curves, {source}, bench blocks at {data['corner']}")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

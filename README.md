@@ -14,53 +14,67 @@ Klavik is a 3.2 GHz transmit clock IP for the serializer of a 6.4 Gb/s half-rate
 
 ## Results
 
-The oscillator osc is drawn (see "Layout" below), and every bench that uses it simulates its extracted netlist. The other analog blocks are still schematics, and the long runs use the phase-domain model. Each figure below names its source and run. "ci5" is the CI run of 2026-12-22 on a clean clone of ab2fb06 (`bash .ci/run`, 8 cores), whose figures equal those of the committed design, since later commits changed only the bench osc's core rank and time-out, documents and the pending list. The osc run is `signoff run signoff/osc.toml` on the extracted netlist of the committed layout, and the schematic figures in the range table below are `signoff sim signoff/osc.toml osc --schematic` at each corner on the same design. Rows still open are listed in `signoff/pending`.
+The oscillator osc is drawn (see "Layout" below), and every bench that uses it simulates its extracted netlist. The other analog blocks are still schematics, and the long runs use the phase-domain model. Each figure below names its source and run. "ci8" is the CI run of 2026-12-23 on a clean clone of 8ba0fba (`bash .ci/run`, 8 cores, empty HOME), whose figures are those of the committed design, since later commits changed only documents, the pending list, the plots and the tuning plot's script. The osc run is `signoff run signoff/osc.toml` in ci8, on the extracted netlist of the committed layout. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 3.12 | 3.017 | 2.971 | 3.054 | extracted osc, ci5 |
-| Highest frequency (GHz) | at least 3.28 | 3.358 | 3.361 | 3.348 | extracted osc, ci5 |
-| Least band overlap (% of a fine span) | at least 10 | 54.9 | 53.1 | 57.9 | extracted osc, ci5 |
-| Range covered, least margin (MHz) | at least 0 | 9.8 to 10.4 over the three corners, least at ss_hot | | | extracted osc, osc run of 2026-12-22 on the committed layout |
-| Start-up margin, least and largest over every band | 2 to 3 at ss_hot | 2.62, 2.99 | 2.28, 2.49 | 2.86, 3.44 | extracted osc, ci5 |
-| Varactor branch Q | at least 40 | 155 | 170 | 139 | extracted osc, ci5 |
-| Divider margin above the highest frequency (%) | at least 10 | 138 | 108 | 139 | extracted osc, ci5 |
-| Largest device voltage (V), stretch | at most 1.95 | 1.832 | 1.740 | 1.921 | extracted osc, ci5 |
-| Static phase error, worst of 30 samples (ps) | at most 20 | 7.25 | | | schematic, sampler bench, ci5 |
-| Lock spread over the last 20 cycles (ps) | at most 15 | 1.21 | 2.16 | 1.39 | settling run fitted to the extracted osc, ci5 |
-| Model against the settling run, first zero crossing (%) | at most 20 | 0 | 0 | 0 | model and settling run, ci5 |
-| Feedback periods not of 32 oscillator cycles | 0 | 0 | 0 | 0 | transistor run with the extracted osc, ci5 |
-| Decisions or corrections of the wrong sign | 0 | 0 | **10** | 0 | transistor run with the extracted osc, ci5 |
-| Duty cycle at the serializer input (%) | 47 to 53 | 50.01 | 50.01 | 50.01 | transistor run with the extracted osc, ci5 |
-| Swing at the serializer input (mV) | at least 500 | 890 | 928 | 763 | transistor run with the extracted osc, ci5 |
-| Power, with 4 mW for the logic (mW) | at most 50 at tt | 28.2 | 24.5 | 29.8 | transistor run with the extracted osc, ci5 |
-| Cold-start lock (µs) | at most 50 | 38.9 | 39.5 | 38.8 | model fed by the extracted osc, ci5 |
-| Relock after standby with ±10 °C (µs) | at most 2 | 1.58 | 1.28 | 1.61 | model fed by the extracted osc, ci5 |
-| Cycle slips through the temperature ramps | 0 | **1** | **382** | **1** | model fed by the extracted osc, ci5 |
-| Integrated jitter, 10 kHz to 50 MHz (ps) | at most 2 at tt | 0.65 | 1.13 | 0.53 | model fed by the extracted osc, estimate from simulated device noise, ci5 |
-| Jitter-transfer bandwidth (MHz) | 2 to 4 at tt | **6.5** | | 7.2 | model fed by the extracted osc, ci5 |
-| Reference spur (dBc), stretch | at most −45 | −47.2 | −49.9 | −53.5 | model, ci5 |
-| Bench logic failures, line coverage, reset unknowns | 0, at least 90%, 0 | 0, 99.2%, 0 | | | RTL in Verilator and Icarus, ci5 |
+| Lowest frequency (GHz) | at most 3.12 | 3.021 | 2.974 | 3.058 | extracted osc, ci8 |
+| Highest frequency (GHz) | at least 3.28 | 3.361 | 3.363 | 3.351 | extracted osc, ci8 |
+| Least band overlap (% of a fine span) | at least 10 | 52.9 | 49.0 | 57.1 | extracted osc, ci8 |
+| Range covered, least margin (MHz) | at least 0 | 9.21 | 8.31 | 10.08 | extracted osc, osc run of ci8 |
+| Start-up margin, least and largest over every band | 2 to 3 at ss_hot | 2.62, 2.99 | 2.27, 2.49 | 2.86, 3.44 | extracted osc, ci8 |
+| Varactor branch Q | at least 40 | 155 | 170 | 139 | extracted osc, ci8 |
+| Divider margin above the highest frequency (%) | at least 10 | 138 | 108 | 139 | extracted osc, ci8 |
+| Largest device voltage (V), stretch | at most 1.95 | 1.834 | 1.742 | 1.922 | extracted osc, ci8 |
+| Static phase error, worst of 30 samples (ps) | at most 20 | 7.25 | | | schematic, sampler bench, ci8 |
+| Lock spread over the last 20 cycles (ps) | at most 15 | 2.79 | 1.56 | 2.09 | settling run fitted to the extracted osc, ci8 |
+| Model against the settling run, first zero crossing (%) | at most 20 | 0 | 0 | 0 | model and settling run, ci8 |
+| Feedback periods not of 32 oscillator cycles | 0 | 0 | 0 | 0 | transistor run with the extracted osc, ci8 |
+| Decisions or corrections of the wrong sign | 0 | 0 | **20** | **10** | transistor run with the extracted osc, ci8 |
+| Duty cycle at the serializer input (%) | 47 to 53 | 50.01 | 50.01 | 50.01 | transistor run with the extracted osc, ci8 |
+| Swing at the serializer input (mV) | at least 500 | 890 | 928 | 763 | transistor run with the extracted osc, ci8 |
+| Power, with 4 mW for the logic (mW) | at most 50 at tt | 28.2 | 24.5 | 29.8 | transistor run with the extracted osc, ci8 |
+| Cold-start lock (µs) | at most 50 | 39.2 | 39.1 | 39.0 | model fed by the extracted osc, ci8 |
+| Relock after standby with ±10 °C (µs) | at most 2 | 1.41 | 1.51 | 1.39 | model fed by the extracted osc, ci8 |
+| Cycle slips and lock-flag drops through the temperature ramps | 0 | **1** (a drop) | **1** (a drop) | 0 | model fed by the extracted osc, ci8 |
+| Integrated jitter, 10 kHz to 50 MHz (ps) | at most 2 at tt | 0.49 | 0.76 | 0.50 | model fed by the extracted osc, estimate from simulated device noise, ci8 |
+| Jitter-transfer bandwidth (MHz) | 2 to 4 at tt | **7.2** | 5.6 | 7.5 | model fed by the extracted osc, ci8 |
+| Reference spur (dBc), stretch | at most −45 | −51.4 | −57.7 | −54.4 | model, ci8 |
+| Bench logic failures, line coverage, reset unknowns | 0, at least 90%, 0 | 0, 99.2%, 0 | | | RTL in Verilator and Icarus, ci8 |
 
-Three rows miss on the extracted oscillator, and all three stand in `signoff/pending`. The bank gate buses carry 250 to 360 fF of wiring where the schematic had estimated 5 to 10 fF, which divides every bank step down by about a fifth. With the smaller steps the model slips cycles in the temperature ramps (it held lock with no slip on the schematic, with 3 to 6 lock-flag drops), and at ss_hot the transistor run's tracking half cannot bring the phase back across the detector threshold within its ten cycles, so that half holds early decisions only. The jitter-transfer bandwidth misses as it did on the schematic (7.1 MHz there): the proportional path with the strong tracking integral puts it near 7 MHz, and a narrower loop lets the oscillator's flicker FM, which comes mostly from the bias reference through the tail, outgrow the detector's noise (see `doc/failures.rst`).
+Three rows of the specification miss, and each stands in `signoff/pending`. The temperature ramps at tt and ss_hot drop the lock flag once, with no cycle slip, after a hand-off whose tracking unit is about 12% larger than the equivalent. The tracking gear's integral step then needs 34 decisions of one sign to absorb the residual, over the loss limit of 32, and the run-length boost that would shorten that run has to be set together with the tracking gear's gains, which also set the jitter-transfer bandwidth (7.2 MHz at tt). Before the tail-gate filter the ss_hot ramps dropped lock 328 times from the bias reference's flicker. The transistor run's halves hold one sign at ss_hot and in the tracking half at ff_cold. At ss_hot the bench's verify run measured a settled fine step of 0.222 MHz from two restarted runs against 0.375 MHz within the code sweep, so the presets sat 0.62 MHz low (hold run 3.199292 GHz against 3.199909 predicted) and every decision was late. The same bench on the design before the filter read 0.713 MHz there and left the hold run 0.32 MHz off (`signoff sim signoff/klavik.toml loop --corner ss_hot` on cf3d565, 2026-12-23), so the estimate was already unreliable; whether the filter's slow node made it worse was not isolated (see `doc/failures.rst` and `signoff/pending`).
+
+The bias reference's noise at the tail node and the tank's own sources, from the model's phase noise by source (estimates from simulated device noise, extracted osc, ci8), in dBc/Hz:
+
+| Source | tt, 100 kHz | tt, 1 MHz | ss_hot, 100 kHz | ss_hot, 1 MHz | ff_cold, 100 kHz | ff_cold, 1 MHz |
+|---|---|---|---|---|---|---|
+| Bias reference through the tail-gate filter | −100.4 | −141.0 | −110.3 | −150.7 | −101.0 | −142.1 |
+| Tail device | −93.6 | −120.7 | −101.6 | −126.2 | −95.7 | −122.2 |
+| Tank's own sources together (pair, coil, fixed capacitance, banks) | −102.0 | −122.1 | −99.4 | −119.4 | −103.5 | −123.5 |
+| All sources, free-running | −92.3 | −118.3 | −97.1 | −118.6 | −94.1 | −119.7 |
+| Bias reference below the tank at 1 MHz (dB, bias_margin_db) | | 19.0 | | 31.3 | | 18.6 |
+
+Without the filter the bias reference gave −70.7 dBc/Hz at 100 kHz and −98.1 at 1 MHz at tt, 24 dB above the tank (noise bench on the extracted osc with the cell before the filter, 2026-12-23). The tail device's own flicker, which the gate filter cannot reach, is now the largest source from 100 kHz to 1 MHz.
 
 | Range (GHz) and band overlap (%) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Schematic, no wiring (bench osc, `--schematic`) | 3.344 to 3.899, 62.0 | 3.290 to 3.922, 59.6 | 3.390 to 3.868, 64.9 |
-| Extracted osc (bench blocks, ci5) | 3.017 to 3.358, 54.9 | 2.971 to 3.361, 53.1 | 3.054 to 3.348, 57.9 |
+| Schematic, no wiring (bench osc, `--schematic`, 2026-12-22, before the filter) | 3.344 to 3.899, 62.0 | 3.290 to 3.922, 59.6 | 3.390 to 3.868, 64.9 |
+| Extracted osc (bench blocks, ci8) | 3.021 to 3.361, 52.9 | 2.974 to 3.363, 49.0 | 3.058 to 3.351, 57.1 |
 
 The schematic no longer carries estimated wire loads, so its range lies about 10% above the extracted one, which the fixed capacitors were sized for (`doc/failures.rst`).
 
-| Group step, extracted osc, ci5 | tt | ss_hot | ff_cold |
+| Group step, extracted osc, ci8 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Coarse (MHz, least to greatest) | 8.3 to 12.4 | 9.2 to 14.3 | 7.2 to 11.5 |
-| Fine (MHz, mean) | 0.337 | 0.353 | 0.323 |
-| Proportional (MHz) | 0.060 | 0.050 | 0.060 |
-| Tracking (MHz, least to greatest) | 3.64 to 4.85 | 3.70 to 4.93 | 3.57 to 4.81 |
+| Coarse (MHz, least to greatest) | 8.4 to 12.3 | 9.5 to 14.6 | 7.3 to 11.0 |
+| Fine (MHz, mean) | 0.336 | 0.354 | 0.322 |
+| Proportional (MHz) | 0.060 | 0.049 | 0.061 |
+| Tracking (MHz, least to greatest) | 3.61 to 4.83 | 3.69 to 4.95 | 3.57 to 4.78 |
 
-The band sweeps read each band 2 ns after its step, while the tail current that the band trims is still settling, so the coarse steps above carry a few megahertz of error in the sweep's direction. The model therefore takes its group steps from the detail runs on band 16.
+The band sweeps read each band 2 ns after its step, while the tail current that the band trims is still settling, so the coarse steps above carry a few megahertz of error in the sweep's direction. The model therefore takes its group steps from the detail runs on band 16. The band sweeps run with the tail filter bypassed, as the band search does.
 
-`make loop-full` ran the whole analog top on transistors at tt from a 60 ps phase error, before the layout, on the schematic: the phase crossed zero after 14 reference edges, tracking gear followed from edge 67, and the loop locked with a spread of 1.50 ps over the last 20 cycles and no count error (3128 s of ngspice CPU for 183 reference cycles, run `build/loop/full`). It has not been run on the extracted oscillator.
+The start transient of bench blocks (ci8) runs from the bias enable with the bypass closed, opens the switch 320 ns later, when a wake would release the divider, and runs 200 ns further. After the opening the frequency holds within a tenth of a fine step after 0 ns at tt and ss_hot and 10 ns at ff_cold (start_hold_ns), and moves by −0.008, −0.006 and −0.038 MHz at most (start_open_drift_mhz). Before the opening it settles from its start by 2.25, 7.33 and −0.42 MHz (start_drift_mhz), which the model carries into cold start and wake. The model's fitted drift at the codes of the lock from −40 to 105 °C is 6.9 MHz at tt, 9.1 at ss_hot and 26.0 at ff_cold, 1.6 to 6.2 tracking steps (ci8).
+
+`make loop-full CORNERS=tt` ran the whole analog top on transistors with the extracted osc and the tail-gate filter, from a 60 ps phase error, on 2026-12-23: tracking gear followed from edge 70, and the loop locked with a spread of 1.59 ps around −13.65 ps over the last 20 cycles and no count error (3611 s of ngspice CPU for 183 reference cycles, 3939 s in all, run `build/loop_full/tt`). Before the layout, on the schematic, the same run had locked with a spread of 1.50 ps (3128 s of ngspice CPU). The other corners were not run.
 
 ![Tuning curves at tt](doc/tuning_curves.png)
 
@@ -68,7 +82,17 @@ The band sweeps read each band 2 ns after its step, while the tail current that 
 
 ![Lock transient, settling run and model](doc/lock_transient.png)
 
-`scripts/plots.py` and `scripts/model_plots.py` make the plots from a blocks and a loop run (`make plots`). The tuning curves and the phase noise were drawn from schematic runs at tt before the layout, and the lock transient from a development settling run at tt; they have not been redrawn on the extracted oscillator.
+`scripts/plots.py` and `scripts/model_plots.py` make the plots from a blocks and a loop run (`make plots`). The tuning curves and the phase noise were drawn from the blocks run of ci8 at tt, on the extracted osc with the tail-gate filter. The lock transient is from a development settling run at tt before the layout and has not been redrawn, because the loop bench's trace no longer carries the release index that its script reads.
+
+## Tail bias
+
+The oscillator's tail mirrors the bias cell's reference diode (XMro) 72:1, and the tank's AM-to-PM conversion turns any noise on the tail current into frequency noise. The reference reaches the tail gate (vbn_osc) through a one-pole low-pass filter of 3.9 MΩ of res_xhigh_po and 29 pF of cap_mim_m3_1 in 16 parts, about 31 pF with the tail gate and its wiring, which puts the pole at 1.3 kHz and gives 57.7 dB at 1 MHz. The pole sits this low because, above it, the resistor's own thermal noise reaches the gate as a current of 4kT/R into the capacitor, and a higher pole would need a much larger capacitor for the same noise at 1 MHz. The filter resistor makes 96% of the bias reference's noise at the tail node at 1 MHz.
+
+A switch across the filter resistor (an nfet_01v8_lvt with a half-size dummy) is closed while the sequencer's output bias_bypass is high: from bias enable through the oscillator start and the whole band search, and at a wake from enable until the divider is released (`rtl/README.md`). While it is closed, eleven copies of the reference branch join the diode, switched at their gates, so that the filter charges at about 0.5 mA and settles through about 1 kΩ, and every band trim settles at once. The bias is settled within 1% 78.5, 129 and 47.5 ns after enable at tt, ss_hot and ff_cold (bias cell alone with the tail device as its load). The standby clamp empties the filter, which is recharged at every wake, because a filter this slow cannot be held through standby. The supply current of the cell is 252 µA in tracking and 743 µA while bypassed at tt.
+
+Two limits of this scheme are known and were not simulated in CI. Closing the bypass while the core already runs, which only a second band search after both banks saturate does, puts the copies' gate charge on pg and upsets every reference for about 100 ns. A mismatch between the copies and the main branch leaves a step on the filter node when the switch opens, which then decays with the filter's time constant of about 120 µs. No mismatch run of the bias cell was made, so its size is not known.
+
+ngspice gives the body of a res_xhigh_po no thermal noise, because the kit model keeps it in a voltage-dependent expression. The noise bench therefore compares every kit resistor of the bias cell with a plain resistor at the corner and adds the missing noise beside it (`doc/failures.rst`).
 
 ## Layout
 
@@ -100,7 +124,7 @@ make loop
 make test
 ```
 
-`make setup` (which both call) makes a Python virtual environment in `build/venv` with the packages in `requirements.txt`. The machine must provide ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, Verilator, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`. `make test` draws and extracts osc first, then runs `signoff/klavik.toml` and `signoff/osc.toml` side by side. `make loop-full` runs the full transistor settling at every corner, and `make crossings` runs each block's shortest bench at the crossings of the ranges; both are outside CI.
+`make setup` (which both call) makes a Python virtual environment in `build/venv` with the packages in `requirements.txt`. The machine must provide ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, Verilator, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`. `make test` draws and extracts osc first, then runs `signoff/klavik.toml` and `signoff/osc.toml` side by side. `make loop-full` runs the full transistor settling with the extracted osc at every corner (`make loop-full CORNERS=tt` at one), and `make crossings` runs each block's shortest bench at the crossings of the ranges; both are outside CI.
 
 `signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/klavik.toml` runs every bench at the corners of `signoff/klavik.limits.toml` and judges each row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. `signoff sim signoff/klavik.toml BENCH --corner tt` runs one bench at one corner while designing.
 
@@ -123,7 +147,7 @@ make test
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| blocks | Tuning in short stepped transients at −40, 27 and 105 °C, the start transient from bias enable, start-up margin over every band, tank and varactor Q from one AC deck, the divider's highest input, the sampler's static phase error, the model's noise, divider and sampler measurements, then the model | range, overlap, group steps, stress_v, start-up margin, tank_q, varactor_q, div_margin_pct, and the model's lock_us, relock_us, ramp_slips, jitter_ps, bw_mhz, ref_spur_dbc, pn_1mhz_dbc |
+| blocks | Tuning in short stepped transients at −40, 27 and 105 °C, the start transient from bias enable through the opening of the tail filter's bypass, start-up margin over every band, tank and varactor Q from one AC deck, the divider's highest input, the sampler's static phase error, the model's noise (with the tail node's spectrum), divider and sampler measurements, then the model | range, overlap, group steps, stress_v, start_hold_ns, start_open_drift_mhz, start-up margin, tank_q, varactor_q, div_margin_pct, and the model's lock_us, relock_us, ramp_slips (ramp_cycle_slips and ramp_lock_drops apart), jitter_ps, bw_mhz, ref_spur_dbc, pn_1mhz_dbc, bias_margin_db |
 | loop | A short code sweep that fits the stand-ins, the settling run (behavioural oscillator and dividers, transistor sampler and retime, the RTL through d_cosim) from 60 ps, and twenty cycles of the whole analog top on transistors started in lock, ten in acquisition and ten in tracking gear | lock_spread_ps, model_err_pct, duty_pct, out_swing_mv, power_mw, count_errors, sign_errors |
 | osc | Two band sweeps of the extracted osc at its corner, tracking bank at its centre code (configuration `signoff/osc.toml`) | coverage_margin_mhz with its three parts, range_low_ghz, range_high_ghz, band_overlap_pct |
 | sampler | The feedback delay swept over a whole reference period and then around the point where a bang-bang loop would settle, for each mismatch sample | phase_error_ps, ref_skew_ps |
@@ -135,4 +159,4 @@ Every simulation is a single-threaded ngspice run in a folder of its own. No dec
 
 `bash .ci/run` checks the tools, runs `make test` and prints `signoff/pending` and its wall time.
 
-The CI run ci5 (2026-12-22, clean clone of ab2fb06, empty HOME, 8 cores) took **51 min 30 s** of wall time against a budget of 30 minutes: set-up, the layout and its extraction and the unit tests about 1 minute, the spec group of `signoff/klavik.toml` 1425 s, its three planted faults 1620 s; `signoff/osc.toml` runs beside it. In that run the blocks bench took 1327 to 1413 s a corner and the loop bench 836 to 1174 s, on the extracted oscillator, and the inverted_prop fault reran the loop bench at every corner. Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), ranked sampler and osc, then loop, then blocks, so the benches that signoff starts side by side never run more simulations than cores. The bench osc timed out in that run at its lowest rank and now runs first. The miss stands in `signoff/pending` as ci-wall-time. ci5 ended SIGNOFF FAIL: decision_sign missed at ss_hot on the extracted oscillator, which in turn left the inverted_prop fault unjudgeable, and neither was listed yet; both are pending now. The next run, ci6 (clean clone of 9c70527), took 45 min 17 s (spec group 1453 s, faults 1223 s) and ended SIGNOFF OPEN for `signoff/klavik.toml` and SIGNOFF PASS for `signoff/osc.toml`, with every figure equal to ci5's.
+The CI run ci8 (2026-12-23, clean clone of 8ba0fba, empty HOME, 8 cores) took **61 min 11 s** of wall time against a budget of 30 minutes, and ended SIGNOFF OPEN for `signoff/klavik.toml` (spec 21 of 27 rows, every miss pending; faults 2 of 3, inverted_prop pending) and SIGNOFF PASS for `signoff/osc.toml`. The spec group took 2151 s and the faults 1472 s; the blocks bench took 1991 to 2136 s a corner and the loop bench 1227 to 1276 s. The machine was not otherwise idle: `make loop-full CORNERS=tt` held one core for the whole run, and a loop bench at ss_hot on the design before the filter ran beside the faults group for its last quarter of an hour, so ci8 overstates CI's own time. The start transient now runs 525 ns instead of 420 ns (384 s of CPU at tt on a quiet machine against 320 s before). Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), ranked sampler and osc, then loop, then blocks, so the benches that signoff starts side by side never run more simulations than cores. The earlier runs on the extracted oscillator, before the filter, took 51 min 30 s (ci5, clean clone of ab2fb06), 45 min 17 s (ci6, 9c70527) and 51 min 44 s (cf3d565). The miss stands in `signoff/pending` as ci-wall-time.
