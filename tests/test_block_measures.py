@@ -1,3 +1,5 @@
+import types
+
 import numpy as np
 import pytest
 
@@ -333,3 +335,10 @@ def test_band_sweeps_close_the_bypass_and_the_group_sweep_opens_it():
     assert not any(step.bypass for step in schedule["groups"][1])
     assert all(step.bypass for name in ("spot_-40", "spot_+105") for step in schedule[name][1])
     assert "vbypass bypass_source 0 pwl(0 0)" in osc_bench.drive_file(schedule["groups"][1], 1.8)
+
+
+def test_bias_deck_closes_the_bypass_from_the_enable_until_the_divider_would_be_released():
+    corner = types.SimpleNamespace(name="tt", vdd=1.8, header="header.spice", netlist="cells.spice")
+    deck = divider_bench._bias_deck(corner, 50e-9, 1.05e-6, 1.05e-6)
+    assert "Vbypass bsrc 0 pwl 0 0 5e-08 0 5.01e-08 1.8 3.7e-07 1.8 3.701e-07 0" in deck
+    assert "Xbias vdd_bias 0 en bypass vbn_osc vbn_div vbn_buf vvar bias" in deck
