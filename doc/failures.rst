@@ -134,7 +134,7 @@ Filter 0.30 mV low after the opening at ff_cold
    With the copies leaving on the same edge as the switch, the pfet copies stopped at once while the diode copies still sank current and the switch still conducted, and the filter was left 0.30 mV low (a tail 19.6 µA low) at ff_cold. With the pfet copies leaving about 1 ns later, through a long inverter, the same run left 0.06 mV.
 
 Filter resistor's noise missing from the noise bench
-   The kit model of res_xhigh_po keeps its body in a voltage-dependent expression, which ngspice turns into a behavioural source with no noise. A res_xhigh_po_0p35 of 100 µm alone under an AC test current gave 1.9 nV/√Hz, its two heads' share, where its 0.74 MΩ should give 110 nV/√Hz at 27 °C. The noise bench now compares each kit resistor of the bias cell with a plain resistor at the corner and adds the missing thermal noise beside it. The 3.9 MΩ filter resistor then makes 96% of the bias reference's noise at the tail node at 1 MHz (`benches/noise_bench.py` at tt on the extracted oscillator).
+   The kit model of res_xhigh_po keeps its body in a voltage-dependent expression, which ngspice turns into a behavioural source with no noise. A res_xhigh_po_0p35 of 100 µm alone under an AC test current gave 1.9 nV/√Hz, its two heads' share, where its 0.74 MΩ should give 110 nV/√Hz at 27 °C. The noise bench now compares each kit resistor of the bias cell with a plain resistor at the corner and adds the missing thermal noise beside it. The 3.9 MΩ filter resistor then makes 96% of the bias reference's noise at the tail node at 1 MHz (the noise bench at tt on the extracted oscillator).
 
 Loop
 ----
