@@ -14,7 +14,7 @@ Klavik is a 3.2 GHz transmit clock IP for the serializer of a 6.4 Gb/s half-rate
 
 ## Results
 
-The oscillator osc is drawn (see "Layout" below), and every bench that uses it simulates its extracted netlist. The other analog blocks are still schematics, and the long runs use the phase-domain model. Each figure below names its source and run. "ci8" is the CI run of 2026-12-23 on a clean clone of 8ba0fba (`bash .ci/run`, 8 cores, empty HOME), whose figures are those of the committed design, since later commits changed only documents, the pending list, the plots and the tuning plot's script. The osc run is `signoff run signoff/osc.toml` in ci8, on the extracted netlist of the committed layout. Rows still open are listed in `signoff/pending`.
+The oscillator osc is drawn (see "Layout" below), and every bench that uses it simulates its extracted netlist. The other analog blocks are still schematics, and the long runs use the phase-domain model. Each figure below names its source and run. "ci8" is the CI run of 2026-12-23 on a clean clone of 8ba0fba (`bash .ci/run`, 8 cores, empty HOME), whose figures are those of the committed design, since later commits changed only documents, the pending list, the plots, the tuning plot's script and one unit test. The osc run is `signoff run signoff/osc.toml` in ci8, on the extracted netlist of the committed layout. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
