@@ -41,9 +41,8 @@ def workers(count):
 
 def oscillator_measurements(corner, tuning, start):
     """What the phase-domain model takes from the oscillator benches at this corner."""
-    record = {**start["codes"], "time_s": start["time_s"], "frequency_hz": start["frequency_hz"]}
-    if start.get("bypass_open_s") is not None:
-        record["bypass_open_s"] = start["bypass_open_s"]
+    record = {**start["codes"], "time_s": start["time_s"], "frequency_hz": start["frequency_hz"],
+              "bypass_open_s": start["bypass_open_s"]}
     return {"corner": corner.name, "vdd": corner.vdd, "tuning": tuning["tuning"], "start": record,
             "swing_v": start["swing_v"], "tail_ma": start["tail_ma"]}
 

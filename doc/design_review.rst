@@ -302,6 +302,6 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
 Open after these reviews
 ------------------------
 
-The tail-gate filter, its bypass and the model's spectral sources (R25, R27, R29, R31) are built. The bias reference now lies 18.6 to 31.3 dB below the tank's own sources at 1 MHz, and the ss_hot ramps that dropped lock 157 and 171 times drop it once. The ramp still drops the lock flag once at tt and ss_hot after a hand-off whose tracking unit is about 12% larger than the equivalent, which the tracking gear's integral step absorbs only in 34 decisions against the loss limit of 32 (``doc/failures.rst``). That fix, the run-length boost of R28, has to be set together with the tracking gear's gains of R26, and the jitter-transfer bandwidth (7.2 MHz at tt) waits for the same work. Both rows are on the pending list.
+The tail-gate filter, its bypass and the model's spectral sources (R25, R27, R29, R31) are built. The bias reference now lies 18.6 to 31.3 dB below the tank's own sources at 1 MHz, and the ss_hot ramps that dropped lock 157 and 171 times drop it once. The ramp still drops the lock flag once at tt and ss_hot, 33 to 34 late decisions after a hand-off, over the loss limit of 32, while the tracking gear's integral step takes up 1.5 fine units (``doc/failures.rst``). That fix, the run-length boost of R28, has to be set together with the tracking gear's gains of R26, and the jitter-transfer bandwidth (7.2 MHz at tt) waits for the same work. Both rows are on the pending list.
 
 The drift over the 20 held cycles before the transistor run's release is 0.11 of a fine step at tt, over the tenth that R9 asks. It comes from a few coarse drains and vbias left 0.1 to 3 mV off their operating point by the restart.

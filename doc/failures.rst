@@ -179,7 +179,7 @@ Hand-off equivalent 20% above the bank's ratio
    The first loop filter assumed 5 MHz over 0.4 MHz (12.5 units). The tuning curves at tt give 4.75 MHz over 0.45 MHz near the tracking bank's centre, so the design value is now 10.5 units.
 
 Presets 0.62 MHz low in the transistor run at ss_hot
-   The verify run takes the settled fine step as the difference between its own frequency and the code sweep's base, which comes from another restarted run. In the CI run of 8ba0fba it read 0.222 MHz at ss_hot against 0.375 MHz within the sweep, so the hold run at the presets ran at 3.199292 GHz against 3.199909 GHz predicted, and all 20 decisions of the transistor run were late. The same bench on cf3d565, before the tail filter, read 0.713 MHz and left the hold run 0.32 MHz off (`signoff sim signoff/klavik.toml loop --corner ss_hot`, 2026-12-23). The two runs disagree by several tenths of a megahertz in either design. Whether the filter's slow node adds to it was not isolated. Not fixed.
+   The verify run takes the settled fine step as the difference between its own frequency and the code sweep's base, which comes from another restarted run. In the CI run of 8ba0fba it read 0.222 MHz at ss_hot against 0.375 MHz within the sweep, The hold run at the presets then ran at 3.199292 GHz against 3.199909 GHz predicted, and all 20 decisions of the transistor run were late. The same bench on cf3d565, before the tail filter, read 0.713 MHz and left the hold run 0.32 MHz off (`signoff sim signoff/klavik.toml loop --corner ss_hot`, 2026-12-23). The two runs disagree by several tenths of a megahertz in either design. Whether the filter's slow node adds to it was not isolated. Not fixed.
 
 Logic
 -----
@@ -233,10 +233,10 @@ Lock drops in the ss_hot ramps put on the smaller bank steps
    After the layout the pending list put the ramps' misses on the extracted oscillator's smaller bank steps. In the CI run of cf3d565 the ss_hot ramps dropped the lock flag 157 and 171 times with no cycle slip, and the tracking code ended at 17 and 20, so the bank never ran out. The up-ramp rerun from that run's parameters with the bias reference's source left out dropped lock 0 times, and with the reference floor left out still 89. The bias reference's flicker through the tail was the cause. With the tail-gate filter the same ramps drop the flag once (bench blocks at ss_hot, 2026-12-23).
 
 One lock drop a ramp after a hand-off
-   With the filter the up-ramp still drops the lock flag once at tt (22.0 °C) and at ss_hot (25.7 °C), with no cycle slip. With every noise source left out it still does (``scripts/model_corner.py --ramps`` with the four noise kinds left out, on the parameters of the blocks runs of 2026-12-23: tt up-ramp at 23.9 °C, ss_hot down-ramp at −32.0 °C). At tt the drop follows a hand-off from tracking code 19 to 18, whose unit needed 1.47 fine units more than the equivalent (11.77 units). The tracking gear's integral step of 12/256 unit took 34 late decisions to absorb it, over the loss limit of 32. The tracking units vary by ±14% across the bank (3.61 to 4.83 MHz at tt), and one equivalent cannot follow every unit. A boost to the acquisition integral step (24/256 unit) after 8 decisions of one sign, tried in the twin with today's gains, lost lock in steady tracking (814 drops in 2^19 cycles at ss_hot) and no cold start settled, because the larger step against the small proportional group is underdamped. Not fixed here, since the boost has to be set together with the tracking gear's gains and the logic's latency.
+   With the filter the up-ramp still drops the lock flag once at tt (21.5 °C) and at ss_hot (20.6 °C), with no cycle slip (CI of 8ba0fba). At tt the drop comes 34 decisions after a hand-off to tracking code 18: every decision after it is late while the integrator climbs from 5103 to 5487 (1.5 fine units) at the tracking gear's 12/256 unit a cycle, and the run passes the loss limit of 32. The equivalent was 11.95 units. The same ramp from that run's parameters drops none with the tracking table made uniform over the same span, none with every noise kind left out, and still one with any single kind left out (oscillator, divider, sampler or reference; 21.3 to 22.3 °C). At ss_hot the drop likewise comes 33 decisions after a hand-off (integrator 4924 to 5320, equivalent 11.25 units), but the uniform table still drops once, at 22.0 °C, so nothing isolated it there. A boost to the acquisition integral step (24/256 unit) after 8 decisions of one sign, tried in the twin with today's gains, lost lock in steady tracking (814 drops in 2^19 cycles at ss_hot) and no cold start settled. Not fixed here, since the boost has to be set together with the tracking gear's gains and the logic's latency. The ramps without a noise kind can be repeated with ``scripts/model_corner.py --ramps``; the uniform table and the traces came from a throwaway script around ``model.blocks.ramp``, which is not committed.
 
 Temperature correction missed the end bands by 6 MHz
-   The correction c0 + c1 u + c2 S (F + P) + c3 T met the spot points of the middle band within about 1 MHz, but missed bands 0 and 31 by 2.4 to 8.3 MHz, 1.9 MHz rms at 27 °C and 2.9 MHz rms at 105 °C at ff_cold (bench blocks at ff_cold, 2026-12-23), which the bound of 1 MHz refused. The coarse bank's capacitance and the fixed capacitance drift differently with temperature, so the end bands move against the middle. A term in u^2 brings the same points to 0.56 and 0.73 MHz rms.
+   The correction c0 + c1 u + c2 S (F + P) + c3 T met the spot points of the middle band within about 1 MHz, but missed bands 0 and 31 by 2.4 to 8.3 MHz, 1.9 MHz rms at 27 °C and 2.9 MHz rms at 105 °C at ff_cold (bench blocks at ff_cold, 2026-12-23), which the bound of 1 MHz refused. The correction moves every band alike, while the measured end bands drift against the middle ones. A term in u^2 brings the same points to 0.56 and 0.73 MHz rms.
 
 Bandwidth of 8.5 MHz at tt
-   The jitter-transfer bandwidth is set by the proportional path (0.24 ps a cycle against 0.99 ps of detector input jitter) with the strong tracking integral adding 7 dB of peaking, which a linear loop with the two-cycle latency reproduces (8.7 MHz). Three attempts were recorded in the model: the proportional step scaled down (0.054 MHz gave 6.9 MHz), the tracking integral gain cut from 12 to 3 (7.4 MHz), and a grid of both, in which nothing below 5.6 MHz held lock. The oscillator's flicker FM, 98.5% of it from the bias reference through the tail, meets the reference floor near 4.6 MHz, so a narrower loop lets the slow phase error outgrow the detector's white noise and lock drops. In the model, a tail-gate filter at 30 kHz or lower, a tracking gear that drops to an integral gain of 1 and half the proportional gain after 256 cycles, and wider loss limits give 2.95 MHz with 0.51 ps of jitter and no lock drops. The filter is now built, with its pole at 1.3 kHz, and the model on the extracted oscillator gives 7.2 MHz at tt (bench blocks of 2026-12-23), higher than before because the detector sees less jitter. The tracking gear's gains are not changed yet, so the row stays open.
+   The jitter-transfer bandwidth is set by the proportional path (0.24 ps a cycle against 0.99 ps of detector input jitter) with the strong tracking integral adding 7 dB of peaking, which a linear loop with the two-cycle latency reproduces (8.7 MHz). Three attempts were recorded in the model: the proportional step scaled down (0.054 MHz gave 6.9 MHz), the tracking integral gain cut from 12 to 3 (7.4 MHz), and a grid of both, in which nothing below 5.6 MHz held lock. The oscillator's flicker FM, 98.5% of it from the bias reference through the tail, meets the reference floor near 4.6 MHz, so a narrower loop lets the slow phase error outgrow the detector's white noise and lock drops. In the model, a tail-gate filter at 30 kHz or lower, a tracking gear that drops to an integral gain of 1 and half the proportional gain after 256 cycles, and wider loss limits give 2.95 MHz with 0.51 ps of jitter and no lock drops. The filter is now built, with its pole at 1.3 kHz, and the model on the extracted oscillator gives 7.2 MHz at tt (bench blocks of 2026-12-23) against 6.5 MHz before it. The tracking gear's gains are not changed yet, so the row stays open.

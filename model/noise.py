@@ -55,6 +55,12 @@ def periodic_value(coefficients, phases):
     return value
 
 
+def single_sideband(source, offset_hz, carrier_hz):
+    """L(f) in 1/Hz of a source with a fractional_density()."""
+    offset_hz = np.asarray(offset_hz, float)
+    return 0.5 * source.fractional_density(offset_hz) * (carrier_hz / offset_hz) ** 2
+
+
 @dataclasses.dataclass
 class SourceNoise:
     """One source's share: edge-time diffusion (s^2/s) and fractional-frequency flicker (h_-1, 1/f coefficient)."""
@@ -67,8 +73,7 @@ class SourceNoise:
 
     def phase_noise(self, offset_hz, carrier_hz):
         """Single-sideband phase noise L(f) in 1/Hz (not dB)."""
-        offset_hz = np.asarray(offset_hz, float)
-        return 0.5 * self.fractional_density(offset_hz) * (carrier_hz / offset_hz) ** 2
+        return single_sideband(self, offset_hz, carrier_hz)
 
 
 @dataclasses.dataclass
@@ -90,8 +95,7 @@ class SpectralNoise:
         return self.baseband(frequency_hz) + 2 * self.diffusion_s2_per_s
 
     def phase_noise(self, offset_hz, carrier_hz):
-        offset_hz = np.asarray(offset_hz, float)
-        return 0.5 * self.fractional_density(offset_hz) * (carrier_hz / offset_hz) ** 2
+        return single_sideband(self, offset_hz, carrier_hz)
 
 
 def sensitivity_at(isf_phase, isf_seconds_per_coulomb, bias_phase):

@@ -233,8 +233,7 @@ class CodeTable:
 class CorrectedTable:
     """A temperature measured at a few codes: the base table's 1/f^2 (u) corrected by
     c0 + c1 u + c2 varactor + c3 tracking + c4 u^2, fitted to its points, so every code keeps the base table's
-    detail. The u^2 term carries a temperature coefficient that differs between the coarse bank's capacitance and
-    the fixed capacitance, which moves the end bands against the middle ones."""
+    detail. The u^2 term lets the end bands drift against the middle ones, which the measured spot points do."""
 
     def __init__(self, base, points):
         points, codes = checked_points(points, least=5)

@@ -80,10 +80,11 @@ def test_the_model_chains_wait_at_the_loop_rank(stubs):
         ("tuning", "tank", "divider"), cores.RANKS["blocks"])
 
 
-def test_the_start_record_carries_the_bypass_opening_when_measured():
+def test_the_start_record_carries_the_bypass_opening():
     corner = types.SimpleNamespace(name="tt", vdd=1.8)
     start = {"codes": {"band": 16, "fine": 32, "prop": 1, "track": 16}, "time_s": [0.0, 1e-6],
              "frequency_hz": [3.2e9, 3.2e9], "swing_v": 0.5, "tail_ma": 5.0}
-    assert "bypass_open_s" not in blocks_bench.oscillator_measurements(corner, {"tuning": []}, start)["start"]
+    with pytest.raises(KeyError):
+        blocks_bench.oscillator_measurements(corner, {"tuning": []}, start)
     found = blocks_bench.oscillator_measurements(corner, {"tuning": []}, dict(start, bypass_open_s=3.2e-7))
     assert found["start"]["bypass_open_s"] == 3.2e-7 and found["start"]["band"] == 16

@@ -42,7 +42,7 @@ The oscillator osc is drawn (see "Layout" below), and every bench that uses it s
 | Reference spur (dBc), stretch | at most −45 | −51.4 | −57.7 | −54.4 | model, ci8 |
 | Bench logic failures, line coverage, reset unknowns | 0, at least 90%, 0 | 0, 99.2%, 0 | | | RTL in Verilator and Icarus, ci8 |
 
-Three rows of the specification miss, and each stands in `signoff/pending`. The temperature ramps at tt and ss_hot drop the lock flag once, with no cycle slip, after a hand-off whose tracking unit is about 12% larger than the equivalent. The tracking gear's integral step then needs 34 decisions of one sign to absorb the residual, over the loss limit of 32, and the run-length boost that would shorten that run has to be set together with the tracking gear's gains, which also set the jitter-transfer bandwidth (7.2 MHz at tt). Before the tail-gate filter the ss_hot ramps dropped lock 328 times from the bias reference's flicker. The transistor run's halves hold one sign at ss_hot and in the tracking half at ff_cold. At ss_hot the bench's verify run measured a settled fine step of 0.222 MHz from two restarted runs against 0.375 MHz within the code sweep, so the presets sat 0.62 MHz low (hold run 3.199292 GHz against 3.199909 predicted) and every decision was late. The same bench on the design before the filter read 0.713 MHz there and left the hold run 0.32 MHz off (`signoff sim signoff/klavik.toml loop --corner ss_hot` on cf3d565, 2026-12-23), so the estimate was already unreliable; whether the filter's slow node made it worse was not isolated (see `doc/failures.rst` and `signoff/pending`).
+Three rows of the specification miss on the built design, besides the three flow rows of the logic's flow, which is not built, and each stands in `signoff/pending`. The temperature ramps at tt and ss_hot drop the lock flag once, with no cycle slip, 33 to 34 late decisions after a hand-off, over the loss limit of 32, while the integrator climbs 1.5 fine units at the tracking gear's integral step. At tt the same ramp with a uniform tracking table drops none; at ss_hot it still drops once, so that drop is not isolated. The run-length boost that would shorten such runs has to be set together with the tracking gear's gains, which also set the jitter-transfer bandwidth (7.2 MHz at tt). Before the tail-gate filter the ss_hot ramps dropped lock 328 times from the bias reference's flicker. The transistor run's halves hold one sign at ss_hot and in the tracking half at ff_cold. At ss_hot the bench's verify run measured a settled fine step of 0.222 MHz from two restarted runs against 0.375 MHz within the code sweep, the hold run at the presets ran 0.62 MHz low (3.199292 GHz against 3.199909 predicted), and every decision was late. The same bench on the design before the filter read 0.713 MHz there and left the hold run 0.32 MHz off (`signoff sim signoff/klavik.toml loop --corner ss_hot` on cf3d565, 2026-12-23), so the estimate was already unreliable; whether the filter's slow node made it worse was not isolated (see `doc/failures.rst` and `signoff/pending`).
 
 The bias reference's noise at the tail node and the tank's own sources, from the model's phase noise by source (estimates from simulated device noise, extracted osc, ci8), in dBc/Hz:
 
