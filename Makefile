@@ -10,7 +10,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup test unit layout extracted layout-png osc loop loop-full blocks sampler logic crossings plots clean
+.PHONY: setup test unit layout extracted layout-png osc loop loop-full blocks sampler logic crossings plots timing-quick clean
 
 setup: $(VENV)/.done
 
@@ -65,6 +65,14 @@ test: setup extracted
 	signoff run signoff/klavik.toml; status=$$?; \
 	wait $$drawn; drawn_status=$$?; echo; cat build/osc-signoff.log; \
 	test $$status -eq 0 -a $$drawn_status -eq 0
+
+# quick synthesis of the RTL and its setup slack at ss_100C_1v60 and tt_025C_1v80, with no wires
+timing-quick:
+	rm -rf build/timing-quick && mkdir -p build/timing-quick
+	PDK_ROOT=$(PDK_ROOT) TIMING_DIR=build/timing-quick yosys -q -l build/timing-quick/synth.log -c flow/quick/synth.tcl
+	PDK_ROOT=$(PDK_ROOT) TIMING_DIR=build/timing-quick sta -no_init -no_splash -exit flow/quick/sta.tcl \
+		> build/timing-quick/sta.log 2>&1 || { tail -20 build/timing-quick/sta.log; exit 1; }
+	cat build/timing-quick/slack.txt
 
 unit: setup
 	$(PY) -m pytest -q

@@ -242,12 +242,12 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
      - early updates at the falling reference edge and passes through the lock windows, the gear shift, a multiply, three wide adds, two clamps and the decoder before the code flops. A rising-edge input delay would time it over a whole period.
      - high
      - early's input delay is set from the falling edge, and the next-state arithmetic is computed for both decisions from registered state, so early only selects.
-     - Pending on the logic at 100 MHz: flow_setup with the falling-edge input delay.
+     - The quick synthesis (``make timing-quick``, early's input delay from the falling edge, ss_100C_1v60, 5% derate, no wires): early's slack is given in ``rtl/README.md``. flow_setup with the same delay waits for the logic's flow.
    * - R24
      - In lock the feedback edge sits on the reference edge, so the Gray synchroniser samples the count as it changes, and the refinement's exact count fails about half the time on silicon.
      - high
      - Lock detection and refinement read a second synchroniser that samples on the falling reference edge.
-     - Pending on the logic at 100 MHz: bench logic case with feedback edges on the clock edge in either order.
+     - Bench logic case "ramp of hand-offs with the feedback edges on the rising clock edge" (feedback edges written before, with and after the clock in one time step), every hand-off refined. The unit tests of the twin's falling-edge count.
    * - R25
      - The bias reference's flicker reaches the tail through an unfiltered 72:1 mirror, −68 dBc/Hz at 100 kHz and −98 at 1 MHz at ss_hot, 21 dB above the tank's own sources. The ss_hot ramps drop lock 157 and 171 times with no slip, and none without that source.
      - high
@@ -257,7 +257,7 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
      - The tracking gear's integral step and the proportional swing give ζ near 0.38 at tt and 0.31 at ss_hot and about 7 MHz of bandwidth with 7.6 dB of peaking.
      - high
      - Tracking gains set for ζ of at least 0.7 and 2 to 4 MHz once the flicker is filtered, with each gear's gains, the detector's jitter, the linear bandwidth and ζ printed at every corner.
-     - Pending on the logic at 100 MHz: bandwidth at tt, jitter, ramp_slips.
+     - bandwidth, jitter and ramp_slips from the model at every corner, and the gear table with each gear's gains, the detector's jitter, the linear bandwidth and ζ (``model/README.md``).
    * - R27
      - A tail filter with a 5 µs time constant that standby discharges makes the tail and the frequency creep for about 15 µs after a wake, against a 2 µs relock.
      - high
@@ -267,7 +267,7 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
      - ζ of 0.7 cuts the tracking integral to about 0.005 MHz a cycle, so a gear shift that leaves 0.3 MHz settles 1.45 µs later, the R14 wake takes about 7 µs, and cold start passes 50 µs if the design equivalent is 12% off.
      - high
      - In tracking gear a run of more than 8 decisions of one sign uses the acquisition integral step until the sign changes.
-     - Pending on the logic at 100 MHz: relock_time and lock_time at every corner, bench logic cases with 0.3 MHz at the shift and the R14 wake.
+     - relock_time and lock_time from the model at every corner. Bench logic cases with 0.3 MHz at the shift (the fast one fails, see ``signoff/pending``) and the wake 470 ps late and 3 MHz slow. The boost's give-back is in ``doc/failures.rst``.
    * - R29
      - The tail filter cannot be held through standby: the keep-alive bias moves the diode's voltage 45 to 90 mV, an isolated capacitor leaks about 10 mV in 10 ms at 105 °C, and a cold start with no bypass needs 24 µs to charge it, while every band trim kicks the filtered gate.
      - high
@@ -287,17 +287,17 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
      - The integrator's next state runs from the integral through the stepped sum, the clamps, the sigma-delta, the proportional add and the decoder in one cycle: 41.7 ns at ss_100C_1v60 against 10 ns.
      - high
      - The proportional path keeps its latency and the integral path takes one more edge, with the tracking code and the hand-off flag delayed by exactly that edge.
-     - Pending on the logic at 100 MHz: the quick synthesis, then flow_setup at the slow and fast corners.
+     - The quick synthesis (``make timing-quick``, figures in ``rtl/README.md``). flow_setup at the slow and fast corners waits for the logic's flow.
    * - R33
      - Computed a cycle ahead, the gear-shift correction and the hand-off shift one edge late or fire twice, and the equivalent is then never refined after cold start.
      - high
      - shift, shift_late and the old gear's kp are registered and applied one edge later, the zone is tested per decision or on the registered integral, and holdoff loads from the registered flag.
-     - Pending on the logic at 100 MHz: bench logic cases on the first gear shift and a hand-off near the zone edge.
+     - Bench logic cases "first gear shift on the newest decision of the window" and "hand-offs at the zone edges with either decision, each refined", with the twin compared at every edge.
    * - R34
      - Merged adds change the clamp order, so at integral 16379 with a late decision the residue and the dither differ from the RTL's from then on.
      - medium
      - Base and residue come from the merged sum only when the integrator did not clamp.
-     - Pending on the logic at 100 MHz: bench logic case at the bank's ends with the twin compared every edge.
+     - Bench logic case "integrator at both ends of the fine bank, with the residue", with the twin compared at every edge.
 
 Open after these reviews
 ------------------------

@@ -233,10 +233,16 @@ Lock drops in the ss_hot ramps put on the smaller bank steps
    After the layout the pending list put the ramps' misses on the extracted oscillator's smaller bank steps. In the CI run of cf3d565 the ss_hot ramps dropped the lock flag 157 and 171 times with no cycle slip, and the tracking code ended at 17 and 20, so the bank never ran out. The up-ramp rerun from that run's parameters with the bias reference's source left out dropped lock 0 times, and with the reference floor left out still 89. The bias reference's flicker through the tail was the cause. With the tail-gate filter the same ramps drop the flag once (bench blocks at ss_hot, 2026-12-23).
 
 One lock drop a ramp after a hand-off
-   With the filter the up-ramp still drops the lock flag once at tt (21.5 °C) and at ss_hot (20.6 °C), with no cycle slip (CI of 8ba0fba). At tt the drop comes 34 decisions after a hand-off to tracking code 18: every decision after it is late while the integrator climbs from 5103 to 5487 (1.5 fine units) at the tracking gear's 12/256 unit a cycle, and the run passes the loss limit of 32. The equivalent was 11.95 units. The same ramp from that run's parameters drops none with the tracking table made uniform over the same span, none with every noise kind left out, and still one with any single kind left out (oscillator, divider, sampler or reference; 21.3 to 22.3 °C). At ss_hot the drop likewise comes 33 decisions after a hand-off (integrator 4924 to 5320, equivalent 11.25 units), but the uniform table still drops once, at 22.0 °C, so nothing isolated it there. A boost to the acquisition integral step (24/256 unit) after 8 decisions of one sign, tried in the twin with today's gains, lost lock in steady tracking (814 drops in 2^19 cycles at ss_hot) and no cold start settled. Not fixed here, since the boost has to be set together with the tracking gear's gains and the logic's latency. The ramps without a noise kind can be repeated with ``scripts/model_corner.py --ramps``; the uniform table and the traces came from a throwaway script around ``model.blocks.ramp``, which is not committed.
+   With the filter the up-ramp still drops the lock flag once at tt (21.5 °C) and at ss_hot (20.6 °C), with no cycle slip (CI of 8ba0fba). At tt the drop comes 34 decisions after a hand-off to tracking code 18: every decision after it is late while the integrator climbs from 5103 to 5487 (1.5 fine units) at the tracking gear's 12/256 unit a cycle, and the run passes the loss limit of 32. The equivalent was 11.95 units. The same ramp from that run's parameters drops none with the tracking table made uniform over the same span, none with every noise kind left out, and still one with any single kind left out (oscillator, divider, sampler or reference; 21.3 to 22.3 °C). At ss_hot the drop likewise comes 33 decisions after a hand-off (integrator 4924 to 5320, equivalent 11.25 units), but the uniform table still drops once, at 22.0 °C, so nothing isolated it there. A boost to the acquisition integral step (24/256 unit) after 8 decisions of one sign, tried in the twin with today's gains, lost lock in steady tracking (814 drops in 2^19 cycles at ss_hot) and no cold start settled. The new tracking gear with the run-length boost and its give-back (the notes below) drops none in either ramp at tt or ss_hot on the same parameters, with only the logic changed. The ramps without a noise kind can be repeated with ``scripts/model_corner.py --ramps``; the uniform table and the traces came from a throwaway script around ``model.blocks.ramp``, which is not committed.
 
 Temperature correction missed the end bands by 6 MHz
    The correction c0 + c1 u + c2 S (F + P) + c3 T met the spot points of the middle band within about 1 MHz, but missed bands 0 and 31 by 2.4 to 8.3 MHz, 1.9 MHz rms at 27 °C and 2.9 MHz rms at 105 °C at ff_cold (bench blocks at ff_cold, 2026-12-23), which the bound of 1 MHz refused. The correction moves every band alike, while the measured end bands drift against the middle ones. A term in u^2 brings the same points to 0.56 and 0.73 MHz rms.
 
 Bandwidth of 8.5 MHz at tt
-   The jitter-transfer bandwidth is set by the proportional path (0.24 ps a cycle against 0.99 ps of detector input jitter) with the strong tracking integral adding 7 dB of peaking, which a linear loop with the two-cycle latency reproduces (8.7 MHz). Three attempts were recorded in the model: the proportional step scaled down (0.054 MHz gave 6.9 MHz), the tracking integral gain cut from 12 to 3 (7.4 MHz), and a grid of both, in which nothing below 5.6 MHz held lock. The oscillator's flicker FM, 98.5% of it from the bias reference through the tail, meets the reference floor near 4.6 MHz, so a narrower loop lets the slow phase error outgrow the detector's white noise and lock drops. In the model, a tail-gate filter at 30 kHz or lower, a tracking gear that drops to an integral gain of 1 and half the proportional gain after 256 cycles, and wider loss limits give 2.95 MHz with 0.51 ps of jitter and no lock drops. The filter is now built, with its pole at 1.3 kHz, and the model on the extracted oscillator gives 7.2 MHz at tt (bench blocks of 2026-12-23) against 6.5 MHz before it. The tracking gear's gains are not changed yet, so the row stays open.
+   The jitter-transfer bandwidth is set by the proportional path (0.24 ps a cycle against 0.99 ps of detector input jitter) with the strong tracking integral adding 7 dB of peaking, which a linear loop with the two-cycle latency reproduces (8.7 MHz). Three attempts were recorded in the model: the proportional step scaled down (0.054 MHz gave 6.9 MHz), the tracking integral gain cut from 12 to 3 (7.4 MHz), and a grid of both, in which nothing below 5.6 MHz held lock. The oscillator's flicker FM, 98.5% of it from the bias reference through the tail, meets the reference floor near 4.6 MHz, so a narrower loop lets the slow phase error outgrow the detector's white noise and lock drops. In the model, a tail-gate filter at 30 kHz or lower, a tracking gear that drops to an integral gain of 1 and half the proportional gain after 256 cycles, and wider loss limits give 2.95 MHz with 0.51 ps of jitter and no lock drops. The filter is now built, with its pole at 1.3 kHz, and the model on the extracted oscillator gives 7.2 MHz at tt (bench blocks of 2026-12-23) against 6.5 MHz before it. The tracking gear's gains were then set with the logic's new latency (the next two notes).
+
+Run-length boost limit-cycled in steady tracking
+   With one prop unit of swing, steady tracking at tt gives runs of one sign longer than 8 about 14 to 35 times in 10^4 cycles (model on the parameters of the CI run of 8ba0fba, tracking integral step 3 or 4/1024, no boost). A boost to the acquisition's integral step (96/1024 a cycle) on those runs turned into a relaxation oscillation of about ±7 ps and 50 cycles: the cold start of the same run never settled within the 15 ps spread. The boost adds a frequency ramp that the proportional step (±0.04 MHz) cannot hold, and at the sign change the integrator sits as far past the right code as it started before it. Giving back half of the boosted steps at the sign change left the same limit cycle, because the phase grows for the 8 decisions before the boost and the decision's latency, so the turn comes earlier than halfway through the ramp. Giving back the steps past the estimated turn, T^2 / (2 (T + 11)) of a ramp of T steps, settles the cold start at 3884 cycles, with no run longer than 22 in 2^16 cycles of tracking and 0.40 ps of jitter against 0.38 without the boost (the same model runs, only the give-back changed).
+
+Tracking bandwidth of 1.5 MHz with one prop unit of swing
+   With the swing halved from two prop units to one, as the integral step had to fall for a damping factor of 0.7, the model gave 1.5 to 1.9 MHz at tt for integral steps of 2 to 4/1024, and with two units 3.8 to 4.4 MHz (model on the parameters of the CI run of 8ba0fba). The prop bank has no step in between, so 72/1024 of a fine unit now rides on the sigma-delta's input as well, whose signal transfer is one, and the model gives 3.39 MHz at tt, 2.80 at ss_hot and 3.58 at ff_cold.

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from model import controller as twin
+from model import gears
 from model import noise as noise_model
 from model import spectra
 from model.loop import Loop, Trace, Watch
@@ -233,6 +234,33 @@ def jitter_figure(parameters, found, record, log):
     log(f"jitter {found['jitter_ps']:.3f} ps from the device sources")
 
 
+def gear_table(loop, trace, bandwidth_hz, record, log):
+    """Each gear's gains and its linear estimate, with the jitter at the detector's input taken from the tracking
+    run (the spread of the sampled phase error and the sampler's own noise), and the tracking gear's estimate again
+    with the jitter at which it gives the simulated bandwidth."""
+    phase = np.asarray(trace.phase_s)
+    sigma = math.sqrt(float(np.var(phase)) + loop.plant.sampler_sigma ** 2)
+    band, fine, _, track = trace.codes[-1]
+    rows = gears.table(loop.plant, band, fine, track, sigma, CARRIER_HZ)
+    tracking = rows[0]
+    fitted_sigma = gears.matching_jitter(tracking.kp_hz, tracking.ki_hz, bandwidth_hz, CARRIER_HZ)
+    fitted = gears.linear_estimate(tracking.kp_hz, tracking.ki_hz, fitted_sigma, CARRIER_HZ)
+    record["gears"] = {"detector_jitter_s": sigma, "latency_edges": {"proportional": gears.PROPORTIONAL_LATENCY,
+                                                                     "integral": gears.INTEGRAL_LATENCY},
+                       "rows": [dataclasses.asdict(row) for row in rows],
+                       "tracking_matched": {"detector_jitter_s": fitted_sigma, "zeta": fitted[1],
+                                            "peaking_db": fitted[2]}}
+    log(f"gears: detector jitter {sigma * 1e12:.3f} ps in the tracking run; a decision moves the proportional path "
+        f"{gears.PROPORTIONAL_LATENCY} edge and the integral {gears.INTEGRAL_LATENCY} edges after its own")
+    for row in rows:
+        linear = (f"linear bandwidth {row.bandwidth_hz / 1e6:.2f} MHz, zeta {row.zeta:.2f}, peaking "
+                  f"{row.peaking_db:.1f} dB" if math.isfinite(row.bandwidth_hz)
+                  else f"outside the linear range (zeta {row.zeta:.2f})")
+        log(f"gear {row.name}: Kp {row.kp_hz / 1e6:.4f} MHz, Ki {row.ki_hz / 1e6:.5f} MHz a cycle, {linear}")
+    log(f"gear tracking: the linear estimate gives the simulated {bandwidth_hz / 1e6:.2f} MHz with a detector jitter "
+        f"of {fitted_sigma * 1e12:.3f} ps, and then zeta {fitted[1]:.2f} and {fitted[2]:.1f} dB of peaking")
+
+
 def bandwidth_figure(parameters, found, record, log):
     """Jitter transfer with the device sources and the reference floor."""
     _, noisy, _ = cold_start(parameters, noise=True)
@@ -245,6 +273,7 @@ def bandwidth_figure(parameters, found, record, log):
                                                                    JITTER_SEGMENT) * 1e12
     log(f"jitter {record['jitter_with_reference_ps']:.3f} ps with the reference floor")
     found["bw_mhz"] = spectra.bandwidth(frequency, response, 0.2e6) / 1e6
+    gear_table(noisy, trace, found["bw_mhz"] * 1e6, record, log)
 
 
 def phase_noise_figure(parameters, found, record, log):

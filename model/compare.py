@@ -33,8 +33,8 @@ def held_loop(fitted):
     """The twin in manual mode with the presets held and the divider released, noise off, set up by the same
     register writes as the settling run."""
     loop = Loop(FittedParameters(fitted), noise=False)
-    # the settling run writes the hand-off equivalent of its fitted steps, in 1/256 fine unit
-    loop.write(twin.EQUIV, int(round(256 * fitted["track_step_hz"] / fitted["fine_step_hz"])))
+    # the settling run writes the hand-off equivalent of its fitted steps, in 1/1024 fine unit
+    loop.write(twin.EQUIV, int(round(twin.ONE * fitted["track_step_hz"] / fitted["fine_step_hz"])))
     loop.write(twin.PRESET, fitted["track"] << 16 | fitted["fine"] << 8 | fitted["band"])
     loop.write(twin.CTRL, 0b1101)
     count = loop.run(SETTLE_LIMIT, until=lambda run: run.outputs.state == twin.HOLD and run.controller.settled)

@@ -6,7 +6,9 @@ edge is written back as soon as its own block has used it."""
 
 import dataclasses
 
-FRACTION_BITS = 8
+FRACTION_BITS = 10
+ONE = 1 << FRACTION_BITS
+FRACTION_MASK = ONE - 1
 INTEGRAL_MAX = 64 << FRACTION_BITS
 COUNT_MASK = 0xFFF
 
@@ -32,7 +34,19 @@ OVERRIDE_GEARS = (None, ACQUISITION, TRACKING, WAKE_GEAR)
 CTRL, PRESET, DIVIDER, GEAR, EQUIV, STATUS, CODES, TIMING = range(0x00, 0x20, 4)
 
 # loop filter
-KP_ACQUIRE, KI_ACQUIRE, KI_TRACK, KP_WAKE, KI_WAKE = 3, 24, 12, 16, 192
+KP_ACQUIRE, KI_ACQUIRE, KI_TRACK, KP_WAKE, KI_WAKE = 3, 96, 3, 16, 768
+# tracking gear: prop swings one unit, and KP_TRACK/1024 of a fine unit rides on the sigma-delta's input
+PROP_EARLY, PROP_LATE = 0b01, 0b11
+KP_TRACK = 72
+# A run of one sign longer than RUN_BOOST takes the acquisition integral step in tracking gear. At the sign change
+# that ends it the integrator gives back the boosted steps taken after the phase turned: for a phase that grows for
+# BOOST_LEAD decisions and then bends back under a steady ramp of T steps, the turn comes T^2 / (2 (T + BOOST_LEAD))
+# steps into the ramp. BOOST_LEAD is the run before the boost plus three edges of decision latency.
+RUN_BOOST = 8
+BOOST_LEAD = RUN_BOOST + 3
+BOOST_COUNT_MAX = 63
+GIVEBACK = tuple(KI_ACQUIRE * steps * (steps + 2 * BOOST_LEAD) // (2 * (steps + BOOST_LEAD))
+                 for steps in range(BOOST_COUNT_MAX + 1))
 GEAR_SETTLE = 64
 SHIFT_DWELL, WAKE_DWELL = 32, 16
 
@@ -40,7 +54,7 @@ SHIFT_DWELL, WAKE_DWELL = 32, 16
 HANDOFF_ZONE, WAKE_ZONE = 8, 16
 HANDOFF_HOLDOFF, WAKE_HOLDOFF = 64, 8
 BLOCK = 64
-TOLERANCE = BLOCK * 64
+TOLERANCE = BLOCK * ONE // 4
 
 # band search
 SETTLE, WINDOW, TARGET, REACH, TRIM_GAIN = 8, 512, 512, 4, 21
@@ -125,12 +139,14 @@ class Controller:
         self.preset_band, self.preset_fine, self.preset_track = 16, 32, 16
         self.divider_preset = 0
         self.gear_override = self.gain_override = self.kp_override = self.ki_override = 0
-        self.equivalent = 2688
+        self.equivalent = 10752
         self.bias_wait, self.oscillator_wait = 20, 10
 
-        # feedback counter: edges since the divider's release, and the two synchroniser flops
+        # feedback counter: edges since the divider's release, the two rising-edge synchroniser flops and the
+        # falling-edge one's second flop
         self.fb_edges_total = 0
         self.sync_first = self.sync_second = 0
+        self.fall_second = 0
 
         # sequencer
         self.state = OFF
@@ -157,6 +173,9 @@ class Controller:
         # loop filter
         self.integral = 32 << FRACTION_BITS
         self.residue = 0
+        self.adjustment = 0
+        self.shift_pending = 0
+        self.boosted = 0
         self.auto_gear = ACQUISITION
         self.gear_age = 0
         self.fine = 32
@@ -173,9 +192,11 @@ class Controller:
         self.measure_step = 0
         self.measure_up = 0
         self.first_change = 0
-        self.measure_done = 0
-        self.track_count = 16
+        self.measure_done = self.measure_fail = 0
+        self.track_count = self.track = 16
+        self.pending_up = self.pending_down = self.applied = 0
         self.handoff = 0
+        self.done = self.end_blocks = self.pair_total = self.ended_total = self.ended_before = self.count_end = 0
 
         # lock detection
         self.history = 0
@@ -207,24 +228,30 @@ class Controller:
         return values.get(address)
 
     def outputs(self):
-        return Outputs(self.band, self.fine, ones(self.prop), self.track_count, self.tracking, self.handoff, self.lock,
+        return Outputs(self.band, self.fine, ones(self.prop), self.track, self.tracking, self.handoff, self.lock,
                        self.bias_en, self.bias_bypass, self.osc_en, self.buf_en, self.div_rst_n, self.div_preset,
                        self.state, self.standby_pending, self.failure)
 
-    def step(self, early, fb_edges):
-        self.edge(early, fb_edges)
+    def step(self, early, fb_edges, fb_first_half=None):
+        self.edge(early, fb_edges, fb_first_half)
         return self.outputs()
 
-    def edge(self, early, fb_edges):
-        """step() without building the outputs, for loops that read the output registers directly."""
+    def edge(self, early, fb_edges, fb_first_half=None):
+        """step() without building the outputs, for loops that read the output registers directly. fb_edges counts
+        the feedback edges of the period that this edge ends, and fb_first_half those of them that came before the
+        falling reference edge (all of them when None)."""
         early = 1 if early else 0
         if fb_edges not in (0, 1, 2):
             raise ValueError(f"fb_edges must be 0, 1 or 2, not {fb_edges}")
+        first_half = fb_edges if fb_first_half is None else fb_first_half
+        if not 0 <= first_half <= fb_edges:
+            raise ValueError(f"fb_first_half must lie in 0 to {fb_edges}, not {fb_first_half}")
 
-        # feedback counter, held in reset while the divider is
+        # feedback counter, held in reset while the divider is, and its two synchronisers
         div_rst_n = self.div_rst_n
         fb_total = (self.fb_edges_total + fb_edges) & COUNT_MASK if div_rst_n else 0
-        fb_count = self.sync_second
+        fall_sample = (self.fb_edges_total + first_half) & COUNT_MASK if div_rst_n else 0
+        fb_count, fb_fall = self.sync_second, self.fall_second
 
         # gear in use and bank ends, from the registers
         auto_gear, gear_override = self.auto_gear, self.gear_override
@@ -256,7 +283,9 @@ class Controller:
             elif gear == TRACKING:
                 state_next = TRACK
         elif state == MEASURE:
-            if self.measure_done:
+            if self.measure_fail:
+                state_next = FAILURE
+            elif self.measure_done:
                 state_next, self.measured = ACQUIRE, 1
         elif state == WAKE:
             if gear == TRACKING:
@@ -395,7 +424,10 @@ class Controller:
             # decision history, newest in bit 0
             history_before, filled = self.history, self.filled
             history = (history_before << 1 | early) & HISTORY_MASK
-            if filled and early == history_before & 1:
+            same = filled and early == history_before & 1
+            # a decision that makes a run of one sign longer than RUN_BOOST
+            boost = same and self.run_length >= RUN_BOOST
+            if same:
                 run_length = self.run_length
                 run_length = run_length + 1 if run_length < 63 else 63
             else:
@@ -431,57 +463,53 @@ class Controller:
                                      and ((history ^ history >> 1) & HISTORY_KEPT).bit_count() >= least_changes
                                      and not long_run(history, 64, run_limit)))
 
-            # the first feedback block starts two cycles after the loop, as the synchroniser shows the count two
-            # cycles late
+            # feedback blocks read the falling-edge count; the first starts two cycles after the loop
             if self.lock_block_wait:
                 self.lock_block_wait -= 1
-                self.lock_block_start = fb_count
+                self.lock_block_start = fb_fall
             else:
                 lock_block_phase = self.lock_block_phase
                 self.lock_block_phase = (lock_block_phase + 1) & 63
                 if lock_block_phase == 63:
-                    self.lock_block_count = (fb_count - self.lock_block_start) & COUNT_MASK
-                    self.lock_block_start, self.lock_block_valid = fb_count, 1
+                    self.lock_block_count = (fb_fall - self.lock_block_start) & COUNT_MASK
+                    self.lock_block_start, self.lock_block_valid = fb_fall, 1
 
-            # loop filter gains and the stepped integrator
+            # loop filter gains, with the acquisition step in tracking gear while a run is too long
             if self.gain_override:
                 kp, ki = self.kp_override, self.ki_override
             elif gear == TRACKING:
-                kp, ki = KP_ACQUIRE, KI_TRACK
+                kp, ki = KP_ACQUIRE, KI_ACQUIRE if boost else KI_TRACK
             elif gear == WAKE_GEAR:
                 kp, ki = KP_WAKE, KI_WAKE
             else:
                 kp, ki = KP_ACQUIRE, KI_ACQUIRE
-            stepped = integral - ki if early else integral + ki
 
-            # automatic hand-off
+            # automatic hand-off, tested on the registered integral while none is pending
+            pending_up, pending_down = self.pending_up, self.pending_down
+            pending = pending_up or pending_down
+            whole = integral >> FRACTION_BITS
             holdoff = self.holdoff
             up = down = up_auto = down_auto = False
-            if holdoff == 0 and not measure:
+            if holdoff == 0 and not measure and not pending:
                 zone = WAKE_ZONE if gear == WAKE_GEAR else HANDOFF_ZONE
-                whole = stepped >> FRACTION_BITS
                 if whole >= 64 - zone and track_count < 32:
                     up = up_auto = True
                 elif whole < zone and track_count > 0:
                     down = down_auto = True
 
-            # sums of the integrator over blocks, and the measuring and refining steps that end with a block
-            block_phase, block_total = self.block_phase, self.block_sum + integral
+            # block arithmetic, one edge after the block ended
             measure_step = self.measure_step
             size = self.equivalent
             ending = 0
+            first_raw = 1
             refine_finish = False
-            if block_phase == BLOCK - 1:
-                blocks, newest = self.blocks, self.newest
-                pair_total = newest + block_total
-                if measure and blocks == 2:
+            measure_done = measure_fail = 0
+            if self.done and self.end_blocks == 2:
+                pair_total = self.pair_total
+                if measure:
                     ending = measure_step
                 measure_up = self.measure_up
-                first_up = track_count == 0 or (track_count < 32 and integral >> FRACTION_BITS >= 32)
-                if ending == 1:
-                    up, down = up or first_up, down or not first_up
-                elif ending == 2:
-                    up, down = up or not measure_up, down or measure_up
+                first_up = track_count == 0 or (track_count < 32 and whole >= 32)
 
                 # change of the settled integrator across a step, positive for a step of the expected sign
                 change_up = (measure_up ^ (ending == 3)) if measure else self.refine_up
@@ -489,67 +517,88 @@ class Controller:
 
                 # the first measuring step's change sizes the step back, and the mean of both is written at the end
                 equivalent = size
-                first_estimate = clamp((change + BLOCK) >> 7, 0, 0xFFFF)
-                refine_finish = self.refine_active and not measure and blocks == 2
-                if ending == 3:
-                    equivalent_update = True
-                    equivalent_found = clamp((self.first_change + change + 2 * BLOCK) >> 8, 0, 0xFFFF)
+                first_raw = (change + BLOCK) >> 7
+                first_estimate = clamp(first_raw, 0, 0xFFFF)
+                refine_finish = self.refine_active and not measure
+                if ending == 1:
+                    up, down = up or first_up, down or not first_up
                 elif ending == 2:
-                    equivalent_update, equivalent_found, size = True, first_estimate, first_estimate
-                elif (refine_finish and abs(block_total - newest) <= TOLERANCE
-                      and ((fb_count - self.refine_start) & COUNT_MASK) == 3 * BLOCK):
-                    equivalent_update = True
-                    equivalent_found = clamp(equivalent + ((change - 2 * BLOCK * equivalent + 2 * BLOCK) >> 8), 0,
-                                             0xFFFF)
+                    size = first_estimate
+                    if first_raw > 0:
+                        up, down = up or not measure_up, down or measure_up
+                        equivalent_update, equivalent_found = True, first_estimate
+                    else:
+                        measure_fail = 1
+                elif ending == 3:
+                    measured = (self.first_change + change + 2 * BLOCK) >> 8
+                    if measured > 0:
+                        equivalent_update, equivalent_found, measure_done = True, clamp(measured, 0, 0xFFFF), 1
+                    else:
+                        measure_fail = 1
+                elif (refine_finish and abs(self.ended_total - self.ended_before) <= TOLERANCE
+                      and ((self.count_end - self.refine_start) & COUNT_MASK) == 3 * BLOCK):
+                    refined = equivalent + ((change - 2 * BLOCK * equivalent + 2 * BLOCK) >> 8)
+                    if refined > 0:
+                        equivalent_update, equivalent_found = True, clamp(refined, 0, 0xFFFF)
             offset = -size if up else size if down else 0
-            handoff = up or down
             if load_track:
                 track_next = min(load_track_value, 32)
             else:
-                track_next = track_count + 1 if up else track_count - 1 if down else track_count
-            if handoff:
+                track_next = track_count + 1 if pending_up else track_count - 1 if pending_down else track_count
+            if pending:
                 self.holdoff = (WAKE_HOLDOFF if gear == WAKE_GEAR else HANDOFF_HOLDOFF) - 1
             elif holdoff:
                 self.holdoff = holdoff - 1
+            self.pending_up, self.pending_down = int(up), int(down)
+            handoff, self.applied = self.applied, int(pending)
 
-            # refinement after an automatic hand-off
+            # refinement after an automatic hand-off, its feedback count taken on the edge that applies it
+            blocks, newest, previous = self.blocks, self.newest, self.previous
             if measure:
                 self.refine_active = 0
             elif up_auto or down_auto:
-                newest, previous = self.newest, self.previous
-                self.refine_active = int(self.blocks >= 2 and abs(newest - previous) <= TOLERANCE)
-                self.refine_up, self.reference, self.refine_start = int(up_auto), newest + previous, fb_count
+                self.refine_active = int(blocks >= 2 and abs(newest - previous) <= TOLERANCE)
+                self.refine_up, self.reference = int(up_auto), newest + previous
             elif refine_finish:
                 self.refine_active = 0
+            if pending and not measure:
+                self.refine_start = fb_fall
 
             # measurement steps
-            self.measure_done = 0
+            self.measure_done, self.measure_fail = measure_done, measure_fail
             if not measure:
                 self.measure_step = 0
             elif measure_step == 0:
                 self.measure_step = 1
             elif ending == 1:
                 self.measure_step, self.measure_up, self.reference = 2, int(first_up), pair_total
-            elif ending == 2:
+            elif ending == 2 and first_raw > 0:
                 self.measure_step, self.first_change, self.reference = 3, change, pair_total
             elif ending == 3:
-                self.measure_step, self.measure_done = 4, 1
+                self.measure_step = 4
 
-            # blocks restart at every step of the tracking bank
-            if handoff or (measure and measure_step == 0):
+            # blocks restart on the edge that applies a step of the tracking bank
+            block_phase, block_total = self.block_phase, self.block_sum + integral
+            self.done = 0
+            if pending or (measure and measure_step == 0):
                 self.block_phase = self.block_sum = self.blocks = 0
             else:
                 self.block_phase = (block_phase + 1) & (BLOCK - 1)
                 if block_phase == BLOCK - 1:
                     self.previous, self.newest, self.block_sum = newest, block_total, 0
                     self.blocks = blocks + 1 if blocks < 7 else 7
+                    self.done, self.end_blocks = 1, blocks
+                    self.pair_total, self.ended_total, self.ended_before = newest + block_total, block_total, newest
+                    self.count_end = fb_fall
                 else:
                     self.block_sum = block_total
 
-            # a shift once the window holds after a dwell in the gear, held back in acquisition for the measurement
+            # a shift once the window holds after a dwell in the gear, held back in acquisition for the measurement,
+            # taken one edge later with its correction
             shift = held = False
             correction = 0
-            if auto_gear != TRACKING and self.gear_age >= (WAKE_DWELL if auto_gear == WAKE_GEAR else SHIFT_DWELL):
+            if (auto_gear != TRACKING and not self.shift_pending
+                    and self.gear_age >= (WAKE_DWELL if auto_gear == WAKE_GEAR else SHIFT_DWELL)):
                 if auto_gear == WAKE_GEAR:
                     early_count = (history & 0xFFFF).bit_count()
                     shift = (filled >= 16 and ((history ^ history >> 1) & 0x7FFF).bit_count() >= WAKE_SHIFT_CHANGES
@@ -563,36 +612,51 @@ class Controller:
                 if shift:
                     held = auto_gear == ACQUISITION and ((state == ACQUIRE and not manual_run and not measured)
                                                          or state == MEASURE)
-                    # at an automatic shift the integrator takes the mean code applied over the shift window
+                    # the integrator takes the mean code applied over the shift window
                     if not held and gear_override == 0:
-                        correction = kp * late_sum * (16 if auto_gear == WAKE_GEAR else 8)
+                        correction = kp * late_sum * (ONE // 16 if auto_gear == WAKE_GEAR else ONE // 32)
             if load_fine:
                 integral_next = min(load_fine_value, 64) << FRACTION_BITS
             else:
-                integral_next = stepped + offset + correction
+                integral_next = integral - ki if early else integral + ki
+                integral_next += self.adjustment
                 if integral_next < 0:
                     integral_next = 0
                 elif integral_next > INTEGRAL_MAX:
                     integral_next = INTEGRAL_MAX
+            # a boosted run gives back its steps past the phase's turn at the sign change that ends it
+            giveback = 0
+            if gear == TRACKING and not self.gain_override:
+                if boost:
+                    self.boosted = min(self.boosted + 1, BOOST_COUNT_MAX)
+                elif self.boosted:
+                    giveback = -GIVEBACK[self.boosted] if early else GIVEBACK[self.boosted]
+                    self.boosted = 0
+            else:
+                self.boosted = 0
+            self.adjustment = offset + correction + giveback
 
-            # first-order sigma-delta on the fraction
-            dither = self.residue + (integral_next & 0xFF)
-            fine = (integral_next >> FRACTION_BITS) + (dither >> FRACTION_BITS)
+            # fine code from the registered integral and residue through a first-order sigma-delta
+            dither = self.residue + (integral & FRACTION_MASK)
+            if gear == TRACKING and not self.gain_override:
+                dither += -KP_TRACK if early else KP_TRACK
+            fine = whole + (dither >> FRACTION_BITS)
             if gear == TRACKING:
-                self.prop = 0b00 if early else 0b11
+                self.prop = PROP_EARLY if early else PROP_LATE
             else:
                 fine += -kp if early else kp
                 self.prop = 0b01
-            self.residue = dither & 0xFF
+            self.residue = dither & FRACTION_MASK
             self.fine = 0 if fine < 0 else 64 if fine > 64 else fine
 
             # gear rule: wake, then acquisition, then tracking, and back to acquisition on a loss of lock
             if auto_gear == TRACKING:
                 gear_next = ACQUISITION if loss and (lock or self.gear_age == GEAR_SETTLE) else TRACKING
-            elif shift and not held:
+            elif self.shift_pending:
                 gear_next = TRACKING if auto_gear == ACQUISITION else ACQUISITION
             else:
                 gear_next = auto_gear
+            self.shift_pending = 1 if shift and not held else 0
             if gear_next != auto_gear:
                 self.gear_age = 0
             elif self.gear_age < GEAR_SETTLE:
@@ -601,13 +665,15 @@ class Controller:
             # with the loop held, windows, blocks and steps restart and the codes are loaded or kept
             history = filled = run_length = end_age = since_wake = lock_next = 0
             self.lock_block_phase, self.lock_block_valid = 0, 0
-            self.lock_block_wait, self.lock_block_start = 2, fb_count
-            held = handoff = False
+            self.lock_block_wait, self.lock_block_start = 2, fb_fall
+            held = False
             track_next = min(load_track_value, 32) if load_track else track_count
-            self.holdoff = self.refine_active = self.measure_step = self.measure_done = 0
-            self.block_phase = self.block_sum = self.blocks = 0
+            handoff, self.applied = self.applied, 0
+            self.pending_up = self.pending_down = self.adjustment = self.shift_pending = self.boosted = 0
+            self.holdoff = self.refine_active = self.measure_step = self.measure_done = self.measure_fail = 0
+            self.block_phase = self.block_sum = self.blocks = self.done = 0
             integral_next = min(load_fine_value, 64) << FRACTION_BITS if load_fine else integral
-            self.fine = clamp(integral_next >> FRACTION_BITS, 0, 64)
+            self.fine = clamp(integral >> FRACTION_BITS, 0, 64)
             self.prop, self.residue = 0b01, 0
             # the loop starts in wake gear after a standby and after the preset search of a cold start
             wake = state in WAKE_STATES or (not manual_run and (state == PRESET_SEARCH or state == ACQUIRE))
@@ -622,7 +688,7 @@ class Controller:
                               equivalent_found if equivalent_update else None)
 
         # commit the rest
-        self.integral, self.track_count, self.handoff = integral_next, track_next, 1 if handoff else 0
+        self.integral, self.track_count, self.track, self.handoff = integral_next, track_next, track_count, handoff
         self.history, self.filled, self.run_length = history & HISTORY_KEPT, filled, run_length
         self.end_age, self.since_wake, self.lock = end_age, since_wake, lock_next
         self.timer, self.div_rst_n, self.div_preset = timer_next, div_rst_n_next, div_preset
@@ -633,17 +699,17 @@ class Controller:
                                  if run and saturated and state_next == state else 0)
         self.standby_pending = 1 if (enable and standby_request and state_next != STANDBY
                                      and state_next != FAILURE) else 0
-        self.sync_second, self.sync_first = self.sync_first, fb_total
+        self.sync_second, self.sync_first, self.fall_second = self.sync_first, fb_total, fall_sample
         self.fb_edges_total = fb_total if div_rst_n_next else 0
 
     # register block
 
     def _commit_regs(self, divider_found, equivalent_found):
-        """APB writes of this edge, then the divider preset found by the search and the measured equivalent, each
-        unless written in the same edge (None when there is none)."""
+        """APB writes of this edge, then the divider preset found by the search, which wins over a write in the same
+        edge, and the measured equivalent unless written in the same edge (None when there is none)."""
         writes = self.pending
         self.pending = []
-        divider_written = equivalent_written = False
+        equivalent_written = False
         for address, data in writes:
             if address == CTRL:
                 self.enable, self.standby_request = data & 1, data >> 1 & 1
@@ -651,15 +717,15 @@ class Controller:
             elif address == PRESET:
                 self.preset_band, self.preset_fine, self.preset_track = data & 0x1F, data >> 8 & 0x7F, data >> 16 & 0x3F
             elif address == DIVIDER:
-                self.divider_preset, divider_written = data & 0xF, True
+                self.divider_preset = data & 0xF
             elif address == GEAR:
                 self.gear_override, self.gain_override = data & 3, data >> 2 & 1
-                self.kp_override, self.ki_override = data >> 8 & 0x1F, data >> 16 & 0xFF
+                self.kp_override, self.ki_override = data >> 8 & 0x1F, data >> 16 & 0x3FF
             elif address == EQUIV:
                 self.equivalent, equivalent_written = data & 0xFFFF, True
             elif address == TIMING:
                 self.bias_wait, self.oscillator_wait = data & 0xFF, data >> 8 & 0xFF
-        if divider_found is not None and not divider_written:
+        if divider_found is not None:
             self.divider_preset = divider_found
         if equivalent_found is not None and not equivalent_written:
             self.equivalent = equivalent_found

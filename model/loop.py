@@ -16,6 +16,7 @@ class Trace:
     lock: list = dataclasses.field(default_factory=list)
     state: list = dataclasses.field(default_factory=list)
     codes: list = dataclasses.field(default_factory=list)
+    decision: list = dataclasses.field(default_factory=list)
 
 
 @dataclasses.dataclass
@@ -41,7 +42,7 @@ class Loop:
         self.switched = self.plant.start.opening is not None
         self.outputs = self.controller.outputs()
         self.early = 0
-        self.fb_edges = 0
+        self.fb_edges = self.fb_first_half = 0
         self.cycle = 0
         self.edges_total = 0
         self.slip_index = None
@@ -60,7 +61,7 @@ class Loop:
         lock flag."""
         controller, plant = self.controller, self.plant
         edge, advance = controller.edge, plant.advance
-        early, fb_edges = self.early, self.fb_edges
+        early, fb_edges, first_half = self.early, self.fb_edges, self.fb_first_half
         temperature = plant.temperature_c
         edges_total, cycle, slip_index = self.edges_total, self.cycle, self.slip_index
         locked = self.outputs.lock
@@ -68,12 +69,12 @@ class Loop:
         bypass = 0
         if trace is not None:
             records = (trace.phase_s.append, trace.output_s.append, trace.reference_s.append, trace.lock.append,
-                       trace.state.append, trace.codes.append)
+                       trace.state.append, trace.codes.append, trace.decision.append)
         count = 0
         for count in range(1, cycles + 1):
             # the twin's output registers, which the analog sees until the next edge
-            edge(early, fb_edges)
-            band, fine, track = controller.band, controller.fine, controller.track_count
+            edge(early, fb_edges, first_half)
+            band, fine, track = controller.band, controller.fine, controller.track
             prop, lock = controller.prop.bit_count(), controller.lock
             if ramp_c_per_cycle:
                 temperature += ramp_c_per_cycle
@@ -83,6 +84,7 @@ class Loop:
             early, fb_edges, error = advance(band, fine, prop, track,
                                              controller.bias_en and (controller.osc_en or not OSC_EN_INPUT),
                                              controller.div_rst_n, controller.div_preset, bypass)
+            first_half = plant.first_half
             cycle += 1
             edges_total += fb_edges
 
@@ -104,8 +106,9 @@ class Loop:
                 locked = lock
 
             if trace is not None:
-                phase, output, reference, locks, states, codes = records
+                phase, output, reference, locks, states, codes, decisions = records
                 phase(error)
+                decisions(plant.retimed)
                 output(plant.oscillator_error_s)
                 reference(plant.reference_s)
                 locks(lock)
@@ -113,9 +116,11 @@ class Loop:
                 codes((band, fine, prop, track))
             if until is not None:
                 self.early, self.fb_edges, self.outputs = early, fb_edges, controller.outputs()
+                self.fb_first_half = first_half
                 self.edges_total, self.cycle, self.slip_index = edges_total, cycle, slip_index
                 if until(self):
                     return count
         self.early, self.fb_edges, self.outputs = early, fb_edges, controller.outputs()
+        self.fb_first_half = first_half
         self.edges_total, self.cycle, self.slip_index = edges_total, cycle, slip_index
         return count

@@ -46,6 +46,7 @@ class Sample:
     fb_edges: int
     phase_error_s: float
     frequency_hz: float
+    fb_first_half: int
 
 
 class PlantError(RuntimeError):
@@ -202,6 +203,7 @@ class Plant:
         self.phase_error_s = math.nan
         self.reference_s = 0.0
         self.periods = 0
+        self.first_half = 0
         self.release_phase_error_s = None
 
     @staticmethod
@@ -295,8 +297,8 @@ class Plant:
             frequency = cycles = 0.0
         self.frequency = frequency
 
-        # divider
-        edges = 0
+        # divider, with the edges that come before the falling reference edge
+        edges = first_half = 0
         if not released:
             self.released = self.started = False
             self.fall_remaining = None
@@ -311,6 +313,8 @@ class Plant:
             remaining = self.remaining
             while remaining <= cycles:
                 edges += 1
+                if remaining <= 0.5 * cycles:
+                    first_half += 1
                 remaining += DIVIDE
             self.remaining = remaining = remaining - cycles
             if edges:
@@ -333,6 +337,7 @@ class Plant:
         self.phase_error_s = measured
         self.reference_s = reference
         early, self.retimed = self.retimed, decision
+        self.first_half = first_half
         self.periods += 1
         return early, edges, measured
 
@@ -386,7 +391,7 @@ class Plant:
         running = bool(enables.bias_en and (enables.osc_en or not OSC_EN_INPUT))
         early, edges, error = self.advance(codes.band, codes.fine, codes.prop, codes.track, running,
                                            bool(enables.div_rst_n), int(enables.div_preset), bool(enables.bias_bypass))
-        return Sample(early, edges, float(error), float(self.frequency))
+        return Sample(early, edges, float(error), float(self.frequency), self.first_half)
 
     def settle(self, codes, phase_error_s, early=None):
         """Put the plant in a running, settled state at a reference edge with the given phase error, as a

@@ -7,10 +7,14 @@ module fb_counter #(
     input  logic             fb,
     input  logic             rst_n,
     input  logic             div_rst_n,
-    output logic [WIDTH-1:0] count
+    output logic [WIDTH-1:0] count,
+    output logic [WIDTH-1:0] count_gray,
+    output logic [WIDTH-1:0] count_fall,
+    output logic             none
 );
 
     logic [WIDTH-1:0] fb_binary, fb_next, fb_gray, first, second;
+    logic [WIDTH-1:0] fall_first, fall_second;
     logic             fb_rst_n;
 
     // The feedback counter is cleared while the divider is held, when fb has no edges, so its reset
@@ -39,12 +43,47 @@ module fb_counter #(
         end
     end
 
-    function automatic logic [WIDTH-1:0] binary(input logic [WIDTH-1:0] gray);
-        binary[WIDTH-1] = gray[WIDTH-1];
-        for (int bit_index = WIDTH - 2; bit_index >= 0; bit_index--)
-            binary[bit_index] = binary[bit_index + 1] ^ gray[bit_index];
+    // In lock the feedback edge sits on the rising reference edge, so the lock windows and the refinement read a
+    // second pair whose first flop samples on the falling edge, half a period away.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fall_first <= '0;
+        else
+            fall_first <= fb_gray;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fall_second <= '0;
+        else
+            fall_second <= fall_first;
+    end
+
+    // XOR of every fourth bit from each position up
+    function automatic logic [WIDTH-1:0] groups(input logic [WIDTH-1:0] quads);
+        groups = quads;
+        for (int shift = 4; shift < WIDTH; shift += 4)
+            groups ^= quads >> shift;
     endfunction
 
-    assign count = binary(second);
+    // Gray to binary as a suffix scan, XORs of 2 and then 4 neighbours kept so that abc does not fold them into
+    // a chain, and the groups of 4 in the last step
+    for (genvar pair = 0; pair < 2; pair++) begin : decode
+        /* verilator lint_off UNOPTFLAT */
+        (* keep *) logic [2:0][WIDTH-1:0] scan;
+        /* verilator lint_on UNOPTFLAT */
+        (* keep *) logic [WIDTH-1:0] binary;
+
+        assign scan[0] = pair == 0 ? second : fall_second;
+        assign scan[1] = scan[0] ^ (scan[0] >> 1);
+        assign scan[2] = scan[1] ^ (scan[1] >> 2);
+        assign binary = groups(scan[2]);
+    end
+
+    // Gray 0 is binary 0, so no edge since the release is read off the synchroniser directly
+    assign none = second == '0;
+    assign count_gray = second;
+    assign count = decode[0].binary;
+    assign count_fall = decode[1].binary;
 
 endmodule

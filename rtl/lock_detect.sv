@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module lock_detect #(
-    parameter int FRACTION_BITS = 8,
+    parameter int FRACTION_BITS = 10,
     parameter int LOCK_SUM = 8,
     parameter int LOSS_SUM = 32,
     parameter int LOCK_CHANGES = 16,
@@ -21,6 +21,7 @@ module lock_detect #(
     input  logic                     clk,
     input  logic                     rst_n,
     input  logic                     run,
+    input  logic                     run_next,
     input  logic                     early,
     input  logic                     auto_wake,
     input  logic                     wake_gains,
@@ -28,119 +29,235 @@ module lock_detect #(
     input  logic                     lock_enable,
     input  logic [FRACTION_BITS+6:0] integral,
     input  logic [5:0]               track_count,
-    input  logic [11:0]              fb_count,
-    output logic                     shift_ok,
-    output logic signed [7:0]        shift_late,
-    output logic                     loss,
+    input  logic [11:0]              count_fall,
+    // decision-dependent outputs in pairs, [1] for an early decision and [0] for a late one
+    output logic [1:0]               shift_ok,
+    output logic [1:0]               late_negative,
+    output logic [1:0]               late_double,
+    output logic [1:0]               late_quadruple,
+    output logic [1:0]               loss,
+    output logic [1:0]               boost,
     output logic                     saturated,
     output logic                     lock
 );
 
     localparam logic [FRACTION_BITS+6:0] INTEGRAL_MAX = (FRACTION_BITS + 7)'(64 << FRACTION_BITS);
-    localparam logic signed [12:0] LOCK_ERROR = 13'(LOCK_COUNT_ERROR);
-    localparam logic signed [12:0] LOSS_ERROR = 13'(LOSS_COUNT_ERROR);
+    localparam logic [11:0] LOCK_COUNT_LOW = 12'(64 - LOCK_COUNT_ERROR);
+    localparam logic [11:0] LOCK_COUNT_HIGH = 12'(64 + LOCK_COUNT_ERROR);
+    localparam logic [11:0] LOSS_COUNT_LOW = 12'(64 - LOSS_COUNT_ERROR);
+    localparam logic [11:0] LOSS_COUNT_HIGH = 12'(64 + LOSS_COUNT_ERROR);
+    localparam logic [5:0] AGE_LIMIT = 6'd63;
 
+    // History holds the newest 63 decisions, newest in bit 0, and steady is high when the loop ran at the
+    // previous edge and runs at this one. The counts are over the newest 15, 31 and 63 decisions, so a window of
+    // 16, 32 or 64 with this edge's decision is the count plus the decision. The flags hold the compares of the
+    // run length, the ages and the fill, so every window at an edge is formed from registers.
     logic [62:0] history;
-    logic [63:0] history_next;
     logic [6:0]  filled, filled_next, end_age, end_age_next;
-    logic [5:0]  since_wake, since_wake_next;
-    logic [5:0]  run_length, run_length_next, block_phase;
+    logic [5:0]  since_wake, since_wake_next, run_length, long_age, wake_age;
+    logic [3:0]  early15, changes14;
+    logic [4:0]  early31, changes30;
+    logic [5:0]  early63, changes62;
+    logic        steady, filled15, filled31, filled63, run_wake, run_lost;
+    logic        long_in16, long_in32, long_in64, wake_in64;
+    logic [5:0]  block_phase;
     logic [1:0]  block_wait;
     logic [11:0] block_start, block_count;
-    logic        block_valid, at_end, full, lock_window, lock_next, shift_wake, shift_slow, long_lock_run;
-    logic [6:0]  early64, changes64;
-    logic [5:0]  changes32, early32;
-    logic [4:0]  changes16, early16;
-    logic signed [12:0] count_error;
+    logic        count_lock, count_loss, at_end, unused_carry;
 
-    function automatic logic [6:0] ones(input logic [63:0] bits);
-        ones = '0;
-        for (int bit_index = 0; bit_index < 64; bit_index++)
-            ones += {6'd0, bits[bit_index]};
-    endfunction
+    logic [5:0]  run_length_next [2];
+    logic [5:0]  long_age_next [2];
+    logic [5:0]  wake_age_next [2];
+    logic [3:0]  early15_next [2];
+    logic [4:0]  early31_next [2];
+    logic [5:0]  early63_next [2];
+    logic [3:0]  changes14_next [2];
+    logic [4:0]  changes30_next [2];
+    logic [5:0]  changes62_next [2];
+    logic [1:0]  lock_next;
+    logic [1:0]  boost_next [2];
 
-    // a run of more than RUN_LIMIT equal decisions among the newest `span`
-    function automatic logic long_run(input logic [63:0] bits, input int span);
-        long_run = 1'b0;
-        for (int start = 0; start + RUN_LIMIT < span; start++)
-            if (bits[start +: RUN_LIMIT + 1] == '0 || bits[start +: RUN_LIMIT + 1] == '1)
-                long_run = 1'b1;
-    endfunction
+    // shift_late = N - 2 early over the shift window, decoded for the next edge's pair of decisions
+    logic [1:0]  wake_negative, wake_double, wake_quadruple, slow_negative, slow_double, slow_quadruple;
+    logic [1:0]  wake_negative_next [2];
+    logic [1:0]  wake_double_next [2];
+    logic [1:0]  wake_quadruple_next [2];
+    logic [1:0]  slow_negative_next [2];
+    logic [1:0]  slow_double_next [2];
+    logic [1:0]  slow_quadruple_next [2];
 
-    // a run of more than WAKE_RUN equal decisions among all 64
-    function automatic logic long_wake_run(input logic [63:0] bits);
-        long_wake_run = 1'b0;
-        for (int start = 0; start + WAKE_RUN < 64; start++)
-            if (bits[start +: WAKE_RUN + 1] == '0 || bits[start +: WAKE_RUN + 1] == '1)
-                long_wake_run = 1'b1;
-    endfunction
+    // a shift sees shift_late within +-SHIFT_SUM, and the correction takes only 0, +-2 and +-4
+    if (SHIFT_SUM > 4 || WAKE_SHIFT_SUM > 4) begin : unsupported_sum
+        $error("shift_late is decoded up to +-4 only");
+    end
 
     // banks at an end
     assign saturated = (integral == INTEGRAL_MAX && track_count == 6'd32) || (integral == '0 && track_count == 6'd0);
     assign at_end = integral == '0 || integral == INTEGRAL_MAX || track_count == 6'd0 || track_count == 6'd32;
 
-    // decision history, newest in bit 0
-    assign history_next = run ? {history, early} : '0;
     assign filled_next = !run ? '0 : filled == 7'd64 ? filled : filled + 1'b1;
-    assign run_length_next = !run ? '0 : filled != '0 && early == history[0] ? (run_length == 6'd63 ? run_length
-                           : run_length + 1'b1) : 6'd1;
     assign end_age_next = !run || at_end ? '0 : end_age == 7'd64 ? end_age : end_age + 1'b1;
-    assign full = filled_next == 7'd64;
 
     // The lock window also needs 32 cycles away from the wake gains, whose decisions say little about a phase
     // that a gear override moves straight on to tracking gains.
     assign since_wake_next = !run || wake_gains ? '0 : since_wake == 6'd32 ? since_wake : since_wake + 1'b1;
 
-    // gear-shift windows, the newest 16 decisions in wake gear and the newest 32 otherwise
-    assign changes16 = 5'(ones({49'd0, history_next[14:0] ^ history_next[15:1]}));
-    assign early16 = 5'(ones({48'd0, history_next[15:0]}));
-    assign shift_wake = filled_next >= 7'd16 && changes16 >= 5'(WAKE_SHIFT_CHANGES) && !long_run(history_next, 16)
-                      && early16 >= 5'(8 - WAKE_SHIFT_SUM / 2) && early16 <= 5'(8 + WAKE_SHIFT_SUM / 2);
-    assign changes32 = 6'(ones({33'd0, history_next[30:0] ^ history_next[31:1]}));
-    assign early32 = 6'(ones({32'd0, history_next[31:0]}));
-    assign shift_slow = filled_next >= 7'd32 && changes32 >= 6'(SHIFT_CHANGES) && !long_run(history_next, 32)
-                      && early32 >= 6'(16 - SHIFT_SUM / 2) && early32 <= 6'(16 + SHIFT_SUM / 2);
-    assign shift_ok = run && (auto_wake ? shift_wake : shift_slow);
-    assign shift_late = auto_wake ? 8'sd16 - $signed({2'b0, early16, 1'b0}) : 8'sd32 - $signed({1'b0, early32, 1'b0});
+    // A run of more than RUN_LIMIT lies in the newest `span` decisions when this decision extends one past the
+    // limit or one ended at most span - RUN_LIMIT - 2 decisions before it. long_age counts from the last one.
+    for (genvar decision = 0; decision < 2; decision++) begin : outcome
+        localparam logic DECISION = decision[0];
 
-    // lock window, the newest 64 decisions, with runs up to WAKE_RUN for the first lock after a wake
-    assign early64 = ones(history_next);
-    assign changes64 = ones({1'b0, history_next[62:0] ^ history_next[63:1]});
-    assign count_error = $signed({1'b0, block_count}) - 13'sd64;
-    assign long_lock_run = woken ? long_wake_run(history_next) : long_run(history_next, 64);
-    assign lock_window = full && early64 >= 7'(32 - LOCK_SUM / 2) && early64 <= 7'(32 + LOCK_SUM / 2)
-                       && changes64 >= (woken ? 7'(WAKE_CHANGES) : 7'(LOCK_CHANGES)) && !long_lock_run
-                       && end_age_next == 7'd64 && since_wake_next == 6'd32 && block_valid
-                       && count_error >= -LOCK_ERROR && count_error <= LOCK_ERROR;
+        logic       continues, full, long16, long32, long64, long_wake, shift_wake, shift_slow, lock_window;
+        logic       changed;
 
-    // loss of lock, with wider limits than the lock window
-    assign loss = run && (saturated
-                          || (block_valid && (count_error < -LOSS_ERROR || count_error > LOSS_ERROR))
-                          || run_length_next > 6'(LOSS_RUN)
-                          || (full && (early64 < 7'(32 - LOSS_SUM / 2) || early64 > 7'(32 + LOSS_SUM / 2))));
+        assign continues = steady && history[0] == DECISION;
+        assign changed = history[0] ^ DECISION;
+        assign full = run && filled63;
 
-    assign lock_next = run && lock_enable && (lock ? !loss : lock_window);
+        // Boost of the next edge for either of its decisions, high when that decision continues this one's run
+        // past RUN_LIMIT. It leaves out whether the loop runs at that edge, since every reader is gated by run.
+        assign boost_next[decision] = run && run_length_next[decision] >= 6'(RUN_LIMIT)
+                                    ? (DECISION ? 2'b10 : 2'b01) : 2'b00;
+
+        assign run_length_next[decision] = !run ? '0 : !continues ? 6'd1 : run_length == 6'd63 ? run_length
+                                         : run_length + 1'b1;
+        assign long_age_next[decision] = !run ? AGE_LIMIT : boost[decision] ? '0
+                                       : long_age == AGE_LIMIT ? long_age : long_age + 1'b1;
+        assign wake_age_next[decision] = !run ? AGE_LIMIT : continues && run_wake ? '0
+                                       : wake_age == AGE_LIMIT ? wake_age : wake_age + 1'b1;
+
+        // running counts, the oldest decision of each window out and this one in
+        assign early15_next[decision] = !run ? '0 : early15 - {3'd0, history[14]} + {3'd0, DECISION};
+        assign early31_next[decision] = !run ? '0 : early31 - {4'd0, history[30]} + {4'd0, DECISION};
+        assign early63_next[decision] = !run ? '0 : early63 - {5'd0, history[62]} + {5'd0, DECISION};
+        assign changes14_next[decision] = !run ? '0 : changes14 - {3'd0, history[13] ^ history[14]} + {3'd0, changed};
+        assign changes30_next[decision] = !run ? '0 : changes30 - {4'd0, history[29] ^ history[30]} + {4'd0, changed};
+        assign changes62_next[decision] = !run ? '0 : changes62 - {5'd0, history[61] ^ history[62]} + {5'd0, changed};
+
+        // shift_late of the next edge, for either of its decisions
+        for (genvar next = 0; next < 2; next++) begin : ahead
+            logic [4:0] wake_count;
+            logic [5:0] slow_count;
+
+            assign wake_count = {1'b0, early15_next[decision]} + 5'(next);
+            assign slow_count = {1'b0, early31_next[decision]} + 6'(next);
+            assign wake_negative_next[decision][next] = wake_count > 5'd8;
+            assign wake_double_next[decision][next] = wake_count == 5'd7 || wake_count == 5'd9;
+            assign wake_quadruple_next[decision][next] = wake_count == 5'd6 || wake_count == 5'd10;
+            assign slow_negative_next[decision][next] = slow_count > 6'd16;
+            assign slow_double_next[decision][next] = slow_count == 6'd15 || slow_count == 6'd17;
+            assign slow_quadruple_next[decision][next] = slow_count == 6'd14 || slow_count == 6'd18;
+        end
+
+        assign long16 = boost[decision] || long_in16;
+        assign long32 = boost[decision] || long_in32;
+        assign long64 = boost[decision] || long_in64;
+        assign long_wake = (continues && run_wake) || wake_in64;
+
+        // gear-shift windows, the newest 16 decisions in wake gear and the newest 32 otherwise, the compares
+        // taking their bounds less the decision
+        assign shift_wake = filled15 && !long16
+                          && changes14 >= 4'(WAKE_SHIFT_CHANGES - int'(changed))
+                          && {1'b0, early15} >= 5'(8 - WAKE_SHIFT_SUM / 2 - decision)
+                          && {1'b0, early15} <= 5'(8 + WAKE_SHIFT_SUM / 2 - decision);
+        assign shift_slow = filled31 && !long32
+                          && changes30 >= 5'(SHIFT_CHANGES - int'(changed))
+                          && {1'b0, early31} >= 6'(16 - SHIFT_SUM / 2 - decision)
+                          && {1'b0, early31} <= 6'(16 + SHIFT_SUM / 2 - decision);
+        assign shift_ok[decision] = run && (auto_wake ? shift_wake : shift_slow);
+        assign late_negative[decision] = auto_wake ? wake_negative[decision] : slow_negative[decision];
+        assign late_double[decision] = auto_wake ? wake_double[decision] : slow_double[decision];
+        assign late_quadruple[decision] = auto_wake ? wake_quadruple[decision] : slow_quadruple[decision];
+
+        // lock window, the newest 64 decisions, with runs up to WAKE_RUN for the first lock after a wake
+        assign lock_window = full && {1'b0, early63} >= 7'(32 - LOCK_SUM / 2 - decision)
+                           && {1'b0, early63} <= 7'(32 + LOCK_SUM / 2 - decision)
+                           && changes62 >= 6'((woken ? WAKE_CHANGES : LOCK_CHANGES) - int'(changed))
+                           && !(woken ? long_wake : long64) && !at_end && end_age >= 7'd63 && !wake_gains
+                           && since_wake >= 6'd31 && count_lock;
+
+        // loss of lock, with wider limits than the lock window
+        assign loss[decision] = run && (saturated || count_loss || (continues && run_lost)
+                                        || (full && ({1'b0, early63} < 7'(32 - LOSS_SUM / 2 - decision)
+                                                     || {1'b0, early63} > 7'(32 + LOSS_SUM / 2 - decision))));
+
+        assign lock_next[decision] = run && lock_enable && (lock ? !loss[decision] : lock_window);
+    end
+
+    prefix_adder #(.WIDTH(12)) block_counter (
+        .a(count_fall), .b(~block_start), .carry_in(1'b1), .sum(block_count), .carry_out(unused_carry)
+    );
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             history <= '0;
+            steady <= 1'b0;
             filled <= '0;
+            filled15 <= 1'b0;
+            filled31 <= 1'b0;
+            filled63 <= 1'b0;
             run_length <= '0;
+            boost <= '0;
+            run_wake <= 1'b0;
+            run_lost <= 1'b0;
+            long_age <= AGE_LIMIT;
+            long_in16 <= 1'b0;
+            long_in32 <= 1'b0;
+            long_in64 <= 1'b0;
+            wake_age <= AGE_LIMIT;
+            wake_in64 <= 1'b0;
+            early15 <= '0;
+            early31 <= '0;
+            early63 <= '0;
+            changes14 <= '0;
+            changes30 <= '0;
+            changes62 <= '0;
+            wake_negative <= '0;
+            wake_double <= '0;
+            wake_quadruple <= '0;
+            slow_negative <= '0;
+            slow_double <= '0;
+            slow_quadruple <= '0;
             end_age <= '0;
             since_wake <= '0;
             block_phase <= '0;
             block_wait <= '0;
             block_start <= '0;
-            block_count <= '0;
-            block_valid <= 1'b0;
+            count_lock <= 1'b0;
+            count_loss <= 1'b0;
             lock <= 1'b0;
         end else begin
-            history <= history_next[62:0];
+            history <= run ? {history[61:0], early} : '0;
+            steady <= run && run_next;
             filled <= filled_next;
-            run_length <= run_length_next;
+            filled15 <= filled_next >= 7'd15;
+            filled31 <= filled_next >= 7'd31;
+            filled63 <= filled_next >= 7'd63;
+            run_length <= run_length_next[early];
+            boost <= boost_next[early];
+            run_wake <= run_length_next[early] >= 6'(WAKE_RUN);
+            run_lost <= run_length_next[early] >= 6'(LOSS_RUN);
+            long_age <= long_age_next[early];
+            long_in16 <= long_age_next[early] <= 6'(16 - RUN_LIMIT - 2);
+            long_in32 <= long_age_next[early] <= 6'(32 - RUN_LIMIT - 2);
+            long_in64 <= long_age_next[early] <= 6'(64 - RUN_LIMIT - 2);
+            wake_age <= wake_age_next[early];
+            wake_in64 <= wake_age_next[early] <= 6'(64 - WAKE_RUN - 2);
+            early15 <= early15_next[early];
+            early31 <= early31_next[early];
+            early63 <= early63_next[early];
+            changes14 <= changes14_next[early];
+            changes30 <= changes30_next[early];
+            changes62 <= changes62_next[early];
+            wake_negative <= wake_negative_next[early];
+            wake_double <= wake_double_next[early];
+            wake_quadruple <= wake_quadruple_next[early];
+            slow_negative <= slow_negative_next[early];
+            slow_double <= slow_double_next[early];
+            slow_quadruple <= slow_quadruple_next[early];
             end_age <= end_age_next;
             since_wake <= since_wake_next;
-            lock <= lock_next;
+            lock <= lock_next[early];
 
             // Feedback edges are counted over blocks of 64 running cycles. The first block starts two cycles
             // after the loop does, because the synchroniser shows the count two cycles late and a block that
@@ -148,17 +265,18 @@ module lock_detect #(
             if (!run) begin
                 block_phase <= '0;
                 block_wait <= 2'd2;
-                block_start <= fb_count;
-                block_valid <= 1'b0;
+                block_start <= count_fall;
+                count_lock <= 1'b0;
+                count_loss <= 1'b0;
             end else if (block_wait != '0) begin
                 block_wait <= block_wait - 1'b1;
-                block_start <= fb_count;
+                block_start <= count_fall;
             end else begin
                 block_phase <= block_phase + 1'b1;
                 if (block_phase == 6'd63) begin
-                    block_start <= fb_count;
-                    block_count <= fb_count - block_start;
-                    block_valid <= 1'b1;
+                    block_start <= count_fall;
+                    count_lock <= block_count >= LOCK_COUNT_LOW && block_count <= LOCK_COUNT_HIGH;
+                    count_loss <= block_count < LOSS_COUNT_LOW || block_count > LOSS_COUNT_HIGH;
                 end
             end
         end

@@ -18,14 +18,16 @@ module regs (
     output logic        standby_request,
     output logic        manual,
     output logic        hold,
+    output logic        hold_next,
     output logic [4:0]  preset_band,
     output logic [6:0]  preset_fine,
     output logic [5:0]  preset_track,
     output logic [3:0]  divider_preset,
     output logic [1:0]  gear_override,
-    output logic        gain_override,
-    output logic [4:0]  kp_override,
-    output logic [7:0]  ki_override,
+    output logic [1:0]  gear_override_next,
+    output logic        gain_override_next,
+    output logic [4:0]  kp_override_next,
+    output logic [9:0]  ki_override_next,
     output logic [15:0] equivalent,
     output logic [7:0]  bias_wait,
     output logic [7:0]  oscillator_wait,
@@ -48,6 +50,9 @@ module regs (
     localparam logic [7:0] TIMING  = 8'h1C;
 
     logic        mapped, write;
+    logic        gain_override;
+    logic [4:0]  kp_override;
+    logic [9:0]  ki_override;
     logic [31:0] read_value;
 
     always_comb begin
@@ -56,7 +61,7 @@ module regs (
             CTRL:    read_value = {28'd0, hold, manual, standby_request, enable};
             PRESET:  read_value = {10'd0, preset_track, 1'b0, preset_fine, 3'd0, preset_band};
             DIVIDER: read_value = {28'd0, divider_preset};
-            GEAR:    read_value = {8'd0, ki_override, 3'd0, kp_override, 5'd0, gain_override, gear_override};
+            GEAR:    read_value = {6'd0, ki_override, 3'd0, kp_override, 5'd0, gain_override, gear_override};
             EQUIV:   read_value = {16'd0, equivalent};
             STATUS:  read_value = status;
             CODES:   read_value = codes;
@@ -69,6 +74,13 @@ module regs (
     end
 
     assign write = psel && penable && pwrite;
+
+    // values after this edge, for the copies that the sequencer and the loop filter register themselves
+    assign hold_next = write && paddr == CTRL ? pwdata[3] : hold;
+    assign gear_override_next = write && paddr == GEAR ? pwdata[1:0] : gear_override;
+    assign gain_override_next = write && paddr == GEAR ? pwdata[2] : gain_override;
+    assign kp_override_next = write && paddr == GEAR ? pwdata[12:8] : kp_override;
+    assign ki_override_next = write && paddr == GEAR ? pwdata[25:16] : ki_override;
 
     // read data and error are registered in the setup phase, so every output of the block leaves a flop
     always_ff @(posedge clk or negedge rst_n) begin
@@ -94,8 +106,8 @@ module regs (
             gear_override <= 2'd0;
             gain_override <= 1'b0;
             kp_override <= 5'd0;
-            ki_override <= 8'd0;
-            equivalent <= 16'd2688;
+            ki_override <= 10'd0;
+            equivalent <= 16'd10752;
             bias_wait <= 8'd20;
             oscillator_wait <= 8'd10;
         end else begin
@@ -106,16 +118,15 @@ module regs (
                 preset_fine <= pwdata[14:8];
                 preset_track <= pwdata[21:16];
             end
-            if (write && paddr == DIVIDER)
-                divider_preset <= pwdata[3:0];
-            else if (divider_update)
+            // the search's choice wins over a write in the same edge, so a wake uses the preset the loop started on
+            if (divider_update)
                 divider_preset <= divider_found;
-            if (write && paddr == GEAR) begin
-                gear_override <= pwdata[1:0];
-                gain_override <= pwdata[2];
-                kp_override <= pwdata[12:8];
-                ki_override <= pwdata[23:16];
-            end
+            else if (write && paddr == DIVIDER)
+                divider_preset <= pwdata[3:0];
+            gear_override <= gear_override_next;
+            gain_override <= gain_override_next;
+            kp_override <= kp_override_next;
+            ki_override <= ki_override_next;
             if (write && paddr == EQUIV)
                 equivalent <= pwdata[15:0];
             else if (equivalent_update)

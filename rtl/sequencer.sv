@@ -10,6 +10,7 @@ module sequencer #(
     input  logic       standby_request,
     input  logic       manual,
     input  logic       hold,
+    input  logic       hold_next,
     input  logic [4:0] preset_band,
     input  logic [6:0] preset_fine,
     input  logic [5:0] preset_track,
@@ -18,7 +19,7 @@ module sequencer #(
     input  logic [7:0] oscillator_wait,
 
     input  logic       early,
-    input  logic [11:0] fb_count,
+    input  logic       fb_none,
     input  logic [1:0] gear,
     input  logic       acquired,
     input  logic       lock,
@@ -27,9 +28,11 @@ module sequencer #(
     input  logic       search_fail,
     input  logic [5:0] trim_track,
     input  logic       measure_done,
+    input  logic       measure_fail,
 
     output logic [4:0] state,
     output logic       run,
+    output logic       run_next,
     output logic       start_wake,
     output logic       hold_acquisition,
     output logic       woken,
@@ -78,42 +81,53 @@ module sequencer #(
     logic [7:0] timer, timer_next;
     logic [3:0] trial, trial_next;
     logic [2:0] trial_step, trial_step_next;
-    logic [15:0] rising, rising_next, early_seen, early_next;
+    logic [15:0] rising, rising_next, early_seen, early_next, final_rising, final_early, preferred;
     logic [3:0] choice;
     logic       choice_found, noted;
     logic       first_late, first_late_next, final_release, final_release_next;
     logic       settled, manual_run, manual_run_next, researched, researched_next, measured, measured_next;
-    logic       band_valid_next, div_rst_n_next, running, powered;
+    logic       band_valid_next, div_rst_n_next, running_next, powered;
     logic [SATURATION_BITS-1:0] saturation_count;
 
-    assign running = state == ACQUIRE || state == MEASURE || state == TRACK || state == WAKE || state == HOLD;
-    assign run = running && settled && !hold;
     // the loop starts in wake gear after a standby and after the preset search of a cold start
     assign start_wake = state == STANDBY || state == WAKE_BIAS || state == WAKE_OSC || state == WAKE
                       || (!manual_run && (state == PRESET_SEARCH || state == ACQUIRE));
-    assign hold_acquisition = (state == ACQUIRE && !manual_run && !measured) || state == MEASURE;
-    assign measure = state == MEASURE;
     assign lock_enable = state == TRACK && state_next == TRACK && gear == TRACKING;
     assign search_active = state == BAND_SEARCH;
     assign divider_found = choice;
 
+    // index of the lowest set bit, halving the vector at each step rather than scanning it
+    function automatic logic [3:0] lowest(input logic [15:0] presets);
+        logic [7:0] half;
+        logic [3:0] quarter;
+        logic [1:0] pair;
+
+        lowest[3] = presets[7:0] == '0;
+        half = lowest[3] ? presets[15:8] : presets[7:0];
+        lowest[2] = half[3:0] == '0;
+        quarter = lowest[2] ? half[7:4] : half[3:0];
+        lowest[1] = quarter[1:0] == '0;
+        pair = lowest[1] ? quarter[3:2] : quarter[1:0];
+        lowest[0] = pair == 2'b10;
+    endfunction
+
     // what each preset trial saw, and the choice: a late first edge next to an early one, else the lowest late one
-    assign noted = state == PRESET_SEARCH && trial_step == 3'd4;
-    assign rising_next = noted ? rising & ~(16'd1 << trial) | 16'(fb_count == 12'd0) << trial : rising;
+    assign rising_next = noted ? rising & ~(16'd1 << trial) | 16'(fb_none) << trial : rising;
     assign early_next = noted ? early_seen & ~(16'd1 << trial) | 16'(!first_late) << trial : early_seen;
 
+    // The choice is only taken as the last trial is noted, when the vectors differ from the registered ones in
+    // bit 15 alone, so it is formed from those without the trial's decode.
+    assign final_rising = {fb_none, rising[14:0]};
+    assign final_early = {!first_late, early_seen[14:0]};
+
     always_comb begin
-        choice = 4'd0;
-        choice_found = 1'b0;
-        for (int preset = 15; preset >= 0; preset--)
-            if (rising_next[preset]) begin
-                choice = 4'(preset);
-                choice_found = 1'b1;
-            end
-        for (int preset = 15; preset >= 0; preset--)
-            if (rising_next[preset] && (early_next[(preset + 15) % 16] || early_next[(preset + 1) % 16]))
-                choice = 4'(preset);
+        for (int preset = 0; preset < 16; preset++)
+            preferred[preset] = final_rising[preset]
+                              && (final_early[(preset + 15) % 16] || final_early[(preset + 1) % 16]);
     end
+
+    assign choice = preferred != '0 ? lowest(preferred) : lowest(final_rising);
+    assign choice_found = final_rising != '0;
 
     always_comb begin
         state_next = state;
@@ -218,7 +232,9 @@ module sequencer #(
                 end else if (gear == TRACKING)
                     state_next = TRACK;
             MEASURE:
-                if (measure_done) begin
+                if (measure_fail)
+                    state_next = FAILURE;
+                else if (measure_done) begin
                     state_next = ACQUIRE;
                     measured_next = 1'b1;
                 end
@@ -264,6 +280,13 @@ module sequencer #(
             measured_next = 1'b0;
     end
 
+    // run, noted, measure and hold_acquisition are registered from the next state, settled and hold, so that no
+    // state decode sits ahead of the loop's and the preset search's paths
+    assign running_next = state_next == ACQUIRE || state_next == MEASURE || state_next == TRACK || state_next == WAKE
+                        || state_next == HOLD;
+
+    assign run_next = running_next && div_rst_n && div_rst_n_next && !hold_next;
+
     assign powered = state_next != OFF && state_next != STANDBY && state_next != FAILURE;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -277,6 +300,10 @@ module sequencer #(
             first_late <= 1'b0;
             final_release <= 1'b0;
             settled <= 1'b0;
+            run <= 1'b0;
+            noted <= 1'b0;
+            measure <= 1'b0;
+            hold_acquisition <= 1'b0;
             manual_run <= 1'b0;
             researched <= 1'b0;
             measured <= 1'b0;
@@ -309,6 +336,10 @@ module sequencer #(
             band_valid <= band_valid_next;
             // the loop runs from the second edge after a release, whose decision sees the first feedback edge
             settled <= div_rst_n && div_rst_n_next;
+            run <= run_next;
+            noted <= state_next == PRESET_SEARCH && trial_step_next == 3'd4;
+            measure <= state_next == MEASURE;
+            hold_acquisition <= (state_next == ACQUIRE && !manual_run_next && !measured_next) || state_next == MEASURE;
             saturation_count <= run && saturated && state_next == state ? saturation_count + 1'b1 : '0;
             bias_en <= powered;
             // the tail filter is bypassed while the bias starts and while the band search moves the tail trim

@@ -6,8 +6,9 @@ module loop_filter_tb;
     logic [7:0]   paddr = '0;
     logic [31:0]  pwdata = '0, value;
     logic [152:0] out_vec;
-    real          phase_ps = 60.0, offset_mhz = 0.8, frequency_mhz;
+    real          phase_ps = 60.0, offset_mhz = 8.0, frequency_mhz;
     int           errors = 0, handoffs = 0, locked_at, gear_at;
+    integer       seed = 7;
 
     klavik_ctrl dut (.in_vec({pwdata, paddr, pwrite, penable, psel, fb, early, rst_n, clk}), .out_vec(out_vec));
 
@@ -46,7 +47,9 @@ module loop_filter_tb;
     endtask
 
     // Plant with the group steps near tt. The codes apply right after an edge, and the phase (feedback minus
-    // reference) reached at the next edge sets the decision that is retimed on the falling edge.
+    // reference) reached at the next edge sets the decision that is retimed on the falling edge. The decision sees
+    // 0.5 ps rms of jitter, because the tracking gear limit-cycles with runs of 7 on a noiseless phase and then
+    // never finds the 16 sign changes that lock needs.
     always @(posedge clk) begin
         #0.5;
         frequency_mhz = 13.0 * (out_vec[4:0] - 16.0) + 0.4 * (ones(out_vec[68:5]) - 32.0)
@@ -62,7 +65,7 @@ module loop_filter_tb;
     end
 
     always @(negedge clk)
-        early = phase_ps < 0.0;
+        early = phase_ps + $dist_normal(seed, 0, 500) / 1000.0 < 0.0;
 
     initial begin
         logic error;
@@ -73,6 +76,8 @@ module loop_filter_tb;
         // manual start, codes held
         write(8'h04, {10'd0, 6'd16, 1'b0, 7'd20, 3'd0, 5'd16});
         write(8'h1C, 32'd0);
+        // the plant's own equivalent, 4.8 MHz over 0.4 MHz in 1/1024 fine unit
+        write(8'h10, 32'd12288);
         write(8'h00, 32'hD);
         repeat (10) @(posedge clk);
         #1;
@@ -101,16 +106,20 @@ module loop_filter_tb;
         write(8'h0C, 32'h2);
         repeat (3) @(posedge clk);
         #1 check(out_vec[103], "override to tracking");
+        // lock returns with the gear
+        for (int cycle = 0; cycle < 200 && !out_vec[105]; cycle++)
+            @(posedge clk) #1;
         read(8'h14, value, error);
         check(value[5:0] == 6'h27 && !error, $sformatf("STATUS %h", value));
         read(8'h40, value, error);
         check(error, "pslverr on an unmapped address");
         write(8'h0C, 32'h0);
 
-        // a slow drift walks the fine code into the bottom zone, and the hand-off keeps lock
-        for (int cycle = 0; cycle < 3000; cycle++) begin
+        // a drift within the tracking gear's slew walks the fine code from about 12 into the bottom zone, and the
+        // hand-off keeps lock
+        for (int cycle = 0; cycle < 7000; cycle++) begin
             @(posedge clk);
-            offset_mhz = offset_mhz + 0.004;
+            offset_mhz = offset_mhz + 0.0003;
         end
         #1 check(handoffs == 1 && ones({32'd0, out_vec[102:71]}) == 15 && out_vec[105],
                  $sformatf("%0d hand-offs, lock %b", handoffs, out_vec[105]));

@@ -31,24 +31,39 @@ def run_until(twin, state, early=0, limit=50):
     raise AssertionError(f"{ctrl.STATE_NAMES[state]} not reached")
 
 
-def search(frequency_of_band, limit=4000):
-    """Cold start with feedback edges from an oscillator that only the band moves; returns the outputs after the
-    search."""
+def search(frequency_of_band, after_fall=False, limit=4000):
+    """Cold start with feedback edges from an oscillator that only the band moves, placed after the falling reference
+    edge when after_fall; returns the outputs at the edge that ends the search and at the edge after it."""
     twin = Controller()
     twin.apb_write(ctrl.CTRL, 1)
-    accumulated, edges, searched = 0.0, 0, False
+    accumulated, edges, searched, ended = 0.0, 0, False, None
     for _ in range(limit):
-        out = twin.step(0, edges)
+        out = twin.step(0, edges, 0 if after_fall else None)
+        if ended is not None:
+            return ended, out
         if out.state == ctrl.BAND_SEARCH:
             searched = True
         elif searched:
-            return out
+            ended = out
         edges = 0
         if out.div_rst_n and out.osc_en:
             accumulated += frequency_of_band(out.band) * 10e-9 / 32
             edges = int(accumulated)
             accumulated -= edges
     raise AssertionError("the band search did not end")
+
+
+def cold_start(twin, decide, until, limit=6000):
+    """Cold start with one feedback edge a period while the divider runs, none in the preset search (so every preset
+    rises late); decide(twin) gives each edge's decision. Returns the outputs of the first edge that satisfies
+    until."""
+    twin.apb_write(ctrl.CTRL, 1)
+    for _ in range(limit):
+        edges = 1 if twin.div_rst_n and twin.state != ctrl.PRESET_SEARCH else 0
+        out = twin.step(decide(twin), edges)
+        if until(out):
+            return out
+    raise AssertionError("the cold start did not get there")
 
 
 # twin: reset and registers
@@ -74,6 +89,21 @@ def test_write_takes_effect_at_the_next_edge():
 def test_garbled_feedback_count_is_refused():
     with pytest.raises(ValueError):
         Controller().step(0, 3)
+    for first_half in (-1, 2):
+        with pytest.raises(ValueError):
+            Controller().step(0, 1, first_half)
+
+
+def test_gear_register_holds_a_ten_bit_integral_override():
+    twin = Controller()
+    assert twin.read(ctrl.EQUIV) == 10752
+    twin.apb_write(ctrl.GEAR, 0xFFFFFFFF)
+    twin.apb_write(ctrl.EQUIV, 0xFFFFFFFF)
+    twin.step(0, 0)
+    assert twin.read(ctrl.GEAR) == 0x03FF1F07 and twin.read(ctrl.EQUIV) == 0xFFFF
+    twin.apb_write(ctrl.GEAR, 0x02A50000)
+    twin.step(0, 0)
+    assert twin.ki_override == 0x2A5 and twin.read(ctrl.GEAR) == 0x02A50000
 
 
 # twin: manual mode, loop filter, gear and hand-off
@@ -102,9 +132,78 @@ def test_acquisition_step_moves_fine_by_the_proportional_gain():
     run_until(twin, ctrl.HOLD)
     assert twin.step(0, 1).state == ctrl.HOLD
     out = twin.step(0, 1)
-    assert out.state == ctrl.ACQUIRE and out.fine == 20 + 3 and twin.integral == 20 * 256 + 24
+    assert out.state == ctrl.ACQUIRE and out.fine == 20 + 3 and twin.integral == 20 * 1024 + 96
     out = twin.step(1, 1)
-    assert out.fine == 20 - 3 and twin.integral == 20 * 256
+    assert out.fine == 20 - 3 and twin.integral == 20 * 1024
+
+
+def test_integral_reaches_the_fine_code_one_edge_after_the_integrator():
+    twin = manual(Controller(), fine=20)
+    twin.apb_write(ctrl.GEAR, 512 << 16 | 4 << 8 | 0b100)
+    run_until(twin, ctrl.HOLD)
+    twin.step(0, 1)
+    found = []
+    for early in (0, 0, 0, 1):
+        out = twin.step(early, 1)
+        found.append((twin.integral, out.fine, twin.residue))
+    # half a unit a decision, and +-4 on the decision's own edge
+    assert found == [(20 * 1024 + 512, 24, 0), (21 * 1024, 24, 512), (21 * 1024 + 512, 25, 512),
+                     (21 * 1024, 18, 0)]
+
+
+def tracking_run(gear_word, decisions, fine=32):
+    """Manual run under gear_word; returns the integrator's change, the adjustment and the boosted count after each
+    decision."""
+    twin = manual(Controller(), fine=fine)
+    twin.apb_write(ctrl.GEAR, gear_word)
+    run_until(twin, ctrl.HOLD)
+    twin.step(0, 1)
+    found = []
+    for early in decisions:
+        before = twin.integral
+        twin.step(early, 1)
+        found.append((twin.integral - before, twin.adjustment, twin.boosted))
+    return found, twin
+
+
+def test_tracking_gear_rides_its_proportional_on_the_sigma_delta():
+    twin = manual(Controller(), fine=20)
+    twin.apb_write(ctrl.GEAR, 2)
+    run_until(twin, ctrl.HOLD)
+    twin.step(0, 1)
+    found = []
+    for early in (1, 0, 0, 1):
+        out = twin.step(early, 1)
+        found.append((twin.integral, twin.residue, out.fine, out.prop))
+    # sums -72, 952 + 1021 + 72, 1021 + 72 and 69 + 3 - 72: carries -1, +1, +1 and 0
+    assert found == [(20477, 952, 19, 1), (20480, 1021, 20, 2), (20483, 69, 21, 2), (20480, 0, 20, 1)]
+
+    # none under a gain override
+    twin = manual(Controller(), fine=20)
+    twin.apb_write(ctrl.GEAR, 3 << 16 | 5 << 8 | 0b110)
+    run_until(twin, ctrl.HOLD)
+    twin.step(0, 1)
+    out = twin.step(1, 1)
+    assert (twin.integral, twin.residue, out.fine, out.prop) == (20477, 0, 20, 1)
+
+
+@pytest.mark.parametrize("early", [0, 1])
+def test_long_run_in_tracking_gear_takes_the_acquisition_step_and_gives_back(early):
+    found, twin = tracking_run(2, [early] * 12 + [1 - early, early])
+    sign = -1 if early else 1
+    assert [change for change, _, _ in found[:12]] == [sign * 3] * 8 + [sign * 96] * 4
+    assert [boosted for _, _, boosted in found[:12]] == [0] * 8 + [1, 2, 3, 4]
+    # 96 * 4 * 26 / 30, rounded down, against the run
+    assert found[11][1] == 0 and found[12] == (-sign * 3, -sign * 332, 0)
+    assert found[13] == (sign * 3 - sign * 332, 0, 0)
+    assert twin.integral == 32 * 1024 + sign * (8 * 3 + 4 * 96 - 3 + 3 - 332)
+
+
+def test_no_boost_under_a_gain_override_or_outside_tracking_gear():
+    found, _ = tracking_run(3 << 16 | 0b110, [0] * 12 + [1])
+    assert found == [(3, 0, 0)] * 12 + [(-3, 0, 0)]
+    found, _ = tracking_run(0, [0] * 12 + [1])
+    assert found == [(96, 0, 0)] * 12 + [(-96, 0, 0)]
 
 
 def alternating_gear(pattern, edges):
@@ -117,8 +216,8 @@ def alternating_gear(pattern, edges):
 
 def test_gear_shifts_once_the_window_holds():
     gears = alternating_gear((0, 1), 40)
-    assert gears.index(1) == 32
-    assert all(gears[32:])
+    assert gears.index(1) == 33
+    assert all(gears[33:])
 
 
 def test_gear_holds_with_long_runs_or_a_biased_window():
@@ -128,7 +227,8 @@ def test_gear_holds_with_long_runs_or_a_biased_window():
 
 def shift_step(gear_word=0):
     """Manual run fed 9 early decisions in every 16, a balanced window; returns the integrator's change over the
-    edge at which the automatic gear shifts to tracking, and that edge's decision."""
+    edge at which the automatic gear shifts to tracking, one edge after the shift is decided, and that edge's
+    decision."""
     twin = manual(Controller())
     run_until(twin, ctrl.HOLD)
     twin.apb_write(ctrl.GEAR, gear_word)
@@ -145,7 +245,7 @@ def shift_step(gear_word=0):
 def test_shift_to_tracking_takes_the_window_mean():
     change, early = shift_step()
     step = -ctrl.KI_ACQUIRE if early else ctrl.KI_ACQUIRE
-    assert change == step + ctrl.KP_ACQUIRE * (32 - 2 * 18) * 8
+    assert change == step + ctrl.KP_ACQUIRE * (32 - 2 * 18) * 32
 
 
 def test_shift_under_a_gear_override_leaves_the_integrator():
@@ -173,7 +273,7 @@ def test_wake_gear_shifts_on_sixteen_decisions():
     for index in range(40):
         twin.step(index % 2, 1)
         gears.append(twin.auto_gear)
-    assert gears.index(ctrl.ACQUISITION) == 17
+    assert gears.index(ctrl.ACQUISITION) == 18
 
 
 def test_wake_gear_hands_off_sixteen_units_from_the_top():
@@ -182,8 +282,12 @@ def test_wake_gear_hands_off_sixteen_units_from_the_top():
     out = twin.step(0, 1)
     assert not out.handoff and twin.integral == integral
     out = twin.step(0, 1)
+    assert not out.handoff and twin.integral == integral + ctrl.KI_WAKE and twin.adjustment == -10752
+    out = twin.step(0, 1)
+    assert not out.handoff and out.track == track and twin.track_count == track + 1
+    assert twin.integral == integral + 2 * ctrl.KI_WAKE - 10752
+    out = twin.step(0, 1)
     assert out.handoff and out.track == track + 1
-    assert twin.integral == integral + ctrl.KI_WAKE - 2688
 
 
 def test_first_feedback_block_counts_every_edge():
@@ -199,24 +303,91 @@ def test_handoff_at_the_top_zone():
     run_until(twin, ctrl.HOLD)
     twin.step(0, 1)
     flags = []
-    for _ in range(11):
+    for _ in range(14):
         out = twin.step(0, 1)
         flags.append(out.handoff)
-    assert flags == [0] * 10 + [1]
-    assert out.track == 17 and twin.integral == 55 * 256 + 11 * 24 - 2688
+    assert flags == [0] * 13 + [1]
+    assert out.track == 17 and twin.integral == 55 * 1024 + 14 * 96 - 10752
+
+
+def test_handoff_steps_through_the_pipeline_once():
+    twin = manual(Controller(), fine=56)
+    run_until(twin, ctrl.HOLD)
+    twin.step(0, 1)
+    found = []
+    for _ in range(8):
+        out = twin.step(0, 1)
+        found.append((twin.adjustment, twin.integral, twin.track_count, out.track, out.handoff, out.fine))
+    # decided on the registered 56 units, applied on the next edge, shown on the one after
+    assert found[0] == (-10752, 56 * 1024 + 96, 16, 16, 0, 59)
+    assert found[1] == (0, 56 * 1024 + 2 * 96 - 10752, 17, 16, 0, 59)
+    assert found[2] == (0, 56 * 1024 + 3 * 96 - 10752, 17, 17, 1, 48)
+    assert [row[2:5] for row in found[3:]] == [(17, 17, 0)] * 5
+    assert twin.holdoff == ctrl.HANDOFF_HOLDOFF - 7
+
+
+# twin: feedback count
+
+def blocks_with_a_late_edge(first_half):
+    """The first three lock block counts with one feedback edge a period; the edge of the period before the second
+    block's last edge comes after the falling reference edge when first_half is 0."""
+    twin = manual(Controller())
+    run_until(twin, ctrl.HOLD)
+    counts = []
+    for index in range(300):
+        placed = first_half if twin.lock_block_valid and twin.lock_block_phase == 62 and len(counts) == 1 else 1
+        twin.step(index % 2, 1, placed)
+        if twin.lock_block_phase == 0 and twin.lock_block_valid:
+            counts.append(twin.lock_block_count)
+            if len(counts) == 3:
+                return counts
+    raise AssertionError("three blocks not counted")
+
+
+def test_lock_blocks_count_on_the_falling_edge():
+    assert blocks_with_a_late_edge(1) == [64, 64, 64]
+    assert blocks_with_a_late_edge(0) == [64, 63, 65]
+
+
+def test_feedback_counts_on_both_clock_edges():
+    twin = manual(Controller())
+    run_until(twin, ctrl.HOLD)
+    found = []
+    for fb_edges, first_half in ((1, 1), (2, 0), (2, 1), (0, 0), (1, 0), (2, 2), (1, None)):
+        twin.step(0, fb_edges, first_half)
+        found.append((twin.sync_second, twin.fall_second))
+    # totals 1, 3, 5, 5, 6, 8, 9: the rising pair a period behind, the falling flop half a period
+    assert found == [(0, 1), (1, 1), (3, 4), (5, 5), (5, 5), (6, 8), (8, 9)]
+
+
+def test_band_search_counts_on_the_rising_edge():
+    for after_fall in (False, True):
+        twin = Controller()
+        twin.apb_write(ctrl.CTRL, 1)
+        fed = 0
+        for _ in range(100):
+            edges = 1 if twin.div_rst_n else 0
+            twin.step(0, edges, 0 if after_fall else None)
+            fed += edges
+            if twin.counting:
+                break
+        # the window opens on the count of two edges back, wherever the edges fell
+        assert twin.counting and twin.count_start == fed - 2
+    assert search(lambda band: 3000e6 + 12.5e6 * band, after_fall=True) == search(lambda band: 3000e6 + 12.5e6 * band)
 
 
 # twin: band search and preset choice
 
 def test_band_search_finds_the_last_slow_band_and_trims_the_tracking_bank():
-    out = search(lambda band: 3000e6 + 12.5e6 * band)
-    assert (out.state, out.band, out.track) == (ctrl.PRESET_SEARCH, 15, 19)
+    ended, after = search(lambda band: 3000e6 + 12.5e6 * band)
+    assert (ended.state, ended.band, ended.track) == (ctrl.PRESET_SEARCH, 15, 16)
+    assert (after.state, after.band, after.track) == (ctrl.PRESET_SEARCH, 15, 19)
 
 
 @pytest.mark.parametrize("frequency, band", [(lambda band: 2900e6 + 5e6 * band, 31),
                                              (lambda band: 3400e6 + 5e6 * band, 0)])
 def test_band_search_out_of_reach_fails(frequency, band):
-    out = search(frequency)
+    out, _ = search(frequency)
     assert (out.state, out.band, out.failure, out.lock) == (ctrl.FAILURE, band, 1, 0)
 
 
@@ -232,6 +403,79 @@ def test_preset_choice_takes_the_late_edge_next_to_an_early_one():
     assert choice({0, 15}, {14}) == 15
     assert choice({8}, set(range(10, 16))) == 8
     assert choice(set(), set(range(16))) is None
+
+
+def divider_written(delay):
+    """Cold start whose preset search sees only trial 5 early, so preset 4 is found; DIVIDER is written with 9 delay
+    edges after the edge of the search's update. Returns DIVIDER and the divider preset once the loop runs."""
+    twin = Controller()
+    since_update = [None]
+
+    def decide(twin):
+        searching = twin.state == ctrl.PRESET_SEARCH
+        if searching and twin.trial == 15 and twin.trial_step == 4:
+            since_update[0] = 0
+        if since_update[0] is not None:
+            if since_update[0] == delay:
+                twin.apb_write(ctrl.DIVIDER, 9)
+            since_update[0] += 1
+        return int(searching and twin.trial == 5 and twin.trial_step == 3)
+
+    cold_start(twin, decide, lambda out: out.state == ctrl.ACQUIRE)
+    return twin.read(ctrl.DIVIDER), twin.step(0, 1).div_preset
+
+
+def test_divider_write_loses_to_the_found_preset():
+    assert divider_written(0) == (4, 4)
+    assert divider_written(1) == (9, 9)
+
+
+# twin: equivalent measurement
+
+def measurement(equivalent, push=0):
+    """Cold start with alternating decisions and EQUIV written first; push adds one decision inside the block that
+    the second step's measurement discards, moving the integrator with that step (+1) or against it (-1). Returns
+    the outputs after MEASURE and the twin."""
+    twin = Controller()
+    twin.apb_write(ctrl.EQUIV, equivalent)
+    parity, since_second = [0], [0]
+
+    def decide(twin):
+        parity[0] ^= 1
+        if twin.measure_step == 3:
+            since_second[0] += 1
+            if push and since_second[0] == 20:
+                # the second step raises the integrator after a first step up
+                parity[0] ^= 1
+                return int((push > 0) != bool(twin.measure_up))
+        return parity[0]
+
+    measured = [False]
+
+    def until(out):
+        measured[0] = measured[0] or out.state == ctrl.MEASURE
+        return measured[0] and out.state != ctrl.MEASURE
+
+    return cold_start(twin, decide, until), twin
+
+
+@pytest.mark.parametrize("equivalent, push, measured", [(1, 0, 1), (10752, 0, 10752), (1, 1, 49)])
+def test_measurement_of_the_integrators_own_step(equivalent, push, measured):
+    # the integrator alternates about its level, so a pair of blocks moves by exactly 128 steps, and one more
+    # decision adds 128 * 96: (128 + 128 + 12288 + 128) >> 8 = 49
+    out, twin = measurement(equivalent, push)
+    assert (out.state, out.failure, twin.measured, twin.equivalent) == (ctrl.ACQUIRE, 0, 1, measured)
+
+
+def test_measurement_of_a_zero_step_fails():
+    out, twin = measurement(0)
+    assert (out.state, out.failure, twin.equivalent) == (ctrl.FAILURE, 1, 0)
+
+
+def test_measurement_whose_mean_is_negative_fails():
+    # (128 + 128 - 12288 + 128) >> 8 = -47
+    out, twin = measurement(1, push=-1)
+    assert (out.state, out.failure, twin.equivalent) == (ctrl.FAILURE, 1, 1)
 
 
 # closed loop around the model's plant, twin alone
@@ -267,9 +511,9 @@ class LinearPlant:
 
 
 def test_true_equivalent_of_a_linear_tank():
-    assert true_equivalent(LinearPlant(4.8e6), 16, 40.0, 16) == pytest.approx(12 * 256, abs=0.01)
-    assert true_equivalent(LinearPlant(2.0e6), 16, 40.0, 16) == pytest.approx(5 * 256, abs=0.01)
-    assert true_equivalent(LinearPlant(-4.8e6), 16, 40.0, 16) == pytest.approx(-12 * 256, abs=0.01)
+    assert true_equivalent(LinearPlant(4.8e6), 16, 40.0, 16) == pytest.approx(12 * 1024, abs=0.01)
+    assert true_equivalent(LinearPlant(2.0e6), 16, 40.0, 16) == pytest.approx(5 * 1024, abs=0.01)
+    assert true_equivalent(LinearPlant(-4.8e6), 16, 40.0, 16) == pytest.approx(-12 * 1024, abs=0.01)
     with pytest.raises(ValueError):
         true_equivalent(LinearPlant(20e6), 16, 40.0, 16)
 

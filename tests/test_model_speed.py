@@ -82,18 +82,18 @@ def stepped(parameters, cycles, ramp_c_per_cycle=0.0, seed=3, start=None):
     plant = Plant(parameters, seed=seed, temperature_c=parameters.temperature_c if start is None else start)
     controller = twin.Controller()
     controller.apb_write(twin.CTRL, 1)
-    early = fb_edges = 0
+    early = fb_edges = first_half = 0
     temperature = plant.temperature_c
     records = []
     for _ in range(cycles):
-        out = controller.step(early, fb_edges)
+        out = controller.step(early, fb_edges, first_half)
         if ramp_c_per_cycle:
             temperature += ramp_c_per_cycle
             plant.temperature_c = temperature
         sample = plant.step(Codes(out.band, out.fine, out.prop, out.track),
                             Enables(bool(out.bias_en), bool(out.osc_en), bool(out.buf_en), bool(out.div_rst_n),
                                     out.div_preset))
-        early, fb_edges = sample.early, sample.fb_edges
+        early, fb_edges, first_half = sample.early, sample.fb_edges, sample.fb_first_half
         records.append((sample.phase_error_s, plant.oscillator_error_s, plant.reference_s, out.lock, out.state,
                         (out.band, out.fine, out.prop, out.track)))
     return controller, plant, records

@@ -9,7 +9,7 @@ import numpy as np
 from model import controller as ctrl
 from model.parameters import CornerParameters
 
-from benches.logic.loop import Loop, true_equivalent
+from benches.logic.loop import ONE, Loop, true_equivalent
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -21,6 +21,12 @@ COLD_LOCK_LIMIT = 5000
 RELOCK_LIMIT = 200
 SETTLED_S = 7.5e-12
 ENABLE, STANDBY, MANUAL, HOLD = 1, 2, 4, 8
+
+# loop filter, gains in fine units and 1/1024 fine unit
+KP_ACQUIRE, KI_ACQUIRE = 3, 96
+INTEGRAL_MAX = 64 * ONE
+HANDOFF_ZONE = 8
+SHIFT_SUM = 4
 
 # Oscillator offsets that leave the most frequency error after the band search and the trim of the tracking
 # bank, found by sweeping the offset in steps of 0.25 MHz with seed 11.
@@ -176,11 +182,12 @@ def check_equivalent(loop, case):
                f"{len(measuring)} cycles, {sum(out.gear for out in measuring)} in tracking gear")
     steps = [index for index, out in enumerate(loop.record.outputs) if out.handoff and out.state == ctrl.MEASURE]
     if case.check("equivalent measured by two steps of the tracking bank", len(steps) == 2, f"{len(steps)} steps"):
+        # the track output moves with the flag, one edge after the integral takes the step
         before, after = loop.record.outputs[steps[0] - 1], loop.record.outputs[steps[0]]
         low = min(before.track, after.track)
-        fine = loop.record.integral[steps[0] - 1] / 256
+        fine = loop.record.integral[steps[0] - 2] / ONE
         if after.track < before.track:
-            fine = loop.record.integral[steps[1] - 1] / 256
+            fine = loop.record.integral[steps[1] - 2] / ONE
         truth = true_equivalent(loop.plant, before.band, fine, low)
         measured = loop.twin.equivalent
         case.check("measured equivalent within 2% of the plant's", abs(measured / truth - 1) <= 0.02,
@@ -211,11 +218,19 @@ async def worst_alignment(dut, corner):
     return case.close(loop)
 
 
+def offset_for(loop, fine):
+    """Plant offset at which the loop settles with the integrator at fine (fine units, fractions allowed)."""
+    out = loop.last
+    low = min(int(fine), 63)
+    below, above = (loop.plant.frequency_of(out.band, code, 1, out.track) - loop.plant.offset_hz
+                    for code in (low, low + 1))
+    return TARGET_HZ - (below + (fine - low) * (above - below))
+
+
 async def place_integrator(loop, fine, rate_hz=8e3, settle=500):
     """Ramp the plant's offset to where the loop settles with the integrator at the given fine code, then let it
     settle."""
-    out = loop.last
-    wanted = TARGET_HZ - (loop.plant.frequency_of(out.band, fine, 1, out.track) - loop.plant.offset_hz)
+    wanted = offset_for(loop, fine)
     while abs(wanted - loop.plant.offset_hz) > rate_hz:
         loop.plant.offset_hz += math.copysign(rate_hz, wanted - loop.plant.offset_hz)
         await loop.cycle()
@@ -234,7 +249,7 @@ async def wake_edges(dut, corner):
         label = f"{zone} zone, {degrees:+d} C, {edge_s * 1e12:+.0f} ps"
         await place_integrator(loop, ZONE_EDGES[zone])
         case.check(f"{label}: integrator next to the zone before standby",
-                   abs(loop.twin.integral / 256 - ZONE_EDGES[zone]) <= 1.5, f"{loop.twin.integral / 256:.2f}")
+                   abs(loop.twin.integral / ONE - ZONE_EDGES[zone]) <= 1.5, f"{loop.twin.integral / ONE:.2f}")
         await loop.write(ctrl.CTRL, ENABLE | STANDBY)
         entered = await loop.run(200, until=lambda out: out.state == ctrl.STANDBY)
         if not case.check(f"{label}: standby entered", entered is not None, ctrl.STATE_NAMES[loop.last.state]):
@@ -521,7 +536,7 @@ async def beat(dut):
     return case.close(loop)
 
 
-async def wake_error(dut, late_s=300e-12, offset_hz=-3e6):
+async def wake_error(dut, late_s=300e-12, offset_hz=-3e6, observe=500, held=False):
     case = Case(f"wake {late_s * 1e12:.0f} ps late and {offset_hz / 1e6:+.0f} MHz")
     loop = Loop(parameters("ss_hot"), dut=dut, seed=18)
     if await start_cold(loop, case) is None:
@@ -533,7 +548,7 @@ async def wake_error(dut, late_s=300e-12, offset_hz=-3e6):
     loop.plant.release_phase_error_s = late_s
     await loop.write(ctrl.CTRL, ENABLE)
     begin = loop.now
-    await loop.run(500)
+    await loop.run(observe)
     phases = np.asarray(loop.record.phase_s[begin:])
     locks = [index for index, out in enumerate(loop.record.outputs[begin:]) if out.lock]
     early_lock = [index for index in locks if index < 32 or np.nanmax(np.abs(phases[index - 32:index + 1])) > 50e-12]
@@ -542,13 +557,16 @@ async def wake_error(dut, late_s=300e-12, offset_hz=-3e6):
     case.check("phase settles within 2 us of the wake", settled is not None and settled - begin <= RELOCK_LIMIT,
                f"{None if settled is None else settled - begin} cycles")
     case.check("lock flagged after the phase settles", bool(locks), "never")
+    if held and locks:
+        drops = sum(1 for out in loop.record.outputs[begin + locks[0]:] if not out.lock)
+        case.check("lock held once flagged", drops == 0, f"{drops} cycles unlocked")
     return case.close(loop)
 
 
 def integral_offset_hz(loop, index):
     """Frequency error of the integrator's code at a recorded cycle, without the proportional term."""
     out = loop.record.outputs[index]
-    fine = loop.record.integral[index] / 256
+    fine = loop.record.integral[index] / ONE
     low = int(fine)
     frequency = loop.plant.frequency_of(out.band, low, 1, out.track)
     if low < 64:
@@ -593,12 +611,12 @@ async def wrong_equivalent(dut):
         return case.close(loop)
 
     # walk the fine code up to the edge of the top zone, then creep into it
-    while loop.twin.integral >> 8 < 53:
+    while loop.twin.integral // ONE < 53:
         loop.plant.offset_hz -= 2e3
         await loop.cycle()
     await loop.run(400)
     out = loop.last
-    truth = true_equivalent(loop.plant, out.band, loop.twin.integral / 256 - 4, out.track)
+    truth = true_equivalent(loop.plant, out.band, loop.twin.integral / ONE - 4, out.track)
     wrong = round(truth * 1.05)
     await loop.write(ctrl.EQUIV, wrong)
     begin = loop.now
@@ -644,6 +662,350 @@ async def acquisition_handoffs(dut):
     return case.close(loop)
 
 
+def longest_run(decisions):
+    longest = length = 0
+    previous = None
+    for decision in decisions:
+        length = length + 1 if decision == previous else 1
+        previous = decision
+        longest = max(longest, length)
+    return longest
+
+
+def shift_window(decisions):
+    """The acquisition gear's shift window on the newest 32 decisions (newest last)."""
+    window = list(decisions[-32:])
+    changes = sum(1 for older, newer in zip(window, window[1:]) if older != newer)
+    return (len(window) == 32 and changes >= 8 and longest_run(window) <= 8
+            and 16 - SHIFT_SUM // 2 <= sum(window) <= 16 + SHIFT_SUM // 2)
+
+
+def refinements(loop, begin, end=None):
+    """Edges from begin to end at which the equivalent changed outside the measurement. A refinement whose
+    correction rounds to zero leaves the register as it was and is not counted."""
+    equivalents = loop.record.equivalent
+    end = len(equivalents) if end is None else end
+    return [index for index in range(max(begin, 1), end) if equivalents[index] != equivalents[index - 1]
+            and loop.record.outputs[index].state != ctrl.MEASURE]
+
+
+async def creep_to_handoff(loop, zone, rate_hz=200.0, limit=8000):
+    """Move the plant slowly toward the zone until a hand-off; returns the index of its flag, or None."""
+    sign = -1 if zone == "top" else 1
+    for _ in range(limit):
+        loop.plant.offset_hz += sign * rate_hz
+        out = await loop.cycle()
+        if out.handoff:
+            return loop.now - 1
+    return None
+
+
+async def shift_residual(dut, left_hz):
+    """Cold start with the plant moved on the edge that shows the tracking gear, so that the integrator is left_hz
+    off the frequency that the loop needs."""
+    direction = "slow" if left_hz < 0 else "fast"
+    case = Case(f"{abs(left_hz) / 1e6:.1f} MHz left at the shift into tracking gear, oscillator {direction}")
+    loop = Loop(parameters("tt"), dut=dut, seed=25)
+    await loop.reset()
+    await loop.write(ctrl.CTRL, ENABLE)
+    shifted = await loop.run(COLD_LOCK_LIMIT, until=lambda out: out.gear)
+    if not case.check("loop shifts into tracking gear", shifted is not None, ctrl.STATE_NAMES[loop.last.state]):
+        return case.close(loop)
+    shift = loop.now - 1
+    left = integral_offset_hz(loop, shift)
+    loop.plant.offset_hz += left_hz - left
+
+    locked = await loop.run(3000, until=lambda out: out.lock)
+    case.check("lock flagged after the shift", locked is not None, f"{loop.now - shift} cycles")
+    if locked is None:
+        return case.close(loop)
+    await loop.run(2000)
+    first = shift + next(index for index, out in enumerate(loop.record.outputs[shift:]) if out.lock)
+    drops = sum(1 for out in loop.record.outputs[first:] if not out.lock)
+    largest = np.nanmax(np.abs(np.asarray(loop.record.phase_s[shift:])))
+    run = longest_run(loop.record.early[shift:])
+    report = (f"{drops} cycles unlocked; {left / 1e6:+.3f} MHz left by the loop itself, lock {first - shift} cycles "
+              f"after the shift, phase up to {largest * 1e12:.1f} ps and runs up to {run} decisions after it")
+    print(f"{case.name}: {report}")
+    case.check("lock held once flagged", drops == 0, report)
+    return case.close(loop)
+
+
+async def shift_on_newest(dut):
+    """Decisions forced so that the acquisition window first holds with the newest decision: the gear changes and
+    the correction reaches the integrator on the next edge."""
+    case = Case("first gear shift on the newest decision of the window")
+    loop = Loop(parameters("tt"), dut=dut, seed=26)
+    band, _ = codes_near(loop.plant, TARGET_HZ)
+    await start_manual(loop, band, 32, 16)
+    reached = await loop.run(3000, until=lambda out: out.state == ctrl.ACQUIRE)
+    if not case.check("manual start reaches ACQUIRE", reached is not None, ctrl.STATE_NAMES[loop.last.state]):
+        return case.close(loop)
+
+    # Runs of nine hold the window off, then a third of the decisions early, then alternate signs. The script
+    # ends before a 64-decision window free of long runs could flag lock on a phase that the plant does not have.
+    runs, thirds = ([1] * 9 + [0] * 9) * 8, [0, 0, 1] * 12
+    script = runs + thirds + [1, 0] * 14
+    decisions = iter(script)
+    loop.decide = lambda loop: next(decisions, None)
+    begin = loop.now
+    rtl_integral = {}
+    for _ in range(len(script) + 1):
+        await loop.cycle()
+        rtl_integral[loop.now - 1] = loop.probe("integral")
+    loop.decide = None
+
+    # the script's first decision is taken on the edge after begin
+    alternating = begin + 1 + len(runs) + len(thirds)
+    decisions = loop.record.early
+    expected = next((index for index in range(begin + 64, loop.now) if shift_window(decisions[index - 31:index + 1])),
+                    None)
+    if not case.check("window first holds in the alternating decisions", expected is not None
+                      and expected >= alternating and not shift_window(decisions[expected - 32:expected]),
+                      f"edge {None if expected is None else expected - alternating} of the alternation"):
+        return case.close(loop)
+    shifted = next((index for index in range(begin, loop.now) if loop.record.outputs[index].gear), None)
+    case.check("tracking gear on the edge after the window holds", shifted == expected + 1,
+               f"window at {expected - begin}, gear at {None if shifted is None else shifted - begin}")
+
+    early32 = sum(decisions[expected - 31:expected + 1])
+    step = -KI_ACQUIRE if decisions[expected + 1] else KI_ACQUIRE
+    wanted = step + KP_ACQUIRE * (32 - 2 * early32) * 32
+    moved = loop.record.integral[expected + 1] - loop.record.integral[expected]
+    case.check("integrator takes its step and the shift correction on that edge", moved == wanted,
+               f"{moved} against {wanted}, {early32} early in the window")
+    if rtl_integral.get(expected) is not None and rtl_integral.get(expected + 1) is not None:
+        moved = rtl_integral[expected + 1] - rtl_integral[expected]
+        case.check("RTL integrator takes the same step", moved == wanted, f"{moved} against {wanted}")
+    return case.close(loop)
+
+
+async def zone_edge_handoffs(dut):
+    """Hand-offs with the integrator one step inside or outside either zone and the decision forced either way on
+    that edge. Every one must be followed by a refinement."""
+    case = Case("hand-offs at the zone edges with either decision, each refined")
+    loop = Loop(parameters("tt"), dut=dut, seed=27)
+    if await start_cold(loop, case) is None:
+        return case.close(loop)
+    begin = loop.now
+    excursion = 0.0
+    for zone, limit in (("top", 64 - HANDOFF_ZONE), ("bottom", HANDOFF_ZONE)):
+        for where in ("inside", "outside"):
+            for decision in (0, 1):
+                label = f"{zone} zone, {where}, early {decision}"
+                # fast to 1.5 units short of the zone, with lock lost on the way, then a creep under lock
+                await place_integrator(loop, limit - 1.5 if zone == "top" else limit + 1.5, rate_hz=2e3, settle=500)
+                creep = loop.now
+                forced = []
+
+                def decide(loop, zone=zone, where=where, decision=decision, limit=limit, forced=forced):
+                    if forced or loop.twin.holdoff:
+                        return None
+                    whole, fraction = divmod(loop.twin.integral, ONE)
+                    if where == "inside":
+                        hit = whole == (limit if zone == "top" else limit - 1)
+                    elif zone == "top":
+                        hit = whole == limit - 1 and fraction >= ONE - KI_ACQUIRE
+                    else:
+                        hit = whole == limit and fraction < KI_ACQUIRE
+                    if hit:
+                        forced.append(loop.twin.integral)
+                        return decision
+                    return None
+
+                loop.decide = decide
+                flag = await creep_to_handoff(loop, zone, rate_hz=400)
+                loop.decide = None
+                if not case.check(f"{label}: hand-off made", flag is not None, f"integrator at "
+                                  f"{loop.twin.integral / ONE:.3f}"):
+                    continue
+                case.check(f"{label}: decision forced at the zone edge", bool(forced),
+                           f"integrator at {forced[0] / ONE:.4f}" if forced else "edge skipped")
+                await loop.run(260)
+                refined = refinements(loop, flag)
+                case.check(f"{label}: equivalent refined after the hand-off", len(refined) == 1,
+                           f"{len(refined)} refinements, equivalent {loop.twin.equivalent}")
+                excursion = max(excursion, np.nanmax(np.abs(np.asarray(loop.record.phase_s[creep:]))))
+    handoffs = sum(1 for out in loop.record.outputs[begin:] if out.handoff)
+    refined = len(refinements(loop, begin))
+    print(f"{case.name}: {refined} refinements after {handoffs} hand-offs")
+    case.check("as many refinements as hand-offs", refined == handoffs, f"{refined} refinements, {handoffs} hand-offs")
+    case.check("no cycle slip from any creep to its refinement", excursion < 1e-9, f"phase up to {excursion * 1e12:.0f} ps")
+    return case.close(loop)
+
+
+async def integrator_ends(dut):
+    """The integrator driven into either end of the fine bank with the tracking bank at the same end, by forced
+    decisions and an odd integral gain that leaves a residue: the fine code at the end, the residue held there, and
+    the second band search after 64 saturated cycles."""
+    case = Case("integrator at both ends of the fine bank, with the residue")
+    loop = Loop(parameters("tt"), dut=dut, seed=28)
+    band, _ = codes_near(loop.plant, TARGET_HZ)
+    kp, ki = 2, 777
+    for end, value, track, start, decision in (("bottom", 0, 0, 6, 1), ("top", INTEGRAL_MAX, 32, 58, 0)):
+        await start_manual(loop, band, start, track)
+        reached = await loop.run(3000, until=lambda out: out.state == ctrl.ACQUIRE)
+        if not case.check(f"{end}: manual start reaches ACQUIRE", reached is not None):
+            continue
+        await loop.write(ctrl.GEAR, 1 | 4 | kp << 8 | ki << 16)
+
+        # to the end, off it for five edges, then held there
+        script = iter([decision] * 24 + [1 - decision] * 5 + [decision] * 120)
+        loop.decide = lambda loop: next(script, None)
+        begin = loop.now
+        residues, mismatches = [], []
+        for _ in range(24 + 5 + 120):
+            out = await loop.cycle()
+            residues.append(loop.twin.residue)
+            rtl = (loop.probe("integral"), loop.probe("filter", "residue"))
+            if None not in rtl and rtl != (loop.twin.integral, loop.twin.residue):
+                mismatches.append(loop.now - 1 - begin)
+            if out.state == ctrl.BAND_SEARCH:
+                break
+        loop.decide = None
+        integral = loop.record.integral[begin:]
+        early = loop.record.early[begin:]
+        outputs = loop.record.outputs[begin:]
+
+        case.check(f"{end}: integrator reaches {value} and stays in the bank",
+                   value in integral and all(0 <= level <= INTEGRAL_MAX for level in integral),
+                   f"{min(integral)} to {max(integral)}")
+        arrival = integral.index(value) if value in integral else None
+        case.check(f"{end}: a residue left on the edge that reaches the end",
+                   arrival is not None and residues[arrival] != 0, residues[arrival] if arrival is not None else None)
+        at_end = [index for index in range(1, len(integral)) if integral[index - 1] == value]
+        fine = [outputs[index].fine for index in at_end]
+        wanted = [(0 if early[index] else kp) if value == 0 else (64 - kp if early[index] else 64) for index in at_end]
+        case.check(f"{end}: fine code at the end is the end code moved by kp", fine == wanted,
+                   f"{sum(1 for got, want in zip(fine, wanted) if got != want)} of {len(at_end)} edges differ")
+        moved = [index for index in at_end if residues[index] != residues[index - 1]]
+        case.check(f"{end}: residue held while the integrator sits at the end", not moved,
+                   f"{len(moved)} of {len(at_end)} edges")
+        if None not in (loop.probe("integral"), loop.probe("filter", "residue")):
+            case.check(f"{end}: RTL integrator and residue equal the twin's", not mismatches,
+                       f"{len(mismatches)} edges, first at {mismatches[:1]}")
+
+        # saturated from the edge after the last arrival at the end
+        searched = next((index for index, out in enumerate(outputs) if out.state == ctrl.BAND_SEARCH), None)
+        arrived = None
+        if searched is not None and integral[searched - 1] == value:
+            arrived = searched - 1
+            while integral[arrived - 1] == value:
+                arrived -= 1
+        case.check(f"{end}: second band search 64 edges after the banks saturate",
+                   arrived is not None and searched == arrived + 64
+                   and loop.record.track_count[begin + arrived] == track,
+                   f"at the end from edge {arrived}, search at {searched}")
+    return case.close(loop)
+
+
+async def handoff_ramp_on_edge(dut):
+    """A staircase ramp of hand-offs from an equivalent 5% high, with every feedback edge near a rising reference
+    edge placed on it and fb before, with or after clk at random. The refinements must bring the equivalent within
+    2% of the plant's."""
+    case = Case("ramp of hand-offs with the feedback edges on the rising clock edge")
+    loop = Loop(parameters("tt"), dut=dut, seed=29)
+    if await start_cold(loop, case) is None:
+        return case.close(loop)
+    loop.edges_on_clock(30)
+    out = loop.last
+    await loop.write(ctrl.EQUIV, round(1.05 * true_equivalent(loop.plant, out.band, 56, out.track)))
+    begin = loop.now
+    flags = []
+    for _ in range(6):
+        await place_integrator(loop, 64 - HANDOFF_ZONE - 1.5, rate_hz=2e3, settle=500)
+        flag = await creep_to_handoff(loop, "top")
+        if flag is None:
+            break
+        flags.append(flag)
+        await loop.run(260)
+    if not case.check("hand-offs made", len(flags) >= 4, f"{len(flags)} hand-offs"):
+        return case.close(loop)
+    refined = len(refinements(loop, begin))
+    before, after = loop.record.outputs[flags[-1] - 1], loop.record.outputs[flags[-1]]
+    truth = true_equivalent(loop.plant, before.band, loop.record.integral[flags[-1] - 2] / ONE,
+                            min(before.track, after.track))
+    placed = ", ".join(f"{count} {order}" for order, count in loop.placed.items())
+    report = (f"{refined} of {len(flags)} hand-offs refined, equivalent {loop.twin.equivalent} against "
+              f"{truth:.0f}; edges on the clock edge: {placed}")
+    print(f"{case.name}: {report}")
+    case.check("equivalent within 2% of the plant's after the ramp", abs(loop.twin.equivalent / truth - 1) <= 0.02,
+               report)
+    return case.close(loop)
+
+
+async def measure_failure(dut, how):
+    """A measurement whose result is at or below zero ends in FAILURE, never with lock. With the tracking bank
+    mirrored at MEASURE the first change has the wrong sign. With the second step followed by early decisions and a
+    large integral gain the integrator falls to the bottom, and the mean of both changes is negative."""
+    case = Case(f"measured equivalent at or below zero, {how}")
+    loop = Loop(parameters("tt"), dut=dut, seed=31)
+    await loop.reset()
+    await loop.write(ctrl.CTRL, ENABLE)
+    reached = await loop.run(COLD_LOCK_LIMIT, until=lambda out: out.state == ctrl.MEASURE)
+    if not case.check("cold start reaches MEASURE", reached is not None, ctrl.STATE_NAMES[loop.last.state]):
+        return case.close(loop)
+    begin = loop.now
+    written = loop.twin.equivalent
+    if how == "tracking bank stepping the wrong way":
+        loop.plant.mirror = loop.last.track
+    else:
+        steps = 0
+        for _ in range(2000):
+            out = await loop.cycle()
+            steps += out.handoff
+            if steps == 2 or out.state != ctrl.MEASURE:
+                break
+        if not case.check("second measuring step taken", steps == 2, ctrl.STATE_NAMES[loop.last.state]):
+            return case.close(loop)
+        written = loop.twin.equivalent
+        # against the settling that the step asks for
+        down = loop.record.outputs[-1].track < loop.record.outputs[-2].track
+        loop.decide = lambda loop: int(down)
+        await loop.write(ctrl.GEAR, 4 | KP_ACQUIRE << 8 | 1023 << 16)
+    start = loop.now
+    ended = await loop.run(2000, until=lambda out: out.state != ctrl.MEASURE)
+    loop.decide = None
+    await loop.run(50)
+    outputs = loop.record.outputs
+    case.check("MEASURE ends in FAILURE", ended is not None and outputs[start + ended - 1].state == ctrl.FAILURE,
+               ctrl.STATE_NAMES[outputs[start + ended - 1].state] if ended else ctrl.STATE_NAMES[loop.last.state])
+    case.check("lock never flagged", not any(out.lock for out in outputs))
+    case.check("no equivalent written by the failed measurement", loop.twin.equivalent == written,
+               f"{written} then {loop.twin.equivalent}")
+    status, _ = await loop.read(ctrl.STATUS)
+    case.check("STATUS shows the failure", status & 0x100, hex(status))
+    return case.close(loop)
+
+
+async def divider_write_at_update(dut):
+    """A DIVIDER write whose access phase falls on the edge that the preset search writes its preset."""
+    case = Case("DIVIDER write on the edge of the preset search's update")
+    loop = Loop(parameters("tt"), dut=dut, seed=32)
+    await loop.reset()
+    await loop.write(ctrl.CTRL, ENABLE)
+    twin = loop.twin
+    reached = await loop.run(COLD_LOCK_LIMIT, until=lambda out: twin.state == ctrl.PRESET_SEARCH and twin.trial == 15
+                             and twin.trial_step == 3)
+    if not case.check("preset search reaches its last trial", reached is not None, ctrl.STATE_NAMES[loop.last.state]):
+        return case.close(loop)
+    written = (searched_preset(loop) + 8) % 16
+    loop.transfer = (ctrl.DIVIDER, written, True, "setup")
+    await loop.cycle()
+    before = twin.final_release
+    await loop.cycle()
+    case.check("write access on the update edge", not before and twin.final_release, f"{before}, {twin.final_release}")
+    found, _ = await loop.read(ctrl.DIVIDER)
+    case.check("DIVIDER keeps the preset found by the search", found == searched_preset(loop) and found != written,
+               f"{found}, search {searched_preset(loop)}, written {written}")
+    acquired = await loop.run(100, until=lambda out: out.state == ctrl.ACQUIRE)
+    case.check("divider released with the found preset", acquired is not None and loop.last.div_preset == found,
+               f"{loop.last.div_preset}")
+    locked = await loop.run(COLD_LOCK_LIMIT, until=lambda out: out.lock)
+    case.check("lock flagged", locked is not None, ctrl.STATE_NAMES[loop.last.state])
+    return case.close(loop)
+
+
 async def registers(dut):
     """APB map, manual hold, gear and gain overrides, preset clamps and an asynchronous reset mid-run."""
     case = Case("registers, manual hold and overrides")
@@ -653,13 +1015,13 @@ async def registers(dut):
     for address in (ctrl.CTRL, ctrl.PRESET, ctrl.DIVIDER, ctrl.GEAR, ctrl.EQUIV, ctrl.STATUS, ctrl.CODES,
                     ctrl.TIMING):
         read[address] = await loop.read(address)
-    case.check("reset values", read[ctrl.PRESET] == (16 << 16 | 32 << 8 | 16, 0) and read[ctrl.EQUIV] == (2688, 0)
+    case.check("reset values", read[ctrl.PRESET] == (16 << 16 | 32 << 8 | 16, 0) and read[ctrl.EQUIV] == (10752, 0)
                and read[ctrl.TIMING] == (10 << 8 | 20, 0) and read[ctrl.STATUS] == (0, 0), read)
-    for address, value in ((ctrl.GEAR, 0x55_0A07), (ctrl.EQUIV, 0xBEEF), (ctrl.TIMING, 0x1234)):
-        await loop.write(address, value | 0xFF00_0000)
+    for address, value in ((ctrl.GEAR, 0x355_0A07), (ctrl.EQUIV, 0xBEEF), (ctrl.TIMING, 0x1234)):
+        await loop.write(address, value | 0xFC00_0000)
         case.check(f"write and read back at {address:#04x}", (await loop.read(address))[0] == value)
     await loop.write(ctrl.GEAR, 0)
-    await loop.write(ctrl.EQUIV, 2688)
+    await loop.write(ctrl.EQUIV, 10752)
     await loop.write(ctrl.STATUS, 0xFFFF)
     case.check("STATUS is read only", (await loop.read(ctrl.STATUS))[0] == 0)
     for address in (0x20, 0x02, 0xFC):
@@ -687,7 +1049,7 @@ async def registers(dut):
         await loop.write(ctrl.GEAR, override)
         await loop.run(40)
         case.check(f"gear override {override}", loop.last.gear == gear)
-    await loop.write(ctrl.GEAR, 1 | 4 | 6 << 8 | 40 << 16)
+    await loop.write(ctrl.GEAR, 1 | 4 | 6 << 8 | 160 << 16)
     await loop.run(100)
     await loop.write(ctrl.GEAR, 0)
     await loop.run(200)
@@ -719,7 +1081,7 @@ def all_cases():
               for corner in WORST_ALIGNMENT_HZ]
     # the design value of the equivalent 47% low and 37% high against the corners' 11.8 fine units
     cases += [(f"cold start at tt, EQUIV {value} before the measurement", cold_start, ("tt", "measured", value))
-              for value in (1580, 4120)]
+              for value in (6320, 16480)]
     cases += [(f"standby and wake at {corner}, {degrees:+d} C", standby_temperature, (corner, degrees))
               for corner, degrees in (("tt", 10), ("tt", -10), ("ff_cold", 10), ("ss_hot", -10))]
     states = (ctrl.OFF, ctrl.BIAS, ctrl.OSC_START, ctrl.BAND_SEARCH, ctrl.PRESET_SEARCH, ctrl.ACQUIRE, ctrl.MEASURE,
@@ -738,4 +1100,16 @@ def all_cases():
               ("hand-off with a 5% wrong equivalent", wrong_equivalent, ()),
               ("hand-offs during acquisition", acquisition_handoffs, ()),
               ("registers, manual hold and overrides", registers, ())]
+    cases += [("0.3 MHz left at the shift into tracking gear, oscillator slow", shift_residual, (-0.3e6,)),
+              ("0.3 MHz left at the shift into tracking gear, oscillator fast", shift_residual, (0.3e6,)),
+              ("wake 470 ps late and -3 MHz", wake_error, (470e-12, -3e6, 1000, True)),
+              ("first gear shift on the newest decision of the window", shift_on_newest, ()),
+              ("hand-offs at the zone edges with either decision, each refined", zone_edge_handoffs, ()),
+              ("integrator at both ends of the fine bank, with the residue", integrator_ends, ()),
+              ("ramp of hand-offs with the feedback edges on the rising clock edge", handoff_ramp_on_edge, ()),
+              ("measured equivalent at or below zero, tracking bank stepping the wrong way", measure_failure,
+               ("tracking bank stepping the wrong way",)),
+              ("measured equivalent at or below zero, integrator pulled down after the second step", measure_failure,
+               ("integrator pulled down after the second step",)),
+              ("DIVIDER write on the edge of the preset search's update", divider_write_at_update, ())]
     return cases

@@ -5,12 +5,26 @@ edge. Without one the twin drives the plant alone, which the unit tests use."""
 
 import dataclasses
 import math
+import random
 
 from model import controller
 from model.controller import Controller, Outputs
 from model.plant import Codes, Enables, Plant
 
 PERIOD_NS = 10
+PERIOD_PS = 10_000
+FALL_PS = 5_000
+# one fine unit in the scale of the integral and the equivalent
+ONE = 1024
+
+# Feedback pulses rise at these times in the half of the period that the plant gives, so none meets a clock edge.
+FIRST_HALF_PS = (1500, 3000)
+SECOND_HALF_PS = (6500, 8000)
+PULSE_PS = 600
+# an edge this close to a rising reference edge may be placed on it
+ON_EDGE_S = 0.5e-9
+# orders of fb and clk in the time step of a rising edge
+ORDERS = ("fb_first", "together", "clk_first")
 # lock may be flagged only with the phase inside this, and only in TRACK with the tracking gear
 SETTLED_S = 50e-12
 BYPASSED = (controller.BIAS, controller.OSC_START, controller.BAND_SEARCH, controller.WAKE_BIAS, controller.WAKE_OSC)
@@ -22,9 +36,13 @@ class ShiftedPlant(Plant):
     def __init__(self, parameters, scale=1.0, offset_hz=0.0, **keywords):
         self.scale = scale
         self.offset_hz = offset_hz
+        # with a code here, the tracking bank steps the wrong way from it
+        self.mirror = None
         super().__init__(parameters, **keywords)
 
     def frequency_of(self, band, fine, prop, track):
+        if self.mirror is not None:
+            track = min(max(2 * self.mirror - track, 0), 32)
         return self.scale * super().frequency_of(band, fine, prop, track) + self.offset_hz
 
 
@@ -54,6 +72,8 @@ class Record:
     frequency_hz: list = dataclasses.field(default_factory=list)
     equivalent: list = dataclasses.field(default_factory=list)
     integral: list = dataclasses.field(default_factory=list)
+    track_count: list = dataclasses.field(default_factory=list)
+    early: list = dataclasses.field(default_factory=list)
 
 
 class Loop:
@@ -66,7 +86,14 @@ class Loop:
         self.twin = Controller()
         self.record = Record()
         self.early = 0
-        self.fb_edges = 0
+        self.fb_edges = self.fb_first_half = 0
+        # decisions forced by a case: a function of the loop giving 0, 1 or None for the next edge
+        self.decide = None
+        # feedback edges on the rising clock edge, in random orders
+        self.orders = None
+        self.on_edge = None
+        self.carry = self.advanced = 0
+        self.placed = dict.fromkeys(ORDERS, 0)
         self.rst_n = 0
         self.transfer = None
         self.mismatches = 0
@@ -94,10 +121,84 @@ class Loop:
         from cocotb.triggers import Timer
         await Timer(nanoseconds, unit="ns")
 
+    async def _wait_ps(self, picoseconds):
+        from cocotb.triggers import Timer
+        await Timer(picoseconds, unit="ps")
+
+    async def _rise(self):
+        """The rising clock edge, with a feedback pulse in the same time step when one is placed on it.
+
+        Verilator runs the flops of both edges in one evaluation when fb and clk rise in one write of in_vec, so
+        the rising synchroniser takes the count from before the pulse, as when fb rises a delta cycle after clk.
+        ReadWrite returns once the first write has been evaluated, which gives the delta cycle between the two."""
+        from cocotb.triggers import ReadWrite
+        order = self.on_edge
+        if order == "fb_first":
+            self.dut.in_vec.value = self._in_vec(0, 1)
+            await ReadWrite()
+            self.dut.in_vec.value = self._in_vec(1, 1)
+        elif order == "clk_first":
+            self.dut.in_vec.value = self._in_vec(1, 0)
+            await ReadWrite()
+            self.dut.in_vec.value = self._in_vec(1, 1)
+        else:
+            self.dut.in_vec.value = self._in_vec(1, int(order == "together"))
+        if order is None:
+            await self._wait_ps(1000)
+        else:
+            await self._wait_ps(500)
+            self.dut.in_vec.value = self._in_vec(1, 0)
+            await self._wait_ps(500)
+
+    async def _pulses(self, first, second):
+        """Feedback pulses in each half of the period and the falling clock edge, from 1 ns after the rising
+        edge to the next one."""
+        events = [(FALL_PS, 0, 0)]
+        for start in FIRST_HALF_PS[:first] + SECOND_HALF_PS[:second]:
+            clk = int(start < FALL_PS)
+            events += [(start, clk, 1), (start + PULSE_PS, clk, 0)]
+        now = 1000
+        for time, clk, fb in sorted(events):
+            await self._wait_ps(time - now)
+            self.dut.in_vec.value = self._in_vec(clk, fb)
+            now = time
+        await self._wait_ps(PERIOD_PS - now)
+
+    def edges_on_clock(self, seed):
+        """From now on, feedback edges within ON_EDGE_S of a rising reference edge are placed on it, with fb
+        before, with or after clk at random."""
+        self.orders = random.Random(seed)
+
+    def _place(self, sample):
+        """Twin inputs for the next edge from the plant's period, and the pulse placed on the next rising edge."""
+        first = max(sample.fb_first_half - self.advanced, 0)
+        second = sample.fb_edges - sample.fb_first_half
+        carried, self.carry, self.advanced, self.on_edge = self.carry, 0, 0, None
+        counted = 0
+        # the oscillator's own error, as the plant counts edges by it and not by the sampled phase
+        error = self.plant.oscillator_error_s
+        if self.orders is not None and math.isfinite(error) and abs(error) < ON_EDGE_S and (error >= 0 or second):
+            # a late edge is the next period's first, an early one this period's last
+            if error >= 0:
+                self.advanced = 1
+            else:
+                second -= 1
+            self.on_edge = self.orders.choice(ORDERS)
+            self.placed[self.on_edge] += 1
+            if self.on_edge == "fb_first":
+                counted = 1
+            else:
+                self.carry = 1
+        self.fb_edges = carried + first + second + counted
+        self.fb_first_half = carried + first
+        return first, second
+
     async def reset(self):
         """rst_n low over two edges and released between edges, so the twin's first step is the next edge."""
         self.rst_n = 0
         self.twin = Controller()
+        self.fb_edges = self.fb_first_half = self.carry = self.advanced = 0
+        self.on_edge = None
         if self.dut is not None:
             for _ in range(3):
                 self.dut.in_vec.value = self._in_vec(1, 0)
@@ -131,9 +232,9 @@ class Loop:
                 expected_read = self.twin.read(address)
 
         if self.dut is not None:
-            self.dut.in_vec.value = self._in_vec(1, 0)
-            await self._wait(1)
-        twin = self.twin.step(self.early, self.fb_edges)
+            await self._rise()
+        self.record.early.append(self.early)
+        twin = self.twin.step(self.early, self.fb_edges, self.fb_first_half)
         outputs = twin
         if self.dut is not None:
             outputs, prdata, pslverr, shapes = decode(int(self.dut.out_vec.value))
@@ -176,23 +277,20 @@ class Loop:
         self.record.frequency_hz.append(sample.frequency_hz)
         self.record.equivalent.append(self.twin.equivalent)
         self.record.integral.append(self.twin.integral)
+        self.record.track_count.append(self.twin.track_count)
 
         # APB moves on one phase
         if transfer is not None:
             self.transfer = transfer[:3] + ("access",) if transfer[3] == "setup" else None
 
-        self.early, self.fb_edges = sample.early, sample.fb_edges
+        self.early = sample.early
+        if self.decide is not None:
+            forced = self.decide(self)
+            if forced is not None:
+                self.early = forced
+        first, second = self._place(sample)
         if self.dut is not None:
-            if self.fb_edges == 2:
-                await self._wait(1)
-                self.dut.in_vec.value = self._in_vec(1, 1)
-                await self._wait(1)
-                self.dut.in_vec.value = self._in_vec(1, 0)
-                await self._wait(2)
-            else:
-                await self._wait(4)
-            self.dut.in_vec.value = self._in_vec(0, int(self.fb_edges > 0))
-            await self._wait(PERIOD_NS // 2)
+            await self._pulses(first, second)
         return outputs
 
     # register access, two cycles each
@@ -229,6 +327,18 @@ class Loop:
     def phase_s(self):
         return self.plant.phase_error_s
 
+    def probe(self, *names):
+        """An internal register of the RTL by its hierarchical names, or None with no dut or no such signal."""
+        if self.dut is None:
+            return None
+        handle = self.dut
+        try:
+            for name in names:
+                handle = getattr(handle, name)
+            return int(handle.value)
+        except (AttributeError, ValueError):
+            return None
+
     def invariants(self):
         """(name, passed, detail) of the checks made at every edge."""
         checks = [("lock only in TRACK, tracking gear, phase within 50 ps", self.unsettled_locks == 0,
@@ -250,7 +360,7 @@ class Loop:
 
 
 def true_equivalent(plant, band, fine, track):
-    """Fine-code change, in 1/256 fine unit, that cancels a step of the tracking bank from track to track + 1 with
+    """Fine-code change, in 1/1024 fine unit, that cancels a step of the tracking bank from track to track + 1 with
     the integrator at fine (fine units, fractions allowed), from the plant's own tuning at prop one unit."""
     def frequency(code, tracking):
         low = min(int(math.floor(code)), 63)
@@ -268,4 +378,4 @@ def true_equivalent(plant, band, fine, track):
             low = middle
         else:
             high = middle
-    return 256 * (fine - (low + high) / 2)
+    return ONE * (fine - (low + high) / 2)
