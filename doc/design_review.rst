@@ -302,6 +302,6 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
 Open after these reviews
 ------------------------
 
-The tail-gate filter, its bypass and the model's spectral sources (R25, R27, R29, R31) are built. The bias reference now lies 18.6 to 31.3 dB below the tank's own sources at 1 MHz, and the ss_hot ramps that dropped lock 157 and 171 times drop it once. The ramp still drops the lock flag once at tt and ss_hot, 33 to 34 late decisions after a hand-off, over the loss limit of 32, while the tracking gear's integral step takes up 1.5 fine units (``doc/failures.rst``). That fix, the run-length boost of R28, has to be set together with the tracking gear's gains of R26, and the jitter-transfer bandwidth (7.2 MHz at tt) waits for the same work. Both rows are on the pending list.
+The tail-gate filter, its bypass and the model's spectral sources (R25, R27, R29, R31) are built, and the bias reference lies 18.6 to 31.3 dB below the tank's own sources at 1 MHz. The logic is restructured for 10 ns at the slow corner (R23, R32 to R34), with the falling-edge count (R24) and the tracking gear of R26 and R28. On the parameters of the CI run of 8ba0fba the model then gives no slip or lock drop in either ramp at tt and ss_hot, and a jitter-transfer bandwidth of 3.39 MHz at tt, 2.80 at ss_hot and 3.58 at ff_cold (ff_cold from a bench blocks run on the same oscillator). Bench logic compares the RTL with the twin at every edge in every case without a difference, but 10 of its checks fail on the loop's behaviour, among them the 0.3 MHz left at the shift with the oscillator fast and the hand-off with a 5% wrong equivalent that R28 and R15 name. They stand in ``signoff/pending``. The flow's timing with wires (flow_setup) waits for the logic's flow.
 
 The drift over the 20 held cycles before the transistor run's release is 0.11 of a fine step at tt, over the tenth that R9 asks. It comes from a few coarse drains and vbias left 0.1 to 3 mV off their operating point by the restart.
