@@ -243,13 +243,9 @@ def gear_table(loop, trace, bandwidth_hz, record, log):
     band, fine, _, track = trace.codes[-1]
     rows = gears.table(loop.plant, band, fine, track, sigma, CARRIER_HZ)
     tracking = rows[0]
-    fitted_sigma = gears.matching_jitter(tracking.kp_hz, tracking.ki_hz, bandwidth_hz, CARRIER_HZ)
-    fitted = gears.linear_estimate(tracking.kp_hz, tracking.ki_hz, fitted_sigma, CARRIER_HZ)
     record["gears"] = {"detector_jitter_s": sigma, "latency_edges": {"proportional": gears.PROPORTIONAL_LATENCY,
                                                                      "integral": gears.INTEGRAL_LATENCY},
-                       "rows": [dataclasses.asdict(row) for row in rows],
-                       "tracking_matched": {"detector_jitter_s": fitted_sigma, "zeta": fitted[1],
-                                            "peaking_db": fitted[2]}}
+                       "rows": [dataclasses.asdict(row) for row in rows]}
     log(f"gears: detector jitter {sigma * 1e12:.3f} ps in the tracking run; a decision moves the proportional path "
         f"{gears.PROPORTIONAL_LATENCY} edge and the integral {gears.INTEGRAL_LATENCY} edges after its own")
     for row in rows:
@@ -257,6 +253,16 @@ def gear_table(loop, trace, bandwidth_hz, record, log):
                   f"{row.peaking_db:.1f} dB" if math.isfinite(row.bandwidth_hz)
                   else f"outside the linear range (zeta {row.zeta:.2f})")
         log(f"gear {row.name}: Kp {row.kp_hz / 1e6:.4f} MHz, Ki {row.ki_hz / 1e6:.5f} MHz a cycle, {linear}")
+
+    # the table is printed for the design review and judges nothing, so a jitter that meets no bandwidth is logged
+    try:
+        fitted_sigma = gears.matching_jitter(tracking.kp_hz, tracking.ki_hz, bandwidth_hz, CARRIER_HZ)
+    except ValueError as error:
+        log(f"gear tracking: no detector jitter gives the simulated bandwidth ({error})")
+        return
+    fitted = gears.linear_estimate(tracking.kp_hz, tracking.ki_hz, fitted_sigma, CARRIER_HZ)
+    record["gears"]["tracking_matched"] = {"detector_jitter_s": fitted_sigma, "zeta": fitted[1],
+                                           "peaking_db": fitted[2]}
     log(f"gear tracking: the linear estimate gives the simulated {bandwidth_hz / 1e6:.2f} MHz with a detector jitter "
         f"of {fitted_sigma * 1e12:.3f} ps, and then zeta {fitted[1]:.2f} and {fitted[2]:.1f} dB of peaking")
 

@@ -16,7 +16,6 @@ class Trace:
     lock: list = dataclasses.field(default_factory=list)
     state: list = dataclasses.field(default_factory=list)
     codes: list = dataclasses.field(default_factory=list)
-    decision: list = dataclasses.field(default_factory=list)
 
 
 @dataclasses.dataclass
@@ -69,7 +68,7 @@ class Loop:
         bypass = 0
         if trace is not None:
             records = (trace.phase_s.append, trace.output_s.append, trace.reference_s.append, trace.lock.append,
-                       trace.state.append, trace.codes.append, trace.decision.append)
+                       trace.state.append, trace.codes.append)
         count = 0
         for count in range(1, cycles + 1):
             # the twin's output registers, which the analog sees until the next edge
@@ -106,9 +105,8 @@ class Loop:
                 locked = lock
 
             if trace is not None:
-                phase, output, reference, locks, states, codes, decisions = records
+                phase, output, reference, locks, states, codes = records
                 phase(error)
-                decisions(plant.retimed)
                 output(plant.oscillator_error_s)
                 reference(plant.reference_s)
                 locks(lock)
