@@ -211,6 +211,14 @@ UNOPTFLAT missed by lint
 Bench logic on several cores
    NumPy's thread pool inside the simulator's embedded Python took several cores. The driver holds every thread pool to one.
 
+Lock dropped and came late after the integral path took one more edge
+   On the restructured logic, bench logic failed 10 checks (2026-12-23): lock drops in three cold starts, in the hand-off with a 5% wrong equivalent and after 0.3 MHz left at the shift, and wakes that settled or flagged lock after 200 cycles. Each cause below was isolated by running the twin alone on the same cases with one change at a time (seeds as in the bench, and for the wakes the wake case on seeds 100 to 115, three corners and four wakes each, 192 wakes).
+
+   - The case files' noise had been measured before the tail-gate filter was built. With their bias source through the filter's 1.3 kHz pole (``model/cases.py --tail-filter 1300``) and nothing else changed, the cold starts at ss_hot and ff_cold and the worst band alignment at ff_cold held lock, and 5 checks still failed.
+   - The hand-off cases drive the oscillator 400 Hz a cycle toward a zone. The tracking gear's integral step is about 1.2 kHz a cycle, so it follows that drift only with two decisions of one sign to one of the other, and the 64-decision window fell to 15 early ones, past the loss limit of 16. Loss limits of 8 and 56 early ones keep the flag. With every other change below and the old limits the 5% case still drops it for 58 cycles.
+   - The wake gear's integral step of 768/1024, sized before the extra edge, left the integrator up to 3 units off at the shift to acquisition (the mean code over the 16-decision window carries the phase's pull-in), and 26 of the 192 wakes flagged lock at 200 cycles or later, the latest at 290. With 576 none did (latest 192), with 512 none of 120, and with 640 18 of 192 (before the next change).
+   - With 0.3 MHz left at the shift into tracking gear, lock was flagged 2 edges after the shift from a window of acquisition decisions, and the run that followed (up to 33 decisions) dropped it. The lock window now also needs 12 cycles in tracking gear. Lock then comes 151 and 164 cycles after the shift and holds. With 32 cycles, 31 of the 192 wakes flagged lock after 200 cycles. With 8 the fast case still flagged lock 8 edges after the shift and dropped it. With 0.5 MHz left, beyond the case, 2 of 8 seeds (200 to 207) still drop the flag with 12 cycles.
+
 Model
 -----
 

@@ -4,7 +4,9 @@ tests run on.
 
 With --run, each file is copied from the parameters.json that bench blocks wrote at that corner. Without it the
 files are built from the group steps of the last sign-off run, with the noise, divider and sampler sections that
-the model's benches wrote (--measured) and stated placeholder values for the rest."""
+the model's benches wrote (--measured) and stated placeholder values for the rest. With --tail-filter, the files
+already there get the tail-gate filter on their bias source (tail_filter), since the measured sections were taken
+on the oscillator before the filter was built."""
 
 import argparse
 import dataclasses
@@ -179,11 +181,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", nargs="*", default=None,
                         help="blocks run folders, one a corner, each holding the parameters.json of model.blocks")
+    parser.add_argument("--tail-filter", type=float, metavar="HZ",
+                        help="pass the bias source of the case files already in tests/cases through tail_filter at HZ")
     parser.add_argument("--measured", nargs="*", default=[], metavar="CORNER:SECTION:FILE",
                         help="a section (noise, divider or sampler) that benches/noise_bench.py, divider_bench.py "
                              "or sampler_noise.py wrote for a corner, in place of its placeholder")
     arguments = parser.parse_args()
-    if arguments.run:
+    if arguments.tail_filter:
+        made = [tail_filter(CornerParameters.load(CASES / f"corner_{corner}.json"), arguments.tail_filter)
+                for corner in SIGNOFF]
+    elif arguments.run:
         made = [from_run(folder) for folder in arguments.run]
     else:
         measured = {}

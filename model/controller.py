@@ -34,7 +34,7 @@ OVERRIDE_GEARS = (None, ACQUISITION, TRACKING, WAKE_GEAR)
 CTRL, PRESET, DIVIDER, GEAR, EQUIV, STATUS, CODES, TIMING = range(0x00, 0x20, 4)
 
 # loop filter
-KP_ACQUIRE, KI_ACQUIRE, KI_TRACK, KP_WAKE, KI_WAKE = 3, 96, 3, 16, 768
+KP_ACQUIRE, KI_ACQUIRE, KI_TRACK, KP_WAKE, KI_WAKE = 3, 96, 3, 16, 576
 # tracking gear: prop swings one unit, and KP_TRACK/1024 of a fine unit rides on the sigma-delta's input
 PROP_EARLY, PROP_LATE = 0b01, 0b11
 KP_TRACK = 72
@@ -49,6 +49,8 @@ GIVEBACK = tuple(KI_ACQUIRE * steps * (steps + 2 * BOOST_LEAD) // (2 * (steps + 
                  for steps in range(BOOST_COUNT_MAX + 1))
 GEAR_SETTLE = 64
 SHIFT_DWELL, WAKE_DWELL = 32, 16
+# cycles of tracking gear before the lock window is judged
+SHIFT_AGE = 12
 
 # drift tracking
 HANDOFF_ZONE, WAKE_ZONE = 8, 16
@@ -60,7 +62,7 @@ TOLERANCE = BLOCK * ONE // 4
 SETTLE, WINDOW, TARGET, REACH, TRIM_GAIN = 8, 512, 512, 4, 21
 
 # lock detection
-LOCK_SUM, LOSS_SUM, LOCK_CHANGES, SHIFT_CHANGES, SHIFT_SUM, RUN_LIMIT, LOSS_RUN = 8, 32, 16, 8, 4, 8, 32
+LOCK_SUM, LOSS_SUM, LOCK_CHANGES, SHIFT_CHANGES, SHIFT_SUM, RUN_LIMIT, LOSS_RUN = 8, 48, 16, 8, 4, 8, 32
 LOCK_COUNT_ERROR, LOSS_COUNT_ERROR = 1, 1
 WAKE_SHIFT_CHANGES, WAKE_SHIFT_SUM, WAKE_RUN, WAKE_CHANGES = 4, 4, 24, 4
 SATURATION_CYCLES = 64
@@ -200,7 +202,7 @@ class Controller:
 
         # lock detection
         self.history = 0
-        self.filled = self.run_length = self.end_age = self.since_wake = 0
+        self.filled = self.run_length = self.end_age = self.since_shift = 0
         self.lock_block_phase = self.lock_block_start = self.lock_block_count = 0
         self.lock_block_valid = 0
         self.lock_block_wait = 0
@@ -439,12 +441,12 @@ class Controller:
             else:
                 end_age = self.end_age
                 end_age = end_age + 1 if end_age < 64 else 64
-            # the lock window also needs 32 cycles away from the wake gains
-            if gear == WAKE_GEAR:
-                since_wake = 0
+            # the lock window also needs SHIFT_AGE cycles in tracking gear
+            if gear != TRACKING:
+                since_shift = 0
             else:
-                since_wake = self.since_wake
-                since_wake = since_wake + 1 if since_wake < 32 else 32
+                since_shift = self.since_shift
+                since_shift = since_shift + 1 if since_shift < 32 else 32
 
             # loss of lock and lock window
             block_valid = self.lock_block_valid
@@ -458,7 +460,7 @@ class Controller:
                 lock_next = 0 if loss else 1
             else:
                 run_limit, least_changes = (WAKE_RUN, WAKE_CHANGES) if self.woken else (RUN_LIMIT, LOCK_CHANGES)
-                lock_next = int(bool(full and end_age == 64 and since_wake == 32 and block_valid
+                lock_next = int(bool(full and end_age == 64 and since_shift >= SHIFT_AGE and block_valid
                                      and abs(count_error) <= LOCK_COUNT_ERROR and LOCK_LOW <= early64 <= LOCK_HIGH
                                      and ((history ^ history >> 1) & HISTORY_KEPT).bit_count() >= least_changes
                                      and not long_run(history, 64, run_limit)))
@@ -663,7 +665,7 @@ class Controller:
                 self.gear_age += 1
         else:
             # with the loop held, windows, blocks and steps restart and the codes are loaded or kept
-            history = filled = run_length = end_age = since_wake = lock_next = 0
+            history = filled = run_length = end_age = since_shift = lock_next = 0
             self.lock_block_phase, self.lock_block_valid = 0, 0
             self.lock_block_wait, self.lock_block_start = 2, fb_fall
             held = False
@@ -690,7 +692,7 @@ class Controller:
         # commit the rest
         self.integral, self.track_count, self.track, self.handoff = integral_next, track_next, track_count, handoff
         self.history, self.filled, self.run_length = history & HISTORY_KEPT, filled, run_length
-        self.end_age, self.since_wake, self.lock = end_age, since_wake, lock_next
+        self.end_age, self.since_shift, self.lock = end_age, since_shift, lock_next
         self.timer, self.div_rst_n, self.div_preset = timer_next, div_rst_n_next, div_preset
         # the first lock window after a wake has limits of its own
         self.woken = 1 if state == STANDBY or (self.woken and not lock and state_next in WOKEN_STATES) else 0

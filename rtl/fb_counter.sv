@@ -10,6 +10,7 @@ module fb_counter #(
     output logic [WIDTH-1:0] count,
     output logic [WIDTH-1:0] count_gray,
     output logic [WIDTH-1:0] count_fall,
+    output logic [WIDTH-1:0] count_fall_gray,
     output logic             none
 );
 
@@ -85,5 +86,6 @@ module fb_counter #(
     assign count_gray = second;
     assign count = decode[0].binary;
     assign count_fall = decode[1].binary;
+    assign count_fall_gray = fall_second;
 
 endmodule

@@ -44,7 +44,7 @@ module klavik_ctrl (
     logic [3:0]  div_preset;
 
     // loop, with decision-dependent signals in pairs, [1] for an early decision and [0] for a late one
-    logic [11:0] fb_count, fb_count_gray, fb_count_fall;
+    logic [11:0] fb_count, fb_count_gray, fb_count_fall, fb_count_fall_gray;
     logic        fb_none;
     logic [16:0] integral;
     logic [15:0] step;
@@ -55,7 +55,7 @@ module klavik_ctrl (
     logic [1:0]  prop;
     logic [31:0] track;
     logic [5:0]  track_count;
-    logic        tracking, handoff, saturated, lock, auto_wake, acquired, wake_gains;
+    logic        tracking, handoff, saturated, lock, auto_wake, acquired, wake_gains, tracking_gains;
     logic [1:0]  shift_ok, late_negative, late_double, late_quadruple, loss, boost;
 
     regs registers (
@@ -78,6 +78,7 @@ module klavik_ctrl (
 
     fb_counter counter (
         .clk, .fb, .rst_n, .div_rst_n, .count(fb_count), .count_gray(fb_count_gray), .count_fall(fb_count_fall),
+        .count_fall_gray(fb_count_fall_gray),
         .none(fb_none)
     );
 
@@ -100,12 +101,13 @@ module klavik_ctrl (
     );
 
     lock_detect detector (
-        .clk, .rst_n, .run, .run_next, .early, .auto_wake, .wake_gains, .woken, .lock_enable, .integral, .track_count,
-        .count_fall(fb_count_fall), .shift_ok, .late_negative, .late_double, .late_quadruple, .loss, .boost,
-        .saturated, .lock
+        .clk, .rst_n, .run, .run_next, .early, .auto_wake, .tracking_gains, .woken, .lock_enable, .integral,
+        .track_count, .count_fall(fb_count_fall), .count_fall_gray(fb_count_fall_gray), .shift_ok, .late_negative,
+        .late_double, .late_quadruple, .loss, .boost, .saturated, .lock
     );
 
     assign wake_gains = gear == 2'd2;
+    assign tracking_gains = gear == 2'd1;
 
     // read-back
     assign status = {22'd0, band_valid, failure, standby_pending, tracking, lock, state};

@@ -3,12 +3,14 @@
 module lock_detect #(
     parameter int FRACTION_BITS = 10,
     parameter int LOCK_SUM = 8,
-    parameter int LOSS_SUM = 32,
+    parameter int LOSS_SUM = 48,
     parameter int LOCK_CHANGES = 16,
     parameter int SHIFT_CHANGES = 8,
     parameter int SHIFT_SUM = 4,
     parameter int RUN_LIMIT = 8,
     parameter int LOSS_RUN = 32,
+    // cycles of tracking gear before the lock window is judged
+    parameter int SHIFT_AGE = 12,
     parameter int LOCK_COUNT_ERROR = 1,
     parameter int LOSS_COUNT_ERROR = 1,
     // wake gear shifts on the newest 16 decisions
@@ -24,12 +26,13 @@ module lock_detect #(
     input  logic                     run_next,
     input  logic                     early,
     input  logic                     auto_wake,
-    input  logic                     wake_gains,
+    input  logic                     tracking_gains,
     input  logic                     woken,
     input  logic                     lock_enable,
     input  logic [FRACTION_BITS+6:0] integral,
     input  logic [5:0]               track_count,
     input  logic [11:0]              count_fall,
+    input  logic [11:0]              count_fall_gray,
     // decision-dependent outputs in pairs, [1] for an early decision and [0] for a late one
     output logic [1:0]               shift_ok,
     output logic [1:0]               late_negative,
@@ -42,10 +45,6 @@ module lock_detect #(
 );
 
     localparam logic [FRACTION_BITS+6:0] INTEGRAL_MAX = (FRACTION_BITS + 7)'(64 << FRACTION_BITS);
-    localparam logic [11:0] LOCK_COUNT_LOW = 12'(64 - LOCK_COUNT_ERROR);
-    localparam logic [11:0] LOCK_COUNT_HIGH = 12'(64 + LOCK_COUNT_ERROR);
-    localparam logic [11:0] LOSS_COUNT_LOW = 12'(64 - LOSS_COUNT_ERROR);
-    localparam logic [11:0] LOSS_COUNT_HIGH = 12'(64 + LOSS_COUNT_ERROR);
     localparam logic [5:0] AGE_LIMIT = 6'd63;
 
     // History holds the newest 63 decisions, newest in bit 0, and steady is high when the loop ran at the
@@ -54,7 +53,7 @@ module lock_detect #(
     // run length, the ages and the fill, so every window at an edge is formed from registers.
     logic [62:0] history;
     logic [6:0]  filled, filled_next, end_age, end_age_next;
-    logic [5:0]  since_wake, since_wake_next, run_length, long_age, wake_age;
+    logic [5:0]  since_shift, since_shift_next, run_length, long_age, wake_age;
     logic [3:0]  early15, changes14;
     logic [4:0]  early31, changes30;
     logic [5:0]  early63, changes62;
@@ -62,8 +61,14 @@ module lock_detect #(
     logic        long_in16, long_in32, long_in64, wake_in64;
     logic [5:0]  block_phase;
     logic [1:0]  block_wait;
-    logic [11:0] block_start, block_count;
-    logic        count_lock, count_loss, at_end, unused_carry;
+    logic        count_lock, count_loss, at_end;
+
+    // Gray codes of the counts that end a block within the loss limits, formed when the block starts, so the block's
+    // end compares the synchroniser's Gray count for equality and needs neither its decode nor a subtraction
+    localparam int TARGETS = 2 * LOSS_COUNT_ERROR + 1;
+    logic [TARGETS-1:0][11:0] target_next, target;
+    logic [TARGETS-1:0] at_target;
+    logic        within_lock, within_loss;
 
     logic [5:0]  run_length_next [2];
     logic [5:0]  long_age_next [2];
@@ -98,9 +103,10 @@ module lock_detect #(
     assign filled_next = !run ? '0 : filled == 7'd64 ? filled : filled + 1'b1;
     assign end_age_next = !run || at_end ? '0 : end_age == 7'd64 ? end_age : end_age + 1'b1;
 
-    // The lock window also needs 32 cycles away from the wake gains, whose decisions say little about a phase
-    // that a gear override moves straight on to tracking gains.
-    assign since_wake_next = !run || wake_gains ? '0 : since_wake == 6'd32 ? since_wake : since_wake + 1'b1;
+    // The lock window also needs SHIFT_AGE cycles in tracking gear. A frequency error left at the shift shows as
+    // a run longer than RUN_LIMIT only after the run and the integral path's latency, and a window of the other
+    // gears' decisions says nothing of it.
+    assign since_shift_next = !run || !tracking_gains ? '0 : since_shift == 6'd32 ? since_shift : since_shift + 1'b1;
 
     // A run of more than RUN_LIMIT lies in the newest `span` decisions when this decision extends one past the
     // limit or one ended at most span - RUN_LIMIT - 2 decisions before it. long_age counts from the last one.
@@ -173,8 +179,8 @@ module lock_detect #(
         assign lock_window = full && {1'b0, early63} >= 7'(32 - LOCK_SUM / 2 - decision)
                            && {1'b0, early63} <= 7'(32 + LOCK_SUM / 2 - decision)
                            && changes62 >= 6'((woken ? WAKE_CHANGES : LOCK_CHANGES) - int'(changed))
-                           && !(woken ? long_wake : long64) && !at_end && end_age >= 7'd63 && !wake_gains
-                           && since_wake >= 6'd31 && count_lock;
+                           && !(woken ? long_wake : long64) && !at_end && end_age >= 7'd63 && tracking_gains
+                           && since_shift >= 6'(SHIFT_AGE - 1) && count_lock;
 
         // loss of lock, with wider limits than the lock window
         assign loss[decision] = run && (saturated || count_loss || (continues && run_lost)
@@ -184,9 +190,20 @@ module lock_detect #(
         assign lock_next[decision] = run && lock_enable && (lock ? !loss[decision] : lock_window);
     end
 
-    prefix_adder #(.WIDTH(12)) block_counter (
-        .a(count_fall), .b(~block_start), .carry_in(1'b1), .sum(block_count), .carry_out(unused_carry)
-    );
+    if (LOCK_COUNT_ERROR > LOSS_COUNT_ERROR) begin : unsupported_count
+        $error("the lock count limit lies within the loss count limit");
+    end
+
+    for (genvar offset = 0; offset < TARGETS; offset++) begin : ends
+        logic [11:0] sum;
+
+        assign sum = count_fall + 12'(64 - LOSS_COUNT_ERROR + offset);
+        assign target_next[offset] = sum ^ (sum >> 1);
+        assign at_target[offset] = count_fall_gray == target[offset];
+    end
+
+    assign within_loss = |at_target;
+    assign within_lock = |at_target[LOSS_COUNT_ERROR + LOCK_COUNT_ERROR:LOSS_COUNT_ERROR - LOCK_COUNT_ERROR];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -219,10 +236,10 @@ module lock_detect #(
             slow_double <= '0;
             slow_quadruple <= '0;
             end_age <= '0;
-            since_wake <= '0;
+            since_shift <= '0;
             block_phase <= '0;
             block_wait <= '0;
-            block_start <= '0;
+            target <= '0;
             count_lock <= 1'b0;
             count_loss <= 1'b0;
             lock <= 1'b0;
@@ -256,7 +273,7 @@ module lock_detect #(
             slow_double <= slow_double_next[early];
             slow_quadruple <= slow_quadruple_next[early];
             end_age <= end_age_next;
-            since_wake <= since_wake_next;
+            since_shift <= since_shift_next;
             lock <= lock_next[early];
 
             // Feedback edges are counted over blocks of 64 running cycles. The first block starts two cycles
@@ -265,18 +282,18 @@ module lock_detect #(
             if (!run) begin
                 block_phase <= '0;
                 block_wait <= 2'd2;
-                block_start <= count_fall;
+                target <= target_next;
                 count_lock <= 1'b0;
                 count_loss <= 1'b0;
             end else if (block_wait != '0) begin
                 block_wait <= block_wait - 1'b1;
-                block_start <= count_fall;
+                target <= target_next;
             end else begin
                 block_phase <= block_phase + 1'b1;
                 if (block_phase == 6'd63) begin
-                    block_start <= count_fall;
-                    count_lock <= block_count >= LOCK_COUNT_LOW && block_count <= LOCK_COUNT_HIGH;
-                    count_loss <= block_count < LOSS_COUNT_LOW || block_count > LOSS_COUNT_HIGH;
+                    target <= target_next;
+                    count_lock <= within_lock;
+                    count_loss <= !within_loss;
                 end
             end
         end

@@ -15,7 +15,7 @@ module loop_filter #(
     // 20 ps and 0.3 MHz a cycle pull in a wake's first edge, up to 940 ps late, against 10 C of drift and the
     // start transient
     parameter int KP_WAKE = 16,
-    parameter int KI_WAKE = 768,
+    parameter int KI_WAKE = 576,
     parameter int SHIFT_DWELL = 32,
     parameter int WAKE_DWELL = 16,
     parameter int GEAR_SETTLE = 64

@@ -30,7 +30,7 @@ def test_gains_of_each_gear():
     # tracking: half of one proportional unit plus 72/1024 of a fine unit, and 3/1024 of a fine unit
     assert found["tracking"] == pytest.approx((1e6 + 70312.5, 2929.6875), rel=1e-12)
     assert found["acquisition"] == pytest.approx((3e6, 93750.0), rel=1e-12)
-    assert found["wake"] == pytest.approx((16e6, 750000.0), rel=1e-12)
+    assert found["wake"] == pytest.approx((16e6, 562500.0), rel=1e-12)
 
 
 # linear estimate
@@ -72,7 +72,7 @@ def test_table_leaves_the_wake_gear_outside_the_linear_range():
     rows = gears.table(LinearPlant(), 16, 32, 16, 10e-12, CARRIER_HZ)
     assert [row.name for row in rows] == list(gears.GEARS)
     tracking, acquisition, wake = rows
-    assert (wake.kp_hz, wake.ki_hz) == pytest.approx((6.4e6, 300e3))
+    assert (wake.kp_hz, wake.ki_hz) == pytest.approx((6.4e6, 225e3))
     assert math.isnan(wake.bandwidth_hz) and math.isnan(wake.peaking_db)
     assert tracking.bandwidth_hz > 0 and acquisition.bandwidth_hz > tracking.bandwidth_hz
 

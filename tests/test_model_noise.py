@@ -235,7 +235,8 @@ def test_garbled_spectra_fail_in_the_parameters():
                    {"spectrum_hz": SPECTRUM_HZ.tolist(), "spectrum_a2_per_hz": [[1e-20] * 20 + [None]] * 16},
                    {"spectrum_hz": [0.0] + SPECTRUM_HZ[1:].tolist(), "spectrum_a2_per_hz": [[1e-20] * 21] * 16}):
         sources = dict(parameters.noise["sources"])
-        sources["bias (tail node)"] = dict(sources["bias (tail node)"], **broken)
+        plain = {key: value for key, value in sources["bias (tail node)"].items() if not key.startswith("spectrum")}
+        sources["bias (tail node)"] = dict(plain, **broken)
         with pytest.raises(ParameterError):
             CornerParameters(noise=dict(parameters.noise, sources=sources), **data)
 

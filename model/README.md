@@ -86,7 +86,7 @@ Gains are per reference cycle. The acquisition and wake gears are outside the li
 
 ## Use
 
-`blocks.figures(measurements, folder)` takes the dicts that bench blocks measured and writes `parameters.json` and `model.json` (traces and spectra for `scripts/model_plots.py`) into the folder. `compare.agreement(fitted, start_phase_error_s, measured_errors_s, release_index)` runs the twin in manual mode on the loop bench's fitted stand-ins, noise off, from the settling run's start. `python3 model/cases.py` writes `tests/cases/corner_*.json`, and with `--run` copies them from blocks runs. `cases.tail_filter(parameters, corner_hz)` gives the bias source a spectrum made from its own white and flicker through a one-pole low-pass, as a stand-in for measured spectra.
+`blocks.figures(measurements, folder)` takes the dicts that bench blocks measured and writes `parameters.json` and `model.json` (traces and spectra for `scripts/model_plots.py`) into the folder. `compare.agreement(fitted, start_phase_error_s, measured_errors_s, release_index)` runs the twin in manual mode on the loop bench's fitted stand-ins, noise off, from the settling run's start. `python3 model/cases.py` writes `tests/cases/corner_*.json`, with `--run` copies them from blocks runs, and with `--tail-filter HZ` passes the bias source of the files already there through `tail_filter`. The committed files carry the filter's pole of 1.3 kHz that way, because their noise was measured on the schematic oscillator before the filter was built. `cases.tail_filter(parameters, corner_hz)` gives the bias source a spectrum made from its own white and flicker through a one-pole low-pass, as a stand-in for measured spectra.
 
 `scripts/model_corner.py CASE FOLDER` runs every figure of a corner from a case file, `--tail-filter HZ` adds the synthetic filter, and `--ramps` runs the two ramps alone, with `--without-source NAME` or `--without-noise KIND` to take one thing out.
 

@@ -120,13 +120,13 @@ The integrator holds the fine code in 1/1024 unit (FRACTION_BITS = 10), from 0 t
 
 | Gear | Proportional | Integral (1/1024 unit) | At the 100 MHz edge |
 |---|---|---|---|
-| wake | 16 fine units | 768 | 20 ps a cycle, and 0.3 MHz a cycle |
+| wake | 16 fine units | 576 | 20 ps a cycle, and 0.24 MHz a cycle |
 | acquisition | 3 fine units | 96 | 3.75 ps a cycle, and 0.12 ps a cycle per cycle |
 | tracking | one prop unit of swing and 72/1024 fine unit | 3, or 96 during a run of more than 8 | 0.13 ps a cycle, and 0.003 ps a cycle per cycle |
 
 A decision moves prop and the proportional step in fine units right after the next edge, and the integral's share of the fine code one edge later. The tracking gear's integral step is set for its damping and is too slow to absorb the residual of a gear shift, a wake or the measurement. A decision in tracking gear that extends a run of one sign past 8 decisions therefore steps the integrator by the acquisition gain, until the sign changes. At the sign change that ends a boosted run of T boosted steps the integrator gives back the steps taken past the phase's turn, 96 T (T + 22) / (2 (T + 11)) in 1/1024 unit (a table built at elaboration, T saturating at 63), because the phase grows for the 8 decisions before the boost and the decision's latency, and the ramp would otherwise leave the integrator as far past the right code as it started before it. Steady tracking does reach the boost: runs longer than 8 come 14 to 35 times in 10^4 cycles in the model at tt. The gain override replaces the boosted step and turns off the give-back and KP_TRACK.
 
-The wake gains pull in a first edge up to 940 ps late against 10 °C of drift (3 MHz) and the oscillator's start transient. The tracking gear's proportional step, one prop unit, must stay at or above about 0.045 MHz at every corner. With 0.03 MHz, a fine unit of 0.3 to 0.4 MHz and an oscillator walk of 0.2 ps a cycle, runs of more than 32 decisions drop lock in steady tracking. The corner files give 0.045 MHz at band 0 at ss_hot, at that bound.
+The wake gains pull in a first edge up to 940 ps late against 10 °C of drift (3 MHz) and the oscillator's start transient. With the integral path one edge later, the wake gear's former integral step of 768 left the integrator a few units off at the shift to acquisition in some wakes, and lock came up to 300 cycles after the wake. A step of 576 flagged lock within 192 cycles in each of 192 wakes of the bench's wake case (16 seeds, three corners, four wakes), against 26 later than 200 cycles with 768 (doc/failures.rst). The tracking gear's proportional step, one prop unit, must stay at or above about 0.045 MHz at every corner. With 0.03 MHz, a fine unit of 0.3 to 0.4 MHz and an oscillator walk of 0.2 ps a cycle, runs of more than 32 decisions drop lock in steady tracking. The corner files give 0.045 MHz at band 0 at ss_hot, at that bound.
 
 The gear starts in wake after the preset search of a cold start and after a standby, and in acquisition in manual mode. Wake gear shifts to acquisition when the newest 16 decisions hold at least 4 sign changes, between 6 and 10 early ones and no run of one sign longer than 8, after at least 16 cycles in the gear. Acquisition shifts to tracking when the newest 32 decisions hold at least 8 sign changes, between 14 and 18 early ones and no run longer than 8, after at least 32 cycles in the gear. At cold start that shift waits until the equivalent has been measured. A shift is registered at the edge whose window holds and takes effect one edge later, together with its correction, which reaches the integrator through the adjustment at that same edge. The window does not shift a second time while a shift is pending.
 
@@ -148,11 +148,11 @@ In lock the feedback edge sits on the reference edge, so the rising-edge synchro
 
 ## Lock
 
-Lock is flagged in TRACK with the tracking gear when the newest 64 decisions hold between 28 and 36 early ones, at least 16 sign changes and no run of one sign longer than 8, when neither the integrator nor the tracking bank has been at an end during those cycles, when the wake gains have not been in use for 32 cycles, and when the last block of 64 running cycles counted 64 ± 1 feedback edges, read through the falling-edge synchroniser. The first block starts two cycles after the loop, because the synchronisers show the count up to two cycles late. A block that started with the loop read 62 or 63 edges and held the first lock flag back by a whole block.
+Lock is flagged in TRACK with the tracking gear when the newest 64 decisions hold between 28 and 36 early ones, at least 16 sign changes and no run of one sign longer than 8, when neither the integrator nor the tracking bank has been at an end during those cycles, when the loop has been in tracking gear for at least 12 cycles, and when the last block of 64 running cycles counted 64 ± 1 feedback edges, read through the falling-edge synchroniser. The first block starts two cycles after the loop, because the synchronisers show the count up to two cycles late. A block that started with the loop read 62 or 63 edges and held the first lock flag back by a whole block.
 
-Lock is lost when the integrator and the tracking bank sit at the same end, when a block counts more than one edge away from 64, when a run of one sign exceeds 32, or when the 64-decision window holds fewer than 16 or more than 48 early ones. These wider limits keep the flag through the transient of a hand-off within a few percent of its equivalent. The feedback count is what keeps a beat near lock from flagging lock, since a fast beat keeps the decisions balanced and the runs short.
+Lock is lost when the integrator and the tracking bank sit at the same end, when a block counts more than one edge away from 64, when a run of one sign exceeds 32, or when the 64-decision window holds fewer than 8 or more than 56 early ones. These wider limits keep the flag through the transient of a hand-off within a few percent of its equivalent, and while the tracking gear follows a fast drift. Its integral step of 3/1024 unit, about 1.2 kHz a cycle, must run two decisions of one sign to one of the other to follow 400 Hz a cycle, the drift that the bench's hand-off cases use to reach a zone, so limits of 16 and 48 dropped the flag there. The feedback count is what keeps a beat near lock from flagging lock, since a fast beat keeps the decisions balanced and the runs short.
 
-The first lock after a wake allows runs of up to 24 decisions and needs only 4 sign changes. Both gear shifts have by then shown a settled phase, and the tracking gear's small steps give runs of 10 to 30 decisions for a microsecond or two after the shift while the phase moves by a few picoseconds. In steady tracking, too, only about 40% of the 64-decision windows meet the limits of 8 and 16 in the model, against 97% for limits of 16 and 8. The condition on the wake gains matters only when GEAR moves a loop from wake gains straight to tracking gains, because the wake gear's window says nothing about the phase that tracking gear starts from.
+The first lock after a wake allows runs of up to 24 decisions and needs only 4 sign changes. Both gear shifts have by then shown a settled phase, and the tracking gear's small steps give runs of 10 to 30 decisions for a microsecond or two after the shift while the phase moves by a few picoseconds. In steady tracking, too, only about 40% of the 64-decision windows meet the limits of 8 and 16 in the model, against 97% for limits of 16 and 8. The 12 cycles in tracking gear keep a frequency error left at the shift from being flagged as lock before it shows. Such an error grows a run of one sign past 8 decisions within about 10 cycles, and the run then holds the lock window back until the phase has settled. With 0.3 MHz left at the shift the flag came 2 edges after the shift and dropped 60 cycles later, before this condition. A window of 32 cycles delayed the first lock after a wake past 200 cycles in 31 of 192 wakes, and one of 8 let the flag come before the run.
 
 ## Timing
 
@@ -172,6 +172,7 @@ Every wide add is a prefix_adder, whose carry levels are kept because abc folds 
 | lock_detect | steady, filled15, filled31, filled63, run_wake, run_lost, long_age, wake_age, long_in16, long_in32, long_in64, wake_in64 | whether the loop ran at the last edge, and the fill, run-length and run-age compares |
 | lock_detect | boost, wake_negative, wake_double, wake_quadruple, slow_negative, slow_double, slow_quadruple | the boost and the decoded shift_late of this edge, for either decision |
 | lock_detect | count_lock, count_loss | the feedback count of the last block against its limits |
+| lock_detect | target | the Gray codes of the counts that end a block within the loss limits, formed when the block starts |
 | drift_track | pending_up, pending_down, applied | a hand-off decided, and applied |
 | drift_track | ended, pair_ended, settled_after, count_end, change, first_raw | stage one of the block arithmetic |
 | drift_track | holdoff_clear | holdoff at zero |
@@ -183,10 +184,10 @@ The boost that lock_detect registers leaves out whether the loop runs at its edg
 
 | Corner | Register to register | early |
 |---|---|---|
-| ss_100C_1v60 | 1.623 ns | 1.621 ns |
-| tt_025C_1v80 | 4.560 ns | 3.039 ns |
+| ss_100C_1v60 | 1.717 ns | 1.625 ns |
+| tt_025C_1v80 | 4.560 ns | 3.000 ns |
 
-At tt_025C_1v80 the worst register path is the half period from the falling-edge synchroniser's first flop to its second. The netlist has 13687 cells and 92469 µm² at ss_100C_1v60. early's slack is set by the buffer tree that abc builds for its selects, over 200 loads, and moved between 1.431 and 2.226 ns across edits elsewhere in the RTL. The worst register path moves with abc's mapping as well, because abc maps the whole design at once against a loose target. Equivalent versions of loop_filter moved it between 0.887 and 1.864 ns, and the worst path was as often a Gray decode in band_search or lock_detect, or the sequencer's timer compare, as a path of loop_filter. These figures come from the quick synthesis with no wires and are not the flow's.
+At tt_025C_1v80 the worst register path is the half period from the falling-edge synchroniser's first flop to its second. The netlist has 13754 cells and 93159 µm² at ss_100C_1v60. early's slack is set by the buffer tree that abc builds for its selects, over 200 loads, and moved between 1.431 and 2.226 ns across edits elsewhere in the RTL. The worst register path moves with abc's mapping as well, because abc maps the whole design at once against a loose target. Equivalent versions of loop_filter moved it between 0.887 and 1.864 ns, and the worst path was as often a Gray decode in band_search or lock_detect, or the sequencer's timer compare, as a path of loop_filter. With the lock window's changes alone the worst path became the falling-edge count's decode, the block's subtraction and its compare into count_lock (1.393 ns). The block's end now compares the synchroniser's Gray count for equality with Gray targets formed when the block starts, which gave the figures above. These figures come from the quick synthesis with no wires and are not the flow's.
 
 ## Bench logic
 
