@@ -46,9 +46,10 @@ def _reset(corner, release):
 
 
 def _sampler_load(node):
-    """Input of a sampler replica buffer."""
-    return (f"XMl{node}p l{node} {node} vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
-            f"XMl{node}n l{node} {node} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58\n")
+    """A sampler replica buffer on node, as the sampler has it, and the detector's route to it."""
+    return (f"Xl{node} vdd 0 {node} l{node} sampler_buffer\n"
+            f"Cl{node} l{node} 0 40f ; strongarm gates and route behind the buffer\n"
+            f"Cwl{node} {node} 0 8f ; detector route, as on the analog top\n")
 
 
 def _divider_deck(corner, ghz, swing_mv, release, stop, presets=(0, 0, 0, 0)):

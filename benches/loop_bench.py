@@ -23,6 +23,7 @@ BENCHES = ROOT / "benches"
 SWEEP_DECK = BENCHES / "loop_sweep.sp"
 TOP_DECK = BENCHES / "loop_top.sp"
 SETTLE_DECK = BENCHES / "loop_settle.sp"
+THRESHOLD_DECK = BENCHES / "loop_threshold.sp"
 LOGIC_WRAPPER = BENCHES / "loop_logic.sv"
 RTL = ROOT / "rtl"
 
@@ -51,10 +52,7 @@ HOLD_CYCLES = 20
 SETTLE_CYCLES = 150
 VERIFY_CYCLES = 3
 HOLD_FROM = 10e-9
-TOP_ACQUISITION = 10
-TOP_TRACKING = 10
 SETTLE_START_ERROR = 60e-12
-TOP_START_ERROR = 10e-12
 CODE_SETTLE = 1.5e-9
 
 # a decision is judged against its own sampler's threshold, which may sit anywhere inside the static phase error
@@ -104,13 +102,15 @@ class Codes:
         levels |= {f"div_preset{bit}": vdd * (divider_preset >> bit & 1) for bit in range(4)}
         return levels
 
-    def held_outputs(self, divider_preset=0):
-        """out_vec of klavik_ctrl holding these codes in manual mode with everything on, the sequencer in HOLD.
-        Every bit is given, so no output of the logic moves when it takes over from the boot."""
+    def held_outputs(self, divider_preset=0, tracking=False):
+        """out_vec of klavik_ctrl holding these codes in manual mode with everything on, the sequencer in HOLD, and
+        the tracking flag raised when the boot sets tracking gear. Every bit is given, so no output of the logic
+        moves when it takes over from the boot."""
         value = self.band
         value |= ((1 << self.fine) - 1) << 5
         value |= ((1 << self.prop) - 1) << 69
         value |= ((1 << self.track) - 1) << 71
+        value |= int(tracking) << 103
         value |= 0b1111 << 106
         value |= divider_preset << 110
         value |= SEQUENCER_HOLD << 147
@@ -479,22 +479,49 @@ def divider_edges(table, vdd, count=4):
             "fbb_advance_s": float(np.mean(rises[1] - falls[1]))}
 
 
-def code_sweep(corner, folder):
-    """Survey of the bands, then the steps of every group on the chosen band, the second run restarted from the
-    first with its slow nodes settled."""
+def tank_wave(table, window):
+    """Common mode of the tank and the peak swing of each side, over the whole oscillator cycles inside window."""
+    crossings = tank_crossings(table)
+    crossings = crossings[(crossings >= window[0]) & (crossings <= window[1])]
+    if crossings.size < 3:
+        raise MeasureError("the window holds too few oscillator cycles for the tank's swing")
+    time_, positive, negative = table["time"], table[TANK[0]], table[TANK[1]]
+    start, stop = crossings[0], crossings[-1]
+    return {"common_v": measure.average(time_, 0.5 * (positive + negative), start, stop),
+            "swing_v": 0.25 * measure.peak_to_peak(time_, positive - negative, start, stop)}
+
+
+def band_survey(corner, folder):
+    """Operating point and survey of the bands: the band nearest the target, and the tank's common mode and swing
+    there, interpolated between the surveyed bands."""
     folder = Path(folder)
     started = time.time()
     op = operating_point(corner, folder / "op")
 
     survey_codes = [Codes(band, FINE_MIDDLE, PROP_REST, TRACK_MIDDLE) for band in SURVEY_BANDS]
     segments = [Segment(survey_codes[0], 5e-9, 2.5e-9)] + [Segment(codes, 4e-9, 2.5e-9) for codes in survey_codes[1:]]
-    table, frequencies, _ = sweep_run(corner, folder / "survey", segments, op, released_at=1e-9)
+    table, frequencies, starts = sweep_run(corner, folder / "survey", segments, op, released_at=1e-9)
     survey = dict(zip(SURVEY_BANDS, frequencies))
     band = choose_band(survey)
 
+    waves = [tank_wave(table, (start + segment.settle, start + segment.settle + segment.window))
+             for start, segment in zip(starts, segments)]
+    order = np.argsort(SURVEY_BANDS)
+    bands = np.array(SURVEY_BANDS)[order]
+    tank = {name: float(np.interp(band, bands, [waves[index][name] for index in order]))
+            for name in ("common_v", "swing_v")}
+    return {"op": op, "survey": survey, "band": band, "tank": tank, "end": last_state(table), "started": started}
+
+
+def code_sweep(corner, folder, surveyed):
+    """The steps of every group on the surveyed band, the second run restarted from the first with its slow nodes
+    settled."""
+    folder = Path(folder)
+    op, survey, band, tank = surveyed["op"], surveyed["survey"], surveyed["band"], surveyed["tank"]
+
     base = Codes(band, FINE_MIDDLE, PROP_REST, TRACK_MIDDLE)
     neighbour = base.moved(band=band + 1 if band < 31 else band - 1)
-    survey_end = last_state(table)
+    survey_end = surveyed["end"]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         # both probes restart from the survey's end, so their slow start is the same and leaves the band step
         neighbour_probe = pool.submit(probe_run, corner, folder / "probe_band", survey_end, neighbour, op)
@@ -513,9 +540,11 @@ def code_sweep(corner, folder):
     seconds = [run_seconds(folder / name) for name in runs]
     say(f"code sweep ({folder}): {len(runs)} runs (operating point, band survey of {len(SURVEY_BANDS)} steps, "
         f"two restart probes, {len(segments)} code steps), analog top on transistors at {MAX_STEP * 1e12:.2f} ps steps, "
-        f"{sum(cpu for cpu, _ in seconds):.0f} s of ngspice CPU, {time.time() - started:.0f} s of wall time")
+        f"{sum(cpu for cpu, _ in seconds):.0f} s of ngspice CPU, {time.time() - surveyed['started']:.0f} s of wall "
+        "time")
     say("band survey (GHz): " + ", ".join(f"band {band_} {value / 1e9:.5f}" for band_, value in survey.items())
-        + f"; band {band} chosen")
+        + f"; band {band} chosen, its tank interpolated from the survey at {tank['common_v']:.4f} V common mode and "
+        f"{tank['swing_v'] * 1e3:.1f} mV peak each side")
     say(f"steps on band {band} near fine {base.fine}, track {base.track}, read within 3.5 ns of each step, the band "
         f"step from two restarts 4.5 to 14 ns in (MHz): "
         f"band {fit['band_step_hz'] / 1e6:+.3f}, fine {fit['fine_step_hz'] / 1e6:+.4f}, "
@@ -530,12 +559,13 @@ def code_sweep(corner, folder):
 def restart_start(corner, folder, sweep, codes, settled_hz, targets=None, first_probe=None):
     """Compensated restart state for codes, with the first feedback edge and period that the transistor run
     aligns its reference to. The compensation moves the frequency from the probe's, so the probe's edge is scaled
-    to the settled estimate."""
+    to the settled estimate. The last probe's own frequency and first edge are kept beside them."""
     state, feedback, probe = settled_state(corner, folder, sweep["state"], codes, sweep["op"], TOP_ROUNDS, targets,
                                            first_probe)
     probe_hz = float(np.mean(measure.window_frequencies(tank_crossings(probe), [1e-9, PROBE_STOP])))
-    first = feedback[feedback > 0.5e-9][0] * probe_hz / settled_hz
-    return {"codes": codes, "state": state, "first_feedback": first, "feedback_period": DIVIDE_RATIO / settled_hz}
+    first = feedback[feedback > 0.5e-9][0]
+    return {"codes": codes, "state": state, "first_feedback": first * probe_hz / settled_hz,
+            "feedback_period": DIVIDE_RATIO / settled_hz, "probe_feedback": first, "probe_hz": probe_hz}
 
 
 def drifting_targets(table, op, window, reach=COMPENSATION_REACH):
@@ -666,15 +696,23 @@ def sharpness(transition, frequency):
     return 2 * math.atanh(0.6) * DIVIDE_RATIO / (2 * math.pi * frequency * transition)
 
 
+def standin_parameters(presets, fit, preset_hz):
+    return {"f_preset": preset_hz, "band_preset": presets.band, "fine_preset": presets.fine,
+            "track_preset": presets.track, "band_step": fit["band_step_hz"], "fine_step": fit["fine_step_hz"],
+            "prop_step": fit["prop_step_hz"], "track_step": fit["track_step_hz"]}
+
+
+def write_fit(folder, parameters):
+    lines = [f".param {name}={value:.9e}\n" for name, value in parameters.items()]
+    (Path(folder) / "fit.spice").write_text("".join(lines))
+
+
 def settle_files(corner, folder, presets, fit, preset_hz, divider, rises, stop, release=SETTLE_RELEASE):
     folder = prepare(folder, corner)
-    parameters = {"f_preset": preset_hz, "band_preset": presets.band, "fine_preset": presets.fine,
-                  "track_preset": presets.track, "band_step": fit["band_step_hz"], "fine_step": fit["fine_step_hz"],
-                  "prop_step": fit["prop_step_hz"], "track_step": fit["track_step_hz"],
-                  "rise_sharpness": sharpness(divider["fb_rise_s"], preset_hz),
-                  "fall_sharpness": sharpness(divider["fbb_fall_s"], preset_hz),
-                  "fbb_advance": divider["fbb_advance_s"] * preset_hz}
-    (folder / "fit.spice").write_text("".join(f".param {name}={value:.9e}\n" for name, value in parameters.items()))
+    write_fit(folder, standin_parameters(presets, fit, preset_hz) | {
+        "rise_sharpness": sharpness(divider["fb_rise_s"], preset_hz),
+        "fall_sharpness": sharpness(divider["fbb_fall_s"], preset_hz),
+        "fbb_advance": divider["fbb_advance_s"] * preset_hz})
     write_reference(folder, rises, stop)
     write_settings(folder, {"reset_release": 0.3e-9}, print_step="1e-12", stop_time=f"{stop:.9e}",
                    max_step=f"{SETTLE_STEP:.6e}")
@@ -702,25 +740,108 @@ def standin_feedback(corner, folder, fit, divider, presets, preset_hz):
     return float(feedback[0])
 
 
-THRESHOLD_SWEEP = np.concatenate(([100e-12, -100e-12, 100e-12], np.arange(20e-12, -41e-12, -2e-12)))
+# Phase errors of the threshold run, one a cycle after a warm-up on both sides: 4 ps steps over the static phase
+# error's range, then 0.5 ps steps over the nominal detector's. The transistor run starts its tracking half at the
+# threshold found, and one proportional unit moves the phase only 0.07 to 0.1 ps a cycle, so a start off by the
+# 2 ps steps of a plain sweep can hold one sign for all ten cycles.
+THRESHOLD_SWEEP = np.concatenate(([100e-12, -100e-12, 100e-12], np.arange(20e-12, -41e-12, -4e-12),
+                                  np.arange(6e-12, -6.1e-12, -0.5e-12)))
+THRESHOLD_RELEASE = 0.5e-9
+THRESHOLD_ALIGN_STOP = THRESHOLD_RELEASE + 1.5 * REFERENCE_PERIOD
+FEEDBACK_PAIRING = 0.5e-9
+
+# nominal detector, for the record
+DETECTOR_THRESHOLD_LIMIT = 5e-12
+FEEDBACK_SKEW_LIMIT = 2e-12
 
 
-def threshold_run(corner, folder, fit, divider, presets, preset_hz, first_feedback):
-    """Phase error at which the detector, fed by the fitted divider, turns from early to late: one reference
-    cycle for each phase error, swept down after a warm-up on both sides, with the codes held."""
-    period = DIVIDE_RATIO / preset_hz
+def threshold_files(corner, folder, band, tank, rises, stop):
+    """Run folder of the threshold deck: the stand-in oscillator held at lock on the surveyed band, whose phase
+    clocks the transistor divider with the tank's swing and common mode, and the divider released at
+    THRESHOLD_RELEASE."""
+    folder = prepare(folder, corner)
+    codes = Codes(band, FINE_MIDDLE, PROP_REST, TRACK_MIDDLE)
+
+    # the codes stay at the stand-in's presets, so its steps never enter
+    write_fit(folder, {"f_preset": TARGET_HZ, "band_preset": band, "fine_preset": codes.fine,
+                       "track_preset": codes.track, "band_step": 0.0, "fine_step": 0.0, "prop_step": 0.0,
+                       "track_step": 0.0, "tank_common": tank["common_v"], "tank_swing": tank["swing_v"]})
+    sources, _, _ = port_sources([Segment(codes, 0.0, stop)], corner.vdd, released_at=THRESHOLD_RELEASE)
+    (folder / "ports.spice").write_text(sources)
+    write_reference(folder, rises, stop)
+    write_settings(folder, print_step="1e-12", stop_time=f"{stop:.9e}", max_step=f"{MAX_STEP:.6e}")
+    return folder
+
+
+def divider_feedback(corner, folder, band, tank, cancel=None):
+    """First feedback edge of the transistor divider in the threshold deck, which it gives the same in every run."""
+    align = threshold_files(corner, folder, band, tank, [], THRESHOLD_ALIGN_STOP)
+    run_deck(align, THRESHOLD_DECK, cancel=cancel)
+    stop_reached(align, THRESHOLD_ALIGN_STOP)
+    feedback = logic_table(align, corner.vdd)["feedback"]
+    period = DIVIDE_RATIO / TARGET_HZ
+    if feedback.size < 2:
+        raise MeasureError("the divider gave fewer than two feedback edges in the alignment run")
+    if np.any(np.abs(np.diff(feedback) - period) > 0.01 * period):
+        raise MeasureError(f"the divider's feedback edges lie {np.diff(feedback) * 1e9} ns apart in the alignment run, "
+                           f"not {period * 1e9:.4f} ns")
+    return float(feedback[0])
+
+
+def feedback_skew(table, vdd, start, stop):
+    """fbb's 50% crossing less fb's over the feedback edges between start and stop, at fb's rise (the edge that
+    the sampler compares) and at its fall, with the 20 to 80% times of fb's rise and fbb's fall."""
+    time_ = table["time"]
+    result = {}
+    for name, rising in (("rise", True), ("fall", False)):
+        levels = (0.2 * vdd, 0.5 * vdd, 0.8 * vdd) if rising else (0.8 * vdd, 0.5 * vdd, 0.2 * vdd)
+        fb = [measure.crossings(time_, table["v(fb)"], level, rising) for level in levels]
+        fbb = [measure.crossings(time_, table["v(fbb)"], level, not rising) for level in levels[::-1]]
+        inside = (fb[1] >= start) & (fb[1] <= stop)
+        if not inside.any() or min(edges.size for edges in fbb) == 0:
+            raise MeasureError(f"no {name} of fb with an opposite fbb edge between {start:g} and {stop:g} s")
+        middles = fb[1][inside]
+        pairs = [np.abs(edges[None, :] - middles[:, None]).argmin(axis=1) for edges in fbb]
+        skews = fbb[1][pairs[1]] - middles
+        if np.any(np.abs(skews) > FEEDBACK_PAIRING):
+            raise MeasureError(f"an fbb edge lies more than {FEEDBACK_PAIRING * 1e9:g} ns from fb's {name}")
+        result[f"skew_{name}_s"] = float(np.mean(skews))
+        if rising:
+            near = [np.abs(edges[None, :] - middles[:, None]).argmin(axis=1) for edges in fb]
+            result["fb_rise_s"] = float(np.mean(fb[2][near[2]] - fb[0][near[0]]))
+            result["fbb_fall_s"] = float(np.mean(fbb[2][pairs[2]] - fbb[0][pairs[0]]))
+    return result
+
+
+def reference_lag(crossings, rises, edge=REFERENCE_EDGE):
+    """Mean delay of the ref node's crossings behind the middle of the source's edges, which the 50 ohm source
+    and the detector's load add."""
+    crossings, rises = np.asarray(crossings, float), np.asarray(rises, float)
+    if crossings.size != rises.size or rises.size == 0:
+        raise MeasureError(f"{crossings.size} crossings of ref for {rises.size} edges of its source")
+    return float(np.mean(crossings - (rises + edge / 2)))
+
+
+def threshold_run(corner, folder, band, tank, first_feedback, cancel=None):
+    """Phase error at which the whole detector, fed by the transistor divider, turns from early to late: one
+    reference cycle for each phase error, swept down after a warm-up on both sides, with the codes held. Also the
+    skew of fb and fbb over the swept cycles."""
+    period = DIVIDE_RATIO / TARGET_HZ
     count = int(np.ceil((1e-9 + REFERENCE_EDGE - first_feedback) / period))
-    edges = first_feedback + period * (count + np.arange(THRESHOLD_SWEEP.size + 1))
+    edges = first_feedback + period * (max(count, 0) + np.arange(THRESHOLD_SWEEP.size + 1))
     rises = edges - np.append(THRESHOLD_SWEEP, 0.0) - REFERENCE_EDGE / 2
     stop = rises[-1] + REFERENCE_PERIOD
-    folder = settle_files(corner, folder, presets, fit, preset_hz, divider, rises, stop, release=None)
-    run_deck(folder, SETTLE_DECK)
+    folder = threshold_files(corner, folder, band, tank, rises, stop)
+    run_deck(folder, THRESHOLD_DECK, cancel=cancel)
     stop_reached(folder, stop)
     table = logic_table(folder, corner.vdd)
+    if table["reference"].size != rises.size:
+        raise MeasureError(f"{table['reference'].size} reference edges in the threshold run, not {rises.size}")
     swept = table["reference"][3:THRESHOLD_SWEEP.size]
     errors = measure.phase_errors(swept, table["feedback"], REFERENCE_PERIOD)
     threshold, wrong = measure.decision_threshold(errors, decisions(table, swept, corner.vdd), 2 * THRESHOLD_LIMIT)
-    return threshold, wrong
+    skew = feedback_skew(table, corner.vdd, swept[0] - period / 2, swept[-1] + period / 2)
+    return {"threshold": threshold, "wrong": wrong, "reference_lag_s": reference_lag(table["reference"], rises)} | skew
 
 
 def settling_run(corner, folder, fit, divider, presets, preset_hz, first_feedback):
@@ -770,31 +891,67 @@ def settling_run(corner, folder, fit, divider, presets, preset_hz, first_feedbac
 
 TOP_RUN_IN = (1.5e-9, 4e-9)
 TOP_COMPARISON = 2
-TOP_EDGES = TOP_COMPARISON + TOP_ACQUISITION + TOP_TRACKING + 2
+TOP_TRACKING = 10
+TOP_STEP = 13
+TOP_JUDGED = TOP_TRACKING + TOP_STEP
+TOP_EDGES = TOP_COMPARISON + TOP_JUDGED + 1
+TOP_TAIL = 1.0
+
+# step half
+PHASE_STEP = 13e-12
+STEP_RATE_HZ = 0.1e6
+STEP_CROSSING_AFTER = 8
+
+# tracking gear drives prop to one unit after an early decision and to two after a late one
+PROP_TRACKING = (1, 2)
 
 
 def top_script(codes, fit, boot_gear, release=0, gear_writes=()):
-    """Boot writes, the release of the hold at reference cycle release, then any gear writes (cycle, gear)."""
+    """Boot writes, the release of the hold at reference cycle release, then any gear writes (cycle, gear).
+    A write at cycle c commits at edge c + 2, so the decision of that edge is the first to take the new gains."""
     entries = boot_script(codes, fit, boot_gear) + [(False, release, CTRL, ENABLE | MANUAL)]
     return entries + [(False, cycle, GEAR, gear) for cycle, gear in gear_writes]
 
 
-# The acquisition half runs on the register block's test gains, two fine units of proportional step and no
-# integral, so that it dithers close to the detector's threshold and hands tracking gear a phase that the
-# proportional group can cross within its ten cycles. With the product's three units and its integral the phase
-# can leave acquisition 8 ps off the threshold, which tracking gear takes longer than ten cycles to cross.
-TOP_ACQUISITION_GEAR = GEAR_ACQUISITION | GAIN_OVERRIDE | 2 << 8
-TOP_GEAR_WRITES = ((TOP_COMPARISON + TOP_ACQUISITION - 2, GEAR_TRACKING),)
+def step_gear(fit):
+    """GEAR word of the step half: tracking gear on test gains, so prop keeps its one unit of swing, the
+    sigma-delta's proportional and the run-length boost are off, and the integral steps about STEP_RATE_HZ."""
+    integral = int(round(FRACTION * STEP_RATE_HZ / abs(fit["fine_step_hz"])))
+    if not 0 < integral < FRACTION:
+        raise MeasureError(f"a fine step of {fit['fine_step_hz'] / 1e6:.4f} MHz gives no integral gain of "
+                           f"{STEP_RATE_HZ / 1e6:g} MHz a cycle in the register's 10 bits")
+    return GEAR_TRACKING | GAIN_OVERRIDE | integral << 16
 
 
-def top_reference(feedback_first, feedback_period, error, held=0, edges=TOP_EDGES, run_in=TOP_RUN_IN):
-    """Reference rises: two short run-in cycles while the logic settles on its first edges, then edges a reference
-    period apart. The comparison that the first loop step reads, held cycles after the run-in, lands the given error
-    ahead of its predicted feedback edge (positive: feedback late)."""
+def transistor_script(codes, fit):
+    return top_script(codes, fit, GEAR_TRACKING, 0, ((TOP_COMPARISON + TOP_TRACKING - 2, step_gear(fit)),))
+
+
+def lock_period(start, fit):
+    """Reference period at which the start codes are in lock with prop at its tracking-gear mean, from the
+    frequency of the last restart probe at those codes.
+
+    The presets load whole fine units, so the integrator starts without the fraction that it held in lock, and at
+    exactly 100 MHz the oscillator would sit up to half a fine step off (0.6 ps a cycle), more than one
+    proportional unit (0.1 to 0.2 ps a cycle) can hold. The reference takes the codes' own frequency instead. The
+    probe is used rather than the settled estimate of the presets, which came out 0.62 MHz low at ss_hot while the
+    probe held within 20 kHz of the hold run at tt and ss_hot."""
+    centre = np.mean(PROP_TRACKING) - PROP_REST
+    return DIVIDE_RATIO / (start["probe_hz"] + centre * fit["prop_step_hz"])
+
+
+def top_reference(feedback_first, feedback_period, error, held=0, edges=TOP_EDGES, run_in=TOP_RUN_IN,
+                  period=REFERENCE_PERIOD, step=(0, 0.0)):
+    """Reference rises: two short run-in cycles while the logic settles on its first edges, then edges a period
+    apart. The comparison that the first loop step reads, held cycles after the run-in, lands the given error
+    ahead of its predicted feedback edge (positive: feedback late). From comparison step[0] on, counted from
+    that one, every rise comes step[1] earlier."""
     earliest = run_in[1] + 2.5e-9 + held * REFERENCE_PERIOD
     count = max(0, int(np.ceil((earliest - feedback_first) / feedback_period)))
     comparison = feedback_first + count * feedback_period - error - REFERENCE_EDGE / 2
-    aligned = comparison + REFERENCE_PERIOD * (np.arange(edges - TOP_COMPARISON) - held)
+    aligned = comparison + period * (np.arange(edges - TOP_COMPARISON) - held)
+    index, advance = step
+    aligned[held + index:] -= advance
     return np.concatenate((run_in, aligned))
 
 
@@ -820,52 +977,94 @@ def hold_run(corner, folder, state, codes, op, cycles=HOLD_CYCLES, saves=MEASURE
     return measure.window_frequencies(tank_crossings(table), bounds), feedback
 
 
-def top_run(corner, folder, start, start_error, script, held=0, edges=TOP_EDGES, cancel=None):
+def top_run(corner, folder, start, start_error, script, held=0, edges=TOP_EDGES, cancel=None,
+            period=REFERENCE_PERIOD, step=(0, 0.0), tail=0.6):
     """The whole analog top on transistors with the logic, restarted from a settled state whose feedback edges are
-    known; returns the run's table."""
+    known; returns the run's table. The run stops tail periods after the last reference rise."""
     folder = prepare(folder, corner)
     state, codes = start["state"], start["codes"]
-    rises = top_reference(start["first_feedback"], start["feedback_period"], start_error, held, edges)
-    stop = rises[-1] + 0.6 * REFERENCE_PERIOD
+    rises = top_reference(start["first_feedback"], start["feedback_period"], start_error, held, edges,
+                          period=period, step=step)
+    stop = rises[-1] + tail * period
     write_state(folder, state, codes, corner.vdd)
     write_reference(folder, rises, stop)
     write_settings(folder, {"reset_release": 0.3e-9}, print_step="1e-12", stop_time=f"{stop:.9e}",
                    max_step=f"{MAX_STEP:.6e}")
-    compile_logic(folder, script, boot=True, held=codes.held_outputs())
+    boot_gear = [data for boot, _, address, data in script if boot and address == GEAR][-1]
+    compile_logic(folder, script, boot=True, held=codes.held_outputs(tracking=boot_gear & 3 == GEAR_TRACKING))
     run_deck(folder, TOP_DECK, minutes=600, cancel=cancel)
     stop_reached(folder, stop)
     return logic_table(folder, corner.vdd)
 
 
-def top_figures(table, vdd):
-    """Count and sign of every judged cycle, duty cycle, swing and power of a transistor run."""
+def transistor_run(corner, folder, start, threshold, fit, cancel=None, lag=0.0):
+    """Tracking half from the detector threshold, then the step half after the reference phase step. The first
+    comparison is aligned on the last restart probe's own edge and frequency. The source leads by lag, the ref
+    node's delay behind it, so the error measured at the ref node starts on the threshold."""
+    aligned = start | {"first_feedback": start["probe_feedback"], "feedback_period": DIVIDE_RATIO / start["probe_hz"]}
+    return top_run(corner, folder, aligned, threshold + lag, transistor_script(start["codes"], fit), cancel=cancel,
+                   period=lock_period(start, fit), step=(TOP_TRACKING, PHASE_STEP), tail=TOP_TAIL)
+
+
+def prop_corrections(prop, prop_step_hz):
+    """Frequency change of each decision's prop code against the middle of tracking gear's two codes."""
+    return prop_step_hz * (np.asarray(prop, float) - np.mean(PROP_TRACKING))
+
+
+def checked_steps(fitted, sweep_fit):
+    """Groups whose step the run fitted with the other sign than the code sweep's; a disagreement fails the run."""
+    for group, value in fitted.items():
+        measured = sweep_fit[f"{group}_step_hz"]
+        if np.sign(value) != np.sign(measured):
+            raise MeasureError(f"the transistor run fits a {group} step of {value / 1e6:+.4f} MHz against "
+                               f"{measured / 1e6:+.4f} MHz in the code sweep")
+
+
+def top_figures(table, vdd, fit, held):
+    """Count and sign of every judged cycle, the step response, duty cycle, swing and power of a transistor run
+    that started from the held codes. The corrections are signed with the code sweep's steps and the run's own fit
+    only cross-checks them."""
     reference, feedback = table["reference"], table["feedback"]
-    if reference.size < TOP_EDGES:
+    if reference.size != TOP_EDGES:
         raise MeasureError(f"the transistor run has {reference.size} reference edges, not {TOP_EDGES}")
-    judged = reference[TOP_COMPARISON:TOP_COMPARISON + TOP_ACQUISITION + TOP_TRACKING]
+    judged = reference[TOP_COMPARISON:TOP_COMPARISON + TOP_JUDGED]
     errors = measure.phase_errors(judged, feedback, REFERENCE_PERIOD)
     late = decisions(table, judged, vdd)
 
-    # each decision's codes apply from the next edge; their frequency is read after the code edges settle
-    applied = reference[TOP_COMPARISON + 1:TOP_COMPARISON + 1 + judged.size + 1]
+    # each decision's codes hold from the next edge to the one after; their frequency is read after the code edges
+    # settle, and the last window closes at the end of the run
+    applied = np.append(reference[TOP_COMPARISON + 1:], min(reference[-1] + REFERENCE_PERIOD, table["time"][-1]))
     crossings = tank_crossings(table)
     frequencies = measure.window_frequencies(crossings, applied, skip=CODE_SETTLE)
     middles = applied[:-1] + REFERENCE_PERIOD / 2
     codes = counts(table, middles)
-    varying = {group: values for group, values in codes.items() if np.ptp(values) > 0}
-    steps = measure.group_steps(frequencies, middles, varying) if varying else {}
+    codes["band"] = np.array([round(level(table, "v(band_code)", moment)) for moment in middles])
 
-    halves = np.array(["acquisition"] * TOP_ACQUISITION + ["tracking"] * TOP_TRACKING)
-    corrections = np.zeros(judged.size)
-    for half, group in (("acquisition", "fine"), ("tracking", "prop")):
-        member = halves == half
-        values = codes[group][member].astype(float)
-        if group not in steps or late[member].all() or not late[member].any():
-            continue
-        centre = 0.5 * (values[late[member]].mean() + values[~late[member]].mean())
-        corrections[member] = steps[group] * (values - centre)
+    # cross-check of the signs
+    varying = {group: values for group, values in codes.items() if group != "band" and np.ptp(values) > 0}
+    try:
+        steps = measure.group_steps(frequencies, middles, varying)
+    except MeasureError as error:
+        steps, unfitted = None, str(error)
+    else:
+        unfitted = None
+        checked_steps(steps, fit)
+
+    halves = np.array(["tracking"] * TOP_TRACKING + ["step"] * TOP_STEP)
+    corrections = prop_corrections(codes["prop"], fit["prop_step_hz"])
     wrong, threshold, flags = measure.sign_errors(errors, late, corrections, halves, THRESHOLD_LIMIT,
                                                   DECISION_RESOLUTION)
+
+    # frequency at the held codes over the last cycles before the step, less the code changes at the sweep's steps
+    moved = (fit["fine_step_hz"] * (codes["fine"] - held.fine) + fit["prop_step_hz"] * (codes["prop"] - held.prop)
+             + fit["track_step_hz"] * (codes["track"] - held.track) + fit["band_step_hz"] * (codes["band"] - held.band))
+    held_hz = float(np.mean((frequencies - moved)[TOP_TRACKING - 5:TOP_TRACKING]))
+
+    step_errors = errors[TOP_TRACKING:] - threshold
+    try:
+        crossing = measure.zero_crossing(step_errors)
+    except MeasureError:
+        crossing = None
 
     edges = feedback[(feedback >= judged[0] - REFERENCE_PERIOD / 2) & (feedback <= applied[-1])]
     cycles = measure.cycles_between(crossings, edges)
@@ -873,7 +1072,9 @@ def top_figures(table, vdd):
     time_, positive, negative = table["time"], table["v(clock_p)"], table["v(clock_n)"]
     return {
         "errors": errors, "late": late, "corrections": corrections, "frequencies": frequencies, "codes": codes,
-        "steps": steps, "threshold": threshold, "wrong": flags, "sign_errors": wrong,
+        "steps": steps, "unfitted": unfitted, "threshold": threshold, "wrong": flags, "sign_errors": wrong,
+        "halves": halves, "step_errors": step_errors, "crossing": crossing, "held_hz": held_hz,
+        "period": float(np.mean(np.diff(judged[:TOP_TRACKING]))),
         "cycles": cycles, "count_errors": int(np.count_nonzero(cycles != DIVIDE_RATIO)),
         "duty_pct": measure.duty_cycle(time_, positive, negative, start, stop),
         "out_swing_mv": 1e3 * measure.peak_to_peak(time_, positive - negative, start, stop),
@@ -909,24 +1110,62 @@ def model_comparison(fitted, settle):
     return result["model_err_pct"]
 
 
+def step_comparison(fitted, top, gear):
+    """The model against the transistor run's step half. The twin replays the run's decisions up to the step, so
+    its logic starts the step in the run's state, and its plant starts from the measured phase error."""
+    crossing = top["crossing"]
+    if crossing is None or crossing <= STEP_CROSSING_AFTER:
+        found = "no crossing" if crossing is None else f"a crossing at edge {crossing:.2f}"
+        say(f"no model_err_pct: the step half shows {found}, and the comparison needs its first zero crossing after "
+            f"edge {STEP_CROSSING_AFTER}, where the integral path dominates")
+        return None
+    try:
+        from model import compare
+    except ImportError as error:
+        say(f"no model_err_pct: the model comparison cannot be imported ({error})")
+        return None
+    try:
+        before = [int(not value) for value in top["late"][:TOP_TRACKING]]
+        result = compare.step_agreement(fitted, list(map(float, top["errors"][TOP_TRACKING:])), gear, before,
+                                        GEAR_TRACKING)
+    except Exception as error:  # noqa: BLE001 - any failure of the comparison leaves the figure missing
+        say(f"no model_err_pct: the model comparison failed ({type(error).__name__}: {error})")
+        return None
+    model = np.asarray(result["model_errors_s"]) - fitted["sampler_offset_s"]
+    say(f"model comparison (transistor run's step half): first zero crossing at edge "
+        f"{result['first_crossing_measured']:.2f} measured and {result['first_crossing_model']:.2f} in the model; "
+        "model phase error from the threshold each edge (ps): "
+        + " ".join(f"{value * 1e12:.1f}" for value in model[:TOP_STEP]))
+    return result["model_err_pct"]
+
+
 def run(corner):
     folder = Path(corner.folder)
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {}
 
-    sweep = code_sweep(corner, folder / "sweep")
-    fit, divider = sweep["fit"], sweep["divider"]
+    surveyed = band_survey(corner, folder / "sweep")
     with concurrent.futures.ThreadPoolExecutor(max_workers=CORES) as pool:
-        # the detector's threshold, on the stand-ins at the sweep's presets, while the presets are measured
+        # the detector's threshold on the transistor divider, beside the rest of the sweep and the presets' runs,
+        # which together take longer than the threshold chain
+        stop_detector = threading.Event()
+
         def detector():
-            first = standin_feedback(corner, folder / "threshold_align", fit, divider, sweep["presets"],
-                                     sweep["preset_hz"])
-            return threshold_run(corner, folder / "threshold", fit, divider, sweep["presets"], sweep["preset_hz"],
-                                 first)
+            first = divider_feedback(corner, folder / "threshold_align", surveyed["band"], surveyed["tank"],
+                                     stop_detector)
+            return threshold_run(corner, folder / "threshold", surveyed["band"], surveyed["tank"], first,
+                                 stop_detector)
         threshold_future = pool.submit(detector)
-        start = verified_start(corner, folder / "start", sweep)
-        threshold, threshold_wrong = threshold_future.result()
+        try:
+            sweep = code_sweep(corner, folder / "sweep", surveyed)
+            fit, divider = sweep["fit"], sweep["divider"]
+            start = verified_start(corner, folder / "start", sweep)
+        except BaseException:
+            stop_detector.set()
+            raise
+        detected = threshold_future.result()
+        threshold, lag = detected["threshold"], detected["reference_lag_s"]
         presets, preset_hz = start["presets"], start["preset_hz"]
 
         # the hold run feeds only a log line, so it waits behind every run of a chain
@@ -937,10 +1176,9 @@ def run(corner):
 
         # the transistor run starts at the presets, where the settling run is expected to lock; should the
         # settling run lock elsewhere, it is stopped and started again from the settling run's codes
-        script = top_script(presets, fit, TOP_ACQUISITION_GEAR, 0, TOP_GEAR_WRITES)
-        top_error = threshold + TOP_START_ERROR
         cancel = threading.Event()
-        top_future = pool.submit(top_run, corner, folder / "top", start, top_error, script, cancel=cancel)
+        top_future = pool.submit(transistor_run, corner, folder / "top", start, threshold, fit, cancel=cancel,
+                                 lag=lag)
         try:
             first = standin_feedback(corner, folder / "settle_align", fit, divider, presets, preset_hz)
             settle = settling_run(corner, folder / "settle", fit, divider, presets, preset_hz, first)
@@ -957,11 +1195,9 @@ def run(corner):
             settled_hz = preset_hz + (codes.fine - presets.fine) * start["settled_fine_step_hz"]
             start = restart_start(corner, folder / "probe_top", sweep, codes, settled_hz, start["targets"],
                                   reused(start["verify_probe"], codes))
-            script = top_script(codes, fit, TOP_ACQUISITION_GEAR, 0, TOP_GEAR_WRITES)
             # the stopped run must have left its folder before the new one clears it
             concurrent.futures.wait([top_future])
-            table = top_run(corner, folder / "top", start, top_error, script)
-        top = top_figures(table, corner.vdd)
+            table = transistor_run(corner, folder / "top", start, threshold, fit, lag=lag)
         held, _ = held_future.result()
 
     fitted = {"corner": corner.name, "band": presets.band, "fine": presets.fine, "track": presets.track,
@@ -970,8 +1206,22 @@ def run(corner):
     say(f"stand-ins fitted at {corner.name}: presets band {presets.band}, fine {presets.fine}, track {presets.track} "
         f"at {preset_hz / 1e9:.6f} GHz on the settled analog top, steps from the code sweep, divider edges as the "
         "sweep measured them")
-    say(f"detector threshold ({folder / 'threshold'}): late above {threshold * 1e12:+.2f} ps with the fitted divider "
-        f"edges, {threshold_wrong} decisions off a single threshold")
+    tank = surveyed["tank"]
+    say(f"detector threshold ({folder / 'threshold'}): late above {threshold * 1e12:+.2f} ps, "
+        f"{detected['wrong']} decisions off a single threshold, divider on transistors clocked from the stand-in "
+        f"oscillator's phase at {TARGET_HZ / 1e9:g} GHz on band {surveyed['band']} with {tank['swing_v'] * 1e3:.1f} mV "
+        f"peak each side at {tank['common_v']:.4f} V; the nominal detector must decide within "
+        f"{DETECTOR_THRESHOLD_LIMIT * 1e12:.0f} ps of the reference edge, "
+        + ("met" if abs(threshold) <= DETECTOR_THRESHOLD_LIMIT else "missed"))
+    skew = detected["skew_rise_s"]
+    say(f"last div_tspc at the sampler's inputs in the threshold run: fbb crosses half the supply "
+        f"{skew * 1e12:+.2f} ps after fb on fb's rise and {detected['skew_fall_s'] * 1e12:+.2f} ps on its fall, "
+        f"fb rises in {detected['fb_rise_s'] * 1e12:.1f} ps and fbb falls in {detected['fbb_fall_s'] * 1e12:.1f} ps "
+        f"(20 to 80%); the skew must stay within {FEEDBACK_SKEW_LIMIT * 1e12:.0f} ps, "
+        + ("met" if abs(skew) <= FEEDBACK_SKEW_LIMIT else "missed"))
+    say("detector_threshold_ps and fbb_skew_ps are from the threshold run, for the record")
+    figures["detector_threshold_ps"] = threshold * 1e12
+    figures["fbb_skew_ps"] = skew * 1e12
 
     errors = settle["errors"]
     say(f"settling run ({folder / 'settle'}): {settle['cycles']} reference cycles, stand-in oscillator and divider, "
@@ -992,33 +1242,72 @@ def run(corner):
         figures["bank_move_latency_edges"] = settle["bank_move_edges"]
     figures["lock_spread_ps"] = measure.spread(errors, 20) * 1e12
     say(f"lock_spread_ps is from the settling run ({folder / 'settle'})")
-    (folder / "trace.json").write_text(json.dumps({
-        "corner": corner.name, "run": "settling run", "phase_error_s": list(map(float, errors)),
-        "run_edge": settle["release_index"], "gear_shift_edge": settle["tracking_from"], "fitted": fitted}))
-
-    model_err = model_comparison(fitted, settle)
-    if model_err is not None:
-        figures["model_err_pct"] = model_err
-        say("model_err_pct compares the model with the settling run")
+    model_comparison(fitted, settle)
 
     drift = measure.drift(held)
     say(f"hold run ({folder / 'hold'}), the restart state at the presets with the codes held, over {HOLD_CYCLES} "
         f"reference cycles from {HOLD_FROM * 1e9:.0f} ns: {np.mean(held) / 1e9:.6f} GHz, drift {drift / 1e3:+.2f} kHz "
         f"({abs(drift) / fit['fine_step_hz']:.3f} fine step)")
+
+    codes = start["codes"]
+    top = top_figures(table, corner.vdd, fit, codes)
+    gear = step_gear(fit)
     say(f"transistor run ({folder / 'top'}) starts from the settling run's codes: band {codes.band}, fine "
-        f"{codes.fine}, track {codes.track}, {TOP_START_ERROR * 1e12:.0f} ps late of the detector threshold")
+        f"{codes.fine}, track {codes.track}, at the detector threshold, its reference source {lag * 1e12:.2f} ps "
+        f"ahead for the ref node's lag in the threshold run, with the reference at "
+        f"{1e-6 / top['period']:.4f} MHz, where these codes lock with prop at its tracking mean (restart probe at "
+        f"{start['probe_hz'] / 1e9:.6f} GHz, settled estimate {DIVIDE_RATIO / start['feedback_period'] / 1e9:.6f} GHz)")
+    say(f"transistor run: {TOP_TRACKING} cycles in tracking gear, then the reference {PHASE_STEP * 1e12:.0f} ps "
+        f"earlier and {TOP_STEP} cycles on test gains of one prop unit and {gear >> 16}/{FRACTION} fine unit "
+        f"({(gear >> 16) / FRACTION * abs(fit['fine_step_hz']) / 1e6:.3f} MHz) a cycle of integral")
     say(f"transistor run: phase error at the first loop comparison {top['errors'][0] * 1e12:.2f} ps; each cycle (ps): "
         + " ".join(f"{value * 1e12:.1f}" for value in top["errors"]))
     say("transistor run decisions (L late, E early): " + "".join("L" if value else "E" for value in top["late"])
         + f"; fitted threshold {top['threshold'] * 1e12:+.2f} ps")
     say("transistor run corrections (MHz): " + " ".join(f"{value / 1e6:+.3f}" for value in top["corrections"])
-        + "; steps fitted in the run (MHz): " + ", ".join(f"{name} {value / 1e6:+.4f}"
-                                                           for name, value in top["steps"].items()))
+        + f"; prop codes {''.join(str(value) for value in top['codes']['prop'])}, signed with the code sweep's prop "
+        f"step of {fit['prop_step_hz'] / 1e6:+.4f} MHz")
+    say("transistor run wrong cycles (x): " + "".join("x" if value else "." for value in top["wrong"])
+        + f"; {TOP_TRACKING} tracking, then {TOP_STEP} after the step")
+    say("transistor run fine codes: " + " ".join(str(value) for value in top["codes"]["fine"]))
+    if top["steps"] is None:
+        say(f"no sign_errors: the run's own fit of the group steps, which cross-checks their signs, failed "
+            f"({top['unfitted']})")
+    else:
+        say("transistor run steps fitted in the run, the same sign as the code sweep's (MHz): "
+            + ", ".join(f"{name} {value / 1e6:+.4f}" for name, value in top["steps"].items()))
+    say("transistor run step half, phase error from the fitted threshold each edge from the step (ps): "
+        + " ".join(f"{value * 1e12:.1f}" for value in top["step_errors"])
+        + ("; no zero crossing" if top["crossing"] is None
+           else f"; first zero crossing at edge {top['crossing']:.2f} of the step"))
     say("transistor run oscillator cycles per feedback period: " + " ".join(str(value) for value in top["cycles"]))
+
+    # the model's reference is 100 MHz, so the oscillator keeps its offset from lock as a ratio
+    step_fitted = {"corner": corner.name, "band": codes.band, "fine": codes.fine, "track": codes.track,
+                   "frequency_hz": top["held_hz"] * top["period"] / REFERENCE_PERIOD,
+                   "sampler_offset_s": top["threshold"],
+                   **{name: fit[name] for name in ("band_step_hz", "fine_step_hz", "prop_step_hz", "track_step_hz")}}
+    say(f"model of the step half: the held codes at {top['held_hz'] / 1e9:.6f} GHz over the {5} cycles before the "
+        f"step ({(step_fitted['frequency_hz'] - TARGET_HZ) / 1e6:+.4f} MHz from lock), threshold "
+        f"{top['threshold'] * 1e12:+.2f} ps, the run's decisions replayed up to the step")
+    model_err = step_comparison(step_fitted, top, gear)
+    if model_err is not None:
+        figures["model_err_pct"] = model_err
+        say("model_err_pct compares the model with the transistor run's step half")
+    (folder / "trace.json").write_text(json.dumps({
+        "corner": corner.name, "run": "settling run", "phase_error_s": list(map(float, errors)),
+        "run_edge": settle["release_index"], "gear_shift_edge": settle["tracking_from"], "fitted": fitted,
+        "transistor": {"phase_error_s": list(map(float, top["errors"])), "step_edge": TOP_TRACKING,
+                       "threshold_s": top["threshold"], "late": list(map(bool, top["late"])),
+                       "prop": list(map(int, top["codes"]["prop"])), "fine": list(map(int, top["codes"]["fine"])),
+                       "gear": gear, "fitted": step_fitted}}))
+
     say(f"power_mw adds {LOGIC_POWER_MW} mW for the logic, a pessimistic estimate, since the logic is not simulated")
     say("duty_pct, out_swing_mv, power_mw, count_errors and sign_errors are from the transistor run")
-    for name in ("duty_pct", "out_swing_mv", "count_errors", "sign_errors"):
+    for name in ("duty_pct", "out_swing_mv", "count_errors"):
         figures[name] = top[name]
+    if top["steps"] is not None:
+        figures["sign_errors"] = top["sign_errors"]
     figures["power_mw"] = top["analog_power_mw"] + LOGIC_POWER_MW
 
     names = sorted(str(path.parent.relative_to(folder)) for path in folder.rglob("wall.txt"))

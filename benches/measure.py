@@ -99,6 +99,18 @@ def first_zero_crossing(errors):
     return int(changed[0])
 
 
+def zero_crossing(errors):
+    """Edges from the first error to the first zero crossing, interpolated between the two edges around it."""
+    errors = np.asarray(errors, float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)) or errors[0] == 0:
+        raise MeasureError("no usable starting phase error")
+    changed = np.nonzero(np.sign(errors) != np.sign(errors[0]))[0]
+    if changed.size == 0:
+        raise MeasureError("the phase error never changes sign")
+    after = int(changed[0])
+    return after - 1 + float(errors[after - 1] / (errors[after - 1] - errors[after]))
+
+
 def duty_cycle(time, positive, negative, start, stop, least=8):
     """Share of each period in which positive is above negative, from the differential crossings, in percent."""
     time, difference = _checked(time, np.asarray(positive, float) - np.asarray(negative, float))

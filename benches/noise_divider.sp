@@ -25,11 +25,13 @@ rpreset3 preset_source preset3 500
 
 xdivider vddd 0 ckp ckn vbn rst_n preset0 preset1 preset2 preset3 fb fbb divider
 
-* inputs of the sampler's replica buffers
-xloadfbp loadfb fb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadfbn loadfb fb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadfbbp loadfbb fbb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadfbbn loadfbb fbb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the sampler's replica buffers and the detector's route, as on the analog top
+xloadfb vdd 0 fb loadfb sampler_buffer
+xloadfbb vdd 0 fbb loadfbb sampler_buffer
+cloadfb loadfb 0 40f
+cloadfbb loadfbb 0 40f
+cwloadfb fb 0 8f
+cwloadfbb fbb 0 8f
 
 .control
 foreach point $points

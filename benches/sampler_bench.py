@@ -8,13 +8,24 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
-from benches.printing import show  # noqa: E402
+from benches.printing import say, show  # noqa: E402
 from benches.simulate import SimulationError, corner_from_environment, deck_head, run_one  # noqa: E402
 
 PERIOD = 10e-9
 EDGE = 50e-12
-SOURCE_OHMS = 200
 START = 2e-9
+
+# reference as the loop bench drives it
+REFERENCE_EDGE = 100e-12
+REFERENCE_OHMS = 50
+REFERENCE_LOAD = 20e-15
+
+# the last div_tspc takes fb and fbb to the sampler, clocked by the stage before it, which is driven at 400 MHz
+CLOCK_OHMS = 200
+CLOCKS_PER_CYCLE = 4
+RELEASE = 0.5e-9
+# first guess of clock to fb, corrected by each run
+LATENCY = 0.45e-9
 
 # warm-up cycles far early, far late and centred, so the latch has held both states before the sweep
 WARM_UP = [-200e-12, 200e-12, 0.0]
@@ -26,6 +37,10 @@ MAX_STEP = 50e-12
 OPTIONS = ".option trtol=1 reltol=1e-4"
 
 
+def _pwl(points):
+    return " ".join(f"{time:.9e} {level:g}" for time, level in points)
+
+
 def _clock_points(times, vdd, high_first=False):
     """PWL points of a square wave whose rising 50% crossings fall on times (falling ones half a period later)."""
     low, high = (vdd, 0.0) if high_first else (0.0, vdd)
@@ -33,31 +48,62 @@ def _clock_points(times, vdd, high_first=False):
     for time in times:
         for middle, level_from, level_to in ((time, low, high), (time + PERIOD / 2, high, low)):
             points += [(middle - EDGE / 2, level_from), (middle + EDGE / 2, level_to)]
-    return " ".join(f"{time:.9e} {level:g}" for time, level in points)
+    return _pwl(points)
 
 
-def _sweep_deck(corner, delays):
-    """One reference cycle per fb delay, the retime flops on q and qb as the loop has them."""
+def _reference_points(edges, vdd):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        for middle, level_from, level_to in ((edge, 0.0, vdd), (edge + PERIOD / 2, vdd, 0.0)):
+            points += [(middle - REFERENCE_EDGE / 2, level_from), (middle + REFERENCE_EDGE / 2, level_to)]
+    return _pwl(points)
+
+
+def divider_clock(launches, vdd):
+    """PWL points of the drive stage's clock: a rising edge on each launch, three more spaced evenly up to the
+    next one, and each falling edge halfway between two rising ones.
+
+    After the reset the first rising edge raises fb and so does every fourth one after it, so fb rises a fixed
+    latency after each launch."""
+    launches = np.append(np.asarray(launches, float), launches[-1] + PERIOD)
+    rises = np.concatenate([first + (second - first) * np.arange(CLOCKS_PER_CYCLE) / CLOCKS_PER_CYCLE
+                            for first, second in zip(launches[:-1], launches[1:])] + [launches[-1:]])
+    if np.any(np.diff(rises) < 4 * EDGE):
+        raise ValueError("divider clock edges overlap")
+    points = [(0.0, 0.0)]
+    for rise, following in zip(rises[:-1], rises[1:]):
+        fall = 0.5 * (rise + following)
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    return _pwl(points)
+
+
+def _sweep_deck(corner, delays, latency):
+    """One reference cycle per fb delay, the detector and its retime flop as on the analog top."""
     edges = START + PERIOD * np.arange(len(delays))
     vdd = corner.vdd
     stop = edges[-1] + PERIOD
-    return deck_head(corner) + f"""
+    return deck_head(corner, "top/analog.spice") + f"""
 Vdd vdd 0 {vdd}
+Vdivider vdd_divider 0 {vdd}
 Vss vss 0 0
 
-* sources behind their output impedance
-Vrefsource refsource 0 PWL({_clock_points(edges, vdd)})
-Vfbsource fbsource 0 PWL({_clock_points(edges + delays, vdd)})
-Vfbbsource fbbsource 0 PWL({_clock_points(edges + delays, vdd, high_first=True)})
-Rref refsource ref {SOURCE_OHMS}
-Rfb fbsource fb {SOURCE_OHMS}
-Rfbb fbbsource fbb {SOURCE_OHMS}
+* reference
+Vrefsource refsource 0 PWL({_reference_points(edges, vdd)})
+Rref refsource ref {REFERENCE_OHMS}
+Cwref ref vss {REFERENCE_LOAD:g}
 
-Xsampler vdd vss ref fb fbb q qb sampler
-Xretimeq vdd vss ref q decision retime
-Xretimeqb vdd vss ref qb decisionb retime
-cwdecision decision vss 5f ; logic input and route
-cwdecisionb decisionb vss 5f ; logic input and route
+* last two divider stages with the loop's preset, released from reset before the first cycle
+Vclocksource clocksource 0 PWL({divider_clock(edges + np.asarray(delays) - latency, vdd)})
+Rclock clocksource clock {CLOCK_OHMS}
+Vreset resetsource 0 PWL(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})
+Rreset resetsource rst_n 500
+Xdrive vdd_divider vss clock rst_n vss d8 d8b div_tspc
+Xlast vdd_divider vss d8 rst_n vss fb fbb div_tspc
+Cwd8 d8 vss 2f ; stage to stage, as in the divider
+Cwfb fb vss 5f ; as in the divider
+Cwfbb fbb vss 5f ; as in the divider
+
+Xdetector vdd vss ref fb fbb early klavik_detector
 
 {OPTIONS}
 .tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
@@ -65,33 +111,61 @@ cwdecisionb decisionb vss 5f ; logic input and route
 set wr_singlescale
 set wr_vecnames
 run
-wrdata sweep.txt v(decision) v(decisionb) v(xsampler.clk) v(xsampler.inp) v(xsampler.inn) i(vdd)
+wrdata sweep.txt v(ref) v(fb) v(fbb) v(early) v(xdetector.xsampler.clk) v(xdetector.xsampler.inp) v(xdetector.xsampler.inn) i(vdd)
 .endc
 .end
 """
 
 
 def _decisions(table, edges, vdd):
-    """Retimed decision of each cycle, read late in the cycle: True when the sampler called the feedback early."""
+    """Retimed decision of each cycle, read late in the cycle: True when the detector called the feedback early."""
     decisions = []
     for edge in edges:
-        moment = edge + 0.9 * PERIOD
-        level = np.interp(moment, table["time"], table["v(decision)"])
-        other = np.interp(moment, table["time"], table["v(decisionb)"])
-        if not (min(level, other) < 0.2 * vdd and max(level, other) > 0.8 * vdd):
-            raise SimulationError(f"unresolved decision in the cycle at {edge:.4e} s ({level:.3f} V, {other:.3f} V)")
-        decisions.append(bool(level > other))
+        level = np.interp(edge + 0.9 * PERIOD, table["time"], table["v(early)"])
+        if 0.2 * vdd <= level <= 0.8 * vdd:
+            raise SimulationError(f"unresolved decision in the cycle at {edge:.4e} s ({level:.3f} V)")
+        decisions.append(bool(level > vdd / 2))
     return decisions
 
 
-def sweep(corner, folder, delays):
-    """Run the delays (fb minus ref, in seconds) after the warm-up; returns (decisions, table, edges) of the sweep."""
-    delays = np.concatenate((WARM_UP, np.asarray(delays, float)))
-    run_one(folder, _sweep_deck(corner, delays))
-    table = measure.read_table(Path(folder) / "sweep.txt")
-    edges = START + PERIOD * np.arange(len(delays))
-    decisions = _decisions(table, edges, corner.vdd)
-    return decisions[len(WARM_UP):], table, edges[len(WARM_UP):]
+def feedback_edges(table, planned, vdd):
+    """fb's rising crossings, exactly one a cycle and each within a quarter period of its planned moment."""
+    rises = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
+    if rises.size != len(planned):
+        raise measure.MeasureError(f"fb rose {rises.size} times in {len(planned)} cycles")
+    if np.any(np.abs(rises - planned) > PERIOD / 4):
+        raise measure.MeasureError("an fb edge lies more than a quarter period from its planned moment")
+    return rises
+
+
+def reference_edges(table, edges, vdd):
+    rises = measure.crossings(table["time"], table["v(ref)"], vdd / 2)
+    if rises.size != len(edges) or np.any(np.abs(rises - edges) > REFERENCE_EDGE):
+        raise measure.MeasureError(f"{rises.size} reference edges for {len(edges)} cycles")
+    return rises
+
+
+class Sweeper:
+    """Runs of one cycle per phase error, each aimed with the divider latency that the run before it measured."""
+
+    def __init__(self, corner, folder):
+        self.corner, self.folder, self.latency = corner, Path(folder), LATENCY
+
+    def sweep(self, name, targets):
+        """Decisions, fb minus ref measured at the pins, the table and the reference edges of the targets (phase
+        errors in seconds) after the warm-up."""
+        delays = np.concatenate((WARM_UP, np.asarray(targets, float)))
+        run_one(self.folder / name, _sweep_deck(self.corner, delays, self.latency))
+        table = measure.read_table(self.folder / name / "sweep.txt")
+        edges = START + PERIOD * np.arange(len(delays))
+        vdd = self.corner.vdd
+        reference = reference_edges(table, edges, vdd)
+        feedback = feedback_edges(table, edges + delays, vdd)
+        errors = feedback - reference
+        self.latency += float(np.median(errors - delays))
+        decisions = _decisions(table, edges, vdd)
+        kept = slice(len(WARM_UP), None)
+        return decisions[kept], errors[kept], table, reference[kept]
 
 
 def flip(delays, decisions):
@@ -137,38 +211,65 @@ def skew(table, edge, vdd):
     at edge."""
     window = (table["time"] > edge - PERIOD / 4) & (table["time"] < edge + PERIOD / 4)
     time = table["time"][window]
-    clock = measure.crossings(time, table["v(xsampler.clk)"][window], vdd / 2)
-    difference = table["v(xsampler.inp)"][window] - table["v(xsampler.inn)"][window]
+    clock = measure.crossings(time, table["v(xdetector.xsampler.clk)"][window], vdd / 2)
+    difference = table["v(xdetector.xsampler.inp)"][window] - table["v(xdetector.xsampler.inn)"][window]
     replica = np.concatenate((measure.crossings(time, difference, 0.0), measure.crossings(time, difference, 0.0, False)))
     if clock.size != 1 or replica.size != 1:
         raise measure.MeasureError(f"{clock.size} clock and {replica.size} replica crossings near {edge:.4e} s")
     return float(replica[0] - clock[0])
 
 
+def transition(time, value, vdd, rising, near):
+    """20 to 80% time of the edge of the given sense nearest near."""
+    low = measure.crossings(time, value, 0.2 * vdd, rising)
+    high = measure.crossings(time, value, 0.8 * vdd, rising)
+    if low.size == 0 or high.size == 0:
+        raise measure.MeasureError("no edge to time")
+    return abs(high[np.argmin(np.abs(high - near))] - low[np.argmin(np.abs(low - near))])
+
+
+def feedback_pair(table, feedback, vdd):
+    """Mean of fb's rising crossing minus fbb's falling one over the given fb edges, and the 20 to 80% times of
+    those edges of fb and fbb."""
+    time = table["time"]
+    falls = measure.crossings(time, table["v(fbb)"], vdd / 2, False)
+    if falls.size == 0:
+        raise measure.MeasureError("fbb never falls")
+    paired = np.array([falls[np.argmin(np.abs(falls - edge))] for edge in feedback])
+    if np.any(np.abs(paired - feedback) > PERIOD / 4):
+        raise measure.MeasureError("an fb edge has no fbb edge within a quarter period")
+    rise = np.mean([transition(time, table["v(fb)"], vdd, True, edge) for edge in feedback])
+    fall = np.mean([transition(time, table["v(fbb)"], vdd, False, edge) for edge in paired])
+    return float(np.mean(feedback - paired)), float(rise), float(fall)
+
+
 def phase_error(corner, folder):
-    """Static phase error: the fb delay at which a bang-bang loop around the detector settles, found by a survey
-    of one whole period and three narrower sweeps around the change from early to late."""
-    folder = Path(folder)
-    decisions, _, _ = sweep(corner, folder / "survey", SURVEY)
-    low, high = settling_point(SURVEY, decisions)
+    """Static phase error: the phase error (fb minus ref at the sampler's pins) at which a bang-bang loop around
+    the detector settles, found by a survey of one whole period and three narrower sweeps around the change from
+    early to late."""
+    sweeper = Sweeper(corner, folder)
+    decisions, errors, _, _ = sweeper.sweep("survey", SURVEY)
+    low, high = settling_point(errors, decisions)
 
     for stage, (step, margin) in enumerate(STAGES):
-        delays = low - margin + step * np.arange(int(round((high - low + 2 * margin) / step)) + 1)
-        if stage == len(STAGES) - 1 and not np.any(np.abs(delays) < 1e-15):
-            delays = np.concatenate((delays, [0.0]))
-        delays = np.sort(np.unique(np.round(delays, 15)))
-        decisions, table, edges = sweep(corner, folder / f"sweep{stage}", delays)
-        zero = [index for index, delay in enumerate(delays) if abs(delay) < 1e-15]
-        kept = [index for index in range(len(delays)) if index not in zero or low - margin <= 0 <= high + margin]
-        low, high = flip(delays[kept], [decisions[index] for index in kept])
+        targets = low - margin + step * np.arange(int(round((high - low + 2 * margin) / step)) + 1)
+        decisions, errors, table, reference = sweeper.sweep(f"sweep{stage}", targets)
+        low, high = flip(errors, decisions)
 
     offset = float(wrapped((low + high) / 2))
     if abs(offset) > 0.25 * PERIOD:
-        print(f"log: the detector settles {offset * 1e12:.0f} ps from the reference edge, so its decision has "
-              "the wrong sign", flush=True)
-    supply = -measure.average(table["time"], table["i(vdd)"], edges[0], edges[-1])
-    return {"phase_error_ps": abs(offset) * 1e12, "offset_ps": offset * 1e12,
-            "ref_skew_ps": skew(table, edges[zero[0]], corner.vdd) * 1e12, "sampler_ma": supply * 1e3}
+        say(f"the detector settles {offset * 1e12:.0f} ps from the reference edge, so its decision has the wrong sign")
+    nearest = int(np.argmin(np.abs(errors)))
+    path_skew = skew(table, reference[nearest], corner.vdd) - errors[nearest]
+    pair_skew, fb_rise, fbb_fall = feedback_pair(table, reference + errors, corner.vdd)
+    devices = f"mismatch sample {corner.seed}" if corner.seed else "nominal devices"
+    say(f"detector threshold at {corner.name} ({devices}, {Path(folder) / 'sweep2'}): late above "
+        f"{offset * 1e12:+.2f} ps of fb minus ref at the pins")
+    say(f"fb rise minus fbb fall at {corner.name} ({devices}): {pair_skew * 1e12:+.2f} ps at the 50% crossings, "
+        f"20 to 80% in {fb_rise * 1e12:.1f} ps (fb) and {fbb_fall * 1e12:.1f} ps (fbb)")
+    supply = -measure.average(table["time"], table["i(vdd)"], reference[0], reference[-1])
+    return {"phase_error_ps": abs(offset) * 1e12, "offset_ps": offset * 1e12, "ref_skew_ps": path_skew * 1e12,
+            "fb_skew_ps": pair_skew * 1e12, "sampler_ma": supply * 1e3}
 
 
 TANK_HZ = 3.2e9

@@ -34,15 +34,24 @@ XMs12 z y vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=
 XMs13 z cki n3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series
 XMs14 n3 y vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series
 
-* outputs, two stages on either side so q and qb switch together
-XMt1 zt vdd z vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; pass gate in place of an inverter, sized to its delay
-XMt2 zt vss z vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; pass gate in place of an inverter, sized to its delay
-XMo1 q zt vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the next stage or the sampler
-XMo2 q zt vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the next stage or the sampler
-XMo3 zb z vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; half the output stage
-XMo4 zb z vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; half the output stage
-XMo5 qb zb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same drive as q
-XMo6 qb zb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same drive as q
+* outputs
+* z sees one inverter, and w splits into a pass gate (qb side) and an inverter (q side), so each path to fb and
+* fbb holds one nfet and one pfet pull in either sense. The pass gate is sized to the inverter's delay and the
+* cross pair on q and qb pulls the remaining skew together.
+XMw1 w z vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.38 ad=0.69 as=0.69 pd=5.34 ps=5.34 ; the only load on z besides the first stage
+XMw2 w z vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.95 ad=0.276 as=0.276 pd=2.48 ps=2.48 ; the only load on z besides the first stage
+XMt1 wt vdd w vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.73 ad=0.212 as=0.212 pd=2.04 ps=2.04 ; pass gate, delay matched to XMa1 and XMa2 at every corner
+XMt2 wt vss w vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.73 ad=0.792 as=0.792 pd=6.04 ps=6.04 ; pass gate, delay matched to XMa1 and XMa2 at every corner
+XMa1 wb w vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.45 ad=0.711 as=0.711 pd=5.48 ps=5.48 ; inverter in step with the pass gate
+XMa2 wb w vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.98 ad=0.284 as=0.284 pd=2.54 ps=2.54 ; inverter in step with the pass gate
+XMo1 q wb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; drives the next stage or the sampler
+XMo2 q wb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.68 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; drives the next stage or the sampler
+XMo3 qb wt vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=5.05 ad=1.465 as=1.465 pd=10.68 ps=10.68 ; a fifth above q, for the pass gate's slower edge
+XMo4 qb wt vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.02 ad=0.586 as=0.586 pd=4.62 ps=4.62 ; a fifth above q, for the pass gate's slower edge
+XMx1 qb q vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.32 ad=0.383 as=0.383 pd=3.22 ps=3.22 ; cross pair, a third of the drivers
+XMx2 qb q vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.51 ad=0.148 as=0.148 pd=1.6 ps=1.6 ; cross pair, a third of the drivers
+XMx3 q qb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.32 ad=0.383 as=0.383 pd=3.22 ps=3.22 ; cross pair, a third of the drivers
+XMx4 q qb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.51 ad=0.148 as=0.148 pd=1.6 ps=1.6 ; cross pair, a third of the drivers
 
 * wire estimates
 Cwz z vss 1f ; feedback to the first stage

@@ -227,17 +227,17 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
      - With nominal devices the whole detector decides late above −12.5 ps (tt, ff_cold) and −14.5 to −19.5 ps (ss_hot), because fbb falls 9 to 12 ps ahead of fb. The sampler bench drives fb and fbb from ideal complementary sources, so static_phase_error leaves that offset out.
      - high
      - fb and fbb leave the last div_tspc within 2 ps of each other at every corner. The sampler bench drives them from that stage, with div_tspc among its cells, and the nominal detector offset stays within ±5 ps.
-     - Pending on the detector work: static_phase_error with the real last stage, the loop bench's threshold run at every corner.
+     - Bench sampler: static_phase_error over 30 samples with fb and fbb from a last div_tspc, which is among the bench's cells, and the nominal threshold and skew (offset_ps, fb_skew_ps). Bench loop: detector_threshold_ps and fbb_skew_ps from its threshold run on the transistor divider, at every corner.
    * - R21
      - model_agreement compares the model with the settling run, whose oscillator and divider are the model's own linear fit, so it reads 0% at every corner.
      - high
      - The model is compared with the transistor run's response to a reference phase step, from the same state with the same gains.
-     - Pending on the detector work: model_agreement from the transistor run.
+     - Bench loop: model_agreement from the transistor run's step half, with the model started from the run's state, gains and step and both crossings interpolated (``doc/lock_transient.png``).
    * - R22
      - decision_sign signs each correction with steps fitted inside the same 20 cycles, and at ss_hot the tracking half started 5 ps past the threshold and held early decisions for all ten cycles.
      - high
      - Corrections are signed with the steps of the bench's own code sweep. The tracking half starts from the settled lock state and the acquisition half follows a reference phase step.
-     - Pending on the detector work: decision_sign at every corner, inverted_prop judged at every corner.
+     - Bench loop: decision_sign at every corner, the corrections signed with the code sweep's prop step and the run's own fit refusing a sign that disagrees. The inverted_prop fault.
    * - R23
      - early updates at the falling reference edge and passes through the lock windows, the gear shift, a multiply, three wide adds, two clamps and the decoder before the code flops. A rising-edge input delay would time it over a whole period.
      - high
@@ -267,7 +267,7 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
      - ζ of 0.7 cuts the tracking integral to about 0.005 MHz a cycle, so a gear shift that leaves 0.3 MHz settles 1.45 µs later, the R14 wake takes about 7 µs, and cold start passes 50 µs if the design equivalent is 12% off.
      - high
      - In tracking gear a run of more than 8 decisions of one sign uses the acquisition integral step until the sign changes.
-     - relock_time and lock_time from the model at every corner. Bench logic cases with 0.3 MHz at the shift (the fast one fails, see ``signoff/pending``) and the wake 470 ps late and 3 MHz slow. The boost's give-back is in ``doc/failures.rst``.
+     - relock_time and lock_time from the model at every corner. Bench logic cases with 0.3 MHz at the shift both ways and the wake 470 ps late and 3 MHz slow. The boost's give-back, and the lock window's 12 cycles in tracking gear that the 0.3 MHz case needed, are in ``doc/failures.rst``.
    * - R29
      - The tail filter cannot be held through standby: the keep-alive bias moves the diode's voltage 45 to 90 mV, an isolated capacitor leaks about 10 mV in 10 ms at 105 °C, and a cold start with no bypass needs 24 µs to charge it, while every band trim kicks the filtered gate.
      - high
@@ -277,7 +277,7 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
      - In 20 transistor cycles the integral moves the phase by 4.4 ps of a 31 to 36 ps step, so a missing or doubled integral passes a 20% comparison, and a tracking half that starts 2 ps off the threshold holds one sign.
      - high
      - The compared half overrides the gains so that the integral dominates, with a step near 13 ps crossing after edge 8. The tracking half starts at the bench's own measured threshold.
-     - Pending on the detector work: model_agreement and decision_sign from the transistor run.
+     - Bench loop: the step half gives model_err_pct only with its first crossing after edge 8, and the tracking half starts at the threshold run's threshold, found in 0.5 ps steps.
    * - R31
      - A single pole at 30 kHz gives 30.5 dB at 1 MHz, under 10 dB below the tank, and the gate filter does nothing for the tail device's own flicker.
      - medium
@@ -302,6 +302,6 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
 Open after these reviews
 ------------------------
 
-The tail-gate filter, its bypass and the model's spectral sources (R25, R27, R29, R31) are built, and the bias reference lies 18.6 to 31.3 dB below the tank's own sources at 1 MHz. The logic is restructured for 10 ns at the slow corner (R23, R32 to R34), with the falling-edge count (R24) and the tracking gear of R26 and R28. On the parameters of the CI run of 8ba0fba the model then gives no slip or lock drop in either ramp at tt and ss_hot, and a jitter-transfer bandwidth of 3.39 MHz at tt, 2.80 at ss_hot and 3.58 at ff_cold (ff_cold from a bench blocks run on the same oscillator). Bench logic compares the RTL with the twin at every edge in every case without a difference, but 10 of its checks fail on the loop's behaviour, among them the 0.3 MHz left at the shift with the oscillator fast and the hand-off with a 5% wrong equivalent that R28 and R15 name. They stand in ``signoff/pending``. The flow's timing with wires (flow_setup) waits for the logic's flow.
+The tail-gate filter, its bypass and the model's spectral sources (R25, R27, R29, R31) are built, and the bias reference lies 18.6 to 31.3 dB below the tank's own sources at 1 MHz. The logic is restructured for 10 ns at the slow corner (R23, R32 to R34), with the falling-edge count (R24) and the tracking gear of R26 and R28. On the parameters of the CI run of 8ba0fba the model then gives no slip or lock drop in either ramp at tt and ss_hot, and a jitter-transfer bandwidth of 3.39 MHz at tt, 2.80 at ss_hot and 3.58 at ff_cold (ff_cold from a bench blocks run on the same oscillator). Bench logic compares the RTL with the twin at every edge in every case without a difference. Its 10 checks that first failed on the restructured logic pass after the changes in ``doc/failures.rst`` (loss limits of 8 and 56 early decisions, lock judged after 12 cycles of tracking gear, a wake integral step of 576/1024, and the case files' bias source through the tail filter's pole). The flow's timing with wires (flow_setup) waits for the logic's flow.
 
 The drift over the 20 held cycles before the transistor run's release is 0.11 of a fine step at tt, over the tenth that R9 asks. It comes from a few coarse drains and vbias left 0.1 to 3 mV off their operating point by the restart.

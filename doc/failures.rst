@@ -89,6 +89,9 @@ Non-monotonic decision near the flip point
 Flip point moved 4 ps with the time step
    ngspice's default truncation-error tolerance is too loose for a latch near metastability. The sampler bench runs with ``trtol=1`` and ``reltol=1e-4``, which agree within 0.25 ps with runs at a 1 ps maximum step.
 
+Static phase error blind to the feedback edges
+   The sampler bench drove fb and fbb from ideal complementary sources, so its 7.25 ps (worst of 30 samples at tt) left out the last divider stage, which the loop bench's threshold runs include. The bench now drives fb and fbb from the last div_tspc, clocked by the stage before it, and feeds the reference and loads the retime flop as the analog top does. The phase error is read at the sampler's pins, and div_tspc is among the bench's cells, so its mismatch is sampled. With the output stage of the divider note below, the nominal threshold reads −0.08 ps (tt), +0.66 ps (ss_hot) and −3.73 ps (ff_cold), and the worst of 30 samples 5.69 ps at tt (8.74 ps at ss_hot, 7.55 ps at ff_cold).
+
 Output buffer swing twice the design value
    The kit's res_high_po model uses ``mult`` only in its mismatch term, so ``mult=2`` was silently ignored and the load was twice the intended resistance. The parallel loads are now two separate instances.
 
@@ -115,6 +118,9 @@ Divider drew 0.58 mA and then 0.15 mA with rst_n low
 
 fb led fbb by 29 ps
    The pass gate on one side was faster than the small first inverter on the other. A smaller pass gate and a larger first inverter leave +1.4 and −6.5 ps at tt.
+
+fbb fell 9.5 ps ahead of fb at ss_hot
+   The loop bench's threshold runs on the transistor divider put the detector's threshold at −12.47 ps (tt), −14.47 ps (ss_hot) and −12.52 ps (ff_cold). A deck of the last two div_tspc stages on the detector of the analog top and its routes read fb's rise 11.2, 9.5 and 12.4 ps after fbb's fall (tt, ss_hot, ff_cold), with fb rising in 94, 112 and 83 ps and fbb falling in 59, 82 and 45 ps. q came from z through a pass gate and an inverter with a 2 µm pfet, qb through two inverters. With only the output stage changed (one inverter on z, then a pass gate towards qb and an inverter towards q, the drivers and a cross pair on q and qb) the same deck reads +0.2, −1.5 and +1.2 ps, fb rising in 52, 62 and 44 ps and fbb falling in 50, 65 and 39 ps. The divider bench's highest input is the same before and after (9 GHz at tt, 7 GHz at ss_hot, above 10 GHz at ff_cold, in steps of 0.5 to 1 GHz).
 
 Tail bias filter
 ----------------
@@ -171,6 +177,9 @@ Transistor run decided late for all 20 cycles
 
 Tracking half of the transistor run one-sided
    With the product acquisition gains the run left acquisition 8 ps past the threshold, and tracking gear did not cross back within ten cycles (10 sign errors). The acquisition half uses the register block's test gains (two fine units proportional, no integral).
+
+Tracking half one-sided again with the tracking gear of one prop unit
+   The transistor run now starts in tracking gear at the threshold run's threshold, and one prop unit moves the phase only 0.07 to 0.1 ps a cycle, so the start must lie within a few tenths of a picosecond of the detector's real threshold. On the stand-in divider the threshold run gave −14.47 ps at ss_hot against −18.98 ps fitted in the transistor run, and every one of the ten tracking decisions was late (bench loop at ss_hot, 2026-12-23). A deck of the threshold run on the transistor divider gave −19.93 ps with the former div_tspc, so the stand-in's fitted edges were the cause. With the threshold run on the transistor divider and the new div_tspc, its 2 ps steps put the threshold at −0.81 ps while the run was still early at −0.2 ps, and all ten tracking decisions were early again. The same bench with 0.5 ps steps from +6 to −6 ps found −0.06 ps, and the tracking half decided EEELEELEEL with no wrong cycle (bench loop at ss_hot, 2026-12-23). The reference source of the transistor run also leads by the ref node's measured lag of about 1.5 ps.
 
 Time reversal in the Icarus shim at ff_cold
    A time step rejected at 0.66 ns fell behind the shim's time when the sequencer-state outputs switched as the logic took over from the boot script. Every output bit now has a held value.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Makes doc/phase_noise.png from the model's record of a blocks run, and doc/lock_transient.png from a loop run's
-settling trace with the model's response from the same start overlaid."""
+trace: the settling run and the transistor run's phase step, each with the model's response from the same start."""
 
 import argparse
 import json
@@ -19,7 +19,8 @@ sys.path.insert(0, str(ROOT))
 from model import compare, spectra  # noqa: E402
 from model.blocks import CARRIER_HZ  # noqa: E402
 
-TRACE_KEYS = ("fitted", "phase_error_s", "release_index")
+TRACE_KEYS = ("fitted", "phase_error_s", "run_edge", "transistor")
+TRANSISTOR_KEYS = ("phase_error_s", "step_edge", "threshold_s", "late", "gear", "fitted")
 
 
 def load(path, keys):
@@ -66,20 +67,39 @@ def phase_noise(folder, output):
 def lock_transient(run, output):
     trace_path = Path(run) / "trace.json" if Path(run).is_dir() else Path(run)
     data = load(trace_path, TRACE_KEYS)
-    errors, release = data["phase_error_s"], data["release_index"]
+    top = data["transistor"]
+    missing = [key for key in TRANSISTOR_KEYS if key not in top]
+    if missing:
+        raise SystemExit(f"{trace_path} lacks transistor {', '.join(missing)}")
+    corner = data["fitted"].get("corner", "")
+    figure, (settling, stepped) = plt.subplots(1, 2, figsize=(11, 4))
+
+    # settling run from the release, stand-in oscillator and divider
+    errors, release = data["phase_error_s"], data["run_edge"]
     measured = np.asarray(errors)[release:]
     found = compare.agreement(data["fitted"], errors[release], errors, release)
     model = np.asarray(found["model_errors_s"])[:measured.size]
-    figure, axes = plt.subplots(figsize=(7, 4))
-    axes.plot(np.arange(measured.size), measured * 1e12, ".-", label="settling run (bench loop)")
-    axes.plot(np.arange(model.size), model * 1e12, ".-", label="model")
-    axes.axvline(found["first_crossing_measured"], color="C0", linestyle=":", label="first crossing, settling run")
-    axes.axvline(found["first_crossing_model"], color="C1", linestyle="--", label="first crossing, model")
-    axes.axhline(0, color="0.7", linewidth=0.5)
-    axes.set(xlabel="reference cycles after the release", ylabel="phase error, fb minus ref (ps)",
-             title=f"Phase step at {data['fitted'].get('corner', '')}: model error {found['model_err_pct']:.1f}% "
-                   "on the first crossing")
-    axes.legend()
+    settling.plot(np.arange(measured.size), measured * 1e12, ".-", label="settling run (bench loop)")
+    settling.plot(np.arange(model.size), model * 1e12, ".-", label="model")
+    settling.axhline(0, color="0.7", linewidth=0.5)
+    settling.set(xlabel="reference cycles after the release", ylabel="phase error, fb minus ref (ps)",
+                 title=f"Settling run at {corner}, from 60 ps")
+    settling.legend(fontsize=8)
+
+    # transistor run, tracking gear and then the phase step on the integral-dominated test gains
+    errors, edge, threshold = np.asarray(top["phase_error_s"]), int(top["step_edge"]), float(top["threshold_s"])
+    before = [int(not value) for value in top["late"][:edge]]
+    found = compare.step_agreement(top["fitted"], list(errors[edge:]), int(top["gear"]), before, 2)
+    model = np.asarray(found["model_errors_s"])[:errors.size - edge]
+    stepped.plot(np.arange(errors.size) - edge, (errors - threshold) * 1e12, ".-",
+                 label="whole analog top on transistors")
+    stepped.plot(np.arange(model.size), (model - threshold) * 1e12, ".-", label="model from the step")
+    stepped.axvline(found["first_crossing_measured"], color="C0", linestyle=":", label="first crossing, transistors")
+    stepped.axvline(found["first_crossing_model"], color="C1", linestyle="--", label="first crossing, model")
+    stepped.axhline(0, color="0.7", linewidth=0.5)
+    stepped.set(xlabel="reference cycles after the phase step", ylabel="phase error from the threshold (ps)",
+                title=f"Transistor run at {corner}: model error {found['model_err_pct']:.1f}% on the crossing")
+    stepped.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=120)
 

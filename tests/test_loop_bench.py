@@ -51,6 +51,11 @@ def test_held_outputs_follow_the_output_vector():
     assert value >> 114 & (2 ** 33 - 1) == 0 and value >> 147 == 13
 
 
+def test_held_outputs_raise_the_tracking_flag_of_a_tracking_boot():
+    codes = Codes(band=5, fine=3, prop=1, track=2)
+    assert codes.held_outputs(tracking=True) == codes.held_outputs() | 1 << 103
+
+
 def test_script_lists_every_write_in_order():
     text = loop_bench.script_text([(True, 0, 0x04, 0x102910), (False, 21, 0x00, 0x5)], boot=True, held=0x3)
     assert "localparam bit BOOT = 1'b1;" in text and "localparam int ENTRIES = 2;" in text
@@ -154,6 +159,114 @@ def test_compensate_refuses_a_probe_without_oscillation():
         loop_bench.compensate({"v(xtop.xosc.vbias)": 1.0}, table, {"v(xtop.xosc.vbias)": 0.64})
 
 
+# threshold run
+
+def feedback_table(skew_rise=-9e-12, skew_fall=3e-12, vdd=1.8, edges=4):
+    """fb and fbb as linear ramps (fb 100 ps and fbb 80 ps from 20 to 80%), fb rising every 10 ns from 2 ns."""
+    time = np.arange(0.0, 2e-9 + edges * 10e-9, 1e-12)
+
+    def wave(rises, falls, width, start):
+        half = width / 0.6 / 2
+        points, levels = [0.0], [start]
+        for rise, fall in zip(rises, falls):
+            points += [rise - half, rise + half, fall - half, fall + half]
+            levels += [0.0, vdd, vdd, 0.0]
+        return np.interp(time, points, levels)
+
+    rises = 2e-9 + 10e-9 * np.arange(edges)
+    fb = wave(rises, rises + 5e-9, 100e-12, 0.0)
+    fbb = vdd - wave(rises + skew_rise, rises + 5e-9 + skew_fall, 80e-12, 0.0)
+    return {"time": time, "v(fb)": fb, "v(fbb)": fbb}
+
+
+def test_feedback_skew_gives_fbb_less_fb_at_either_edge():
+    skew = loop_bench.feedback_skew(feedback_table(), 1.8, 1e-9, 40e-9)
+    assert skew["skew_rise_s"] == pytest.approx(-9e-12, abs=0.05e-12)
+    assert skew["skew_fall_s"] == pytest.approx(3e-12, abs=0.05e-12)
+    assert skew["fb_rise_s"] == pytest.approx(100e-12, abs=0.1e-12)
+    assert skew["fbb_fall_s"] == pytest.approx(80e-12, abs=0.1e-12)
+
+
+def test_feedback_skew_refuses_an_fbb_that_stays_put():
+    table = feedback_table()
+    table["v(fbb)"] = np.where(table["time"] > 20e-9, 1.8, table["v(fbb)"])
+    with pytest.raises(MeasureError):
+        loop_bench.feedback_skew(table, 1.8, 1e-9, 40e-9)
+    with pytest.raises(MeasureError):
+        loop_bench.feedback_skew(feedback_table(), 1.8, 50e-9, 60e-9)
+
+
+def test_tank_wave_gives_common_mode_and_peak_swing_a_side():
+    table = probe_table()
+    table["v(xtop.tankp)"] = table["v(xtop.tankp)"] - 5e-3
+    table["v(xtop.tankn)"] = table["v(xtop.tankn)"] - 5e-3
+    wave = loop_bench.tank_wave(table, (1e-9, 7e-9))
+    assert wave["common_v"] == pytest.approx(1.795, abs=1e-6)
+    assert wave["swing_v"] == pytest.approx(0.4, abs=1e-4)
+    table["v(xtop.tankn)"] = table["v(xtop.tankp)"]
+    with pytest.raises(MeasureError):
+        loop_bench.tank_wave(table, (1e-9, 7e-9))
+
+
+def test_band_survey_interpolates_the_tank_to_the_chosen_band(monkeypatch, tmp_path):
+    swings = {16: 0.40, 0: 0.42, 31: 0.37}
+
+    def sweep_run(corner, folder, segments, op, state=None, released_at=None):
+        time, starts, now = np.arange(0.0, 21e-9, 2e-12), [], 0.0
+        positive = np.full_like(time, 1.8)
+        for segment in segments:
+            starts.append(now)
+            inside = (time >= now) & (time < now + segment.settle + segment.window)
+            positive[inside] += swings[segment.codes.band] * np.sin(2 * np.pi * 3.2e9 * time[inside])
+            now += segment.settle + segment.window
+        table = {"time": time, "v(xtop.tankp)": positive, "v(xtop.tankn)": 3.6 - positive}
+        return table, np.array([3.155e9, 2.98e9, 3.343e9]), starts
+
+    monkeypatch.setattr(loop_bench, "operating_point", lambda corner, folder: {})
+    monkeypatch.setattr(loop_bench, "sweep_run", sweep_run)
+    surveyed = loop_bench.band_survey(None, tmp_path)
+    assert surveyed["band"] == 20
+    assert surveyed["tank"]["swing_v"] == pytest.approx(0.40 - 0.03 * 4 / 15, abs=2e-3)
+    assert surveyed["tank"]["common_v"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_threshold_files_hold_the_standin_at_lock_and_release_the_divider(tmp_path):
+    corner = type("Corner", (), {"vdd": 1.8, "header": tmp_path / "header.spice",
+                                 "netlist": tmp_path / "cells.spice"})()
+    folder = loop_bench.threshold_files(corner, tmp_path / "threshold", 20, {"common_v": 1.79, "swing_v": 0.39},
+                                        [2e-9, 12e-9], 30e-9)
+    fit = dict(line.split()[1].split("=") for line in (folder / "fit.spice").read_text().splitlines())
+    assert float(fit["f_preset"]) == loop_bench.TARGET_HZ and float(fit["band_preset"]) == 20
+    assert all(float(fit[name]) == 0.0 for name in ("band_step", "fine_step", "prop_step", "track_step"))
+    assert float(fit["tank_common"]) == pytest.approx(1.79) and float(fit["tank_swing"]) == pytest.approx(0.39)
+    ports = (folder / "ports.spice").read_text()
+    assert f"vdiv_rst_n div_rst_n_drive 0 pwl(0.000000e+00 0 {loop_bench.THRESHOLD_RELEASE:.6e} 0" in ports
+    assert "vband2 band2_drive 0 1.8\n" in ports and "vfine31 fine31_drive 0 1.8\n" in ports
+    assert "vfine32 fine32_drive 0 0\n" in ports
+    assert "set max_step=" in (folder / "run.spice").read_text()
+
+
+def test_reference_lag_is_measured_from_the_middle_of_the_source_edge():
+    rises = np.array([2e-9, 12e-9, 22e-9])
+    assert loop_bench.reference_lag(rises + 51.5e-12, rises) == pytest.approx(1.5e-12, abs=1e-18)
+    with pytest.raises(MeasureError):
+        loop_bench.reference_lag(rises[:2], rises)
+
+
+def test_divider_feedback_refuses_a_divider_off_its_ratio(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 1.8, "header": tmp_path / "header.spice",
+                                 "netlist": tmp_path / "cells.spice"})()
+    found = {"feedback": np.array([2.3e-9, 12.3e-9])}
+    monkeypatch.setattr(loop_bench, "run_deck", lambda folder, deck, cancel=None: "")
+    monkeypatch.setattr(loop_bench, "stop_reached", lambda folder, stop: None)
+    monkeypatch.setattr(loop_bench, "logic_table", lambda folder, vdd: found)
+    tank = {"common_v": 1.79, "swing_v": 0.39}
+    assert loop_bench.divider_feedback(corner, tmp_path / "align", 20, tank) == 2.3e-9
+    found["feedback"] = np.array([2.3e-9, 7.3e-9])
+    with pytest.raises(MeasureError):
+        loop_bench.divider_feedback(corner, tmp_path / "align", 20, tank)
+
+
 # transistor run
 
 def test_top_reference_puts_the_comparison_the_start_error_ahead():
@@ -163,6 +276,68 @@ def test_top_reference_puts_the_comparison_the_start_error_ahead():
     assert comparison == pytest.approx(14.3003e-9 - 10e-12 - 50e-12)
     assert np.diff(rises[2:]) == pytest.approx(np.full(rises.size - 3, 10e-9))
     assert rises.size == loop_bench.TOP_EDGES
+
+
+def test_top_reference_steps_the_phase_at_the_given_comparison():
+    plain = loop_bench.top_reference(4.3e-9, 10e-9, 0.0, period=10.0002e-9)
+    stepped = loop_bench.top_reference(4.3e-9, 10e-9, 0.0, period=10.0002e-9, step=(10, 13e-12))
+    first = loop_bench.TOP_COMPARISON + 10
+    assert np.diff(plain[2:]) == pytest.approx(np.full(plain.size - 3, 10.0002e-9))
+    assert stepped[:first] == pytest.approx(plain[:first], abs=1e-18)
+    assert stepped[first:] == pytest.approx(plain[first:] - 13e-12, abs=1e-18)
+
+
+def test_lock_period_puts_prop_at_its_tracking_mean():
+    start = {"feedback_period": 32 / 3.2005e9, "probe_hz": 3.2e9}
+    period = loop_bench.lock_period(start, {"prop_step_hz": 0.06e6})
+    assert period == pytest.approx(32 / (3.2e9 + 0.03e6), rel=1e-12)
+    assert loop_bench.lock_period(start, {"prop_step_hz": -0.06e6}) > 10e-9
+
+
+def test_step_gear_overrides_the_integral_to_a_tenth_of_a_megahertz():
+    gear = loop_bench.step_gear({"fine_step_hz": -0.375e6})
+    assert gear & 0b11 == loop_bench.GEAR_TRACKING and gear & loop_bench.GAIN_OVERRIDE
+    assert gear >> 8 & 0x1F == 0 and gear >> 16 == 273
+    with pytest.raises(MeasureError):
+        loop_bench.step_gear({"fine_step_hz": 0.09e6})
+
+
+def test_transistor_script_boots_in_tracking_gear_and_overrides_at_the_step():
+    fit = {"fine_step_hz": 0.375e6, "track_step_hz": 4.8e6}
+    entries = loop_bench.transistor_script(Codes(16, 30, 1, 16), fit)
+    boot = {address: data for boot, _, address, data in entries if boot}
+    assert boot[loop_bench.GEAR] == loop_bench.GEAR_TRACKING
+    writes = [(cycle, address, data) for boot, cycle, address, data in entries if not boot]
+    step = loop_bench.TOP_COMPARISON + loop_bench.TOP_TRACKING - 2
+    assert writes == [(0, loop_bench.CTRL, loop_bench.ENABLE | loop_bench.MANUAL),
+                      (step, loop_bench.GEAR, loop_bench.step_gear(fit))]
+
+
+def test_transistor_run_leads_its_source_by_the_reference_lag(monkeypatch):
+    seen = {}
+
+    def top_run(corner, folder, start, start_error, script, **options):
+        seen.update(start=start, error=start_error)
+
+    monkeypatch.setattr(loop_bench, "top_run", top_run)
+    start = {"codes": Codes(18, 25, 1, 16), "probe_feedback": 4.3e-9, "probe_hz": 3.2e9, "first_feedback": 4.2e-9,
+             "feedback_period": 10e-9}
+    fit = {"fine_step_hz": 0.354e6, "track_step_hz": 4.19e6, "prop_step_hz": 0.068e6}
+    loop_bench.transistor_run(None, None, start, 0.76e-12, fit, lag=1.48e-12)
+    assert seen["error"] == pytest.approx(2.24e-12, abs=1e-18)
+    assert seen["start"]["first_feedback"] == 4.3e-9
+
+
+def test_prop_corrections_follow_the_sign_of_the_measured_step():
+    assert list(loop_bench.prop_corrections([1, 2, 2], 0.06e6)) == pytest.approx([-0.03e6, 0.03e6, 0.03e6])
+    assert list(loop_bench.prop_corrections([1, 2], -0.06e6)) == pytest.approx([0.03e6, -0.03e6])
+
+
+def test_a_run_fit_of_the_other_sign_fails_the_run():
+    sweep = {"fine_step_hz": 0.375e6, "prop_step_hz": 0.06e6, "track_step_hz": 4.8e6}
+    loop_bench.checked_steps({"fine": 0.36e6, "prop": 0.05e6}, sweep)
+    with pytest.raises(MeasureError):
+        loop_bench.checked_steps({"fine": 0.36e6, "prop": -0.01e6}, sweep)
 
 
 def test_compensate_aims_at_a_given_target():

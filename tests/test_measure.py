@@ -94,6 +94,15 @@ def test_first_zero_crossing():
 
 # duty cycle, average, worst
 
+def test_zero_crossing_is_interpolated_between_edges():
+    assert measure.zero_crossing([13, 9, 4, -1, -6]) == pytest.approx(2.8)
+    assert measure.zero_crossing([-2, -1, 0, 1]) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        measure.zero_crossing([3, 2, 1])
+    with pytest.raises(MeasureError):
+        measure.zero_crossing([0, 1, -1])
+
+
 def test_duty_cycle_of_a_shifted_sine():
     time, positive = sine(3.2e9, duty_shift=0.0)
     negative = np.zeros_like(positive)

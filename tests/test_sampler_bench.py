@@ -3,6 +3,7 @@ import pytest
 
 from benches import sampler_bench
 from benches.measure import MeasureError
+from benches.simulate import SimulationError
 
 PERIOD = sampler_bench.PERIOD
 SURVEY = sampler_bench.SURVEY
@@ -51,3 +52,65 @@ def test_wrapped_keeps_the_half_open_period_in_both_directions():
     assert sampler_bench.wrapped(5e-9) == pytest.approx(5e-9)
     assert sampler_bench.wrapped(-5e-9) == pytest.approx(5e-9)
     assert sampler_bench.wrapped(2e-12) == pytest.approx(2e-12)
+
+
+def pwl_levels(text):
+    values = np.array(text.split(), float)
+    return values[0::2], values[1::2]
+
+
+def test_divider_clock_puts_every_fourth_rise_on_a_launch_and_falls_halfway():
+    launches = 2e-9 + PERIOD * np.arange(3) + np.array([0.0, -4.75e-9, 4.75e-9])
+    time, level = pwl_levels(sampler_bench.divider_clock(launches, 1.8))
+    assert np.all(np.diff(time) > 0)
+    rises = sampler_bench.measure.crossings(time, level, 0.9)
+    falls = sampler_bench.measure.crossings(time, level, 0.9, False)
+    assert rises.size == 4 * launches.size and falls.size == rises.size
+    assert np.allclose(rises[::4], launches)
+    following = np.append(rises[1:], launches[-1] + PERIOD)
+    assert np.allclose(falls, 0.5 * (rises + following))
+
+
+def test_divider_clock_refuses_edges_that_overlap():
+    with pytest.raises(ValueError):
+        sampler_bench.divider_clock([2e-9, 2.1e-9], 1.8)
+
+
+def square(time, rises, width=PERIOD / 2, edge=50e-12, vdd=1.8):
+    level = np.zeros_like(time)
+    for rise in rises:
+        level = np.maximum(level, np.clip((time - rise) / edge + 0.5, 0, 1) * np.clip((rise + width - time) / edge + 0.5, 0, 1))
+    return vdd * level
+
+
+def test_feedback_edges_needs_one_rise_a_cycle_near_its_plan():
+    time = np.linspace(0, 40e-9, 40001)
+    planned = 2e-9 + PERIOD * np.arange(3) + 30e-12
+    table = {"time": time, "v(fb)": square(time, planned + 1e-12)}
+    assert np.allclose(sampler_bench.feedback_edges(table, planned, 1.8), planned + 1e-12, atol=1e-14)
+    with pytest.raises(MeasureError):
+        sampler_bench.feedback_edges(table, planned[:2], 1.8)
+    table["v(fb)"] = square(time, planned + PERIOD / 2)
+    with pytest.raises(MeasureError):
+        sampler_bench.feedback_edges(table, planned, 1.8)
+
+
+def test_feedback_pair_reads_the_skew_and_both_edges():
+    time = np.linspace(0, 20e-9, 200001)
+    rises = 2e-9 + PERIOD * np.arange(2)
+    table = {"time": time, "v(fb)": square(time, rises, edge=60e-12),
+             "v(fbb)": 1.8 - square(time, rises - 1.5e-12, edge=40e-12)}
+    pair, rise, fall = sampler_bench.feedback_pair(table, rises, 1.8)
+    assert pair == pytest.approx(1.5e-12, abs=0.05e-12)
+    assert rise == pytest.approx(0.6 * 60e-12, rel=0.01)
+    assert fall == pytest.approx(0.6 * 40e-12, rel=0.01)
+
+
+def test_an_unresolved_retimed_decision_is_refused():
+    time = np.linspace(0, 30e-9, 3001)
+    edges = 2e-9 + PERIOD * np.arange(2)
+    table = {"time": time, "v(early)": np.where(time < 12e-9, 1.8, 0.0)}
+    assert sampler_bench._decisions(table, edges, 1.8) == [True, False]
+    table["v(early)"] = np.full_like(time, 0.9)
+    with pytest.raises(SimulationError):
+        sampler_bench._decisions(table, edges, 1.8)
