@@ -228,6 +228,9 @@ Lock dropped and came late after the integral path took one more edge
    - The wake gear's integral step of 768/1024, sized before the extra edge, left the integrator up to 3 units off at the shift to acquisition (the mean code over the 16-decision window carries the phase's pull-in), and 26 of the 192 wakes flagged lock at 200 cycles or later, the latest at 290. With 576 none did (latest 192), with 512 none of 120, and with 640 18 of 192 (before the next change).
    - With 0.3 MHz left at the shift into tracking gear, lock was flagged 2 edges after the shift from a window of acquisition decisions, and the run that followed (up to 33 decisions) dropped it. The lock window now also needs 12 cycles in tracking gear. Lock then comes 151 and 164 cycles after the shift and holds. With 32 cycles, 31 of the 192 wakes flagged lock after 200 cycles. With 8 the fast case still flagged lock 8 edges after the shift and dropped it. With 0.5 MHz left, beyond the case, 2 of 8 seeds (200 to 207) still drop the flag with 12 cycles.
 
+Relock took 2.38 µs at ss_hot after a shift at the peak of the acquisition limit cycle
+   In the CI run of 4cdd103 the relock after −10 °C with the first edge 940 ps late settled after 238 cycles at ss_hot (limit 200), and the same case took 179 at ff_cold. The shift into tracking gear came with the phase 6 to 7 ps off, at the top of the acquisition gear's limit cycle, and with the integrator half a fine unit low. The tracking gear removes a phase offset at about 0.13 ps a cycle, so the phase ran to +16 ps, a run of 32 late decisions dropped the first lock, and the loop fell back to acquisition. The shift into tracking gear now also needs the newest decision to differ from the one before it, where the limit cycle's phase is near zero. The model on the measurements of that CI run, with only this change, gave a worst relock of 111, 144 and 123 cycles (tt, ss_hot, ff_cold) against 138, 238 and 179, and with noise seeds 2 and 3 at most 168 against 234. A longer dwell in acquisition gear (40 to 64 cycles) or a bound on the early count of each half of the window left worst cases of 121 to 359 cycles.
+
 Model
 -----
 

@@ -608,8 +608,10 @@ class Controller:
                     late_sum = 16 - 2 * early_count
                 else:
                     early_count = (history & 0xFFFFFFFF).bit_count()
+                    # into tracking gear only on a sign change, where the phase of the limit cycle is near zero
                     shift = (filled >= 32 and ((history ^ history >> 1) & 0x7FFFFFFF).bit_count() >= SHIFT_CHANGES
-                             and not long_run(history, 32) and SHIFT_LOW <= early_count <= SHIFT_HIGH)
+                             and not long_run(history, 32) and SHIFT_LOW <= early_count <= SHIFT_HIGH
+                             and (history ^ history >> 1) & 1)
                     late_sum = 32 - 2 * early_count
                 if shift:
                     held = auto_gear == ACQUISITION and ((state == ACQUIRE and not manual_run and not measured)

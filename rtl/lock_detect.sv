@@ -166,7 +166,8 @@ module lock_detect #(
                           && changes14 >= 4'(WAKE_SHIFT_CHANGES - int'(changed))
                           && {1'b0, early15} >= 5'(8 - WAKE_SHIFT_SUM / 2 - decision)
                           && {1'b0, early15} <= 5'(8 + WAKE_SHIFT_SUM / 2 - decision);
-        assign shift_slow = filled31 && !long32
+        // the shift into tracking gear also waits for a sign change, where the limit cycle's phase is near zero
+        assign shift_slow = filled31 && !long32 && changed
                           && changes30 >= 5'(SHIFT_CHANGES - int'(changed))
                           && {1'b0, early31} >= 6'(16 - SHIFT_SUM / 2 - decision)
                           && {1'b0, early31} <= 6'(16 + SHIFT_SUM / 2 - decision);

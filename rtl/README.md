@@ -128,7 +128,7 @@ A decision moves prop and the proportional step in fine units right after the ne
 
 The wake gains pull in a first edge up to 940 ps late against 10 °C of drift (3 MHz) and the oscillator's start transient. With the integral path one edge later, the wake gear's former integral step of 768 left the integrator a few units off at the shift to acquisition in some wakes, and lock came up to 300 cycles after the wake. A step of 576 flagged lock within 192 cycles in each of 192 wakes of the bench's wake case (16 seeds, three corners, four wakes), against 26 later than 200 cycles with 768 (doc/failures.rst). The tracking gear's proportional step, one prop unit, must stay at or above about 0.045 MHz at every corner. With 0.03 MHz, a fine unit of 0.3 to 0.4 MHz and an oscillator walk of 0.2 ps a cycle, runs of more than 32 decisions drop lock in steady tracking. The corner files give 0.045 MHz at band 0 at ss_hot, at that bound.
 
-The gear starts in wake after the preset search of a cold start and after a standby, and in acquisition in manual mode. Wake gear shifts to acquisition when the newest 16 decisions hold at least 4 sign changes, between 6 and 10 early ones and no run of one sign longer than 8, after at least 16 cycles in the gear. Acquisition shifts to tracking when the newest 32 decisions hold at least 8 sign changes, between 14 and 18 early ones and no run longer than 8, after at least 32 cycles in the gear. At cold start that shift waits until the equivalent has been measured. A shift is registered at the edge whose window holds and takes effect one edge later, together with its correction, which reaches the integrator through the adjustment at that same edge. The window does not shift a second time while a shift is pending.
+The gear starts in wake after the preset search of a cold start and after a standby, and in acquisition in manual mode. Wake gear shifts to acquisition when the newest 16 decisions hold at least 4 sign changes, between 6 and 10 early ones and no run of one sign longer than 8, after at least 16 cycles in the gear. Acquisition shifts to tracking when the newest 32 decisions hold at least 8 sign changes, between 14 and 18 early ones and no run longer than 8, after at least 32 cycles in the gear, and only at a decision of the other sign than the one before it. The acquisition gear's limit cycle swings the phase by several picoseconds, and the tracking gear removes a phase offset only at about 0.13 ps a cycle, so a shift at the limit cycle's peak left up to 16 ps to work off after a wake. At cold start that shift waits until the equivalent has been measured. A shift is registered at the edge whose window holds and takes effect one edge later, together with its correction, which reaches the integrator through the adjustment at that same edge. The window does not shift a second time while a shift is pending.
 
 A loop whose integrator is off by e fine units with a proportional step of P units settles to a decision sum (late less early) of −N e/P over a window of N decisions. At every automatic shift the integrator therefore takes the mean code applied over the window, moving by P (late − early)/N units, with the proportional gain of the gear being left. The count of early decisions alone bounds the error at the shift to an eighth of the proportional step, which left tracking gear with up to 3/8 unit to slew and runs of 10 to 30 decisions after the shift. What remains after the correction comes from the phase's drift across the window, a few tenths of a unit at most. No correction is made while GEAR overrides the gear. Tracking gear falls back to acquisition on a loss of lock, once lock has been flagged or once the gear has held for 64 cycles.
 
