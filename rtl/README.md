@@ -184,10 +184,10 @@ The boost that lock_detect registers leaves out whether the loop runs at its edg
 
 | Corner | Register to register | early |
 |---|---|---|
-| ss_100C_1v60 | 1.717 ns | 1.625 ns |
-| tt_025C_1v80 | 4.560 ns | 3.000 ns |
+| ss_100C_1v60 | 1.037 ns | 2.102 ns |
+| tt_025C_1v80 | 4.560 ns | 3.252 ns |
 
-At tt_025C_1v80 the worst register path is the half period from the falling-edge synchroniser's first flop to its second. The netlist has 13754 cells and 93159 µm² at ss_100C_1v60. early's slack is set by the buffer tree that abc builds for its selects, over 200 loads, and moved between 1.431 and 2.226 ns across edits elsewhere in the RTL. The worst register path moves with abc's mapping as well, because abc maps the whole design at once against a loose target. Equivalent versions of loop_filter moved it between 0.887 and 1.864 ns, and the worst path was as often a Gray decode in band_search or lock_detect, or the sequencer's timer compare, as a path of loop_filter. With the lock window's changes alone the worst path became the falling-edge count's decode, the block's subtraction and its compare into count_lock (1.393 ns). The block's end now compares the synchroniser's Gray count for equality with Gray targets formed when the block starts, which gave the figures above. These figures come from the quick synthesis with no wires and are not the flow's.
+At tt_025C_1v80 the worst register path is the half period from the falling-edge synchroniser's first flop to its second. At ss_100C_1v60 it runs from the rising-edge synchroniser's second flop through the Gray decode of the feedback count into the band search's band register, and its 1.037 ns are short of the 1.5 ns kept for wires. The netlist has 13695 cells and 93152 µm² at ss_100C_1v60. early's slack is set by the buffer tree that abc builds for its selects, over 200 loads, and moved between 1.431 and 2.226 ns across edits elsewhere in the RTL. The worst register path moves with abc's mapping as well, because abc maps the whole design at once against a loose target. Equivalent versions of loop_filter moved it between 0.887 and 1.864 ns, and the worst path was as often a Gray decode in band_search or lock_detect, or the sequencer's timer compare, as a path of loop_filter. With the lock window's changes alone the worst path became the falling-edge count's decode, the block's subtraction and its compare into count_lock (1.393 ns). The block's end now compares the synchroniser's Gray count for equality with Gray targets formed when the block starts, which gave 1.717 ns and 1.625 ns at ss_100C_1v60. Adding the sign-change condition to the shift into tracking gear, one AND of registered bits, then moved the worst path to the band search at 1.037 ns. These figures come from the quick synthesis with no wires and are not the flow's.
 
 ## Bench logic
 
