@@ -74,13 +74,13 @@ The oscillator's noise, the detector's noise and its offset are measured at the 
 
 bandwidth_figure also prints each gear's gains and the linear bang-bang estimate of `gears.py`. The gains come from the plant's own steps at the lock's codes: Kp is half the frequency step between an early and a late decision, and Ki is the integrator's step a cycle. The detector is taken as a gain of sqrt(2/pi)/sigma, with sigma the spread of the sampled phase error in the bandwidth run together with the sampler's own noise. A decision moves the proportional path in the period after the next edge and the integral's share of the fine code one edge later, and the estimate carries both latencies. A gear whose proportional step alone moves the phase by more than the detector's jitter in a cycle is outside the linear range. The log also gives the jitter at which the estimate meets the simulated bandwidth, and the damping factor there.
 
-The tracking gear uses one proportional unit of swing on prop (2'b01 early, 2'b11 late) and 72/1024 of a fine unit on the sigma-delta's input, with an integral step of 3/1024 fine unit a cycle. A run of more than 8 decisions of one sign takes the acquisition's integral step until the sign changes, and at that change the integrator gives back the steps it took past the phase's turn (`controller.GIVEBACK`). The table is from the model on the parameters of the CI run of 8ba0fba at tt and ss_hot and of a bench blocks run at ff_cold on the same oscillator, with this logic.
+The tracking gear uses one proportional unit of swing on prop (2'b01 early, 2'b11 late) and 72/1024 of a fine unit on the sigma-delta's input, with an integral step of 3/1024 fine unit a cycle. A run of more than 8 decisions of one sign takes the acquisition's integral step until the sign changes, and at that change the integrator gives back the steps it took past the phase's turn (`controller.GIVEBACK`). The table is from the model (`model.blocks.figures`) on the measurements of bench blocks in the CI run of 4cdd103 at each corner, with the logic of 558279b.
 
 | Corner | Detector jitter | Tracking Kp | Tracking Ki | Linear bandwidth | Linear zeta | Simulated bw_mhz | Acquisition Kp, Ki | Wake Kp, Ki |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.673 ps | 0.0407 MHz | 0.00101 MHz | 3.65 MHz | 1.23 | 3.39 MHz | 1.03, 0.032 MHz | 5.51, 0.258 MHz |
-| ss_hot | 0.867 ps | 0.0416 MHz | 0.00109 MHz | 2.82 MHz | 1.07 | 2.80 MHz | 1.11, 0.035 MHz | 5.94, 0.278 MHz |
-| ff_cold | 0.698 ps | 0.0396 MHz | 0.00099 MHz | 3.39 MHz | 1.19 | 3.58 MHz | 1.01, 0.032 MHz | 5.38, 0.252 MHz |
+| tt | 0.652 ps | 0.0409 MHz | 0.00102 MHz | 3.83 MHz | 1.25 | 3.82 MHz | 1.04, 0.033 MHz | 5.55, 0.195 MHz |
+| ss_hot | 0.851 ps | 0.0423 MHz | 0.00111 MHz | 2.93 MHz | 1.08 | 3.03 MHz | 1.14, 0.036 MHz | 6.09, 0.214 MHz |
+| ff_cold | 0.657 ps | 0.0396 MHz | 0.00099 MHz | 3.64 MHz | 1.23 | 3.68 MHz | 1.01, 0.032 MHz | 5.39, 0.189 MHz |
 
 Gains are per reference cycle. The acquisition and wake gears are outside the linear range at every corner, as their proportional steps of 3 and 16 fine units are meant to slew. The gear was chosen from model runs at the three corners over the tracking gear's proportional on the sigma-delta (48 to 88/1024) and its integral step (2 to 4/1024). A swing of one prop unit alone gave 1.5 to 1.9 MHz at tt and two units 3.8 to 4.4 MHz.
 
