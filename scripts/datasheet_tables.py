@@ -1,0 +1,185 @@
+"""Writes the datasheet's tables of figures from signoff's spec/table.md and spec/values.csv."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# where each figure comes from, by the bench figure that a row reads
+SOURCES = {
+    "blocks.osc_fmin_ghz": "extracted",
+    "blocks.osc_fmax_ghz": "extracted",
+    "blocks.band_overlap_pct": "extracted",
+    "blocks.startup_margin": "extracted",
+    "blocks.startup_margin_max": "extracted",
+    "blocks.varactor_q": "extracted",
+    "blocks.tank_q": "extracted",
+    "blocks.stress_v": "extracted",
+    "blocks.div_margin_pct": "schematic",
+    "blocks.standby_ua": "extracted osc, schematic blocks",
+    "blocks.jitter_ps": "model",
+    "blocks.lock_us": "model",
+    "blocks.relock_us": "model",
+    "blocks.ramp_slips": "model",
+    "blocks.ref_spur_dbc": "model",
+    "blocks.bw_mhz": "model",
+    "blocks.pn_1mhz_dbc": "model",
+    "sampler.phase_error_ps": "schematic",
+    "loop.lock_spread_ps": "model stand-ins, schematic detector",
+    "loop.model_err_pct": "model against extracted osc, schematic blocks",
+    "loop.duty_pct": "extracted osc, schematic blocks",
+    "loop.out_swing_mv": "extracted osc, schematic blocks",
+    "loop.power_mw": "extracted osc, schematic blocks",
+    "loop.count_errors": "extracted osc, schematic blocks",
+    "loop.sign_errors": "extracted osc, schematic blocks",
+    "logic.failures": "RTL",
+    "logic.reset_unknowns": "RTL",
+    "logic.line_coverage_pct": "RTL",
+    "flow.setup_slack_ns": "routed logic",
+    "flow.hold_slack_ns": "routed logic",
+    "flow.route_violations": "routed logic",
+}
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def read_rows(limits_path):
+    """[[spec]] rows of the limits file, in their order."""
+    with open(limits_path, "rb") as stream:
+        rows = tomllib.load(stream).get("spec", [])
+    if not rows:
+        raise TableError(f"{limits_path} holds no [[spec]] row")
+    return rows
+
+
+def read_table(path):
+    """Rows of table.md by their description: limit, worst, unit, where and status."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3 or not lines[0].startswith("| Row | Limit | Worst |"):
+        raise TableError(f"{path} does not start with signoff's table header")
+    table = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise TableError(f"{path}: a row of {len(cells)} cells: {line}")
+        about, limit, worst, unit, where, _, _, status = cells
+        table[about] = {"limit": limit, "worst": worst, "unit": unit, "where": where, "status": status}
+    return table
+
+
+def read_values(path):
+    """{row: {where: value}} from values.csv."""
+    values = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise TableError(f"{path}: unexpected columns {reader.fieldnames}")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except ValueError as error:
+                raise TableError(f"{path}: {record['row']} at {record['where']} is not a number") from error
+            values.setdefault(record["row"], {})[record["where"]] = value
+    return values
+
+
+def number(value):
+    if value is None:
+        return ""
+    magnitude = abs(value)
+    if magnitude >= 100:
+        return f"{value:.1f}"
+    if magnitude >= 10:
+        return f"{value:.2f}"
+    return f"{value:.3g}" if magnitude < 1 else f"{value:.3f}"
+
+
+def printed(spec, figure, corner):
+    """The value that a bench printed at a corner where the row is not judged, or None."""
+    bench, name = figure.split(".", 1)
+    log = spec / bench / corner / "command.log"
+    if not log.exists():
+        return None
+    found = None
+    for line in log.read_text().splitlines():
+        if line.startswith(f"{name} = "):
+            try:
+                found = float(line.split("=", 1)[1])
+            except ValueError as error:
+                raise TableError(f"{log}: unparsed line {line!r}") from error
+    return found
+
+
+def corner_cells(row, values, entry, spec):
+    """One cell a corner; a mismatch row gives its worst sample at tt, and a corner that the row does not
+    judge gives the bench's printed figure, marked with an asterisk."""
+    found = values.get(row["name"], {})
+    if any(" sample " in where for where in found):
+        worst = entry["worst"]
+        return [f"{number(float(worst))} (worst of {len(found)})" if worst else "", "", ""]
+    cells = []
+    for corner in CORNERS:
+        if corner in found:
+            cells.append(number(found[corner]))
+        elif found:
+            value = printed(spec, row["figure"], corner)
+            cells.append("" if value is None else number(value) + "*")
+        else:
+            cells.append("")
+    return cells
+
+
+def rst_table(header, body):
+    widths = [max(len(line[column]) for line in [header] + body) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in body]
+    return lines + [rule]
+
+
+def render(rows, table, values, run, spec):
+    header = ["Figure", "Unit", "Limit", *CORNERS, "Source", "Status"]
+    binding, stretch = [], []
+    for row in rows:
+        entry = table.get(row["about"])
+        if entry is None:
+            raise TableError(f"table.md has no row for {row['name']} ({row['about']})")
+        source = SOURCES.get(row["figure"])
+        if source is None:
+            raise TableError(f"no source is listed for {row['figure']}")
+        status = entry["status"].replace(" on the schematic", "").replace(" (stretch)", "")
+        line = [row["name"], entry["unit"], entry["limit"], *corner_cells(row, values, entry, spec), source, status]
+        (stretch if row.get("stretch") else binding).append(line)
+    lines = [f".. generated by scripts/datasheet_tables.py from signoff's spec/table.md and spec/values.csv of {run};",
+             "   edit the script, not this file", "",
+             "A figure marked * is printed by its bench at a corner where the row is not judged.", ""]
+    lines += ["Rows of the specification", "-------------------------", ""] + rst_table(header, binding) + [""]
+    lines += ["Stretch and datasheet rows", "--------------------------", ""] + rst_table(header, stretch) + [""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", required=True, help="signoff's spec folder holding table.md and values.csv")
+    parser.add_argument("--limits", default="signoff/klavik.limits.toml")
+    parser.add_argument("--run", required=True, help="the run that made the figures, as the datasheet names it")
+    parser.add_argument("--out", default="doc/datasheet_figures.rst")
+    arguments = parser.parse_args(argv)
+    spec = Path(arguments.spec)
+    try:
+        text = render(read_rows(arguments.limits), read_table(spec / "table.md"), read_values(spec / "values.csv"),
+                      arguments.run, spec)
+    except (TableError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
