@@ -8,13 +8,14 @@ import resource
 import time
 
 import model.blocks
-from benches import cores, divider_bench, noise_bench, osc_bench, sampler_bench, sampler_noise, tank_bench
+from benches import (cores, divider_bench, noise_bench, osc_bench, sampler_bench, sampler_noise, standby_bench,
+                     tank_bench)
 from benches.printing import say, show
 
-# runs whose measurements the model waits for, longest first; the tank and the divider's range feed only figures,
-# so they may still run while the model does
+# runs whose measurements the model waits for, longest first; the tank, the divider's range and the standby run feed
+# only figures, so they may still run while the model does
 MODEL_TASKS = ("start", "noise", "model_divider", "sampler", "tuning")
-FIGURE_TASKS = ("tank", "divider")
+FIGURE_TASKS = ("tank", "divider", "standby")
 MODEL_PROCESSES = 2
 
 
@@ -68,6 +69,7 @@ def run(corner):
         "tuning": (own, lambda: osc_bench.tuning(corner, folder / "tuning")),
         "tank": (own, lambda: tank_bench.tank_figures(corner, folder / "tank")),
         "divider": (own, lambda: divider_bench.max_input_ghz(corner, folder / "divider")),
+        "standby": (cores.LOWEST, lambda: standby_bench.standby_current(corner, folder / "standby")),
     }
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers(len(tasks))) as pool:
         futures = launch(tasks, pool)
@@ -103,6 +105,7 @@ def run(corner):
         figures[name] = tank["figures"][name]
     figures["nominal_ref_skew_ps"] = sampler["ref_skew_ps"]
     figures["nominal_sampler_offset_ps"] = sampler["offset_ps"]
+    figures["standby_ua"] = results["standby"][0]["figures"]["standby_ua"]
 
     for name, cost in tuning["cost"].items():
         say(f"osc run {name}: {cost['steps']} steps, {cost['time_points']} time points, "
@@ -113,7 +116,7 @@ def run(corner):
     say(f"start hold after the bypass opens at {1e9 * start['bypass_open_s']:.0f} ns: within "
         f"{tolerance_hz / 1e6:.4f} MHz, a tenth of the mean fine step of this bench's tuning")
     say(f"tank run: {len(tank['sets'])} code sets, {tank['cpu_seconds']:.0f} s of CPU, {tank_wall:.0f} s of wall time")
-    for name in ("divider", "sampler", "noise", "model_divider"):
+    for name in ("divider", "sampler", "noise", "model_divider", "standby"):
         say(f"{name} runs: {results[name][1]:.0f} s of wall time")
     say(f"largest stress on {tuning['stress_device']}")
     say(f"start-up margin least at {tank['least_set']}, largest at {tank['largest_set']}")

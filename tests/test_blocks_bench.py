@@ -9,8 +9,8 @@ from benches import blocks_bench, cores
 
 @pytest.fixture
 def stubs(tmp_path, monkeypatch):
-    """Every bench of blocks replaced by a stub that records its rank; the tank and the divider's range wait until
-    the model has run."""
+    """Every bench of blocks replaced by a stub that records its rank; the tank, the divider's range and the standby
+    run wait until the model has run."""
     monkeypatch.setenv("KLAVIK_CORE_SLOTS", str(tmp_path / "slots"))
     monkeypatch.setenv("KLAVIK_CORES", "4")
     monkeypatch.delenv("KLAVIK_JOBS", raising=False)
@@ -45,6 +45,8 @@ def stubs(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks_bench.sampler_noise, "timing_noise", stub("sampler_noise", {"noise_s": 3e-13}))
     monkeypatch.setattr(blocks_bench.tank_bench, "tank_figures", stub("tank", tank, after_model=True))
     monkeypatch.setattr(blocks_bench.divider_bench, "max_input_ghz", stub("divider", 8.0, after_model=True))
+    monkeypatch.setattr(blocks_bench.standby_bench, "standby_current",
+                        stub("standby", {"figures": {"standby_ua": 60.0}}, after_model=True))
 
     seen = {}
 
@@ -69,6 +71,7 @@ def test_the_model_runs_while_the_figure_runs_wait(stubs):
     assert figures["start_hold_ns"] == pytest.approx(20.0) and figures["start_open_drift_mhz"] == pytest.approx(0.04)
     assert figures["div_margin_pct"] == pytest.approx(100 * (8.0 / 3.4 - 1))
     assert figures["nominal_sampler_offset_ps"] == 2.0 and figures["jitter_ps"] == 0.7
+    assert figures["standby_ua"] == 60.0
 
 
 def test_the_model_chains_wait_at_the_loop_rank(stubs):
@@ -78,6 +81,7 @@ def test_the_model_chains_wait_at_the_loop_rank(stubs):
     assert {name: ranks[name] for name in chain} == dict.fromkeys(chain, cores.CHAIN)
     assert {name: ranks[name] for name in ("tuning", "tank", "divider")} == dict.fromkeys(
         ("tuning", "tank", "divider"), cores.RANKS["blocks"])
+    assert ranks["standby"] == cores.LOWEST
 
 
 def test_the_start_record_carries_the_bypass_opening():

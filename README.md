@@ -40,9 +40,10 @@ The oscillator osc is drawn (see "Layout" below), and every bench that uses it s
 | Integrated jitter, 10 kHz to 50 MHz (ps) | at most 2 at tt | 0.49 | 0.76 | 0.50 | model fed by the extracted osc, estimate from simulated device noise, ci8 |
 | Jitter-transfer bandwidth (MHz) | 2 to 4 at tt | **7.2** | 5.6 | 7.5 | model fed by the extracted osc, ci8 |
 | Reference spur (dBc), stretch | at most −45 | −51.4 | −57.7 | −54.4 | model, ci8 |
+| Standby current (µA), stretch | at most 20 | **79.2** | **70.3** | **91.4** | whole analog top with the extracted osc, standby run, 2026-12-23 (see "Standby current") |
 | Bench logic failures, line coverage, reset unknowns | 0, at least 90%, 0 | 0, 99.2%, 0 | | | RTL in Verilator and Icarus, ci8 |
 
-Three rows of the specification miss on the built design, besides the three flow rows of the logic's flow, which is not built, and each stands in `signoff/pending`. The temperature ramps at tt and ss_hot drop the lock flag once, with no cycle slip, 33 to 34 late decisions after a hand-off, over the loss limit of 32, while the integrator climbs 1.5 fine units at the tracking gear's integral step. At tt the same ramp with a uniform tracking table drops none; at ss_hot it still drops once, so that drop is not isolated. The run-length boost that would shorten such runs has to be set together with the tracking gear's gains, which also set the jitter-transfer bandwidth (7.2 MHz at tt). Before the tail-gate filter the ss_hot ramps dropped lock 328 times from the bias reference's flicker. The transistor run's halves hold one sign at ss_hot and in the tracking half at ff_cold. At ss_hot the bench's verify run measured a settled fine step of 0.222 MHz from two restarted runs against 0.375 MHz within the code sweep, the hold run at the presets ran 0.62 MHz low (3.199292 GHz against 3.199909 predicted), and every decision was late. The same bench on the design before the filter read 0.713 MHz there and left the hold run 0.32 MHz off (`signoff sim signoff/klavik.toml loop --corner ss_hot` on cf3d565, 2026-12-23), so the estimate was already unreliable; whether the filter's slow node made it worse was not isolated (see `doc/failures.rst` and `signoff/pending`).
+Three rows of the specification miss on the built design, besides the three flow rows of the logic's flow, which is not built, and the stretch row of the standby current, and each stands in `signoff/pending`. The temperature ramps at tt and ss_hot drop the lock flag once, with no cycle slip, 33 to 34 late decisions after a hand-off, over the loss limit of 32, while the integrator climbs 1.5 fine units at the tracking gear's integral step. At tt the same ramp with a uniform tracking table drops none; at ss_hot it still drops once, so that drop is not isolated. The run-length boost that would shorten such runs has to be set together with the tracking gear's gains, which also set the jitter-transfer bandwidth (7.2 MHz at tt). Before the tail-gate filter the ss_hot ramps dropped lock 328 times from the bias reference's flicker. The transistor run's halves hold one sign at ss_hot and in the tracking half at ff_cold. At ss_hot the bench's verify run measured a settled fine step of 0.222 MHz from two restarted runs against 0.375 MHz within the code sweep, the hold run at the presets ran 0.62 MHz low (3.199292 GHz against 3.199909 predicted), and every decision was late. The same bench on the design before the filter read 0.713 MHz there and left the hold run 0.32 MHz off (`signoff sim signoff/klavik.toml loop --corner ss_hot` on cf3d565, 2026-12-23), so the estimate was already unreliable; whether the filter's slow node made it worse was not isolated (see `doc/failures.rst` and `signoff/pending`).
 
 The bias reference's noise at the tail node and the tank's own sources, from the model's phase noise by source (estimates from simulated device noise, extracted osc, ci8), in dBc/Hz:
 
@@ -93,6 +94,25 @@ A switch across the filter resistor (an nfet_01v8_lvt with a half-size dummy) is
 Two limits of this scheme are known and were not simulated in CI. Closing the bypass while the core already runs, which only a second band search after both banks saturate does, puts the copies' gate charge on pg and upsets every reference for about 100 ns. A mismatch between the copies and the main branch leaves a step on the filter node when the switch opens, which then decays with the filter's time constant of about 120 µs. No mismatch run of the bias cell was made, so its size is not known.
 
 ngspice gives the body of a res_xhigh_po no thermal noise, because the kit model keeps it in a voltage-dependent expression. The noise bench therefore compares every kit resistor of the bias cell with a plain resistor at the corner and adds the missing noise beside it (`doc/failures.rst`).
+
+## Standby current
+
+In standby the sequencer drives bias_en, bias_bypass, osc_en, buf_en and div_rst_n low, keeps div_preset and the codes, and the logic stays clocked, so the reference keeps clocking the sampler and retime. The standby run of bench blocks (`benches/standby_bench.py` with `benches/standby_top.sp`) simulates klavik_analog with its coil at these levels, with band 16, fine 32 and track 16 standing for the codes of a lock, prop at its rest code of one unit and div_preset 8. It starts from the operating point with the reference low, runs four reference periods, and gives standby_ua as the mean supply current over the last three. The first period is left out because the operating point leaves the sampler's SR latch at mid-rail at ss_hot and ff_cold (and the retime's loops at ff_cold), where it reads 87.9 and 223.5 µA. A second run of a copy of the top, in which every block takes vdd through a source of its own, splits the current by block, and the first run probes every resistor with one end on vdd. Both runs together take 16 to 30 s of CPU when run alone, and took 40 s at tt inside bench blocks.
+
+The static current flows in resistive dividers that standby leaves across the supply, and nearly all the rest is the charge that the reference moves in the detector. Outside these dividers no block draws more than 0.3 µA with the reference low, ss_hot included. The figures are from the extracted osc with the other blocks as schematics, at tt from bench blocks (`signoff sim signoff/klavik.toml blocks --corner tt`) and at ss_hot and ff_cold from `python3 benches/standby_bench.py CORNER --oscillator build/extracted/osc_fingers.spice`, both on 2026-12-23:
+
+| Supply current in standby (µA) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| osc, vbias divider (XRL1 and XRL2, x236 in the extracted netlist) | 37.05 | 30.56 | 45.33 |
+| osc, proportional unit XP0 at code 1 (its XRB, x156 in the extracted netlist) | 9.43 | 7.74 | 11.57 |
+| osc, every other device | 0.02 | 0.13 | 0.00 |
+| bias, keep-alive divider (XRk1 and XRk2) | 4.55 | 3.75 | 5.58 |
+| detector, clocked by the reference | 28.18 | 28.00 | 28.94 |
+| divider and outbuf | 0.01 | 0.07 | 0.00 |
+| standby_ua, mean with the reference clocking | 79.23 | 70.25 | 91.42 |
+| with the reference held low | 51.22 | 42.48 | 62.65 |
+
+The row cannot be met without a change to the drawn osc, whose vbias divider draws 30 to 45 µA by itself, and the detector adds 28 µA. Three changes would bring the top to the keep-alive divider and leakage, under 6 µA at every corner. The vbias divider must be opened in standby, which needs a switch in osc and the layout redone. The detector's clock must stop in standby, for example through a gated copy of the reference from the logic, since a gate in the sampler's reference buffer would upset the match of its three buffers. prop can be driven to 2'b00 in STANDBY, so that neither proportional unit holds its drive low and its divider carries no current.
 
 ## Layout
 
@@ -147,7 +167,7 @@ make test
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| blocks | Tuning in short stepped transients at −40, 27 and 105 °C, the start transient from bias enable through the opening of the tail filter's bypass, start-up margin over every band, tank and varactor Q from one AC deck, the divider's highest input, the sampler's static phase error, the model's noise (with the tail node's spectrum), divider and sampler measurements, then the model | range, overlap, group steps, stress_v, start_hold_ns, start_open_drift_mhz, start-up margin, tank_q, varactor_q, div_margin_pct, and the model's lock_us, relock_us, ramp_slips (ramp_cycle_slips and ramp_lock_drops apart), jitter_ps, bw_mhz, ref_spur_dbc, pn_1mhz_dbc, bias_margin_db |
+| blocks | Tuning in short stepped transients at −40, 27 and 105 °C, the start transient from bias enable through the opening of the tail filter's bypass, start-up margin over every band, tank and varactor Q from one AC deck, the divider's highest input, the sampler's static phase error, the whole analog top in standby, the model's noise (with the tail node's spectrum), divider and sampler measurements, then the model | range, overlap, group steps, stress_v, start_hold_ns, start_open_drift_mhz, start-up margin, tank_q, varactor_q, div_margin_pct, standby_ua, and the model's lock_us, relock_us, ramp_slips (ramp_cycle_slips and ramp_lock_drops apart), jitter_ps, bw_mhz, ref_spur_dbc, pn_1mhz_dbc, bias_margin_db |
 | loop | A short code sweep that fits the stand-ins, a threshold run of the transistor divider and detector clocked from the stand-in oscillator, the settling run (behavioural oscillator and dividers, transistor sampler and retime, the RTL through d_cosim) from 60 ps, and 23 cycles of the whole analog top on transistors started in lock: ten in tracking gear from the threshold run's threshold, then thirteen after a 13 ps reference phase step on test gains of one prop unit and 0.1 MHz a cycle of integral, which the model is compared with | lock_spread_ps, model_err_pct, duty_pct, out_swing_mv, power_mw, count_errors, sign_errors, and for the record detector_threshold_ps and fbb_skew_ps |
 | osc | Two band sweeps of the extracted osc at its corner, tracking bank at its centre code (configuration `signoff/osc.toml`) | coverage_margin_mhz with its three parts, range_low_ghz, range_high_ghz, band_overlap_pct |
 | sampler | fb and fbb from a last div_tspc clocked by the stage before it, with the reference and the retime load as in the analog top, the delay swept over a whole reference period and then around the point where a bang-bang loop would settle, nominal and for each mismatch sample of the sampler, retime and div_tspc | phase_error_ps, ref_skew_ps, offset_ps, and for the record fb_skew_ps |
