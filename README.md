@@ -83,6 +83,8 @@ The start transient of bench blocks (ci8) runs from the bias enable with the byp
 
 ![Lock transient, settling run and model](doc/lock_transient.png)
 
+`doc/datasheet.rst` is the IP's reference manual: pins, registers, operating modes, and every figure at every corner with its source, in tables that `scripts/datasheet_tables.py` writes into `doc/datasheet_figures.rst` from the spec/table.md and spec/values.csv of a signoff run (`build/venv/bin/python scripts/datasheet_tables.py --spec build/signoff/klavik/spec --run NAME`).
+
 `scripts/plots.py` and `scripts/model_plots.py` make the plots from a blocks and a loop run (`make plots`). The tuning curves and the phase noise were drawn from the blocks run of ci8 at tt, on the extracted osc with the tail-gate filter. The lock transient was drawn from the loop bench's trace at tt in the CI run of 4cdd103: the settling run (stand-in oscillator and divider fitted to the extracted osc) with the model from the same start, and the transistor run's 13 ps phase step (whole analog top on transistors with the extracted osc) with the model from the same state.
 
 ## Tail bias
