@@ -302,6 +302,6 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
 Open after these reviews
 ------------------------
 
-The tail-gate filter, its bypass and the model's spectral sources (R25, R27, R29, R31) are built, and the bias reference lies 18.6 to 31.3 dB below the tank's own sources at 1 MHz. The logic is restructured for 10 ns at the slow corner (R23, R32 to R34), with the falling-edge count (R24) and the tracking gear of R26 and R28. On the parameters of the CI run of 8ba0fba the model then gives no slip or lock drop in either ramp at tt and ss_hot, and a jitter-transfer bandwidth of 3.39 MHz at tt, 2.80 at ss_hot and 3.58 at ff_cold (ff_cold from a bench blocks run on the same oscillator). Bench logic compares the RTL with the twin at every edge in every case without a difference. Its 10 checks that first failed on the restructured logic pass after the changes in ``doc/failures.rst`` (loss limits of 8 and 56 early decisions, lock judged after 12 cycles of tracking gear, a wake integral step of 576/1024, and the case files' bias source through the tail filter's pole). The flow's timing with wires (flow_setup) waits for the logic's flow.
+The tail-gate filter, its bypass and the model's spectral sources (R25, R27, R29, R31) are built, and the bias reference lies 18.6 to 31.3 dB below the tank's own sources at 1 MHz (ci10, the CI run of 68bc8d1). The logic is restructured for 10 ns at the slow corner (R23, R32 to R34), with the falling-edge count (R24) and the tracking gear of R26 and R28. In ci10 the model gives no slip or lock drop in any ramp, cold-start lock in 39.2 to 41.2 µs, relock in 1.11 to 1.44 µs and a jitter-transfer bandwidth of 3.82 MHz at tt (3.03 at ss_hot, 3.68 at ff_cold). The relock needed the shift into tracking gear to wait for a sign change of the decision (``doc/failures.rst``), since the CI run of 4cdd103 gave 2.38 µs at ss_hot. Bench logic compares the RTL with the twin at every edge in every case without a difference. The whole detector decides within 4.2 ps of the reference edge and fbb crosses within 1.51 ps of fb at every corner (R20), the transistor run decides both signs in both halves at every corner with no wrong correction (R22, R30), the model meets its first zero crossing within 1.95% (R21), and inverted_prop gives 14, 22 and 16 wrong cycles at tt, ss_hot and ff_cold (all ci10). The quick synthesis of the final RTL leaves 1.037 ns register to register at ss_100C_1v60, short of the 1.5 ns kept for wires (R32), and the routed timing (flow_setup) is judged by the logic's flow, which is not yet run in CI.
 
-The drift over the 20 held cycles before the transistor run's release is 0.11 of a fine step at tt, over the tenth that R9 asks. It comes from a few coarse drains and vbias left 0.1 to 3 mV off their operating point by the restart.
+The drift over the 20 held cycles before the transistor run's release is 0.11 of a fine step at tt, over the tenth that R9 asks. The restart leaves a few coarse drains and vbias 0.1 to 3 mV off their operating point, and no run has isolated whether that sets the drift.

@@ -14,38 +14,40 @@ Klavik is a 3.2 GHz transmit clock IP for the serializer of a 6.4 Gb/s half-rate
 
 ## Results
 
-The oscillator osc is drawn (see "Layout" below), and every bench that uses it simulates its extracted netlist. The other analog blocks are still schematics, and the long runs use the phase-domain model. Each figure below names its source and run. "ci8" is the CI run of 2026-12-23 on a clean clone of 8ba0fba (`bash .ci/run`, 8 cores, empty HOME), whose figures are those of the committed design, since later commits changed only documents, the pending list, the plots, the tuning plot's script and one unit test. The osc run is `signoff run signoff/osc.toml` in ci8, on the extracted netlist of the committed layout. Rows still open are listed in `signoff/pending`.
+The oscillator osc is drawn (see "Layout" below), and every bench that uses it simulates its extracted netlist. The other analog blocks are still schematics, and the long runs use the phase-domain model. Each figure below names its source and run. "ci10" is the CI run of 2026-12-23 on a clean clone of 68bc8d1 (`bash .ci/run`, 8 cores, empty HOME). The osc run is `signoff run signoff/osc.toml` in ci10, on the extracted netlist of the committed layout. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 3.12 | 3.021 | 2.974 | 3.058 | extracted osc, ci8 |
-| Highest frequency (GHz) | at least 3.28 | 3.361 | 3.363 | 3.351 | extracted osc, ci8 |
-| Least band overlap (% of a fine span) | at least 10 | 52.9 | 49.0 | 57.1 | extracted osc, ci8 |
-| Range covered, least margin (MHz) | at least 0 | 9.21 | 8.31 | 10.08 | extracted osc, osc run of ci8 |
-| Start-up margin, least and largest over every band | 2 to 3 at ss_hot | 2.62, 2.99 | 2.27, 2.49 | 2.86, 3.44 | extracted osc, ci8 |
-| Varactor branch Q | at least 40 | 155 | 170 | 139 | extracted osc, ci8 |
-| Divider margin above the highest frequency (%) | at least 10 | 138 | 108 | 139 | extracted osc, ci8 |
-| Largest device voltage (V), stretch | at most 1.95 | 1.834 | 1.742 | 1.922 | extracted osc, ci8 |
-| Static phase error, worst of 30 samples (ps) | at most 20 | 7.25 | | | schematic, sampler bench, ci8 |
-| Lock spread over the last 20 cycles (ps) | at most 15 | 2.79 | 1.56 | 2.09 | settling run fitted to the extracted osc, ci8 |
-| Model against the settling run, first zero crossing (%) | at most 20 | 0 | 0 | 0 | model and settling run, ci8 |
-| Feedback periods not of 32 oscillator cycles | 0 | 0 | 0 | 0 | transistor run with the extracted osc, ci8 |
-| Decisions or corrections of the wrong sign | 0 | 0 | **20** | **10** | transistor run with the extracted osc, ci8 |
-| Duty cycle at the serializer input (%) | 47 to 53 | 50.01 | 50.01 | 50.01 | transistor run with the extracted osc, ci8 |
-| Swing at the serializer input (mV) | at least 500 | 890 | 928 | 763 | transistor run with the extracted osc, ci8 |
-| Power, with 4 mW for the logic (mW) | at most 50 at tt | 28.2 | 24.5 | 29.8 | transistor run with the extracted osc, ci8 |
-| Cold-start lock (µs) | at most 50 | 39.2 | 39.1 | 39.0 | model fed by the extracted osc, ci8 |
-| Relock after standby with ±10 °C (µs) | at most 2 | 1.41 | 1.51 | 1.39 | model fed by the extracted osc, ci8 |
-| Cycle slips and lock-flag drops through the temperature ramps | 0 | **1** (a drop) | **1** (a drop) | 0 | model fed by the extracted osc, ci8 |
-| Integrated jitter, 10 kHz to 50 MHz (ps) | at most 2 at tt | 0.49 | 0.76 | 0.50 | model fed by the extracted osc, estimate from simulated device noise, ci8 |
-| Jitter-transfer bandwidth (MHz) | 2 to 4 at tt | **7.2** | 5.6 | 7.5 | model fed by the extracted osc, ci8 |
-| Reference spur (dBc), stretch | at most −45 | −51.4 | −57.7 | −54.4 | model, ci8 |
-| Standby current (µA), stretch | at most 20 | **79.2** | **70.3** | **91.4** | whole analog top with the extracted osc, standby run, 2026-12-23 (see "Standby current") |
-| Bench logic failures, line coverage, reset unknowns | 0, at least 90%, 0 | 0, 99.2%, 0 | | | RTL in Verilator and Icarus, ci8 |
+| Lowest frequency (GHz) | at most 3.12 | 3.021 | 2.974 | 3.058 | extracted osc, ci10 |
+| Highest frequency (GHz) | at least 3.28 | 3.361 | 3.363 | 3.351 | extracted osc, ci10 |
+| Least band overlap (% of a fine span) | at least 10 | 52.9 | 49.0 | 57.1 | extracted osc, ci10 |
+| Range covered, least margin (MHz) | at least 0 | 9.21 | 8.31 | 10.08 | extracted osc, osc run of ci10 |
+| Start-up margin, least and largest over every band | 2 to 3 at ss_hot | 2.62, 2.99 | 2.27, 2.49 | 2.86, 3.44 | extracted osc, ci10 |
+| Varactor branch Q | at least 40 | 155 | 170 | 139 | extracted osc, ci10 |
+| Divider margin above the highest frequency (%) | at least 10 | 138 | 108 | 139 | schematic divider against the extracted osc, ci10 |
+| Largest device voltage (V), stretch | at most 1.95 | 1.834 | 1.742 | 1.922 | extracted osc, ci10 |
+| Static phase error, worst of 30 samples (ps) | at most 20 | 5.69 | | | schematic, sampler bench with the last div_tspc, ci10 |
+| Whole detector's threshold, nominal devices (ps) | within ±5 | +1.51 | −0.06 | −4.19 | schematic divider and detector, loop bench's threshold run, ci10 |
+| fbb against fb at half the supply (ps) | within 2 | −0.22 | +1.51 | −1.27 | schematic last div_tspc, loop bench's threshold run, ci10 |
+| Lock spread over the last 20 cycles (ps) | at most 15 | 4.94 | 6.15 | 3.94 | settling run fitted to the extracted osc, ci10 |
+| Model against the transistor run's phase step, first zero crossing (%) | at most 20 | 1.95 | 1.78 | 0.91 | model and transistor run with the extracted osc, ci10 |
+| Feedback periods not of 32 oscillator cycles | 0 | 0 | 0 | 0 | transistor run with the extracted osc, ci10 |
+| Decisions or corrections of the wrong sign | 0 | 0 | 0 | 0 | transistor run with the extracted osc, ci10 |
+| Duty cycle at the serializer input (%) | 47 to 53 | 50.01 | 50.01 | 50.01 | transistor run with the extracted osc, ci10 |
+| Swing at the serializer input (mV) | at least 500 | 890 | 928 | 763 | transistor run with the extracted osc, ci10 |
+| Power, with 4 mW for the logic (mW) | at most 50 at tt | 28.4 | 24.7 | 30.0 | transistor run with the extracted osc, ci10 |
+| Cold-start lock (µs) | at most 50 | 39.2 | 39.3 | 41.2 | model fed by the extracted osc, ci10 |
+| Relock after standby with ±10 °C (µs) | at most 2 | 1.11 | 1.44 | 1.23 | model fed by the extracted osc, ci10 |
+| Cycle slips and lock-flag drops through the temperature ramps | 0 | 0 | 0 | 0 | model fed by the extracted osc, ci10 |
+| Integrated jitter, 10 kHz to 50 MHz (ps) | at most 2 at tt | 0.33 | 0.44 | 0.34 | model fed by the extracted osc, estimate from simulated device noise, ci10 |
+| Jitter-transfer bandwidth (MHz) | 2 to 4 at tt | 3.82 | 3.03 | 3.68 | model fed by the extracted osc, ci10 |
+| Reference spur (dBc), stretch | at most −45 | −50.0 | −49.0 | −51.6 | model, ci10 |
+| Standby current (µA), stretch | at most 20 | **79.2** | **70.3** | **91.4** | whole analog top with the extracted osc, standby run of bench blocks, ci10 (see "Standby current") |
+| Bench logic failures, line coverage, reset unknowns | 0, at least 90%, 0 | 0, 97.13%, 0 | | | RTL in Verilator and Icarus, ci10 |
 
-Three rows of the specification miss on the built design, besides the three flow rows of the logic's flow, which is not built, and the stretch row of the standby current, and each stands in `signoff/pending`. The temperature ramps at tt and ss_hot drop the lock flag once, with no cycle slip, 33 to 34 late decisions after a hand-off, over the loss limit of 32, while the integrator climbs 1.5 fine units at the tracking gear's integral step. At tt the same ramp with a uniform tracking table drops none; at ss_hot it still drops once, so that drop is not isolated. The run-length boost that would shorten such runs has to be set together with the tracking gear's gains, which also set the jitter-transfer bandwidth (7.2 MHz at tt). Before the tail-gate filter the ss_hot ramps dropped lock 328 times from the bias reference's flicker. The transistor run's halves hold one sign at ss_hot and in the tracking half at ff_cold. At ss_hot the bench's verify run measured a settled fine step of 0.222 MHz from two restarted runs against 0.375 MHz within the code sweep, the hold run at the presets ran 0.62 MHz low (3.199292 GHz against 3.199909 predicted), and every decision was late. The same bench on the design before the filter read 0.713 MHz there and left the hold run 0.32 MHz off (`signoff sim signoff/klavik.toml loop --corner ss_hot` on cf3d565, 2026-12-23), so the estimate was already unreliable; whether the filter's slow node made it worse was not isolated (see `doc/failures.rst` and `signoff/pending`).
+Every binding row of the specification is met at every corner in ci10 except the three rows of the logic's flow (flow_setup, flow_hold, flow_routing), whose bench is not yet run in CI (see "Logic flow"). The stretch row of the standby current is missed. The transistor run decides both signs in both halves at every corner (tt EELLLLEEEELLLLLLLLLLLEE, ss_hot EEELEELEELLLLLLLLLLLLEE, ff_cold LEEEEEEEEELLLLLLLLLLEEE, the step at the eleventh edge), and the planted inverted_prop fails decision_sign at every corner. The worst relock is the wake with the first edge 940 ps late after +10 °C at ss_hot (144 cycles), and the lock flag follows within 165 cycles in every relock case.
 
-The bias reference's noise at the tail node and the tank's own sources, from the model's phase noise by source (estimates from simulated device noise, extracted osc, ci8), in dBc/Hz:
+The bias reference's noise at the tail node and the tank's own sources, from the model's phase noise by source (estimates from simulated device noise, extracted osc, ci10, the same figures as ci8), in dBc/Hz:
 
 | Source | tt, 100 kHz | tt, 1 MHz | ss_hot, 100 kHz | ss_hot, 1 MHz | ff_cold, 100 kHz | ff_cold, 1 MHz |
 |---|---|---|---|---|---|---|
@@ -60,11 +62,11 @@ Without the filter the bias reference gave −70.7 dBc/Hz at 100 kHz and −98.1
 | Range (GHz) and band overlap (%) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Schematic, no wiring (bench osc, `--schematic`, 2026-12-22, before the filter) | 3.344 to 3.899, 62.0 | 3.290 to 3.922, 59.6 | 3.390 to 3.868, 64.9 |
-| Extracted osc (bench blocks, ci8) | 3.021 to 3.361, 52.9 | 2.974 to 3.363, 49.0 | 3.058 to 3.351, 57.1 |
+| Extracted osc (bench blocks, ci10) | 3.021 to 3.361, 52.9 | 2.974 to 3.363, 49.0 | 3.058 to 3.351, 57.1 |
 
 The schematic no longer carries estimated wire loads, so its range lies about 10% above the extracted one, which the fixed capacitors were sized for (`doc/failures.rst`).
 
-| Group step, extracted osc, ci8 | tt | ss_hot | ff_cold |
+| Group step, extracted osc, ci10 | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Coarse (MHz, least to greatest) | 8.4 to 12.3 | 9.5 to 14.6 | 7.3 to 11.0 |
 | Fine (MHz, mean) | 0.336 | 0.354 | 0.322 |
@@ -73,7 +75,7 @@ The schematic no longer carries estimated wire loads, so its range lies about 10
 
 The band sweeps read each band 2 ns after its step, while the tail current that the band trims is still settling, so the coarse steps above carry a few megahertz of error in the sweep's direction. The model therefore takes its group steps from the detail runs on band 16. The band sweeps run with the tail filter bypassed, as the band search does.
 
-The start transient of bench blocks (ci8) runs from the bias enable with the bypass closed, opens the switch 320 ns later, when a wake would release the divider, and runs 200 ns further. After the opening the frequency holds within a tenth of a fine step after 0 ns at tt and ss_hot and 10 ns at ff_cold (start_hold_ns), and moves by −0.008, −0.006 and −0.038 MHz at most (start_open_drift_mhz). Before the opening it settles from its start by 2.25, 7.33 and −0.42 MHz (start_drift_mhz), which the model carries into cold start and wake. The model's fitted drift at the codes of the lock from −40 to 105 °C is 6.9 MHz at tt, 9.1 at ss_hot and 26.0 at ff_cold, 1.6 to 6.2 tracking steps (ci8).
+The start transient of bench blocks (ci10) runs from the bias enable with the bypass closed, opens the switch 320 ns later, when a wake would release the divider, and runs 200 ns further. After the opening the frequency holds within a tenth of a fine step after 0 ns at tt and ss_hot and 10 ns at ff_cold (start_hold_ns), and moves by −0.008, −0.006 and −0.038 MHz at most (start_open_drift_mhz). Before the opening it settles from its start by 2.25, 7.33 and −0.42 MHz (start_drift_mhz), which the model carries into cold start and wake. The model's fitted drift at the codes of the lock from −40 to 105 °C is 6.9 MHz at tt, 8.9 at ss_hot and 26.0 at ff_cold, 1.6 to 6.2 tracking steps (ci10).
 
 `make loop-full CORNERS=tt` ran the whole analog top on transistors with the extracted osc and the tail-gate filter, from a 60 ps phase error, on 2026-12-23: tracking gear followed from edge 70, and the loop locked with a spread of 1.59 ps around −13.65 ps over the last 20 cycles and no count error (3611 s of ngspice CPU for 183 reference cycles, 3939 s in all, run `build/loop_full/tt`). Before the layout, on the schematic, the same run had locked with a spread of 1.50 ps (3128 s of ngspice CPU). The other corners were not run.
 
@@ -85,7 +87,7 @@ The start transient of bench blocks (ci8) runs from the bias enable with the byp
 
 `doc/datasheet.rst` is the IP's reference manual: pins, registers, operating modes, and every figure at every corner with its source, in tables that `scripts/datasheet_tables.py` writes into `doc/datasheet_figures.rst` from the spec/table.md and spec/values.csv of a signoff run (`build/venv/bin/python scripts/datasheet_tables.py --spec build/signoff/klavik/spec --run NAME`).
 
-`scripts/plots.py` and `scripts/model_plots.py` make the plots from a blocks and a loop run (`make plots`). The tuning curves and the phase noise were drawn from the blocks run of ci8 at tt, on the extracted osc with the tail-gate filter. The lock transient was drawn from the loop bench's trace at tt in the CI run of 4cdd103: the settling run (stand-in oscillator and divider fitted to the extracted osc) with the model from the same start, and the transistor run's 13 ps phase step (whole analog top on transistors with the extracted osc) with the model from the same state.
+`scripts/plots.py` and `scripts/model_plots.py` make the plots from a blocks and a loop run (`make plots`). The tuning curves and the phase noise were drawn from the blocks run of ci10 at tt, on the extracted osc with the tail-gate filter. The lock transient was drawn from the loop bench's trace at tt in ci10: the settling run (stand-in oscillator and divider fitted to the extracted osc) with the model from the same start, and the transistor run's 13 ps phase step (whole analog top on transistors with the extracted osc) with the model from the same state.
 
 ## Tail bias
 
@@ -181,4 +183,4 @@ Every simulation is a single-threaded ngspice run in a folder of its own. No dec
 
 `bash .ci/run` checks the tools, runs `make test` and prints `signoff/pending` and its wall time.
 
-The CI run ci8 (2026-12-23, clean clone of 8ba0fba, empty HOME, 8 cores) took **61 min 11 s** of wall time against a budget of 30 minutes, and ended SIGNOFF OPEN for `signoff/klavik.toml` (spec 21 of 27 rows, every miss pending; faults 2 of 3, inverted_prop pending) and SIGNOFF PASS for `signoff/osc.toml`. The spec group took 2151 s and the faults 1472 s; the blocks bench took 1991 to 2136 s a corner and the loop bench 1227 to 1276 s. The machine was not otherwise idle: `make loop-full CORNERS=tt` held one core for the whole run, and a loop bench at ss_hot on the design before the filter ran beside the faults group for its last quarter of an hour, so ci8 overstates CI's own time. The start transient now runs 525 ns instead of 420 ns (384 s of CPU at tt on a quiet machine against 320 s before). Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), ranked sampler and osc, then loop, then blocks, so the benches that signoff starts side by side never run more simulations than cores. The earlier runs on the extracted oscillator, before the filter, took 51 min 30 s (ci5, clean clone of ab2fb06), 45 min 17 s (ci6, 9c70527) and 51 min 44 s (cf3d565). The miss stands in `signoff/pending` as ci-wall-time.
+The CI run ci10 (2026-12-23, clean clone of 68bc8d1, empty HOME, 8 cores) took **67 min 18 s** of wall time against a budget of 30 minutes, and ended SIGNOFF OPEN for `signoff/klavik.toml` (spec 24 of 27 rows, the three misses being the flow rows, which are pending; faults 3 of 3) and SIGNOFF PASS for `signoff/osc.toml`. The spec group took 2334 s and the faults 1623 s. The blocks bench took 2220 to 2495 s of ngspice CPU a corner and the loop bench 1194 to 1418 s of wall time. The machine was not otherwise idle: a one-core run of the logic's OpenROAD flow ran beside the whole of ci10, so ci10 overstates CI's own time. Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), ranked sampler and osc, then loop, then blocks, so the benches that signoff starts side by side never run more simulations than cores. Earlier runs took 59 min 15 s (4cdd103, with a flow run and a blocks bench beside it), 61 min 11 s (ci8, 8ba0fba) and 38 min 26 s (51cd6b6). The miss stands in `signoff/pending` as ci-wall-time.
