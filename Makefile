@@ -9,8 +9,11 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+FLOW_RESULTS := build/flow/main/results/sky130hd/klavik_ctrl/main
+FLOW_LVS := build/flow/main/lvs
 
-.PHONY: setup test unit layout extracted layout-png osc loop loop-full blocks sampler logic crossings plots timing-quick clean
+.PHONY: setup test unit layout extracted layout-png osc loop loop-full blocks sampler logic crossings plots timing-quick \
+	flow flow-lvs clean
 
 setup: $(VENV)/.done
 
@@ -73,6 +76,24 @@ timing-quick:
 	PDK_ROOT=$(PDK_ROOT) TIMING_DIR=build/timing-quick sta -no_init -no_splash -exit flow/quick/sta.tcl \
 		> build/timing-quick/sta.log 2>&1 || { tail -20 build/timing-quick/sta.log; exit 1; }
 	cat build/timing-quick/slack.txt
+
+# the logic through OpenROAD-flow-scripts on sky130hd, in build/flow/main
+flow:
+	tclsh flow/orfs.tcl main
+
+# LVS of the routed logic: Magic extracts the final GDS and Netgen compares it with the final netlist. 6_final.v
+# leaves out the supply pins, so the netlist is written again with them from the final database.
+flow-lvs:
+	rm -rf $(FLOW_LVS) && mkdir -p $(FLOW_LVS)
+	echo "read_db $(FLOW_RESULTS)/6_final.odb; write_verilog -include_pwr_gnd $(FLOW_LVS)/klavik_ctrl.v" \
+		| openroad -no_init -no_splash -exit > $(FLOW_LVS)/netlist.log 2>&1 || { tail -20 $(FLOW_LVS)/netlist.log; exit 1; }
+	test -s $(FLOW_LVS)/klavik_ctrl.v || { tail -20 $(FLOW_LVS)/netlist.log; exit 1; }
+	cd $(FLOW_LVS) && FLOW_GDS=$(CURDIR)/$(FLOW_RESULTS)/6_final.gds $(MAGIC) $(CURDIR)/flow/extract.tcl < /dev/null \
+		> magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	cd $(FLOW_LVS) && FLOW_NETLIST=klavik_ctrl.v netgen -batch source $(CURDIR)/flow/lvs.tcl > netgen.log 2>&1 \
+		|| { tail -20 netgen.log; exit 1; }
+	grep -A2 "^Final result" $(FLOW_LVS)/comparison.out
+	grep -q "^Final result: Circuits match uniquely" $(FLOW_LVS)/comparison.out
 
 unit: setup
 	$(PY) -m pytest -q

@@ -231,6 +231,17 @@ Lock dropped and came late after the integral path took one more edge
 Relock took 2.38 µs at ss_hot after a shift at the peak of the acquisition limit cycle
    In the CI run of 4cdd103 the relock after −10 °C with the first edge 940 ps late settled after 238 cycles at ss_hot (limit 200), and the same case took 179 at ff_cold. The shift into tracking gear came with the phase 6 to 7 ps off, at the top of the acquisition gear's limit cycle, and with the integrator half a fine unit low. The tracking gear removes a phase offset at about 0.13 ps a cycle, so the phase ran to +16 ps, a run of 32 late decisions dropped the first lock, and the loop fell back to acquisition. The shift into tracking gear now also needs the newest decision to differ from the one before it, where the limit cycle's phase is near zero. The model on the measurements of that CI run, with only this change, gave a worst relock of 111, 144 and 123 cycles (tt, ss_hot, ff_cold) against 138, 238 and 179, and with noise seeds 2 and 3 at most 168 against 234. A longer dwell in acquisition gear (40 to 64 cycles) or a bound on the early count of each half of the window left worst cases of 121 to 359 cycles.
 
+Logic flow
+----------
+
+Figures in this section are from runs of ``flow/orfs.tcl`` on 2026-12-23, timed by OpenSTA, unless another run is named.
+
+early ahead of the loop filter's adjustment adders
+   The flow's synthesis left the adjustment registers 2.44 ns short of setup at ss_100C_1v60 before placement (its netlist with ideal clocks), on a path from early through a select of lock_detect's decoded shift into the correction adders, where the quick synthesis of the same RTL keeps 2.10 ns on early. Yosys's resource sharing (``share``) had merged the two decision candidates' corrections into one behind an early select: in the flow's canonical design early lies in the input cone of ``outcome[0].correction`` after the coarse synthesis, and with ``synth -noshare`` it does not. The flow reads the RTL with its hierarchy kept and purges it before the flattening synthesis, which the quick synthesis does not. The quick synthesis's own script on the RTL read and purged that way gives −3.33 ns on early as well. The flow now synthesises with ``-noshare`` and without the full-adder extraction, which gave 1.18 ns on early and 2.38 ns between registers before placement.
+
+Clock-tree buffers lost from the final SPEF
+   The final report read its own SPEF with 1231 names not found, every one a buffer of the clock trees, which CTS names after in_vec[0] and in_vec[3], so that each name ends in a bus index. The buffers' pins dropped out of the clock nets' parasitics. ``flow/post_cts.tcl`` renames them, and the final report and the slack and power sessions now read the SPEF without a warning.
+
 Model
 -----
 

@@ -139,6 +139,42 @@ outp and outn run as 4 µm metal5 buses 6 µm apart over the whole stack and are
 
 `doc/layout.png` is made by `make layout-png` (`scripts/layout_png.py`, with the Python that carries KLayout's module, `$PYTHON_EXE`).
 
+## Logic flow
+
+The logic (`rtl/`, top klavik_ctrl) is placed and routed on sky130hd by the stock OpenROAD-flow-scripts. `make flow` runs `flow/orfs.tcl`, which calls the flow's make with `flow/config.mk` and `flow/klavik.sdc` and works in `build/flow/main`. Synthesis reads the SystemVerilog through slang and maps against ss_100C_1v60, without yosys's resource sharing and full-adder extraction (`doc/failures.rst`). Every repair times the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners together, with a hold margin of 0.1 ns. The core is 477 µm square at 40% utilisation. The repair after the clock tree runs in `flow/post_cts.tcl`, which reads the constraints again once the tree exists, so that the host bus's delays count from the mean clock arrival at the registers. Every delay carries a late derate of 5%.
+
+| Ports | Constraint | Source |
+|---|---|---|
+| in_vec[0] (clk) | 10 ns clock | the reference |
+| in_vec[3] (fb) | 8 ns clock, asynchronous to clk | the feedback of a band 20% fast during the search, read through Gray synchronisers |
+| in_vec[2] (early) | 0.13 to 0.35 ns after the falling edge at the port | the retime flop's clock-to-q in ngspice, ff_cold into 5 fF to ss_hot into 20 fF |
+| APB and rst_n | 0.2 to 2.0 ns after the mean clock arrival at the registers | host flops on clk, whose dfxtp_1 clock-to-q is 0.20 ns at the fast corner and 0.67 ns at the slow one |
+| band, fine, prop, track, the enables, div_rst_n, div_preset, bias_bypass | settled 5 ns after the reference edge at the port, into 0.36 pF | the heaviest bank gate bus of the extracted osc |
+| prdata, pslverr, gear, handoff, lock, state | 2.0 ns ahead of the host's edge, into 10 fF | host flops on clk |
+
+The figures below are from `signoff sim signoff/klavik.toml flow` of 2026-12-23, run on 68bc8d1 with the flow's files in the work tree and the bench then listed in `signoff/klavik.toml`, and are timed on the routed netlist with the flow's own SPEF (OpenRCX). The bench took 3230 s of CPU and 3234 s of wall time on one core. The slack is the worst over every path group, ports and asynchronous resets included. The cell count and area leave out the fill and tap cells.
+
+| Figure | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_1v80 |
+|---|---|---|---|
+| Setup slack (ns) | 0.507 | 2.877 | |
+| Hold slack (ns) | 0.330 | 0.209 | |
+| Power at 100 MHz (mW) | | | 16.73 |
+
+| Figure | Value |
+|---|---|
+| Detailed router's violations | 0 |
+| LVS of the final GDS in Magic against the final netlist in Netgen | match |
+| Cells | 12897 |
+| Cell area (µm²) | 97958 |
+
+The worst setup path runs from drift_track's first_raw register into loop_filter's adjustment register. In an OpenSTA session on the same routed design the codes settle 4.28 ns after the reference edge at ss_100C_1v60 (band[4], 0.72 ns inside its budget), while the RTL that bench loop runs through d_cosim drives them 10 ps after the edge, so no loop run carries that delay. LVS compares the GDS with the netlist written again from the final database with its supply pins, which `6_final.v` leaves out (`make flow-lvs`).
+
+The power assumes one net in five switching at each reference edge, with the feedback clock at 100 MHz as in lock (`flow/power.tcl`). The flip-flops draw 4.86 mW of it and the two clock trees 4.56 mW. On the same routed design an activity of 0.05 gives 10.5 mW, and OpenSTA's propagation from early alone (0.5 a cycle, every other input still) gives 26.1 mW. `loop.power_mw` still adds the 4 mW estimate for the logic, as in ci10. With this power at typical in its place, the analog part of that row (24.4 mW at tt) would give about 41.1 mW, which is arithmetic and not a run.
+
+`flow/results.json` holds the routed figures. benches/flow_bench.py rewrites it and fails when its power moves by more than 1% or its cell count changes, so that the file must be committed again.
+
+The figures above come from that one run outside CI. Bench flow is not yet a bench of `signoff/klavik.toml`, because its run of 54 minutes on one core would bring CI to about 90 minutes and has not been run inside a whole CI run, so signoff still reports flow_setup, flow_hold and flow_routing as not measured and they stand in `signoff/pending`. Run alone, `python3 benches/flow_bench.py` runs the flow, the slack and power sessions and the LVS, and prints the figures.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine. The first runs bench loop at the typical corner (the settling run and twenty transistor cycles), and the second runs the unit tests and then the whole sign-off:
@@ -148,7 +184,7 @@ make loop
 make test
 ```
 
-`make setup` (which both call) makes a Python virtual environment in `build/venv` with the packages in `requirements.txt`. The machine must provide ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, Verilator, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`. `make test` draws and extracts osc first, then runs `signoff/klavik.toml` and `signoff/osc.toml` side by side. `make loop-full` runs the full transistor settling with the extracted osc at every corner (`make loop-full CORNERS=tt` at one), and `make crossings` runs each block's shortest bench at the crossings of the ranges; both are outside CI.
+`make setup` (which both call) makes a Python virtual environment in `build/venv` with the packages in `requirements.txt`. The machine must provide ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, Verilator, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`. `make test` draws and extracts osc first, then runs `signoff/klavik.toml` and `signoff/osc.toml` side by side. `make flow` runs the logic's flow and `make flow-lvs` the LVS of its last run. `make loop-full` runs the full transistor settling with the extracted osc at every corner (`make loop-full CORNERS=tt` at one), and `make crossings` runs each block's shortest bench at the crossings of the ranges; both are outside CI.
 
 `signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/klavik.toml` runs every bench at the corners of `signoff/klavik.limits.toml` and judges each row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. `signoff sim signoff/klavik.toml BENCH --corner tt` runs one bench at one corner while designing.
 
@@ -165,6 +201,7 @@ make test
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, design failures and plots |
 | `scripts/` | Plots, the crossings, the layout picture and the finger merge of the extracted osc |
+| `flow/` | The logic's flow: its configuration, constraints, tree repair, slack, power and LVS scripts, the routed figures (`results.json`) and the quick synthesis (`quick/`) |
 | `tests/` | Unit tests, test cases and the planted faults |
 
 ## Benches
@@ -176,6 +213,7 @@ make test
 | osc | Two band sweeps of the extracted osc at its corner, tracking bank at its centre code (configuration `signoff/osc.toml`) | coverage_margin_mhz with its three parts, range_low_ghz, range_high_ghz, band_overlap_pct |
 | sampler | fb and fbb from a last div_tspc clocked by the stage before it, with the reference and the retime load as in the analog top, the delay swept over a whole reference period and then around the point where a bang-bang loop would settle, nominal and for each mismatch sample of the sampler, retime and div_tspc | phase_error_ps, ref_skew_ps, offset_ps, and for the record fb_skew_ps |
 | logic | The RTL in Verilator under cocotb around the model's plant, checked against the Python twin every cycle, and the reset test in Icarus | failures, line_coverage_pct, reset_unknowns |
+| flow (outside CI, `python3 benches/flow_bench.py`) | The logic through OpenROAD-flow-scripts on sky130hd (`flow/orfs.tcl`), the slack at each corner and the power at typical on the routed design with the flow's SPEF, and the LVS in Magic and Netgen | setup_slack_ns, hold_slack_ns, route_violations, area_um2, cells, power_mw, lvs_mismatches, and for the record the slack at each corner |
 
 Every simulation is a single-threaded ngspice run in a folder of its own. No deck sets device bypass.
 
