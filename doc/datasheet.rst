@@ -152,7 +152,7 @@ Cold start
    residual of the last count. The divider preset search puts the first feedback edge just after a reference edge,
    and the loop pulls in with the wake gains, settles in acquisition gear, measures the tracking step's fine-code
    equivalent, and shifts to tracking gear. Lock is flagged in tracking gear once a 64-decision window is balanced
-   and the feedback count is exactly right. The model times a cold start from reset to the settled phase at about
+   and a 64-cycle block counts 64 feedback edges, give or take one. The model times a cold start from reset to the settled phase at about
    40 µs (lock_time below).
 
 Tracking
@@ -193,8 +193,8 @@ Every figure below is marked by its source:
   noise, because ngspice's devices are silent in a transient;
 - RTL, routed logic: the logic in simulation, and the logic through the OpenROAD flow.
 
-signoff labels each of its rows "on the schematic" because the configuration of the whole IP is of kind models, but
-its benches simulate the extracted oscillator in place of cells/osc.spice. The corners are tt (27 °C, 1.80 V),
+signoff's own table labels every row of the whole IP "on the schematic". Its benches simulate the extracted
+oscillator in place of cells/osc.spice, and signoff notes that only the other cells run with no layout extracted. The corners are tt (27 °C, 1.80 V),
 ss_hot (105 °C, 1.71 V, high passives) and ff_cold (−40 °C, 1.89 V, low passives).
 
 .. include:: datasheet_figures.rst
