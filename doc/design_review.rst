@@ -298,6 +298,11 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
      - medium
      - Base and residue come from the merged sum only when the integrator did not clamp.
      - Bench logic case "integrator at both ends of the fine bank, with the residue", with the twin compared at every edge.
+   * - R35
+     - The power row added 4 mW for logic routed at 16.73 mW, and the band overlap came from sweeps read before each band settles.
+     - low
+     - Power given as analog plus routed logic, overlap marked as overstated.
+     - None, documents only.
 
 Open after these reviews
 ------------------------

@@ -91,3 +91,47 @@ def test_missing_files_fail(tmp_path):
     (spec / "values.csv").unlink()
     status, _ = run(tmp_path, spec)
     assert status == 1
+
+
+POWER = """
+[[spec]]
+name = "power"
+about = "Supply power in lock"
+figure = "loop.power_mw"
+max = 50
+unit = "mW"
+corners = ["tt"]
+"""
+
+FLOW = '{"commit": "abc1234", "date": "2026-01-02", "power_mw": 16.7278, "uncommitted": []}'
+
+
+def power_folder(tmp_path, log="log: power_mw adds 4.0 mW for the logic, a pessimistic estimate\npower_mw = 28.37\n"):
+    spec = folder(tmp_path, table=TABLE + "| Supply power in lock | at most 50 | 28.37 | mW | tt | 28.37 | 28.37 | met |\n",
+                  values=VALUES + "power,tt,28.37,mW,schematic\n")
+    (tmp_path / "limits.toml").write_text(LIMITS + POWER)
+    (spec / "loop" / "tt").mkdir(parents=True)
+    (spec / "loop" / "tt" / "command.log").write_text(log)
+    (tmp_path / "results.json").write_text(FLOW)
+    return spec
+
+
+def run_power(tmp_path, spec):
+    out = tmp_path / "figures.rst"
+    status = tables.main(["--spec", str(spec), "--limits", str(tmp_path / "limits.toml"), "--run", "run X",
+                          "--flow", str(tmp_path / "results.json"), "--out", str(out)])
+    return status, out.read_text() if out.exists() else ""
+
+
+def test_power_takes_the_routed_logic(tmp_path):
+    status, text = run_power(tmp_path, power_folder(tmp_path))
+    assert status == 0
+    power = next(line for line in text.splitlines() if line.startswith("power"))
+    assert power.split()[5] == "41.1"
+    assert "28.37" not in power
+    assert "24.37 mW" in text and "16.73 mW" in text and "2026-01-02 on abc1234" in text
+
+
+def test_power_without_the_estimate_line_fails(tmp_path):
+    status, _ = run_power(tmp_path, power_folder(tmp_path, log="power_mw = 28.37\n"))
+    assert status == 1

@@ -20,7 +20,7 @@ The oscillator osc is drawn (see "Layout" below), and every bench that uses it s
 |---|---|---|---|---|---|
 | Lowest frequency (GHz) | at most 3.12 | 3.021 | 2.974 | 3.058 | extracted osc, ci10 |
 | Highest frequency (GHz) | at least 3.28 | 3.361 | 3.363 | 3.351 | extracted osc, ci10 |
-| Least band overlap (% of a fine span) | at least 10 | 52.9 | 49.0 | 57.1 | extracted osc, ci10 |
+| Least band overlap (% of a fine span) | at least 10 | 52.9 | 49.0 | 57.1 | extracted osc, ci10, from stepped sweeps that read each band before it settles, which overstates the overlap |
 | Range covered, least margin (MHz) | at least 0 | 9.21 | 8.31 | 10.08 | extracted osc, osc run of ci10 |
 | Start-up margin, least and largest over every band | 2 to 3 at ss_hot | 2.62, 2.99 | 2.27, 2.49 | 2.86, 3.44 | extracted osc, ci10 |
 | Varactor branch Q | at least 40 | 155 | 170 | 139 | extracted osc, ci10 |
@@ -35,7 +35,7 @@ The oscillator osc is drawn (see "Layout" below), and every bench that uses it s
 | Decisions or corrections of the wrong sign | 0 | 0 | 0 | 0 | transistor run with the extracted osc, ci10 |
 | Duty cycle at the serializer input (%) | 47 to 53 | 50.01 | 50.01 | 50.01 | transistor run with the extracted osc, ci10 |
 | Swing at the serializer input (mV) | at least 500 | 890 | 928 | 763 | transistor run with the extracted osc, ci10 |
-| Power, with 4 mW for the logic (mW) | at most 50 at tt | 28.4 | 24.7 | 30.0 | transistor run with the extracted osc, ci10 |
+| Power in lock, analog blocks and routed logic (mW) | at most 50 at tt | 41.1 | | | sum of the transistor run's analog power with the extracted osc (24.4 mW, ci10) and the routed logic's 16.73 mW with one net in five switching (flow run of 2026-12-23, see "Logic flow"), not one run |
 | Cold-start lock (µs) | at most 50 | 39.2 | 39.3 | 41.2 | model fed by the extracted osc, ci10 |
 | Relock after standby with ±10 °C (µs) | at most 2 | 1.11 | 1.44 | 1.23 | model fed by the extracted osc, ci10 |
 | Cycle slips and lock-flag drops through the temperature ramps | 0 | 0 | 0 | 0 | model fed by the extracted osc, ci10 |
@@ -45,7 +45,7 @@ The oscillator osc is drawn (see "Layout" below), and every bench that uses it s
 | Standby current (µA), stretch | at most 20 | **79.2** | **70.3** | **91.4** | whole analog top with the extracted osc, standby run of bench blocks, ci10 (see "Standby current") |
 | Bench logic failures, line coverage, reset unknowns | 0, at least 90%, 0 | 0, 97.13%, 0 | | | RTL in Verilator and Icarus, ci10 |
 
-Every binding row of the specification is met at every corner in ci10 except the three rows of the logic's flow (flow_setup, flow_hold, flow_routing), whose bench is not yet run in CI (see "Logic flow"). The stretch row of the standby current is missed. The transistor run decides both signs in both halves at every corner (tt EELLLLEEEELLLLLLLLLLLEE, ss_hot EEELEELEELLLLLLLLLLLLEE, ff_cold LEEEEEEEEELLLLLLLLLLEEE, the step at the eleventh edge), and the planted inverted_prop fails decision_sign at every corner. The worst relock is the wake with the first edge 940 ps late after +10 °C at ss_hot (144 cycles), and the lock flag follows within 165 cycles in every relock case.
+Every binding row of the specification is met at every corner in ci10 except the three rows of the logic's flow (flow_setup, flow_hold, flow_routing), whose bench is not yet run in CI (see "Logic flow"). signoff judges the power row on `loop.power_mw`, which still adds a 4 mW estimate for the logic in place of the routed logic's power (28.4 mW at tt in ci10), and `flow-power` stands in `signoff/pending` until the row takes the flow's figure. The stretch row of the standby current is missed. The transistor run decides both signs in both halves at every corner (tt EELLLLEEEELLLLLLLLLLLEE, ss_hot EEELEELEELLLLLLLLLLLLEE, ff_cold LEEEEEEEEELLLLLLLLLLEEE, the step at the eleventh edge), and the planted inverted_prop fails decision_sign at every corner. The worst relock is the wake with the first edge 940 ps late after +10 °C at ss_hot (144 cycles), and the lock flag follows within 165 cycles in every relock case.
 
 The bias reference's noise at the tail node and the tank's own sources, from the model's phase noise by source (estimates from simulated device noise, extracted osc, ci10, the same figures as ci8), in dBc/Hz:
 
@@ -73,7 +73,7 @@ The schematic no longer carries estimated wire loads, so its range lies about 10
 | Proportional (MHz) | 0.060 | 0.049 | 0.061 |
 | Tracking (MHz, least to greatest) | 3.61 to 4.83 | 3.69 to 4.95 | 3.57 to 4.78 |
 
-The band sweeps read each band 2 ns after its step, while the tail current that the band trims is still settling, so the coarse steps above carry a few megahertz of error in the sweep's direction. The model therefore takes its group steps from the detail runs on band 16. The band sweeps run with the tail filter bypassed, as the band search does.
+The band sweeps read each band 2 ns after its step, while the tail current that the band trims is still settling, so the coarse steps above carry a few megahertz of error in the sweep's direction. The model therefore takes its group steps from the detail runs on band 16. The sweep at fine 0 steps the bands upward and the one at fine 64 downward, so the error widens the band overlaps given above, and they are overstated. The band sweeps run with the tail filter bypassed, as the band search does.
 
 The start transient of bench blocks (ci10) runs from the bias enable with the bypass closed, opens the switch 320 ns later, when a wake would release the divider, and runs 200 ns further. After the opening the frequency holds within a tenth of a fine step after 0 ns at tt and ss_hot and 10 ns at ff_cold (start_hold_ns), and moves by −0.008, −0.006 and −0.038 MHz at most (start_open_drift_mhz). Before the opening it settles from its start by 2.25, 7.33 and −0.42 MHz (start_drift_mhz), which the model carries into cold start and wake. The model's fitted drift at the codes of the lock from −40 to 105 °C is 6.9 MHz at tt, 8.9 at ss_hot and 26.0 at ff_cold, 1.6 to 6.2 tracking steps (ci10).
 
@@ -85,7 +85,7 @@ The start transient of bench blocks (ci10) runs from the bias enable with the by
 
 ![Lock transient, settling run and model](doc/lock_transient.png)
 
-`doc/datasheet.rst` is the IP's reference manual: pins, registers, operating modes, and every figure at every corner with its source, in tables that `scripts/datasheet_tables.py` writes into `doc/datasheet_figures.rst` from the spec/table.md and spec/values.csv of a signoff run (`build/venv/bin/python scripts/datasheet_tables.py --spec build/signoff/klavik/spec --run NAME`).
+`doc/datasheet.rst` is the IP's reference manual: pins, registers, operating modes, and every figure at every corner with its source, in tables that `scripts/datasheet_tables.py` writes into `doc/datasheet_figures.rst` from the spec/table.md and spec/values.csv of a signoff run and the routed logic's `flow/results.json` (`build/venv/bin/python scripts/datasheet_tables.py --spec build/signoff/klavik/spec --run NAME`).
 
 `scripts/plots.py` and `scripts/model_plots.py` make the plots from a blocks and a loop run (`make plots`). The tuning curves and the phase noise were drawn from the blocks run of ci10 at tt, on the extracted osc with the tail-gate filter. The lock transient was drawn from the loop bench's trace at tt in ci10: the settling run (stand-in oscillator and divider fitted to the extracted osc) with the model from the same start, and the transistor run's 13 ps phase step (whole analog top on transistors with the extracted osc) with the model from the same state.
 
@@ -169,7 +169,7 @@ The figures below are from `signoff sim signoff/klavik.toml flow` of 2026-12-23,
 
 The worst setup path runs from drift_track's first_raw register into loop_filter's adjustment register. In an OpenSTA session on the same routed design the codes settle 4.28 ns after the reference edge at ss_100C_1v60 (band[4], 0.72 ns inside its budget), while the RTL that bench loop runs through d_cosim drives them 10 ps after the edge, so no loop run carries that delay. LVS compares the GDS with the netlist written again from the final database with its supply pins, which `6_final.v` leaves out (`make flow-lvs`).
 
-The power assumes one net in five switching at each reference edge, with the feedback clock at 100 MHz as in lock (`flow/power.tcl`). The flip-flops draw 4.86 mW of it and the two clock trees 4.56 mW. On the same routed design an activity of 0.05 gives 10.5 mW, and OpenSTA's propagation from early alone (0.5 a cycle, every other input still) gives 26.1 mW. `loop.power_mw` still adds the 4 mW estimate for the logic, as in ci10. With this power at typical in its place, the analog part of that row (24.4 mW at tt) would give about 41.1 mW, which is arithmetic and not a run.
+The power assumes one net in five switching at each reference edge, with the feedback clock at 100 MHz as in lock (`flow/power.tcl`). The flip-flops draw 4.86 mW of it and the two clock trees 4.56 mW. On the same routed design an activity of 0.05 gives 10.5 mW. The power row of the results table adds the 16.73 mW to the loop run's analog power.
 
 `flow/results.json` holds the routed figures. benches/flow_bench.py rewrites it and fails when its power moves by more than 1% or its cell count changes, so that the file must be committed again.
 
