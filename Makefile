@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 FLOW_RESULTS := build/flow/main/results/sky130hd/klavik_ctrl/main
 FLOW_LVS := build/flow/main/lvs
 
-.PHONY: setup test unit layout extracted layout-png osc loop loop-full blocks sampler logic crossings plots timing-quick \
+.PHONY: setup test unit layout extracted layout-png osc loop loop-full sampler logic crossings plots timing-quick \
 	flow flow-lvs clean
 
 setup: $(VENV)/.done
@@ -39,7 +39,7 @@ layout-png: layout
 osc: setup extracted
 	signoff sim signoff/osc.toml osc --corner tt
 
-# bench loop at typical: the settling run and twenty transistor cycles
+# bench loop at typical: the blocks, the model, the settling run and the transistor run
 loop: setup
 	signoff sim signoff/klavik.toml loop --corner tt
 
@@ -47,9 +47,6 @@ loop: setup
 # or at those given (make loop-full CORNERS=tt), outside CI
 loop-full: setup extracted
 	$(PY) benches/loop_full.py $(CORNERS) --oscillator build/extracted/osc_fingers.spice
-
-blocks: setup
-	signoff sim signoff/klavik.toml blocks --corner tt
 
 logic: setup
 	signoff sim signoff/klavik.toml logic --corner tt
@@ -100,7 +97,7 @@ unit: setup
 
 plots: setup
 	$(PY) scripts/plots.py
-	$(PY) scripts/model_plots.py --blocks build/signoff/klavik/spec/blocks/tt/model --loop build/signoff/klavik/spec/loop/tt
+	$(PY) scripts/model_plots.py --blocks build/signoff/klavik/spec/loop/tt/blocks/model --loop build/signoff/klavik/spec/loop/tt
 
 clean:
 	rm -rf build

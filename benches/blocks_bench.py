@@ -52,7 +52,7 @@ def sampler_and_noise(corner, folder):
     """The sampler's static phase error, then its timing noise for the model, which takes the sampler's offset."""
     sampler = sampler_bench.phase_error(corner, folder / "sampler")
     noise = sampler_noise.timing_noise(corner, folder / "model_benches" / "sampler")
-    return sampler, {"offset_s": sampler["offset_ps"] * 1e-12, **noise}
+    return sampler, {"offset_s": sampler["threshold_ps"] * 1e-12, **noise}
 
 
 def run(corner):
@@ -104,7 +104,7 @@ def run(corner):
     for name in ("startup_margin", "startup_margin_max", "tank_q", "varactor_q", "varactor_step_q"):
         figures[name] = tank["figures"][name]
     figures["nominal_ref_skew_ps"] = sampler["ref_skew_ps"]
-    figures["nominal_sampler_offset_ps"] = sampler["offset_ps"]
+    figures["nominal_sampler_offset_ps"] = sampler["threshold_ps"]
     figures["standby_ua"] = results["standby"][0]["figures"]["standby_ua"]
 
     for name, cost in tuning["cost"].items():

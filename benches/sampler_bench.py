@@ -268,7 +268,7 @@ def phase_error(corner, folder):
     say(f"fb rise minus fbb fall at {corner.name} ({devices}): {pair_skew * 1e12:+.2f} ps at the 50% crossings, "
         f"20 to 80% in {fb_rise * 1e12:.1f} ps (fb) and {fbb_fall * 1e12:.1f} ps (fbb)")
     supply = -measure.average(table["time"], table["i(vdd)"], reference[0], reference[-1])
-    return {"phase_error_ps": abs(offset) * 1e12, "offset_ps": offset * 1e12, "ref_skew_ps": path_skew * 1e12,
+    return {"phase_error_ps": abs(offset) * 1e12, "threshold_ps": offset * 1e12, "ref_skew_ps": path_skew * 1e12,
             "fb_skew_ps": pair_skew * 1e12, "sampler_ma": supply * 1e3}
 
 

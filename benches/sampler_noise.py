@@ -155,7 +155,7 @@ def measure_sampler(corner, folder, offset_s=None):
     folder = Path(folder)
     noise = timing_noise(corner, folder)
     if offset_s is None:
-        offset_s = sampler_bench.phase_error(corner, folder / "offset")["offset_ps"] * 1e-12
+        offset_s = sampler_bench.phase_error(corner, folder / "offset")["threshold_ps"] * 1e-12
     return {"offset_s": offset_s, **noise}
 
 

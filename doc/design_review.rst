@@ -227,7 +227,7 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
      - With nominal devices the whole detector decides late above −12.5 ps (tt, ff_cold) and −14.5 to −19.5 ps (ss_hot), because fbb falls 9 to 12 ps ahead of fb. The sampler bench drives fb and fbb from ideal complementary sources, so static_phase_error leaves that offset out.
      - high
      - fb and fbb leave the last div_tspc within 2 ps of each other at every corner. The sampler bench drives them from that stage, with div_tspc among its cells, and the nominal detector offset stays within ±5 ps.
-     - Bench sampler: static_phase_error over 30 samples with fb and fbb from a last div_tspc, which is among the bench's cells, and the nominal threshold and skew (offset_ps, fb_skew_ps). Bench loop: detector_threshold_ps and fbb_skew_ps from its threshold run on the transistor divider, at every corner.
+     - Bench sampler: static_phase_error over 30 samples with fb and fbb from a last div_tspc, which is among the bench's cells, and the nominal threshold and skew (threshold_ps, judged as detector_threshold at every corner, and fb_skew_ps). Bench loop: detector_threshold_ps and fbb_skew_ps from its threshold run on the transistor divider, at every corner.
    * - R21
      - model_agreement compares the model with the settling run, whose oscillator and divider are the model's own linear fit, so it reads 0% at every corner.
      - high
@@ -298,11 +298,6 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
      - medium
      - Base and residue come from the merged sum only when the integrator did not clamp.
      - Bench logic case "integrator at both ends of the fine bank, with the residue", with the twin compared at every edge.
-   * - R35
-     - The power row added 4 mW for logic routed at 16.73 mW, and the band overlap came from sweeps read before each band settles.
-     - low
-     - Power given as analog plus routed logic, overlap marked as overstated.
-     - None, documents only.
 
 Open after these reviews
 ------------------------

@@ -1,4 +1,5 @@
-"""The model's figures for bench blocks: lock, relock, temperature ramps, jitter, bandwidth, spur, phase noise."""
+"""The model's figures for bench loop's blocks part: lock, relock, temperature ramps, jitter, bandwidth, spur,
+phase noise."""
 
 import concurrent.futures
 import dataclasses
@@ -341,7 +342,7 @@ def figures(measurements, folder, log=print, ramps=True):
     folder.mkdir(parents=True, exist_ok=True)
     started = time.process_time()
     parameters = CornerParameters.from_measurements(
-        measurements, generated_by=f"model.blocks from the measurements of bench blocks in {folder}")
+        measurements, generated_by=f"model.blocks from the measurements of bench loop's blocks part in {folder}")
     parameters.save(folder / "parameters.json")
     found, record = {}, {"corner": parameters.corner, "failures": {}}
 

@@ -2,7 +2,7 @@
 """Writes tests/cases/corner_{tt,ss_hot,ff_cold}.json, the corner parameters that the RTL bench and the model's
 tests run on.
 
-With --run, each file is copied from the parameters.json that bench blocks wrote at that corner. Without it the
+With --run, each file is copied from the parameters.json that bench loop's blocks part wrote at that corner. Without it the
 files are built from the group steps of the last sign-off run, with the noise, divider and sampler sections that
 the model's benches wrote (--measured) and stated placeholder values for the rest. With --tail-filter, the files
 already there get the tail-gate filter on their bias source (tail_filter), since the measured sections were taken

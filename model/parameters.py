@@ -173,7 +173,7 @@ class CornerParameters:
 
     @classmethod
     def from_measurements(cls, measurements, generated_by=""):
-        """From the blocks bench's dicts: oscillator, noise, divider and sampler."""
+        """From the dicts of bench loop's blocks part: oscillator, noise, divider and sampler."""
         if not isinstance(measurements, dict):
             raise ParameterError("the measurements must be a dict")
         missing = [key for key in ("oscillator", "noise", "divider", "sampler") if key not in measurements]

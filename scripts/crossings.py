@@ -65,7 +65,7 @@ def divider(corner, folder):
 
 def sampler(corner, folder):
     figures = sampler_bench.phase_error(corner, folder / "sampler")
-    return {key: figures[key] for key in ("phase_error_ps", "offset_ps", "ref_skew_ps")}
+    return {key: figures[key] for key in ("phase_error_ps", "threshold_ps", "ref_skew_ps")}
 
 
 def crossing(name, folder, oscillator):

@@ -11,44 +11,46 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
-# where each figure comes from, by the bench figure that a row reads
+# where each row's figure comes from
 SOURCES = {
-    "blocks.osc_fmin_ghz": "extracted",
-    "blocks.osc_fmax_ghz": "extracted",
-    "blocks.band_overlap_pct": "extracted",
-    "blocks.startup_margin": "extracted",
-    "blocks.startup_margin_max": "extracted",
-    "blocks.varactor_q": "extracted",
-    "blocks.tank_q": "extracted",
-    "blocks.stress_v": "extracted",
-    "blocks.div_margin_pct": "schematic",
-    "blocks.standby_ua": "extracted osc, schematic blocks",
-    "blocks.jitter_ps": "model",
-    "blocks.lock_us": "model",
-    "blocks.relock_us": "model",
-    "blocks.ramp_slips": "model",
-    "blocks.ref_spur_dbc": "model",
-    "blocks.bw_mhz": "model",
-    "blocks.pn_1mhz_dbc": "model",
-    "sampler.phase_error_ps": "schematic",
-    "loop.lock_spread_ps": "model stand-ins, schematic detector",
-    "loop.model_err_pct": "model against extracted osc, schematic blocks",
-    "loop.duty_pct": "extracted osc, schematic blocks",
-    "loop.out_swing_mv": "extracted osc, schematic blocks",
-    "loop.power_mw": "extracted osc, schematic blocks",
-    "loop.count_errors": "extracted osc, schematic blocks",
-    "loop.sign_errors": "extracted osc, schematic blocks",
-    "logic.failures": "RTL",
-    "logic.reset_unknowns": "RTL",
-    "logic.line_coverage_pct": "RTL",
-    "flow.setup_slack_ns": "routed logic",
-    "flow.hold_slack_ns": "routed logic",
-    "flow.route_violations": "routed logic",
+    "range_low": "extracted",
+    "range_high": "extracted",
+    "band_overlap": "extracted",
+    "startup_margin": "extracted",
+    "startup_margin_high": "extracted",
+    "varactor_q": "extracted",
+    "tank_q": "extracted",
+    "device_stress": "extracted",
+    "divider_margin": "schematic",
+    "standby_current": "extracted osc, schematic blocks",
+    "jitter": "model",
+    "lock_time": "model",
+    "relock_time": "model",
+    "ramp_slips": "model",
+    "ref_spur": "model",
+    "bandwidth": "model",
+    "phase_noise_1mhz": "model",
+    "static_phase_error": "schematic",
+    "detector_threshold": "schematic",
+    "lock_typical": "model stand-ins, schematic detector",
+    "lock": "model stand-ins, schematic detector",
+    "model_agreement": "model against extracted osc, schematic blocks",
+    "duty_cycle": "extracted osc, schematic blocks",
+    "output_swing": "extracted osc, schematic blocks",
+    "power": "extracted osc, schematic blocks",
+    "divide_count": "extracted osc, schematic blocks",
+    "decision_sign": "extracted osc, schematic blocks",
+    "logic_bench": "RTL",
+    "logic_reset": "RTL",
+    "logic_coverage": "RTL",
+    "flow_setup": "routed logic",
+    "flow_hold": "routed logic",
+    "flow_routing": "routed logic",
 }
 
 
-OVERLAP_NOTE = ("The band_overlap row comes from the stepped band sweeps of bench blocks, which read each band 2 ns "
-                "after its step, before it settles, and this overstates the overlap.")
+OVERLAP_NOTE = ("The band_overlap row comes from two stepped band sweeps, which read each band 2 ns after its step, "
+                "before it settles, and this overstates the overlap.")
 
 
 class TableError(RuntimeError):
@@ -195,16 +197,16 @@ def render(rows, table, values, run, spec, flow):
         entry = table.get(row["about"])
         if entry is None:
             raise TableError(f"table.md has no row for {row['name']} ({row['about']})")
-        source = SOURCES.get(row["figure"])
+        source = SOURCES.get(row["name"])
         if source is None:
-            raise TableError(f"no source is listed for {row['figure']}")
+            raise TableError(f"no source is listed for {row['name']}")
         status = entry["status"].replace(" on the schematic", "").replace(" (stretch)", "")
         cells = corner_cells(row, values, entry, spec)
-        if row["figure"] == "loop.power_mw":
+        if row["name"] == "power":
             cells, note = power_row(values, spec, flow)
             source, status = f"{source}, routed logic", "sum of two runs"
             notes.append(note)
-        if row["figure"] == "blocks.band_overlap_pct":
+        if row["name"] == "band_overlap":
             notes.append(OVERLAP_NOTE)
         line = [row["name"], entry["unit"], entry["limit"], *cells, source, status]
         (stretch if row.get("stretch") else binding).append(line)

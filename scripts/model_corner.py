@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Runs the model at one corner from a case file: every figure of bench blocks, or the two ramps alone with one
-source or noise kind taken out."""
+"""Runs the model at one corner from a case file: every figure of bench loop's blocks part, or the two ramps alone
+with one source or noise kind taken out."""
 
 import argparse
 import sys

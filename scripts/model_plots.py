@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Makes doc/phase_noise.png from the model's record of a blocks run, and doc/lock_transient.png from a loop run's
-trace: the settling run and the transistor run's phase step, each with the model's response from the same start."""
+"""Makes doc/phase_noise.png from the model's record of bench loop's blocks part, and doc/lock_transient.png from
+bench loop's trace: the settling run and the transistor run's phase step, each with the model's response from the
+same start."""
 
 import argparse
 import json
@@ -106,7 +107,7 @@ def lock_transient(run, output):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--blocks", help="run folder of bench blocks, holding the model's model.json")
+    parser.add_argument("--blocks", help="model folder of bench loop's blocks part, holding model.json")
     parser.add_argument("--loop", help="run folder of bench loop holding trace.json (" + ", ".join(TRACE_KEYS) + ")")
     parser.add_argument("--doc", default=ROOT / "doc", type=Path, help="folder for the PNGs")
     arguments = parser.parse_args()

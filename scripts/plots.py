@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Makes doc/tuning_curves.png from the blocks run of one corner. scripts/model_plots.py makes the lock transient
-and the phase noise by source."""
+"""Makes doc/tuning_curves.png from the blocks part of bench loop at one corner. scripts/model_plots.py makes the
+lock transient and the phase noise by source."""
 
 import argparse
 import json
@@ -54,7 +54,7 @@ def tuning(path, output):
     groups.set(xlabel="code", ylabel="frequency change (MHz)", title="fine and tracking banks")
     groups.legend()
 
-    figure.suptitle(f"Oscillator tuning curves, {source}, bench blocks at {data['corner']}")
+    figure.suptitle(f"Oscillator tuning curves, {source}, bench loop at {data['corner']}")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -63,7 +63,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
-    tuning(newest(f"*/spec/blocks/{arguments.corner}/tuning.json"), ROOT / "doc/tuning_curves.png")
+    tuning(newest(f"*/spec/loop/{arguments.corner}/blocks/tuning.json"), ROOT / "doc/tuning_curves.png")
 
 
 if __name__ == "__main__":

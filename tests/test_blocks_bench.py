@@ -41,7 +41,7 @@ def stubs(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks_bench.noise_bench, "measure_noise", stub("noise", {"frequency_hz": 3.2e9}))
     monkeypatch.setattr(blocks_bench.divider_bench, "measure_divider", stub("model_divider", {"jitter_s": 1e-13}))
     monkeypatch.setattr(blocks_bench.sampler_bench, "phase_error",
-                        stub("sampler", {"offset_ps": 2.0, "ref_skew_ps": 5.0}))
+                        stub("sampler", {"threshold_ps": 2.0, "ref_skew_ps": 5.0}))
     monkeypatch.setattr(blocks_bench.sampler_noise, "timing_noise", stub("sampler_noise", {"noise_s": 3e-13}))
     monkeypatch.setattr(blocks_bench.tank_bench, "tank_figures", stub("tank", tank, after_model=True))
     monkeypatch.setattr(blocks_bench.divider_bench, "max_input_ghz", stub("divider", 8.0, after_model=True))

@@ -177,7 +177,7 @@ The figures above come from that one run outside CI. Bench flow is not yet a ben
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. The first runs bench loop at the typical corner (the settling run and twenty transistor cycles), and the second runs the unit tests and then the whole sign-off:
+Two commands do all the set-up on a fresh machine. The first runs bench loop at the typical corner (every block, the model, the settling run and the transistor run), and the second runs the unit tests and then the whole sign-off:
 
 ```
 make loop
@@ -208,10 +208,9 @@ make test
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| blocks | Tuning in short stepped transients at −40, 27 and 105 °C, the start transient from bias enable through the opening of the tail filter's bypass, start-up margin over every band, tank and varactor Q from one AC deck, the divider's highest input, the sampler's static phase error, the whole analog top in standby, the model's noise (with the tail node's spectrum), divider and sampler measurements, then the model | range, overlap, group steps, stress_v, start_hold_ns, start_open_drift_mhz, start-up margin, tank_q, varactor_q, div_margin_pct, standby_ua, and the model's lock_us, relock_us, ramp_slips (ramp_cycle_slips and ramp_lock_drops apart), jitter_ps, bw_mhz, ref_spur_dbc, pn_1mhz_dbc, bias_margin_db |
-| loop | A short code sweep that fits the stand-ins, a threshold run of the transistor divider and detector clocked from the stand-in oscillator, the settling run (behavioural oscillator and dividers, transistor sampler and retime, the RTL through d_cosim) from 60 ps, and 23 cycles of the whole analog top on transistors started in lock: ten in tracking gear from the threshold run's threshold, then thirteen after a 13 ps reference phase step on test gains of one prop unit and 0.1 MHz a cycle of integral, which the model is compared with | lock_spread_ps, model_err_pct, duty_pct, out_swing_mv, power_mw, count_errors, sign_errors, and for the record detector_threshold_ps and fbb_skew_ps |
+| loop | Two parts side by side, each a process of its own (`benches/klavik.py`). The blocks part: tuning in short stepped transients at −40, 27 and 105 °C, the start transient from bias enable through the opening of the tail filter's bypass, start-up margin over every band, tank and varactor Q from one AC deck, the divider's highest input, the sampler's static phase error, the whole analog top in standby, the model's noise (with the tail node's spectrum), divider and sampler measurements, then the model. The chain: a short code sweep that fits the stand-ins, a threshold run of the transistor divider and detector clocked from the stand-in oscillator, the settling run (behavioural oscillator and dividers, transistor sampler and retime, the RTL through d_cosim) from 60 ps, and 23 cycles of the whole analog top on transistors started in lock: ten in tracking gear from the threshold run's threshold, then thirteen after a 13 ps reference phase step on test gains of one prop unit and 0.1 MHz a cycle of integral, which the model is compared with | range, overlap, group steps, stress_v, start_hold_ns, start_open_drift_mhz, start-up margin, tank_q, varactor_q, div_margin_pct, standby_ua, and the model's lock_us, relock_us, ramp_slips (ramp_cycle_slips and ramp_lock_drops apart), jitter_ps, bw_mhz, ref_spur_dbc, pn_1mhz_dbc, bias_margin_db, lock_spread_ps, model_err_pct, duty_pct, out_swing_mv, power_mw, count_errors, sign_errors, and for the record detector_threshold_ps and fbb_skew_ps |
 | osc | Two band sweeps of the extracted osc at its corner, tracking bank at its centre code (configuration `signoff/osc.toml`) | coverage_margin_mhz with its three parts, range_low_ghz, range_high_ghz, band_overlap_pct |
-| sampler | fb and fbb from a last div_tspc clocked by the stage before it, with the reference and the retime load as in the analog top, the delay swept over a whole reference period and then around the point where a bang-bang loop would settle, nominal and for each mismatch sample of the sampler, retime and div_tspc | phase_error_ps, ref_skew_ps, offset_ps, and for the record fb_skew_ps |
+| sampler | fb and fbb from a last div_tspc clocked by the stage before it, with the reference and the retime load as in the analog top, the delay swept over a whole reference period and then around the point where a bang-bang loop would settle, nominal and for each mismatch sample of the sampler, retime and div_tspc | phase_error_ps, threshold_ps, ref_skew_ps, and for the record fb_skew_ps |
 | logic | The RTL in Verilator under cocotb around the model's plant, checked against the Python twin every cycle, and the reset test in Icarus | failures, line_coverage_pct, reset_unknowns |
 | flow (outside CI, `python3 benches/flow_bench.py`) | The logic through OpenROAD-flow-scripts on sky130hd (`flow/orfs.tcl`), the slack at each corner and the power at typical on the routed design with the flow's SPEF, and the LVS in Magic and Netgen | setup_slack_ns, hold_slack_ns, route_violations, area_um2, cells, power_mw, lvs_mismatches, and for the record the slack at each corner |
 
