@@ -14,7 +14,7 @@ Klavik is a 3.2 GHz transmit clock IP for the serializer of a 6.4 Gb/s half-rate
 
 ## Results
 
-The oscillator osc is drawn (see "Layout" below), and every bench that uses it simulates its extracted netlist. The other analog blocks are still schematics, and the long runs use the phase-domain model. Each figure below names its source and run. "ci10" is the CI run of 2026-12-23 on a clean clone of 68bc8d1 (`bash .ci/run`, 8 cores, empty HOME). The osc run is `signoff run signoff/osc.toml` in ci10, on the extracted netlist of the committed layout. Rows still open are listed in `signoff/pending`.
+The oscillator osc is drawn (see "Layout" below), and every bench that uses it simulates its extracted netlist. The other analog blocks are still schematics, and the long runs use the phase-domain model. Each figure below names its source and run. "ci10" is the CI run of 2026-12-23 on a clean clone of 68bc8d1 (`bash .ci/run`, 8 cores, empty HOME). The osc run is `signoff run signoff/osc.toml` in ci10, on the extracted netlist of the committed layout. "ci12" is `bash .ci/run` on a clean clone of cd70496 (2026-12-24, 8 cores, empty HOME), the first run with bench blocks merged into bench loop, stopped after its spec group (see "CI"). Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The oscillator osc is drawn (see "Layout" below), and every bench that uses it s
 | Divider margin above the highest frequency (%) | at least 10 | 138 | 108 | 139 | schematic divider against the extracted osc, ci10 |
 | Largest device voltage (V), stretch | at most 1.95 | 1.834 | 1.742 | 1.922 | extracted osc, ci10 |
 | Static phase error, worst of 30 samples (ps) | at most 20 | 5.69 | | | schematic, sampler bench with the last div_tspc, ci10 |
-| Whole detector's threshold, nominal devices (ps) | within ±5 | +1.51 | −0.06 | −4.19 | schematic divider and detector, loop bench's threshold run, ci10 |
+| Whole detector's threshold, nominal devices (ps) | within ±5 | −0.08 | +0.66 | −3.73 | schematic, sampler bench, ci12 (the loop bench's threshold run gave +1.51, −0.06 and −4.19 in ci10) |
 | fbb against fb at half the supply (ps) | within 2 | −0.22 | +1.51 | −1.27 | schematic last div_tspc, loop bench's threshold run, ci10 |
 | Lock spread over the last 20 cycles (ps) | at most 15 | 4.94 | 6.15 | 3.94 | settling run fitted to the extracted osc, ci10 |
 | Model against the transistor run's phase step, first zero crossing (%) | at most 20 | 1.95 | 1.78 | 0.91 | model and transistor run with the extracted osc, ci10 |
@@ -87,7 +87,7 @@ The start transient of bench blocks (ci10) runs from the bias enable with the by
 
 `doc/datasheet.rst` is the IP's reference manual: pins, registers, operating modes, and every figure at every corner with its source, in tables that `scripts/datasheet_tables.py` writes into `doc/datasheet_figures.rst` from the spec/table.md and spec/values.csv of a signoff run and the routed logic's `flow/results.json` (`build/venv/bin/python scripts/datasheet_tables.py --spec build/signoff/klavik/spec --run NAME`).
 
-`scripts/plots.py` and `scripts/model_plots.py` make the plots from a blocks and a loop run (`make plots`). The tuning curves and the phase noise were drawn from the blocks run of ci10 at tt, on the extracted osc with the tail-gate filter. The lock transient was drawn from the loop bench's trace at tt in ci10: the settling run (stand-in oscillator and divider fitted to the extracted osc) with the model from the same start, and the transistor run's 13 ps phase step (whole analog top on transistors with the extracted osc) with the model from the same state.
+`scripts/plots.py` and `scripts/model_plots.py` make the plots from a run of bench loop, its blocks part and its chain (`make plots`). The tuning curves and the phase noise were drawn from the blocks run of ci10 at tt, on the extracted osc with the tail-gate filter. The lock transient was drawn from the loop bench's trace at tt in ci10: the settling run (stand-in oscillator and divider fitted to the extracted osc) with the model from the same start, and the transistor run's 13 ps phase step (whole analog top on transistors with the extracted osc) with the model from the same state.
 
 ## Tail bias
 
@@ -220,4 +220,6 @@ Every simulation is a single-threaded ngspice run in a folder of its own. No dec
 
 `bash .ci/run` checks the tools, runs `make test` and prints `signoff/pending` and its wall time.
 
-The CI run ci10 (2026-12-23, clean clone of 68bc8d1, empty HOME, 8 cores) took **67 min 18 s** of wall time against a budget of 30 minutes, and ended SIGNOFF OPEN for `signoff/klavik.toml` (spec 24 of 27 rows, the three misses being the flow rows, which are pending; faults 3 of 3) and SIGNOFF PASS for `signoff/osc.toml`. The spec group took 2334 s and the faults 1623 s. The blocks bench took 2220 to 2495 s of ngspice CPU a corner and the loop bench 1194 to 1418 s of wall time. The machine was not otherwise idle: a one-core run of the logic's OpenROAD flow ran beside the whole of ci10, so ci10 overstates CI's own time. Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), ranked sampler and osc, then loop, then blocks, so the benches that signoff starts side by side never run more simulations than cores. Earlier runs took 59 min 15 s (4cdd103, with a flow run and a blocks bench beside it), 61 min 11 s (ci8, 8ba0fba) and 38 min 26 s (51cd6b6). The miss stands in `signoff/pending` as ci-wall-time.
+The CI run ci10 (2026-12-23, clean clone of 68bc8d1, empty HOME, 8 cores) took **67 min 18 s** of wall time against a budget of 30 minutes, and ended SIGNOFF OPEN for `signoff/klavik.toml` (spec 24 of 27 rows, the three misses being the flow rows, which are pending; faults 3 of 3) and SIGNOFF PASS for `signoff/osc.toml`. The spec group took 2334 s and the faults 1623 s. The blocks bench took 2220 to 2495 s of ngspice CPU a corner and the loop bench 1194 to 1418 s of wall time. The machine was not otherwise idle: a one-core run of the logic's OpenROAD flow ran beside the whole of ci10, so ci10 overstates CI's own time. Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), ranked the sampler's nominal runs and osc, then the loop's chain, then bench loop's blocks part and the sampler's mismatch samples, so the benches that signoff starts side by side never run more simulations than cores. Earlier runs took 59 min 15 s (4cdd103, with a flow run and a blocks bench beside it), 61 min 11 s (ci8, 8ba0fba) and 38 min 26 s (51cd6b6). The miss stands in `signoff/pending` as ci-wall-time.
+
+ci12 (2026-12-24, clean clone of cd70496, empty HOME, 8 cores, nothing else running) was the first run with the blocks part inside bench loop, and it was stopped by hand after 95 minutes, once its spec group had ended in ERROR (11 of 28 items, 5423 s). Bench loop took 5181 s at tt and 5392 s at ss_hot and had not finished at ff_cold after its limit of 90 minutes, so every row judged at ff_cold was not measured. The faults group was not reached. `signoff/osc.toml` ended SIGNOFF PASS. At tt and ss_hot every figure of bench loop that was compared (range, overlap, stress, varactor Q, standby current, lock, relock, lock spread, model agreement, duty and swing) equals ci10's. The machine of ci12 runs the benches more slowly than that of ci10. At tt the start transient took 1341 s of CPU, the five tuning runs 389 to 520 s each, the transistor run 1168 s and the hold run 952 s, and the blocks part's ngspice runs and model workers took 6387 s of CPU, against 2220 to 2495 s of ngspice CPU a corner for bench blocks in ci10. In ci12 the sampler's 30 mismatch samples ran from 19:44 to 20:23, several at once at the sampler's rank, and the loop's chain at tt started its threshold run at about 20:20. The samples now wait at the blocks part's rank, which no whole CI has run yet.
