@@ -38,7 +38,6 @@ def main():
     parser.add_argument("--corner", help="tt, ss_hot or ff_cold, with the kit's models, outside signoff")
     parser.add_argument("--folder", help="run folder outside signoff")
     arguments = parser.parse_args()
-    cores.set_rank(RANK_OF.get(arguments.bench, arguments.bench))
     if arguments.corner:
         folder = Path(arguments.folder or simulate.ROOT / "build/bench" / arguments.bench / arguments.corner)
         corner = simulate.hand_corner(arguments.corner, folder)
@@ -46,8 +45,8 @@ def main():
         corner = simulate.corner_from_environment(arguments.folder)
     # signoff starts several of the 30 mismatch samples at once, so they rank below the loop's chain and fill
     # the cores that it leaves
-    if arguments.bench == "sampler" and corner.seed:
-        cores.set_rank("samples")
+    samples = arguments.bench == "sampler" and corner.seed
+    cores.set_rank("samples" if samples else RANK_OF.get(arguments.bench, arguments.bench))
     start = time.time()
     if arguments.bench == "loop":
         loop(corner, arguments.corner)
