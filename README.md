@@ -218,7 +218,7 @@ Every simulation is a single-threaded ngspice run in a folder of its own. No dec
 
 ## CI
 
-`bash .ci/run` checks the tools, runs `make test` and prints `signoff/pending` and its wall time.
+`bash .ci/run` checks the tools, runs `make test` and prints `signoff/pending`, its wall time and its CPU time (the shell's `times`, with every process it waited for).
 
 The CI run ci10 (2026-12-23, clean clone of 68bc8d1, empty HOME, 8 cores) took **67 min 18 s** of wall time against a budget of 30 minutes, and ended SIGNOFF OPEN for `signoff/klavik.toml` (spec 24 of 27 rows, the three misses being the flow rows, which are pending; faults 3 of 3) and SIGNOFF PASS for `signoff/osc.toml`. The spec group took 2334 s and the faults 1623 s. The blocks bench took 2220 to 2495 s of ngspice CPU a corner and the loop bench 1194 to 1418 s of wall time. The machine was not otherwise idle: a one-core run of the logic's OpenROAD flow ran beside the whole of ci10, so ci10 overstates CI's own time. Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), ranked the sampler's nominal runs and osc, then the loop's chain, then bench loop's blocks part and the sampler's mismatch samples, so the benches that signoff starts side by side never run more simulations than cores. Earlier runs took 59 min 15 s (4cdd103, with a flow run and a blocks bench beside it), 61 min 11 s (ci8, 8ba0fba) and 38 min 26 s (51cd6b6). The miss stands in `signoff/pending` as ci-wall-time.
 
