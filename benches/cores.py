@@ -7,8 +7,8 @@ process ends, so a crashed run frees its slot.
 
 A waiting run announces its rank with a shared lock on a rank file; a run of a lower rank takes a free slot only
 while no run of a higher rank waits. The ranks follow the critical path of a whole sign-off: the sampler's short
-nominal runs first, then the loop's chain of runs, then bench loop's blocks part and the sampler's mismatch
-samples, whose many independent runs fill the cores that are left. A thread may move its own runs to another rank
+runs first, since its time limit is 10 minutes a run, then the loop's chain of runs, then bench loop's blocks
+part, whose many independent runs fill the cores that are left. A thread may move its own runs to another rank
 (`ranked`): the blocks part lifts its start transient and the model benches' chains to the loop's rank, and the
 loop's hold run, which nothing waits for, drops to the lowest.
 """
@@ -21,7 +21,7 @@ import threading
 import time
 from pathlib import Path
 
-RANKS = {"sampler": 0, "osc": 0, "loop": 1, "blocks": 2, "samples": 2}
+RANKS = {"sampler": 0, "osc": 0, "loop": 1, "blocks": 2}
 LOWEST = max(RANKS.values())
 CHAIN = RANKS["loop"]
 POLL_SECONDS = 0.2

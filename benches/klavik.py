@@ -43,10 +43,7 @@ def main():
         corner = simulate.hand_corner(arguments.corner, folder)
     else:
         corner = simulate.corner_from_environment(arguments.folder)
-    # signoff starts several of the 30 mismatch samples at once, so they rank below the loop's chain and fill
-    # the cores that it leaves
-    samples = arguments.bench == "sampler" and corner.seed
-    cores.set_rank("samples" if samples else RANK_OF.get(arguments.bench, arguments.bench))
+    cores.set_rank(RANK_OF.get(arguments.bench, arguments.bench))
     start = time.time()
     if arguments.bench == "loop":
         loop(corner, arguments.corner)

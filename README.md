@@ -222,4 +222,4 @@ Every simulation is a single-threaded ngspice run in a folder of its own. No dec
 
 The CI run ci10 (2026-12-23, clean clone of 68bc8d1, empty HOME, 8 cores) took **67 min 18 s** of wall time against a budget of 30 minutes, and ended SIGNOFF OPEN for `signoff/klavik.toml` (spec 24 of 27 rows, the three misses being the flow rows, which are pending; faults 3 of 3) and SIGNOFF PASS for `signoff/osc.toml`. The spec group took 2334 s and the faults 1623 s. The blocks bench took 2220 to 2495 s of ngspice CPU a corner and the loop bench 1194 to 1418 s of wall time. The machine was not otherwise idle: a one-core run of the logic's OpenROAD flow ran beside the whole of ci10, so ci10 overstates CI's own time. Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), ranked the sampler's nominal runs and osc, then the loop's chain, then bench loop's blocks part and the sampler's mismatch samples, so the benches that signoff starts side by side never run more simulations than cores. Earlier runs took 59 min 15 s (4cdd103, with a flow run and a blocks bench beside it), 61 min 11 s (ci8, 8ba0fba) and 38 min 26 s (51cd6b6). The miss stands in `signoff/pending` as ci-wall-time.
 
-ci12 (2026-12-24, clean clone of cd70496, empty HOME, 8 cores, nothing else running) was the first run with the blocks part inside bench loop, and it was stopped by hand after 95 minutes, once its spec group had ended in ERROR (11 of 28 items, 5423 s). Bench loop took 5181 s at tt and 5392 s at ss_hot and had not finished at ff_cold after its limit of 90 minutes, so every row judged at ff_cold was not measured. The faults group was not reached. `signoff/osc.toml` ended SIGNOFF PASS. At tt and ss_hot every figure of bench loop that was compared (range, overlap, stress, varactor Q, standby current, lock, relock, lock spread, model agreement, duty and swing) equals ci10's. The same runs took much more CPU in ci12 than in ci10, and no run isolated why. At tt the start transient took 1341 s of CPU, the five tuning runs 389 to 520 s each, the transistor run 1168 s and the hold run 952 s, and the blocks part's ngspice runs and model workers took 6387 s of CPU, against 2220 to 2495 s of ngspice CPU a corner for bench blocks in ci10. In ci12 the sampler's 30 mismatch samples ran from 19:44 to 20:23, several at once at the sampler's rank, and the loop's chain at tt started its threshold run at about 20:20. The samples now wait at the blocks part's rank, which no whole CI has run yet.
+ci12 (2026-12-24, clean clone of cd70496, empty HOME, 8 cores, nothing else running) was the first run with the blocks part inside bench loop, and it was stopped by hand after 95 minutes, once its spec group had ended in ERROR (11 of 28 items, 5423 s). Bench loop took 5181 s at tt and 5392 s at ss_hot and had not finished at ff_cold after its limit of 90 minutes, so every row judged at ff_cold was not measured. The faults group was not reached. `signoff/osc.toml` ended SIGNOFF PASS. At tt and ss_hot every figure of bench loop that was compared (range, overlap, stress, varactor Q, standby current, lock, relock, lock spread, model agreement, duty and swing) equals ci10's. The same runs took much more CPU in ci12 than in ci10, and no run isolated why. At tt the start transient took 1341 s of CPU, the five tuning runs 389 to 520 s each, the transistor run 1168 s and the hold run 952 s, and the blocks part's ngspice runs and model workers took 6387 s of CPU, against 2220 to 2495 s of ngspice CPU a corner for bench blocks in ci10. In ci12 the sampler's 30 mismatch samples ran from 19:44 to 20:23, several at once at the sampler's rank, and the loop's chain at tt started its threshold run at about 20:20. ci13 (2026-12-24, clean clone of 88b51b8, empty HOME, 8 cores, nothing else running) ranked the sampler's mismatch samples with the blocks part, and ran to the end in **147 min 12 s** of wall time and 971 min of user CPU (8.8 min of system CPU) in the processes that .ci/run waited for. It ended SIGNOFF FAIL for `signoff/klavik.toml` and SIGNOFF PASS for `signoff/osc.toml`. Bench loop finished at every corner (4398, 5014 and 4937 s at tt, ss_hot and ff_cold) and gave every figure of ci10 at every corner, but the 30 mismatch samples and the sampler's nominal run at ff_cold passed the sampler's limit of 10 minutes (spec 23 of 28 items, 5040 s), and both circuit faults passed signoff's 60 minutes for a fault (faults 1 of 3 items, 3632 s). The samples' rank is restored to the sampler's (`doc/failures.rst`). On that machine CI needs the sign-off's CPU to come down before it can pass.
