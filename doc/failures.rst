@@ -279,4 +279,4 @@ Tracking bandwidth of 1.5 MHz with one prop unit of swing
    With the swing halved from two prop units to one, as the integral step had to fall for a damping factor of 0.7, the model gave 1.5 to 1.9 MHz at tt for integral steps of 2 to 4/1024, and with two units 3.8 to 4.4 MHz (model on the parameters of the CI run of 8ba0fba). The prop bank has no step in between, so 72/1024 of a fine unit now rides on the sigma-delta's input as well, whose signal transfer is one, and the model gives 3.39 MHz at tt, 2.80 at ss_hot and 3.58 at ff_cold.
 
 Mismatch samples ranked below the loop's chain passed the sampler's time limit
-   In the first CI with the blocks part inside bench loop (ci12, clean clone of cd70496) the sampler's 30 mismatch samples took core slots at the sampler's rank, several at once, from 19:44 to 20:23, and bench loop ran past its 90 minutes at ff_cold (5181 and 5392 s at tt and ss_hot). The samples were then ranked with the blocks part, below the loop's chain. In the CI of 88b51b8 (ci13), whose only change to the benches was that rank, bench loop finished at every corner (4398, 5014 and 4937 s), but all 30 samples and the nominal run at ff_cold passed the sampler's limit of 10 minutes while they waited for slots, and the faults group passed 60 minutes for both circuit faults. The rank is restored. On that machine neither ranking fits the benches' limits, because the sign-off needs about 16 hours of CPU (971 min user time of the children in ci13).
+   In the first CI with the blocks part inside bench loop (ci12, clean clone of cd70496) the sampler's 30 mismatch samples took core slots at the sampler's rank, several at once, from 19:44 to 20:23, and bench loop ran past its 90 minutes at ff_cold (5181 and 5392 s at tt and ss_hot). The samples were then ranked with the blocks part, below the loop's chain. In the CI of 88b51b8 (ci13), whose only change to the benches was that rank, bench loop finished at every corner (4398, 5014 and 4937 s), but all 30 samples and the nominal run at ff_cold passed the sampler's limit of 10 minutes while they waited for slots, and the faults group passed 60 minutes for both circuit faults. The rank is restored. On that machine neither ranking kept every bench within its limit, and ci13 took about 16 hours of CPU (971 min of user time in the processes that .ci/run waited for).
