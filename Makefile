@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 FLOW_RESULTS := build/flow/main/results/sky130hd/klavik_ctrl/main
 FLOW_LVS := build/flow/main/lvs
 
-.PHONY: setup test unit layout extracted layout-png osc loop loop-full sampler logic crossings plots timing-quick \
+.PHONY: setup test unit layout extracted layout-png osc loop loop-full hold sampler logic crossings plots timing-quick \
 	flow flow-lvs clean
 
 setup: $(VENV)/.done
@@ -47,6 +47,10 @@ loop: setup
 # or at those given (make loop-full CORNERS=tt), outside CI
 loop-full: setup extracted
 	$(PY) benches/loop_full.py $(CORNERS) --oscillator build/extracted/osc_fingers.spice
+
+# the hold run at typical, the restart state at the presets with the codes held, outside CI
+hold: setup extracted
+	$(PY) benches/klavik.py hold --corner tt
 
 logic: setup
 	signoff sim signoff/klavik.toml logic --corner tt

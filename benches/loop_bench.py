@@ -40,6 +40,7 @@ FINE_MIDDLE = 32
 TRACK_MIDDLE = 16
 PROP_REST = 1
 SURVEY_BANDS = (16, 0, 31)
+GROUPS = ("band", "fine", "prop", "track")
 
 # the slow nodes sit in the oscillator, its coil and the bias; the other blocks settle within a few cycles
 FAST_BLOCKS = (".xdivider.", ".xdetector.", ".xoutbuf.")
@@ -447,6 +448,16 @@ def fit_steps(segments, frequencies, starts):
     }
 
 
+def rising_codes(fit):
+    """Every group must raise the frequency as its code rises: the logic's band search, its presets and the signs
+    of its corrections assume it, so a group of the other sign stops the bench at the code sweep."""
+    wrong = {group: fit[f"{group}_step_hz"] for group in GROUPS if not fit[f"{group}_step_hz"] > 0}
+    if wrong:
+        raise MeasureError("the code sweep measures " + ", ".join(
+            f"a {group} step of {value / 1e6:+.4f} MHz" for group, value in wrong.items())
+            + "; a rising code must raise the frequency")
+
+
 def choose_presets(base, fit, target_hz=TARGET_HZ):
     """Fine and tracking codes that put the oscillator nearest the target by the measured steps, the fine code
     kept clear of the hand-off zones and the tracking code moved only where the fine bank falls short."""
@@ -533,6 +544,7 @@ def code_sweep(corner, folder, surveyed):
         segments = step_schedule(base)
         table, frequencies, starts = sweep_run(corner, folder / "steps", segments, op, state)
     fit = fit_steps(segments, frequencies, starts) | {"band_step_hz": band_step}
+    rising_codes(fit)
     divider = divider_edges(table, corner.vdd)
     presets, preset_hz = choose_presets(base, fit)
 
@@ -1168,12 +1180,6 @@ def run(corner):
         threshold, lag = detected["threshold"], detected["reference_lag_s"]
         presets, preset_hz = start["presets"], start["preset_hz"]
 
-        # the hold run feeds only a log line, so it waits behind every run of a chain
-        def hold():
-            with cores.ranked(cores.LOWEST):
-                return hold_run(corner, folder / "hold", start["state"], presets, sweep["op"])
-        held_future = pool.submit(hold)
-
         # the transistor run starts at the presets, where the settling run is expected to lock; should the
         # settling run lock elsewhere, it is stopped and started again from the settling run's codes
         cancel = threading.Event()
@@ -1198,7 +1204,6 @@ def run(corner):
             # the stopped run must have left its folder before the new one clears it
             concurrent.futures.wait([top_future])
             table = transistor_run(corner, folder / "top", start, threshold, fit, lag=lag)
-        held, _ = held_future.result()
 
     fitted = {"corner": corner.name, "band": presets.band, "fine": presets.fine, "track": presets.track,
               "frequency_hz": preset_hz, "sampler_offset_s": threshold,
@@ -1243,11 +1248,6 @@ def run(corner):
     figures["lock_spread_ps"] = measure.spread(errors, 20) * 1e12
     say(f"lock_spread_ps is from the settling run ({folder / 'settle'})")
     model_comparison(fitted, settle)
-
-    drift = measure.drift(held)
-    say(f"hold run ({folder / 'hold'}), the restart state at the presets with the codes held, over {HOLD_CYCLES} "
-        f"reference cycles from {HOLD_FROM * 1e9:.0f} ns: {np.mean(held) / 1e9:.6f} GHz, drift {drift / 1e3:+.2f} kHz "
-        f"({abs(drift) / fit['fine_step_hz']:.3f} fine step)")
 
     codes = start["codes"]
     top = top_figures(table, corner.vdd, fit, codes)
@@ -1319,3 +1319,20 @@ def run(corner):
         f"{(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.0f} s of CPU, "
         f"{time.time() - started:.0f} s of wall time")
     show(figures)
+
+
+def hold(corner):
+    """The hold run outside sign-off (make hold): the code sweep and the presets' restart as bench loop runs them,
+    then the restart state at the presets with the codes held over HOLD_CYCLES reference cycles. It feeds no row
+    of the specification, only the drift before release that the plan bounds at a tenth of a fine step."""
+    folder = Path(corner.folder)
+    surveyed = band_survey(corner, folder / "sweep")
+    sweep = code_sweep(corner, folder / "sweep", surveyed)
+    start = verified_start(corner, folder / "start", sweep)
+    held, _ = hold_run(corner, folder / "hold", start["state"], start["presets"], sweep["op"])
+    drift = measure.drift(held)
+    steps = abs(drift) / sweep["fit"]["fine_step_hz"]
+    say(f"hold run ({folder / 'hold'}), the restart state at the presets with the codes held, over {HOLD_CYCLES} "
+        f"reference cycles from {HOLD_FROM * 1e9:.0f} ns: {np.mean(held) / 1e9:.6f} GHz, drift {drift / 1e3:+.2f} kHz "
+        f"({steps:.3f} fine step)")
+    show({"hold_drift_fine_steps": steps})

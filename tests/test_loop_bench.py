@@ -435,3 +435,10 @@ def test_settled_state_takes_a_finished_first_probe(monkeypatch, tmp_path):
     probes.clear()
     loop_bench.settled_state(corner, tmp_path / "probe_start", {"v(xtop.n)": 0.5}, codes, {}, rounds=2)
     assert probes == ["probe_start1", "probe_start2"]
+
+
+def test_a_group_that_lowers_the_frequency_stops_the_code_sweep():
+    fit = {"band_step_hz": 9e6, "fine_step_hz": 0.35e6, "prop_step_hz": 0.068e6, "track_step_hz": 4.2e6}
+    loop_bench.rising_codes(fit)
+    with pytest.raises(MeasureError, match="a prop step of -0.0680 MHz"):
+        loop_bench.rising_codes(fit | {"prop_step_hz": -0.068e6})

@@ -45,7 +45,7 @@ The oscillator osc is drawn (see "Layout" below), and every bench that uses it s
 | Standby current (µA), stretch | at most 20 | **79.2** | **70.3** | **91.4** | whole analog top with the extracted osc, standby run of bench blocks, ci10 (see "Standby current") |
 | Bench logic failures, line coverage, reset unknowns | 0, at least 90%, 0 | 0, 97.13%, 0 | | | RTL in Verilator and Icarus, ci10 |
 
-Every binding row of the specification is met at every corner in ci10 except the three rows of the logic's flow (flow_setup, flow_hold, flow_routing), whose bench is not yet run in CI (see "Logic flow"). signoff judges the power row on `loop.power_mw`, which still adds a 4 mW estimate for the logic in place of the routed logic's power (28.4 mW at tt in ci10), and `flow-power` stands in `signoff/pending` until the row takes the flow's figure. The stretch row of the standby current is missed. The transistor run decides both signs in both halves at every corner (tt EELLLLEEEELLLLLLLLLLLEE, ss_hot EEELEELEELLLLLLLLLLLLEE, ff_cold LEEEEEEEEELLLLLLLLLLEEE, the step at the eleventh edge), and the planted inverted_prop fails decision_sign at every corner. The worst relock is the wake with the first edge 940 ps late after +10 °C at ss_hot (144 cycles), and the lock flag follows within 165 cycles in every relock case.
+Every binding row of the specification is met at every corner in ci10 except the three rows of the logic's flow (flow_setup, flow_hold, flow_routing), whose bench is not yet run in CI (see "Logic flow"). signoff judges the power row on `loop.power_mw`, which still adds a 4 mW estimate for the logic in place of the routed logic's power (28.4 mW at tt in ci10), and `flow-power` stands in `signoff/pending` until the row takes the flow's figure. The stretch row of the standby current is missed. The transistor run decides both signs in both halves at every corner (tt EELLLLEEEELLLLLLLLLLLEE, ss_hot EEELEELEELLLLLLLLLLLLEE, ff_cold LEEEEEEEEELLLLLLLLLLEEE, the step at the eleventh edge), and in ci10 the planted inverted_prop failed decision_sign at every corner. The code sweep now stops bench loop when a group's step has the wrong sign (the logic assumes that every code raises the frequency), so inverted_prop ends bench loop at its code sweep (a prop step of −0.0551 MHz at tt in `signoff sim` of a patched copy, 2026-12-25) and decision_sign is not measured under it. swapped_feedback puts the nominal detector's threshold at +4946.9 ps at tt (the same kind of run), far outside detector_threshold's ±5 ps. The worst relock is the wake with the first edge 940 ps late after +10 °C at ss_hot (144 cycles), and the lock flag follows within 165 cycles in every relock case.
 
 The bias reference's noise at the tail node and the tank's own sources, from the model's phase noise by source (estimates from simulated device noise, extracted osc, ci10, the same figures as ci8), in dBc/Hz:
 
@@ -212,6 +212,7 @@ make test
 | osc | Two band sweeps of the extracted osc at its corner, tracking bank at its centre code (configuration `signoff/osc.toml`) | coverage_margin_mhz with its three parts, range_low_ghz, range_high_ghz, band_overlap_pct |
 | sampler | fb and fbb from a last div_tspc clocked by the stage before it, with the reference and the retime load as in the analog top, the delay swept over a whole reference period and then around the point where a bang-bang loop would settle, nominal and for each mismatch sample of the sampler, retime and div_tspc | phase_error_ps, threshold_ps, ref_skew_ps, and for the record fb_skew_ps |
 | logic | The RTL in Verilator under cocotb around the model's plant, checked against the Python twin every cycle, and the reset test in Icarus | failures, line_coverage_pct, reset_unknowns |
+| hold (outside CI, `make hold`) | The code sweep and the presets' restart of bench loop at tt, then the analog top on transistors restarted at the presets with the codes held for 20 reference cycles; it feeds no row of the specification | the drift before release as a share of the fine step (hold_drift_fine_steps), for `loop-release-drift` in `signoff/pending` |
 | flow (outside CI, `python3 benches/flow_bench.py`) | The logic through OpenROAD-flow-scripts on sky130hd (`flow/orfs.tcl`), the slack at each corner and the power at typical on the routed design with the flow's SPEF, and the LVS in Magic and Netgen | setup_slack_ns, hold_slack_ns, route_violations, area_um2, cells, power_mw, lvs_mismatches, and for the record the slack at each corner |
 
 Every simulation is a single-threaded ngspice run in a folder of its own. No deck sets device bypass.
