@@ -33,6 +33,12 @@ WARM_UP = [-200e-12, 200e-12, 0.0]
 # one whole reference period in 500 ps steps, then narrower sweeps around the settling point
 SURVEY = (np.arange(20) - 9.5) * PERIOD / 20
 STAGES = ((20e-12, 0.0), (2.5e-12, 2.5e-12), (0.5e-12, 1e-12))
+# A mismatch sample moves the nominal detector's threshold by a few picoseconds, and the nominal run's survey has
+# shown that the detector turns from early to late once a period, so a sample starts from +-150 ps in 15 ps
+# steps, which holds the first aim's error of up to 60 ps (the divider's latency at the corners) and the
+# specification's 20 ps; a sample with no single flip inside it fails. Its last two sweeps are the nominal run's.
+SAMPLE_WINDOW = np.arange(-150e-12, 151e-12, 15e-12)
+SAMPLE_STAGES = STAGES[1:]
 MAX_STEP = 50e-12
 OPTIONS = ".option trtol=1 reltol=1e-4"
 
@@ -243,19 +249,30 @@ def feedback_pair(table, feedback, vdd):
     return float(np.mean(feedback - paired)), float(rise), float(fall)
 
 
-def phase_error(corner, folder):
-    """Static phase error: the phase error (fb minus ref at the sampler's pins) at which a bang-bang loop around
-    the detector settles, found by a survey of one whole period and three narrower sweeps around the change from
-    early to late."""
-    sweeper = Sweeper(corner, folder)
-    decisions, errors, _, _ = sweeper.sweep("survey", SURVEY)
-    low, high = settling_point(errors, decisions)
-
-    for stage, (step, margin) in enumerate(STAGES):
+def search(sweeper, sample):
+    """Bracket of the change from early to late, narrowed to the last stage's step, with the last sweep's errors,
+    table and reference edges: from a survey of one whole period for nominal devices, from SAMPLE_WINDOW for a
+    mismatch sample."""
+    if sample:
+        decisions, errors, _, _ = sweeper.sweep("window", SAMPLE_WINDOW)
+        low, high = flip(errors, decisions)
+        stages = SAMPLE_STAGES
+    else:
+        decisions, errors, _, _ = sweeper.sweep("survey", SURVEY)
+        low, high = settling_point(errors, decisions)
+        stages = STAGES
+    for stage, (step, margin) in enumerate(stages, start=len(STAGES) - len(stages)):
         targets = low - margin + step * np.arange(int(round((high - low + 2 * margin) / step)) + 1)
         decisions, errors, table, reference = sweeper.sweep(f"sweep{stage}", targets)
         low, high = flip(errors, decisions)
+    return low, high, errors, table, reference
 
+
+def phase_error(corner, folder):
+    """Static phase error: the phase error (fb minus ref at the sampler's pins) at which a bang-bang loop around
+    the detector settles, found by a survey of one whole period and three narrower sweeps around the change from
+    early to late; a mismatch sample, by SAMPLE_WINDOW and the last two sweeps."""
+    low, high, errors, table, reference = search(Sweeper(corner, folder), bool(corner.seed))
     offset = float(wrapped((low + high) / 2))
     if abs(offset) > 0.25 * PERIOD:
         say(f"the detector settles {offset * 1e12:.0f} ps from the reference edge, so its decision has the wrong sign")

@@ -150,7 +150,7 @@ Review of the first loop
      - Ten transistor cycles in tracking gear from 10 ps leave every decision late, so a detector stuck at late or an inverted proportional group would pass.
      - medium
      - Ten cycles in acquisition gear and ten in tracking gear, each half needing decisions and corrections of both signs. The stand-ins take each step's measured sign.
-     - decision_sign at every corner. The fault inverted_prop.
+     - decision_sign at every corner. The fault inverted_prop, caught by decision_sign at every corner in ci10 and now stopped earlier by the code sweep, which refuses a group step of the wrong sign.
    * - R18
      - The tuning curves cost about 24 minutes a corner under load, and the loop bench would repeat them.
      - medium
@@ -237,7 +237,7 @@ The oscillator was drawn, extracted and run back in the loop. A clean clone was 
      - decision_sign signs each correction with steps fitted inside the same 20 cycles, and at ss_hot the tracking half started 5 ps past the threshold and held early decisions for all ten cycles.
      - high
      - Corrections are signed with the steps of the bench's own code sweep. The tracking half starts from the settled lock state and the acquisition half follows a reference phase step.
-     - Bench loop: decision_sign at every corner, the corrections signed with the code sweep's prop step and the run's own fit refusing a sign that disagrees. The inverted_prop fault.
+     - Bench loop: decision_sign at every corner, the corrections signed with the code sweep's prop step and the run's own fit refusing a sign that disagrees. The inverted_prop fault, which the code sweep's sign check now stops before the transistor run.
    * - R23
      - early updates at the falling reference edge and passes through the lock windows, the gear shift, a multiply, three wide adds, two clamps and the decoder before the code flops. A rising-edge input delay would time it over a whole period.
      - high

@@ -114,3 +114,33 @@ def test_an_unresolved_retimed_decision_is_refused():
     table["v(early)"] = np.full_like(time, 0.9)
     with pytest.raises(SimulationError):
         sampler_bench._decisions(table, edges, 1.8)
+
+
+class FakeSweeper:
+    """A detector that calls fb early below its threshold, aimed with a latency error as the first run is."""
+
+    def __init__(self, threshold, aim_error):
+        self.threshold, self.aim_error, self.runs, self.cycles = threshold, aim_error, [], 0
+
+    def sweep(self, name, targets):
+        self.runs.append(name)
+        errors = np.asarray(targets, float) + self.aim_error
+        self.aim_error = 0.0
+        self.cycles += len(targets) + len(sampler_bench.WARM_UP)
+        return [bool(error < self.threshold) for error in errors], errors, None, None
+
+
+@pytest.mark.parametrize("threshold", [-17.3e-12, 0.2e-12, 6.8e-12])
+def test_a_sample_and_the_nominal_search_find_the_same_bracket(threshold):
+    nominal, sample = FakeSweeper(threshold, 50e-12), FakeSweeper(threshold, 50e-12)
+    found = [sampler_bench.search(sweeper, is_sample)[:2] for sweeper, is_sample in ((nominal, False), (sample, True))]
+    for low, high in found:
+        assert low < threshold <= high and high - low == pytest.approx(0.5e-12)
+    assert nominal.runs == ["survey", "sweep0", "sweep1", "sweep2"]
+    assert sample.runs == ["window", "sweep1", "sweep2"]
+    assert sample.cycles < 0.65 * nominal.cycles
+
+
+def test_a_sample_outside_the_window_fails():
+    with pytest.raises(MeasureError, match="no single early-to-late flip"):
+        sampler_bench.search(FakeSweeper(250e-12, 0.0), True)

@@ -26,7 +26,7 @@ The oscillator osc is drawn (see "Layout" below), and every bench that uses it s
 | Varactor branch Q | at least 40 | 155 | 170 | 139 | extracted osc, ci10 |
 | Divider margin above the highest frequency (%) | at least 10 | 138 | 108 | 139 | schematic divider against the extracted osc, ci10 |
 | Largest device voltage (V), stretch | at most 1.95 | 1.834 | 1.742 | 1.922 | extracted osc, ci10 |
-| Static phase error, worst of 30 samples (ps) | at most 20 | 5.69 | | | schematic, sampler bench with the last div_tspc, ci10 |
+| Static phase error, worst of 30 samples (ps) | at most 20 | 5.74 | | | schematic, sampler bench with the last div_tspc, each sample from a ±150 ps window, `signoff sim signoff/klavik.toml sampler --corner tt` of 2026-12-25 (5.69 in ci10, each sample from a survey of the whole period) |
 | Whole detector's threshold, nominal devices (ps) | within ±5 | −0.08 | +0.66 | −3.73 | schematic, sampler bench, ci12 (the loop bench's threshold run gave +1.51, −0.06 and −4.19 in ci10) |
 | fbb against fb at half the supply (ps) | within 2 | −0.22 | +1.51 | −1.27 | schematic last div_tspc, loop bench's threshold run, ci10 |
 | Lock spread over the last 20 cycles (ps) | at most 15 | 4.94 | 6.15 | 3.94 | settling run fitted to the extracted osc, ci10 |
@@ -210,7 +210,7 @@ make test
 |---|---|---|
 | loop | Two parts side by side, each a process of its own (`benches/klavik.py`). The blocks part: tuning in short stepped transients at −40, 27 and 105 °C, the start transient from bias enable through the opening of the tail filter's bypass, start-up margin over every band, tank and varactor Q from one AC deck, the divider's highest input, the sampler's static phase error, the whole analog top in standby, the model's noise (with the tail node's spectrum), divider and sampler measurements, then the model. The chain: a short code sweep that fits the stand-ins, a threshold run of the transistor divider and detector clocked from the stand-in oscillator, the settling run (behavioural oscillator and dividers, transistor sampler and retime, the RTL through d_cosim) from 60 ps, and 23 cycles of the whole analog top on transistors started in lock: ten in tracking gear from the threshold run's threshold, then thirteen after a 13 ps reference phase step on test gains of one prop unit and 0.1 MHz a cycle of integral, which the model is compared with | range, overlap, group steps, stress_v, start_hold_ns, start_open_drift_mhz, start-up margin, tank_q, varactor_q, div_margin_pct, standby_ua, and the model's lock_us, relock_us, ramp_slips (ramp_cycle_slips and ramp_lock_drops apart), jitter_ps, bw_mhz, ref_spur_dbc, pn_1mhz_dbc, bias_margin_db, lock_spread_ps, model_err_pct, duty_pct, out_swing_mv, power_mw, count_errors, sign_errors, and for the record detector_threshold_ps and fbb_skew_ps |
 | osc | Two band sweeps of the extracted osc at its corner, tracking bank at its centre code (configuration `signoff/osc.toml`) | coverage_margin_mhz with its three parts, range_low_ghz, range_high_ghz, band_overlap_pct |
-| sampler | fb and fbb from a last div_tspc clocked by the stage before it, with the reference and the retime load as in the analog top, the delay swept over a whole reference period and then around the point where a bang-bang loop would settle, nominal and for each mismatch sample of the sampler, retime and div_tspc | phase_error_ps, threshold_ps, ref_skew_ps, and for the record fb_skew_ps |
+| sampler | fb and fbb from a last div_tspc clocked by the stage before it, with the reference and the retime load as in the analog top, nominal devices with the delay swept over a whole reference period and then in three narrower sweeps around the point where a bang-bang loop would settle; each mismatch sample of the sampler, retime and div_tspc from ±150 ps in 15 ps steps and then the nominal run's last two sweeps, since a sample that turns outside that window fails | phase_error_ps, threshold_ps, ref_skew_ps, and for the record fb_skew_ps |
 | logic | The RTL in Verilator under cocotb around the model's plant, checked against the Python twin every cycle, and the reset test in Icarus | failures, line_coverage_pct, reset_unknowns |
 | hold (outside CI, `make hold`) | The code sweep and the presets' restart of bench loop at tt, then the analog top on transistors restarted at the presets with the codes held for 20 reference cycles; it feeds no row of the specification | the drift before release as a share of the fine step (hold_drift_fine_steps), for `loop-release-drift` in `signoff/pending` |
 | flow (outside CI, `python3 benches/flow_bench.py`) | The logic through OpenROAD-flow-scripts on sky130hd (`flow/orfs.tcl`), the slack at each corner and the power at typical on the routed design with the flow's SPEF, and the LVS in Magic and Netgen | setup_slack_ns, hold_slack_ns, route_violations, area_um2, cells, power_mw, lvs_mismatches, and for the record the slack at each corner |
