@@ -9,8 +9,8 @@ A waiting run announces its rank with a shared lock on a rank file; a run of a l
 while no run of a higher rank waits. The ranks follow the critical path of a whole sign-off: the sampler's short
 runs first, since its time limit is 10 minutes a run, then the loop's chain of runs, then bench loop's blocks
 part, whose many independent runs fill the cores that are left. A thread may move its own runs to another rank
-(`ranked`): the blocks part lifts its start transient and the model benches' chains to the loop's rank, and the
-loop's hold run, which nothing waits for, drops to the lowest.
+(`ranked`): the blocks part lifts its start transient and the model benches' chains to the loop's rank, and its
+standby run, which nothing waits for, drops to the lowest.
 """
 
 import contextlib
