@@ -49,10 +49,8 @@ def oscillator_measurements(corner, tuning, start):
 
 
 def sampler_and_noise(corner, folder):
-    """The sampler's static phase error, then its timing noise for the model, which takes the sampler's offset. The
-    sampler bench's nominal run at this corner surveys the whole period, so this one starts from the window that a
-    mismatch sample starts from."""
-    sampler = sampler_bench.phase_error(corner, folder / "sampler", window=True)
+    """The sampler's static phase error, then its timing noise for the model, which takes the sampler's offset."""
+    sampler = sampler_bench.phase_error(corner, folder / "sampler")
     noise = sampler_noise.timing_noise(corner, folder / "model_benches" / "sampler")
     return sampler, {"offset_s": sampler["threshold_ps"] * 1e-12, **noise}
 
@@ -60,18 +58,18 @@ def sampler_and_noise(corner, folder):
 def run(corner):
     folder = corner.folder
     model_folder = folder / "model_benches"
-    # the runs that the model waits for take the cores that the loop's chain leaves; those that feed only figures
-    # wait below them, so that they fill the cores while the model runs
+    # the start transient and the model benches' chains wait at the loop's rank, since with the model after them
+    # they are as long as the loop's own chain; the many independent runs fill the cores that are left
     own = cores.current_rank()
     tasks = {
-        "start": (own, lambda: osc_bench.start_transient(corner, folder / "start")),
-        "noise": (own, lambda: noise_bench.measure_noise(corner, model_folder / "noise")),
-        "model_divider": (own, lambda: divider_bench.measure_divider(corner, model_folder / "divider")),
-        "sampler": (own, lambda: sampler_and_noise(corner, folder)),
+        "start": (cores.CHAIN, lambda: osc_bench.start_transient(corner, folder / "start")),
+        "noise": (cores.CHAIN, lambda: noise_bench.measure_noise(corner, model_folder / "noise")),
+        "model_divider": (cores.CHAIN, lambda: divider_bench.measure_divider(corner, model_folder / "divider")),
+        "sampler": (cores.CHAIN, lambda: sampler_and_noise(corner, folder)),
         "tuning": (own, lambda: osc_bench.tuning(corner, folder / "tuning")),
-        "tank": (cores.FIGURES, lambda: tank_bench.tank_figures(corner, folder / "tank")),
-        "divider": (cores.FIGURES, lambda: divider_bench.max_input_ghz(corner, folder / "divider")),
-        "standby": (cores.FIGURES, lambda: standby_bench.standby_current(corner, folder / "standby")),
+        "tank": (own, lambda: tank_bench.tank_figures(corner, folder / "tank")),
+        "divider": (own, lambda: divider_bench.max_input_ghz(corner, folder / "divider")),
+        "standby": (cores.LOWEST, lambda: standby_bench.standby_current(corner, folder / "standby")),
     }
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers(len(tasks))) as pool:
         futures = launch(tasks, pool)
@@ -92,7 +90,7 @@ def run(corner):
         # the model's two temperature ramps run in worker processes, so it holds two core slots
         with contextlib.ExitStack() as held:
             for _ in range(min(MODEL_PROCESSES, cores.count())):
-                held.enter_context(cores.core(own))
+                held.enter_context(cores.core(cores.CHAIN))
             model_figures = model.blocks.figures(measurements, folder / "model", log=say)
         results.update({name: futures[name].result() for name in FIGURE_TASKS})
     tank, tank_wall = results["tank"]

@@ -7,10 +7,10 @@ process ends, so a crashed run frees its slot.
 
 A waiting run announces its rank with a shared lock on a rank file; a run of a lower rank takes a free slot only
 while no run of a higher rank waits. The ranks follow the critical path of a whole sign-off: the sampler's short
-runs first, since its time limit is 10 minutes a run, then the loop's chain of runs, whose runs follow one another
-up to the transistor run, then the runs of bench loop's blocks part that the model waits for, and last the blocks
-part's runs that feed only figures (tank, divider's range, standby), which fill the cores while the model runs. A
-thread may move its own runs to another rank (`ranked`).
+runs first, since its time limit is 10 minutes a run, then the loop's chain of runs, then bench loop's blocks
+part, whose many independent runs fill the cores that are left. A thread may move its own runs to another rank
+(`ranked`): the blocks part lifts its start transient and the model benches' chains to the loop's rank, and its
+standby run, which nothing waits for, drops to the lowest.
 """
 
 import contextlib
@@ -22,9 +22,8 @@ import time
 from pathlib import Path
 
 RANKS = {"sampler": 0, "osc": 0, "loop": 1, "blocks": 2}
+LOWEST = max(RANKS.values())
 CHAIN = RANKS["loop"]
-FIGURES = max(RANKS.values()) + 1
-LOWEST = FIGURES
 POLL_SECONDS = 0.2
 
 _rank = LOWEST

@@ -268,12 +268,11 @@ def search(sweeper, sample):
     return low, high, errors, table, reference
 
 
-def phase_error(corner, folder, window=None):
+def phase_error(corner, folder):
     """Static phase error: the phase error (fb minus ref at the sampler's pins) at which a bang-bang loop around
     the detector settles, found by a survey of one whole period and three narrower sweeps around the change from
-    early to late; a mismatch sample, or a run with window true, by SAMPLE_WINDOW and the last two sweeps."""
-    low, high, errors, table, reference = search(Sweeper(corner, folder), bool(corner.seed) if window is None
-                                                 else window)
+    early to late; a mismatch sample, by SAMPLE_WINDOW and the last two sweeps."""
+    low, high, errors, table, reference = search(Sweeper(corner, folder), bool(corner.seed))
     offset = float(wrapped((low + high) / 2))
     if abs(offset) > 0.25 * PERIOD:
         say(f"the detector settles {offset * 1e12:.0f} ps from the reference edge, so its decision has the wrong sign")

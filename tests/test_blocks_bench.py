@@ -74,14 +74,14 @@ def test_the_model_runs_while_the_figure_runs_wait(stubs):
     assert figures["standby_ua"] == 60.0
 
 
-def test_the_model_runs_wait_below_the_loop_chain_and_the_figure_runs_below_them(stubs):
+def test_the_model_chains_wait_at_the_loop_rank(stubs):
     corner, ranks, _ = stubs
     blocks_bench.run(corner)
-    model = ("start", "noise", "model_divider", "sampler", "sampler_noise", "tuning")
-    assert {name: ranks[name] for name in model} == dict.fromkeys(model, cores.RANKS["blocks"])
-    assert {name: ranks[name] for name in ("tank", "divider", "standby")} == dict.fromkeys(
-        ("tank", "divider", "standby"), cores.FIGURES)
-    assert cores.CHAIN < cores.RANKS["blocks"] < cores.FIGURES == cores.LOWEST
+    chain = ("start", "noise", "model_divider", "sampler", "sampler_noise")
+    assert {name: ranks[name] for name in chain} == dict.fromkeys(chain, cores.CHAIN)
+    assert {name: ranks[name] for name in ("tuning", "tank", "divider")} == dict.fromkeys(
+        ("tuning", "tank", "divider"), cores.RANKS["blocks"])
+    assert ranks["standby"] == cores.LOWEST
 
 
 def test_the_start_record_carries_the_bypass_opening():
