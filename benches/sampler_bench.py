@@ -35,8 +35,9 @@ SURVEY = (np.arange(20) - 9.5) * PERIOD / 20
 STAGES = ((20e-12, 0.0), (2.5e-12, 2.5e-12), (0.5e-12, 1e-12))
 # A mismatch sample moves the nominal detector's threshold by a few picoseconds, and the nominal run's survey has
 # shown that the detector turns from early to late once a period, so a sample starts from +-150 ps in 15 ps
-# steps, which holds the first aim's error of up to 60 ps (the divider's latency at the corners) and the
-# specification's 20 ps; a sample with no single flip inside it fails. Its last two sweeps are the nominal run's.
+# steps, which holds the first aim's error at tt, where every sample runs (about 50 ps in ci13's survey; 203 ps
+# at ss_hot, so a nominal run there needs its survey), and the specification's 20 ps; a sample with no single
+# flip inside it fails. Its last two sweeps are the nominal run's.
 SAMPLE_WINDOW = np.arange(-150e-12, 151e-12, 15e-12)
 SAMPLE_STAGES = STAGES[1:]
 MAX_STEP = 50e-12

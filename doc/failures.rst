@@ -280,3 +280,12 @@ Tracking bandwidth of 1.5 MHz with one prop unit of swing
 
 Mismatch samples ranked below the loop's chain passed the sampler's time limit
    In the first CI with the blocks part inside bench loop (ci12, clean clone of cd70496) the sampler's 30 mismatch samples took core slots at the sampler's rank, several at once, from 19:44 to 20:23, and bench loop ran past its 90 minutes at ff_cold (5181 and 5392 s at tt and ss_hot). The samples were then ranked with the blocks part, below the loop's chain. In the CI of 88b51b8 (ci13), whose only change to the benches was that rank, bench loop finished at every corner (4398, 5014 and 4937 s), but all 30 samples and the nominal run at ff_cold passed the sampler's limit of 10 minutes while they waited for slots, and the faults group passed 60 minutes for both circuit faults. The rank is restored. On that machine neither ranking kept every bench within its limit, and ci13 took about 16 hours of CPU (971 min of user time in the processes that .ci/run waited for).
+
+A fault that stops its bench is not counted as caught
+   With the code sweep's check of each group's sign, inverted_prop stopped bench loop at its code sweep at every corner in the CI of 22630ce (ci14; a prop step of −0.0603 MHz at ss_hot), and signoff reported that no item of spec:decision_sign went from pass to fail, since decision_sign had no value at any corner. signoff counts a fault only where a row's figure goes from pass to fail. The whole bench loop under the fault, which gave decision_sign a failing figure in ci10, passed signoff's 60 minutes for a fault in ci13. inverted_prop stands in ``signoff/pending``; a circuit fault aimed at a figure that a short run gives is not built.
+
+The loop's chain waited for core slots beside the blocks part
+   In the CI of 22630ce (ci14) the chain's code sweep took 2461 to 2642 s of wall time for 417 to 442 s of ngspice CPU, while the blocks part's start transient, noise, divider and sampler runs waited for core slots at the chain's rank and each run held its slot until it ended; the chain at tt took 4342 s, and under inverted_prop the chain at tt and ff_cold was still at its code sweep after 15 minutes. ci15 (clean clone of 691cd28) ranked the chain above every run of the blocks part, together with the next note's change: the chains took 2595 to 3003 s, but the blocks part's start transients began only 47 to 53 minutes in, and the blocks part at ff_cold was still in its model after 76 minutes. The ranks are back as in ci14, since ci15 did not finish.
+
+A nominal sampler run started from the mismatch samples' window at ss_hot
+   The mismatch samples start from ±150 ps around the first aim, which lies about 50 ps off at tt (read from ci13's survey). In ci15 the blocks part's nominal sampler run took the same window at every corner, and at ss_hot it found every decision late (no single early-to-late flip across the sweep, LLLLLLLLLLLLLLLLLLLLL), so bench loop failed at ss_hot. ci13's surveys put the first aim 203 ps off at ss_hot and 58 ps off at ff_cold. The blocks part's run keeps its survey; only the samples, all at tt, start from the window.

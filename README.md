@@ -45,7 +45,7 @@ The oscillator osc is drawn (see "Layout" below), and every bench that uses it s
 | Standby current (µA), stretch | at most 20 | **79.2** | **70.3** | **91.4** | whole analog top with the extracted osc, standby run of bench blocks, ci10 (see "Standby current") |
 | Bench logic failures, line coverage, reset unknowns | 0, at least 90%, 0 | 0, 97.13%, 0 | | | RTL in Verilator and Icarus, ci10 |
 
-Every binding row of the specification is met at every corner in ci10 except the three rows of the logic's flow (flow_setup, flow_hold, flow_routing), whose bench is not yet run in CI (see "Logic flow"). signoff judges the power row on `loop.power_mw`, which still adds a 4 mW estimate for the logic in place of the routed logic's power (28.4 mW at tt in ci10), and `flow-power` stands in `signoff/pending` until the row takes the flow's figure. The stretch row of the standby current is missed. The transistor run decides both signs in both halves at every corner (tt EELLLLEEEELLLLLLLLLLLEE, ss_hot EEELEELEELLLLLLLLLLLLEE, ff_cold LEEEEEEEEELLLLLLLLLLEEE, the step at the eleventh edge), and in ci10 the planted inverted_prop failed decision_sign at every corner. The code sweep now stops bench loop when a group's step has the wrong sign (the logic assumes that every code raises the frequency), so inverted_prop ends bench loop at its code sweep (a prop step of −0.0551 MHz at tt in `signoff sim` of a patched copy, 2026-12-25) and decision_sign is not measured under it. swapped_feedback puts the nominal detector's threshold at +4946.9 ps at tt (the same kind of run), far outside detector_threshold's ±5 ps. The worst relock is the wake with the first edge 940 ps late after +10 °C at ss_hot (144 cycles), and the lock flag follows within 165 cycles in every relock case.
+Every binding row of the specification is met at every corner in ci10, and again in ci14 with the same figures of bench loop, except the three rows of the logic's flow (flow_setup, flow_hold, flow_routing), whose bench is not yet run in CI (see "Logic flow"). signoff judges the power row on `loop.power_mw`, which still adds a 4 mW estimate for the logic in place of the routed logic's power (28.4 mW at tt in ci10), and `flow-power` stands in `signoff/pending` until the row takes the flow's figure. The stretch row of the standby current is missed. The transistor run decides both signs in both halves at every corner (tt EELLLLEEEELLLLLLLLLLLEE, ss_hot EEELEELEELLLLLLLLLLLLEE, ff_cold LEEEEEEEEELLLLLLLLLLEEE, the step at the eleventh edge), and in ci10 the planted inverted_prop failed decision_sign at every corner. The code sweep now stops bench loop when a group's step has the wrong sign (the logic assumes that every code raises the frequency), so inverted_prop ends bench loop at its code sweep (a prop step of −0.0551 MHz at tt in `signoff sim` of a patched copy, 2026-12-25) and decision_sign is not measured under it, which signoff does not count as caught, so inverted_prop stands in `signoff/pending`. swapped_feedback puts the nominal detector's threshold at +4946.9 ps at tt (the same kind of run), far outside detector_threshold's ±5 ps. The worst relock is the wake with the first edge 940 ps late after +10 °C at ss_hot (144 cycles), and the lock flag follows within 165 cycles in every relock case.
 
 The bias reference's noise at the tail node and the tank's own sources, from the model's phase noise by source (estimates from simulated device noise, extracted osc, ci10, the same figures as ci8), in dBc/Hz:
 
@@ -221,6 +221,25 @@ Every simulation is a single-threaded ngspice run in a folder of its own. No dec
 
 `bash .ci/run` checks the tools, runs `make test` and prints `signoff/pending`, its wall time and its CPU time (the shell's `times`, with every process it waited for).
 
-The CI run ci10 (2026-12-23, clean clone of 68bc8d1, empty HOME, 8 cores) took **67 min 18 s** of wall time against a budget of 30 minutes, and ended SIGNOFF OPEN for `signoff/klavik.toml` (spec 24 of 27 rows, the three misses being the flow rows, which are pending; faults 3 of 3) and SIGNOFF PASS for `signoff/osc.toml`. The spec group took 2334 s and the faults 1623 s. The blocks bench took 2220 to 2495 s of ngspice CPU a corner and the loop bench 1194 to 1418 s of wall time. The machine was not otherwise idle: a one-core run of the logic's OpenROAD flow ran beside the whole of ci10, so ci10 overstates CI's own time. Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), ranked the sampler's nominal runs and osc, then the loop's chain, then bench loop's blocks part and the sampler's mismatch samples, so the benches that signoff starts side by side never run more simulations than cores. Earlier runs took 59 min 15 s (4cdd103, with a flow run and a blocks bench beside it), 61 min 11 s (ci8, 8ba0fba) and 38 min 26 s (51cd6b6). The miss stands in `signoff/pending` as ci-wall-time.
+Every ngspice run takes one of the machine's core slots first (`benches/cores.py`), so the benches that signoff starts side by side never run more simulations than cores. The slots go first to the sampler's runs and osc, whose limits are 10 and 30 minutes a run, then to the loop's chain together with the blocks part's start transient, noise, divider and sampler runs, then to the blocks part's tuning, tank and divider's range, and last to its standby run.
+
+ci14 (2026-12-25, clean clone of 22630ce, empty HOME, 8 cores; the unit tests ran beside its faults group for 5 minutes) took **108 min 19 s** of wall time and 735 min 37 s of user CPU (6 min 45 s of system CPU) in the processes that .ci/run waited for, against ci13's 147 min 12 s and 971 min. It ended SIGNOFF FAIL for `signoff/klavik.toml` on the faults check alone, and SIGNOFF PASS for `signoff/osc.toml`. The spec group passed 25 of 28 items in 4919 s, the three misses being the flow rows, which are pending; bench loop took 4702, 4545 and 4895 s at tt, ss_hot and ff_cold against its limit of 5400 s, and every figure it printed equals ci13's and ci10's at every corner. The sampler's worst sample gave 5.735 ps, and its nominal runs −0.082, +0.655 and −3.727 ps. The faults group passed 2 of 3 items in 1460 s: swapped_feedback failed detector_threshold and gray_synchroniser failed logic_bench, but inverted_prop stopped bench loop at its code sweep at every corner, which signoff does not count, so it stands in `signoff/pending` (`doc/failures.rst`). With that row the same run would end SIGNOFF OPEN. Against ci13 the benches changed in four ways: the hold run left bench loop (`make hold`), swapped_feedback aims at detector_threshold, a part of bench loop that fails stops the other, and each mismatch sample starts from a ±150 ps window (49 reference cycles in three runs instead of 79 in four). The ten costliest runs of ci14's spec group, by ngspice's own analysis time (the sampler's runs print none):
+
+| Run | Corner | CPU s |
+|---|---|---|
+| start transient (blocks) | ff_cold | 1575 |
+| start transient (blocks) | ss_hot | 1431 |
+| start transient (blocks) | tt | 1423 |
+| impulse-sensitivity noise run (blocks) | ss_hot | 1201 |
+| transistor run (chain) | ff_cold | 1088 |
+| transistor run (chain) | tt | 1077 |
+| transistor run (chain) | ss_hot | 1067 |
+| impulse-sensitivity noise run (blocks) | ff_cold | 1032 |
+| impulse-sensitivity noise run (blocks) | tt | 954 |
+| threshold run (chain) | ff_cold | 805 |
+
+The 91 ngspice runs that print their time took 24758 s. The noise run's 100 steps a cycle stay: a run of the same deck at 50 steps a cycle at tt (2026-12-25, outside CI, nothing else running) took 312 s of CPU against 963 s for the 100-step run in ci13, but moved the impulse sensitivities by up to 90% of the largest and the free-running frequency by −3.09 MHz. ci15 (clean clone of 691cd28) ranked the loop's chain above every run of the blocks part and started the blocks part's nominal sampler run from the samples' window; bench loop failed at ss_hot, where that window missed the detector's flip, and the run was stopped after 76 minutes. Both changes are undone (`doc/failures.rst`).
+
+The CI run ci10 (2026-12-23, clean clone of 68bc8d1, empty HOME, 8 cores) took **67 min 18 s** of wall time against a budget of 30 minutes, and ended SIGNOFF OPEN for `signoff/klavik.toml` (spec 24 of 27 rows, the three misses being the flow rows, which are pending; faults 3 of 3) and SIGNOFF PASS for `signoff/osc.toml`. The spec group took 2334 s and the faults 1623 s. The blocks bench took 2220 to 2495 s of ngspice CPU a corner and the loop bench 1194 to 1418 s of wall time. The machine was not otherwise idle: a one-core run of the logic's OpenROAD flow ran beside the whole of ci10, so ci10 overstates CI's own time. Earlier runs took 59 min 15 s (4cdd103, with a flow run and a blocks bench beside it), 61 min 11 s (ci8, 8ba0fba) and 38 min 26 s (51cd6b6). The miss stands in `signoff/pending` as ci-wall-time.
 
 ci12 (2026-12-24, clean clone of cd70496, empty HOME, 8 cores, nothing else running) was the first run with the blocks part inside bench loop, and it was stopped by hand after 95 minutes, once its spec group had ended in ERROR (11 of 28 items, 5423 s). Bench loop took 5181 s at tt and 5392 s at ss_hot and had not finished at ff_cold after its limit of 90 minutes, so every row judged at ff_cold was not measured. The faults group was not reached. `signoff/osc.toml` ended SIGNOFF PASS. At tt and ss_hot every figure of bench loop that was compared (range, overlap, stress, varactor Q, standby current, lock, relock, lock spread, model agreement, duty and swing) equals ci10's. The same runs took much more CPU in ci12 than in ci10, and no run isolated why. At tt the start transient took 1341 s of CPU, the five tuning runs 389 to 520 s each, the transistor run 1168 s and the hold run 952 s, and the blocks part's ngspice runs and model workers took 6387 s of CPU, against 2220 to 2495 s of ngspice CPU a corner for bench blocks in ci10. In ci12 the sampler's 30 mismatch samples ran from 19:44 to 20:23, several at once at the sampler's rank, and the loop's chain at tt started its threshold run at about 20:20. ci13 (2026-12-24, clean clone of 88b51b8, empty HOME, 8 cores, nothing else running) ranked the sampler's mismatch samples with the blocks part, and ran to the end in **147 min 12 s** of wall time and 971 min of user CPU (8.8 min of system CPU) in the processes that .ci/run waited for. It ended SIGNOFF FAIL for `signoff/klavik.toml` and SIGNOFF PASS for `signoff/osc.toml`. Bench loop finished at every corner (4398, 5014 and 4937 s at tt, ss_hot and ff_cold) and gave every figure of ci10 at every corner, but the 30 mismatch samples and the sampler's nominal run at ff_cold passed the sampler's limit of 10 minutes (spec 23 of 28 items, 5040 s), and both circuit faults passed signoff's 60 minutes for a fault (faults 1 of 3 items, 3632 s). The samples' rank is restored to the sampler's (`doc/failures.rst`). On that machine CI needs the sign-off's CPU to come down before it can pass.
