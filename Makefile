@@ -48,9 +48,9 @@ loop: setup
 loop-full: setup extracted
 	$(PY) benches/loop_full.py $(CORNERS) --oscillator build/extracted/osc_fingers.spice
 
-# the hold run at typical, the restart state at the presets with the codes held, outside CI
+# the hold run at typical with the extracted osc, the restart state at the presets with the codes held, outside CI
 hold: setup extracted
-	$(PY) benches/klavik.py hold --corner tt
+	$(PY) benches/klavik.py hold --corner tt --oscillator build/extracted/osc_fingers.spice
 
 logic: setup
 	signoff sim signoff/klavik.toml logic --corner tt

@@ -57,14 +57,14 @@ def stop_tree(child):
     child.wait()
 
 
-def loop(corner, hand_corner):
+def loop(corner, hand_corner, oscillator=None):
     """Both parts of bench loop, whose figures reach signoff through this process's output; fails if either does.
     A part that fails stops the other at once, since the bench fails either way."""
     children = {}
     for part, subfolder in PARTS.items():
         command = [sys.executable, __file__, part, "--folder", str(Path(corner.folder) / subfolder)]
         if hand_corner:
-            command += ["--corner", hand_corner]
+            command += ["--corner", hand_corner] + (["--oscillator", oscillator] if oscillator else [])
         children[part] = subprocess.Popen(command)
     running, failed = dict(children), []
     while running and not failed:
@@ -86,16 +86,18 @@ def main():
     parser.add_argument("bench", choices=["loop", *BENCHES])
     parser.add_argument("--corner", help="tt, ss_hot or ff_cold, with the kit's models, outside signoff")
     parser.add_argument("--folder", help="run folder outside signoff")
+    parser.add_argument("--oscillator", help="with --corner, a netlist of osc in place of its schematic, such as "
+                        "build/extracted/osc_fingers.spice")
     arguments = parser.parse_args()
     if arguments.corner:
         folder = Path(arguments.folder or simulate.ROOT / "build/bench" / arguments.bench / arguments.corner)
-        corner = simulate.hand_corner(arguments.corner, folder)
+        corner = simulate.hand_corner(arguments.corner, folder, oscillator=arguments.oscillator)
     else:
         corner = simulate.corner_from_environment(arguments.folder)
     cores.set_rank(RANK_OF.get(arguments.bench, arguments.bench))
     start = time.time()
     if arguments.bench == "loop":
-        loop(corner, arguments.corner)
+        loop(corner, arguments.corner, arguments.oscillator)
     else:
         BENCHES[arguments.bench](corner)
     say(f"{arguments.bench} at {corner.name} took {time.time() - start:.0f} s of wall time")

@@ -212,7 +212,7 @@ make test
 | osc | Two band sweeps of the extracted osc at its corner, tracking bank at its centre code (configuration `signoff/osc.toml`) | coverage_margin_mhz with its three parts, range_low_ghz, range_high_ghz, band_overlap_pct |
 | sampler | fb and fbb from a last div_tspc clocked by the stage before it, with the reference and the retime load as in the analog top, nominal devices with the delay swept over a whole reference period and then in three narrower sweeps around the point where a bang-bang loop would settle; each mismatch sample of the sampler, retime and div_tspc from ±150 ps in 15 ps steps and then the nominal run's last two sweeps, since a sample that turns outside that window fails | phase_error_ps, threshold_ps, ref_skew_ps, and for the record fb_skew_ps |
 | logic | The RTL in Verilator under cocotb around the model's plant, checked against the Python twin every cycle, and the reset test in Icarus | failures, line_coverage_pct, reset_unknowns |
-| hold (outside CI, `make hold`) | The code sweep and the presets' restart of bench loop at tt, then the analog top on transistors restarted at the presets with the codes held for 20 reference cycles; it feeds no row of the specification | the drift before release as a share of the fine step (hold_drift_fine_steps), for `loop-release-drift` in `signoff/pending` |
+| hold (outside CI, `make hold`) | With the extracted osc, the code sweep and the presets' restart of bench loop at tt, then the analog top on transistors restarted at the presets with the codes held for 20 reference cycles; it feeds no row of the specification | the drift before release as a share of the fine step (hold_drift_fine_steps), for `loop-release-drift` in `signoff/pending`; not yet run since it left bench loop |
 | flow (outside CI, `python3 benches/flow_bench.py`) | The logic through OpenROAD-flow-scripts on sky130hd (`flow/orfs.tcl`), the slack at each corner and the power at typical on the routed design with the flow's SPEF, and the LVS in Magic and Netgen | setup_slack_ns, hold_slack_ns, route_violations, area_um2, cells, power_mw, lvs_mismatches, and for the record the slack at each corner |
 
 Every simulation is a single-threaded ngspice run in a folder of its own. No deck sets device bypass.
